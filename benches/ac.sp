@@ -1,0 +1,37 @@
+* Bandwidth from V2 to the output current
+.include $ROOT/build/cells/bench_params.spice
+.include $ROOT/build/layout/wells.spice
+
+Vsup vdd 0 {vdd}
+Iref vdd iref {iref}
+Xdut v1 v1b v2 v2b out iref vcm1 vcm2 vdd 0 multiplier
+
+* inputs around the replica levels
+Vd1 d1 0 {v1fs}
+Vd2 d2 0 0 ac 1
+Ev1 v1 0 vol='v(vcm1) + v(d1)/2'
+Ev1b v1b 0 vol='v(vcm1) - v(d1)/2'
+Ev2 v2 0 vol='v(vcm2) - v(d2)/2'
+Ev2b v2b 0 vol='v(vcm2) + v(d2)/2'
+
+* M2 wells at node X, left out by the extraction
+Xwella xdut.xa.x 0 ddnwpsub l={well_l} w={well_w}
+Xwellb xdut.xb.x 0 ddnwpsub l={well_l} w={well_w}
+Xwellc xdut.xc.x 0 ddnwpsub l={well_l} w={well_w}
+Xwelld xdut.xd.x 0 ddnwpsub l={well_l} w={well_w}
+
+* load to the return level
+Vsense out outl 0
+Rload outl vref {rload}
+Cload outl vref {cload}
+Vref vref 0 {vref}
+
+.control
+ac dec 40 10k 1g
+let mag = abs(i(Vsense))
+let edge = mag[0]/sqrt(2)
+meas ac f3db_hz when mag=$&edge fall=1
+let f3db = f3db_hz/1e6
+echo "f3db_mhz = $&f3db"
+.endc
+.end

@@ -1,0 +1,176 @@
+# Specification reader
+
+package require Tcl 8.6
+package provide oursq::spec 1.0
+
+namespace eval ::oursq::spec {
+    variable kits {ihp-sg13g2}
+    variable processes {tt ss ff sf fs}
+    variable required {kit cell vdd corners load fullscale margins iref limits start}
+    variable startKeys {
+        l_core w_core ng_core w_rep ng_rep
+        l_mirror w_mirror ng_mirror l_bias
+        w_bias_d ng_bias_d w_bias_1 ng_bias_1 w_bias_2 ng_bias_2 x y
+    }
+}
+
+proc ::oursq::spec::fail {key message} {
+    return -code error -errorcode [list OURSQ SPEC $key] "spec: key $key: $message"
+}
+
+proc ::oursq::spec::number {key value {low {}} {high {}}} {
+    if {![string is double -strict $value]} {
+        fail $key "expected a number, got '$value'"
+    }
+    if {$low ne {} && $value < $low} {
+        fail $key "$value is below $low"
+    }
+    if {$high ne {} && $value > $high} {
+        fail $key "$value is above $high"
+    }
+    return $value
+}
+
+proc ::oursq::spec::count {key value {low 1}} {
+    if {![string is integer -strict $value] || $value < $low} {
+        fail $key "expected a whole number of at least $low, got '$value'"
+    }
+    return $value
+}
+
+proc ::oursq::spec::table {key value} {
+    if {[catch {dict size $value}]} {
+        fail $key "expected a dict, got '$value'"
+    }
+    return $value
+}
+
+proc ::oursq::spec::need {key dictionary names} {
+    foreach name $names {
+        if {![dict exists $dictionary $name]} {
+            fail "$key.$name" "missing"
+        }
+    }
+}
+
+# Parse the text of a specification file into a checked dict
+proc ::oursq::spec::parse {text} {
+    variable kits
+    variable processes
+    variable required
+    variable startKeys
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match {#*} [string trimleft $line]]} continue
+        lappend lines $line
+    }
+    set spec [join $lines \n]
+    if {[catch {dict size $spec}]} {
+        fail (file) "the text is not a Tcl dict"
+    }
+    foreach key $required {
+        if {![dict exists $spec $key]} {
+            fail $key "missing"
+        }
+    }
+    foreach key [dict keys $spec] {
+        if {$key ni $required} {
+            fail $key "unknown key"
+        }
+    }
+
+    if {[dict get $spec kit] ni $kits} {
+        fail kit "unknown kit '[dict get $spec kit]'"
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $spec cell]]} {
+        fail cell "not a cell name: '[dict get $spec cell]'"
+    }
+    set vdd [number vdd [dict get $spec vdd] 0.1 5.0]
+
+    set corners [table corners [dict get $spec corners]]
+    if {[dict size $corners] == 0} {
+        fail corners "no corner"
+    }
+    dict for {name corner} $corners {
+        table corners.$name $corner
+        need corners.$name $corner {process temp}
+        if {[dict get $corner process] ni $processes} {
+            fail corners.$name.process "unknown process '[dict get $corner process]'"
+        }
+        number corners.$name.temp [dict get $corner temp] -55 175
+    }
+
+    set load [table load [dict get $spec load]]
+    need load $load {r c vref}
+    number load.r [dict get $load r] 1e-3
+    number load.c [dict get $load c] 0
+    number load.vref [dict get $load vref] 0 $vdd
+
+    set fullscale [table fullscale [dict get $spec fullscale]]
+    need fullscale $fullscale {v1d v2d}
+    foreach name {v1d v2d} {
+        number fullscale.$name [dict get $fullscale $name] 1e-3 $vdd
+    }
+
+    set margins [table margins [dict get $spec margins]]
+    need margins $margins {inversion saturation on}
+    dict for {name value} $margins {
+        number margins.$name $value 0 1.0
+    }
+
+    number iref [dict get $spec iref] 1e-9 1e-3
+
+    set limits [table limits [dict get $spec limits]]
+    dict for {row bounds} $limits {
+        table limits.$row $bounds
+        if {[dict size $bounds] == 0} {
+            fail limits.$row "no bound"
+        }
+        dict for {bound value} $bounds {
+            if {$bound ni {min max}} {
+                fail limits.$row.$bound "unknown bound"
+            }
+            number limits.$row.$bound $value
+        }
+    }
+
+    set start [table start [dict get $spec start]]
+    need start $start $startKeys
+    foreach key [dict keys $start] {
+        if {$key ni $startKeys} {
+            fail start.$key "unknown key"
+        }
+    }
+    foreach name {ng_core ng_rep ng_mirror ng_bias_d ng_bias_1 ng_bias_2} {
+        count start.$name [dict get $start $name]
+    }
+    foreach {width fingers low} {w_core ng_core 0.3 w_rep ng_rep 0.3 w_mirror ng_mirror 0.3 w_bias_d ng_bias_d 0.3 w_bias_1 ng_bias_1 0.3 w_bias_2 ng_bias_2 0.3} {
+        set finger [expr {double([number start.$width [dict get $start $width] 0.15]) / [dict get $start $fingers]}]
+        if {$finger < $low || $finger > 10.0} {
+            fail start.$width "finger width $finger um is outside 0.3 to 10 um"
+        }
+    }
+    number start.l_core [dict get $start l_core] 0.4 10
+    number start.l_mirror [dict get $start l_mirror] 0.45 10
+    number start.l_bias [dict get $start l_bias] 0.45 10
+    number start.x [dict get $start x] 0.01 $vdd
+    number start.y [dict get $start y] 0.01 $vdd
+    set coreFingers [expr {double([dict get $start w_core]) / [dict get $start ng_core]}]
+    set repFingers [expr {double([dict get $start w_rep]) / [dict get $start ng_rep]}]
+    if {abs($coreFingers - $repFingers) > 1e-9} {
+        fail start.w_rep "replica finger width $repFingers um differs from the core's $coreFingers um"
+    }
+    return $spec
+}
+
+# Read and check a specification file
+proc ::oursq::spec::read {path} {
+    if {![file readable $path]} {
+        fail (file) "cannot read '$path'"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return [parse $text]
+}
