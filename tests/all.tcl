@@ -1,0 +1,78 @@
+# Unit test runner
+
+package require Tcl 8.6
+
+set testDir [file dirname [file normalize [info script]]]
+# Seconds before a hung test file is stopped and counted as failed
+set watchdog 600
+fconfigure stdout -buffering line
+
+# Order the quick files first
+set files {}
+foreach name {spec limits netlist benches design} {
+    set path [file join $testDir $name.test]
+    if {[file exists $path]} {
+        lappend files $path
+    }
+}
+foreach path [lsort [glob -nocomplain -directory $testDir *.test]] {
+    if {$path ni $files} {
+        lappend files $path
+    }
+}
+
+set passed 0
+set failed 0
+set skipped 0
+
+if {[auto_execok timeout] eq {}} {
+    puts "all: timeout is not installed"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
+foreach path $files {
+    set name [file tail $path]
+    puts "== $name"
+
+    # Run each file in a child so that a crash stays in its own file
+    set channel [open |[list timeout $watchdog [info nameofexecutable] $path 2>@1] r]
+    set summary {}
+    while {[gets $channel line] >= 0} {
+        puts $line
+        if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> total pass skip fail]} {
+            set summary [list $pass $skip $fail]
+        }
+    }
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+
+    # Count a file that stopped early as one more failure
+    if {$summary eq {}} {
+        puts "== $name: no summary, exit status $status"
+        incr failed
+        continue
+    }
+    lassign $summary pass skip fail
+    incr passed $pass
+    incr skipped $skip
+    incr failed $fail
+    if {$status == 124} {
+        puts "== $name: stopped after $watchdog s"
+        incr failed
+    } elseif {$status != 0 && $fail == 0} {
+        puts "== $name: exit status $status"
+        incr failed
+    }
+    puts "== $name: $pass passed, $fail failed"
+}
+
+set last "$passed passed, $failed failed"
+if {$skipped > 0} {
+    append last ", $skipped skipped"
+}
+puts $last
+exit [expr {$failed > 0}]

@@ -1,0 +1,12 @@
+* Multiplier stub for the ac bench, one pole at 3 GHz
+* The pole lies past the 1 GHz end of the sweep, so the output never falls by 3 dB.
+.subckt multiplier v1 v1b v2 v2b out iref vcm1 vcm2 vdd vss
+Evcm1 vcm1 vss vdd vss 0.666667
+Evcm2 vcm2 vss vdd vss 0.333333
+Rref iref vss 100k
+Rquiet vdd vss 10k
+Gin vss pole v2b v2 1m
+Rpole pole vss 1k
+Cpole pole vss 53.052f
+Gout vss out pole vss 100u
+.ends multiplier

@@ -1,0 +1,136 @@
+# Unit test helpers
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+# Report each test as it ends
+fconfigure stdout -buffering line
+configure -verbose {pass body error skip} {*}$::argv
+
+namespace eval ::helpers {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases]
+    # Seconds before a hung ngspice or signoff run is stopped and its test fails
+    variable watchdog 300
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# Run the kit with one thread
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set ::env(PDK) ihp-sg13g2
+set ::env(OMP_NUM_THREADS) 1
+
+source [file join $::helpers::root tool spec.tcl]
+source [file join $::helpers::root tool netlist.tcl]
+
+proc ::helpers::readText {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::helpers::writeText {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Fail early on an input that make has not built
+proc ::helpers::require {path} {
+    if {![file readable $path]} {
+        error "missing [file tail $path], run make netlists first"
+    }
+    return $path
+}
+
+proc ::helpers::spec {} {
+    variable root
+    return [::oursq::spec::read [file join $root spec multiplier.tcl]]
+}
+
+# Read the bench levels that the netlist writer left in build/cells
+proc ::helpers::benchParams {} {
+    variable root
+    set path [require [file join $root build cells bench_params.spice]]
+    set values {}
+    foreach line [split [readText $path] \n] {
+        if {![string match -nocase .param* $line]} continue
+        foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# Make an empty run folder under build/tests
+proc ::helpers::runFolder {name} {
+    variable root
+    set folder [file join $root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Run an external tool and return its exit status and output
+proc ::helpers::run {folder logName args} {
+    variable watchdog
+    foreach tool [list timeout [lindex $args 0]] {
+        if {[auto_execok $tool] eq {}} {
+            error "$tool is not installed"
+        }
+    }
+    set log [file join $folder $logName]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec timeout $watchdog {*}$args >& $log} message options]
+    cd $here
+    set status 0
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "[lindex $args 0] did not run: $message"
+        }
+        set status [lindex $code 2]
+    }
+    if {$status == 124} {
+        error "[lindex $args 0] stopped after $watchdog s in $folder"
+    }
+    return [dict create status $status log [readText $log]]
+}
+
+# Run one deck in its folder beside a copy of the kit's .spiceinit
+proc ::helpers::ngspice {folder deck} {
+    set init [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
+    writeText [file join $folder .spiceinit] "[readText $init]\nset num_threads=1\n"
+    puts "  ngspice [file tail $folder]/$deck"
+    return [run $folder run.log ngspice -b $deck]
+}
+
+# Return the value printed as "name = number", or nothing
+proc ::helpers::figure {log name} {
+    variable number
+    if {[regexp -line "^\\s*$name\\s*=\\s*($number)\\s*\$" $log -> value]} {
+        return $value
+    }
+    return {}
+}
+
+proc ::helpers::errors {log} {
+    return [regexp -all -inline -line -nocase {^\s*error\y.*$} $log]
+}
+
+# Compare a figure with its expected value, in percent
+proc ::helpers::near {value expected percent} {
+    if {$value eq {}} {
+        return "no figure"
+    }
+    set error [expr {100.0 * abs($value - $expected) / abs($expected)}]
+    if {$error <= $percent} {
+        return "within $percent %"
+    }
+    return [format "%g against %g, off by %.3g %%" $value $expected $error]
+}

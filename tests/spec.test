@@ -1,0 +1,215 @@
+# Specification reader tests
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set specPath [file join $::helpers::root spec multiplier.tcl]
+
+# Check a variant of the real specification
+proc outcome {spec} {
+    if {[catch {::oursq::spec::parse $spec} message]} {
+        return $message
+    }
+    return ok
+}
+
+# Apply path and value pairs to the real specification
+proc variant {changes} {
+    set spec [::oursq::spec::read $::specPath]
+    foreach {path value} $changes {
+        dict set spec {*}$path $value
+    }
+    return $spec
+}
+
+proc without {path} {
+    set spec [::oursq::spec::read $::specPath]
+    dict unset spec {*}$path
+    return $spec
+}
+
+# Real file
+test spec-real-file {the project specification reads} -body {
+    set spec [::oursq::spec::read $specPath]
+    list [dict get $spec kit] [dict get $spec cell] [dict size [dict get $spec corners]]
+} -result {ihp-sg13g2 multiplier 15}
+
+test spec-comments {whole-line comments are dropped, also inside a block} -body {
+    set text [::helpers::readText $specPath]
+    set text [string map [list "load \{" "load \{\n    # return level\n"] $text]
+    dict get [::oursq::spec::parse $text] load vref
+} -result 1.15
+
+test spec-errorcode {an error carries the key in its error code} -body {
+    catch {::oursq::spec::parse [variant {vdd abc}]} message options
+    dict get $options -errorcode
+} -result {OURSQ SPEC vdd}
+
+# Missing keys
+foreach key {kit cell vdd corners load fullscale margins iref limits start} {
+    test spec-missing-$key "a specification without $key fails" -body {
+        outcome [without $key]
+    } -result "spec: key $key: missing"
+}
+
+foreach {block names} {
+    load {r c vref}
+    fullscale {v1d v2d}
+    margins {inversion saturation on}
+    corners.tt_27 {process temp}
+    start {l_core w_core ng_core w_rep ng_rep l_mirror w_mirror ng_mirror l_bias
+        w_bias_d ng_bias_d w_bias_1 ng_bias_1 w_bias_2 ng_bias_2 x y}
+} {
+    foreach name $names {
+        test spec-missing-$block.$name "a specification without $block.$name fails" -body {
+            outcome [without [concat [split $block .] $name]]
+        } -result "spec: key $block.$name: missing"
+    }
+}
+
+# Unknown keys and garbled values
+test spec-unknown-key {an unknown top-level key fails} -body {
+    outcome [variant {extra 1}]
+} -result {spec: key extra: unknown key}
+
+test spec-unknown-start-key {an unknown start key fails} -body {
+    outcome [variant {{start w_extra} 1}]
+} -result {spec: key start.w_extra: unknown key}
+
+test spec-unknown-kit {an unknown kit fails} -body {
+    outcome [variant {kit nokit}]
+} -match glob -result {spec: key kit: *nokit*}
+
+test spec-garbled-vdd {a garbled supply fails} -body {
+    outcome [variant {vdd abc}]
+} -match glob -result {spec: key vdd: *abc*}
+
+test spec-garbled-iref {a value with a unit suffix fails} -body {
+    outcome [variant {iref 4.3u}]
+} -match glob -result {spec: key iref: *4.3u*}
+
+test spec-garbled-fingers {a fractional finger count fails} -body {
+    outcome [variant {{start ng_core} 2.5}]
+} -match glob -result {spec: key start.ng_core: *}
+
+test spec-garbled-limit {a garbled limit fails} -body {
+    outcome [variant {{limits thd max} one}]
+} -match glob -result {spec: key limits.thd.max: *}
+
+test spec-unknown-bound {a limit bound other than min and max fails} -body {
+    outcome [variant {{limits thd typ} 0.5}]
+} -match glob -result {spec: key limits.thd.typ: *}
+
+test spec-empty-limit {a limit row without a bound fails} -body {
+    outcome [variant {{limits thd} {}}]
+} -match glob -result {spec: key limits.thd: *}
+
+test spec-cell-name {a cell name that is no identifier fails} -body {
+    outcome [variant {cell 9cell}]
+} -match glob -result {spec: key cell: *}
+
+test spec-no-corner {an empty corner table fails} -body {
+    outcome [variant {corners {}}]
+} -match glob -result {spec: key corners: *}
+
+test spec-unknown-process {an unknown process corner fails} -body {
+    outcome [variant {{corners tt_27 process} xx}]
+} -match glob -result {spec: key corners.tt_27.process: *}
+
+# Text and file errors
+test spec-not-dict {a text that is not a dict fails} -body {
+    outcome "kit ihp-sg13g2 cell"
+} -match glob -result {spec: key (file): *}
+
+test spec-unbalanced {a text with an open brace fails} -body {
+    outcome "kit ihp-sg13g2\nstart \{l_core 2.75\n"
+} -match glob -result {spec: key (file): *}
+
+test spec-missing-file {a missing file fails} -body {
+    set path [file join [::helpers::runFolder spec] absent.tcl]
+    catch {::oursq::spec::read $path} message
+    set message
+} -match glob -result {spec: key (file): cannot read *absent.tcl*}
+
+# Bounds, each as a pair just inside and just past
+# Each row gives the key, the value inside, the value past, and other changes
+# that keep the variant consistent.
+set bounds {
+    vdd                 0.1     0.099   {{load vref} 0.05 {fullscale v1d} 0.05 {fullscale v2d} 0.05 {start x} 0.05 {start y} 0.05}
+    vdd                 5.0     5.01    {}
+    corners.tt_27.temp  -55     -55.1   {}
+    corners.tt_27.temp  175     175.1   {}
+    load.r              1e-3    0.99e-3 {}
+    load.c              0       -1e-15  {}
+    load.vref           0       -0.001  {}
+    load.vref           3.3     3.301   {}
+    fullscale.v1d       1e-3    0.9e-3  {}
+    fullscale.v1d       3.3     3.301   {}
+    fullscale.v2d       1e-3    0.9e-3  {}
+    fullscale.v2d       3.3     3.301   {}
+    margins.inversion   0       -0.001  {}
+    margins.inversion   1.0     1.001   {}
+    margins.saturation  0       -0.001  {}
+    margins.saturation  1.0     1.001   {}
+    margins.on          0       -0.001  {}
+    margins.on          1.0     1.001   {}
+    iref                1e-9    0.99e-9 {}
+    iref                1e-3    1.01e-3 {}
+    start.l_core        0.4     0.39    {}
+    start.l_core        10      10.01   {}
+    start.l_mirror      0.45    0.44    {}
+    start.l_mirror      10      10.01   {}
+    start.l_bias        0.45    0.44    {}
+    start.l_bias        10      10.01   {}
+    start.x             0.01    0.009   {}
+    start.x             3.3     3.301   {}
+    start.y             0.01    0.009   {}
+    start.y             3.3     3.301   {}
+    start.ng_core       4       0       {}
+    start.ng_rep        1       0       {}
+    start.ng_mirror     8       0       {}
+    start.ng_bias_d     4       0       {}
+    start.ng_bias_1     4       0       {}
+    start.ng_bias_2     7       0       {}
+}
+
+# Finger widths of 10 um and 0.3 um pass, 10.01 um and 0.29 um fail
+# The core and the replica must keep one finger width, so the replica follows
+# the core in the core rows.
+foreach {width fingers} {w_mirror 8 w_bias_d 4 w_bias_1 4 w_bias_2 7} {
+    foreach {inside past} {10 10.01 0.3 0.29} {
+        lappend bounds start.$width [format %.6g [expr {$inside * $fingers}]] \
+            [format %.6g [expr {$past * $fingers}]] {}
+    }
+}
+foreach {inside past} {10 10.01 0.3 0.29} {
+    lappend bounds start.w_core [format %.6g [expr {$inside * 4}]] [format %.6g [expr {$past * 4}]] \
+        [list {start w_rep} $inside]
+    lappend bounds start.w_rep $inside $past [list {start w_core} [format %.6g [expr {$inside * 4}]]]
+}
+
+set index 0
+foreach {key inside past others} $bounds {
+    incr index
+    set path [split $key .]
+    test spec-bound-$index-$key-$inside "$key = $inside passes" -body {
+        outcome [variant [concat $others [list $path $inside]]]
+    } -result ok
+    test spec-bound-$index-$key-$past "$key = $past fails" -body {
+        outcome [variant [concat $others [list $path $past]]]
+    } -match glob -result "spec: key $key: *"
+}
+
+# Replica finger width
+test spec-replica-equal {a replica of two core fingers passes} -body {
+    outcome [variant {{start w_rep} 17 {start ng_rep} 2}]
+} -result ok
+
+test spec-replica-unequal {a replica finger width unequal to the core's fails} -body {
+    outcome [variant {{start w_rep} 8.51}]
+} -match glob -result {spec: key start.w_rep: replica finger width *}
+
+test spec-replica-fingers {a replica finger count that changes its finger width fails} -body {
+    outcome [variant {{start ng_rep} 2}]
+} -match glob -result {spec: key start.w_rep: replica finger width *}
+
+cleanupTests
