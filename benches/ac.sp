@@ -1,5 +1,6 @@
 * Bandwidth from V2 to the output current
 .include $ROOT/build/cells/bench_params.spice
+* M2 wells at node X, which the extraction leaves out
 .include $ROOT/build/layout/wells.spice
 
 Vsup vdd 0 {vdd}
@@ -14,12 +15,6 @@ Ev1b v1b 0 vol='v(vcm1) - v(d1)/2'
 Ev2 v2 0 vol='v(vcm2) - v(d2)/2'
 Ev2b v2b 0 vol='v(vcm2) + v(d2)/2'
 
-* M2 wells at node X, left out by the extraction
-Xwella xdut.xa.x 0 ddnwpsub l={well_l} w={well_w}
-Xwellb xdut.xb.x 0 ddnwpsub l={well_l} w={well_w}
-Xwellc xdut.xc.x 0 ddnwpsub l={well_l} w={well_w}
-Xwelld xdut.xd.x 0 ddnwpsub l={well_l} w={well_w}
-
 * load to the return level
 Vsense out outl 0
 Rload outl vref {rload}
@@ -27,6 +22,24 @@ Cload outl vref {cload}
 Vref vref 0 {vref}
 
 .control
+* Refuse a well diode that hangs on no net
+op
+let nodex = 0
+let nodex = vecmin(v(xdut.xa.x))
+if vecmin(v(xdut.xb.x)) < nodex
+  let nodex = vecmin(v(xdut.xb.x))
+end
+if vecmin(v(xdut.xc.x)) < nodex
+  let nodex = vecmin(v(xdut.xc.x))
+end
+if vecmin(v(xdut.xd.x)) < nodex
+  let nodex = vecmin(v(xdut.xd.x))
+end
+if nodex < 1
+  echo "ac: node X sits at $&nodex V, so a well diode is on no net"
+  quit 1
+end
+
 ac dec 40 10k 1g
 let mag = abs(i(Vsense))
 let edge = mag[0]/sqrt(2)

@@ -187,21 +187,19 @@ foreach {inside past} {10 10.01 0.3 0.29} {
     lappend bounds start.w_rep $inside $past [list {start w_core} [format %.6g [expr {$inside * 4}]]]
 }
 
-set index 0
 foreach {key inside past others} $bounds {
-    incr index
     set path [split $key .]
-    test spec-bound-$index-$key-$inside "$key = $inside passes" -body {
+    test spec-bound-$key=$inside "$key = $inside passes" -body {
         outcome [variant [concat $others [list $path $inside]]]
     } -result ok
-    test spec-bound-$index-$key-$past "$key = $past fails" -body {
+    test spec-bound-$key=$past "$key = $past fails" -body {
         outcome [variant [concat $others [list $path $past]]]
     } -match glob -result "spec: key $key: *"
 }
 
 # Replica finger width
-test spec-replica-equal {a replica of two core fingers passes} -body {
-    outcome [variant {{start w_rep} 17 {start ng_rep} 2}]
+test spec-replica-equal {a replica that follows a new core finger width passes} -body {
+    outcome [variant {{start w_core} 36 {start w_rep} 9}]
 } -result ok
 
 test spec-replica-unequal {a replica finger width unequal to the core's fails} -body {
@@ -211,5 +209,41 @@ test spec-replica-unequal {a replica finger width unequal to the core's fails} -
 test spec-replica-fingers {a replica finger count that changes its finger width fails} -body {
     outcome [variant {{start ng_rep} 2}]
 } -match glob -result {spec: key start.w_rep: replica finger width *}
+
+
+# Numbers outside plain decimal form
+foreach {name value} {nan NaN inf Inf huge 1e400 hex 0x3} {
+    test spec-number-$name "a supply written as $value fails" -body {
+        outcome [variant [list vdd $value]]
+    } -match glob -result {spec: key vdd: expected a decimal number*}
+}
+
+test spec-count-octal {a finger count with a leading zero fails} -body {
+    outcome [variant {{start ng_core} 04}]
+} -match glob -result {spec: key start.ng_core: expected a whole number*}
+
+# Repeated and unknown keys in blocks
+test spec-repeated-top {a repeated top-level key fails} -body {
+    outcome "[::helpers::readText $specPath]\nvdd 3.0\n"
+} -result {spec: key vdd: repeated key}
+
+test spec-repeated-load {a repeated key inside the load fails} -body {
+    outcome [variant {load {r 1000 c 1e-12 vref 1.15 r 2000}}]
+} -result {spec: key load.r: repeated key}
+
+foreach {block key} {load rr fullscale v3d margins headroom corners.tt_27 vdd} {
+    test spec-unknown-$block-$key "an unknown key $key in $block fails" -body {
+        outcome [variant [list [concat [split $block .] $key] 1]]
+    } -result "spec: key $block.$key: unknown key"
+}
+
+# Bound order in a limit row
+test spec-limit-order-equal {a limit row with min equal to max passes} -body {
+    outcome [variant {{limits offset} {min 10 max 10}}]
+} -result ok
+
+test spec-limit-order-crossed {a limit row with min just above max fails} -body {
+    outcome [variant {{limits offset} {min 10.01 max 10}}]
+} -result {spec: key limits.offset: min 10.01 is above max 10}
 
 cleanupTests

@@ -19,8 +19,10 @@ proc ::oursq::spec::fail {key message} {
 }
 
 proc ::oursq::spec::number {key value {low {}} {high {}}} {
-    if {![string is double -strict $value]} {
-        fail $key "expected a number, got '$value'"
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || ![string is double -strict $value] || !($value == $value)
+            || abs($value) > 1e300} {
+        fail $key "expected a decimal number, got '$value'"
     }
     if {$low ne {} && $value < $low} {
         fail $key "$value is below $low"
@@ -32,17 +34,36 @@ proc ::oursq::spec::number {key value {low {}} {high {}}} {
 }
 
 proc ::oursq::spec::count {key value {low 1}} {
-    if {![string is integer -strict $value] || $value < $low} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value < $low} {
         fail $key "expected a whole number of at least $low, got '$value'"
     }
     return $value
 }
 
 proc ::oursq::spec::table {key value} {
-    if {[catch {dict size $value}]} {
+    if {[catch {dict size $value} size] || [llength $value] != 2 * $size} {
+        if {![catch {llength $value}] && [llength $value] % 2 == 0} {
+            set seen {}
+            set prefix [expr {$key eq "(file)" ? "" : "$key."}]
+            foreach {name item} $value {
+                if {$name in $seen} {
+                    fail $prefix$name "repeated key"
+                }
+                lappend seen $name
+            }
+        }
         fail $key "expected a dict, got '$value'"
     }
     return $value
+}
+
+# Refuse keys outside the allowed names
+proc ::oursq::spec::only {key dictionary names} {
+    foreach name [dict keys $dictionary] {
+        if {$name ni $names} {
+            fail $key.$name "unknown key"
+        }
+    }
 }
 
 proc ::oursq::spec::need {key dictionary names} {
@@ -66,9 +87,10 @@ proc ::oursq::spec::parse {text} {
         lappend lines $line
     }
     set spec [join $lines \n]
-    if {[catch {dict size $spec}]} {
+    if {[catch {llength $spec} length] || $length % 2 != 0} {
         fail (file) "the text is not a Tcl dict"
     }
+    set spec [table (file) $spec]
     foreach key $required {
         if {![dict exists $spec $key]} {
             fail $key "missing"
@@ -95,6 +117,7 @@ proc ::oursq::spec::parse {text} {
     dict for {name corner} $corners {
         table corners.$name $corner
         need corners.$name $corner {process temp}
+        only corners.$name $corner {process temp}
         if {[dict get $corner process] ni $processes} {
             fail corners.$name.process "unknown process '[dict get $corner process]'"
         }
@@ -103,18 +126,21 @@ proc ::oursq::spec::parse {text} {
 
     set load [table load [dict get $spec load]]
     need load $load {r c vref}
+    only load $load {r c vref}
     number load.r [dict get $load r] 1e-3
     number load.c [dict get $load c] 0
     number load.vref [dict get $load vref] 0 $vdd
 
     set fullscale [table fullscale [dict get $spec fullscale]]
     need fullscale $fullscale {v1d v2d}
+    only fullscale $fullscale {v1d v2d}
     foreach name {v1d v2d} {
         number fullscale.$name [dict get $fullscale $name] 1e-3 $vdd
     }
 
     set margins [table margins [dict get $spec margins]]
     need margins $margins {inversion saturation on}
+    only margins $margins {inversion saturation on}
     dict for {name value} $margins {
         number margins.$name $value 0 1.0
     }
@@ -133,6 +159,10 @@ proc ::oursq::spec::parse {text} {
             }
             number limits.$row.$bound $value
         }
+        if {[dict exists $bounds min] && [dict exists $bounds max]
+                && [dict get $bounds min] > [dict get $bounds max]} {
+            fail limits.$row "min [dict get $bounds min] is above max [dict get $bounds max]"
+        }
     }
 
     set start [table start [dict get $spec start]]
@@ -145,9 +175,9 @@ proc ::oursq::spec::parse {text} {
     foreach name {ng_core ng_rep ng_mirror ng_bias_d ng_bias_1 ng_bias_2} {
         count start.$name [dict get $start $name]
     }
-    foreach {width fingers low} {w_core ng_core 0.3 w_rep ng_rep 0.3 w_mirror ng_mirror 0.3 w_bias_d ng_bias_d 0.3 w_bias_1 ng_bias_1 0.3 w_bias_2 ng_bias_2 0.3} {
-        set finger [expr {double([number start.$width [dict get $start $width] 0.15]) / [dict get $start $fingers]}]
-        if {$finger < $low || $finger > 10.0} {
+    foreach {width fingers} {w_core ng_core w_rep ng_rep w_mirror ng_mirror w_bias_d ng_bias_d w_bias_1 ng_bias_1 w_bias_2 ng_bias_2} {
+        set finger [expr {double([number start.$width [dict get $start $width]]) / [dict get $start $fingers]}]
+        if {$finger < 0.3 || $finger > 10.0} {
             fail start.$width "finger width $finger um is outside 0.3 to 10 um"
         }
     }

@@ -9,4 +9,14 @@ Gin vss pole v2b v2 1m
 Rpole pole vss 1k
 Cpole pole vss 31.831p
 Gout vss out pole vss 100u
+Xa vdd vss node_x
+Xb vdd vss node_x
+Xc vdd vss node_x
+Xd vdd vss node_x
 .ends multiplier
+
+* Node X of each convertor at two thirds of vdd
+.subckt node_x vdd vss
+Rtop vdd x 10k
+Rbottom x vss 20k
+.ends node_x

@@ -1,0 +1,164 @@
+# Limit rows against the locked limits file
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set lockedPath [file join $::helpers::root signoff multiplier.limits.toml]
+
+# Read the tables of a limits file as a list of table name and fields
+# Only single-line values occur in a limits file, so anything else is garbled.
+proc readTables {path} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set tables {}
+    set table {}
+    set fields {}
+    set count 0
+    foreach line [split [::helpers::readText $path] \n] {
+        incr count
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} continue
+        if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> name]} {
+            if {$table ne {}} {
+                lappend tables $table $fields
+            }
+            set table $name
+            set fields {}
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*(#[^"]*)?$} $line -> key value]} {
+            error "limits: [file tail $path] line $count: garbled line '$line'"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
+            set value $text
+        } elseif {![regexp "^(?:$number|true|false|\\\[.*\\\]|\\{.*\\})\$" $value]} {
+            error "limits: [file tail $path] line $count: garbled value '$value'"
+        }
+        if {$key in {min max} && ![string is double -strict $value]} {
+            error "limits: [file tail $path] line $count: $key is no number: '$value'"
+        }
+        dict set fields $key $value
+    }
+    if {$table ne {}} {
+        lappend tables $table $fields
+    }
+    return $tables
+}
+
+# Collect the bounds of the [[spec]] rows by name
+proc lockedRows {path} {
+    set rows {}
+    foreach {table fields} [readTables $path] {
+        if {$table ne "spec"} continue
+        if {![dict exists $fields name]} {
+            error "limits: [file tail $path]: a spec row has no name"
+        }
+        set name [dict get $fields name]
+        set bounds [dict filter $fields key min max]
+        if {[dict exists $rows $name]} {
+            error "limits: row $name: repeated, once with {[dict get $rows $name]} and once with {$bounds}"
+        }
+        dict set rows $name $bounds
+    }
+    return $rows
+}
+
+# Fail unless every repeated limit equals its locked row
+proc compareLimits {limits path} {
+    set rows [lockedRows $path]
+    dict for {name bounds} $limits {
+        if {![dict exists $rows $name]} {
+            error "limits: row $name: not in [file tail $path]"
+        }
+        set locked [dict get $rows $name]
+        foreach bound {min max} {
+            set ours [expr {[dict exists $bounds $bound] ? [dict get $bounds $bound] : "none"}]
+            set theirs [expr {[dict exists $locked $bound] ? [dict get $locked $bound] : "none"}]
+            if {$ours eq "none" && $theirs eq "none"} continue
+            if {$ours eq "none" || $theirs eq "none" || $ours != $theirs} {
+                error "limits: row $name: $bound is $ours in the specification and $theirs in [file tail $path]"
+            }
+        }
+    }
+    return equal
+}
+
+proc caseResult {name} {
+    set limits {supply_current {max 400} bandwidth {min 5} offset {min -10 max 10}}
+    set path [file join $::helpers::cases $name]
+    catch {compareLimits $limits $path} message
+    return $message
+}
+
+# Project rows
+test limits-all-rows {every limit of the specification equals its locked row} -body {
+    compareLimits [dict get [::helpers::spec] limits] $lockedPath
+} -result equal
+
+dict for {name bounds} [dict get [::helpers::spec] limits] {
+    test limits-row-$name "limit row $name equals its locked row" -body {
+        compareLimits [list $name $bounds] $lockedPath
+    } -result equal
+}
+
+test limits-corners {the specification corners equal the locked corners} -body {
+    set spec [::helpers::spec]
+    set locked {}
+    foreach {table fields} [readTables $lockedPath] {
+        if {$table ne "corner"} continue
+        dict set locked [dict get $fields name] \
+            [list [dict get $fields process] [expr {double([dict get $fields temp])}] \
+                [expr {double([dict get $fields vdd])}]]
+    }
+    set ours {}
+    dict for {name corner} [dict get $spec corners] {
+        dict set ours $name [list [dict get $corner process] [expr {double([dict get $corner temp])}] \
+            [expr {double([dict get $spec vdd])}]]
+    }
+    expr {[lsort -stride 2 $ours] eq [lsort -stride 2 $locked] ? "equal" : "specification {$ours}, locked {$locked}"}
+} -result equal
+
+# Cases of the comparison
+test limits-case-match {an equal limits file passes} -body {
+    caseResult limits_match.toml
+} -result equal
+
+test limits-case-min-above {a locked minimum above the repeated one fails} -body {
+    caseResult limits_min_above.toml
+} -result {limits: row bandwidth: min is 5 in the specification and 5.5 in limits_min_above.toml}
+
+test limits-case-min-below {a locked minimum below the repeated one fails} -body {
+    caseResult limits_min_below.toml
+} -result {limits: row offset: min is -10 in the specification and -12 in limits_min_below.toml}
+
+test limits-case-max-above {a locked maximum above the repeated one fails} -body {
+    caseResult limits_max_above.toml
+} -result {limits: row supply_current: max is 400 in the specification and 410 in limits_max_above.toml}
+
+test limits-case-max-below {a locked maximum below the repeated one fails} -body {
+    caseResult limits_max_below.toml
+} -result {limits: row offset: max is 10 in the specification and 9.5 in limits_max_below.toml}
+
+test limits-case-bound-missing {a bound that only the specification gives fails} -body {
+    caseResult limits_bound_missing.toml
+} -result {limits: row offset: min is -10 in the specification and none in limits_bound_missing.toml}
+
+test limits-case-bound-extra {a bound that only the locked file gives fails} -body {
+    caseResult limits_bound_extra.toml
+} -result {limits: row bandwidth: max is none in the specification and 100 in limits_bound_extra.toml}
+
+test limits-case-row-missing {a row missing from the locked file fails} -body {
+    caseResult limits_row_missing.toml
+} -result {limits: row bandwidth: not in limits_row_missing.toml}
+
+test limits-case-repeated {a locked row repeated with another value fails} -body {
+    caseResult limits_repeated.toml
+} -match glob -result {limits: row offset: repeated, *max 10* *max 12*}
+
+test limits-case-garbled-line {a limits file with a line that is no key and value fails} -body {
+    caseResult limits_garbled_line.toml
+} -match glob -result {limits: limits_garbled_line.toml line 14: garbled line *}
+
+test limits-case-garbled-value {a limits file with a maximum that is no number fails} -body {
+    caseResult limits_garbled_value.toml
+} -match glob -result {limits: limits_garbled_value.toml line 14: garbled value *4o0*}
+
+cleanupTests

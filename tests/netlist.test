@@ -1,0 +1,241 @@
+# Netlist writer tests
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set cellDir [file join $::helpers::root cells]
+set cellNames {vi_convertor mirror bias multiplier}
+set kitDevices {sg13_hv_pmos sg13_hv_nmos}
+
+# Write the netlists once for the whole file
+proc built {} {
+    variable builtDir
+    if {![info exists builtDir]} {
+        set folder [::helpers::runFolder netlist/built]
+        ::oursq::netlist::write [::helpers::spec] $::cellDir $folder
+        set builtDir $folder
+    }
+    return $builtDir
+}
+
+proc builtText {cell} {
+    return [::helpers::readText [file join [built] $cell.spice]]
+}
+
+# Join continuation lines onto their instance lines
+proc statements {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[string match +* [string trimleft $line]] && [llength $out] > 0} {
+            lset out end "[lindex $out end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Values
+test netlist-values {lengths and widths take the micron suffix, counts stay whole} -body {
+    ::oursq::netlist::values {l_core 2.75 w_core 34 ng_core 4 x 0.32 y 0.53}
+} -result {l_core 2.75u w_core 34u ng_core 4}
+
+test netlist-convertor-numbers {the convertor devices carry the start geometry} -body {
+    set start [dict get [::helpers::spec] start]
+    set expected [format "w=%gu l=%gu ng=%d" [dict get $start w_core] [dict get $start l_core] \
+        [dict get $start ng_core]]
+    set found 0
+    foreach line [split [builtText vi_convertor] \n] {
+        if {[string match "XM*" $line] && [string first $expected $line] >= 0} {
+            incr found
+        }
+    }
+    return "$found of 3 with $expected"
+} -match glob -result {3 of 3 with w=*u l=*u ng=*}
+
+test netlist-every-parameter {every parameter of every cell is filled with its start value} -body {
+    set start [dict get [::helpers::spec] start]
+    set wrong {}
+    foreach cell $cellNames {
+        set template [split [::helpers::readText [file join $cellDir $cell.spice]] \n]
+        # Skip the header line that the writer adds
+        set lines [lrange [split [builtText $cell] \n] 1 end]
+        foreach source $template line $lines {
+            foreach {- key name} [regexp -all -inline {(\w+)=\{(\w+)\}} $source] {
+                if {![regexp "\\m$key=(\\S+)" $line -> value]} {
+                    lappend wrong "$cell: no $key in '$line'"
+                    continue
+                }
+                regsub {u$} $value {} value
+                if {![string is double -strict $value] || $value != [dict get $start $name]} {
+                    lappend wrong "$cell: $key=$value for $name [dict get $start $name]"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test netlist-no-braces {no built file keeps a brace} -body {
+    set left {}
+    foreach cell $cellNames {
+        if {[regexp {[{}]} [builtText $cell]]} {
+            lappend left $cell
+        }
+    }
+    set left
+} -result {}
+
+# Top file
+test netlist-top-subckts {the top file holds every subcircuit exactly once} -body {
+    set text [builtText multiplier]
+    set counts {}
+    foreach cell $cellNames {
+        lappend counts $cell [regexp -all -line -nocase "^\\.subckt\\s+$cell\\M" $text] \
+            [regexp -all -line -nocase "^\\.ends\\s+$cell\\M" $text]
+    }
+    set counts
+} -result {vi_convertor 1 1 mirror 1 1 bias 1 1 multiplier 1 1}
+
+test netlist-top-resolved {every instance in the top file names a subcircuit of the file or a kit device} -body {
+    set text [builtText multiplier]
+    set defined [concat $kitDevices [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $text]]
+    set unknown {}
+    foreach line [statements $text] {
+        if {![regexp -nocase {^\s*x} $line]} continue
+        set words {}
+        foreach word [lrange $line 1 end] {
+            if {[string first = $word] >= 0} break
+            lappend words $word
+        }
+        if {[lindex $words end] ni $defined} {
+            lappend unknown $line
+        }
+    }
+    set unknown
+} -result {}
+
+test netlist-no-multiplier {no instance in a built file carries m=} -body {
+    set found {}
+    foreach cell $cellNames {
+        foreach line [statements [builtText $cell]] {
+            if {[regexp -nocase {^\s*x} $line] && [regexp -nocase {\mm\s*=} $line]} {
+                lappend found "$cell: $line"
+            }
+        }
+    }
+    set found
+} -result {}
+
+test netlist-bench-params {the bench levels repeat the specification} -body {
+    set spec [::helpers::spec]
+    set line [::oursq::netlist::benchParams $spec]
+    set values {}
+    foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+        dict set values $name $value
+    }
+    set expected [list iref [dict get $spec iref] rload [dict get $spec load r] \
+        cload [dict get $spec load c] vref [dict get $spec load vref] \
+        v1fs [dict get $spec fullscale v1d] v2fs [dict get $spec fullscale v2d]]
+    set wrong {}
+    foreach {name value} $expected {
+        if {![dict exists $values $name] || [dict get $values $name] != $value} {
+            lappend wrong $name
+        }
+    }
+    list [string match .param* $line] $wrong
+} -result {1 {}}
+
+# Errors of fill and write
+test netlist-unknown-parameter {a parameter that the specification lacks fails} -body {
+    set path [file join $::helpers::cases cell_unknown_parameter.spice]
+    failure {::oursq::netlist::fill [::helpers::readText $path] \
+        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
+} -match glob -result {netlist: *cell_unknown_parameter.spice line 4: unknown parameter 'w_output'}
+
+test netlist-unbalanced-brace {an unclosed brace fails} -body {
+    set path [file join $::helpers::cases cell_unbalanced_brace.spice]
+    failure {::oursq::netlist::fill [::helpers::readText $path] \
+        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
+} -match glob -result {netlist: *cell_unbalanced_brace.spice line 4: unbalanced brace}
+
+test netlist-instance-m {m= on an instance line fails} -body {
+    set path [file join $::helpers::cases cell_instance_m.spice]
+    failure {::oursq::netlist::fill [::helpers::readText $path] \
+        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
+} -match glob -result {netlist: *cell_instance_m.spice line 3: m= on an instance*}
+
+test netlist-continued-m {m= on a continuation line fails} -body {
+    set path [file join $::helpers::cases cell_continued_m.spice]
+    failure {::oursq::netlist::fill [::helpers::readText $path] \
+        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
+} -match glob -result {netlist: *cell_continued_m.spice line 3: m= on an instance*}
+
+test netlist-comment-brace {a brace in a comment line is left alone} -body {
+    set path [file join $::helpers::cases cell_comment_brace.spice]
+    set text [::oursq::netlist::fill [::helpers::readText $path] \
+        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path]
+    lindex [split $text \n] 2
+} -result {XP1 a b vdd vdd sg13_hv_pmos w=34u l=2.75u ng=4}
+
+# Grid snap
+foreach {value text} {2.75 2.75u 2.7524 2.75u 2.7526 2.755u 8.5 8.5u 0.3 0.3u 10 10u} {
+    test netlist-micron-$value "a length of $value um is written as $text" -body {
+        ::oursq::netlist::micron $value
+    } -result $text
+}
+
+test netlist-write-bad-cell {write stops on a bad cell} -body {
+    set folder [::helpers::runFolder netlist/bad]
+    file mkdir [file join $folder cells]
+    foreach cell $cellNames {
+        file copy [file join $cellDir $cell.spice] [file join $folder cells]
+    }
+    file copy -force [file join $::helpers::cases cell_unknown_parameter.spice] \
+        [file join $folder cells mirror.spice]
+    failure {::oursq::netlist::write [::helpers::spec] [file join $folder cells] [file join $folder out]}
+} -match glob -result {netlist: *mirror.spice line 4: unknown parameter 'w_output'}
+
+test netlist-missing-cell {a missing cell file fails} -body {
+    set folder [::helpers::runFolder netlist/partial]
+    file mkdir [file join $folder cells]
+    foreach cell {vi_convertor mirror multiplier} {
+        file copy [file join $cellDir $cell.spice] [file join $folder cells]
+    }
+    failure {::oursq::netlist::write [::helpers::spec] [file join $folder cells] [file join $folder out]}
+} -match glob -result {netlist: cannot read '*bias.spice'}
+
+# Command line
+proc writer {folder args} {
+    set script [file join $::helpers::root tool netlist.tcl]
+    return [::helpers::run $folder writer.log [info nameofexecutable] $script {*}$args]
+}
+
+test netlist-command {the command line writes every cell and the bench levels} -body {
+    set folder [::helpers::runFolder netlist/command]
+    set run [writer $folder [file join $::helpers::root spec multiplier.tcl] $cellDir [file join $folder out]]
+    set files [lsort [glob -nocomplain -tails -directory [file join $folder out] *.spice]]
+    set params [::helpers::readText [file join $folder out bench_params.spice]]
+    list [dict get $run status] [string trim [dict get $run log]] $files \
+        [string first [::oursq::netlist::benchParams [::helpers::spec]] $params]
+} -match glob -result {0 {netlist: wrote 4 cells to *} {bench_params.spice bias.spice mirror.spice multiplier.spice vi_convertor.spice} [0-9]*}
+
+test netlist-command-missing-spec {the command line fails on a missing specification} -body {
+    set folder [::helpers::runFolder netlist/nospec]
+    set run [writer $folder [file join $folder absent.tcl] $cellDir [file join $folder out]]
+    list [dict get $run status] [string trim [dict get $run log]]
+} -match glob -result {1 {spec: key (file): cannot read *absent.tcl*}}
+
+test netlist-command-usage {the command line without arguments prints its usage} -body {
+    set folder [::helpers::runFolder netlist/usage]
+    set run [writer $folder]
+    list [dict get $run status] [string trim [dict get $run log]]
+} -match glob -result {2 {usage: *}}
+
+cleanupTests
