@@ -161,4 +161,12 @@ test limits-case-garbled-value {a limits file with a maximum that is no number f
     caseResult limits_garbled_value.toml
 } -match glob -result {limits: limits_garbled_value.toml line 14: garbled value *4o0*}
 
+# Full-scale inputs
+# The rows measured at full scale depend on these two values, and no locked
+# file gives them, so they are held at the 0.4 V of the plan's first probe.
+test limits-fullscale {both full-scale differences stay at 0.4 V} -body {
+    set fullscale [dict get [::helpers::spec] fullscale]
+    list [dict get $fullscale v1d] [dict get $fullscale v2d]
+} -result {0.4 0.4}
+
 cleanupTests

@@ -1,0 +1,925 @@
+# Layout generator for the four-quadrant multiplier (IHP SG13G2, thick-oxide devices).
+#
+# Run by Magic from build/layout (see the Makefile's layout rule):
+#   NETLIST=../cells/multiplier.spice magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/multiplier.tcl
+#
+# Every device's W, L and ng come from the netlist.  Devices are drawn with the
+# kit's Magic generator (sg13g2::sg13_hv_pmos / sg13_hv_nmos through
+# magic::gencell_makecell); this script places them in rows and routes them:
+#   metal1  device source/drain strips and gate bars (from the generator), tap rings
+#   metal2  short vertical stubs (gate stubs go up from the gate bar over the gate)
+#   metal3  horizontal tracks, one per net and row, laid over the row's devices
+#   metal4  vertical columns joining one net's tracks in different rows
+# Floorplan, bottom to top, inside a ptap ring at vss (ptap strips between the nMOS rows):
+#   b1, b2  bias nMOS (XND, XN1, XN2) in 2-finger units, the two rows point-symmetric
+#   n1, n2  mirror XMD/XMO interleaved in 2-finger units, point-symmetric
+#   x2      M2 quad halves A B C D XR3 D C B A, each in its own n-well with an ntap
+#           ring tied to its source (node x; XR3: mid)
+#   p1, p2  M3 quad + XR1 and M1 quad + XR2 (A B C D R D C B A) in one n-well at vdd,
+#           inside an ntap ring with a strip between the rows
+# Every row has 1-finger dummies at its ends (all terminals on the row's supply),
+# except x2.  The inputs' tracks lie between vss tracks.
+# Writes multiplier.mag, multiplier.gds (and the generator's cells) and
+# wells.spice into the working directory.  Any error leaves no GDS and exits 1.
+
+namespace eval lay {
+    variable G 0.005            ;# database grid (um)
+    variable tp 0.6             ;# metal3 track pitch
+    variable tw 0.3             ;# metal3 track / metal2 stub width
+    variable cp 0.8             ;# metal4 column pitch
+    variable cw 0.3             ;# metal4 column width
+    variable tapw 0.4           ;# tap (ring, strip) diffusion and metal1 width
+    variable inputs {v1 v1b v2 v2b}
+    variable shield vss
+    variable cells [dict create] ;# unit cell cache: key -> info
+    variable insts {}            ;# placed units (dicts)
+    variable taps {}             ;# horizontal tap bars: {net y x0 x1}
+}
+
+proc lay::note {msg} { puts stdout "multiplier.tcl: $msg" }
+
+proc lay::snap {v} {
+    variable G
+    return [expr {round($v / $G) * $G}]
+}
+proc lay::um {v} { return [format %.3fum [snap $v]] }
+
+proc lay::rect {layer x0 y0 x1 y1} {
+    if {$x1 < $x0} { set t $x0; set x0 $x1; set x1 $t }
+    if {$y1 < $y0} { set t $y0; set y0 $y1; set y1 $t }
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# Rectangle centred at (x, y) of width w and height h
+proc lay::crect {layer x y w h} {
+    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+}
+
+# ---------------------------------------------------------------- netlist
+
+proc lay::spice_um {v} {
+    # SPICE value (metres, with an optional scale suffix) to microns
+    set v [string tolower $v]
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $v -> num suf]} {
+        error "cannot read the value '$v'"
+    }
+    set scale [dict create "" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    set s ""
+    foreach k {meg f p n u m k g} {
+        if {[string match "${k}*" $suf]} { set s $k; break }
+    }
+    if {$suf ne "" && $s eq ""} { error "unknown scale in '$v'" }
+    return [expr {$num * [dict get $scale $s] * 1e6}]
+}
+
+proc lay::read_netlist {path} {
+    if {![file readable $path]} { error "netlist '$path' not found" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set lines {}
+    foreach raw [split $text "\n"] {
+        set l [string trim $raw]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        regsub {\s+[;$].*$} $l "" l
+        if {[string index $l 0] eq "+"} {
+            if {![llength $lines]} { error "continuation line with nothing to continue: $raw" }
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+            continue
+        }
+        lappend lines $l
+    }
+    set subckts [dict create]
+    set cur ""
+    foreach l $lines {
+        regsub -all {\s*=\s*} [string tolower $l] "=" l
+        set toks [regexp -all -inline {\S+} $l]
+        set t0 [lindex $toks 0]
+        if {$t0 eq ".subckt"} {
+            if {$cur ne ""} { error "nested .subckt: $l" }
+            set cur [lindex $toks 1]
+            set pins {}
+            foreach t [lrange $toks 2 end] {
+                if {[string first = $t] >= 0} { error "subckt parameters are not supported: $l" }
+                lappend pins $t
+            }
+            dict set subckts $cur [dict create pins $pins elems {}]
+        } elseif {$t0 eq ".ends"} {
+            if {$cur eq ""} { error ".ends without .subckt" }
+            set cur ""
+        } elseif {$t0 in {.end .global}} {
+        } elseif {[string index $t0 0] eq "."} {
+            error "unsupported netlist line: $l"
+        } elseif {$cur eq ""} {
+            error "element outside any subckt: $l"
+        } elseif {[string index $t0 0] eq "x"} {
+            set pos {}
+            set par [dict create]
+            foreach t [lrange $toks 1 end] {
+                if {[regexp {^([^=]+)=(.+)$} $t -> k v]} {
+                    dict set par $k $v
+                } else {
+                    if {[dict size $par]} { error "cannot parse the line: $l" }
+                    lappend pos $t
+                }
+            }
+            if {[llength $pos] < 2} { error "cannot parse the line: $l" }
+            set e [dict create name $t0 nets [lrange $pos 0 end-1] model [lindex $pos end] params $par]
+            dict with subckts $cur { lappend elems $e }
+        } else {
+            error "unknown device line (only subcircuit instances and sg13_hv_pmos/nmos are drawn): $l"
+        }
+    }
+    if {$cur ne ""} { error "missing .ends for $cur" }
+    return $subckts
+}
+
+# Flatten a subckt into devices: dict name model d g s b w l ng inst path
+proc lay::flatten {subckts cell netmap prefix} {
+    set devs {}
+    foreach e [dict get $subckts $cell elems] {
+        set model [dict get $e model]
+        set nets {}
+        foreach n [dict get $e nets] {
+            if {[dict exists $netmap $n]} {
+                lappend nets [dict get $netmap $n]
+            } else {
+                lappend nets "${prefix}${n}"
+            }
+        }
+        set name [dict get $e name]
+        if {[dict exists $subckts $model]} {
+            set pins [dict get $subckts $model pins]
+            if {[llength $pins] != [llength $nets]} {
+                error "instance $prefix$name of $model has [llength $nets] nets, the subckt [llength $pins] pins"
+            }
+            set m [dict create]
+            foreach p $pins n $nets { dict set m $p $n }
+            foreach d [flatten $subckts $model $m "${prefix}${name}."] {
+                if {[dict get $d inst] eq ""} { dict set d inst $name; dict set d sub $model }
+                lappend devs $d
+            }
+        } elseif {$model in {sg13_hv_pmos sg13_hv_nmos}} {
+            if {[llength $nets] != 4} { error "device $prefix$name has [llength $nets] nets, not 4" }
+            set p [dict get $e params]
+            foreach k [dict keys $p] {
+                if {$k ni {w l ng m}} { error "device $prefix$name: parameter '$k' is not supported" }
+            }
+            foreach k {w l} {
+                if {![dict exists $p $k]} { error "device $prefix$name has no $k" }
+            }
+            set ng 1
+            if {[dict exists $p ng]} { set ng [dict get $p ng] }
+            if {![string is integer -strict $ng] || $ng < 1} { error "device $prefix$name: bad ng '$ng'" }
+            if {[dict exists $p m] && [dict get $p m] ne "1"} { error "device $prefix$name: m other than 1 is not supported" }
+            lassign $nets d g s b
+            lappend devs [dict create name "${prefix}${name}" local $name model $model \
+                d $d g $g s $s b $b w [spice_um [dict get $p w]] l [spice_um [dict get $p l]] ng $ng \
+                inst "" sub $cell]
+        } else {
+            error "unknown device type '$model' in $prefix$name"
+        }
+    }
+    return $devs
+}
+
+# ---------------------------------------------------------------- unit cells
+
+# Read a saved .mag into layer -> list of rects in um
+proc lay::read_mag {path} {
+    variable G
+    set f [open $path]
+    set layer ""
+    set rects [dict create]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            if {$layer in {checkpaint properties labels}} continue
+            dict lappend rects $layer [list [expr {$a*$G}] [expr {$b*$G}] [expr {$c*$G}] [expr {$d*$G}]]
+        }
+        if {[string match "use *" $line]} { error "$path: unexpected subcell" }
+    }
+    close $f
+    return $rects
+}
+
+proc lay::bbox {rl} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach r $rl {
+        lassign $r a b c d
+        if {$a < $x0} {set x0 $a}
+        if {$b < $y0} {set y0 $b}
+        if {$c > $x1} {set x1 $c}
+        if {$d > $y1} {set y1 $d}
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc lay::layers {rects names} {
+    set out {}
+    foreach n $names {
+        if {[dict exists $rects $n]} { lappend out {*}[dict get $rects $n] }
+    }
+    return $out
+}
+
+# Group rects into columns by overlapping x range: list of {xc y0 y1 x0 x1}, sorted by x
+proc lay::columns {rl} {
+    set groups {}
+    foreach r [lsort -real -index 0 $rl] {
+        lassign $r a b c d
+        set done 0
+        for {set i 0} {$i < [llength $groups]} {incr i} {
+            lassign [lindex $groups $i] gx0 gy0 gx1 gy1
+            if {$a < $gx1 && $c > $gx0} {
+                lset groups $i [list [expr {min($a,$gx0)}] [expr {min($b,$gy0)}] [expr {max($c,$gx1)}] [expr {max($d,$gy1)}]]
+                set done 1
+                break
+            }
+        }
+        if {!$done} { lappend groups [list $a $b $c $d] }
+    }
+    set out {}
+    foreach g [lsort -real -index 0 $groups] {
+        lassign $g a b c d
+        lappend out [list [expr {($a+$c)/2.0}] $b $d $a $c]
+    }
+    return $out
+}
+
+# Make (or reuse) a generator cell and learn its terminal geometry
+proc lay::unit_cell {model wf l nf guard {yguard ""}} {
+    variable cells
+    set key [list $model $wf $l $nf $guard]
+    if {[dict exists $cells $key]} { return [dict get $cells $key] }
+    set extra {}
+    if {$yguard ne ""} { set extra [list set_y_to_guard $yguard] }
+    set name [magic::gencell_makecell sg13g2::$model w $wf l $l nf $nf m 1 \
+        guard $guard topc 0 botc 1 gate_ring 0 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 100 doports 0 full_metal 1 {*}$extra]
+    if {$name eq ""} { error "the kit's generator made no cell for $key" }
+    load $name
+    save $name
+    set r [read_mag $name.mag]
+    if {$model eq "sg13_hv_pmos"} {
+        set gl hvpmos; set dl hvpdiff; set cl hvpdiffc; set tl hvnsubdiffcont
+    } else {
+        set gl hvnmos; set dl hvndiff; set cl hvndiffc; set tl hvpsubdiffcont
+    }
+    set gates [columns [layers $r $gl]]
+    set sd [columns [layers $r $cl]]
+    if {[llength $gates] != $nf} { error "$name: [llength $gates] gates drawn, $nf expected" }
+    if {[llength $sd] != $nf + 1} { error "$name: [llength $sd] source/drain strips drawn, [expr {$nf+1}] expected" }
+    foreach g $gates {
+        lassign $g xc y0 y1 x0 x1
+        if {abs(($x1 - $x0) - $l) > 0.006 || abs(($y1 - $y0) - $wf) > 0.006} {
+            error "$name: gate [expr {$x1-$x0}] x [expr {$y1-$y0}] um, expected l $l w $wf"
+        }
+    }
+    set gbar [layers $r {metal2 via1}]
+    if {![llength $gbar]} { error "$name: no gate via" }
+    set info [dict create name $name model $model wf $wf l $l nf $nf guard $guard \
+        bbox [bbox [dict values $r]] \
+        diff [bbox [layers $r [list $gl $dl $cl]]] \
+        gates $gates sd $sd gbar [bbox $gbar]]
+    # bbox of everything
+    set all {}
+    dict for {k v} $r { lappend all {*}$v }
+    dict set info bbox [bbox $all]
+    if {[dict exists $r nwell]} { dict set info well [bbox [dict get $r nwell]] }
+    if {$guard} {
+        set tc [layers $r $tl]
+        if {![llength $tc]} { error "$name: no guard ring contacts" }
+        set top -1e9
+        foreach t $tc { if {[lindex $t 3] > $top} { set top [lindex $t 3]; set ring $t } }
+        dict set info ringtop $ring
+        # pSD.i1: the pSD that Magic writes stops 0.03 short of the n-tap, and must
+        # enclose the gate by 0.4: keep the ring's diffusion 0.5 off the gate's top end
+        set gtop [lindex [lindex $gates 0] 2]
+        set d0 [expr {[lindex $ring 1] - 0.07 - $gtop}]
+        if {$d0 < 0.5 - 0.001} {
+            if {$yguard ne ""} { error "$name: guard ring still [format %.3f $d0] um from the gate" }
+            # the generator's default distance to the guard ring is 0.22 um
+            set yg [expr {ceil((0.22 + 0.5 - $d0) * 100.0) / 100.0}]
+            cellname delete $name
+            file delete -force $name.mag
+            return [unit_cell $model $wf $l $nf $guard $yg]
+        }
+    }
+    dict set cells $key $info
+    return $info
+}
+
+# ---------------------------------------------------------------- placement
+
+# A unit: one generator cell drawing nf fingers of a device (or a dummy)
+proc lay::unit {dev nf {dummy ""}} {
+    # dev: device dict.  dummy: supply net for a dummy with dev's finger geometry
+    set wf [snap [expr {[dict get $dev w] / double([dict get $dev ng])}]]
+    set u [dict create dev [dict get $dev name] model [dict get $dev model] wf $wf \
+        l [snap [dict get $dev l]] nf $nf]
+    if {$dummy ne ""} {
+        dict set u dev "dummy"
+        dict set u d $dummy; dict set u g $dummy; dict set u s $dummy; dict set u b $dummy
+    } else {
+        foreach k {d g s b} { dict set u $k [dict get $dev $k] }
+    }
+    return $u
+}
+
+# Split a device into units of `per` fingers (the last one may be smaller)
+proc lay::split_dev {dev per} {
+    set ng [dict get $dev ng]
+    set out {}
+    while {$ng > 0} {
+        set n [expr {min($per, $ng)}]
+        lappend out [unit $dev $n]
+        incr ng -$n
+    }
+    return $out
+}
+
+# Two halves (for common centroid): ng/2 each, the first half larger if odd
+proc lay::halves {dev} {
+    set ng [dict get $dev ng]
+    if {$ng == 1} { return [list [unit $dev 1]] }
+    set a [expr {($ng + 1) / 2}]
+    return [list [unit $dev $a] [unit $dev [expr {$ng - $a}]]]
+}
+
+# Build a row: units placed left to right from x0 with their diffusion bottoms on y=0
+# (relative), guard = 1 for units in their own well.  Returns a row dict.
+proc lay::make_row {name units guard} {
+    variable tp
+    set placed {}
+    set x 0.0
+    foreach u $units {
+        set c [unit_cell [dict get $u model] [dict get $u wf] [dict get $u l] [dict get $u nf] $guard]
+        dict set u cell $c
+        dict set u guard $guard
+        lassign [dict get $c diff] dx0 dy0 dx1 dy1
+        if {$guard} {
+            lassign [dict get $c well] wx0 wy0 wx1 wy1
+            # well edge at x; offset maps local -> row coordinates
+            set ox [expr {$x - $wx0}]
+            set x [expr {$x + ($wx1 - $wx0) + 2.0}]   ;# NW.b1 1.8 between wells
+        } else {
+            set ox [expr {$x - $dx0}]
+            set x [expr {$x + ($dx1 - $dx0) + 0.6}]
+        }
+        dict set u ox [snap $ox]
+        dict set u oy [snap [expr {-$dy0}]]
+        lappend placed $u
+    }
+    # nets on this row and their track order
+    set nets {}
+    foreach u $placed {
+        set nf [dict get $u nf]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set n [expr {$k % 2 == 0 ? [dict get $u d] : [dict get $u s]}]
+            if {$n ni $nets} { lappend nets $n }
+        }
+        if {[dict get $u g] ni $nets} { lappend nets [dict get $u g] }
+    }
+    return [dict create name $name units $placed nets $nets guard $guard]
+}
+
+# Track order for a row: inputs between shield lines first (nearest the gate bars), then the rest
+proc lay::track_order {nets} {
+    variable inputs
+    variable shield
+    set ins {}
+    foreach n $nets { if {$n in $inputs} { lappend ins $n } }
+    set order {}
+    if {[llength $ins]} {
+        lappend order $shield
+        foreach n $ins { lappend order $n $shield }
+    }
+    foreach n $nets {
+        if {$n ni $inputs && !($n eq $shield && [llength $ins])} { lappend order $n }
+    }
+    return $order
+}
+
+# Geometry of a row relative to its diffusion line: tracks and extent
+proc lay::row_geometry {row} {
+    variable tp
+    variable tw
+    set gtop -1e9
+    set x0 1e9; set x1 -1e9; set y0 1e9; set y1 -1e9
+    foreach u [dict get $row units] {
+        set c [dict get $u cell]
+        set ox [dict get $u ox]; set oy [dict get $u oy]
+        lassign [dict get $c gbar] a b cc d
+        if {$d + $oy > $gtop} { set gtop [expr {$d + $oy}] }
+        lassign [dict get $c bbox] a b cc d
+        set x0 [expr {min($x0, $a + $ox)}]; set x1 [expr {max($x1, $cc + $ox)}]
+        set y0 [expr {min($y0, $b + $oy)}]; set y1 [expr {max($y1, $d + $oy)}]
+    }
+    set order [track_order [dict get $row nets]]
+    set ty [dict create]
+    set i 0
+    foreach n $order {
+        # the shield net may occur several times: keep a list per net
+        dict lappend ty $n [snap [expr {$gtop + 0.45 + $i * $tp}]]
+        incr i
+    }
+    set ttop [expr {$gtop + 0.45 + ($i - 1) * $tp + 0.45}]
+    set y1 [expr {max($y1, $ttop)}]
+    dict set row order $order
+    dict set row ty $ty
+    dict set row ext [list $x0 $y0 $x1 $y1]
+    return $row
+}
+
+# Place a row's units with the row's relative origin at (X, Y); fills in absolute geometry
+proc lay::place_row {row X Y} {
+    variable insts
+    set out {}
+    foreach u [dict get $row units] {
+        set c [dict get $u cell]
+        set ox [snap [expr {[dict get $u ox] + $X}]]
+        set oy [snap [expr {[dict get $u oy] + $Y}]]
+        lassign [dict get $c bbox] a b cc d
+        box values [um [expr {$a + $ox}]] [um [expr {$b + $oy}]] [um [expr {$a + $ox}]] [um [expr {$b + $oy}]]
+        set inst [getcell [dict get $c name]]
+        select cell $inst
+        lassign [box values] p q r s
+        if {abs($p - ($a + $ox)) > 0.003 || abs($q - ($b + $oy)) > 0.003} {
+            move to [um [expr {$a + $ox}]] [um [expr {$b + $oy}]]
+            select cell $inst
+            lassign [box values] p q r s
+        }
+        if {abs($p - ($a + $ox)) > 0.003 || abs($q - ($b + $oy)) > 0.003 ||
+            abs($r - ($cc + $ox)) > 0.003 || abs($s - ($d + $oy)) > 0.003} {
+            error "instance $inst landed at [box values], expected [expr {$a+$ox}] [expr {$b+$oy}] [expr {$cc+$ox}] [expr {$d+$oy}]"
+        }
+        select clear
+        dict set u gx $ox
+        dict set u gy $oy
+        dict set u inst $inst
+        lappend out $u
+        lappend insts $u
+    }
+    dict set row units $out
+    dict set row X $X
+    dict set row Y $Y
+    lassign [dict get $row ext] a b cc d
+    dict set row gext [list [expr {$a+$X}] [expr {$b+$Y}] [expr {$cc+$X}] [expr {$d+$Y}]]
+    set ty [dict create]
+    dict for {n ys} [dict get $row ty] {
+        foreach y $ys { dict lappend ty $n [snap [expr {$y + $Y}]] }
+    }
+    dict set row gty $ty
+    return $row
+}
+
+# ---------------------------------------------------------------- wiring
+
+# Connection points of a placed row: list of {net x kind ...}
+#   S/D:  via1 on the strip (at the track if it lies on the strip) + metal2 to the track
+#   gate: metal2 stub from the gate bar up over the first gate to the track
+proc lay::wire_row {row} {
+    variable tw
+    set pts [dict create]   ;# net -> list of x where it lands on its track
+    set ty [dict get $row gty]
+    foreach u [dict get $row units] {
+        set c [dict get $u cell]
+        set ox [dict get $u gx]; set oy [dict get $u gy]
+        set nf [dict get $u nf]
+        set l [dict get $u l]
+        # gate
+        set g [dict get $u g]
+        set gy [lindex [dict get $ty $g] 0]
+        lassign [lindex [dict get $c gates] 0] gxc
+        set gxc [expr {$gxc + $ox}]
+        lassign [dict get $c gbar] a b cc d
+        # stub must clear the source/drain pads: half pitch at least 0.51
+        if {($l + 0.38) / 2.0 < 0.51} { error "gate length $l too short for the gate stubs" }
+        rect metal2 [expr {$gxc - $tw/2}] [expr {$b + $oy}] [expr {$gxc + $tw/2}] [expr {$gy + 0.25}]
+        crect via2 $gxc $gy 0.2 0.2
+        dict lappend pts $g $gxc
+        # source / drain strips
+        set sdl [dict get $c sd]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set n [expr {$k % 2 == 0 ? [dict get $u d] : [dict get $u s]}]
+            lassign [lindex $sdl $k] xc sy0 sy1 sx0 sx1
+            set xc [expr {$xc + $ox}]
+            set sy0 [expr {$sy0 + $oy}]; set sy1 [expr {$sy1 + $oy}]
+            set y [lindex [dict get $ty $n] 0]
+            set vy [expr {min(max($y, $sy0 + 0.16), $sy1 - 0.16)}]
+            set vy [snap $vy]
+            crect metal1 $xc $vy 0.3 0.32
+            crect via1 $xc $vy 0.2 0.2
+            rect metal2 [expr {$xc - $tw/2}] [expr {min($vy,$y) - 0.25}] [expr {$xc + $tw/2}] [expr {max($vy,$y) + 0.25}]
+            crect via2 $xc $y 0.2 0.2
+            dict lappend pts $n $xc
+            # in its own well, the source ties the well's ring (bulk = source)
+            if {[dict get $u guard] && $k % 2 == 1} {
+                if {[dict get $u b] ne [dict get $u s]} { error "unit of [dict get $u dev]: bulk is not the source" }
+                lassign [dict get $c ringtop] ra rb rc rd
+                rect metal1 [expr {$xc - 0.15}] [expr {$sy1 - 0.2}] [expr {$xc + 0.15}] [expr {($rb + $rd)/2.0 + $oy}]
+            }
+        }
+    }
+    # tracks: from the first to the last landing point (columns extend them later)
+    set row_tracks {}
+    dict for {n ys} $ty {
+        foreach y $ys {
+            set xs {}
+            if {[dict exists $pts $n]} { set xs [dict get $pts $n] }
+            lappend row_tracks [list $n $y $xs]
+        }
+    }
+    dict set row tracks $row_tracks
+    return $row
+}
+
+# ---------------------------------------------------------------- taps
+
+# Horizontal or vertical tap bar (diffusion + contact + metal1) from (x0,y0) to (x1,y1), centre line
+proc lay::tapbar {kind x0 y0 x1 y1} {
+    variable tapw
+    if {$kind eq "n"} { set dl hvnsd; set cl hvnsc } else { set dl hvpsd; set cl hvpsc }
+    set h [expr {$tapw / 2.0}]
+    if {$y0 == $y1} {
+        rect $dl [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y0 + $h}]
+        rect $cl [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y0 + 0.08}]
+        rect metal1 [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y0 + $h}]
+    } else {
+        rect $dl [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x0 + $h}] [expr {$y1 + $h}]
+        rect $cl [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x0 + 0.08}] [expr {$y1 + 0.08}]
+        rect metal1 [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x0 + $h}] [expr {$y1 + $h}]
+    }
+}
+
+proc lay::ring {kind net x0 y0 x1 y1} {
+    variable taps
+    tapbar $kind $x0 $y0 $x1 $y0
+    tapbar $kind $x0 $y1 $x1 $y1
+    tapbar $kind $x0 $y0 $x0 $y1
+    tapbar $kind $x1 $y0 $x1 $y1
+    lappend taps [list $net $y0 $x0 $x1] [list $net $y1 $x0 $x1]
+}
+
+proc lay::strip {kind net x0 x1 y} {
+    variable taps
+    tapbar $kind $x0 $y $x1 $y
+    lappend taps [list $net $y $x0 $x1]
+}
+
+# ---------------------------------------------------------------- main
+
+proc lay::main {} {
+    variable insts
+    variable taps
+    variable tw
+    variable cp
+    variable cw
+    variable tapw
+    variable inputs
+    variable shield
+
+    if {![info exists ::env(NETLIST)]} { error "NETLIST is not set" }
+    set top multiplier
+    foreach f [list $top.gds $top.mag wells.spice] { file delete -force $f }
+    foreach f [glob -nocomplain sg13_hv_*.mag] { file delete -force $f }
+
+    set subckts [read_netlist $::env(NETLIST)]
+    if {![dict exists $subckts $top]} { error "no subckt $top in $::env(NETLIST)" }
+    set ports [dict get $subckts $top pins]
+    set m [dict create]
+    foreach p $ports { dict set m $p $p }
+    set devs [flatten $subckts $top $m ""]
+    note "[llength $devs] devices read from $::env(NETLIST)"
+    foreach n {vdd vss} { if {$n ni $ports} { error "port $n missing" } }
+
+    # index devices by instance and local name; check models and bulks
+    set D [dict create]
+    foreach d $devs {
+        dict set D [dict get $d inst] [dict get $d local] $d
+    }
+    set convs {}
+    foreach e [dict get $subckts $top elems] {
+        if {[dict get $e model] eq "vi_convertor"} { lappend convs [dict get $e name] }
+    }
+    if {[llength $convs] != 4} { error "[llength $convs] vi_convertor instances, 4 expected" }
+    set mir {}; set bia {}
+    foreach e [dict get $subckts $top elems] {
+        if {[dict get $e model] eq "mirror"} { lappend mir [dict get $e name] }
+        if {[dict get $e model] eq "bias"} { lappend bia [dict get $e name] }
+    }
+    if {[llength $mir] != 1 || [llength $bia] != 1} { error "one mirror and one bias instance expected" }
+    set mir [lindex $mir 0]; set bia [lindex $bia 0]
+    set used [dict create]
+    proc ::lay::get {D inst loc model used_var} {
+        upvar $used_var used
+        if {![dict exists $D $inst $loc]} { error "device $inst.$loc not in the netlist" }
+        set d [dict get $D $inst $loc]
+        if {[dict get $d model] ne $model} { error "device $inst.$loc is [dict get $d model], $model expected" }
+        dict set used [dict get $d name] 1
+        return $d
+    }
+    foreach c $convs {
+        foreach k {xm1 xm2 xm3} { set dv($c,$k) [get $D $c $k sg13_hv_pmos used] }
+        foreach k {xm1 xm3} {
+            if {[dict get $dv($c,$k) b] ne "vdd"} { error "$c.$k bulk is not vdd" }
+        }
+        if {[dict get $dv($c,xm2) b] ne [dict get $dv($c,xm2) s]} { error "$c.xm2 bulk is not its source" }
+    }
+    foreach k {xmd xmo} { set dv($k) [get $D $mir $k sg13_hv_nmos used] }
+    foreach k {xnd xn1 xn2} { set dv($k) [get $D $bia $k sg13_hv_nmos used] }
+    foreach k {xr1 xr2 xr3} { set dv($k) [get $D $bia $k sg13_hv_pmos used] }
+    foreach k {xmd xmo xnd xn1 xn2} {
+        if {[dict get $dv($k) b] ne "vss"} { error "$k bulk is not vss" }
+    }
+    foreach k {xr1 xr2} { if {[dict get $dv($k) b] ne "vdd"} { error "$k bulk is not vdd" } }
+    if {[dict get $dv(xr3) b] ne [dict get $dv(xr3) s]} { error "xr3 bulk is not its source" }
+    foreach d $devs {
+        if {![dict exists $used [dict get $d name]]} { error "device [dict get $d name] has no place in the layout" }
+    }
+
+    # ---- rows
+    # common centroid along a row: A B C D R D C B A (halves of each quad device)
+    proc ::lay::cc_row {convs dv key mid} {
+        upvar $dv d
+        set first {}; set second {}
+        foreach c $convs {
+            lassign [halves $d($c,$key)] h1 h2
+            lappend first $h1
+            if {$h2 ne ""} { set second [linsert $second 0 $h2] }
+        }
+        return [concat $first $mid $second]
+    }
+    set c0 [lindex $convs 0]
+    # core rows in the vdd well: M3 quad with XR1 in the middle, M1 quad with XR2
+    set p1 [cc_row $convs dv xm3 [list [unit $dv(xr1) [dict get $dv(xr1) ng]]]]
+    set p2 [cc_row $convs dv xm1 [list [unit $dv(xr2) [dict get $dv(xr2) ng]]]]
+    set p1 [concat [list [unit $dv($c0,xm3) 1 vdd]] $p1 [list [unit $dv($c0,xm3) 1 vdd]]]
+    set p2 [concat [list [unit $dv($c0,xm1) 1 vdd]] $p2 [list [unit $dv($c0,xm1) 1 vdd]]]
+    # M2 quad, each half in its own well, with XR3 (in its own well too) in the middle,
+    # right under the core array
+    set x2 [cc_row $convs dv xm2 [list [unit $dv(xr3) [dict get $dv(xr3) ng]]]]
+    # mirror: 2-finger units interleaved, two rows point-symmetric
+    set ua [split_dev $dv(xmd) 2]; set ub [split_dev $dv(xmo) 2]
+    set seq {}
+    foreach a $ua b $ub {
+        if {$a ne ""} { lappend seq $a }
+        if {$b ne ""} { lappend seq $b }
+    }
+    set h [expr {([llength $seq] + 1) / 2}]
+    set n1 [lrange $seq 0 [expr {$h - 1}]]
+    set n2 [lreverse [lrange $seq $h end]]
+    set n1 [concat [list [unit $dv(xmd) 1 vss]] $n1 [list [unit $dv(xmd) 1 vss]]]
+    set n2 [concat [list [unit $dv(xmd) 1 vss]] $n2 [list [unit $dv(xmd) 1 vss]]]
+    # bias nMOS: 2-finger units; each device's first half round robin in row b1 and its
+    # second half in row b2, mirrored, so that the two rows are point-symmetric
+    set r1 {}; set r2 {}
+    foreach k {xnd xn1 xn2} {
+        set L [split_dev $dv($k) 2]
+        set h [expr {([llength $L] + 1) / 2}]
+        lappend r1 [lrange $L 0 [expr {$h - 1}]]
+        lappend r2 [lrange $L $h end]
+    }
+    proc ::lay::round_robin {lists} {
+        set seq {}
+        for {set i 0} {1} {incr i} {
+            set more 0
+            foreach L $lists {
+                if {$i < [llength $L]} { lappend seq [lindex $L $i]; set more 1 }
+            }
+            if {!$more} break
+        }
+        return $seq
+    }
+    set b1 [round_robin $r1]
+    set b2 [lreverse [round_robin $r2]]
+    set b1 [concat [list [unit $dv(xnd) 1 vss]] $b1 [list [unit $dv(xnd) 1 vss]]]
+    set b2 [concat [list [unit $dv(xnd) 1 vss]] $b2 [list [unit $dv(xnd) 1 vss]]]
+
+    # make the top cell
+    load $top
+    box values 0 0 0 0
+
+    set R(b1) [row_geometry [make_row b1 $b1 0]]
+    set R(b2) [row_geometry [make_row b2 $b2 0]]
+    set R(n1) [row_geometry [make_row n1 $n1 0]]
+    set R(n2) [row_geometry [make_row n2 $n2 0]]
+    set R(x2) [row_geometry [make_row x2 $x2 1]]
+    set R(p1) [row_geometry [make_row p1 $p1 0]]
+    set R(p2) [row_geometry [make_row p2 $p2 0]]
+    load $top
+
+    # ---- floorplan, bottom to top:
+    #   outer ptap ring | b1 | strip | b2 | strip | n1 | strip | n2 | strip | x2 | nwell: ring p1 strip p2 ring | outer ring
+    set gap 0.7          ;# row extent to tap bar edge
+    set hw [expr {$tapw / 2.0}]
+    set xin 0.0          ;# left edge of the rows
+    set y 0.0
+    # outer ring bottom centre line
+    set oring_y0 [expr {$y - $gap - $hw}]
+    set order {b1 b2 n1 n2}
+    set stripys {}
+    foreach r $order {
+        lassign [dict get $R($r) ext] a b c d
+        set R($r) [place_row $R($r) [expr {$xin - $a}] [expr {$y - $b}]]
+        set y [expr {$y + ($d - $b)}]
+        # strip above
+        lappend stripys [expr {$y + $gap + $hw}]
+        set y [expr {$y + 2*$gap + $tapw}]
+    }
+    # M2 wells row
+    set y [expr {$y + 0.6}]
+    lassign [dict get $R(x2) ext] a b c d
+    set R(x2) [place_row $R(x2) [expr {$xin - $a}] [expr {$y - $b}]]
+    set y [expr {$y + ($d - $b)}]
+    # pMOS group: nwell edge 2.2 above the wells, ring 1.0 inside the nwell
+    set nw_y0 [expr {$y + 2.2}]
+    set pring_y0 [expr {$nw_y0 + 1.0 + $hw}]
+    set y [expr {$pring_y0 + $hw + 0.9}]
+    set pstrips {}
+    foreach r {p1 p2} {
+        lassign [dict get $R($r) ext] a b c d
+        set R($r) [place_row $R($r) [expr {$xin + 1.0 + $hw + 0.9 - $a}] [expr {$y - $b}]]
+        set y [expr {$y + ($d - $b)}]
+        if {$r ne "p2"} {
+            lappend pstrips [expr {$y + $gap + $hw}]
+            set y [expr {$y + 2*$gap + $tapw}]
+        }
+    }
+    set pring_y1 [expr {$y + 0.9 + $hw}]
+    set nw_y1 [expr {$pring_y1 + $hw + 1.0}]
+    # x extents
+    set xmax -1e9
+    foreach r {b1 b2 n1 n2 x2 p1 p2} {
+        lassign [dict get $R($r) gext] a b c d
+        set xmax [expr {max($xmax, $c)}]
+    }
+    set pxmax -1e9
+    foreach r {p1 p2} {
+        lassign [dict get $R($r) gext] a b c d
+        set pxmax [expr {max($pxmax, $c)}]
+    }
+    set pring_x0 [expr {$xin + 1.0 + $hw}]
+    set pring_x1 [expr {$pxmax + 0.9 + $hw}]
+    set nw_x0 [expr {$pring_x0 - $hw - 1.0}]
+    set nw_x1 [expr {$pring_x1 + $hw + 1.0}]
+    set xmax [expr {max($xmax, $nw_x1)}]
+    rect nwell $nw_x0 $nw_y0 $nw_x1 $nw_y1
+    ring n vdd $pring_x0 $pring_y0 $pring_x1 $pring_y1
+    foreach sy $pstrips { strip n vdd $pring_x0 $pring_x1 $sy }
+    # outer substrate ring
+    set oring_x0 [expr {$xin - $gap - $hw}]
+    set oring_x1 [expr {$xmax + $gap + $hw}]
+    set oring_y1 [expr {$nw_y1 + 1.0 + $hw}]
+    ring p vss $oring_x0 $oring_y0 $oring_x1 $oring_y1
+    foreach sy $stripys { strip p vss $oring_x0 $oring_x1 $sy }
+
+    foreach r {b1 b2 n1 n2 x2 p1 p2} {
+        set us {}
+        foreach u [dict get $R($r) units] { lappend us "[dict get $u dev]/[dict get $u nf]" }
+        note "row $r: units $us"
+        note "row $r: tracks from the gate bars up: [dict get $R($r) order]"
+    }
+
+    # ---- wires inside rows
+    set alltracks {}
+    foreach r {b1 b2 n1 n2 x2 p1 p2} {
+        set R($r) [wire_row $R($r)]
+        foreach t [dict get $R($r) tracks] { lappend alltracks [concat $t $r] }
+    }
+
+    # ---- columns: nets on tracks in more than one row, and the supplies (tap bars)
+    set rowsof [dict create]
+    foreach t $alltracks {
+        lassign $t n y xs r
+        if {![dict exists $rowsof $n] || $r ni [dict get $rowsof $n]} { dict lappend rowsof $n $r }
+    }
+    set colnets {}
+    foreach n [dict keys $rowsof] {
+        if {[llength [dict get $rowsof $n]] > 1 || $n in {vdd vss}} { lappend colnets $n }
+    }
+    # order: vss first, inputs flanked by vss, then the others
+    set corder [list $shield]
+    foreach n $colnets { if {$n in $inputs} { lappend corder $n $shield } }
+    foreach n $colnets { if {$n ni $inputs && $n ne $shield} { lappend corder $n } }
+    note "metal4 columns, left to right: $corder"
+    set colx [dict create]
+    set cx [expr {$xin + 1.0 + $hw + 1.5}]
+    foreach n $corder {
+        dict lappend colx $n [snap $cx]
+        set cx [expr {$cx + $cp}]
+    }
+    # tracks: span landing points, the net's columns and, for shields, the inputs they flank
+    set spans [dict create]
+    foreach t $alltracks {
+        lassign $t n y xs r
+        set xl $xs
+        if {[dict exists $colx $n]} { lappend xl {*}[dict get $colx $n] }
+        if {![llength $xl]} { continue }
+        dict set spans "$r $y" [list $n [tcl::mathfunc::min {*}$xl] [tcl::mathfunc::max {*}$xl] $r $y]
+    }
+    # shields cover the rows' input tracks
+    foreach r {b1 b2 n1 n2 x2 p1 p2} {
+        set lo 1e9; set hi -1e9
+        foreach key [dict keys $spans "$r *"] {
+            lassign [dict get $spans $key] n a b
+            if {$n in $inputs} { set lo [expr {min($lo,$a)}]; set hi [expr {max($hi,$b)}] }
+        }
+        if {$hi < $lo} continue
+        foreach key [dict keys $spans "$r *"] {
+            lassign [dict get $spans $key] n a b rr yy
+            if {$n eq $shield} {
+                dict set spans $key [list $n [expr {min($lo - 0.6,$a)}] [expr {max($hi + 0.6,$b)}] $rr $yy]
+            }
+        }
+    }
+    set colspan [dict create]
+    foreach key [dict keys $spans] {
+        lassign [dict get $spans $key] n a b r y
+        rect metal3 [expr {$a - 0.3}] [expr {$y - $tw/2}] [expr {$b + 0.3}] [expr {$y + $tw/2}]
+        if {[dict exists $colx $n]} {
+            foreach x [dict get $colx $n] {
+                crect via3 $x $y 0.2 0.2
+                dict lappend colspan $n $y
+            }
+        }
+    }
+    # supplies: via stacks where their columns cross their tap bars
+    foreach t $taps {
+        lassign $t n y a b
+        if {![dict exists $colx $n]} continue
+        foreach x [dict get $colx $n] {
+            if {$x < $a + 0.3 || $x > $b - 0.3} continue
+            crect metal1 $x $y 0.4 0.4
+            crect via1 $x $y 0.2 0.2
+            crect metal2 $x $y 0.3 0.5
+            crect via2 $x $y 0.2 0.2
+            crect metal3 $x $y 0.3 0.5
+            crect via3 $x $y 0.2 0.2
+            dict lappend colspan $n $y
+        }
+    }
+    dict for {n ys} $colspan {
+        set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
+        foreach x [dict get $colx $n] {
+            rect metal4 [expr {$x - $cw/2}] [expr {$lo - 0.25}] [expr {$x + $cw/2}] [expr {$hi + 0.25}]
+        }
+    }
+    # nets that still have a single landing point and no column need nothing more;
+    # check that every net with two or more rows got a column
+    dict for {n rs} $rowsof {
+        if {[llength $rs] > 1 && ![dict exists $colspan $n]} { error "net $n is not joined" }
+    }
+
+    # ---- port labels on the first metal3 track of each port
+    foreach p $ports {
+        set done 0
+        foreach key [lsort [dict keys $spans]] {
+            lassign [dict get $spans $key] n a b r y
+            if {$n eq $p} {
+                box values [um [expr {$a - 0.3}]] [um [expr {$y - $tw/2}]] [um [expr {$a + 0.2}]] [um [expr {$y + $tw/2}]]
+                label $p c metal3
+                select area label
+                port make
+                select clear
+                set done 1
+                break
+            }
+        }
+        if {!$done} { error "port $p has no track to label" }
+    }
+
+    # ---- wells.spice: the M2 wells, tied to each convertor's node x
+    set f [open wells.spice w]
+    puts $f "* Generated by layout/multiplier.tcl: drawn n-wells of the M2 devices (well to substrate), left out by Magic's extraction"
+    set i 0
+    foreach u [dict get $R(x2) units] {
+        set dn [dict get $u dev]
+        if {![regexp {^([^.]+)\.xm2$} $dn -> conv]} continue
+        incr i
+        lassign [dict get $u cell well] a b c d
+        set xnet [lindex [split [dict get $u s] .] end]
+        puts $f [format "XW%d xdut.%s.%s 0 ddnwpsub l=%.3fu w=%.3fu" $i $conv $xnet [expr {$d - $b}] [expr {$c - $a}]]
+    }
+    close $f
+
+    # ---- write
+    select top cell
+    lassign [box values] a b c d
+    note [format "size %.2f x %.2f um = %.0f um2" [expr {$c-$a}] [expr {$d-$b}] [expr {($c-$a)*($d-$b)}]]
+    select clear
+    writeall force
+    save $top
+    gds write $top.gds
+    note "wrote $top.mag, $top.gds and wells.spice"
+}
+
+if {[catch {lay::main} err]} {
+    puts stderr "multiplier.tcl: ERROR: $err"
+    puts stderr $::errorInfo
+    catch {file delete -force multiplier.gds}
+    exit 1
+}
+quit -noprompt
