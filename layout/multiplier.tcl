@@ -1,26 +1,4 @@
-# Layout generator for the four-quadrant multiplier (IHP SG13G2, thick-oxide devices).
-#
-# Run by Magic from build/layout (see the Makefile's layout rule):
-#   NETLIST=../cells/multiplier.spice magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/multiplier.tcl
-#
-# Every device's W, L and ng come from the netlist.  Devices are drawn with the
-# kit's Magic generator (sg13g2::sg13_hv_pmos / sg13_hv_nmos through
-# magic::gencell_makecell); this script places them in rows and routes them:
-#   metal1  device source/drain strips and gate bars (from the generator), tap rings
-#   metal2  short vertical stubs (gate stubs go up from the gate bar over the gate)
-#   metal3  horizontal tracks, one per net and row, laid over the row's devices
-#   metal4  vertical columns joining one net's tracks in different rows
-# Floorplan, bottom to top, inside a ptap ring at vss (ptap strips between the nMOS rows):
-#   b1, b2  bias nMOS (XND, XN1, XN2) in 2-finger units, the two rows point-symmetric
-#   n1, n2  mirror XMD/XMO interleaved in 2-finger units, point-symmetric
-#   x2      M2 quad halves A B C D XR3 D C B A, each in its own n-well with an ntap
-#           ring tied to its source (node x; XR3: mid)
-#   p1, p2  M3 quad + XR1 and M1 quad + XR2 (A B C D R D C B A) in one n-well at vdd,
-#           inside an ntap ring with a strip between the rows
-# Every row has 1-finger dummies at its ends (all terminals on the row's supply),
-# except x2.  The inputs' tracks lie between vss tracks.
-# Writes multiplier.mag, multiplier.gds (and the generator's cells) and
-# wells.spice into the working directory.  Any error leaves no GDS and exits 1.
+# Multiplier layout generator
 
 namespace eval lay {
     variable G 0.005            ;# database grid (um)

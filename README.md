@@ -27,6 +27,21 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, Netgen, KLayout, the IHP SG13G2 ki
 
 The Makefile sets `PDK=ihp-sg13g2` for ngspice and Magic, because the machine's default kit may be another one. While you design, `signoff sim signoff/multiplier.toml BENCH --schematic` runs one testbench on the schematic in seconds.
 
+## Layout
+
+The layout generator (layout/multiplier.tcl) runs in Magic and takes every device's W, L and finger count from build/cells/multiplier.spice, so a change of a size in the specification reaches the layout on the next `make`. Each device is drawn with the kit's Magic device generator and placed in rows, from the bottom up:
+
+| Row | Devices | Placement |
+|---|---|---|
+| b1, b2 | bias nMOS | two-finger units, the two rows point-symmetric |
+| n1, n2 | mirror diode and output device | two-finger units interleaved, the two rows point-symmetric |
+| x2 | M2 halves and the lower vcm2 replica | A B C D R D C B A, each unit in its own n-well tied to its source |
+| p1, p2 | M3 quad with the vcm1 replica, M1 quad with the upper vcm2 replica | A B C D R D C B A in one n-well at vdd |
+
+Rows b1 to n2 and p1, p2 end in one-finger dummies with every terminal on their supply. An ntap guard ring at vdd surrounds the pMOS array, and a ptap ring at vss surrounds the block. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks. All ports are labelled on metal3 in the top cell.
+
+The extraction gives no well capacitance, so the generator also writes build/layout/wells.spice with one instance of the kit's n-well diode (ddnwpsub) per drawn M2 well, sized from the drawn rectangle. The ac testbench includes it at node X of each convertor.
+
 ## Files
 
 | Path | Contents |
