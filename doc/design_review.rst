@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the multiplier was reviewed once before any design work, and a second set of cases was read from the plan and the specification later. This page lists each finding with the fix that the design carries and the test or run that covers it. Where a later part of the project will cover a finding, the part is named and its row stays in signoff/pending.
+The findings below come from the design review of the plan and from a second list of cases drawn from the plan and the specification. Each finding is listed with the fix that the design carries and the test or run that covers it. Where a later part of the project will cover a finding, the part is named and its row stays in signoff/pending.
 
 First review
 ------------

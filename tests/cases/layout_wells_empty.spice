@@ -1,0 +1,1 @@
+* Well diodes of a row with no M2 wells

@@ -1,0 +1,253 @@
+# Layout generator
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set generator [file join $::helpers::root layout multiplier.tcl]
+set reader [file join $::helpers::root tests layout_wells.py]
+set builtNetlist [file join $::helpers::root build cells multiplier.spice]
+# Largest difference in um between a stated and a drawn well side, one grid step
+set gridStep 0.005
+
+# Run the generator in its own folder as the Makefile does, with NETLIST unset when netlist is empty
+proc generate {name netlist} {
+    set folder [::helpers::runFolder layout/$name]
+    set magicrc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic ihp-sg13g2.magicrc]
+    unset -nocomplain ::env(NETLIST)
+    if {$netlist ne {}} {
+        set ::env(NETLIST) $netlist
+    }
+    puts "  magic layout/$name"
+    try {
+        set run [::helpers::run $folder magic.log magic -dnull -noconsole \
+            -rcfile $magicrc $::generator < /dev/null]
+    } finally {
+        unset -nocomplain ::env(NETLIST)
+    }
+    dict set run folder $folder
+    return $run
+}
+
+# Say how a run that should stop ended
+proc refusal {run} {
+    set drawn [file exists [file join [dict get $run folder] multiplier.gds]]
+    if {[dict get $run status] == 0 && $drawn} {
+        return "wrote multiplier.gds"
+    }
+    if {![regexp -line {ERROR:\s*(.*\S)} [dict get $run log] -> message]} {
+        return "stopped with no message"
+    }
+    return "stopped: $message"
+}
+
+# Run a KLayout Python script in a folder, under PYTHON_EXE or else klayout -zz
+proc klayoutScript {folder logName script path} {
+    if {[info exists ::env(PYTHON_EXE)] && [auto_execok $::env(PYTHON_EXE)] ne {}} {
+        set command [list $::env(PYTHON_EXE) $script $path]
+    } elseif {[auto_execok klayout] ne {}} {
+        set command [list klayout -zz -rd gds=$path -r $script]
+    } else {
+        error "neither PYTHON_EXE nor klayout is installed"
+    }
+    puts "  [file tail [lindex $command 0]] [file tail $script] [file tail $path]"
+    set run [::helpers::run $folder $logName {*}$command]
+    if {[dict get $run status] != 0} {
+        error "[file tail $script] exited with status [dict get $run status]: [dict get $run log]"
+    }
+    return [dict get $run log]
+}
+
+# Read the island lines of a listing as {width height area}
+proc islands {text} {
+    set number $::helpers::number
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^island\\s+$number\\s+$number\\s+($number)\\s+($number)\\s+($number)\\s*\$" \
+                $line -> width height area]} {
+            lappend found [list $width $height $area]
+        }
+    }
+    return $found
+}
+
+# Read the well lines of a wells.spice as {name node l w}
+proc wells {text} {
+    set number $::helpers::number
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "*"} continue
+        if {![regexp -nocase "^(XW\\w*)\\s+(\\S+)\\s+0\\s+ddnwpsub\\s+l=($number)u\\s+w=($number)u\$" \
+                $line -> name node l w] || $l <= 0 || $w <= 0} {
+            error "garbled well line: $line"
+        }
+        lappend found [list $name $node $l $w]
+    }
+    if {![llength $found]} {
+        error "no wells"
+    }
+    return $found
+}
+
+proc sameSide {drawn stated} {
+    return [expr {abs($drawn - $stated) <= $::gridStep + 1e-9}]
+}
+
+# Give each well a drawn island of its own of the stated size, then compare the total areas
+# Either orientation is accepted, because the diode model uses only the area and perimeter.
+proc compareWells {wellList islandList} {
+    set free $islandList
+    set stated 0.0
+    set drawn 0.0
+    foreach well $wellList {
+        lassign $well name node l w
+        set index 0
+        set found -1
+        foreach island $free {
+            lassign $island width height
+            if {([sameSide $width $w] && [sameSide $height $l]) ||
+                    ([sameSide $width $l] && [sameSide $height $w])} {
+                set found $index
+                break
+            }
+            incr index
+        }
+        if {$found < 0} {
+            error "$name ($node): no drawn n-well island of $l x $w um left"
+        }
+        set stated [expr {$stated + $l * $w}]
+        set drawn [expr {$drawn + [lindex $free $found 2]}]
+        set free [lreplace $free $found $found]
+    }
+    set off [expr {100.0 * abs($stated - $drawn) / $drawn}]
+    if {$off > 1.0} {
+        error [format "wells state %.3f um2, their drawn islands %.3f um2, off by %.2f %%" \
+            $stated $drawn $off]
+    }
+    return [format "%d wells on drawn islands, area off by %.3f %%" [llength $wellList] $off]
+}
+
+proc nodeCounts {wellList} {
+    set counts [dict create]
+    foreach well $wellList {
+        dict incr counts [lindex $well 1]
+    }
+    return [lsort -stride 2 $counts]
+}
+
+# Run the generator on the built netlist once, and list the wells and islands it drew
+# A failed run is kept too, so that the tests after it do not run Magic again.
+proc drawn {} {
+    variable drawnRun
+    if {![info exists drawnRun]} {
+        set drawnRun [catch {
+            set run [generate multiplier [::helpers::require $::builtNetlist]]
+            set folder [dict get $run folder]
+            foreach file {multiplier.gds wells.spice} {
+                if {![file exists [file join $folder $file]]} {
+                    error "the generator wrote no $file, exit status [dict get $run status]"
+                }
+            }
+            set listing [klayoutScript $folder wells.log $::reader multiplier.gds]
+            dict create folder $folder \
+                wells [::helpers::readText [file join $folder wells.spice]] \
+                islands [islands $listing]
+        } result]
+        lappend drawnRun $result
+    }
+    lassign $drawnRun failed result
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+proc caseText {name} {
+    return [::helpers::readText [file join $::helpers::cases $name]]
+}
+
+# Error paths
+test layout-missing-netlist {the generator stops on a netlist file that does not exist} -body {
+    refusal [generate missing-netlist [file join $::helpers::cases layout_absent.spice]]
+} -match regexp -result {^stopped: .*layout_absent\.spice.* not found}
+
+test layout-no-netlist {the generator stops when NETLIST is not set} -body {
+    refusal [generate no-netlist {}]
+} -match regexp -result {^stopped: .*NETLIST.* not set}
+
+test layout-unknown-device {the generator stops on a kit device that it does not draw} -body {
+    refusal [generate unknown-device [file join $::helpers::cases layout_unknown_device.spice]]
+} -match regexp -result {^stopped: .*sg13_lv_pmos}
+
+test layout-garbled-width {the generator stops on a device line with w=abc} -body {
+    refusal [generate garbled-width [file join $::helpers::cases layout_garbled_width.spice]]
+} -match regexp -result {^stopped: .*\mabc\M}
+
+# Island reader on a small layout
+set builder {
+import sys
+try:
+    import klayout.db as db
+except ImportError:
+    import pya as db
+path = globals().get("gds") or sys.argv[1]
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("top")
+unit = layout.create_cell("unit")
+well = layout.layer(31, 0)
+unit.shapes(well).insert(db.Box(0, 0, 8820, 11530))
+top.insert(db.CellInstArray(unit.cell_index(), db.Trans(0, 0)))
+top.insert(db.CellInstArray(unit.cell_index(), db.Trans(20000, 0)))
+top.shapes(well).insert(db.Box(0, 20000, 10000, 22000))
+top.shapes(well).insert(db.Box(0, 20000, 2000, 30000))
+top.shapes(layout.layer(31, 2)).insert(db.Box(40000, 0, 45000, 5000))
+top.shapes(layout.layer(1, 0)).insert(db.Box(40000, 20000, 45000, 25000))
+layout.write(path)
+}
+
+test layout-reader {the island reader flattens and merges the n-well and skips other layers} -body {
+    set folder [::helpers::runFolder layout/reader]
+    ::helpers::writeText [file join $folder build.py] $builder
+    klayoutScript $folder build.log build.py cells.gds
+    islands [klayoutScript $folder wells.log $::reader cells.gds]
+} -result {{8.8200 11.5300 101.694600} {10.0000 10.0000 36.000000} {8.8200 11.5300 101.694600}}
+
+# Well comparison on small cases
+test layout-compare-match {wells within one grid step of the drawn islands pass} -body {
+    compareWells [wells [caseText layout_wells_match.spice]] [islands [caseText layout_islands.txt]]
+} -match glob -result {4 wells on drawn islands, *}
+
+test layout-compare-wide {a well stated 2 % wider than drawn fails} -body {
+    compareWells [wells [caseText layout_wells_wide.spice]] [islands [caseText layout_islands.txt]]
+} -returnCodes error -match glob -result {XW2 (xdut.xb.x): no drawn n-well island of 11.530 x 8.996 um left}
+
+test layout-compare-extra {more wells than drawn islands of their size fails} -body {
+    compareWells [wells [caseText layout_wells_extra.spice]] [islands [caseText layout_islands.txt]]
+} -returnCodes error -match glob -result {XW5 (xdut.xd.x): no drawn n-well island *}
+
+test layout-compare-notched {a notch of 5 % in one drawn well puts the total area off by more than 1 %} -body {
+    compareWells [wells [caseText layout_wells_match.spice]] [islands [caseText layout_islands_notched.txt]]
+} -returnCodes error -match glob -result {wells state * um2, their drawn islands * um2, off by 1.2* %}
+
+test layout-compare-garbled {a garbled well line fails} -body {
+    wells [caseText layout_wells_garbled.spice]
+} -returnCodes error -result {garbled well line: XW3 xdut.xc.x 0 ddnwpsub l=11.530u w=abc}
+
+test layout-compare-empty {a wells file with no wells fails} -body {
+    list [catch {wells {}} message] $message \
+        [catch {wells [caseText layout_wells_empty.spice]} message] $message
+} -result {1 {no wells} 1 {no wells}}
+
+# Wells of the built netlist against the drawn layout
+test layout-wells-nodes {wells.spice gives exactly two wells to node x of each convertor} -body {
+    nodeCounts [wells [dict get [drawn] wells]]
+} -result {xdut.xa.x 2 xdut.xb.x 2 xdut.xc.x 2 xdut.xd.x 2}
+
+test layout-wells-drawn {every well in wells.spice has a drawn n-well island of its size} -body {
+    set layout [drawn]
+    set result [compareWells [wells [dict get $layout wells]] [dict get $layout islands]]
+    puts "  $result, [llength [dict get $layout islands]] islands in multiplier.gds"
+    set result
+} -match regexp -result {^\d+ wells on drawn islands, area off by }
+
+cleanupTests
