@@ -43,6 +43,8 @@ proc lay::spice_um {v} {
         error "cannot read the value '$v'"
     }
     set scale [dict create "" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    # Refuse mil, which SPICE reads as 25.4 um and a plain prefix match as milli
+    if {[string match mil* $suf]} { error "the unit mil in '$v' is not supported" }
     set s ""
     foreach k {meg f p n u m k g} {
         if {[string match "${k}*" $suf]} { set s $k; break }
@@ -151,9 +153,16 @@ proc lay::flatten {subckts cell netmap prefix} {
             if {[dict exists $p ng]} { set ng [dict get $p ng] }
             if {![string is integer -strict $ng] || $ng < 1} { error "device $prefix$name: bad ng '$ng'" }
             if {[dict exists $p m] && [dict get $p m] ne "1"} { error "device $prefix$name: m other than 1 is not supported" }
+            foreach k {w l} {
+                if {[catch {spice_um [dict get $p $k]} size]} {
+                    error "device $prefix$name: $k: $size"
+                }
+                if {$size <= 0} { error "device $prefix$name: $k=[dict get $p $k] is not positive" }
+                set sizes($k) $size
+            }
             lassign $nets d g s b
             lappend devs [dict create name "${prefix}${name}" local $name model $model \
-                d $d g $g s $s b $b w [spice_um [dict get $p w]] l [spice_um [dict get $p l]] ng $ng \
+                d $d g $g s $s b $b w $sizes(w) l $sizes(l) ng $ng \
                 inst "" sub $cell]
         } else {
             error "unknown device type '$model' in $prefix$name"
@@ -453,6 +462,23 @@ proc lay::place_row {row X Y} {
     return $row
 }
 
+# Input gate bars of a row, relative to the row: left edge of the first one and the
+# height range from the gate bars to the top shield track; empty if the row has no input
+proc lay::input_zone {row} {
+    variable inputs
+    variable shield
+    set first 1e9; set lo 1e9
+    foreach u [dict get $row units] {
+        if {[dict get $u g] ni $inputs} continue
+        lassign [dict get $u cell gbar] a b
+        set first [expr {min($first, $a + [dict get $u ox])}]
+        set lo [expr {min($lo, $b + [dict get $u oy])}]
+    }
+    if {$first == 1e9} { return {} }
+    set hi [expr {[tcl::mathfunc::max {*}[dict get $row ty $shield]] + 0.25}]
+    return [list $first $lo $hi]
+}
+
 # ---------------------------------------------------------------- wiring
 
 # Connection points of a placed row: list of {net x kind ...}
@@ -460,8 +486,13 @@ proc lay::place_row {row X Y} {
 #   gate: metal2 stub from the gate bar up over the first gate to the track
 proc lay::wire_row {row} {
     variable tw
+    variable inputs
+    variable shield
     set pts [dict create]   ;# net -> list of x where it lands on its track
     set ty [dict get $row gty]
+    set shields {}
+    set flanks {}
+    if {[dict exists $ty $shield]} { set shields [lsort -real [dict get $ty $shield]] }
     foreach u [dict get $row units] {
         set c [dict get $u cell]
         set ox [dict get $u gx]; set oy [dict get $u gy]
@@ -478,8 +509,17 @@ proc lay::wire_row {row} {
         rect metal2 [expr {$gxc - $tw/2}] [expr {$b + $oy}] [expr {$gxc + $tw/2}] [expr {$gy + 0.25}]
         crect via2 $gxc $gy 0.2 0.2
         dict lappend pts $g $gxc
-        # source / drain strips
         set sdl [dict get $c sd]
+        if {$g in $inputs} {
+            foreach line [shield_stub $u $gxc $gy $shields $ty] {
+                dict lappend pts $shield [lindex $line 0]
+                lappend flanks $line
+            }
+            foreach k {d s} {
+                if {[dict get $u $k] in $inputs} { error "unit of [dict get $u dev]: input [dict get $u $k] on a source or drain" }
+            }
+        }
+        # source / drain strips
         for {set k 0} {$k <= $nf} {incr k} {
             set n [expr {$k % 2 == 0 ? [dict get $u d] : [dict get $u s]}]
             lassign [lindex $sdl $k] xc sy0 sy1 sx0 sx1
@@ -501,6 +541,9 @@ proc lay::wire_row {row} {
             }
         }
     }
+    if {[llength $shields]} {
+        foreach x [separate_gates $row [lindex $shields 0] $flanks] { dict lappend pts $shield $x }
+    }
     # tracks: from the first to the last landing point (columns extend them later)
     set row_tracks {}
     dict for {n ys} $ty {
@@ -512,6 +555,88 @@ proc lay::wire_row {row} {
     }
     dict set row tracks $row_tracks
     return $row
+}
+
+# Shield an input's gate stub with a vss line on each side, from just above the gate bar
+# to the first shield track above the input's own track.  Returns the lines as {x y0 y1}.
+proc lay::shield_stub {u gxc gy shields ty} {
+    variable tw
+    set c [dict get $u cell]
+    set ox [dict get $u gx]; set oy [dict get $u gy]
+    set top ""
+    foreach y $shields { if {$y > $gy} { set top $y; break } }
+    if {$top eq ""} { error "no shield track above the input track of [dict get $u dev]" }
+    set y0 [expr {[lindex [dict get $c gbar] 3] + $oy + 0.25}]
+    set y1 [expr {$top + 0.12}]
+    # source/drain pads, as wire_row draws them
+    set pads {}
+    set k 0
+    foreach strip [dict get $c sd] {
+        lassign $strip xc sy0 sy1
+        set n [expr {$k % 2 == 0 ? [dict get $u d] : [dict get $u s]}]
+        set y [lindex [dict get $ty $n] 0]
+        set vy [expr {min(max($y, $sy0 + $oy + 0.16), $sy1 + $oy - 0.16)}]
+        lappend pads [list [expr {$xc + $ox}] [expr {min($vy, $y) - 0.25}] [expr {max($vy, $y) + 0.25}]]
+        incr k
+    }
+    set lines {}
+    foreach side {-1 1} {
+        set x [expr {$gxc + $side * ($tw + 0.25)}]
+        set clash 0
+        foreach pad $pads {
+            lassign $pad px py0 py1
+            if {abs($px - $x) - $tw < 0.21 && $py0 - $y1 < 0.21 && $y0 - $py1 < 0.21} { set clash 1 }
+        }
+        if {$clash} {
+            note "gate stub of [dict get $u dev]: no room for a shield line on one side"
+            continue
+        }
+        rect metal2 [expr {$x - $tw/2}] $y0 [expr {$x + $tw/2}] $y1
+        foreach y $shields {
+            if {$y - 0.15 >= $y0 && $y <= $top} { crect via2 $x $y 0.2 0.2 }
+        }
+        lappend lines [list $x $y0 $y1]
+    }
+    return $lines
+}
+
+# Put a vss line between the gate bars of neighbouring units where one of them is an input,
+# tied to the lowest shield track.  Returns the lines' x.
+proc lay::separate_gates {row y flanks} {
+    variable tw
+    variable inputs
+    set units [dict get $row units]
+    set xs {}
+    for {set i 1} {$i < [llength $units]} {incr i} {
+        set left [lindex $units $i-1]
+        set right [lindex $units $i]
+        set gl [dict get $left g]; set gr [dict get $right g]
+        if {$gl eq $gr || ($gl ni $inputs && $gr ni $inputs)} continue
+        lassign [dict get $left cell gbar] a0 b0 a1 b1
+        lassign [dict get $right cell gbar] c0 d0 c1 d1
+        set x0 [expr {$a1 + [dict get $left gx]}]
+        set x1 [expr {$c0 + [dict get $right gx]}]
+        if {$x1 - $x0 < $tw + 0.5} {
+            note "gate bars of [dict get $left dev] and [dict get $right dev] too close for a shield line"
+            continue
+        }
+        set x [snap [expr {($x0 + $x1) / 2.0}]]
+        set bottom [expr {min($b0 + [dict get $left gy], $d0 + [dict get $right gy])}]
+        set top [expr {$y + 0.25}]
+        rect metal2 [expr {$x - $tw/2}] $bottom [expr {$x + $tw/2}] $top
+        crect via2 $x $y 0.2 0.2
+        lappend xs $x
+        # join a stub's shield line that comes closer than the metal2 spacing (short gates)
+        foreach line $flanks {
+            lassign $line fx fy0 fy1
+            if {abs($fx - $x) - $tw >= 0.21 || $fy0 > $top + 0.21 || $fy1 < $bottom - 0.21} continue
+            set b0 [expr {max($bottom, $fy0)}]
+            set b1 [expr {min($top, $fy1)}]
+            if {$b1 - $b0 < 0.2} { error "shield line at x $fx cannot be joined to the one at x $x" }
+            rect metal2 [expr {min($x, $fx) - $tw/2}] $b0 [expr {max($x, $fx) + $tw/2}] $b1
+        }
+    }
+    return $xs
 }
 
 # ---------------------------------------------------------------- taps
@@ -637,8 +762,9 @@ proc lay::main {} {
     set p1 [concat [list [unit $dv($c0,xm3) 1 vdd]] $p1 [list [unit $dv($c0,xm3) 1 vdd]]]
     set p2 [concat [list [unit $dv($c0,xm1) 1 vdd]] $p2 [list [unit $dv($c0,xm1) 1 vdd]]]
     # M2 quad, each half in its own well, with XR3 (in its own well too) in the middle,
-    # right under the core array
+    # right under the core array; the end dummies sit in wells of their own at vdd
     set x2 [cc_row $convs dv xm2 [list [unit $dv(xr3) [dict get $dv(xr3) ng]]]]
+    set x2 [concat [list [unit $dv($c0,xm2) 1 vdd]] $x2 [list [unit $dv($c0,xm2) 1 vdd]]]
     # mirror: 2-finger units interleaved, two rows point-symmetric
     set ua [split_dev $dv(xmd) 2]; set ub [split_dev $dv(xmo) 2]
     set seq {}
@@ -689,11 +815,36 @@ proc lay::main {} {
     set R(p2) [row_geometry [make_row p2 $p2 0]]
     load $top
 
-    # ---- floorplan, bottom to top:
-    #   outer ptap ring | b1 | strip | b2 | strip | n1 | strip | n2 | strip | x2 | nwell: ring p1 strip p2 ring | outer ring
+    set rows {b1 b2 n1 n2 x2 p1 p2}
     set gap 0.7          ;# row extent to tap bar edge
     set hw [expr {$tapw / 2.0}]
     set xin 0.0          ;# left edge of the rows
+
+    # ---- metal4 columns: nets on tracks in more than one row, and the supplies (tap bars)
+    set rowsof [dict create]
+    foreach r $rows {
+        foreach n [dict get $R($r) order] {
+            if {![dict exists $rowsof $n] || $r ni [dict get $rowsof $n]} { dict lappend rowsof $n $r }
+        }
+    }
+    set colnets {}
+    foreach n [dict keys $rowsof] {
+        if {[llength [dict get $rowsof $n]] > 1 || $n in {vdd vss}} { lappend colnets $n }
+    }
+    # order: vss first, inputs flanked by vss, then the others
+    set corder [list $shield]
+    foreach n $colnets { if {$n in $inputs} { lappend corder $n $shield } }
+    foreach n $colnets { if {$n ni $inputs && $n ne $shield} { lappend corder $n } }
+    note "metal4 columns, left to right: $corder"
+    set colx [dict create]
+    set cx [expr {$xin + 1.0 + $hw + 1.5}]
+    foreach n $corder {
+        dict lappend colx $n [snap $cx]
+        set cx [expr {$cx + $cp}]
+    }
+
+    # ---- floorplan, bottom to top:
+    #   outer ptap ring | b1 | strip | b2 | strip | n1 | strip | n2 | strip | x2 | nwell: ring p1 strip p2 ring | outer ring
     set y 0.0
     # outer ring bottom centre line
     set oring_y0 [expr {$y - $gap - $hw}]
@@ -701,7 +852,7 @@ proc lay::main {} {
     set stripys {}
     foreach r $order {
         lassign [dict get $R($r) ext] a b c d
-        set R($r) [place_row $R($r) [expr {$xin - $a}] [expr {$y - $b}]]
+        set at($r) [list [expr {$xin - $a}] [expr {$y - $b}]]
         set y [expr {$y + ($d - $b)}]
         # strip above
         lappend stripys [expr {$y + $gap + $hw}]
@@ -710,7 +861,7 @@ proc lay::main {} {
     # M2 wells row
     set y [expr {$y + 0.6}]
     lassign [dict get $R(x2) ext] a b c d
-    set R(x2) [place_row $R(x2) [expr {$xin - $a}] [expr {$y - $b}]]
+    set at(x2) [list [expr {$xin - $a}] [expr {$y - $b}]]
     set y [expr {$y + ($d - $b)}]
     # pMOS group: nwell edge 2.2 above the wells, ring 1.0 inside the nwell
     set nw_y0 [expr {$y + 2.2}]
@@ -719,7 +870,7 @@ proc lay::main {} {
     set pstrips {}
     foreach r {p1 p2} {
         lassign [dict get $R($r) ext] a b c d
-        set R($r) [place_row $R($r) [expr {$xin + 1.0 + $hw + 0.9 - $a}] [expr {$y - $b}]]
+        set at($r) [list [expr {$xin + 1.0 + $hw + 0.9 - $a}] [expr {$y - $b}]]
         set y [expr {$y + ($d - $b)}]
         if {$r ne "p2"} {
             lappend pstrips [expr {$y + $gap + $hw}]
@@ -728,9 +879,46 @@ proc lay::main {} {
     }
     set pring_y1 [expr {$y + 0.9 + $hw}]
     set nw_y1 [expr {$pring_y1 + $hw + 1.0}]
+    set oring_y1 [expr {$nw_y1 + 1.0 + $hw}]
+
+    # Move the input rows right until no metal4 column that passes their gate stubs lies
+    # over an input unit.  Coupling from the x nodes, r and out would bypass the shields.
+    set reach [dict create vss [list $oring_y0 $oring_y1] vdd [list $pring_y0 $pring_y1]]
+    foreach r $rows {
+        lassign $at($r) X Y
+        dict for {n ys} [dict get $R($r) ty] {
+            foreach yy $ys { dict lappend reach $n [expr {$yy + $Y}] }
+        }
+    }
+    foreach group {x2 {p1 p2}} {
+        set shift 0.0
+        foreach r $group {
+            set zone [input_zone $R($r)]
+            if {![llength $zone]} continue
+            lassign $at($r) X Y
+            lassign $zone first lo hi
+            set clear -1e9
+            foreach n $corder {
+                set ys [dict get $reach $n]
+                if {[tcl::mathfunc::min {*}$ys] < $hi + $Y && [tcl::mathfunc::max {*}$ys] > $lo + $Y} {
+                    foreach x [dict get $colx $n] { set clear [expr {max($clear, $x + $cw/2 + 0.5)}] }
+                }
+            }
+            set shift [expr {max($shift, $clear - ($first + $X))}]
+        }
+        if {$shift > 0} {
+            set what [expr {[llength $group] > 1 ? "rows" : "row"}]
+            note [format "%s %s moved %.2f um right, clear of the metal4 columns" $what [join $group " and "] $shift]
+            foreach r $group { lset at($r) 0 [expr {[lindex $at($r) 0] + $shift}] }
+        }
+    }
+    foreach r $rows {
+        set R($r) [place_row $R($r) {*}$at($r)]
+    }
+
     # x extents
     set xmax -1e9
-    foreach r {b1 b2 n1 n2 x2 p1 p2} {
+    foreach r $rows {
         lassign [dict get $R($r) gext] a b c d
         set xmax [expr {max($xmax, $c)}]
     }
@@ -750,11 +938,10 @@ proc lay::main {} {
     # outer substrate ring
     set oring_x0 [expr {$xin - $gap - $hw}]
     set oring_x1 [expr {$xmax + $gap + $hw}]
-    set oring_y1 [expr {$nw_y1 + 1.0 + $hw}]
     ring p vss $oring_x0 $oring_y0 $oring_x1 $oring_y1
     foreach sy $stripys { strip p vss $oring_x0 $oring_x1 $sy }
 
-    foreach r {b1 b2 n1 n2 x2 p1 p2} {
+    foreach r $rows {
         set us {}
         foreach u [dict get $R($r) units] { lappend us "[dict get $u dev]/[dict get $u nf]" }
         note "row $r: units $us"
@@ -763,32 +950,12 @@ proc lay::main {} {
 
     # ---- wires inside rows
     set alltracks {}
-    foreach r {b1 b2 n1 n2 x2 p1 p2} {
+    foreach r $rows {
         set R($r) [wire_row $R($r)]
         foreach t [dict get $R($r) tracks] { lappend alltracks [concat $t $r] }
     }
 
-    # ---- columns: nets on tracks in more than one row, and the supplies (tap bars)
-    set rowsof [dict create]
-    foreach t $alltracks {
-        lassign $t n y xs r
-        if {![dict exists $rowsof $n] || $r ni [dict get $rowsof $n]} { dict lappend rowsof $n $r }
-    }
-    set colnets {}
-    foreach n [dict keys $rowsof] {
-        if {[llength [dict get $rowsof $n]] > 1 || $n in {vdd vss}} { lappend colnets $n }
-    }
-    # order: vss first, inputs flanked by vss, then the others
-    set corder [list $shield]
-    foreach n $colnets { if {$n in $inputs} { lappend corder $n $shield } }
-    foreach n $colnets { if {$n ni $inputs && $n ne $shield} { lappend corder $n } }
-    note "metal4 columns, left to right: $corder"
-    set colx [dict create]
-    set cx [expr {$xin + 1.0 + $hw + 1.5}]
-    foreach n $corder {
-        dict lappend colx $n [snap $cx]
-        set cx [expr {$cx + $cp}]
-    }
+    # ---- column landings
     # tracks: span landing points, the net's columns and, for shields, the inputs they flank
     set spans [dict create]
     foreach t $alltracks {
@@ -799,7 +966,7 @@ proc lay::main {} {
         dict set spans "$r $y" [list $n [tcl::mathfunc::min {*}$xl] [tcl::mathfunc::max {*}$xl] $r $y]
     }
     # shields cover the rows' input tracks
-    foreach r {b1 b2 n1 n2 x2 p1 p2} {
+    foreach r $rows {
         set lo 1e9; set hi -1e9
         foreach key [dict keys $spans "$r *"] {
             lassign [dict get $spans $key] n a b
@@ -897,7 +1064,10 @@ proc lay::main {} {
 if {[catch {lay::main} err]} {
     puts stderr "multiplier.tcl: ERROR: $err"
     puts stderr $::errorInfo
-    catch {file delete -force multiplier.gds}
+    # Leave no view that a later step could take for a good one
+    foreach view {multiplier.gds multiplier.mag wells.spice} {
+        catch {file delete -force $view}
+    }
     exit 1
 }
 quit -noprompt

@@ -180,7 +180,15 @@ test layout-unknown-device {the generator stops on a kit device that it does not
 
 test layout-garbled-width {the generator stops on a device line with w=abc} -body {
     refusal [generate garbled-width [file join $::helpers::cases layout_garbled_width.spice]]
-} -match regexp -result {^stopped: .*\mabc\M}
+} -match regexp -result {^stopped: .*xa\.xm1: w: .*\mabc\M}
+
+test layout-zero-width {the generator stops on a device with w=0u} -body {
+    refusal [generate zero-width [file join $::helpers::cases layout_zero_width.spice]]
+} -match regexp -result {^stopped: .*xa\.xm1: w=0u is not positive}
+
+test layout-mil-width {the generator refuses the unit mil} -body {
+    refusal [generate mil-width [file join $::helpers::cases layout_mil_width.spice]]
+} -match regexp -result {^stopped: .*xa\.xm1: w: the unit mil}
 
 # Island reader on a small layout
 set builder {

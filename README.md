@@ -38,7 +38,7 @@ The layout generator (layout/multiplier.tcl) runs in Magic and takes every devic
 | x2 | M2 halves and the lower vcm2 replica | A B C D R D C B A, each unit in its own n-well tied to its source |
 | p1, p2 | M3 quad with the vcm1 replica, M1 quad with the upper vcm2 replica | A B C D R D C B A in one n-well at vdd |
 
-Rows b1 to n2 and p1, p2 end in one-finger dummies with every terminal on their supply. An ntap guard ring at vdd surrounds the pMOS array, and a ptap ring at vss surrounds the block. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks. All ports are labelled on metal3 in the top cell.
+Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds the pMOS array, and a ptap ring at vss surrounds the block. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks, and their metal2 gate stubs have a vss line on each side. Rows that carry an input are placed so that no metal4 column passes over an input stub. All ports are labelled on metal3 in the top cell.
 
 The extraction gives no well capacitance, so the generator also writes build/layout/wells.spice with one instance of the kit's n-well diode (ddnwpsub) per drawn M2 well, sized from the drawn rectangle. The ac testbench includes it at node X of each convertor.
 
