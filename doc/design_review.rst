@@ -80,7 +80,7 @@ Second review
    * - 1
      - The M2 well capacitance loads node X but never reaches the ac testbench.
      - The layout generator writes one kit n-well diode (ddnwpsub) per drawn M2 well, and the ac testbench includes them at node X.
-     - The bandwidth row at every corner. At tt 27 C on the schematic the wells cost about 6 % of the bandwidth.
+     - The bandwidth row at every corner. At tt 27 C on the extracted netlist the wells lower the bandwidth from 6.83 to 6.44 MHz. The testbench refuses to print a figure when a well diode finds no node X (tests/benches.test), and tests/layout.test compares the diodes with the drawn wells.
    * - 2
      - The full-scale inputs and VREF are set in the project's specification file, so they could be eased while every locked limit stands.
      - Still open. The benches read 0.4 V for both full-scale values from the specification, and a project test holds them at 0.4 V, but only a locked file can fix them.
