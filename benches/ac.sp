@@ -43,7 +43,12 @@ end
 ac dec 40 10k 1g
 let mag = abs(i(Vsense))
 let edge = mag[0]/sqrt(2)
+let f3db_hz = -1
 meas ac f3db_hz when mag=$&edge fall=1
+if f3db_hz < 0
+  echo "ac: the output does not fall by 3 dB below 1 GHz"
+  quit 1
+end
 let f3db = f3db_hz/1e6
 echo "f3db_mhz = $&f3db"
 .endc

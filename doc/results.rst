@@ -115,7 +115,7 @@ Per corner
      - 6.11
      - 6.55
 
-The supply current is set by the replica currents and the signal term K(2V1d\ :sup:`2` + V2d\ :sup:`2`) at the full-scale grid corner, so it is highest where K is highest (fast pMOS at -40 C). Extraction leaves it within 0.1 uA. The bandwidth is set by the pole at node X. It falls with temperature because the mobility falls, and the wiring capacitance of the extracted netlist takes 6 to 9 % of it.
+The supply current is set by the replica currents and the signal term K(2V1d\ :sup:`2` + V2d\ :sup:`2`) at the full-scale grid corner, so it is highest where K is highest (fast pMOS at -40 C). Extraction moves it by 0.2 uA at most. The bandwidth is mostly set by the pole at node X. It falls with temperature because the mobility falls, and the wiring capacitance of the extracted netlist takes 6 to 9 % of it.
 
 At tt 27 C the extracted netlist gives 6.83 MHz without the well diodes and 6.44 MHz with them, so the M2 wells cost about 6 % of the bandwidth (`signoff sim signoff/multiplier.toml ac --corner tt_27` on the same clone, and the same run folder with the well lines commented out).
 
@@ -141,3 +141,8 @@ Offset
 ------
 
 The offset row has no testbench yet. A 30-seed probe of the schematic at tt 27 C with the kit's mismatch models, outside the project's flow, gave a mean of 0.27 mV and a 3 sigma of 7.8 mV referred to V1, which is 8.1 mV against the 10 mV row.
+
+Margins at full scale
+---------------------
+
+A probe outside the project's flow read the operating point of the twelve core devices on the schematic at every corner, at zero input and at the four corners of the full-scale grid (V1d and V2d at plus or minus 0.4 V), using the model's vdss and vth. The least margin of the drain-source voltage over vdss was 0.22 V (ss_125), so every core device stays in saturation. The least gate overdrive over vth was 28 mV, on an M1 device at ff_m40, and M3 kept at least 75 mV. Those overdrives are below the 50 mV margin of the specification for M1 at the cold corners, where the square law holds poorly. The sizer, which is not built yet, checks these margins at each corner and will move the overdrives.
