@@ -39,7 +39,7 @@ First review
      - The starting point gave 10.9 mV of offset (3 sigma), over the 10 mV row.
      - high
      - The mirror devices are 80/10 um (800 um\ :sup:`2`). The core length is 2.75 um and not the 4 um of the review, because 4 um would give about 3 MHz of bandwidth with the present overdrives. See the note below.
-     - The offset testbench is still open (unbuilt:bench:offset). A 30-seed schematic probe at tt 27 C gave 8.1 mV (mean plus 3 sigma).
+     - The offset testbench is still open (unbuilt:bench:offset). A 30-seed schematic probe at tt 27 C outside the flow gave 8.4 mV (mean plus 3 sigma, see doc/results.rst).
    * - 6
      - With the mirror diode on L the output has the wrong sign.
      - medium
@@ -87,5 +87,5 @@ Second review
      - tests/limits.test
    * - 3
      - A fixed iref holds the replica currents, not the overdrives, so x moves as 1/sqrt(K).
-     - Held. A probe at tt gave x = 0.283, 0.323 and 0.385 V at -40, 27 and 125 C. The rule is in the description of the sizer's pending row.
+     - Held. A schematic probe outside the flow at tt (ngspice on build/cells/multiplier.spice, x from the replica current and K taken as half the DC gain) gave x = 0.283, 0.323 and 0.385 V at -40, 27 and 125 C. The rule is in the description of the sizer's pending row.
      - The sizer (unbuilt:sizer).

@@ -140,9 +140,9 @@ The unit tests compare two figures with a hand calculation (tests/design.test):
 Offset
 ------
 
-The offset row has no testbench yet. A 30-seed probe of the schematic at tt 27 C with the kit's mismatch models, outside the project's flow, gave a mean of 0.27 mV and a 3 sigma of 7.8 mV referred to V1, which is 8.1 mV against the 10 mV row.
+The offset row has no testbench yet. A design-time probe outside the project's flow ran ngspice on build/cells/multiplier.spice of commit ea73a65 (the netlist of 33d6d20) with the kit's mos_tt_mismatch models at 27 C, seeds 1 to 30, searching V1d for zero output at V2d = 0.4 V. It gave a mean of 0.52 mV and a 3 sigma of 7.8 mV referred to V1, so 8.4 mV against the 10 mV row. The sampling error of 30 samples is about 13 % of the 3 sigma, so the margin is thin.
 
 Margins at full scale
 ---------------------
 
-A probe outside the project's flow read the operating point of the twelve core devices on the schematic at every corner, at zero input and at the four corners of the full-scale grid (V1d and V2d at plus or minus 0.4 V), using the model's vdss and vth. The least margin of the drain-source voltage over vdss was 0.22 V (ss_125), so every core device stays in saturation. The least gate overdrive over vth was 28 mV, on an M1 device at ff_m40, and M3 kept at least 75 mV. Those overdrives are below the 50 mV margin of the specification for M1 at the cold corners, where the square law holds poorly. The sizer, which is not built yet, checks these margins at each corner and will move the overdrives.
+A probe outside the project's flow (ngspice on the run decks of `signoff sim signoff/multiplier.toml supply --schematic` at commit ea73a65, with the control section replaced by operating points) read the twelve core devices at every corner, at zero input and at the four corners of the full-scale grid (V1d and V2d at plus or minus 0.4 V), using the model's vdss and vth. The least margin of the drain-source voltage over vdss was 0.22 V (ss_125), so every core device stays in saturation. The least gate overdrive over vth was 28 mV, on an M1 device at ff_m40, and M3 kept at least 75 mV. Those overdrives are below the 50 mV margin of the specification for M1 at the cold corners, where the square law holds poorly. The sizer, which is not built yet, checks these margins at each corner and will move the overdrives.
