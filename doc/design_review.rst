@@ -38,7 +38,7 @@ First review
    * - 5
      - The starting point gave 10.9 mV of offset (3 sigma), over the 10 mV row.
      - high
-     - The mirror devices are 80/10 um (800 um\ :sup:`2`). The core length is 2.75 um and not the 4 um of the review, because 4 um would give about 3 MHz of bandwidth with the present overdrives. See the note below.
+     - The mirror devices are 80/10 um (800 um\ :sup:`2`). The core length is 2.75 um and not the 4 um of the review, because 4 um would give about 3 MHz of bandwidth with the present overdrives, scaling the schematic figure by 1/L\ :sup:`2`. See the note below.
      - The offset testbench is still open (unbuilt:bench:offset). A 30-seed schematic probe at tt 27 C outside the flow gave 8.4 mV (mean plus 3 sigma, see doc/results.rst).
    * - 6
      - With the mirror diode on L the output has the wrong sign.
