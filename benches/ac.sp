@@ -23,6 +23,8 @@ Vref vref 0 {vref}
 
 .control
 * Refuse a well diode that hangs on no net
+* Each node is named in full, because signoff renames these names in the
+* deck text for the extracted netlist and a loop variable would escape it.
 op
 let nodex = 0
 let nodex = vecmin(v(xdut.xa.x))

@@ -97,14 +97,14 @@ proc ::oursq::netlist::write {spec cellDir outDir} {
     foreach cell $cells {
         set path [file join $cellDir $cell.spice]
         set body [fill [slurp $path] $values $path]
+        if {$cell eq $top} {
+            set topBody $body
+            continue
+        }
+        lappend subcells $body
         set channel [open [file join $outDir $cell.spice] w]
         puts $channel "$header\n$body"
         close $channel
-        if {$cell eq $top} {
-            set topBody $body
-        } else {
-            lappend subcells $body
-        }
     }
     set all [concat $subcells [list $topBody]]
     set channel [open [file join $outDir $top.spice] w]

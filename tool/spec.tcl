@@ -19,9 +19,9 @@ proc ::oursq::spec::fail {key message} {
 }
 
 proc ::oursq::spec::number {key value {low {}} {high {}}} {
+    # Accept plain decimals only, so NaN, Inf, hex and overflow all fail
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-            || ![string is double -strict $value] || !($value == $value)
-            || abs($value) > 1e300} {
+            || ![string is double -strict $value] || abs($value) > 1e300} {
         fail $key "expected a decimal number, got '$value'"
     }
     if {$low ne {} && $value < $low} {
@@ -41,18 +41,16 @@ proc ::oursq::spec::count {key value {low 1}} {
 }
 
 proc ::oursq::spec::table {key value} {
-    if {[catch {dict size $value} size] || [llength $value] != 2 * $size} {
-        if {![catch {llength $value}] && [llength $value] % 2 == 0} {
-            set seen {}
-            set prefix [expr {$key eq "(file)" ? "" : "$key."}]
-            foreach {name item} $value {
-                if {$name in $seen} {
-                    fail $prefix$name "repeated key"
-                }
-                lappend seen $name
-            }
-        }
+    if {[catch {llength $value} length] || $length % 2 != 0} {
         fail $key "expected a dict, got '$value'"
+    }
+    set prefix [expr {$key eq "(file)" ? "" : "$key."}]
+    set seen {}
+    foreach {name item} $value {
+        if {$name in $seen} {
+            fail $prefix$name "repeated key"
+        }
+        lappend seen $name
     }
     return $value
 }
@@ -86,11 +84,7 @@ proc ::oursq::spec::parse {text} {
         if {[string match {#*} [string trimleft $line]]} continue
         lappend lines $line
     }
-    set spec [join $lines \n]
-    if {[catch {llength $spec} length] || $length % 2 != 0} {
-        fail (file) "the text is not a Tcl dict"
-    }
-    set spec [table (file) $spec]
+    set spec [table (file) [join $lines \n]]
     foreach key $required {
         if {![dict exists $spec $key]} {
             fail $key "missing"
