@@ -6,11 +6,17 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 TCLSH ?= tclsh
 CONFIG := signoff/multiplier.toml
 
-CELLS := $(wildcard cells/*.spice)
+# Cells that tool/netlist.tcl reads, named one by one
+# A wildcard would drop a removed cell file and leave the old netlist standing.
+CELLS := cells/vi_convertor.spice cells/mirror.spice cells/bias.spice cells/multiplier.spice
 NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
+VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all netlists layout extract test unit signoff clean
+.PHONY: all netlists layout extract test unit signoff case-probe clean
+
+# Remove a target whose recipe failed, so that the next make builds it again
+.DELETE_ON_ERROR:
 
 all: netlists layout extract
 
@@ -19,14 +25,15 @@ netlists: $(NETLIST)
 $(NETLIST): spec/multiplier.tcl tool/spec.tcl tool/netlist.tcl $(CELLS)
 	$(TCLSH) tool/netlist.tcl spec/multiplier.tcl cells build/cells
 
-layout: $(LAYOUT)
+layout: $(VIEWS)
 
-$(LAYOUT): $(NETLIST) layout/multiplier.tcl
+# One Magic run writes all three views, so a missing one redraws them all
+$(VIEWS) &: $(NETLIST) layout/multiplier.tcl tool/spec.tcl
 	mkdir -p build/layout
 	cd build/layout && NETLIST=../cells/multiplier.spice magic -dnull -noconsole \
 		-rcfile $(MAGICRC) ../../layout/multiplier.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -40 magic.log; exit 1; }
-	test -s $(LAYOUT)
+	for view in $(VIEWS); do test -s $$view || { echo "make: $$view is empty"; exit 1; }; done
 
 extract: $(LAYOUT)
 	signoff extract $(CONFIG) multiplier
@@ -38,6 +45,11 @@ unit: $(NETLIST)
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Remove each test case in turn and run the unit tests, outside CI
+WORKERS ?= 2
+case-probe:
+	$(TCLSH) tests/case_probe.tcl $(WORKERS)
 
 clean:
 	rm -rf build

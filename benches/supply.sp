@@ -19,15 +19,15 @@ Rload outl vref {rload}
 Cload outl vref {cload}
 Vref vref 0 {vref}
 
-.csparam v1fs={v1fs}
-.csparam v2fs={v2fs}
+.csparam v1full={v1fs}
+.csparam v2full={v2fs}
 
 .control
-let v1lo = -v1fs
-let v1step = v1fs/2
-let v2lo = -v2fs
-let v2step = v2fs/2
-dc Vd1 $&v1lo $&v1fs $&v1step Vd2 $&v2lo $&v2fs $&v2step
+let v1lo = -v1full
+let v1step = v1full/2
+let v2lo = -v2full
+let v2step = v2full/2
+dc Vd1 $&v1lo $&v1full $&v1step Vd2 $&v2lo $&v2full $&v2step
 let idd = -i(Vsup)*1e6
 let worst = vecmax(idd)
 echo "idd_ua = $&worst"

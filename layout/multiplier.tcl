@@ -1,5 +1,11 @@
 # Multiplier layout generator
 
+# Load the device bounds of the specification reader
+if {[catch {source [file join [file dirname [file normalize [info script]]] .. tool spec.tcl]} err]} {
+    puts stderr "multiplier.tcl: ERROR: cannot load the device bounds: $err"
+    exit 1
+}
+
 namespace eval lay {
     variable G 0.005            ;# database grid (um)
     variable tp 0.6             ;# metal3 track pitch
@@ -42,7 +48,8 @@ proc lay::spice_um {v} {
     if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $v -> num suf]} {
         error "cannot read the value '$v'"
     }
-    set scale [dict create "" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    # Scale straight to um, because a detour through metres moves 0.4u off 0.4
+    set scale [dict create "" 1e6 f 1e-9 p 1e-6 n 1e-3 u 1.0 m 1e3 k 1e9 meg 1e12 g 1e15]
     # Refuse mil, which SPICE reads as 25.4 um and a plain prefix match as milli
     if {[string match mil* $suf]} { error "the unit mil in '$v' is not supported" }
     set s ""
@@ -50,7 +57,7 @@ proc lay::spice_um {v} {
         if {[string match "${k}*" $suf]} { set s $k; break }
     }
     if {$suf ne "" && $s eq ""} { error "unknown scale in '$v'" }
-    return [expr {$num * [dict get $scale $s] * 1e6}]
+    return [expr {$num * [dict get $scale $s]}]
 }
 
 proc lay::read_netlist {path} {
@@ -160,6 +167,9 @@ proc lay::flatten {subckts cell netmap prefix} {
                 if {$size <= 0} { error "device $prefix$name: $k=[dict get $p $k] is not positive" }
                 set sizes($k) $size
             }
+            set type [dict get {sg13_hv_pmos pmos sg13_hv_nmos nmos} $model]
+            set fault [::oursq::spec::deviceFault $type $sizes(w) $sizes(l) $ng]
+            if {$fault ne ""} { error "device $prefix$name: $fault" }
             lassign $nets d g s b
             lappend devs [dict create name "${prefix}${name}" local $name model $model \
                 d $d g $g s $s b $b w $sizes(w) l $sizes(l) ng $ng \
@@ -778,7 +788,9 @@ proc lay::main {} {
     set n1 [concat [list [unit $dv(xmd) 1 vss]] $n1 [list [unit $dv(xmd) 1 vss]]]
     set n2 [concat [list [unit $dv(xmd) 1 vss]] $n2 [list [unit $dv(xmd) 1 vss]]]
     # bias nMOS: 2-finger units; each device's first half round robin in row b1 and its
-    # second half in row b2, mirrored, so that the two rows are point-symmetric
+    # second half in row b2, mirrored. A device with an odd finger count (N2 has 7)
+    # ends in a one-finger unit, so its centroid is off the others' and the rows are
+    # point-symmetric only for even counts.
     set r1 {}; set r2 {}
     foreach k {xnd xn1 xn2} {
         set L [split_dev $dv($k) 2]
@@ -1057,15 +1069,39 @@ proc lay::main {} {
     select clear
     writeall force
     save $top
-    gds write $top.gds
+
+    # Write the GDS under a temporary name and rename it once it is whole
+    # A killed Magic leaves a partial file, and gds write only prints a message when it cannot open the file.
+    set part $top.gds.part
+    file delete -force $part
+    gds write $part
+    check_gds $part
+    file rename -force $part $top.gds
     note "wrote $top.mag, $top.gds and wells.spice"
+}
+
+# Follow the records of a GDS stream from its start to the ENDLIB record
+proc lay::check_gds {path} {
+    if {![file exists $path]} { error "Magic did not write $path" }
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set size [string length $data]
+    set at 0
+    while {$at + 4 <= $size} {
+        binary scan $data @${at}SuSu length type
+        if {$length < 4 || $at + $length > $size} break
+        if {$type == 0x0400} return
+        incr at $length
+    }
+    error "$path has no ENDLIB record within its $size bytes"
 }
 
 if {[catch {lay::main} err]} {
     puts stderr "multiplier.tcl: ERROR: $err"
     puts stderr $::errorInfo
     # Leave no view that a later step could take for a good one
-    foreach view {multiplier.gds multiplier.mag wells.spice} {
+    foreach view {multiplier.gds multiplier.gds.part multiplier.mag wells.spice} {
         catch {file delete -force $view}
     }
     exit 1

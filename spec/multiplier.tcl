@@ -1,6 +1,6 @@
 # Multiplier specification
 # Read as a Tcl dict by tool/spec.tcl, after whole-line comments are dropped.
-# Voltages in V, currents in A, lengths in um.
+# Values in V, A, ohm, F and degrees C, sizes in um, and limits in the unit of each specification row.
 
 kit ihp-sg13g2
 cell multiplier

@@ -10,11 +10,11 @@ proc benchRun {bench stub} {
     set folder [::helpers::runFolder benches/$bench-[file rootname $stub]]
     ::helpers::require [file join $root build cells bench_params.spice]
     set text [::helpers::readText [file join $root benches $bench.sp]]
-    set wells [file join $::helpers::cases stub_wells.spice]
+    set wells [::helpers::case stub_wells.spice]
     set text [string map [list {$ROOT/build/layout/wells.spice} $wells {$ROOT} $root] $text]
     set lines [split $text \n]
-    set header [list [lindex $lines 0] ".param vdd=[dict get [::helpers::spec] vdd]" \
-        ".include [file join $::helpers::cases $stub]"]
+    set header [concat [list [lindex $lines 0] ".param vdd=[dict get [::helpers::spec] vdd]"] \
+        [::helpers::paramLines tt_27] [list ".include [::helpers::case $stub]"]]
     ::helpers::writeText [file join $folder run.sp] [join [concat $header [lrange $lines 1 end]] \n]
     return [::helpers::ngspice $folder run.sp]
 }
@@ -23,23 +23,30 @@ proc benchRun {bench stub} {
 # Each stub draws vdd over 10 kOhm plus one transconductance on each input
 # difference, and the bench adds the reference current.
 proc supplyExpected {gain1 gain2} {
-    set params [::helpers::benchParams]
+    set locked [::helpers::lockedParams tt_27]
     set vdd [dict get [::helpers::spec] vdd]
-    return [expr {1e6 * ($vdd / 10e3 + $gain1 * [dict get $params v1fs] \
-        + $gain2 * [dict get $params v2fs] + [dict get $params iref])}]
+    set iref [dict get [::helpers::benchParams] iref]
+    return [expr {1e6 * ($vdd / 10e3 + $gain1 * [dict get $locked v1fs] \
+        + $gain2 * [dict get $locked v2fs] + $iref)}]
 }
 
-# Pass when a run gives no figure, or when ngspice reports an error
-proc noFigure {run name} {
-    set value [::helpers::figure [dict get $run log] $name]
-    set errors [::helpers::errors [dict get $run log]]
-    if {$value eq {}} {
-        return "no figure"
+# Say whether a run refused its figure with the given message
+# A run that stops for any other reason, such as a missing include, prints
+# no figure either, so the message itself is asserted.
+proc refusal {run name message} {
+    set log [dict get $run log]
+    set value [::helpers::figure $log $name]
+    if {$value ne {}} {
+        return "$name = $value"
     }
-    if {[dict get $run status] != 0 || [llength $errors] > 0} {
-        return "ngspice error: [lindex $errors 0]"
+    if {[string first $message $log] < 0} {
+        set errors [::helpers::errors $log]
+        return "no figure, but not refused: [expr {[llength $errors] ? [lindex $errors 0] : [lindex [split [string trim $log] \n] end]}]"
     }
-    return "$name = $value"
+    if {[dict get $run status] == 0} {
+        return "refused, but ngspice exited 0"
+    }
+    return refused
 }
 
 # Supply bench
@@ -54,8 +61,8 @@ test benches-supply-peak-low {the supply bench finds a peak at V1d = V2d = -full
 } -result {within 0.5 %}
 
 test benches-supply-garbled {the supply bench gives no figure for a garbled stub} -body {
-    noFigure [benchRun supply stub_garbled.spice] idd_ua
-} -match regexp -result {^(no figure|ngspice error)}
+    refusal [benchRun supply stub_garbled.spice] idd_ua "not enough parameters in line\n   gout vss out v2b"
+} -result refused
 
 # Ac bench
 test benches-ac-5mhz {the ac bench finds a pole at 5 MHz} -body {
@@ -71,15 +78,15 @@ test benches-ac-4.9mhz {the ac bench finds a pole at 4.9 MHz, below the bandwidt
 } -result {{within 2 %} 1}
 
 test benches-ac-no-edge {the ac bench gives no figure when the output never falls by 3 dB} -body {
-    noFigure [benchRun ac stub_ac_pole_3ghz.spice] f3db_mhz
-} -match regexp -result {^(no figure|ngspice error)}
+    refusal [benchRun ac stub_ac_pole_3ghz.spice] f3db_mhz "ac: the output does not fall by 3 dB below 1 GHz"
+} -result refused
 
 test benches-ac-no-node-x {the ac bench gives no figure when the well diodes find no node X} -body {
-    noFigure [benchRun ac stub_ac_no_node_x.spice] f3db_mhz
-} -match regexp -result {^(no figure|ngspice error)}
+    refusal [benchRun ac stub_ac_no_node_x.spice] f3db_mhz "ac: node X sits at 0 V, so a well diode is on no net"
+} -result refused
 
 test benches-ac-garbled {the ac bench gives no figure for a garbled stub} -body {
-    noFigure [benchRun ac stub_garbled.spice] f3db_mhz
-} -match regexp -result {^(no figure|ngspice error)}
+    refusal [benchRun ac stub_garbled.spice] f3db_mhz "not enough parameters in line\n   gout vss out v2b"
+} -result refused
 
 cleanupTests

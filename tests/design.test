@@ -52,8 +52,10 @@ proc signRun {} {
         ::helpers::require [file join $root build cells multiplier.spice]
         ::helpers::require [file join $root build cells bench_params.spice]
         set folder [::helpers::runFolder design/dc_sign]
-        set text [::helpers::readText [file join $::helpers::cases dc_sign.sp]]
+        set text [::helpers::readText [::helpers::case dc_sign.sp]]
         set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$ROOT} $root] $text]
+        set lines [split $text \n]
+        set text [join [concat [lrange $lines 0 0] [::helpers::paramLines tt_27] [lrange $lines 1 end]] \n]
         ::helpers::writeText [file join $folder run.sp] $text
         set run [::helpers::ngspice $folder run.sp]
         set log [dict get $run log]

@@ -134,3 +134,93 @@ proc ::helpers::near {value expected percent} {
     }
     return [format "%g against %g, off by %.3g %%" $value $expected $error]
 }
+
+# List the project's files below a folder, without build/ and .git/
+proc ::helpers::sourceFiles {folder {prefix {}}} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder -tails * .*] {
+        if {$path in {. .. .git build}} continue
+        set full [file join $folder $path]
+        if {[file isdirectory $full]} {
+            lappend found {*}[sourceFiles $full [file join $prefix $path]]
+        } else {
+            lappend found [file join $prefix $path]
+        }
+    }
+    return $found
+}
+
+# Copy the project's sources, without build/, into an empty scratch folder
+# Files come from git when the tree is a checkout, so that new files count
+# too, and from the folder itself in a copy that has no .git.
+proc ::helpers::scratchCopy {name} {
+    variable root
+    set folder [runFolder scratch/$name]
+    if {[file exists [file join $root .git]]} {
+        set here [pwd]
+        cd $root
+        try {
+            set files [split [exec git ls-files -co --exclude-standard] \n]
+        } finally {
+            cd $here
+        }
+    } else {
+        set files [sourceFiles $root]
+    }
+    foreach path $files {
+        if {$path eq {} || [string match build/* $path]} continue
+        set source [file join $root $path]
+        if {![file exists $source]} continue
+        file mkdir [file join $folder [file dirname $path]]
+        file copy -force $source [file join $folder $path]
+    }
+    return $folder
+}
+
+# Fail on a test input that is missing from tests/cases
+proc ::helpers::case {name} {
+    variable cases
+    set path [file join $cases $name]
+    if {![file readable $path]} {
+        error "missing test case tests/cases/$name"
+    }
+    return $path
+}
+
+# Read the parameters of one locked corner as a dict
+proc ::helpers::lockedParams {corner} {
+    variable root
+    set path [file join $root signoff multiplier.limits.toml]
+    if {![file readable $path]} {
+        error "missing [file tail $path]"
+    }
+    set name {}
+    foreach line [split [readText $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^\[\[} $line]} {
+            set name {}
+        } elseif {[regexp {^name\s*=\s*"([^"]*)"} $line -> value]} {
+            set name $value
+        } elseif {$name eq $corner && [regexp {^params\s*=\s*\{(.*)\}\s*$} $line -> body]} {
+            set params {}
+            foreach pair [split $body ,] {
+                if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value]
+                        || ![string is double -strict $value]} {
+                    error "garbled parameter '$pair' of corner $corner in [file tail $path]"
+                }
+                dict set params $key $value
+            }
+            return $params
+        }
+    }
+    error "no params line for corner $corner in [file tail $path]"
+}
+
+# Write the locked parameters of a corner as .param lines, as signoff does
+proc ::helpers::paramLines {corner} {
+    set lines {}
+    dict for {key value} [lockedParams $corner] {
+        lappend lines ".param $key=$value"
+    }
+    return $lines
+}

@@ -190,6 +190,69 @@ test layout-mil-width {the generator refuses the unit mil} -body {
     refusal [generate mil-width [file join $::helpers::cases layout_mil_width.spice]]
 } -match regexp -result {^stopped: .*xa\.xm1: w: the unit mil}
 
+test layout-no-bounds {the generator stops when it cannot load the device bounds} -body {
+    set folder [::helpers::runFolder layout/no-bounds-copy]
+    file mkdir [file join $folder layout]
+    file copy $generator [file join $folder layout multiplier.tcl]
+    set saved $generator
+    set generator [file join $folder layout multiplier.tcl]
+    try {
+        refusal [generate no-bounds [::helpers::require $builtNetlist]]
+    } finally {
+        set generator $saved
+    }
+} -match regexp -result {^stopped: cannot load the device bounds: .*tool/spec\.tcl}
+
+# Device bounds, each just past, read before anything is drawn
+test layout-huge-width {the generator stops on w=8000u on XMD and writes no layout} -body {
+    set run [generate huge-width [::helpers::case layout_huge_width.spice]]
+    list [refusal $run] [file exists [file join [dict get $run folder] multiplier.gds]]
+} -match regexp -result {^\{stopped: .*\mxm\.xmd: finger width 1000\.0 um is outside 0\.3 to 10 um\} 0$}
+
+foreach {name device message} {
+    finger_narrow   xbias.xnd   {finger width 0.29 um is outside 0.3 to 10 um}
+    finger_wide     xa.xm1      {finger width 10.01 um is outside 0.3 to 10 um}
+    pmos_short      xbias.xr1   {l 0.635 um is below 0.64 um}
+    pmos_long       xa.xm3      {l 10.01 um is above 10 um}
+    nmos_short      xbias.xn1   {l 0.635 um is below 0.64 um}
+    nmos_long       xm.xmo      {l 10.01 um is above 10 um}
+    many_fingers    xm.xmo      {ng 65 is above 64}
+} {
+    set folder [string map {_ -} $name]
+    test layout-bound-$folder "the generator stops on $device with $message" -body {
+        refusal [generate bound-$folder [::helpers::case layout_$name.spice]]
+    } -result "stopped: device $device: $message"
+}
+
+# Shared bounds, each just inside, as the generator applies them to a device
+foreach {type width length fingers} {
+    nmos    1.2     8       4
+    pmos    40      2.75    4
+    pmos    8.5     0.64    1
+    pmos    34      10      4
+    nmos    8       0.64    4
+    nmos    80      10      8
+    nmos    640     10      64
+} {
+    test layout-bound-inside-$type-w$width-l$length-ng$fingers \
+            "a $type of w=${width}u l=${length}u ng=$fingers is within the bounds" -body {
+        ::oursq::spec::deviceFault $type $width $length $fingers
+    } -result {}
+}
+
+# Drawn devices at a bound
+foreach {name text} {
+    inside_short    {XM3 and XMO with l=0.64u}
+    inside_fingers  {XMO with 64 fingers}
+    inside_narrow   {XND with fingers of 0.3 um}
+    inside_long     {XM3 with l=10u}
+} {
+    set folder [string map {_ -} $name]
+    test layout-bound-$folder "the generator draws $text" -body {
+        refusal [generate bound-$folder [::helpers::case layout_$name.spice]]
+    } -result {wrote multiplier.gds}
+}
+
 # Island reader on a small layout
 set builder {
 import sys

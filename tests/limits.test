@@ -83,7 +83,7 @@ proc compareLimits {limits path} {
 
 proc caseResult {name} {
     set limits {supply_current {max 400} bandwidth {min 5} offset {min -10 max 10}}
-    set path [file join $::helpers::cases $name]
+    set path [::helpers::case $name]
     catch {compareLimits $limits $path} message
     return $message
 }
@@ -161,12 +161,122 @@ test limits-case-garbled-value {a limits file with a maximum that is no number f
     caseResult limits_garbled_value.toml
 } -match glob -result {limits: limits_garbled_value.toml line 14: garbled value *4o0*}
 
-# Full-scale inputs
-# The rows measured at full scale depend on these two values, and no locked
-# file gives them, so they are held at the 0.4 V of the plan's first probe.
-test limits-fullscale {both full-scale differences stay at 0.4 V} -body {
-    set fullscale [dict get [::helpers::spec] fullscale]
-    list [dict get $fullscale v1d] [dict get $fullscale v2d]
-} -result {0.4 0.4}
+# Corner parameters
+# The specification file keeps copies of the load and the full-scale inputs
+# for the sizer, and each copy must equal the locked value at every corner.
+set copies {rload {load r} cload {load c} vref {load vref} v1fs {fullscale v1d} v2fs {fullscale v2d}}
+
+proc cornerParams {path} {
+    set corners {}
+    foreach {table fields} [readTables $path] {
+        if {$table ne "corner"} continue
+        set name [dict get $fields name]
+        if {![dict exists $fields params]} {
+            error "limits: corner $name: no params"
+        }
+        set params {}
+        foreach pair [split [string range [dict get $fields params] 1 end-1] ,] {
+            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value]
+                    || ![string is double -strict $value]} {
+                error "limits: corner $name: garbled parameter '[string trim $pair]'"
+            }
+            dict set params $key $value
+        }
+        dict set corners $name $params
+    }
+    if {[dict size $corners] == 0} {
+        error "limits: [file tail $path]: no corner"
+    }
+    return $corners
+}
+
+proc compareParams {spec path} {
+    dict for {corner params} [cornerParams $path] {
+        foreach {key copy} $::copies {
+            if {![dict exists $params $key]} {
+                error "limits: corner $corner: no $key"
+            }
+            set ours [dict get $spec {*}$copy]
+            if {$ours != [dict get $params $key]} {
+                error "limits: corner $corner: $key is [dict get $params $key], the specification's [join $copy .] is $ours"
+            }
+        }
+    }
+    return equal
+}
+
+proc paramsResult {name} {
+    catch {compareParams [::helpers::spec] [::helpers::case $name]} message
+    return $message
+}
+
+test limits-params {the load and full-scale copies of the specification equal every locked corner} -body {
+    compareParams [::helpers::spec] $lockedPath
+} -result equal
+
+test limits-params-match {an equal corner parameter file passes} -body {
+    paramsResult limits_params_match.toml
+} -result equal
+
+test limits-params-v1fs-above {a locked v1fs just above the copy fails} -body {
+    paramsResult limits_params_v1fs_above.toml
+} -result {limits: corner ff_m40: v1fs is 0.401, the specification's fullscale.v1d is 0.4}
+
+test limits-params-vref-below {a locked vref just below the copy fails} -body {
+    paramsResult limits_params_vref_below.toml
+} -result {limits: corner ff_m40: vref is 1.149, the specification's load.vref is 1.15}
+
+test limits-params-missing {a corner without parameters fails} -body {
+    paramsResult limits_params_missing.toml
+} -result {limits: corner ff_m40: no params}
+
+test limits-params-no-cload {a corner without cload fails} -body {
+    paramsResult limits_params_no_cload.toml
+} -result {limits: corner ff_m40: no cload}
+
+test limits-params-garbled {a garbled corner parameter fails} -body {
+    paramsResult limits_params_garbled.toml
+} -result {limits: corner ff_m40: garbled parameter 'rload = 1k'}
+
+# Locked names defined by the project
+# A deck, a cell or a generated include that sets one of these names would
+# shadow or repeat the locked value, so none may.
+set lockedNames {v1fs v2fs vref rload cload thd_freq thd_swing}
+
+proc definitions {path} {
+    set found {}
+    set count 0
+    foreach line [split [::helpers::readText $path] \n] {
+        incr count
+        set code [string trim $line]
+        if {[string match {\**} $code]} continue
+        foreach name $::lockedNames {
+            if {[regexp -nocase "^(\\.(param|csparam)\\M.*\\m|(let|set)\\s+)$name\\s*=" $code]} {
+                lappend found "[file tail $path] line $count: $name"
+            }
+        }
+    }
+    return $found
+}
+
+test limits-no-local-copies {no bench, cell or generated include defines a locked corner parameter} -body {
+    set root $::helpers::root
+    set paths [concat [glob -directory [file join $root benches] *.sp] \
+        [glob -directory [file join $root cells] *.spice] \
+        [glob -directory [::helpers::require [file join $root build cells]] *.spice]]
+    set wells [file join $root build layout wells.spice]
+    if {[file exists $wells]} {
+        lappend paths $wells
+    }
+    set found {}
+    foreach path $paths {
+        lappend found {*}[definitions $path]
+    }
+    list [llength $paths] $found
+} -match regexp -result {^[0-9]+ \{\}$}
+
+test limits-definitions-case {the scan finds each way a deck can set a locked name} -body {
+    definitions [::helpers::case deck_defines_locked.sp]
+} -result {{deck_defines_locked.sp line 3: vref} {deck_defines_locked.sp line 4: thd_swing} {deck_defines_locked.sp line 5: v1fs} {deck_defines_locked.sp line 9: cload} {deck_defines_locked.sp line 10: rload}}
 
 cleanupTests

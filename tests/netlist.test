@@ -133,52 +133,43 @@ test netlist-no-multiplier {no instance in a built file carries m=} -body {
     set found
 } -result {}
 
-test netlist-bench-params {the bench levels repeat the specification} -body {
+test netlist-bench-params {the bench levels give iref from the specification and nothing else} -body {
     set spec [::helpers::spec]
     set line [::oursq::netlist::benchParams $spec]
     set values {}
     foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
         dict set values $name $value
     }
-    set expected [list iref [dict get $spec iref] rload [dict get $spec load r] \
-        cload [dict get $spec load c] vref [dict get $spec load vref] \
-        v1fs [dict get $spec fullscale v1d] v2fs [dict get $spec fullscale v2d]]
-    set wrong {}
-    foreach {name value} $expected {
-        if {![dict exists $values $name] || [dict get $values $name] != $value} {
-            lappend wrong $name
-        }
-    }
-    list [string match .param* $line] $wrong
-} -result {1 {}}
+    list [string match .param* $line] [dict keys $values] [expr {[dict get $values iref] == [dict get $spec iref]}]
+} -result {1 iref 1}
 
 # Errors of fill and write
 test netlist-unknown-parameter {a parameter that the specification lacks fails} -body {
-    set path [file join $::helpers::cases cell_unknown_parameter.spice]
+    set path [::helpers::case cell_unknown_parameter.spice]
     failure {::oursq::netlist::fill [::helpers::readText $path] \
         [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
 } -match glob -result {netlist: *cell_unknown_parameter.spice line 4: unknown parameter 'w_output'}
 
 test netlist-unbalanced-brace {an unclosed brace fails} -body {
-    set path [file join $::helpers::cases cell_unbalanced_brace.spice]
+    set path [::helpers::case cell_unbalanced_brace.spice]
     failure {::oursq::netlist::fill [::helpers::readText $path] \
         [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
 } -match glob -result {netlist: *cell_unbalanced_brace.spice line 4: unbalanced brace}
 
 test netlist-instance-m {m= on an instance line fails} -body {
-    set path [file join $::helpers::cases cell_instance_m.spice]
+    set path [::helpers::case cell_instance_m.spice]
     failure {::oursq::netlist::fill [::helpers::readText $path] \
         [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
 } -match glob -result {netlist: *cell_instance_m.spice line 3: m= on an instance*}
 
 test netlist-continued-m {m= on a continuation line fails} -body {
-    set path [file join $::helpers::cases cell_continued_m.spice]
+    set path [::helpers::case cell_continued_m.spice]
     failure {::oursq::netlist::fill [::helpers::readText $path] \
         [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
 } -match glob -result {netlist: *cell_continued_m.spice line 3: m= on an instance*}
 
 test netlist-comment-brace {a brace in a comment line is left alone} -body {
-    set path [file join $::helpers::cases cell_comment_brace.spice]
+    set path [::helpers::case cell_comment_brace.spice]
     set text [::oursq::netlist::fill [::helpers::readText $path] \
         [::oursq::netlist::values [dict get [::helpers::spec] start]] $path]
     lindex [split $text \n] 2
@@ -197,7 +188,7 @@ test netlist-write-bad-cell {write stops on a bad cell} -body {
     foreach cell $cellNames {
         file copy [file join $cellDir $cell.spice] [file join $folder cells]
     }
-    file copy -force [file join $::helpers::cases cell_unknown_parameter.spice] \
+    file copy -force [::helpers::case cell_unknown_parameter.spice] \
         [file join $folder cells mirror.spice]
     failure {::oursq::netlist::write [::helpers::spec] [file join $folder cells] [file join $folder out]}
 } -match glob -result {netlist: *mirror.spice line 4: unknown parameter 'w_output'}
@@ -216,6 +207,37 @@ proc writer {folder args} {
     set script [file join $::helpers::root tool netlist.tcl]
     return [::helpers::run $folder writer.log [info nameofexecutable] $script {*}$args]
 }
+
+# A bad cell after good ones must leave the earlier build as it was
+test netlist-command-bad-cell-writes-nothing {the command line writes no file when a later cell carries m=} -body {
+    set folder [::helpers::runFolder netlist/untouched]
+    set out [file join $folder out]
+    set cells [file join $folder cells]
+    file mkdir $cells
+    foreach cell $cellNames {
+        file copy [file join $cellDir $cell.spice] $cells
+    }
+    set first [writer $folder [file join $::helpers::root spec multiplier.tcl] $cells $out]
+    if {[dict get $first status] != 0} {
+        error "first build failed: [dict get $first log]"
+    }
+    set before {}
+    foreach path [lsort [glob -directory $out *]] {
+        dict set before [file tail $path] [::helpers::readText $path]
+        ::helpers::writeText $path "[dict get $before [file tail $path]]* earlier build\n"
+        dict set before [file tail $path] [::helpers::readText $path]
+    }
+    file copy -force [::helpers::case cell_instance_m.spice] [file join $cells mirror.spice]
+    set second [writer $folder [file join $::helpers::root spec multiplier.tcl] $cells $out]
+    set changed {}
+    foreach path [lsort [glob -directory $out *]] {
+        set name [file tail $path]
+        if {![dict exists $before $name] || [::helpers::readText $path] ne [dict get $before $name]} {
+            lappend changed $name
+        }
+    }
+    list [dict get $second status] [string match {*m= on an instance*} [dict get $second log]] $changed
+} -result {1 1 {}}
 
 test netlist-command {the command line writes every cell and the bench levels} -body {
     set folder [::helpers::runFolder netlist/command]

@@ -21,6 +21,14 @@ proc variant {changes} {
     return $spec
 }
 
+# Read a case file, which must exist
+proc caseOutcome {name} {
+    if {[catch {::oursq::spec::read [::helpers::case $name]} message]} {
+        return $message
+    }
+    return ok
+}
+
 proc without {path} {
     set spec [::oursq::spec::read $::specPath]
     dict unset spec {*}$path
@@ -122,7 +130,46 @@ test spec-not-dict {a text that is not a dict fails} -body {
 
 test spec-unbalanced {a text with an open brace fails} -body {
     outcome "kit ihp-sg13g2\nstart \{l_core 2.75\n"
-} -match glob -result {spec: key (file): *}
+} -result {spec: line 2: brace opened here is never closed}
+
+# Brace faults in copies of the real specification, named by their line
+test spec-brace-entry {a corner entry without its closing brace is named, not its block} -body {
+    caseOutcome spec_brace_entry.tcl
+} -result {spec: line 10: brace opened here is never closed}
+
+test spec-brace-corners {the corners block without its closing brace is named} -body {
+    caseOutcome spec_brace_corners.tcl
+} -result {spec: line 9: brace opened here is never closed}
+
+test spec-brace-start {the last block without its closing brace is named} -body {
+    caseOutcome spec_brace_start.tcl
+} -result {spec: line 52: brace opened here is never closed}
+
+test spec-brace-extra {a second closing brace on a corner entry is named, not the block end} -body {
+    caseOutcome spec_brace_extra.tcl
+} -result {spec: line 10: closing brace has no opening brace}
+
+test spec-brace-case-missing {a brace case that is missing fails} -body {
+    caseOutcome spec_brace_absent.tcl
+} -result {missing test case tests/cases/spec_brace_absent.tcl}
+
+test spec-brace-comment-lines {comment lines count in the line number} -body {
+    outcome "# one\n\n# three\nkit ihp-sg13g2\nload \{r 1000\n"
+} -result {spec: line 5: brace opened here is never closed}
+
+test spec-brace-other-layout {a balanced file without indents that closes blocks at line ends reads} -body {
+    set text [string map [list "\n    " "\n" "\n\}" "\}"] [::helpers::readText $specPath]]
+    set spec [::oursq::spec::parse $text]
+    list [regexp -line {^tt_27 } $text] [dict size [dict get $spec corners]] [dict get $spec start y]
+} -result {1 15 0.53}
+
+test spec-odd-file {a whole file with an odd number of words is not quoted} -body {
+    outcome "[::helpers::readText $specPath]\nvdd\n"
+} -match glob -result {spec: key (file): expected a dict, got an odd number of words (*)}
+
+test spec-not-list {a balanced text that is no Tcl list fails} -body {
+    outcome "kit \{ihp-sg13g2\}x\ncell multiplier\n"
+} -result {spec: key (file): expected a dict, got a text that is no Tcl list (list element in braces followed by "x" instead of space)}
 
 test spec-missing-file {a missing file fails} -body {
     set path [file join [::helpers::runFolder spec] absent.tcl]
@@ -154,11 +201,11 @@ set bounds {
     margins.on          1.0     1.001   {}
     iref                1e-9    0.99e-9 {}
     iref                1e-3    1.01e-3 {}
-    start.l_core        0.4     0.39    {}
+    start.l_core        0.64    0.635   {}
     start.l_core        10      10.01   {}
-    start.l_mirror      0.45    0.44    {}
+    start.l_mirror      0.64    0.635   {}
     start.l_mirror      10      10.01   {}
-    start.l_bias        0.45    0.44    {}
+    start.l_bias        0.64    0.635   {}
     start.l_bias        10      10.01   {}
     start.x             0.01    0.009   {}
     start.x             3.3     3.301   {}
@@ -170,6 +217,12 @@ set bounds {
     start.ng_bias_d     4       0       {}
     start.ng_bias_1     4       0       {}
     start.ng_bias_2     7       0       {}
+    start.ng_core       64      65      {{start w_core} 544}
+    start.ng_rep        64      65      {{start w_rep} 544}
+    start.ng_mirror     64      65      {}
+    start.ng_bias_d     64      65      {{start w_bias_d} 128}
+    start.ng_bias_1     64      65      {{start w_bias_1} 128}
+    start.ng_bias_2     64      65      {{start w_bias_2} 128}
 }
 
 # Finger widths of 10 um and 0.3 um pass, 10.01 um and 0.29 um fail

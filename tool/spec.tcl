@@ -12,6 +12,16 @@ namespace eval ::oursq::spec {
         l_mirror w_mirror ng_mirror l_bias
         w_bias_d ng_bias_d w_bias_1 ng_bias_1 w_bias_2 ng_bias_2 x y
     }
+
+    # Device bounds in um, also enforced by the layout generator
+    # Lengths start at 0.64 um, above the kit's 0.4 um (pMOS) and 0.45 um
+    # (nMOS), because the generator's gate stubs need that much gate.
+    variable deviceBounds {
+        fingerWidth {0.3 10}
+        pmosLength {0.64 10}
+        nmosLength {0.64 10}
+        fingers {1 64}
+    }
 }
 
 proc ::oursq::spec::fail {key message} {
@@ -33,15 +43,63 @@ proc ::oursq::spec::number {key value {low {}} {high {}}} {
     return $value
 }
 
-proc ::oursq::spec::count {key value {low 1}} {
+proc ::oursq::spec::count {key value {low 1} {high {}}} {
     if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value < $low} {
         fail $key "expected a whole number of at least $low, got '$value'"
+    }
+    if {$high ne {} && $value > $high} {
+        fail $key "$value is above $high"
     }
     return $value
 }
 
+proc ::oursq::spec::bound {name} {
+    variable deviceBounds
+    return [dict get $deviceBounds $name]
+}
+
+# Return the finger width bound that a device breaks, or nothing
+proc ::oursq::spec::fingerFault {width fingers} {
+    lassign [bound fingerWidth] low high
+    set finger [expr {double($width) / $fingers}]
+    if {$finger < $low || $finger > $high} {
+        return "finger width $finger um is outside $low to $high um"
+    }
+    return {}
+}
+
+# Return the bound that one pmos or nmos device breaks, or nothing
+proc ::oursq::spec::deviceFault {type width length fingers} {
+    lassign [bound fingers] low high
+    if {![regexp {^[1-9][0-9]*$} $fingers] || $fingers < $low} {
+        return "ng $fingers is not a whole number of at least $low"
+    }
+    if {$fingers > $high} {
+        return "ng $fingers is above $high"
+    }
+    set fault [fingerFault $width $fingers]
+    if {$fault ne {}} {
+        return $fault
+    }
+    lassign [bound ${type}Length] low high
+    if {$length < $low} {
+        return "l $length um is below $low um"
+    }
+    if {$length > $high} {
+        return "l $length um is above $high um"
+    }
+    return {}
+}
+
 proc ::oursq::spec::table {key value} {
     if {[catch {llength $value} length] || $length % 2 != 0} {
+        # Quote a whole file by its fault only, because it can be long
+        if {$key eq "(file)"} {
+            if {![string is integer -strict $length]} {
+                fail $key "expected a dict, got a text that is no Tcl list ($length)"
+            }
+            fail $key "expected a dict, got an odd number of words ($length)"
+        }
         fail $key "expected a dict, got '$value'"
     }
     set prefix [expr {$key eq "(file)" ? "" : "$key."}]
@@ -72,6 +130,104 @@ proc ::oursq::spec::need {key dictionary names} {
     }
 }
 
+proc ::oursq::spec::failLine {line message} {
+    return -code error -errorcode [list OURSQ SPEC (file) $line] "spec: line $line: $message"
+}
+
+# Tell whether every brace pairs, counting in text order
+proc ::oursq::spec::balanced {lines} {
+    set depth 0
+    foreach {line text} $lines {
+        set length [string length $text]
+        for {set index 0} {$index < $length} {incr index} {
+            switch -- [string index $text $index] {
+                "\\" { incr index }
+                "\{" { incr depth }
+                "\}" {
+                    if {[incr depth -1] < 0} {
+                        return 0
+                    }
+                }
+            }
+        }
+    }
+    return [expr {$depth == 0}]
+}
+
+# Find the brace fault of an unbalanced text from its line structure
+# A plain stack lets the closing brace of a block pair with an entry that lost
+# its own, and then blames the block. So a block is taken to close on a line of
+# its own at the indentation of its opening line, and a line at column 0 to
+# start a new top-level key.
+proc ::oursq::spec::blameBraces {lines} {
+    set stack {}
+    foreach {line text} $lines {
+        set body [string trimleft $text]
+        if {$body eq {}} continue
+        set indent [expr {[string length $text] - [string length $body]}]
+
+        # Expect every block closed before a top-level key
+        if {$indent == 0 && [string index $body 0] ne "\}" && [llength $stack]} {
+            return [list open [lindex $stack 0 0]]
+        }
+
+        set length [string length $text]
+        for {set index $indent} {$index < $length} {incr index} {
+            switch -- [string index $text $index] {
+                "\\" { incr index }
+                "\{" {
+                    set ends [expr {[string trim [string range $text $index+1 end]] eq {}}]
+                    lappend stack [list $line $indent $ends]
+                }
+                "\}" {
+                    if {$index == $indent} {
+                        # Close the nearest block opened at this indentation
+                        set found -1
+                        for {set level [llength $stack]} {[incr level -1] >= 0} {} {
+                            if {[lindex $stack $level 1] == $indent} {
+                                set found $level
+                                break
+                            }
+                        }
+                        if {$found < 0} {
+                            return [list surplus $line]
+                        }
+                        if {$found < [llength $stack] - 1} {
+                            return [list open [lindex $stack $found+1 0]]
+                        }
+                    } elseif {![llength $stack]} {
+                        return [list surplus $line]
+                    } else {
+                        lassign [lindex $stack end] opened - ends
+                        if {$opened != $line && $ends} {
+                            return [list surplus $line]
+                        }
+                    }
+                    set stack [lrange $stack 0 end-1]
+                }
+            }
+        }
+    }
+    if {[llength $stack]} {
+        return [list open [lindex $stack 0 0]]
+    }
+    return {}
+}
+
+# Refuse unbalanced braces, naming the line at fault
+# The layout rules of blameBraces are applied only to a text that does not
+# pair, so a balanced file in another layout still reads.
+proc ::oursq::spec::braces {lines} {
+    if {[balanced $lines]} {
+        return
+    }
+    lassign [blameBraces $lines] kind line
+    if {$kind eq "open"} {
+        failLine $line "brace opened here is never closed"
+    }
+    failLine $line "closing brace has no opening brace"
+}
+
 # Parse the text of a specification file into a checked dict
 proc ::oursq::spec::parse {text} {
     variable kits
@@ -79,12 +235,16 @@ proc ::oursq::spec::parse {text} {
     variable required
     variable startKeys
 
+    # Drop whole-line comments, keeping the line numbers
     set lines {}
+    set number 0
     foreach line [split $text \n] {
+        incr number
         if {[string match {#*} [string trimleft $line]]} continue
-        lappend lines $line
+        lappend lines $number $line
     }
-    set spec [table (file) [join $lines \n]]
+    braces $lines
+    set spec [table (file) [join [dict values $lines] \n]]
     foreach key $required {
         if {![dict exists $spec $key]} {
             fail $key "missing"
@@ -167,17 +327,17 @@ proc ::oursq::spec::parse {text} {
         }
     }
     foreach name {ng_core ng_rep ng_mirror ng_bias_d ng_bias_1 ng_bias_2} {
-        count start.$name [dict get $start $name]
+        count start.$name [dict get $start $name] {*}[bound fingers]
     }
     foreach {width fingers} {w_core ng_core w_rep ng_rep w_mirror ng_mirror w_bias_d ng_bias_d w_bias_1 ng_bias_1 w_bias_2 ng_bias_2} {
-        set finger [expr {double([number start.$width [dict get $start $width]]) / [dict get $start $fingers]}]
-        if {$finger < 0.3 || $finger > 10.0} {
-            fail start.$width "finger width $finger um is outside 0.3 to 10 um"
+        set fault [fingerFault [number start.$width [dict get $start $width]] [dict get $start $fingers]]
+        if {$fault ne {}} {
+            fail start.$width $fault
         }
     }
-    number start.l_core [dict get $start l_core] 0.4 10
-    number start.l_mirror [dict get $start l_mirror] 0.45 10
-    number start.l_bias [dict get $start l_bias] 0.45 10
+    number start.l_core [dict get $start l_core] {*}[bound pmosLength]
+    number start.l_mirror [dict get $start l_mirror] {*}[bound nmosLength]
+    number start.l_bias [dict get $start l_bias] {*}[bound nmosLength]
     number start.x [dict get $start x] 0.01 $vdd
     number start.y [dict get $start y] 0.01 $vdd
     set coreFingers [expr {double([dict get $start w_core]) / [dict get $start ng_core]}]

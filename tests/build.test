@@ -1,0 +1,150 @@
+# Build rules
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# Keep the messages of make in English, because the tests read them
+set ::env(LC_ALL) C
+
+# Stand-in for magic that sources a hook script ahead of the layout generator
+set wrapperText {#!/bin/sh
+for arg do
+    shift
+    case $arg in
+        *multiplier.tcl) GENERATOR=$arg; export GENERATOR; set -- "$@" '@HOOK@' ;;
+        *) set -- "$@" "$arg" ;;
+    esac
+done
+exec '@MAGIC@' "$@"
+}
+
+proc runMake {folder logName target} {
+    puts "  make $target in [file tail $folder]"
+    return [::helpers::run $folder $logName make $target]
+}
+
+# Copy the sources and build their netlists
+proc scratch {name} {
+    set folder [::helpers::scratchCopy $name]
+    set run [runMake $folder netlists.log netlists]
+    if {[dict get $run status] != 0} {
+        error "make netlists failed in a clean copy: [dict get $run log]"
+    }
+    return $folder
+}
+
+# Run make layout with the stand-in magic first on PATH
+proc hookedLayout {folder hook} {
+    set magic [lindex [auto_execok magic] 0]
+    if {$magic eq {}} {
+        error "magic is not installed"
+    }
+    set bin [file join $folder bin]
+    file mkdir $bin
+    set wrapper [file join $bin magic]
+    ::helpers::writeText $wrapper [string map [list @HOOK@ [::helpers::case $hook] @MAGIC@ $magic] $::wrapperText]
+    file attributes $wrapper -permissions 0755
+
+    set path $::env(PATH)
+    set ::env(PATH) $bin:$path
+    puts "  magic runs [file tail $hook] first"
+    try {
+        return [runMake $folder hooked.log layout]
+    } finally {
+        set ::env(PATH) $path
+    }
+}
+
+proc outcome {run} {
+    if {[dict get $run status] == 0} {
+        return "make passed"
+    }
+    return "make failed"
+}
+
+# List the GDS files that a run left in build/layout
+proc views {folder} {
+    set left [glob -nocomplain -tails -directory [file join $folder build layout] multiplier.gds*]
+    if {![llength $left]} {
+        return "no GDS"
+    }
+    return [lsort $left]
+}
+
+proc generatorError {folder} {
+    set log [::helpers::readText [file join $folder build layout magic.log]]
+    if {![regexp -line {ERROR:\s*(.*\S)} $log -> message]} {
+        return "no error"
+    }
+    return $message
+}
+
+test build-cell-removed {make netlists fails on a cell file that has been removed} -body {
+    set folder [scratch cell-removed]
+    file delete [file join $folder cells bias.spice]
+    set run [runMake $folder removed.log netlists]
+    list [outcome $run] [regexp {No rule to make target 'cells/bias\.spice'} [dict get $run log]]
+} -result {{make failed} 1}
+
+test build-cell-list {the Makefile names exactly the cells that the netlist writer reads} -body {
+    set text [::helpers::readText [file join $::helpers::root Makefile]]
+    if {![regexp -line {^CELLS\s*:=\s*(.*)$} $text -> list]} {
+        error "no CELLS line in the Makefile"
+    }
+    set names {}
+    foreach path $list {
+        lappend names [file rootname [file tail $path]]
+    }
+    expr {$names eq $::oursq::netlist::cells ? "equal" : "Makefile {$names}, writer {$::oursq::netlist::cells}"}
+} -result equal
+
+test build-wells-removed {make layout draws again when wells.spice has been removed} -body {
+    set folder [scratch wells-removed]
+    set first [runMake $folder layout.log layout]
+    if {[dict get $first status] != 0} {
+        error "make layout failed in a clean copy: [dict get $first log]"
+    }
+    set wells [file join $folder build layout wells.spice]
+    file delete $wells
+    set again [runMake $folder again.log layout]
+    set ran [expr {[regexp -line {^cd build/layout .*magic -dnull} [dict get $again log]] ? "ran Magic" : "skipped Magic"}]
+    list [outcome $again] $ran [expr {[file exists $wells] && [file size $wells] > 0}]
+} -result {{make passed} {ran Magic} 1}
+
+test build-gds-killed {a Magic killed in its GDS write leaves no GDS, and the next make draws it whole} -body {
+    set folder [scratch gds-killed]
+    set layout [file join $folder build layout]
+    set killed [hookedLayout $folder gds_write_killed.tcl]
+    set sizeFile [file join $layout gds_full.size]
+    if {![file exists $sizeFile]} {
+        error "the hook did not run: [dict get $killed log]"
+    }
+    set fullSize [string trim [::helpers::readText $sizeFile]]
+    set killedViews [views $folder]
+
+    set again [runMake $folder again.log layout]
+    set gds [file join $layout multiplier.gds]
+    set ran [expr {[regexp -line {^cd build/layout .*magic -dnull} [dict get $again log]] ? "ran Magic" : "skipped Magic"}]
+    set size [expr {[file exists $gds] ? [file size $gds] : 0}]
+    list [outcome $killed] $killedViews [outcome $again] $ran [views $folder] \
+        [expr {$size == $fullSize ? "full size" : "$size of $fullSize bytes"}]
+} -result {{make failed} multiplier.gds.part {make passed} {ran Magic} multiplier.gds {full size}}
+
+test build-gds-cut {a GDS write that returns with the file cut short stops the generator} -body {
+    set folder [scratch gds-cut]
+    set run [hookedLayout $folder gds_write_cut.tcl]
+    list [outcome $run] [views $folder] [generatorError $folder]
+} -result {{make failed} {no GDS} {multiplier.gds.part has no ENDLIB record within its 4096 bytes}}
+
+test build-gds-lost {a GDS write that Magic could not open stops the generator} -body {
+    set folder [scratch gds-lost]
+    set run [hookedLayout $folder gds_write_lost.tcl]
+    list [outcome $run] [views $folder] [generatorError $folder]
+} -result {{make failed} {no GDS} {Magic did not write multiplier.gds.part}}
+
+test build-quit-killed {a Magic killed after its last write leaves no GDS} -body {
+    set folder [scratch quit-killed]
+    set run [hookedLayout $folder quit_killed.tcl]
+    list [outcome $run] [views $folder]
+} -result {{make failed} {no GDS}}
+
+cleanupTests

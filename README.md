@@ -23,9 +23,74 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, Netgen, KLayout, the IHP SG13G2 ki
     make
     make test
 
-`make` writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds) and the extracted netlist. `make test` runs the unit tests and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction and every row of the specification at the fifteen corners on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason.
+`make` writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds and multiplier.mag), the n-well diodes of the M2 wells (build/layout/wells.spice) and the extracted netlist (build/extracted/multiplier.spice). `make test` runs the unit tests and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction and every row of the specification at the fifteen corners on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
-The Makefile sets `PDK=ihp-sg13g2` for ngspice and Magic, because the machine's default kit may be another one. While you design, `signoff sim signoff/multiplier.toml BENCH --schematic` runs one testbench on the schematic in seconds.
+The Makefile sets `PDK=ihp-sg13g2` for ngspice and Magic, because the machine's default kit may be another one. Set `PDK_ROOT` in your shell too if it is not set, because the commands below use it.
+
+## Testbenches
+
+Each testbench is a plain ngspice deck in benches/. Both decks drive the inputs differentially around the replica levels vcm1 and vcm2 and sink the output current through a 0 V sense source into rload and cload to vref.
+
+| Deck | Analysis | Prints | Specification row |
+|---|---|---|---|
+| benches/supply.sp | DC sweep of V1d and V2d, each from minus to plus full scale in steps of half full scale (25 points) | `idd_ua`, the greatest VDD current over the sweep in uA, iref included | supply_current |
+| benches/ac.sp | operating point, then AC from 10 kHz to 1 GHz with a unit source on V2d and V1d at full scale | `f3db_mhz`, the frequency in MHz at which the output current has fallen 3 dB from its 10 kHz value | bandwidth |
+
+The full-scale inputs, the return level, the load and the THD drive (`v1fs`, `v2fs`, `vref`, `rload`, `cload`, `thd_freq`, `thd_swing`) are the corner parameters of the locked specification. `signoff` places them ahead of each deck as `.param` lines, so no testbench defines them. Each deck includes build/cells/bench_params.spice, which `make` writes from the specification and which holds the reference current `iref`. The ac deck also includes build/layout/wells.spice, which only the layout step of `make` writes, so you must run the whole `make` before that bench. Without that file `signoff sim` stops with SIGNOFF ERROR, and `signoff run` fails the bandwidth row. The ac deck stops with an error if any node X sits below 1 V at its operating point, because a well diode would then hang on no net.
+
+After `make`, this command runs one bench at one corner on the extracted netlist:
+
+    signoff sim signoff/multiplier.toml ac --corner tt_27
+
+It prints what the deck prints, the row that the figure feeds with its status, and the folder of the run. On the current design it gives the tt_27 bandwidth of the Results document (section Per corner):
+
+    ac tt_27: f3db_hz=6.4393e+06, f3db_mhz=6.4393
+    row bandwidth, met: 6.43925 MHz (at least 5) at tt_27
+    Not a sign-off. Extracted netlists; runs in build/signoff/multiplier.sim.ac/spec
+
+Add `--schematic` to run the bench on build/cells/multiplier.spice instead, which is quicker, and leave out `--corner` to run all fifteen corners. `signoff sim` is never a sign-off. It writes its own table.md and values.csv to build/signoff/multiplier.sim.BENCH/spec/, next to a folder for each corner with the deck as run (run.sp) and the ngspice log (run.log). Every run of a bench replaces the previous one.
+
+## Results
+
+`signoff run signoff/multiplier.toml` empties build/signoff/multiplier/ and writes its results there:
+
+| Path | Contents |
+|---|---|
+| report.json | `verdict`, the `figures`, and `checks[NAME].status` (pass, open, fail or n/a) with `checks[NAME].items[]`, each with `name`, `status` (pass or fail), `text` and, where signoff/pending lists it, `pending` |
+| spec/table.md | a line for each row of the specification: the row's description, limit, worst value, unit, the corner of the worst value, least and greatest value, and status (met, missed or not measured) |
+| spec/values.csv | every figure at every corner, with the netlist it was measured on |
+| spec/BENCH/CORNER/ | the deck as run (run.sp, with the models, the corner parameters and the cells), the netlist of the cells and the ngspice log (run.log) |
+| drc/, cells/multiplier/ | the scripts and logs of DRC, extraction and LVS |
+
+With jq you can list the items of one check, for example:
+
+    jq -r '.checks.spec.items[] | "\(.status) \(.name): \(.text)"' build/signoff/multiplier/report.json
+
+The last line of `signoff run` is the verdict:
+
+| Verdict | Meaning | Exit status |
+|---|---|---|
+| SIGNOFF PASS | every check passed, or had nothing to judge and says why | 0 |
+| SIGNOFF OPEN | every failing item is listed in signoff/pending, so the block is not signed off | 0 |
+| SIGNOFF FAIL | an item failed that signoff/pending does not list, or a row of signoff/pending has nothing failing under it | 1 |
+| SIGNOFF ERROR | the configuration cannot be read | 2 |
+
+Today the run ends in SIGNOFF OPEN, because the rows without a testbench are pending. A pending item is still run and printed, with its reason after `open:`.
+
+signoff/pending holds a row for each open item, with its reason:
+
+| Row | Meaning |
+|---|---|
+| multiplier:spec:ROW | the specification row ROW fails, usually because its testbench is not built yet |
+| multiplier:faults:NAME | the planted fault NAME is not caught by any check, and stands as a listed miss |
+| unbuilt:PART | a part of the project that is not built yet, in a row of the project's own that no check judges |
+| a row whose reason starts with `tool:` | signoff itself is wrong or cannot serve the design, as the reason describes, and a small check of the project's own stands in |
+
+Remove a row as soon as nothing fails under it, because the run fails on a stale row.
+
+The specification (signoff/multiplier.limits.toml) and the pending list are locked. The specification must equal its copy in ../shared/lock, and the project's pending list may drop or narrow the rows of the locked one and add only `tool:` rows. `signoff lock` compares them and ends in LOCK PASS or LOCK FAIL, and `signoff run` makes the same comparison as its lock check. On LOCK FAIL, never edit the locked files but refresh them:
+
+    rsync -rl --exclude pending ../shared/lock/ .
 
 ## Layout
 
@@ -33,14 +98,34 @@ The layout generator (layout/multiplier.tcl) runs in Magic and takes every devic
 
 | Row | Devices | Placement |
 |---|---|---|
-| b1, b2 | bias nMOS | two-finger units, the two rows point-symmetric |
-| n1, n2 | mirror diode and output device | two-finger units interleaved, the two rows point-symmetric |
+| b1, b2 | bias nMOS ND, N1 and N2 | two-finger units, ND ND N1 N1 N2 N2 N2 N2 in b1 and N2 N2 N2 N1 N1 ND ND in b2 (one letter a finger) |
+| n1, n2 | mirror diode D and output device O | two-finger units D O D O in n1 and O D O D in n2, so the two rows are point-symmetric |
 | x2 | M2 halves and the lower vcm2 replica | A B C D R D C B A, each unit in its own n-well tied to its source |
 | p1, p2 | M3 quad with the vcm1 replica, M1 quad with the upper vcm2 replica | A B C D R D C B A in one n-well at vdd |
 
-Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds the pMOS array, and a ptap ring at vss surrounds the block. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks, and their metal2 gate stubs have a vss line on each side. Rows that carry an input are placed so that no metal4 column passes over an input stub. All ports are labelled on metal3 in the top cell.
+ND and N1 share a centroid. N2 has seven fingers, so row b2 is one finger shorter than b1, and both rows start at the same left edge. In the layout that `make` builds from the current specification, the centroid of N2 lies about 5 um to the right of that of ND and N1.
+
+Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds rows p1 and p2 in their n-well, and a ptap ring at vss surrounds the block, with ptap strips between the rows below. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks, and their metal2 gate stubs have a vss line on each side. Rows that carry an input are placed so that no metal4 column passes over an input stub. All ports are labelled on metal3 in the top cell.
+
+The generator stops before it draws anything, naming the device, on any size outside the bounds of the specification reader: a finger width of 0.3 to 10 um, a gate length of 0.64 to 10 um and 1 to 64 fingers. The gate length starts at 0.64 um, above the kit's least length, because the generator's gate stubs need it. The GDS is written under a temporary name and renamed only once it is complete, so a Magic run that is stopped part way leaves no build/layout/multiplier.gds behind.
 
 The extraction gives no well capacitance, so the generator also writes build/layout/wells.spice with one instance of the kit's n-well diode (ddnwpsub) per drawn M2 well, sized from the drawn rectangle. The ac testbench includes it at node X of each convertor.
+
+To look at the layout in KLayout with the kit's technology and layer colours, run from the project's root:
+
+    klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/layout/multiplier.gds
+
+To open it in Magic, load the kit's startup file with `-rcfile`:
+
+    magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc build/layout/multiplier.mag
+
+The path names the kit in full rather than through `$PDK`, because your shell's `PDK` may name another kit (the Makefile sets `PDK=ihp-sg13g2` only for its own recipes). Without `-rcfile` Magic loads no IHP technology. Both views are written again whenever the layout is generated, so change the generator or the specification rather than the drawn layout.
+
+## Tests
+
+`make unit` runs the unit tests (`tclsh tests/all.tcl`), which read their inputs from tests/cases/. Each file of tests/ reports its tests as they run, and the last line gives the count of passed and failed tests.
+
+`make case-probe WORKERS=6` checks the tests themselves. It removes each file of tests/cases/ in turn from a copy of the project and runs the unit tests again, which must then fail, and it lists every case whose removal leaves the suite green. It is not part of `make test`.
 
 ## Files
 
@@ -54,5 +139,3 @@ The extraction gives no well capacitance, so the generator also writes build/lay
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests (`tclsh tests/all.tcl`) and their cases |
 | doc/ | design review and results |
-
-The locked files in signoff/ are copies of the project's locked specification. Refresh them with `rsync -rl --exclude pending ../shared/lock/ .` and never edit them.
