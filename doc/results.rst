@@ -3,7 +3,7 @@ Results
 
 The multiplier meets the supply_current, bandwidth and area rows at all fifteen corners on the netlist that signoff extracts from the layout, with parasitics ("rc"). The other rows of the specification have no testbench yet and stay open in signoff/pending.
 
-The figures below come from `bash .ci/run` on a clean clone of commit 33d6d20, which runs `make` and `make test` and so `signoff run signoff/multiplier.toml`. Its verdict was SIGNOFF OPEN with lock, drc, lvs and pex passing. The schematic columns come from `signoff sim signoff/multiplier.toml supply --schematic` and `signoff sim signoff/multiplier.toml ac --schematic` on the same clone. The ac testbench includes the kit's n-well diode at each M2 well (build/layout/wells.spice), on the schematic too. The supply testbench does not, because the reverse-biased diodes carry only leakage current at DC.
+The figures below come from `bash .ci/run` on a clean clone of commit 33d6d20, which runs `make` and `make test` and so `signoff run signoff/multiplier.toml`. Its verdict was SIGNOFF OPEN with lock, drc, lvs and pex passing. The same command on a clean clone of commit 9c3072c, which takes the load and the full-scale inputs from the locked corner parameters, gave the same supply, bandwidth and area figures to the printed digits. The schematic columns come from `signoff sim signoff/multiplier.toml supply --schematic` and `signoff sim signoff/multiplier.toml ac --schematic` on the same clone. The ac testbench includes the kit's n-well diode at each M2 well (build/layout/wells.spice), on the schematic too. The supply testbench does not, because the reverse-biased diodes carry only leakage current at DC.
 
 Summary
 -------
