@@ -187,6 +187,70 @@ proc ::helpers::case {name} {
     return $path
 }
 
+# Read the tables of a limits file as a list of table name and fields
+# Only single-line values occur in a limits file, so anything else is garbled.
+proc ::helpers::readTables {path} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set tables {}
+    set table {}
+    set fields {}
+    set count 0
+    foreach line [split [readText $path] \n] {
+        incr count
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} continue
+        if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> name]} {
+            if {$table ne {}} {
+                lappend tables $table $fields
+            }
+            set table $name
+            set fields {}
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*(#[^"]*)?$} $line -> key value]} {
+            error "limits: [file tail $path] line $count: garbled line '$line'"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
+            set value $text
+        } elseif {![regexp "^(?:$number|true|false|\\\[.*\\\]|\\{.*\\})\$" $value]} {
+            error "limits: [file tail $path] line $count: garbled value '$value'"
+        }
+        if {$key in {min max} && ![string is double -strict $value]} {
+            error "limits: [file tail $path] line $count: $key is no number: '$value'"
+        }
+        dict set fields $key $value
+    }
+    if {$table ne {}} {
+        lappend tables $table $fields
+    }
+    return $tables
+}
+
+# Read the params of every corner of a limits file as a dict by corner name
+proc ::helpers::cornerParams {path} {
+    set corners {}
+    foreach {table fields} [::helpers::readTables $path] {
+        if {$table ne "corner"} continue
+        set name [dict get $fields name]
+        if {![dict exists $fields params]} {
+            error "limits: corner $name: no params"
+        }
+        set params {}
+        foreach pair [split [string range [dict get $fields params] 1 end-1] ,] {
+            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value]
+                    || ![string is double -strict $value]} {
+                error "limits: corner $name: garbled parameter '[string trim $pair]'"
+            }
+            dict set params $key $value
+        }
+        dict set corners $name $params
+    }
+    if {[dict size $corners] == 0} {
+        error "limits: [file tail $path]: no corner"
+    }
+    return $corners
+}
+
 # Read the parameters of one locked corner as a dict
 proc ::helpers::lockedParams {corner} {
     variable root
@@ -194,26 +258,11 @@ proc ::helpers::lockedParams {corner} {
     if {![file readable $path]} {
         error "missing [file tail $path]"
     }
-    set name {}
-    foreach line [split [readText $path] \n] {
-        set line [string trim $line]
-        if {[regexp {^\[\[} $line]} {
-            set name {}
-        } elseif {[regexp {^name\s*=\s*"([^"]*)"} $line -> value]} {
-            set name $value
-        } elseif {$name eq $corner && [regexp {^params\s*=\s*\{(.*)\}\s*$} $line -> body]} {
-            set params {}
-            foreach pair [split $body ,] {
-                if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value]
-                        || ![string is double -strict $value]} {
-                    error "garbled parameter '$pair' of corner $corner in [file tail $path]"
-                }
-                dict set params $key $value
-            }
-            return $params
-        }
+    set corners [cornerParams $path]
+    if {![dict exists $corners $corner]} {
+        error "limits: [file tail $path]: no corner $corner"
     }
-    error "no params line for corner $corner in [file tail $path]"
+    return [dict get $corners $corner]
 }
 
 # Write the locked parameters of a corner as .param lines, as signoff does

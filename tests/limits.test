@@ -4,49 +4,10 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set lockedPath [file join $::helpers::root signoff multiplier.limits.toml]
 
-# Read the tables of a limits file as a list of table name and fields
-# Only single-line values occur in a limits file, so anything else is garbled.
-proc readTables {path} {
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    set tables {}
-    set table {}
-    set fields {}
-    set count 0
-    foreach line [split [::helpers::readText $path] \n] {
-        incr count
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} continue
-        if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> name]} {
-            if {$table ne {}} {
-                lappend tables $table $fields
-            }
-            set table $name
-            set fields {}
-            continue
-        }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*(#[^"]*)?$} $line -> key value]} {
-            error "limits: [file tail $path] line $count: garbled line '$line'"
-        }
-        if {[regexp {^"([^"]*)"$} $value -> text]} {
-            set value $text
-        } elseif {![regexp "^(?:$number|true|false|\\\[.*\\\]|\\{.*\\})\$" $value]} {
-            error "limits: [file tail $path] line $count: garbled value '$value'"
-        }
-        if {$key in {min max} && ![string is double -strict $value]} {
-            error "limits: [file tail $path] line $count: $key is no number: '$value'"
-        }
-        dict set fields $key $value
-    }
-    if {$table ne {}} {
-        lappend tables $table $fields
-    }
-    return $tables
-}
-
 # Collect the bounds of the [[spec]] rows by name
 proc lockedRows {path} {
     set rows {}
-    foreach {table fields} [readTables $path] {
+    foreach {table fields} [::helpers::readTables $path] {
         if {$table ne "spec"} continue
         if {![dict exists $fields name]} {
             error "limits: [file tail $path]: a spec row has no name"
@@ -102,7 +63,7 @@ dict for {name bounds} [dict get [::helpers::spec] limits] {
 test limits-corners {the specification corners equal the locked corners} -body {
     set spec [::helpers::spec]
     set locked {}
-    foreach {table fields} [readTables $lockedPath] {
+    foreach {table fields} [::helpers::readTables $lockedPath] {
         if {$table ne "corner"} continue
         dict set locked [dict get $fields name] \
             [list [dict get $fields process] [expr {double([dict get $fields temp])}] \
@@ -166,32 +127,8 @@ test limits-case-garbled-value {a limits file with a maximum that is no number f
 # for the sizer, and each copy must equal the locked value at every corner.
 set copies {rload {load r} cload {load c} vref {load vref} v1fs {fullscale v1d} v2fs {fullscale v2d}}
 
-proc cornerParams {path} {
-    set corners {}
-    foreach {table fields} [readTables $path] {
-        if {$table ne "corner"} continue
-        set name [dict get $fields name]
-        if {![dict exists $fields params]} {
-            error "limits: corner $name: no params"
-        }
-        set params {}
-        foreach pair [split [string range [dict get $fields params] 1 end-1] ,] {
-            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value]
-                    || ![string is double -strict $value]} {
-                error "limits: corner $name: garbled parameter '[string trim $pair]'"
-            }
-            dict set params $key $value
-        }
-        dict set corners $name $params
-    }
-    if {[dict size $corners] == 0} {
-        error "limits: [file tail $path]: no corner"
-    }
-    return $corners
-}
-
 proc compareParams {spec path} {
-    dict for {corner params} [cornerParams $path] {
+    dict for {corner params} [::helpers::cornerParams $path] {
         foreach {key copy} $::copies {
             if {![dict exists $params $key]} {
                 error "limits: corner $corner: no $key"
@@ -213,6 +150,11 @@ proc paramsResult {name} {
 test limits-params {the load and full-scale copies of the specification equal every locked corner} -body {
     compareParams [::helpers::spec] $lockedPath
 } -result equal
+
+test limits-params-no-corner {asking for a corner that the locked file lacks fails} -body {
+    catch {::helpers::lockedParams nocorner} message
+    set message
+} -result {limits: multiplier.limits.toml: no corner nocorner}
 
 test limits-params-match {an equal corner parameter file passes} -body {
     paramsResult limits_params_match.toml

@@ -132,22 +132,22 @@ test spec-unbalanced {a text with an open brace fails} -body {
     outcome "kit ihp-sg13g2\nstart \{l_core 2.75\n"
 } -result {spec: line 2: brace opened here is never closed}
 
-# Brace faults in copies of the real specification, named by their line
+# Brace faults in short specification cases, named by their line
 test spec-brace-entry {a corner entry without its closing brace is named, not its block} -body {
     caseOutcome spec_brace_entry.tcl
-} -result {spec: line 10: brace opened here is never closed}
+} -result {spec: line 6: brace opened here is never closed}
 
 test spec-brace-corners {the corners block without its closing brace is named} -body {
     caseOutcome spec_brace_corners.tcl
-} -result {spec: line 9: brace opened here is never closed}
+} -result {spec: line 5: brace opened here is never closed}
 
 test spec-brace-start {the last block without its closing brace is named} -body {
     caseOutcome spec_brace_start.tcl
-} -result {spec: line 52: brace opened here is never closed}
+} -result {spec: line 14: brace opened here is never closed}
 
 test spec-brace-extra {a second closing brace on a corner entry is named, not the block end} -body {
     caseOutcome spec_brace_extra.tcl
-} -result {spec: line 10: closing brace has no opening brace}
+} -result {spec: line 7: closing brace has no opening brace}
 
 test spec-brace-case-missing {a brace case that is missing fails} -body {
     caseOutcome spec_brace_absent.tcl
