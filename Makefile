@@ -9,16 +9,24 @@ CONFIG := signoff/multiplier.toml
 # Cells that tool/netlist.tcl reads, named one by one
 # A wildcard would drop a removed cell file and leave the old netlist standing.
 CELLS := cells/vi_convertor.spice cells/mirror.spice cells/bias.spice cells/multiplier.spice
+FIT := build/fit/report.md
 NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all netlists layout extract test unit signoff case-probe clean
+.PHONY: all fit netlists layout extract test unit signoff case-probe clean
 
 # Remove a target whose recipe failed, so that the next make builds it again
 .DELETE_ON_ERROR:
 
-all: netlists layout extract
+all: fit netlists layout extract
+
+# Fit both device types at every corner, one ngspice thread for each run
+FIT_WORKERS ?= $(shell nproc)
+fit: $(FIT)
+
+$(FIT): spec/multiplier.tcl tool/spec.tcl tool/fit.tcl
+	$(TCLSH) tool/fit.tcl spec/multiplier.tcl build/fit $(FIT_WORKERS)
 
 netlists: $(NETLIST)
 
@@ -40,7 +48,7 @@ extract: $(LAYOUT)
 
 test: unit signoff
 
-unit: $(NETLIST)
+unit: $(NETLIST) $(FIT)
 	$(TCLSH) tests/all.tcl
 
 signoff: all

@@ -48,6 +48,27 @@ limits {
     thd_agreement {max 10}
 }
 
+# Device fits at each corner
+# Drive sweeps run at a drain bias of vds and in steps of step. The square law is
+# fitted on the window and the polynomial over poly, both as drive above VT. The
+# poly range reaches from the inversion margin to the largest M1 overdrive of the
+# THD drive with headroom (y + V1d/2 + V2d/2 near 1 V at the hot corners).
+# Lambda comes from drain sweeps at each length, at the given overdrive, between
+# the lambda min and max of drain bias, which span M2 (near 1 V) to M1 (near 2.3 V).
+# The gm/ID table has a row every gmid step of drive, down to a current density
+# of gmid floor in uA/um.
+fit {
+    pmos {model sg13_hv_pmos w 34 l 2.75 ng 4}
+    nmos {model sg13_hv_nmos w 80 l 10 ng 8}
+    vds 1.5
+    step 0.005
+    window {min 0.15 max 0.6}
+    poly {min 0.05 max 1.2}
+    lengths {1 2 4 10}
+    lambda {overdrive 0.4 min 0.9 max 2.4}
+    gmid {step 0.025 floor 1e-4}
+}
+
 # Hand-calculated geometry, replaced by the sizer
 start {
     l_core 2.75 w_core 34 ng_core 4

@@ -53,7 +53,7 @@ test spec-errorcode {an error carries the key in its error code} -body {
 } -result {OURSQ SPEC vdd}
 
 # Missing keys
-foreach key {kit cell vdd corners load fullscale margins iref limits start} {
+foreach key {kit cell vdd corners load fullscale margins iref limits fit start} {
     test spec-missing-$key "a specification without $key fails" -body {
         outcome [without $key]
     } -result "spec: key $key: missing"
@@ -181,7 +181,9 @@ test spec-missing-file {a missing file fails} -body {
 # Each row gives the key, the value inside, the value past, and other changes
 # that keep the variant consistent.
 set bounds {
-    vdd                 0.1     0.099   {{load vref} 0.05 {fullscale v1d} 0.05 {fullscale v2d} 0.05 {start x} 0.05 {start y} 0.05}
+    vdd                 0.1     0.099   {{load vref} 0.05 {fullscale v1d} 0.05 {fullscale v2d} 0.05 {start x} 0.05 {start y} 0.05
+                                         {fit vds} 0.1 {fit window} {min 0.05 max 0.1} {fit poly} {min 0.05 max 0.1}
+                                         {fit lambda} {overdrive 0.05 min 0.05 max 0.1}}
     vdd                 5.0     5.01    {}
     corners.tt_27.temp  -55     -55.1   {}
     corners.tt_27.temp  175     175.1   {}
@@ -201,6 +203,30 @@ set bounds {
     margins.on          1.0     1.001   {}
     iref                1e-9    0.99e-9 {}
     iref                1e-3    1.01e-3 {}
+    fit.vds             0.1     0.099   {}
+    fit.vds             3.3     3.301   {}
+    fit.step            0.001   0.0009  {{fit gmid step} 0.025}
+    fit.step            0.05    0.051   {{fit gmid step} 0.05}
+    fit.window.min      0       -0.001  {}
+    fit.window.max      3.3     3.301   {}
+    fit.poly.min        0       -0.001  {}
+    fit.poly.max        3.3     3.301   {}
+    fit.lambda.overdrive 0.01   0.009   {}
+    fit.lambda.overdrive 3.3    3.301   {}
+    fit.lambda.min      0       -0.001  {}
+    fit.lambda.max      3.3     3.301   {}
+    fit.gmid.step       0.005   0.004   {}
+    fit.gmid.step       1.0     1.005   {}
+    fit.gmid.floor      1e-9    0.9e-9  {}
+    fit.gmid.floor      1.0     1.01    {}
+    fit.pmos.l          0.64    0.635   {}
+    fit.pmos.l          10      10.01   {}
+    fit.nmos.l          0.64    0.635   {}
+    fit.nmos.l          10      10.01   {}
+    fit.pmos.ng         64      65      {{fit pmos w} 64}
+    fit.nmos.ng         64      65      {{fit nmos w} 64}
+    fit.pmos.w          40      40.04   {}
+    fit.nmos.w          2.4     2.32    {}
     start.l_core        0.64    0.635   {}
     start.l_core        10      10.01   {}
     start.l_mirror      0.64    0.635   {}
@@ -285,6 +311,45 @@ test spec-repeated-load {a repeated key inside the load fails} -body {
 } -result {spec: key load.r: repeated key}
 
 foreach {block key} {load rr fullscale v3d margins headroom corners.tt_27 vdd} {
+    test spec-unknown-$block-$key "an unknown key $key in $block fails" -body {
+        outcome [variant [list [concat [split $block .] $key] 1]]
+    } -result "spec: key $block.$key: unknown key"
+}
+
+# Fit settings
+test spec-fit-lengths-three {three lambda lengths fail} -body {
+    outcome [variant {{fit lengths} {1 4 10}}]
+} -result {spec: key fit.lengths: expected at least four lengths, got '1 4 10'}
+
+test spec-fit-lengths-span {lambda lengths that stop short of 10 um fail} -body {
+    outcome [variant {{fit lengths} {1 2 4 9.99}}]
+} -result {spec: key fit.lengths: lengths must span 1 um to 10 um, got 1 2 4 9.99}
+
+test spec-fit-lengths-start {lambda lengths that start above 1 um fail} -body {
+    outcome [variant {{fit lengths} {1.01 2 4 10}}]
+} -result {spec: key fit.lengths: lengths must span 1 um to 10 um, got 1.01 2 4 10}
+
+test spec-fit-lengths-order {lambda lengths out of order fail} -body {
+    outcome [variant {{fit lengths} {1 4 2 10}}]
+} -result {spec: key fit.lengths: lengths must rise, 2 follows 4}
+
+test spec-fit-window-equal {a fit window with min equal to max fails} -body {
+    outcome [variant {{fit window} {min 0.3 max 0.3}}]
+} -result {spec: key fit.window: min 0.3 is not below max 0.3}
+
+test spec-fit-lambda-crossed {a lambda window with min above max fails} -body {
+    outcome [variant {{fit lambda} {overdrive 0.4 min 2.5 max 2.4}}]
+} -result {spec: key fit.lambda: min 2.5 is not below max 2.4}
+
+test spec-fit-gmid-step {a gm/ID step that is no whole number of sweep steps fails} -body {
+    outcome [variant {{fit gmid step} 0.0275}]
+} -result {spec: key fit.gmid.step: 0.0275 V is no whole number of sweep steps}
+
+test spec-fit-model {a device name that is no identifier fails} -body {
+    outcome [variant {{fit pmos model} sg13-hv-pmos}]
+} -result {spec: key fit.pmos.model: not a device name: 'sg13-hv-pmos'}
+
+foreach {block key} {fit wl fit.pmos m fit.lambda step fit.gmid rows} {
     test spec-unknown-$block-$key "an unknown key $key in $block fails" -body {
         outcome [variant [list [concat [split $block .] $key] 1]]
     } -result "spec: key $block.$key: unknown key"

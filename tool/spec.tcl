@@ -6,7 +6,8 @@ package provide oursq::spec 1.0
 namespace eval ::oursq::spec {
     variable kits {ihp-sg13g2}
     variable processes {tt ss ff sf fs}
-    variable required {kit cell vdd corners load fullscale margins iref limits start}
+    variable required {kit cell vdd corners load fullscale margins iref limits fit start}
+    variable fitKeys {pmos nmos vds step window poly lengths lambda gmid}
     variable startKeys {
         l_core w_core ng_core w_rep ng_rep
         l_mirror w_mirror ng_mirror l_bias
@@ -319,6 +320,8 @@ proc ::oursq::spec::parse {text} {
         }
     }
 
+    checkFit [dict get $spec fit] $vdd
+
     set start [table start [dict get $spec start]]
     need start $start $startKeys
     foreach key [dict keys $start] {
@@ -346,6 +349,80 @@ proc ::oursq::spec::parse {text} {
         fail start.w_rep "replica finger width $repFingers um differs from the core's $coreFingers um"
     }
     return $spec
+}
+
+# Check a window of two drive or drain levels in V
+proc ::oursq::spec::window {key value low high} {
+    table $key $value
+    need $key $value {min max}
+    only $key $value {min max}
+    set min [number $key.min [dict get $value min] $low $high]
+    set max [number $key.max [dict get $value max] $low $high]
+    if {$min >= $max} {
+        fail $key "min $min is not below max $max"
+    }
+}
+
+# Check the fit settings: devices, drain bias, sweep step and windows
+proc ::oursq::spec::checkFit {value vdd} {
+    variable fitKeys
+    set fit [table fit $value]
+    need fit $fit $fitKeys
+    only fit $fit $fitKeys
+
+    foreach type {pmos nmos} {
+        set device [table fit.$type [dict get $fit $type]]
+        need fit.$type $device {model w l ng}
+        only fit.$type $device {model w l ng}
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $device model]]} {
+            fail fit.$type.model "not a device name: '[dict get $device model]'"
+        }
+        count fit.$type.ng [dict get $device ng] {*}[bound fingers]
+        set fault [fingerFault [number fit.$type.w [dict get $device w]] [dict get $device ng]]
+        if {$fault ne {}} {
+            fail fit.$type.w $fault
+        }
+        number fit.$type.l [dict get $device l] {*}[bound ${type}Length]
+    }
+
+    number fit.vds [dict get $fit vds] 0.1 $vdd
+    number fit.step [dict get $fit step] 0.001 0.05
+    window fit.window [dict get $fit window] 0 $vdd
+    window fit.poly [dict get $fit poly] 0 $vdd
+
+    # Lambda needs at least four lengths, from 1 um to 10 um, within both length bounds
+    set lengths [dict get $fit lengths]
+    if {[catch {llength $lengths} count] || $count < 4} {
+        fail fit.lengths "expected at least four lengths, got '$lengths'"
+    }
+    set previous 0
+    foreach length $lengths {
+        number fit.lengths $length {*}[bound pmosLength]
+        number fit.lengths $length {*}[bound nmosLength]
+        if {$length <= $previous} {
+            fail fit.lengths "lengths must rise, $length follows $previous"
+        }
+        set previous $length
+    }
+    if {[lindex $lengths 0] > 1 || [lindex $lengths end] < 10} {
+        fail fit.lengths "lengths must span 1 um to 10 um, got $lengths"
+    }
+
+    set lambda [table fit.lambda [dict get $fit lambda]]
+    need fit.lambda $lambda {overdrive min max}
+    only fit.lambda $lambda {overdrive min max}
+    number fit.lambda.overdrive [dict get $lambda overdrive] 0.01 $vdd
+    window fit.lambda [dict remove $lambda overdrive] 0 $vdd
+
+    set gmid [table fit.gmid [dict get $fit gmid]]
+    need fit.gmid $gmid {step floor}
+    only fit.gmid $gmid {step floor}
+    set step [number fit.gmid.step [dict get $gmid step] [dict get $fit step] 1.0]
+    set ratio [expr {$step / [dict get $fit step]}]
+    if {abs($ratio - round($ratio)) > 1e-6} {
+        fail fit.gmid.step "$step V is no whole number of sweep steps"
+    }
+    number fit.gmid.floor [dict get $gmid floor] 1e-9 1.0
 }
 
 # Read and check a specification file

@@ -23,9 +23,34 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, Netgen, KLayout, the IHP SG13G2 ki
     make
     make test
 
-`make` writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds and multiplier.mag), the n-well diodes of the M2 wells (build/layout/wells.spice) and the extracted netlist (build/extracted/multiplier.spice). `make test` runs the unit tests and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction and every row of the specification at the fifteen corners on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`make` fits the devices at every corner (build/fit), writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds and multiplier.mag), the n-well diodes of the M2 wells (build/layout/wells.spice) and the extracted netlist (build/extracted/multiplier.spice). `make test` runs the unit tests and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction and every row of the specification at the fifteen corners on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 The Makefile sets `PDK=ihp-sg13g2` for ngspice and Magic, because the machine's default kit may be another one. Set `PDK_ROOT` in your shell too if it is not set, because the commands below use it.
+
+## Device fits
+
+The fitter (tool/fit.tcl) sweeps one `sg13_hv_pmos` and one `sg13_hv_nmos` at each of the fifteen corners of the specification with the kit's cornerMOShv models, and fits the square law to each. You can run it alone:
+
+    make fit
+
+It runs the thirty sweeps in parallel, one ngspice thread each, on as many workers as the machine has cores (set `FIT_WORKERS=N` to use fewer). Each run gets its own folder under build/fit/run/, with its decks, the kit's .spiceinit, the sweep files and the ngspice logs. A line is printed as each fit ends.
+
+The device geometry, the drain bias of the drive sweeps and every window are set in the `fit` block of spec/multiplier.tcl. The pMOS is fitted against its source-gate drive, so VT is a positive magnitude for both device types and the coefficients have the signs of the drive form of equation (18) of the reference. For each corner, build/fit/CORNER.tcl holds one block per device type:
+
+| Key | Contents |
+|---|---|
+| `k`, `vt` | K in A/V2 and VT in V of Id = K (drive - VT)^2, fitted on the strong-inversion window (`fit window`, drive above VT) |
+| `k_square` | K divided by W/L |
+| `residual_pct` | RMS relative error of that square law over the window |
+| `poly` | a0 to a5 of Id = K (a0 + a1 x + ... + a5 x^5), with x the drive above VT, fitted over `fit poly` |
+| `poly_residual_pct`, `poly_worst_pct` | RMS and largest relative error of the polynomial over its range |
+| `lambda` | lambda in 1/V at the fit length |
+| `lengths` | K, VT, lambda and the square-law residual at the fit length and at each length of `fit lengths` |
+| `gmid` | rows of drive (V), current density (uA/um) and gm/ID (1/V), with gm taken from neighbouring sweep points |
+
+Lambda comes from drain sweeps at `fit lambda overdrive` above each length's own VT, as the slope over the intercept of a straight line through the drain bias window. build/fit/report.md has one row per corner and names the corner of the highest VT, the lowest K and the largest residuals for each device type.
+
+The fit stops with a non-zero exit and a message naming the corner and device when a sweep file is missing, a line of it is garbled, a sweep holds the wrong number of rows, a window holds too few points, the current flows the wrong way for the device type, the kit has no such corner or device, or an ngspice run fails or does not converge. Once one run fails, no further run is started. The fit files of the last run are deleted at the start, so a failed fit leaves no result behind.
 
 ## Testbenches
 
@@ -125,14 +150,16 @@ The path names the kit in full rather than through `$PDK`, because your shell's 
 
 `make unit` runs the unit tests (`tclsh tests/all.tcl`), which read their inputs from tests/cases/. Each file of tests/ reports its tests as they run, and the last line gives the count of passed and failed tests.
 
+tests/fit.test fits synthetic sweeps of known K, VT and a2 to a5, given once as an nMOS sweep and once as a pMOS VGS sweep, and expects them back within 1e-6. It also reads the fits that `make fit` wrote, and compares the tt_27 fit of each device type with a second ngspice run of one device at one bias (tests/cases/fit_point_pmos.sp and fit_point_nmos.sp): K (drive - VT)^2 at 0.35 V above VT within 5 % of the simulated drain current, and gm/ID of the table within 1 % of ngspice's gm over the drain current. `make unit` therefore runs the fit first.
+
 `make case-probe WORKERS=6` checks the tests themselves. It removes each file of tests/cases/ in turn from a copy of the project and runs the unit tests again, which must then fail, and it lists every case whose removal leaves the suite green. It is not part of `make test`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, reference current and the starting geometry |
-| tool/ | specification reader and netlist writer (Tcl) |
+| spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, reference current, the fit settings and the starting geometry |
+| tool/ | specification reader, device fitter and netlist writer (Tcl) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/multiplier.tcl | Magic layout generator, which reads the built netlist |
 | benches/ | ngspice testbenches (supply, ac) |
