@@ -23,8 +23,8 @@ First review
    * - 2
      - Equation (18) converted to half differences predicts a fundamental four times too small.
      - high
-     - Equation (18) is used with full differences.
-     - The prediction test against the four-convertor sum comes with the sizer (unbuilt:sizer).
+     - Equation (18) is used with full differences. The fitter fits a0 to a5 from 0.05 to 1.2 V above VT (the `fit poly` range of the specification), which reaches past an estimated largest M1 overdrive of about 1 V under the THD drive at the hot corners.
+     - The prediction test against the four-convertor sum comes with the sizer (unbuilt:sizer), which must also check each corner's THD amplitude against the fitted range.
    * - 3
      - The supply formula left out the signal term K(2V1d\ :sup:`2` + V2d\ :sup:`2`).
      - high
@@ -48,8 +48,8 @@ First review
    * - 7
      - Fitting the pMOS against VGS flips the signs of a3 and a5.
      - medium
-     - The fitter will fit against the source-gate drive.
-     - The fitter test on a synthetic pMOS sweep comes with the fitter (unbuilt:fitter).
+     - The fitter (tool/fit.tcl) fits the pMOS against its source-gate drive and keeps VT as a positive magnitude.
+     - In tests/fit.test, fit-square-pmos, fit-poly-known-pmos and fit-poly-whole-pmos fit a synthetic pMOS VGS sweep of known K, VT and a2 to a5 and get them back with their signs, and fit-pmos-equals-nmos holds that fit equal to the fit of the same current given as an nMOS sweep. The fitted pMOS a3 is positive at every corner (Results, section Device fits).
    * - 8
      - The locked row multiplier:* lets a met row be listed again.
      - medium

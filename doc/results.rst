@@ -119,6 +119,177 @@ The supply current is set by the replica currents and the signal term K(2V1d\ :s
 
 At tt 27 C the extracted netlist gives 6.83 MHz without the well diodes and 6.44 MHz with them, so the M2 wells cost about 6 % of the bandwidth (`signoff sim signoff/multiplier.toml ac --corner tt_27` on the same clone, and the same run folder with the well lines commented out).
 
+Device fits
+-----------
+
+`make fit` fits an sg13_hv_pmos of 34/2.75 um (4 fingers) and an sg13_hv_nmos of 80/10 um (8 fingers) at every corner, at 1.5 V of drain bias. K and VT come from the window 0.15 to 0.6 V above VT, the pMOS against its source-gate drive. The figures below are those of build/fit/report.md from `bash .ci/run` on a clean clone of commit 5b03b47.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pMOS K (uA/V\ :sup:`2`)
+     - pMOS VT (V)
+     - pMOS residual (%)
+     - pMOS a3
+     - nMOS K (uA/V\ :sup:`2`)
+     - nMOS VT (V)
+     - nMOS residual (%)
+   * - tt_27
+     - 154.77
+     - 0.6269
+     - 1.85
+     - 0.5119
+     - 346.69
+     - 0.5617
+     - 3.23
+   * - tt_m40
+     - 211.13
+     - 0.7086
+     - 1.21
+     - 0.3488
+     - 465.75
+     - 0.6360
+     - 3.4
+   * - tt_125
+     - 99.22
+     - 0.4756
+     - 2.84
+     - 0.7831
+     - 216.65
+     - 0.4323
+     - 3.44
+   * - ss_27
+     - 147.12
+     - 0.6755
+     - 1.85
+     - 0.518
+     - 323.82
+     - 0.6031
+     - 3.24
+   * - ss_m40
+     - 200.54
+     - 0.7586
+     - 1.23
+     - 0.3599
+     - 432.82
+     - 0.6778
+     - 3.42
+   * - ss_125
+     - 94.08
+     - 0.5213
+     - 2.91
+     - 0.8
+     - 203.42
+     - 0.4726
+     - 3.44
+   * - ff_27
+     - 162.36
+     - 0.5781
+     - 1.85
+     - 0.5048
+     - 371.23
+     - 0.5176
+     - 3.29
+   * - ff_m40
+     - 221.42
+     - 0.6584
+     - 1.17
+     - 0.3367
+     - 501.14
+     - 0.5914
+     - 3.46
+   * - ff_125
+     - 103.95
+     - 0.4287
+     - 2.92
+     - 0.7876
+     - 232.10
+     - 0.3903
+     - 3.4
+   * - sf_27
+     - 158.50
+     - 0.6024
+     - 1.85
+     - 0.508
+     - 335.02
+     - 0.5824
+     - 3.23
+   * - sf_m40
+     - 216.19
+     - 0.6835
+     - 1.19
+     - 0.3425
+     - 448.91
+     - 0.6569
+     - 3.41
+   * - sf_125
+     - 101.54
+     - 0.4521
+     - 2.88
+     - 0.7849
+     - 209.91
+     - 0.4524
+     - 3.44
+   * - fs_27
+     - 150.88
+     - 0.6512
+     - 1.85
+     - 0.5147
+     - 359.74
+     - 0.5402
+     - 3.2
+   * - fs_m40
+     - 205.74
+     - 0.7335
+     - 1.22
+     - 0.3541
+     - 481.61
+     - 0.6131
+     - 3.49
+   * - fs_125
+     - 96.37
+     - 0.4979
+     - 2.95
+     - 0.8024
+     - 224.23
+     - 0.4113
+     - 3.42
+
+The residual is the RMS relative error of K (drive - VT)\ :sup:`2` over the window. The square law holds the pMOS within 1.2 to 3.0 % and the nMOS within 3.2 to 3.5 %, and it fits worst at 125 C for the pMOS (2.95 % at fs_125) and at -40 C for the nMOS (3.49 % at fs_m40). The pMOS VT spans 0.429 V (ff_125) to 0.759 V (ss_m40), close to the 0.47 to 0.77 V of the plan, and the lowest pMOS K is 94.1 uA/V\ :sup:`2` at ss_125.
+
+The polynomial a0 to a5 is fitted from 0.05 to 1.2 V above VT. It follows the pMOS current within 0.52 to 0.70 % RMS, but its largest error is 5.1 to 7.4 %, at the low end of the range, where the device leaves strong inversion and the current no longer follows a polynomial. The fitted pMOS a3 is positive at every corner, as finding 7 of the design review expects of the drive form, and a2 lies near 0.8 because K is taken from the narrower window. The pMOS lambda at 1.5 V of drain bias and 0.4 V above VT is 0.0078 /V at 1 um and 0.0015 /V at 10 um, the nMOS lambda 0.049 /V and 0.0050 /V. Over the corners each of these moves by less than 5 %.
+
+`/usr/bin/time -f %e make fit` on that clone, with build/fit removed before each run, took 2.7 to 3.2 s of wall time in three runs on this 8-core machine, and 5.9 s with `FIT_WORKERS=2`.
+
+A second ngspice run of one device at one bias (tests/fit.test, with the decks tests/cases/fit_point_pmos.sp and fit_point_nmos.sp) checks the tt_27 fit. The figures below come from the same decks, run on the same clone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fitted
+     - Simulated
+     - Test tolerance
+   * - pMOS, drive 0.977 V (0.35 V above VT)
+     - K (drive - VT)\ :sup:`2` = 18.96 uA
+     - 18.71 uA
+     - 5 %
+   * - nMOS, drive 0.912 V (0.35 V above VT)
+     - 42.47 uA
+     - 41.37 uA
+     - 5 %
+   * - pMOS, drive 0.825 V
+     - gm/ID of the table 9.244 /V
+     - 9.239 /V from ngspice's gm over the drain current
+     - 1 %
+   * - nMOS, drive 0.750 V
+     - 8.953 /V
+     - 9.011 /V
+     - 1 %
+
+The table takes gm from neighbouring sweep points at the terminals of the kit's subcircuit, while ngspice prints the gm of the model instance inside it. The two differ most for the nMOS, by 0.64 %.
+
 Checks against hand calculations
 --------------------------------
 

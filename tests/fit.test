@@ -366,18 +366,19 @@ test fit-nokit-device {a device that the kit lacks fails naming the corner} -bod
     outcome {::oursq::fit::device $spec ss_125 nmos [file join $folder nokit]}
 } -result {fit: ss_125 nmos: the kit has no device nokit in its corner mos_ss}
 
-test fit-command-nokit {the command line stops with a non-zero exit on a device the kit lacks} -body {
+test fit-command-nokit {the command line stops with a non-zero exit on a device the kit lacks and clears only old fits} -body {
     set text [::helpers::readText [file join $::helpers::root spec multiplier.tcl]]
     set path [file join $folder nokit.tcl]
     ::helpers::writeText $path [string map {"model sg13_hv_pmos" "model nokit"} $text]
     set out [file join $folder nokit-out]
     file mkdir $out
     ::helpers::writeText [file join $out tt_27.tcl] "stale\n"
+    ::helpers::writeText [file join $out keep.tcl] "not a fit\n"
     set run [::helpers::run $folder nokit.log [info nameofexecutable] \
         [file join $::helpers::root tool fit.tcl] $path $out 2]
     list [dict get $run status] [regexp -line {^fit: tt_27 pmos: the kit has no device nokit in its corner mos_tt$} [dict get $run log]] \
-        [file exists [file join $out tt_27.tcl]] [file exists [file join $out report.md]]
-} -result {1 1 0 0}
+        [file exists [file join $out tt_27.tcl]] [file exists [file join $out report.md]] [file exists [file join $out keep.tcl]]
+} -result {1 1 0 0 1}
 
 # A run that does not converge
 test fit-no-convergence {an ngspice run without a solution fails naming the corner} -body {

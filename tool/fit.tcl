@@ -785,8 +785,9 @@ proc ::oursq::fit::all {spec outDir workers} {
 
     # Clear old fits, so that a failed fit leaves none behind
     file mkdir $outDir
-    foreach path [glob -nocomplain -directory $outDir *.tcl report.md] {
-        file delete $path
+    file delete [file join $outDir report.md]
+    dict for {corner -} [dict get $spec corners] {
+        file delete [file join $outDir $corner.tcl]
     }
 
     set jobs {}
