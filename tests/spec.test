@@ -345,6 +345,14 @@ test spec-fit-gmid-step {a gm/ID step that is no whole number of sweep steps fai
     outcome [variant {{fit gmid step} 0.0275}]
 } -result {spec: key fit.gmid.step: 0.0275 V is no whole number of sweep steps}
 
+test spec-fit-step-whole {a sweep step that divides vdd passes} -body {
+    outcome [variant {{fit step} 0.011 {fit gmid step} 0.022}]
+} -result ok
+
+test spec-fit-step-part {a sweep step that leaves a part of a step below vdd fails} -body {
+    outcome [variant {{fit step} 0.007 {fit gmid step} 0.028}]
+} -result {spec: key fit.step: vdd 3.3 V is no whole number of 0.007 V steps}
+
 test spec-fit-model {a device name that is no identifier fails} -body {
     outcome [variant {{fit pmos model} sg13-hv-pmos}]
 } -result {spec: key fit.pmos.model: not a device name: 'sg13-hv-pmos'}

@@ -386,7 +386,11 @@ proc ::oursq::spec::checkFit {value vdd} {
     }
 
     number fit.vds [dict get $fit vds] 0.1 $vdd
-    number fit.step [dict get $fit step] 0.001 0.05
+    set step [number fit.step [dict get $fit step] 0.001 0.05]
+    set ratio [expr {$vdd / $step}]
+    if {abs($ratio - round($ratio)) > 1e-6} {
+        fail fit.step "vdd $vdd V is no whole number of $step V steps"
+    }
     window fit.window [dict get $fit window] 0 $vdd
     window fit.poly [dict get $fit poly] 0 $vdd
 
@@ -417,10 +421,10 @@ proc ::oursq::spec::checkFit {value vdd} {
     set gmid [table fit.gmid [dict get $fit gmid]]
     need fit.gmid $gmid {step floor}
     only fit.gmid $gmid {step floor}
-    set step [number fit.gmid.step [dict get $gmid step] [dict get $fit step] 1.0]
-    set ratio [expr {$step / [dict get $fit step]}]
+    set gmidStep [number fit.gmid.step [dict get $gmid step] $step 1.0]
+    set ratio [expr {$gmidStep / $step}]
     if {abs($ratio - round($ratio)) > 1e-6} {
-        fail fit.gmid.step "$step V is no whole number of sweep steps"
+        fail fit.gmid.step "$gmidStep V is no whole number of sweep steps"
     }
     number fit.gmid.floor [dict get $gmid floor] 1e-9 1.0
 }
