@@ -10,16 +10,17 @@ CONFIG := signoff/multiplier.toml
 # A wildcard would drop a removed cell file and leave the old netlist standing.
 CELLS := cells/vi_convertor.spice cells/mirror.spice cells/bias.spice cells/multiplier.spice
 FIT := build/fit/report.md
+SIZES := build/sizing/sizes.tcl build/sizing/predictions.tcl build/sizing/report.md
 NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit netlists layout extract test unit signoff case-probe clean
+.PHONY: all fit size netlists layout extract test unit signoff case-probe clean
 
 # Remove a target whose recipe failed, so that the next make builds it again
 .DELETE_ON_ERROR:
 
-all: fit netlists layout extract
+all: fit size netlists layout extract
 
 # Fit both device types at every corner, one ngspice thread for each run
 FIT_WORKERS ?= $(shell nproc)
@@ -28,10 +29,16 @@ fit: $(FIT)
 $(FIT): spec/multiplier.tcl tool/spec.tcl tool/fit.tcl
 	$(TCLSH) tool/fit.tcl spec/multiplier.tcl build/fit $(FIT_WORKERS)
 
+# Size the cell from the specification and the fits
+size: $(SIZES)
+
+$(SIZES) &: $(FIT) spec/multiplier.tcl tool/spec.tcl tool/fit.tcl tool/size.tcl
+	$(TCLSH) tool/size.tcl spec/multiplier.tcl build/fit build/sizing
+
 netlists: $(NETLIST)
 
-$(NETLIST): spec/multiplier.tcl tool/spec.tcl tool/netlist.tcl $(CELLS)
-	$(TCLSH) tool/netlist.tcl spec/multiplier.tcl cells build/cells
+$(NETLIST): build/sizing/sizes.tcl spec/multiplier.tcl tool/spec.tcl tool/netlist.tcl $(CELLS)
+	$(TCLSH) tool/netlist.tcl spec/multiplier.tcl build/sizing/sizes.tcl cells build/cells
 
 layout: $(VIEWS)
 
@@ -48,7 +55,7 @@ extract: $(LAYOUT)
 
 test: unit signoff
 
-unit: $(NETLIST) $(FIT)
+unit: $(NETLIST) $(FIT) $(SIZES)
 	$(TCLSH) tests/all.tcl
 
 signoff: all

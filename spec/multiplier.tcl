@@ -33,8 +33,6 @@ fullscale {v1d 0.4 v2d 0.4}
 # Least margins of the convertor conditions
 margins {inversion 0.05 saturation 0.05 on 0.05}
 
-iref 4.3e-6
-
 # Limits repeated from the locked specification
 limits {
     supply_current {max 400}
@@ -51,29 +49,51 @@ limits {
 # Device fits at each corner
 # Drive sweeps run at a drain bias of vds and in steps of step. The square law is
 # fitted on the window and the polynomial over poly, both as drive above VT. The
-# poly range reaches from the inversion margin to the largest M1 overdrive of the
-# THD drive with headroom (y + V1d/2 + V2d/2 near 1 V at the hot corners).
+# window spans the M1 overdrives around y, because the conversion gain 2K comes
+# from M1's curvature there. The poly range reaches from the inversion margin to
+# the largest M1 overdrive of the THD drive with headroom (y + V1d/2 + V2d/2 near
+# 1 V at the hot corners).
 # Lambda comes from drain sweeps at each length, at the given overdrive, between
 # the lambda min and max of drain bias, which span M2 (near 1 V) to M1 (near 2.3 V).
 # The gm/ID table has a row every gmid step of drive, down to a current density
-# of gmid floor in uA/um.
+# of gmid floor in uA/um. The M2 well capacitance is measured at well_bias of
+# reverse bias, near the level of node X.
 fit {
     pmos {model sg13_hv_pmos w 34 l 2.75 ng 4}
     nmos {model sg13_hv_nmos w 80 l 10 ng 8}
     vds 1.5
     step 0.005
-    window {min 0.15 max 0.6}
+    window {min 0.3 max 0.9}
     poly {min 0.05 max 1.2}
     lengths {1 2 4 10}
     lambda {overdrive 0.4 min 0.9 max 2.4}
     gmid {step 0.025 floor 1e-4}
+    well_bias 2.1
 }
 
-# Hand-calculated geometry, replaced by the sizer
-start {
-    l_core 2.75 w_core 34 ng_core 4
-    w_rep 8.5 ng_rep 1
-    l_mirror 10 w_mirror 80 ng_mirror 8
-    l_bias 8 w_bias_d 8 ng_bias_d 4 w_bias_1 8 ng_bias_1 4 w_bias_2 14 ng_bias_2 7
-    x 0.32 y 0.53
+# THD drive: output swing peak to peak as a share of the supply current, and frequency
+thd {swing 0.3 freq 1000}
+
+# Sizer settings
+# The reference corner sets the overdrives x and y. The core keeps at least
+# core fingers and the bias nMOS have fingers of bias finger um at length bias l,
+# the diode with at least bias diode fingers. The mirror takes mirror share of
+# the offset budget and at least mirror area_min um2 per device. The core length
+# steps by length_step um. The area is the drawn gate area times area_factor.
+#
+# Budgets: the supply current at the worst corner in uA, 5 % under its row to
+# leave room for extraction and for the error of the square law; the offset
+# (|mean| + 3 sigma) in mV at the reference corner, where the offset row is
+# measured; the output error from the L and R drain levels through the core's
+# lambda, in % of the full-scale output, half of the feedthrough row.
+# area_factor is the bounding box over the drawn gate area of the layout built
+# from the hand-calculated start geometry (8633 um2 over 3032 um2).
+sizing {
+    reference tt_27
+    core {fingers 4}
+    bias {l 8 finger 2 diode 4}
+    mirror {share 0.5 area_min 600}
+    budgets {supply 380 offset 10 drain_error 0.5}
+    length_step 0.05
+    area_factor 2.85
 }

@@ -2,31 +2,48 @@
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# K of one square of sg13_hv_pmos at tt 27 C, from 67 uA/V2 of a 10/2 um device
-set kSquare 13.4e-6
-
-proc coreK {} {
-    set start [dict get [::helpers::spec] start]
-    return [expr {$::kSquare * [dict get $start w_core] / [dict get $start l_core]}]
+# Read the sizer's prediction for one corner
+proc prediction {corner} {
+    set path [::helpers::require [file join $::helpers::root build sizing predictions.tcl]]
+    set text {}
+    foreach line [split [::helpers::readText $path] \n] {
+        if {![string match {#*} [string trimleft $line]]} {
+            append text $line\n
+        }
+    }
+    if {![dict exists $text $corner]} {
+        error "no prediction for $corner in $path"
+    }
+    return [dict get $text $corner]
 }
 
 # Supply current at the full-scale grid corner, tt 27 C
-# With the start geometry K = 13.4 uA/V2 x 34 / 2.75 = 165.67 uA/V2, and
-#   4K (0.32^2 + 0.53^2)           = 254.00 uA
-#   K (2 x 0.4^2 + 0.4^2)          =  79.52 uA
-#   4.3 uA x (1 + 4/4 + 7/4)       =  16.13 uA
-# which gives 349.7 uA against 352.8 uA from the supply bench.
-test design-supply {the supply figure at tt 27 C is within 10 % of the square law} -body {
+# The prediction K (4x^2 + 4y^2 + 2V1d^2 + V2d^2) plus the bias cell is worked
+# out here from the sizer's K, x, y and bias fingers, and compared first with
+# the sizer's own figure and then with the supply bench.
+proc supplyHand {} {
     set spec [::helpers::spec]
-    set start [dict get $spec start]
-    set k [coreK]
+    set sizes [::helpers::sizes]
+    set entry [prediction tt_27]
+    set k [dict get $entry k]
+    set x [dict get $entry x]
+    set y [dict get $entry y]
     set v1d [dict get $spec fullscale v1d]
     set v2d [dict get $spec fullscale v2d]
-    set bias [expr {1.0 + double([dict get $start ng_bias_1]) / [dict get $start ng_bias_d] \
-        + double([dict get $start ng_bias_2]) / [dict get $start ng_bias_d]}]
-    set hand [expr {1e6 * (4 * $k * ([dict get $start x]**2 + [dict get $start y]**2) \
-        + $k * (2 * $v1d**2 + $v2d**2) + [dict get $spec iref] * $bias)}]
+    set bias [expr {[dict get $sizes iref] * (1.0 + double([dict get $sizes ng_bias_1]) / [dict get $sizes ng_bias_d] \
+        + double([dict get $sizes ng_bias_2]) / [dict get $sizes ng_bias_d])}]
+    return [expr {1e6 * ($k * (4*$x**2 + 4*$y**2 + 2*$v1d**2 + $v2d**2) + $bias)}]
+}
 
+test design-supply-formula {the sizer's supply figure at tt 27 C equals the formula worked out here} -body {
+    set hand [supplyHand]
+    set predicted [dict get [prediction tt_27] supply_ua]
+    puts [format "  formula %.2f uA, sizer %.2f uA" $hand $predicted]
+    ::helpers::near $predicted $hand 0.01
+} -result {within 0.01 %}
+
+test design-supply {the supply bench at tt 27 C is within 5 % of the predicted supply current} -body {
+    set hand [supplyHand]
     ::helpers::require [file join $::helpers::root build cells multiplier.spice]
     set folder [::helpers::runFolder design/supply]
     puts "  signoff sim supply --schematic --corner tt_27"
@@ -38,13 +55,13 @@ test design-supply {the supply figure at tt 27 C is within 10 % of the square la
     if {![regexp -line {^supply tt_27: .*idd_ua=([-+0-9.eE]+)} [dict get $run log] -> simulated]} {
         error "no idd_ua in: [dict get $run log]"
     }
-    puts [format "  square law %.1f uA, simulated %.1f uA" $hand $simulated]
-    ::helpers::near $simulated $hand 10
-} -result {within 10 %}
+    puts [format "  predicted %.1f uA, simulated %.1f uA" $hand $simulated]
+    ::helpers::near $simulated $hand 5
+} -result {within 5 %}
 
 # Sign of the output current at one DC point
-# The deck sets V1d = +0.4 V, so 2K V1d V2d = 2 x 165.7 uA/V2 x 0.16 V2 = 53.0 uA
-# at V2d = +0.4 V, where the simulation gives 52.9 uA.
+# The deck sets V1d = +0.4 V, so the output at V2d = +0.4 V must be near
+# 2K V1d V2d with the sizer's K at tt 27 C, and positive.
 proc signRun {} {
     variable signRun
     if {![info exists signRun]} {
@@ -72,9 +89,9 @@ proc signRun {} {
 }
 
 test design-sign-positive {Iout is positive and near 2K V1d V2d at V1d = V2d = +0.4 V} -body {
-    set hand [expr {1e6 * 2 * [coreK] * 0.4 * 0.4}]
+    set hand [expr {1e6 * 2 * [dict get [prediction tt_27] k] * 0.4 * 0.4}]
     set simulated [dict get [signRun] positive]
-    puts [format "  square law %.1f uA, simulated %.1f uA" $hand $simulated]
+    puts [format "  2K V1d V2d %.1f uA, simulated %.1f uA" $hand $simulated]
     list [expr {$simulated > 0}] [::helpers::near $simulated $hand 15]
 } -result {1 {within 15 %}}
 

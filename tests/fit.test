@@ -221,6 +221,15 @@ test fit-settle-default {the same sweep settles within the default count} -body 
     dict get [::oursq::fit::squareLaw test [squareSweep 2e-4 0.6 0.5 -0.4 0.1] 0.15 0.6] points
 } -result 90
 
+# A window that swaps one edge point back and forth settles on both sets
+# The case is the ss_m40 pMOS sweep at L = 1 um, whose window fit cycled
+# between two sets of 120 points 0.18 mV of VT apart.
+test fit-window-cycle {a window fit that cycles between two point sets settles on their union} -body {
+    set points [::oursq::fit::sweep test pmos [::helpers::case fit_cycle_sweep.txt] vgs]
+    set law [::oursq::fit::squareLaw test $points 0.3 0.9]
+    list [dict get $law points] [format %.4f [dict get $law vt]]
+} -result {121 0.7450}
+
 # The gm/ID table keeps rows at its density floor and needs two of them
 test fit-gmid-floor-at {a floor at the second row density keeps two rows} -body {
     llength [::oursq::fit::gmid test {{0 1e-6} {1 2e-6} {2 3e-6} {3 4e-6} {4 5e-6}} 1 1 3.0]

@@ -42,7 +42,7 @@ proc ::helpers::writeText {path text} {
 # Fail early on an input that make has not built
 proc ::helpers::require {path} {
     if {![file readable $path]} {
-        error "missing [file tail $path], run make netlists first"
+        error "missing [file tail $path], run make first"
     }
     return $path
 }
@@ -50,6 +50,12 @@ proc ::helpers::require {path} {
 proc ::helpers::spec {} {
     variable root
     return [::oursq::spec::read [file join $root spec multiplier.tcl]]
+}
+
+# Read the sizes that the sizer left in build/sizing
+proc ::helpers::sizes {} {
+    variable root
+    return [::oursq::netlist::readSizes [require [file join $root build sizing sizes.tcl]]]
 }
 
 # Read the bench levels that the netlist writer left in build/cells
@@ -272,4 +278,21 @@ proc ::helpers::paramLines {corner} {
         lappend lines ".param $key=$value"
     }
     return $lines
+}
+
+# Copy a bench into its own run folder with a stub in place of the multiplier
+# The deck's title line stays first, and the supply level and the stub go
+# right below it, where signoff puts its own header.
+proc ::helpers::benchRun {bench stub} {
+    set root $::helpers::root
+    set folder [::helpers::runFolder benches/$bench-[file rootname $stub]]
+    ::helpers::require [file join $root build cells bench_params.spice]
+    set text [::helpers::readText [file join $root benches $bench.sp]]
+    set wells [::helpers::case stub_wells.spice]
+    set text [string map [list {$ROOT/build/layout/wells.spice} $wells {$ROOT} $root] $text]
+    set lines [split $text \n]
+    set header [concat [list [lindex $lines 0] ".param vdd=[dict get [::helpers::spec] vdd]"] \
+        [::helpers::paramLines tt_27] [list ".include [::helpers::case $stub]"]]
+    ::helpers::writeText [file join $folder run.sp] [join [concat $header [lrange $lines 1 end]] \n]
+    return [dict merge [::helpers::ngspice $folder run.sp] [dict create folder $folder]]
 }

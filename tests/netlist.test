@@ -11,7 +11,7 @@ proc built {} {
     variable builtDir
     if {![info exists builtDir]} {
         set folder [::helpers::runFolder netlist/built]
-        ::oursq::netlist::write [::helpers::spec] $::cellDir $folder
+        ::oursq::netlist::write [::helpers::spec] [::helpers::sizes] $::cellDir $folder
         set builtDir $folder
     }
     return $builtDir
@@ -41,15 +41,26 @@ proc failure {script} {
     return "no error"
 }
 
+proc sizesPath {} {
+    return [::helpers::require [file join $::helpers::root build sizing sizes.tcl]]
+}
+
+proc sizesOutcome {name} {
+    if {[catch {::oursq::netlist::readSizes [::helpers::case $name]} message]} {
+        return $message
+    }
+    return ok
+}
+
 # Values
 test netlist-values {lengths and widths take the micron suffix, counts stay whole} -body {
     ::oursq::netlist::values {l_core 2.75 w_core 34 ng_core 4 x 0.32 y 0.53}
 } -result {l_core 2.75u w_core 34u ng_core 4}
 
-test netlist-convertor-numbers {the convertor devices carry the start geometry} -body {
-    set start [dict get [::helpers::spec] start]
-    set expected [format "w=%gu l=%gu ng=%d" [dict get $start w_core] [dict get $start l_core] \
-        [dict get $start ng_core]]
+test netlist-convertor-numbers {the convertor devices carry the sizer's core geometry} -body {
+    set sizes [::helpers::sizes]
+    set expected [format "w=%gu l=%gu ng=%d" [dict get $sizes w_core] [dict get $sizes l_core] \
+        [dict get $sizes ng_core]]
     set found 0
     foreach line [split [builtText vi_convertor] \n] {
         if {[string match "XM*" $line] && [string first $expected $line] >= 0} {
@@ -59,8 +70,8 @@ test netlist-convertor-numbers {the convertor devices carry the start geometry} 
     return "$found of 3 with $expected"
 } -match glob -result {3 of 3 with w=*u l=*u ng=*}
 
-test netlist-every-parameter {every parameter of every cell is filled with its start value} -body {
-    set start [dict get [::helpers::spec] start]
+test netlist-every-parameter {every parameter of every cell is filled with its sized value} -body {
+    set sizes [::helpers::sizes]
     set wrong {}
     foreach cell $cellNames {
         set template [split [::helpers::readText [file join $cellDir $cell.spice]] \n]
@@ -73,8 +84,12 @@ test netlist-every-parameter {every parameter of every cell is filled with its s
                     continue
                 }
                 regsub {u$} $value {} value
-                if {![string is double -strict $value] || $value != [dict get $start $name]} {
-                    lappend wrong "$cell: $key=$value for $name [dict get $start $name]"
+                set size [dict get $sizes $name]
+
+                # Allow half a grid step on widths and lengths, because the writer snaps them to 5 nm
+                set allowed [expr {[string match ng_* $name] ? 0 : 0.0025 + 1e-9}]
+                if {![string is double -strict $value] || abs($value - $size) > $allowed} {
+                    lappend wrong "$cell: $key=$value for $name $size"
                 }
             }
         }
@@ -133,47 +148,50 @@ test netlist-no-multiplier {no instance in a built file carries m=} -body {
     set found
 } -result {}
 
-test netlist-bench-params {the bench levels give iref from the specification and nothing else} -body {
-    set spec [::helpers::spec]
-    set line [::oursq::netlist::benchParams $spec]
+test netlist-bench-params {the bench levels give iref from the sizes and nothing else} -body {
+    set sizes [::helpers::sizes]
+    set line [::oursq::netlist::benchParams $sizes]
     set values {}
     foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
         dict set values $name $value
     }
-    list [string match .param* $line] [dict keys $values] [expr {[dict get $values iref] == [dict get $spec iref]}]
+    list [string match .param* $line] [dict keys $values] [expr {[dict get $values iref] == [dict get $sizes iref]}]
 } -result {1 iref 1}
 
 # Errors of fill and write
-test netlist-unknown-parameter {a parameter that the specification lacks fails} -body {
+test netlist-unknown-parameter {a parameter that the sizes lack fails} -body {
     set path [::helpers::case cell_unknown_parameter.spice]
     failure {::oursq::netlist::fill [::helpers::readText $path] \
-        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
+        [::oursq::netlist::values [::helpers::sizes]] $path}
 } -match glob -result {netlist: *cell_unknown_parameter.spice line 4: unknown parameter 'w_output'}
 
 test netlist-unbalanced-brace {an unclosed brace fails} -body {
     set path [::helpers::case cell_unbalanced_brace.spice]
     failure {::oursq::netlist::fill [::helpers::readText $path] \
-        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
+        [::oursq::netlist::values [::helpers::sizes]] $path}
 } -match glob -result {netlist: *cell_unbalanced_brace.spice line 4: unbalanced brace}
 
 test netlist-instance-m {m= on an instance line fails} -body {
     set path [::helpers::case cell_instance_m.spice]
     failure {::oursq::netlist::fill [::helpers::readText $path] \
-        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
+        [::oursq::netlist::values [::helpers::sizes]] $path}
 } -match glob -result {netlist: *cell_instance_m.spice line 3: m= on an instance*}
 
 test netlist-continued-m {m= on a continuation line fails} -body {
     set path [::helpers::case cell_continued_m.spice]
     failure {::oursq::netlist::fill [::helpers::readText $path] \
-        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path}
+        [::oursq::netlist::values [::helpers::sizes]] $path}
 } -match glob -result {netlist: *cell_continued_m.spice line 3: m= on an instance*}
 
 test netlist-comment-brace {a brace in a comment line is left alone} -body {
     set path [::helpers::case cell_comment_brace.spice]
     set text [::oursq::netlist::fill [::helpers::readText $path] \
-        [::oursq::netlist::values [dict get [::helpers::spec] start]] $path]
-    lindex [split $text \n] 2
-} -result {XP1 a b vdd vdd sg13_hv_pmos w=34u l=2.75u ng=4}
+        [::oursq::netlist::values [::helpers::sizes]] $path]
+    set sizes [::helpers::sizes]
+    set expected [format "XP1 a b vdd vdd sg13_hv_pmos w=%gu l=%gu ng=%d" [dict get $sizes w_core] \
+        [dict get $sizes l_core] [dict get $sizes ng_core]]
+    list [lindex [split $text \n] 0] [expr {[lindex [split $text \n] 2] eq $expected}]
+} -result {{* Cell whose comment names {w_unknown}} 1}
 
 # Grid snap
 foreach {value text} {2.75 2.75u 2.7524 2.75u 2.7526 2.755u 8.5 8.5u 0.3 0.3u 10 10u} {
@@ -190,7 +208,7 @@ test netlist-write-bad-cell {write stops on a bad cell} -body {
     }
     file copy -force [::helpers::case cell_unknown_parameter.spice] \
         [file join $folder cells mirror.spice]
-    failure {::oursq::netlist::write [::helpers::spec] [file join $folder cells] [file join $folder out]}
+    failure {::oursq::netlist::write [::helpers::spec] [::helpers::sizes] [file join $folder cells] [file join $folder out]}
 } -match glob -result {netlist: *mirror.spice line 4: unknown parameter 'w_output'}
 
 test netlist-missing-cell {a missing cell file fails} -body {
@@ -199,8 +217,84 @@ test netlist-missing-cell {a missing cell file fails} -body {
     foreach cell {vi_convertor mirror multiplier} {
         file copy [file join $cellDir $cell.spice] [file join $folder cells]
     }
-    failure {::oursq::netlist::write [::helpers::spec] [file join $folder cells] [file join $folder out]}
+    failure {::oursq::netlist::write [::helpers::spec] [::helpers::sizes] [file join $folder cells] [file join $folder out]}
 } -match glob -result {netlist: cannot read '*bias.spice'}
+
+test netlist-write-case-sizes {write takes the sizes it is given} -body {
+    set folder [::helpers::runFolder netlist/case_sizes]
+    set sizes [::oursq::netlist::readSizes [::helpers::case sizes_core_inside_wide.tcl]]
+    ::oursq::netlist::write [::helpers::spec] $sizes $cellDir $folder
+    set found 0
+    foreach line [split [::helpers::readText [file join $folder vi_convertor.spice]] \n] {
+        if {[string match "XM*" $line] && [string first "w=40u l=2.75u ng=4" $line] >= 0} {
+            incr found
+        }
+    }
+    set found
+} -result 3
+
+# Sizes file
+test netlist-sizes-comments {comment lines of a sizes file are skipped} -body {
+    dict get [::oursq::netlist::readSizes [::helpers::case sizes_core_inside_wide.tcl]] w_core
+} -result 40
+
+test netlist-sizes-missing {a missing sizes file fails} -body {
+    set path [file join [::helpers::runFolder netlist/nosizes] absent.tcl]
+    failure {::oursq::netlist::readSizes $path}
+} -match glob -result {netlist: no sizes file *absent.tcl, run make size}
+
+test netlist-sizes-case-missing {a sizes case that is missing fails} -body {
+    sizesOutcome sizes_absent.tcl
+} -result {missing test case tests/cases/sizes_absent.tcl}
+
+test netlist-sizes-not-dict {a sizes file that is no dict fails} -body {
+    sizesOutcome sizes_not_dict.tcl
+} -result {netlist: sizes_not_dict.tcl is no dict}
+
+test netlist-sizes-no-key {a sizes file without iref fails} -body {
+    sizesOutcome sizes_no_iref.tcl
+} -result {netlist: sizes_no_iref.tcl has no iref}
+
+test netlist-sizes-garbled {a size with a unit suffix fails} -body {
+    sizesOutcome sizes_garbled.tcl
+} -result {netlist: sizes_garbled.tcl: w_mirror is no positive number: '80u'}
+
+test netlist-sizes-zero {a finger count of zero fails} -body {
+    sizesOutcome sizes_zero.tcl
+} -result {netlist: sizes_zero.tcl: ng_rep is no positive number: '0'}
+
+test netlist-sizes-nan {a width written as NaN fails} -body {
+    sizesOutcome sizes_nan.tcl
+} -result {netlist: sizes_nan.tcl: w_core is no positive number: 'NaN'}
+
+test netlist-sizes-repeated {a key given twice fails} -body {
+    sizesOutcome sizes_repeated.tcl
+} -result {netlist: sizes_repeated.tcl: w_mirror is repeated}
+
+test netlist-sizes-odd-core {an odd core finger count fails, because each core device is drawn as two halves} -body {
+    sizesOutcome sizes_odd_core.tcl
+} -result {netlist: sizes_odd_core.tcl: ng_core 3 is odd}
+
+test netlist-sizes-replica {a replica finger unequal to the core finger fails} -body {
+    sizesOutcome sizes_replica.tcl
+} -result {netlist: sizes_replica.tcl: replica finger width 8.4 um differs from the core's 8.5 um}
+
+# Core finger widths of 10 um and 0.3 um pass, 10.01 um and 0.29 um fail
+test netlist-sizes-core-inside-wide {core fingers 10 um wide pass} -body {
+    sizesOutcome sizes_core_inside_wide.tcl
+} -result ok
+
+test netlist-sizes-core-wide {core fingers 10.01 um wide fail} -body {
+    sizesOutcome sizes_core_wide.tcl
+} -result {netlist: sizes_core_wide.tcl: w_core/l_core: finger width 10.01 um is outside 0.3 to 10 um}
+
+test netlist-sizes-core-inside-narrow {core fingers 0.3 um wide pass} -body {
+    sizesOutcome sizes_core_inside_narrow.tcl
+} -result ok
+
+test netlist-sizes-core-narrow {core fingers 0.29 um wide fail} -body {
+    sizesOutcome sizes_core_narrow.tcl
+} -result {netlist: sizes_core_narrow.tcl: w_core/l_core: finger width 0.29 um is outside 0.3 to 10 um}
 
 # Command line
 proc writer {folder args} {
@@ -217,7 +311,7 @@ test netlist-command-bad-cell-writes-nothing {the command line writes no file wh
     foreach cell $cellNames {
         file copy [file join $cellDir $cell.spice] $cells
     }
-    set first [writer $folder [file join $::helpers::root spec multiplier.tcl] $cells $out]
+    set first [writer $folder [file join $::helpers::root spec multiplier.tcl] [sizesPath] $cells $out]
     if {[dict get $first status] != 0} {
         error "first build failed: [dict get $first log]"
     }
@@ -228,7 +322,7 @@ test netlist-command-bad-cell-writes-nothing {the command line writes no file wh
         dict set before [file tail $path] [::helpers::readText $path]
     }
     file copy -force [::helpers::case cell_instance_m.spice] [file join $cells mirror.spice]
-    set second [writer $folder [file join $::helpers::root spec multiplier.tcl] $cells $out]
+    set second [writer $folder [file join $::helpers::root spec multiplier.tcl] [sizesPath] $cells $out]
     set changed {}
     foreach path [lsort [glob -directory $out *]] {
         set name [file tail $path]
@@ -241,23 +335,44 @@ test netlist-command-bad-cell-writes-nothing {the command line writes no file wh
 
 test netlist-command {the command line writes every cell and the bench levels} -body {
     set folder [::helpers::runFolder netlist/command]
-    set run [writer $folder [file join $::helpers::root spec multiplier.tcl] $cellDir [file join $folder out]]
+    set run [writer $folder [file join $::helpers::root spec multiplier.tcl] [sizesPath] $cellDir \
+        [file join $folder out]]
     set files [lsort [glob -nocomplain -tails -directory [file join $folder out] *.spice]]
     set params [::helpers::readText [file join $folder out bench_params.spice]]
     list [dict get $run status] [string trim [dict get $run log]] $files \
-        [string first [::oursq::netlist::benchParams [::helpers::spec]] $params]
+        [string first [::oursq::netlist::benchParams [::helpers::sizes]] $params]
 } -match glob -result {0 {netlist: wrote 4 cells to *} {bench_params.spice bias.spice mirror.spice multiplier.spice vi_convertor.spice} [0-9]*}
 
 test netlist-command-missing-spec {the command line fails on a missing specification} -body {
     set folder [::helpers::runFolder netlist/nospec]
-    set run [writer $folder [file join $folder absent.tcl] $cellDir [file join $folder out]]
+    set run [writer $folder [file join $folder absent.tcl] [sizesPath] $cellDir [file join $folder out]]
     list [dict get $run status] [string trim [dict get $run log]]
 } -match glob -result {1 {spec: key (file): cannot read *absent.tcl*}}
+
+test netlist-command-missing-sizes {the command line fails on a missing sizes file and writes nothing} -body {
+    set folder [::helpers::runFolder netlist/nosizes_command]
+    set run [writer $folder [file join $::helpers::root spec multiplier.tcl] [file join $folder absent.tcl] \
+        $cellDir [file join $folder out]]
+    list [dict get $run status] [string trim [dict get $run log]] [file exists [file join $folder out]]
+} -match glob -result {1 {netlist: no sizes file *absent.tcl, run make size} 0}
+
+test netlist-command-bad-sizes {the command line fails on a sizes file out of bounds} -body {
+    set folder [::helpers::runFolder netlist/badsizes_command]
+    set run [writer $folder [file join $::helpers::root spec multiplier.tcl] \
+        [::helpers::case sizes_core_wide.tcl] $cellDir [file join $folder out]]
+    list [dict get $run status] [string trim [dict get $run log]]
+} -result {1 {netlist: sizes_core_wide.tcl: w_core/l_core: finger width 10.01 um is outside 0.3 to 10 um}}
 
 test netlist-command-usage {the command line without arguments prints its usage} -body {
     set folder [::helpers::runFolder netlist/usage]
     set run [writer $folder]
     list [dict get $run status] [string trim [dict get $run log]]
 } -match glob -result {2 {usage: *}}
+
+test netlist-command-old-order {the command line with the three arguments of the earlier order prints its usage} -body {
+    set folder [::helpers::runFolder netlist/old_order]
+    set run [writer $folder [file join $::helpers::root spec multiplier.tcl] $cellDir [file join $folder out]]
+    list [dict get $run status] [string trim [dict get $run log]] [file exists [file join $folder out]]
+} -result {2 {usage: tclsh tool/netlist.tcl SPEC SIZES CELLDIR OUTDIR} 0}
 
 cleanupTests

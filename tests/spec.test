@@ -53,19 +53,29 @@ test spec-errorcode {an error carries the key in its error code} -body {
 } -result {OURSQ SPEC vdd}
 
 # Missing keys
-foreach key {kit cell vdd corners load fullscale margins iref limits fit start} {
+set topKeys {kit cell vdd corners load fullscale margins limits fit thd sizing}
+foreach key $topKeys {
     test spec-missing-$key "a specification without $key fails" -body {
         outcome [without $key]
     } -result "spec: key $key: missing"
 }
+
+test spec-missing-every-key {the missing-key tests name every required key of the reader} -body {
+    list [lsort $topKeys] [lsort $::oursq::spec::required]
+} -result [list [lsort $topKeys] [lsort $topKeys]]
 
 foreach {block names} {
     load {r c vref}
     fullscale {v1d v2d}
     margins {inversion saturation on}
     corners.tt_27 {process temp}
-    start {l_core w_core ng_core w_rep ng_rep l_mirror w_mirror ng_mirror l_bias
-        w_bias_d ng_bias_d w_bias_1 ng_bias_1 w_bias_2 ng_bias_2 x y}
+    fit {well_bias}
+    thd {swing freq}
+    sizing {reference core bias mirror budgets length_step area_factor}
+    sizing.core {fingers}
+    sizing.bias {l finger diode}
+    sizing.mirror {share area_min}
+    sizing.budgets {supply offset drain_error}
 } {
     foreach name $names {
         test spec-missing-$block.$name "a specification without $block.$name fails" -body {
@@ -79,10 +89,6 @@ test spec-unknown-key {an unknown top-level key fails} -body {
     outcome [variant {extra 1}]
 } -result {spec: key extra: unknown key}
 
-test spec-unknown-start-key {an unknown start key fails} -body {
-    outcome [variant {{start w_extra} 1}]
-} -result {spec: key start.w_extra: unknown key}
-
 test spec-unknown-kit {an unknown kit fails} -body {
     outcome [variant {kit nokit}]
 } -match glob -result {spec: key kit: *nokit*}
@@ -91,13 +97,13 @@ test spec-garbled-vdd {a garbled supply fails} -body {
     outcome [variant {vdd abc}]
 } -match glob -result {spec: key vdd: *abc*}
 
-test spec-garbled-iref {a value with a unit suffix fails} -body {
-    outcome [variant {iref 4.3u}]
-} -match glob -result {spec: key iref: *4.3u*}
+test spec-garbled-freq {a value with a unit suffix fails} -body {
+    outcome [variant {{thd freq} 1k}]
+} -match glob -result {spec: key thd.freq: *1k*}
 
 test spec-garbled-fingers {a fractional finger count fails} -body {
-    outcome [variant {{start ng_core} 2.5}]
-} -match glob -result {spec: key start.ng_core: *}
+    outcome [variant {{sizing core fingers} 2.5}]
+} -result {spec: key sizing.core.fingers: expected a whole number of at least 2, got '2.5'}
 
 test spec-garbled-limit {a garbled limit fails} -body {
     outcome [variant {{limits thd max} one}]
@@ -129,7 +135,7 @@ test spec-not-dict {a text that is not a dict fails} -body {
 } -match glob -result {spec: key (file): *}
 
 test spec-unbalanced {a text with an open brace fails} -body {
-    outcome "kit ihp-sg13g2\nstart \{l_core 2.75\n"
+    outcome "kit ihp-sg13g2\nsizing \{reference tt_27\n"
 } -result {spec: line 2: brace opened here is never closed}
 
 # Brace faults in short specification cases, named by their line
@@ -160,8 +166,8 @@ test spec-brace-comment-lines {comment lines count in the line number} -body {
 test spec-brace-other-layout {a balanced file without indents that closes blocks at line ends reads} -body {
     set text [string map [list "\n    " "\n" "\n\}" "\}"] [::helpers::readText $specPath]]
     set spec [::oursq::spec::parse $text]
-    list [regexp -line {^tt_27 } $text] [dict size [dict get $spec corners]] [dict get $spec start y]
-} -result {1 15 0.53}
+    list [regexp -line {^tt_27 } $text] [dict size [dict get $spec corners]] [dict get $spec sizing reference]
+} -result {1 15 tt_27}
 
 test spec-odd-file {a whole file with an odd number of words is not quoted} -body {
     outcome "[::helpers::readText $specPath]\nvdd\n"
@@ -181,9 +187,9 @@ test spec-missing-file {a missing file fails} -body {
 # Each row gives the key, the value inside, the value past, and other changes
 # that keep the variant consistent.
 set bounds {
-    vdd                 0.1     0.099   {{load vref} 0.05 {fullscale v1d} 0.05 {fullscale v2d} 0.05 {start x} 0.05 {start y} 0.05
+    vdd                 0.1     0.099   {{load vref} 0.05 {fullscale v1d} 0.05 {fullscale v2d} 0.05
                                          {fit vds} 0.1 {fit window} {min 0.05 max 0.1} {fit poly} {min 0.05 max 0.1}
-                                         {fit lambda} {overdrive 0.05 min 0.05 max 0.1}}
+                                         {fit lambda} {overdrive 0.05 min 0.05 max 0.1} {fit well_bias} 0.05}
     vdd                 5.0     5.01    {}
     corners.tt_27.temp  -55     -55.1   {}
     corners.tt_27.temp  175     175.1   {}
@@ -201,8 +207,6 @@ set bounds {
     margins.saturation  1.0     1.001   {}
     margins.on          0       -0.001  {}
     margins.on          1.0     1.001   {}
-    iref                1e-9    0.99e-9 {}
-    iref                1e-3    1.01e-3 {}
     fit.vds             0.1     0.099   {}
     fit.vds             3.3     3.301   {}
     fit.step            0.001   0.0009  {{fit gmid step} 0.025}
@@ -219,6 +223,8 @@ set bounds {
     fit.gmid.step       1.0     1.005   {}
     fit.gmid.floor      1e-9    0.9e-9  {}
     fit.gmid.floor      1.0     1.01    {}
+    fit.well_bias       0       -0.001  {}
+    fit.well_bias       3.3     3.301   {}
     fit.pmos.l          0.64    0.635   {}
     fit.pmos.l          10      10.01   {}
     fit.nmos.l          0.64    0.635   {}
@@ -227,43 +233,34 @@ set bounds {
     fit.nmos.ng         64      65      {{fit nmos w} 64}
     fit.pmos.w          40      40.04   {}
     fit.nmos.w          2.4     2.32    {}
-    start.l_core        0.64    0.635   {}
-    start.l_core        10      10.01   {}
-    start.l_mirror      0.64    0.635   {}
-    start.l_mirror      10      10.01   {}
-    start.l_bias        0.64    0.635   {}
-    start.l_bias        10      10.01   {}
-    start.x             0.01    0.009   {}
-    start.x             3.3     3.301   {}
-    start.y             0.01    0.009   {}
-    start.y             3.3     3.301   {}
-    start.ng_core       4       0       {}
-    start.ng_rep        1       0       {}
-    start.ng_mirror     8       0       {}
-    start.ng_bias_d     4       0       {}
-    start.ng_bias_1     4       0       {}
-    start.ng_bias_2     7       0       {}
-    start.ng_core       64      65      {{start w_core} 544}
-    start.ng_rep        64      65      {{start w_rep} 544}
-    start.ng_mirror     64      65      {}
-    start.ng_bias_d     64      65      {{start w_bias_d} 128}
-    start.ng_bias_1     64      65      {{start w_bias_1} 128}
-    start.ng_bias_2     64      65      {{start w_bias_2} 128}
-}
-
-# Finger widths of 10 um and 0.3 um pass, 10.01 um and 0.29 um fail
-# The core and the replica must keep one finger width, so the replica follows
-# the core in the core rows.
-foreach {width fingers} {w_mirror 8 w_bias_d 4 w_bias_1 4 w_bias_2 7} {
-    foreach {inside past} {10 10.01 0.3 0.29} {
-        lappend bounds start.$width [format %.6g [expr {$inside * $fingers}]] \
-            [format %.6g [expr {$past * $fingers}]] {}
-    }
-}
-foreach {inside past} {10 10.01 0.3 0.29} {
-    lappend bounds start.w_core [format %.6g [expr {$inside * 4}]] [format %.6g [expr {$past * 4}]] \
-        [list {start w_rep} $inside]
-    lappend bounds start.w_rep $inside $past [list {start w_core} [format %.6g [expr {$inside * 4}]]]
+    thd.swing           0.01    0.009   {}
+    thd.swing           1.0     1.001   {}
+    thd.freq            1       0.99    {}
+    thd.freq            1e9     1.01e9  {}
+    sizing.core.fingers 2       0       {}
+    sizing.core.fingers 64      66      {}
+    sizing.bias.l       0.64    0.635   {}
+    sizing.bias.l       10      10.01   {}
+    sizing.bias.finger  0.3     0.29    {}
+    sizing.bias.finger  10      10.01   {}
+    sizing.bias.diode   1       0       {}
+    sizing.bias.diode   12      13      {}
+    sizing.mirror.share 0.05    0.049   {}
+    sizing.mirror.share 0.95    0.951   {}
+    sizing.mirror.area_min 1    0.99    {}
+    sizing.mirror.area_min 10000 10001  {}
+    sizing.budgets.supply 1e-3  0.9e-3  {}
+    sizing.budgets.supply 400   400.1   {}
+    sizing.budgets.supply 300   300.1   {{limits supply_current} {max 300}}
+    sizing.budgets.offset 1e-3  0.9e-3  {}
+    sizing.budgets.offset 10    10.01   {}
+    sizing.budgets.offset 5     5.01    {{limits offset} {min -5 max 5}}
+    sizing.budgets.drain_error 1e-3 0.9e-3 {}
+    sizing.budgets.drain_error 100 100.1 {}
+    sizing.length_step  0.005   0.004   {}
+    sizing.length_step  1.0     1.005   {}
+    sizing.area_factor  1.0     0.99    {}
+    sizing.area_factor  10.0    10.01   {}
 }
 
 foreach {key inside past others} $bounds {
@@ -276,20 +273,6 @@ foreach {key inside past others} $bounds {
     } -match glob -result "spec: key $key: *"
 }
 
-# Replica finger width
-test spec-replica-equal {a replica that follows a new core finger width passes} -body {
-    outcome [variant {{start w_core} 36 {start w_rep} 9}]
-} -result ok
-
-test spec-replica-unequal {a replica finger width unequal to the core's fails} -body {
-    outcome [variant {{start w_rep} 8.51}]
-} -match glob -result {spec: key start.w_rep: replica finger width *}
-
-test spec-replica-fingers {a replica finger count that changes its finger width fails} -body {
-    outcome [variant {{start ng_rep} 2}]
-} -match glob -result {spec: key start.w_rep: replica finger width *}
-
-
 # Numbers outside plain decimal form
 foreach {name value} {nan NaN inf Inf huge 1e400 hex 0x3} {
     test spec-number-$name "a supply written as $value fails" -body {
@@ -298,8 +281,8 @@ foreach {name value} {nan NaN inf Inf huge 1e400 hex 0x3} {
 }
 
 test spec-count-octal {a finger count with a leading zero fails} -body {
-    outcome [variant {{start ng_core} 04}]
-} -match glob -result {spec: key start.ng_core: expected a whole number*}
+    outcome [variant {{sizing core fingers} 04}]
+} -result {spec: key sizing.core.fingers: expected a whole number of at least 2, got '04'}
 
 # Repeated and unknown keys in blocks
 test spec-repeated-top {a repeated top-level key fails} -body {
@@ -358,6 +341,57 @@ test spec-fit-model {a device name that is no identifier fails} -body {
 } -result {spec: key fit.pmos.model: not a device name: 'sg13-hv-pmos'}
 
 foreach {block key} {fit wl fit.pmos m fit.lambda step fit.gmid rows} {
+    test spec-unknown-$block-$key "an unknown key $key in $block fails" -body {
+        outcome [variant [list [concat [split $block .] $key] 1]]
+    } -result "spec: key $block.$key: unknown key"
+}
+
+# Sizer settings
+test spec-sizing-reference-other {a reference at another corner passes} -body {
+    outcome [variant {{sizing reference} ss_m40}]
+} -result ok
+
+test spec-sizing-reference-unknown {a reference that is not a corner fails} -body {
+    outcome [variant {{sizing reference} xx_27}]
+} -result {spec: key sizing.reference: 'xx_27' is not a corner}
+
+test spec-sizing-reference-dropped {a reference whose corner was removed fails} -body {
+    set spec [without {corners tt_27}]
+    outcome $spec
+} -result {spec: key sizing.reference: 'tt_27' is not a corner}
+
+test spec-sizing-fingers-odd {an odd core finger count fails} -body {
+    outcome [variant {{sizing core fingers} 3}]
+} -result {spec: key sizing.core.fingers: 3 is odd, but each core device is drawn as two halves}
+
+test spec-sizing-fingers-one {a single core finger fails} -body {
+    outcome [variant {{sizing core fingers} 1}]
+} -result {spec: key sizing.core.fingers: expected a whole number of at least 2, got '1'}
+
+test spec-sizing-diode-fraction {a fractional diode finger count fails} -body {
+    outcome [variant {{sizing bias diode} 4.5}]
+} -result {spec: key sizing.bias.diode: expected a whole number of at least 1, got '4.5'}
+
+test spec-sizing-step-grid {a length step on the 5 nm grid passes} -body {
+    outcome [variant {{sizing length_step} 0.055}]
+} -result ok
+
+test spec-sizing-step-off-grid {a length step off the 5 nm grid fails} -body {
+    outcome [variant {{sizing length_step} 0.0525}]
+} -result {spec: key sizing.length_step: 0.0525 um is off the 5 nm grid}
+
+test spec-sizing-not-dict {a sizer block with an odd number of words fails} -body {
+    outcome [variant {{sizing budgets} {supply 380 offset}}]
+} -result {spec: key sizing.budgets: expected a dict, got 'supply 380 offset'}
+
+test spec-thd-garbled {a garbled THD swing fails} -body {
+    outcome [variant {{thd swing} 30%}]
+} -result {spec: key thd.swing: expected a decimal number, got '30%'}
+
+foreach {block key} {
+    thd amplitude sizing corner sizing.core width sizing.bias w
+    sizing.mirror ratio sizing.budgets area
+} {
     test spec-unknown-$block-$key "an unknown key $key in $block fails" -body {
         outcome [variant [list [concat [split $block .] $key] 1]]
     } -result "spec: key $block.$key: unknown key"

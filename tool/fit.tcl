@@ -20,6 +20,12 @@ namespace eval ::oursq::fit {
     variable passes 100
     variable settle 1e-7
 
+    # Widths and lengths in um of the n-wells whose capacitance is measured
+    variable wells {10 10 20 20 4 25}
+
+    # Model capacitances kept at the fit bias, in F
+    variable capacitances {cgg cgs cgd cdd css cjd cjs}
+
     # Log lines of a failed or non-converging ngspice run
     variable trouble {
         {^\s*error\y}
@@ -203,8 +209,16 @@ proc ::oursq::fit::squareLaw {where points low high} {
     variable passes
     variable settle
     set vt [firstThreshold $where $points]
+    set history {}
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set kept [select $points $low $high $vt]
+
+        # A window that swaps one edge point back and forth settles on both sets
+        if {[llength $history] >= 2 && $kept eq [lindex $history end-1]} {
+            set kept [lsort -unique -real -index 0 [concat $kept [lindex $history end]]]
+            set cycled 1
+        }
+        lappend history $kept
         if {[llength $kept] < 3} {
             fail $where "the strong-inversion window $low to $high V above VT [format %.4f $vt] V holds [llength $kept] sweep points, at least 3 needed"
         }
@@ -223,15 +237,17 @@ proc ::oursq::fit::squareLaw {where points low high} {
         set next [expr {-$intercept / $slope}]
         set moved [expr {abs($next - $vt)}]
         set vt $next
-        if {$moved < $settle} break
+        if {$moved < $settle || [info exists cycled]} break
     }
-    if {$moved >= $settle} {
+    if {$moved >= $settle && ![info exists cycled]} {
         fail $where "VT of the window fit does not settle within $passes passes"
     }
 
     # Relative residual of the square law over the window
     set k [expr {$slope ** 2}]
-    set kept [select $points $low $high $vt]
+    if {![info exists cycled]} {
+        set kept [select $points $low $high $vt]
+    }
     set sum 0.0
     foreach point $kept {
         lassign $point drive current
@@ -510,7 +526,7 @@ proc ::oursq::fit::driveDeck {title process temp type device lengths vds vdd ste
 }
 
 # Write the drain sweeps, each length at its own gate drive
-proc ::oursq::fit::drainDeck {title process temp type device drives vdd step} {
+proc ::oursq::fit::drainDeck {title process temp type device drives vdd vds step} {
     set deck "* $title\n[library $process $temp]"
     if {$type eq "pmos"} {
         append deck "Vs s 0 $vdd\nVd dd 0 $vdd\n"
@@ -533,8 +549,54 @@ proc ::oursq::fit::drainDeck {title process temp type device drives vdd step} {
         incr index
         append deck "let id = i(Vm$index)\nwrdata drain-$length.txt vds id\n"
     }
-    append deck ".endc\n.end\n"
+
+    # Capacitances of the first device at the fit drain bias
+    set level [expr {$type eq "pmos" ? $vdd - $vds : $vds}]
+    append deck "alter Vd dc = [format %.6g $level]\nop\n"
+    set names {}
+    foreach name $::oursq::fit::capacitances {
+        append deck "let $name = @n.x1.n[string tolower [dict get $device model]]\[$name\]\n"
+        lappend names $name
+    }
+    append deck "wrdata caps.txt $names\n.endc\n.end\n"
     return $deck
+}
+
+# Write three n-well diodes of the kit at the well bias, for their capacitance
+# Two share an area and differ in perimeter, so area, perimeter and corner terms separate.
+proc ::oursq::fit::wellDeck {title temp bias} {
+    variable wells
+    set deck "* $title\n.lib cornerDIO.lib dio_tt\n.temp $temp\n"
+    set index 0
+    foreach {width length} $wells {
+        incr index
+        append deck "Vw$index n$index 0 dc $bias ac 1\nXw$index n$index 0 ddnwpsub w=${width}u l=${length}u\n"
+    }
+    append deck ".control\noption numdgt=12\nset wr_singlescale\nset wr_vecnames\nac lin 1 1meg 1meg\n"
+    set names {}
+    for {set i 1} {$i <= $index} {incr i} {
+        append deck "let c$i = -imag(i(Vw$i))/(2*pi*1e6)\n"
+        lappend names c$i
+    }
+    append deck "wrdata wells.txt $names\n.endc\n.end\n"
+    return $deck
+}
+
+# Solve C = area A + perimeter P + corner for the three wells
+proc ::oursq::fit::wellTerms {where values} {
+    variable wells
+    set rows {}
+    foreach {width length} $wells value $values {
+        lappend rows [list [expr {$width * $length}] [expr {2.0 * ($width + $length)}] 1.0]
+    }
+    if {[catch {::math::linearalgebra::solveGauss $rows $values} terms]} {
+        fail $where "the well capacitances give no solution: $terms"
+    }
+    lassign $terms area perimeter corner
+    if {$area <= 0 || $perimeter <= 0} {
+        fail $where "well capacitance terms of [format %.4g $area] F/um2 and [format %.4g $perimeter] F/um are not positive"
+    }
+    return [dict create area [format %.6g $area] perimeter [format %.6g $perimeter] corner [format %.6g $corner]]
 }
 
 # One device at one corner
@@ -595,17 +657,38 @@ proc ::oursq::fit::device {spec corner type folder} {
     }
 
     # Drain sweeps at the lambda overdrive
-    set outputs {}
+    set outputs {caps.txt}
     foreach length $lengths {
         lappend outputs drain-$length.txt
     }
     writeText [file join $folder drain.sp] [drainDeck "Drain sweeps of [dict get $device model] at $corner" \
-        $process $temp $type $device $drives $vdd $step]
+        $process $temp $type $device $drives $vdd [dict get $fit vds] $step]
     simulate $where $folder drain.sp $outputs
     foreach length $lengths {
         set points [sweep $where $type [file join $folder drain-$length.txt] vds $rows]
         dict set table $length lambda [lambda "$where l $length um" $points \
             [dict get $fit lambda min] [dict get $fit lambda max]]
+    }
+
+    # Refuse a non-positive gate or junction capacitance
+    # The intrinsic cgd and cdd are small charge derivatives of either sign.
+    variable capacitances
+    set values [readColumns $where [file join $folder caps.txt] $capacitances 1]
+    set caps {}
+    foreach name $capacitances value $values {
+        if {$name ni {cgd cdd} && $value <= 0} {
+            fail $where "capacitance $name is $value F at the fit bias"
+        }
+        dict set caps $name [format %.6g $value]
+    }
+
+    # M2 well capacitance, measured with the pMOS only
+    set well {}
+    if {$type eq "pmos"} {
+        writeText [file join $folder well.sp] [wellDeck "N-well capacitance at $corner" $temp [dict get $fit well_bias]]
+        simulate $where $folder well.sp {wells.txt}
+        set well [wellTerms $where [readColumns $where [file join $folder wells.txt] {c1 c2 c3} 1]]
+        dict set well bias [dict get $fit well_bias]
     }
 
     # Square law, polynomial and gm/ID at the fit geometry
@@ -648,6 +731,8 @@ proc ::oursq::fit::device {spec corner type folder} {
         poly_residual_pct [format %.3g [dict get $poly residual_pct]] \
         poly_worst_pct [format %.3g [dict get $poly worst_pct]] \
         lengths $lengthTable \
+        caps $caps \
+        {*}[expr {$type eq "pmos" ? [list well $well] : {}}] \
         gmid $gmid]
 }
 

@@ -6,14 +6,8 @@ package provide oursq::spec 1.0
 namespace eval ::oursq::spec {
     variable kits {ihp-sg13g2}
     variable processes {tt ss ff sf fs}
-    variable required {kit cell vdd corners load fullscale margins iref limits fit start}
-    variable fitKeys {pmos nmos vds step window poly lengths lambda gmid}
-    variable startKeys {
-        l_core w_core ng_core w_rep ng_rep
-        l_mirror w_mirror ng_mirror l_bias
-        w_bias_d ng_bias_d w_bias_1 ng_bias_1 w_bias_2 ng_bias_2 x y
-    }
-
+    variable required {kit cell vdd corners load fullscale margins limits fit thd sizing}
+    variable fitKeys {pmos nmos vds step window poly lengths lambda gmid well_bias}
     # Device bounds in um, also enforced by the layout generator
     # Lengths start at 0.64 um, above the kit's 0.4 um (pMOS) and 0.45 um
     # (nMOS), because the generator's gate stubs need that much gate.
@@ -234,7 +228,6 @@ proc ::oursq::spec::parse {text} {
     variable kits
     variable processes
     variable required
-    variable startKeys
 
     # Drop whole-line comments, keeping the line numbers
     set lines {}
@@ -300,8 +293,6 @@ proc ::oursq::spec::parse {text} {
         number margins.$name $value 0 1.0
     }
 
-    number iref [dict get $spec iref] 1e-9 1e-3
-
     set limits [table limits [dict get $spec limits]]
     dict for {row bounds} $limits {
         table limits.$row $bounds
@@ -322,32 +313,13 @@ proc ::oursq::spec::parse {text} {
 
     checkFit [dict get $spec fit] $vdd
 
-    set start [table start [dict get $spec start]]
-    need start $start $startKeys
-    foreach key [dict keys $start] {
-        if {$key ni $startKeys} {
-            fail start.$key "unknown key"
-        }
-    }
-    foreach name {ng_core ng_rep ng_mirror ng_bias_d ng_bias_1 ng_bias_2} {
-        count start.$name [dict get $start $name] {*}[bound fingers]
-    }
-    foreach {width fingers} {w_core ng_core w_rep ng_rep w_mirror ng_mirror w_bias_d ng_bias_d w_bias_1 ng_bias_1 w_bias_2 ng_bias_2} {
-        set fault [fingerFault [number start.$width [dict get $start $width]] [dict get $start $fingers]]
-        if {$fault ne {}} {
-            fail start.$width $fault
-        }
-    }
-    number start.l_core [dict get $start l_core] {*}[bound pmosLength]
-    number start.l_mirror [dict get $start l_mirror] {*}[bound nmosLength]
-    number start.l_bias [dict get $start l_bias] {*}[bound nmosLength]
-    number start.x [dict get $start x] 0.01 $vdd
-    number start.y [dict get $start y] 0.01 $vdd
-    set coreFingers [expr {double([dict get $start w_core]) / [dict get $start ng_core]}]
-    set repFingers [expr {double([dict get $start w_rep]) / [dict get $start ng_rep]}]
-    if {abs($coreFingers - $repFingers) > 1e-9} {
-        fail start.w_rep "replica finger width $repFingers um differs from the core's $coreFingers um"
-    }
+    set thd [table thd [dict get $spec thd]]
+    need thd $thd {swing freq}
+    only thd $thd {swing freq}
+    number thd.swing [dict get $thd swing] 0.01 1.0
+    number thd.freq [dict get $thd freq] 1 1e9
+
+    checkSizing $spec $limits
     return $spec
 }
 
@@ -427,6 +399,59 @@ proc ::oursq::spec::checkFit {value vdd} {
         fail fit.gmid.step "$gmidStep V is no whole number of sweep steps"
     }
     number fit.gmid.floor [dict get $gmid floor] 1e-9 1.0
+    number fit.well_bias [dict get $fit well_bias] 0 $vdd
+}
+
+# Check the sizer settings against the corners and the limits
+proc ::oursq::spec::checkSizing {spec limits} {
+    set keys {reference core bias mirror budgets length_step area_factor}
+    set sizing [table sizing [dict get $spec sizing]]
+    need sizing $sizing $keys
+    only sizing $sizing $keys
+
+    set reference [dict get $sizing reference]
+    if {![dict exists $spec corners $reference]} {
+        fail sizing.reference "'$reference' is not a corner"
+    }
+
+    set core [table sizing.core [dict get $sizing core]]
+    need sizing.core $core {fingers}
+    only sizing.core $core {fingers}
+    set fingers [count sizing.core.fingers [dict get $core fingers] 2 {*}[lrange [bound fingers] 1 1]]
+    if {$fingers % 2} {
+        fail sizing.core.fingers "$fingers is odd, but each core device is drawn as two halves"
+    }
+
+    set bias [table sizing.bias [dict get $sizing bias]]
+    need sizing.bias $bias {l finger diode}
+    only sizing.bias $bias {l finger diode}
+    number sizing.bias.l [dict get $bias l] {*}[bound nmosLength]
+    number sizing.bias.finger [dict get $bias finger] {*}[bound fingerWidth]
+    count sizing.bias.diode [dict get $bias diode] 1 12
+
+    set mirror [table sizing.mirror [dict get $sizing mirror]]
+    need sizing.mirror $mirror {share area_min}
+    only sizing.mirror $mirror {share area_min}
+    number sizing.mirror.share [dict get $mirror share] 0.05 0.95
+    number sizing.mirror.area_min [dict get $mirror area_min] 1 10000
+
+    # Budgets sit within their specification rows
+    set budgets [table sizing.budgets [dict get $sizing budgets]]
+    need sizing.budgets $budgets {supply offset drain_error}
+    only sizing.budgets $budgets {supply offset drain_error}
+    foreach {name row} {supply supply_current offset offset} {
+        if {![dict exists $limits $row max]} {
+            fail sizing.budgets.$name "the $row row has no max to hold the budget under"
+        }
+        number sizing.budgets.$name [dict get $budgets $name] 1e-3 [dict get $limits $row max]
+    }
+    number sizing.budgets.drain_error [dict get $budgets drain_error] 1e-3 100
+
+    set step [number sizing.length_step [dict get $sizing length_step] 0.005 1.0]
+    if {abs($step / 0.005 - round($step / 0.005)) > 1e-6} {
+        fail sizing.length_step "$step um is off the 5 nm grid"
+    }
+    number sizing.area_factor [dict get $sizing area_factor] 1.0 10.0
 }
 
 # Read and check a specification file

@@ -1,0 +1,42 @@
+* DC transfer of the output current over the full-scale inputs
+.include $ROOT/build/cells/bench_params.spice
+
+Vsup vdd 0 {vdd}
+Iref vdd iref {iref}
+Xdut v1 v1b v2 v2b out iref vcm1 vcm2 vdd 0 multiplier
+
+* inputs around the replica levels
+Vd1 d1 0 0
+Vd2 d2 0 0
+Ev1 v1 0 vol='v(vcm1) + v(d1)/2'
+Ev1b v1b 0 vol='v(vcm1) - v(d1)/2'
+Ev2 v2 0 vol='v(vcm2) - v(d2)/2'
+Ev2b v2b 0 vol='v(vcm2) + v(d2)/2'
+
+* load to the return level
+Vsense out outl 0
+Rload outl vref {rload}
+Cload outl vref {cload}
+Vref vref 0 {vref}
+
+.csparam v1full={v1fs}
+.csparam v2full={v2fs}
+
+.control
+* Sweep V1d in tenths of full scale at nine levels of V2d
+let v1lo = -v1full
+let v1step = v1full/10
+let v2lo = -v2full
+let v2step = v2full/4
+dc Vd1 $&v1lo $&v1full $&v1step Vd2 $&v2lo $&v2full $&v2step
+
+* Write the output current with both drives
+let v1d = v(d1)
+let v2d = v(d2)
+let iout = i(Vsense)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata transfer.dat v1d v2d iout
+.endc
+.end

@@ -1,0 +1,183 @@
+# Conversion gain of the transfer bench
+
+package require Tcl 8.6
+package require math::linearalgebra
+
+namespace eval ::transfer {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable dataName transfer.dat
+    # One point per unknown of the fit
+    variable leastPoints 4
+    # Least ratio of the smallest to the largest singular value of the scaled columns
+    variable leastRatio 1e-6
+}
+
+proc ::transfer::readText {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# Read the sweep as a list of V1d, V2d and Iout rows
+proc ::transfer::readSweep {path} {
+    variable number
+    set name [file tail $path]
+    if {![file readable $path]} {
+        error "no data file $name in [file dirname $path]"
+    }
+    set lines [split [readText $path] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns {}
+    foreach column {v1d v2d iout} {
+        set index [lsearch -exact $names $column]
+        if {$index < 0} {
+            error "$name: the header line has no $column column: '[string trim [lindex $lines 0]]'"
+        }
+        lappend columns $index
+    }
+
+    set rows {}
+    set count 1
+    foreach line [lrange $lines 1 end] {
+        incr count
+        if {[string trim $line] eq {}} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$name line $count: garbled line '[string trim $line]'"
+        }
+        foreach field $fields {
+            if {![regexp "^$number\$" $field]} {
+                error "$name line $count: garbled line '[string trim $line]'"
+            }
+        }
+        set row {}
+        foreach index $columns {
+            lappend row [expr {double([lindex $fields $index])}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Fit Iout = g V1d V2d + c0 + c1 V1d + c2 V2d by least squares
+# The columns are scaled to unit length first, so the singular values compare
+# the shapes of the columns and not their sizes.
+proc ::transfer::fit {rows} {
+    variable leastPoints
+    variable leastRatio
+    if {[llength $rows] < $leastPoints} {
+        error "too few points for the fit: [llength $rows], at least $leastPoints"
+    }
+
+    # Build the scaled design columns
+    set basis {}
+    set values {}
+    foreach row $rows {
+        lassign $row v1d v2d current
+        lappend basis [list [expr {$v1d * $v2d}] 1.0 $v1d $v2d]
+        lappend values $current
+    }
+    set scales {}
+    foreach column {0 1 2 3} name {V1d*V2d constant V1d V2d} {
+        set sum 0.0
+        foreach terms $basis {
+            set sum [expr {$sum + [lindex $terms $column] ** 2}]
+        }
+        if {$sum == 0.0} {
+            error "singular fit: the $name column is zero"
+        }
+        lappend scales [expr {sqrt($sum)}]
+    }
+    set scaled {}
+    foreach terms $basis {
+        lappend scaled [lmap term $terms scale $scales {expr {$term / $scale}}]
+    }
+
+    # Refuse inputs whose columns are nearly dependent
+    lassign [::math::linearalgebra::determineSVD $scaled] - singular -
+    set singular [lsort -real $singular]
+    if {[lindex $singular 0] < $leastRatio * [lindex $singular end]} {
+        error "singular fit: the inputs do not separate V1d*V2d, V1d, V2d and the offset"
+    }
+    set solution [::math::linearalgebra::leastSquaresSVD $scaled $values]
+    set result {}
+    foreach key {g c0 c1 c2} value $solution scale $scales {
+        dict set result $key [expr {$value / $scale}]
+    }
+    return $result
+}
+
+# Return the predicted gain of one corner in uA/V2
+proc ::transfer::prediction {path corner} {
+    variable number
+    if {![file readable $path]} {
+        error "no predictions file $path"
+    }
+    set kept {}
+    foreach line [split [readText $path] \n] {
+        if {![regexp {^\s*#} $line]} {
+            lappend kept $line
+        }
+    }
+    set predictions [join $kept \n]
+    if {[catch {dict size $predictions} message]} {
+        error "garbled predictions file $path: $message"
+    }
+    if {![dict exists $predictions $corner]} {
+        error "predictions file $path has no corner $corner"
+    }
+    set entry [dict get $predictions $corner]
+    if {[catch {dict size $entry} message]} {
+        error "predictions file $path: garbled entry of $corner: $message"
+    }
+    if {![dict exists $entry gain_ua_v2]} {
+        error "predictions file $path: no gain_ua_v2 for $corner"
+    }
+    set value [dict get $entry gain_ua_v2]
+    if {![regexp "^$number\$" $value] || $value <= 0} {
+        error "predictions file $path: gain_ua_v2 of $corner is not a positive number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+proc ::transfer::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc ::transfer::main {} {
+    variable root
+    variable dataName
+
+    # Read the settings of the run
+    set corner [setting SIGNOFF_CORNER]
+    set folder [setting SIGNOFF_DIR]
+    set predictions [file join $root build sizing predictions.tcl]
+    if {[info exists ::env(OURSQ_PREDICTIONS)] && $::env(OURSQ_PREDICTIONS) ne {}} {
+        set predictions $::env(OURSQ_PREDICTIONS)
+    }
+
+    # Fit the sweep and compare with the prediction
+    set gain [expr {1e6 * [dict get [fit [readSweep [file join $folder $dataName]]] g]}]
+    set predicted [prediction $predictions $corner]
+    set error [expr {100.0 * abs($gain - $predicted) / $predicted}]
+
+    # Print both figures only once every input has been read, because
+    # signoff judges any figure that a failed run leaves in its log.
+    puts [format "gain_ua_v2 = %.10g" $gain]
+    puts [format "gain_error_pct = %.10g" $error]
+}
+
+# Run only when called as a script, so that tests can source the procs
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::transfer::main} message]} {
+        puts stderr "transfer: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,19 @@
+# Sizes case with a replica of no fingers
+l_core 2.75
+w_core 34
+ng_core 4
+w_rep 8.5
+ng_rep 0
+l_mirror 10
+w_mirror 80
+ng_mirror 8
+l_bias 8
+w_bias_d 8
+ng_bias_d 4
+w_bias_1 8
+ng_bias_1 4
+w_bias_2 14
+ng_bias_2 7
+iref 4.3e-06
+x 0.32
+y 0.53

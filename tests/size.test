@@ -1,0 +1,330 @@
+# Sizer tests
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $::helpers::root tool size.tcl]
+
+set folder [::helpers::runFolder size]
+set fitDir [file join $::helpers::root build fit]
+set sizingDir [file join $::helpers::root build sizing]
+
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return ok
+}
+
+# Read a flat or nested Tcl dict file, without its comment lines
+proc readDict {path} {
+    set text {}
+    foreach line [split [::helpers::readText [::helpers::require $path]] \n] {
+        if {![string match {#*} [string trimleft $line]]} {
+            append text $line\n
+        }
+    }
+    return $text
+}
+
+proc predictions {} {
+    return [readDict [file join $::sizingDir predictions.tcl]]
+}
+
+proc fitOf {corner} {
+    return [::oursq::fit::readFit [::helpers::require [file join $::fitDir $corner.tcl]]]
+}
+
+# Equation (18) with full differences
+test size-eq18-square {equation (18) of a pure square law gives 2K V1d V2d} -body {
+    set k 1.5e-4
+    set value [::oursq::size::equation18 $k {0 0 1 0 0 0} 0.5 0.3 -0.2]
+    ::helpers::near $value [expr {2 * $k * 0.3 * -0.2}] 1e-9
+} -result {within 1e-9 %}
+
+test size-four-square {the four-convertor sum of a pure square law gives 2K V1d V2d} -body {
+    set k 1.5e-4
+    set value [::oursq::size::fourConvertors $k {0 0 1 0 0 0} 0.5 0.3 -0.2]
+    ::helpers::near $value [expr {2 * $k * 0.3 * -0.2}] 1e-9
+} -result {within 1e-9 %}
+
+test size-eq18-sum {equation (18) equals the four-convertor sum of the tt_27 polynomial} -body {
+    set pmos [dict get [fitOf tt_27] pmos]
+    set entry [dict get [predictions] tt_27]
+    set k [dict get $entry k]
+    set y [dict get $entry y]
+    set direct [::oursq::size::fourConvertors $k [dict get $pmos poly] $y 0.4 0.3]
+    set equation [::oursq::size::equation18 $k [dict get $pmos poly] $y 0.4 0.3]
+    puts [format "  four convertors %.6g A, equation (18) %.6g A" $direct $equation]
+    ::helpers::near $equation $direct 1e-6
+} -result {within 1e-6 %}
+
+# The distortion prediction against a DFT of the four-convertor sum
+proc harmonic {k coefficients y v1d amplitude order} {
+    set points 256
+    set re 0.0
+    set im 0.0
+    for {set n 0} {$n < $points} {incr n} {
+        set phase [expr {2 * acos(-1) * $n / $points}]
+        set value [::oursq::size::fourConvertors $k $coefficients $y $v1d [expr {$amplitude * sin($phase)}]]
+        set re [expr {$re + $value * cos($order * $phase)}]
+        set im [expr {$im + $value * sin($order * $phase)}]
+    }
+    return [expr {2.0 * hypot($re, $im) / $points}]
+}
+
+test size-distortion-sum {the tt_27 distortion prediction equals the third harmonic of the four-convertor sum} -body {
+    set pmos [dict get [fitOf tt_27] pmos]
+    set entry [dict get [predictions] tt_27]
+    set k [dict get $entry k]
+    set y [dict get $entry y]
+    set amplitude [dict get $entry thd_amplitude]
+    set direct [expr {[harmonic $k [dict get $pmos poly] $y 0.4 $amplitude 3] / [harmonic $k [dict get $pmos poly] $y 0.4 $amplitude 1]}]
+    set predicted [::oursq::size::distortionRatio $k [dict get $pmos poly] $y 0.4 $amplitude]
+    puts [format "  DFT of the sum %.6g, equation (18) %.6g, predictions file %s" $direct $predicted [dict get $entry distortion_ratio]]
+    list [::helpers::near $predicted $direct 1e-6] [::helpers::near [dict get $entry distortion_ratio] $direct 0.1]
+} -result {{within 1e-6 %} {within 0.1 %}}
+
+# Conditions, each at a point just inside and just outside its margin
+# The base point keeps every condition by a wide margin. Each case moves one
+# input so that one condition lands 0.1 mV either side of its margin.
+set base {vt 0.6 x 0.35 y 0.6 a 0.2 b 0.2 vdd 3.3 drain 1.15}
+
+proc slackOf {point name} {
+    dict with point {}
+    set values [::oursq::size::conditions $vt $x $y $a $b $vdd $drain]
+    return [expr {[dict get $values $name] - [::oursq::size::required [::helpers::spec] $name]}]
+}
+
+foreach {name key solve} {
+    inversion x {expr {$a + $margin + $delta}}
+    saturation y {expr {$margin + $delta - $vt + $x + $b + 2*$a}}
+    on y {expr {$margin + $delta + $a + $b}}
+    headroom drain {expr {$vdd - $vt - $x - $y - $b - $margin - $delta}}
+} {
+    foreach {side delta} {inside 1e-4 outside -1e-4} {
+        test size-condition-$name-$side "the $name condition $side its margin" -body {
+            set point $base
+            set margin [::oursq::size::required [::helpers::spec] $name]
+            dict with point {}
+            dict set point $key [eval $solve]
+            set slack [slackOf $point $name]
+            list [format %.4f $slack] [expr {$slack >= 0}]
+        } -result [list [format %.4f $delta] [expr {$delta > 0}]]
+    }
+}
+
+test size-condition-base {the base point keeps every condition} -body {
+    set least {}
+    foreach name {inversion saturation on headroom} {
+        lappend least [expr {[slackOf $base $name] > 0}]
+    }
+    set least
+} -result {1 1 1 1}
+
+# A miss names its corner and condition with the shortfall
+test size-miss-listed {a negative slack is listed with its shortfall in mV} -body {
+    set spec [::helpers::spec]
+    set entry {supply_ua 300 offset_mv 5 drain_error_pct 0.1 slack {inversion 0.02 saturation -0.0123 on 0.1 headroom 0.2}}
+    ::oursq::size::misses $spec [dict create tt_27 $entry]
+} -result {{tt_27: the saturation condition is short of its margin by 12.3 mV}}
+
+test size-miss-budget {a supply current over its budget is listed} -body {
+    set spec [::helpers::spec]
+    set budget [dict get $spec sizing budgets supply]
+    set entry [dict create supply_ua [expr {$budget + 1}] offset_mv 5 drain_error_pct 0.1 slack {inversion 0.02 saturation 0.1 on 0.1 headroom 0.2}]
+    ::oursq::size::misses $spec [dict create ff_m40 $entry]
+} -match glob -result {{ff_m40: the supply current of * uA is over its budget of * uA by 1 uA}}
+
+test size-miss-offset-reference {an offset over its budget counts only at the reference corner} -body {
+    set spec [::helpers::spec]
+    set budget [dict get $spec sizing budgets offset]
+    set entry [dict create supply_ua 300 offset_mv [expr {$budget + 1}] drain_error_pct 0.1 slack {inversion 0.02 saturation 0.1 on 0.1 headroom 0.2}]
+    llength [::oursq::size::misses $spec [dict create tt_27 $entry tt_125 $entry]]
+} -result 1
+
+# Picks of a least or greatest, unequal values in both orders
+test size-worst-first {the least slack is found in the first corner} -body {
+    ::oursq::size::worstSlack {a {slack {on 0.01 headroom 0.2}} b {slack {on 0.05 headroom 0.3}}}
+} -result {0.01 a on}
+
+test size-worst-last {the least slack is found in the last corner and condition} -body {
+    ::oursq::size::worstSlack {a {slack {on 0.05 headroom 0.3}} b {slack {on 0.2 headroom -0.01}}}
+} -result {-0.01 b headroom}
+
+test size-span-orders {the least and greatest prediction are picked in both orders} -body {
+    list [::oursq::size::span {a {supply_ua 300} b {supply_ua 380}} supply_ua] \
+        [::oursq::size::span {b {supply_ua 380} a {supply_ua 300}} supply_ua]
+} -result {{{a 300} {b 380}} {{a 300} {b 380}}}
+
+# The supply budget is met at the corner of the largest K, in either order
+proc supplyData {order} {
+    set data {}
+    foreach corner $order {
+        dict set data $corner [dict create ksq [expr {$corner eq "fast" ? 2e-5 : 1e-5}]]
+    }
+    return $data
+}
+
+foreach {name order} {fast-first {fast slow} fast-last {slow fast}} {
+    test size-supply-$name "the reference K puts the fastest corner at the budget, $name" -body {
+        set spec [::helpers::spec]
+        set data [supplyData $order]
+        set kRef [::oursq::size::supplyK $spec $data slow 0.3 0.5 0.5]
+        set ratio 2.0
+        set x [expr {0.3 / sqrt($ratio)}]
+        set y [expr {0.5 / sqrt($ratio)}]
+        set supply [expr {1e6 * $kRef * $ratio * [::oursq::size::supplyOverK $x $y 0.4 0.4 [expr {0.5 * $x**2}]]}]
+        format %.6f $supply
+    } -result [format %.6f [dict get [dict get [::helpers::spec] sizing budgets] supply]]
+}
+
+# THD amplitude
+test size-thd-amplitude {the THD amplitude gives the asked swing through equation (18)} -body {
+    set coefficients {0 0 1 0.5 -0.4 0.1}
+    set k 1.6e-4
+    set amplitude [::oursq::size::thdAmplitude $k $coefficients 0.55 0.4 350e-6 0.3 3.3]
+    set swing [expr {2 * 0.4 * $amplitude * [::oursq::size::fundamental $k $coefficients 0.55 0.4 $amplitude]}]
+    ::helpers::near $swing [expr {0.3 * 350e-6}] 1e-6
+} -result {within 1e-6 %}
+
+test size-thd-no-gain {a polynomial without gain holds the amplitude at its limit} -body {
+    ::oursq::size::thdAmplitude 1.6e-4 {0 0 -1 0 0 0} 0.55 0.4 350e-6 0.3 3.3
+} -result 3.3
+
+# Lengths
+test size-length-fitted {a fitted length gives the fitted K per square, VT and lambda} -body {
+    set pmos [dict get [fitOf tt_27] pmos]
+    set entry [dict get $pmos lengths 4]
+    set values [::oursq::size::atLength $pmos 4]
+    list [::helpers::near [dict get $values ksq] [expr {[dict get $entry k] * 4 / [dict get $pmos w]}] 1e-9] \
+        [::helpers::near [dict get $values vt] [dict get $entry vt] 1e-9] \
+        [::helpers::near [dict get $values lambda] [dict get $entry lambda] 1e-9]
+} -result {{within 1e-9 %} {within 1e-9 %} {within 1e-9 %}}
+
+test size-length-outside {a length past the fitted lengths fails} -body {
+    outcome {::oursq::size::atLength [dict get [fitOf tt_27] pmos] 10.01}
+} -result {size: length 10.01 um is outside the fitted lengths 1 to 10 um}
+
+# Missing and garbled inputs
+test size-missing-fit {a missing fit fails naming its corner} -body {
+    set spec [::helpers::spec]
+    set empty [::helpers::runFolder size/empty]
+    outcome {::oursq::size::readFits $spec $empty}
+} -match glob -result {size: no fit of corner tt_27 (*tt_27.tcl), run make fit}
+
+test size-garbled-fit {a fit without K fails naming the file} -body {
+    set spec [::helpers::spec]
+    dict set spec corners {tt_27 {process tt temp 27}}
+    set dir [::helpers::runFolder size/garbled]
+    file copy [::helpers::case fit_no_k.tcl] [file join $dir tt_27.tcl]
+    outcome {::oursq::size::readFits $spec $dir}
+} -result {size: fit: tt_27.tcl: pmos fit has no k}
+
+test size-mismatch-missing {a missing mismatch file fails} -body {
+    outcome {::oursq::size::readMismatch [file join $folder absent.lib]}
+} -match glob -result {size: the kit's mismatch file *absent.lib is missing}
+
+test size-mismatch-garbled {a mismatch parameter that is no number fails} -body {
+    outcome {::oursq::size::readMismatch [::helpers::case mismatch_garbled.lib]}
+} -result {size: mismatch_garbled.lib: no usable sg13g2_hv_pmos_factuo_mm}
+
+test size-command-garbled-spec {a garbled specification stops the sizer and writes nothing} -body {
+    set text [::helpers::readText [file join $::helpers::root spec multiplier.tcl]]
+    set path [file join $folder garbled.tcl]
+    ::helpers::writeText $path [string map {"drain_error 0.5" "drain_error half"} $text]
+    set out [::helpers::runFolder size/garbled-out]
+    set run [::helpers::run $folder garbled.log [info nameofexecutable] \
+        [file join $::helpers::root tool size.tcl] $path $fitDir $out]
+    list [dict get $run status] [string trim [dict get $run log]] [file exists [file join $out sizes.tcl]]
+} -result {1 {spec: key sizing.budgets.drain_error: expected a decimal number, got 'half'} 0}
+
+# Margins that no point can keep give the least-violating point, listed
+test size-command-least-violating {margins out of reach still give sizes and list each miss} -body {
+    set text [::helpers::readText [file join $::helpers::root spec multiplier.tcl]]
+    set path [file join $folder tight.tcl]
+    ::helpers::writeText $path [string map {"margins {inversion 0.05 saturation 0.05 on 0.05}"
+        "margins {inversion 0.05 saturation 0.05 on 0.5}"} $text]
+    set out [::helpers::runFolder size/tight-out]
+    set run [::helpers::run $folder tight.log [info nameofexecutable] \
+        [file join $::helpers::root tool size.tcl] $path $fitDir $out]
+    set log [dict get $run log]
+    list [dict get $run status] [file exists [file join $out sizes.tcl]] \
+        [regexp -line {^size: \w+: the on condition is short of its margin by [0-9.]+ mV$} $log] \
+        [regexp {No overdrives keep every condition} [::helpers::readText [file join $out report.md]]]
+} -result {0 1 1 1}
+
+# The built design at every corner
+test size-built-conditions {the sized design keeps every condition at every fitted corner} -body {
+    set short {}
+    dict for {corner entry} [dict remove [predictions] area_um2] {
+        dict for {name value} [dict get $entry slack] {
+            if {$value < 0} {
+                lappend short "$corner $name $value"
+            }
+        }
+    }
+    set short
+} -result {}
+
+test size-built-supply {the predicted supply current stays within its budget at every corner} -body {
+    set budget [dict get [::helpers::spec] sizing budgets supply]
+    set over {}
+    dict for {corner entry} [dict remove [predictions] area_um2] {
+        if {[dict get $entry supply_ua] > $budget * 1.000001} {
+            lappend over "$corner [dict get $entry supply_ua]"
+        }
+    }
+    set over
+} -result {}
+
+# Offset sensitivity of one device against a second simulation
+# A 1 mV source in series with the gate of M3 of convertor A raises its drive
+# by 1 mV, which is a threshold 1 mV lower. The output change over the V1d
+# gain is the V1-referred offset of that shift.
+test size-offset-sensitivity {the sizer's offset from one M3 threshold shift matches a simulation within 10 %} -body {
+    set root $::helpers::root
+    set spec [::helpers::spec]
+    set entry [dict get [predictions] tt_27]
+    set k [dict get $entry k]
+    set vt [dict get $entry vt]
+    set x [dict get $entry x]
+    set y [dict get $entry y]
+    set v2fs [dict get $spec fullscale v2d]
+    set devices [::oursq::size::nominalDevices $k $vt]
+    set shifted $devices
+    dict set shifted A [lreplace [dict get $devices A] 5 5 [expr {$vt - 1e-3}]]
+    set mirror {1 0 1 0}
+    set gain [expr {([::oursq::size::output $devices $mirror $vt $x $y 1e-4 $v2fs] \
+        - [::oursq::size::output $devices $mirror $vt $x $y 0 $v2fs]) / 1e-4}]
+    set predicted [expr {([::oursq::size::output $shifted $mirror $vt $x $y 0 $v2fs] \
+        - [::oursq::size::output $devices $mirror $vt $x $y 0 $v2fs]) / $gain}]
+
+    # Netlist with the gate shift on XA's M3
+    set run [::helpers::runFolder size/offset]
+    set text [::helpers::readText [::helpers::require [file join $root build cells multiplier.spice]]]
+    if {![regexp {\.subckt vi_convertor.*?\.ends vi_convertor} $text convertor]} {
+        error "no vi_convertor in the built netlist"
+    }
+    set copy [string map {".subckt vi_convertor" ".subckt vi_shifted" ".ends vi_convertor" ".ends vi_shifted"} $convertor]
+    if {![regsub -line {^XM3 x vin1 } $copy "Vshift gshift vin1 {shift}\nXM3 x gshift " copy]} {
+        error "no XM3 line in the convertor"
+    }
+    set text [string map [list $convertor "$convertor\n$copy" "XA out r v1 v2 vdd vi_convertor" "XA out r v1 v2 vdd vi_shifted"] $text]
+    ::helpers::writeText [file join $run cells.spice] $text
+    set deck [::helpers::readText [::helpers::case offset_shift.sp]]
+    set lines [split $deck \n]
+    set params [list ".param iref=[dict get [::helpers::sizes] iref]" {*}[::helpers::paramLines tt_27]]
+    ::helpers::writeText [file join $run run.sp] [join [concat [lrange $lines 0 0] $params [lrange $lines 1 end]] \n]
+    set result [::helpers::ngspice $run run.sp]
+    set log [dict get $result log]
+    set base [::helpers::figure $log base_ua]
+    set moved [::helpers::figure $log shifted_ua]
+    set slope [::helpers::figure $log gain_ua_v]
+    if {$base eq {} || $moved eq {} || $slope eq {}} {
+        error "no figures in [file join $run run.log]"
+    }
+    set simulated [expr {($moved - $base) / $slope}]
+    puts [format "  sizer %.4f mV, simulation %.4f mV" [expr {1e3 * $predicted}] [expr {1e3 * $simulated}]]
+    ::helpers::near $predicted $simulated 10
+} -result {within 10 %}
+
+cleanupTests

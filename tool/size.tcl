@@ -1,0 +1,1098 @@
+# Multiplier sizer
+
+package require Tcl 8.6
+package provide oursq::size 1.0
+
+source [file join [file dirname [file normalize [info script]]] fit.tcl]
+
+namespace eval ::oursq::size {
+    # Passes of the length search and of the mirror sizing before they count as unsettled
+    variable passes 8
+
+    # Steps of the overdrive search in V, coarse then fine
+    variable coarse 0.01
+    variable fine 0.001
+
+    # Frequencies of the bandwidth scan in Hz
+    variable band {1e4 1e9}
+
+    # Drawn size of a half M2 well beyond its gates, in um, from the kit's
+    # generator with a guard ring: fingers times L plus 3.32 across, the finger
+    # width plus 3.03 along the gates
+    variable wellAcross 3.32
+    variable wellAlong 3.03
+}
+
+proc ::oursq::size::fail {message} {
+    return -code error -errorcode {OURSQ SIZE} "size: $message"
+}
+
+# Inputs
+
+# Read the fits of every corner of the specification
+proc ::oursq::size::readFits {spec fitDir} {
+    set fits {}
+    dict for {corner -} [dict get $spec corners] {
+        set path [file join $fitDir $corner.tcl]
+        if {![file readable $path]} {
+            fail "no fit of corner $corner ($path), run make fit"
+        }
+        if {[catch {::oursq::fit::readFit $path} fit]} {
+            fail $fit
+        }
+        foreach type {pmos nmos} {
+            foreach key {w l caps} {
+                if {![dict exists $fit $type $key]} {
+                    fail "[file tail $path]: $type fit has no $key"
+                }
+            }
+        }
+        if {![dict exists $fit pmos well area]} {
+            fail "[file tail $path]: pmos fit has no well capacitance"
+        }
+        dict set fits $corner $fit
+    }
+    return $fits
+}
+
+# Read the one-sigma mismatch parameters of the kit's hv devices
+# Each is divided by sqrt(W L) in um: delvto in V and factuo as a fraction.
+proc ::oursq::size::readMismatch {path} {
+    if {![file readable $path]} {
+        fail "the kit's mismatch file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach type {pmos nmos} {
+        foreach {key name} {avt delvto abeta factuo} {
+            if {![regexp -line "^\\s*\\.param\\s+sg13g2_hv_${type}_${name}_mm\\s*=\\s*(\\S+)" $text -> value]
+                    || ![string is double -strict $value] || $value <= 0} {
+                fail "[file tail $path]: no usable sg13g2_hv_${type}_${name}_mm"
+            }
+            dict set result $type $key $value
+        }
+    }
+    return $result
+}
+
+# Device figures at a length, interpolated in log L between fitted lengths
+proc ::oursq::size::atLength {device length} {
+    set table [dict get $device lengths]
+    set lengths [lsort -real [dict keys $table]]
+    if {$length < [lindex $lengths 0] - 1e-9 || $length > [lindex $lengths end] + 1e-9} {
+        fail "length $length um is outside the fitted lengths [lindex $lengths 0] to [lindex $lengths end] um"
+    }
+    set width [dict get $device w]
+    set low [lindex $lengths 0]
+    set high [lindex $lengths 1]
+    foreach candidate [lrange $lengths 1 end] {
+        set high $candidate
+        if {$candidate >= $length} break
+        set low $candidate
+    }
+    set t [expr {(log($length) - log($low)) / (log($high) - log($low))}]
+    set result {}
+    foreach {key mode} {k square vt linear lambda log} {
+        set v0 [dict get $table $low $key]
+        set v1 [dict get $table $high $key]
+        switch -- $mode {
+            square {
+                set v0 [expr {$v0 * $low / $width}]
+                set v1 [expr {$v1 * $high / $width}]
+                dict set result ksq [expr {$v0 + $t * ($v1 - $v0)}]
+            }
+            linear { dict set result $key [expr {$v0 + $t * ($v1 - $v0)}] }
+            log { dict set result $key [expr {exp(log($v0) + $t * (log($v1) - log($v0)))}] }
+        }
+    }
+    return $result
+}
+
+# Device models
+
+# Current and slope of the fitted polynomial, K0 (a0 + ... + a5 x^5), at x
+proc ::oursq::size::poly {k coefficients x} {
+    set current 0.0
+    set slope 0.0
+    set power 1.0
+    set index 0
+    foreach a $coefficients {
+        set current [expr {$current + $a * $power}]
+        if {$index < 5} {
+            set slope [expr {$slope + ($index + 1) * [lindex $coefficients $index+1] * $power}]
+        }
+        set power [expr {$power * $x}]
+        incr index
+    }
+    return [list [expr {$k * $current}] [expr {$k * $slope}]]
+}
+
+# Output current of the four convertors from the polynomial, IL - IR
+# Drives are measured down from vdd. V1d = V1' - V1 and V2d = V2 - V2', and X is
+# the common-mode overdrive of M1.
+proc ::oursq::size::fourConvertors {k coefficients xm v1d v2d} {
+    set u [expr {($v2d + $v1d) / 2.0}]
+    set v [expr {($v2d - $v1d) / 2.0}]
+    set sum 0.0
+    foreach {sign overdrive} [list 1 [expr {$xm + $u}] 1 [expr {$xm - $u}] -1 [expr {$xm + $v}] -1 [expr {$xm - $v}]] {
+        set sum [expr {$sum + $sign * [lindex [poly $k $coefficients $overdrive] 0]}]
+    }
+    return $sum
+}
+
+# Equation (18) of the reference with full differences, IL - IR
+proc ::oursq::size::equation18 {k coefficients xm v1d v2d} {
+    lassign $coefficients a0 a1 a2 a3 a4 a5
+    return [expr {$k * $v1d * $v2d * (2*$a2 + 6*$a3*$xm + 12*$a4*$xm**2 + 20*$a5*$xm**3
+        + ($a4 + 5*$a5*$xm) * ($v1d**2 + $v2d**2))}]
+}
+
+# Fundamental gain of equation (18) for a sine of amplitude A on V2d, Iout / (V1d A)
+proc ::oursq::size::fundamental {k coefficients xm v1d amplitude} {
+    lassign $coefficients a0 a1 a2 a3 a4 a5
+    return [expr {$k * (2*$a2 + 6*$a3*$xm + 12*$a4*$xm**2 + 20*$a5*$xm**3
+        + ($a4 + 5*$a5*$xm) * ($v1d**2 + 0.75 * $amplitude**2))}]
+}
+
+# Ratio of the third harmonic to the fundamental of equation (18) for that sine
+proc ::oursq::size::distortionRatio {k coefficients xm v1d amplitude} {
+    lassign $coefficients a0 a1 a2 a3 a4 a5
+    set third [expr {$k * abs($a4 + 5*$a5*$xm) * $amplitude**2 / 4.0}]
+    return [expr {$third / abs([fundamental $k $coefficients $xm $v1d $amplitude])}]
+}
+
+# Square-law branch currents of the core, IL and IR, with each device's own K and VT
+# The M2 drive equals the M3 drive only through their square laws, so each
+# device keeps its own numbers for the offset sensitivities.
+proc ::oursq::size::branches {devices vt x y v1d v2d} {
+    set il 0.0
+    set ir 0.0
+    foreach convertor {A B C D} s1 [list [expr {-$v1d/2.0}] [expr {$v1d/2.0}] [expr {-$v1d/2.0}] [expr {$v1d/2.0}]] \
+            s2 [list [expr {$v2d/2.0}] [expr {$v2d/2.0}] [expr {-$v2d/2.0}] [expr {-$v2d/2.0}]] \
+            m1 {L R R L} {
+        lassign [dict get $devices $convertor] k1 t1 k2 t2 k3 t3
+        set vin [expr {$vt + $x + $s1}]
+        set v2 [expr {2*$vt + $x + $y + $s2}]
+        set i3 [expr {$vin > $t3 ? $k3 * ($vin - $t3)**2 : 0.0}]
+        set drive2 [expr {$t2 + sqrt($i3 / $k2)}]
+        set node [expr {$v2 - $drive2}]
+        set i1 [expr {$node > $t1 ? $k1 * ($node - $t1)**2 : 0.0}]
+        if {$m1 eq "L"} {
+            set il [expr {$il + $i1}]
+            set ir [expr {$ir + $i3}]
+        } else {
+            set ir [expr {$ir + $i1}]
+            set il [expr {$il + $i3}]
+        }
+    }
+    return [list $il $ir]
+}
+
+proc ::oursq::size::nominalDevices {k vt} {
+    set devices {}
+    foreach convertor {A B C D} {
+        dict set devices $convertor [list $k $vt $k $vt $k $vt]
+    }
+    return $devices
+}
+
+# Output current with the mirror, IL - IO
+proc ::oursq::size::output {devices mirror vt x y v1d v2d} {
+    lassign [branches $devices $vt $x $y $v1d $v2d] il ir
+    lassign $mirror kd td ko to
+    set node [expr {$td + sqrt($ir / $kd)}]
+    set io [expr {$node > $to ? $ko * ($node - $to)**2 : 0.0}]
+    return [expr {$il - $io}]
+}
+
+# Conditions
+
+# Margins of the four convertor conditions at the worst input peaks, in V
+# a and b are half of V1d and of the V2d amplitude, and drain is the highest
+# drain level of M2 (the L or R node).
+proc ::oursq::size::conditions {vt x y a b vdd drain} {
+    set vinLow [expr {$vt + $x - $a}]
+    set vinHigh [expr {$vt + $x + $a}]
+    set v2Low [expr {2*$vt + $x + $y - $b}]
+    set v2High [expr {2*$vt + $x + $y + $b}]
+    return [dict create \
+        inversion [expr {$vinLow - $vt}] \
+        saturation [expr {$v2Low - (2*$vinHigh - $vt)}] \
+        on [expr {$v2Low - $vinHigh - $vt}] \
+        headroom [expr {($vdd - $drain + $vt) - $v2High}]]
+}
+
+# Margin that each condition must keep, from the specification
+proc ::oursq::size::required {spec name} {
+    set margins [dict get $spec margins]
+    switch -- $name {
+        inversion { return [dict get $margins inversion] }
+        saturation - headroom { return [dict get $margins saturation] }
+        on { return [dict get $margins on] }
+    }
+    fail "unknown condition $name"
+}
+
+# Corner figures
+
+# Figures of one corner at a length that do not depend on the overdrives
+proc ::oursq::size::cornerData {spec fits corner length mirrorLength} {
+    set fit [dict get $fits $corner]
+    set p [atLength [dict get $fit pmos] $length]
+    set n [atLength [dict get $fit nmos] $mirrorLength]
+    return [dict create \
+        ksq [dict get $p ksq] vt [dict get $p vt] lambda [dict get $p lambda] \
+        poly [dict get $fit pmos poly] \
+        nksq [dict get $n ksq] nvt [dict get $n vt] nlambda [dict get $n lambda]]
+}
+
+# Supply current over K: the four convertors at the grid corner and the bias cell
+proc ::oursq::size::supplyOverK {x y v1fs v2fs biasOverK} {
+    return [expr {4*$x**2 + 4*$y**2 + 2*$v1fs**2 + $v2fs**2 + $biasOverK}]
+}
+
+# V2d amplitude whose output swing is the THD share of the supply current
+# The fundamental of equation (18) is G0 A + G2 A^3, solved by Newton steps. An
+# amplitude that the polynomial cannot reach is held at the limit, so the
+# conditions fail there rather than the search.
+proc ::oursq::size::thdAmplitude {k coefficients y v1fs supply swing limit} {
+    lassign $coefficients a0 a1 a2 a3 a4 a5
+    set g0 [fundamental $k $coefficients $y $v1fs 0.0]
+    set g2 [expr {0.75 * $k * ($a4 + 5*$a5*$y)}]
+    set target [expr {$swing * $supply / (2.0 * $v1fs)}]
+    if {$g0 <= 0} {
+        return $limit
+    }
+    set amplitude [expr {$target / $g0}]
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set value [expr {$g0 * $amplitude + $g2 * $amplitude**3 - $target}]
+        set slope [expr {$g0 + 3.0 * $g2 * $amplitude**2}]
+        if {$slope <= 0 || $amplitude > $limit} {
+            return $limit
+        }
+        set next [expr {$amplitude - $value / $slope}]
+        if {abs($next - $amplitude) < 1e-12} {
+            return [expr {min($next, $limit)}]
+        }
+        set amplitude $next
+    }
+    return [expr {min($amplitude, $limit)}]
+}
+
+# Margins of every condition at every corner for reference overdrives
+# The replica holds currents, so x and y at a corner scale as 1/sqrt(K) from
+# the reference. kRef is the core K at the reference corner, which sets the
+# absolute currents of the drain levels.
+proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio} {
+    set vdd [dict get $spec vdd]
+    set v1fs [dict get $spec fullscale v1d]
+    set v2fs [dict get $spec fullscale v2d]
+    set vref [dict get $spec load vref]
+    set rload [dict get $spec load r]
+    set swing [dict get $spec thd swing]
+    set ref [dict get $data $reference]
+    set iR0 [expr {2.0 * $kRef * ($xRef**2 + $yRef**2)}]
+    set nOverdrive [expr {$vref - [dict get $ref nvt]}]
+
+    set result {}
+    dict for {corner c} $data {
+        set ratio [expr {[dict get $c ksq] / [dict get $ref ksq]}]
+        set k [expr {$kRef * $ratio}]
+        set s [expr {sqrt(1.0 / $ratio)}]
+        set x [expr {$xRef * $s}]
+        set y [expr {$yRef * $s}]
+        set vt [dict get $c vt]
+        set supply [expr {$k * [supplyOverK $x $y $v1fs $v2fs [expr {$biasRatio * $x**2}]]}]
+        set amplitude [thdAmplitude $k [dict get $c poly] $y $v1fs $supply $swing $vdd]
+        set peak [expr {max($amplitude, $v2fs)}]
+
+        # Highest drain level over the THD peaks and the full-scale grid
+        set kn [expr {$iR0 / $nOverdrive**2 * [dict get $c nksq] / [dict get $ref nksq]}]
+        set drain $vref
+        set devices [nominalDevices $k $vt]
+        foreach v2d [list $peak [expr {-$peak}]] {
+            lassign [branches $devices $vt $x $y $v1fs $v2d] il ir
+            set vr [expr {[dict get $c nvt] + sqrt($ir / $kn)}]
+            set vl [expr {$vref + ($il - $ir) * $rload}]
+            set drain [expr {max($drain, $vr, $vl)}]
+        }
+        set slack {}
+        dict for {name value} [conditions $vt $x $y [expr {$v1fs / 2.0}] [expr {$peak / 2.0}] $vdd $drain] {
+            dict set slack $name [expr {$value - [required $spec $name]}]
+        }
+        dict set result $corner [dict create x $x y $y k $k vt $vt amplitude $amplitude \
+            supply $supply drain $drain slack $slack]
+    }
+    return $result
+}
+
+# Least slack over every condition and corner, with its corner and condition
+proc ::oursq::size::worstSlack {margins} {
+    set worst {}
+    dict for {corner entry} $margins {
+        dict for {name value} [dict get $entry slack] {
+            if {$worst eq {} || $value < [lindex $worst 0]} {
+                set worst [list $value $corner $name]
+            }
+        }
+    }
+    return $worst
+}
+
+# Overdrives
+
+# Largest reference overdrives that keep every condition at every corner
+# The sum x + y is taken as large as the conditions allow, then x. Where no
+# point keeps every condition, the point of the largest least slack is taken.
+proc ::oursq::size::overdrives {spec data reference kRef biasRatio} {
+    variable coarse
+    variable fine
+    set v1fs [dict get $spec fullscale v1d]
+    set best {}
+    set fallback {}
+    set low [expr {$v1fs / 2.0}]
+    foreach {step from to} [list $coarse $low 1.0] {
+        for {set x $from} {$x <= $to + 1e-12} {set x [expr {$x + $step}]} {
+            lassign [columnBest $spec $data $reference $kRef $biasRatio $x] y slack top
+            if {$fallback eq {} || $slack > [lindex $fallback 2]} {
+                set fallback [list $x $y $slack]
+            }
+            if {$slack >= 0 && ($best eq {} || $x + $top > [lindex $best 0] + [lindex $best 1] + 1e-4
+                    || (abs($x + $top - [lindex $best 0] - [lindex $best 1]) <= 1e-4 && $x > [lindex $best 0]))} {
+                set best [list $x $top]
+            }
+        }
+    }
+
+    # Refine around the coarse choice
+    set centre [expr {$best ne {} ? [lindex $best 0] : [lindex $fallback 0]}]
+    for {set x [expr {max($low, $centre - $coarse)}]} {$x <= $centre + $coarse + 1e-12} {set x [expr {$x + $fine}]} {
+        lassign [columnBest $spec $data $reference $kRef $biasRatio $x] y slack top
+        if {$slack > [lindex $fallback 2]} {
+            set fallback [list $x $y $slack]
+        }
+        if {$slack >= 0 && ($best eq {} || $x + $top > [lindex $best 0] + [lindex $best 1] + 1e-4
+                || (abs($x + $top - [lindex $best 0] - [lindex $best 1]) <= 1e-4 && $x > [lindex $best 0]))} {
+            set best [list $x $top]
+        }
+    }
+    if {$best ne {}} {
+        return [list {*}$best 1]
+    }
+    return [list [lindex $fallback 0] [lindex $fallback 1] 0]
+}
+
+# For one x, the y of the largest least slack and the largest y that keeps every condition
+proc ::oursq::size::columnBest {spec data reference kRef biasRatio x} {
+    set slackAt [list apply {{spec data reference kRef biasRatio x y} {
+        lindex [::oursq::size::worstSlack [::oursq::size::margins $spec $data $reference $x $y $kRef $biasRatio]] 0
+    }} $spec $data $reference $kRef $biasRatio $x]
+
+    # Golden-section search for the y of the largest least slack
+    set a 0.0
+    set b 2.0
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    set c [expr {$b - $ratio * ($b - $a)}]
+    set d [expr {$a + $ratio * ($b - $a)}]
+    set fc [{*}$slackAt $c]
+    set fd [{*}$slackAt $d]
+    for {set pass 0} {$pass < 30} {incr pass} {
+        if {$fc > $fd} {
+            set b $d
+            set d $c
+            set fd $fc
+            set c [expr {$b - $ratio * ($b - $a)}]
+            set fc [{*}$slackAt $c]
+        } else {
+            set a $c
+            set c $d
+            set fc $fd
+            set d [expr {$a + $ratio * ($b - $a)}]
+            set fd [{*}$slackAt $d]
+        }
+    }
+    set y [expr {($a + $b) / 2.0}]
+    set slack [{*}$slackAt $y]
+    if {$slack < 0} {
+        return [list $y $slack $y]
+    }
+
+    # Bisect for the top of the range of y that keeps every condition
+    set low $y
+    set high 2.0
+    if {[{*}$slackAt $high] >= 0} {
+        return [list $y $slack $high]
+    }
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set mid [expr {($low + $high) / 2.0}]
+        if {[{*}$slackAt $mid] >= 0} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    return [list $y $slack $low]
+}
+
+# Bias ratios
+
+# Bias finger counts and reference overdrives after rounding the replica ratio
+# The ratio n2/n1 sets y/x = 2 sqrt(n2/n1) - 1, so for each pair near the ratio
+# asked, x is moved along that line to the largest value that keeps every
+# condition. n1 equals the diode's count, so iref is the vcm1 replica current.
+proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diodeMin} {
+    set target [expr {(($xRef + $yRef) / (2.0 * $xRef))**2}]
+    set best {}
+    set fallback {}
+    for {set n1 $diodeMin} {$n1 <= 12} {incr n1} {
+        foreach n2 [lsort -unique -integer [list [expr {int(floor($n1 * $target))}] [expr {int(ceil($n1 * $target))}]]] {
+            if {$n2 < 1 || $n2 > 64} continue
+            set ratio [expr {2.0 * sqrt(double($n2) / $n1) - 1.0}]
+            set biasRatio [expr {(2.0 + double($n2) / $n1) / $fingers}]
+            set slackAt [list apply {{spec data reference kRef biasRatio ratio x} {
+                lindex [::oursq::size::worstSlack [::oursq::size::margins $spec $data $reference $x [expr {$ratio * $x}] $kRef $biasRatio]] 0
+            }} $spec $data $reference $kRef $biasRatio $ratio]
+
+            # Find a point that keeps every condition, then the top of that range
+            set inside {}
+            for {set x [expr {$xRef - 0.03}]} {$x <= $xRef + 0.03} {set x [expr {$x + 0.002}]} {
+                set slack [{*}$slackAt $x]
+                if {$fallback eq {} || $slack > [lindex $fallback 0]} {
+                    set fallback [list $slack $n1 $n2 $x [expr {$ratio * $x}]]
+                }
+                if {$slack >= 0} {
+                    set inside $x
+                }
+            }
+            if {$inside eq {}} continue
+            set low $inside
+            set high [expr {$inside + 0.002}]
+            for {set pass 0} {$pass < 20} {incr pass} {
+                set mid [expr {($low + $high) / 2.0}]
+                if {[{*}$slackAt $mid] >= 0} { set low $mid } else { set high $mid }
+            }
+            set sum [expr {$low * (1.0 + $ratio)}]
+            if {$best eq {} || $sum > [lindex $best 0] + 1e-6} {
+                set best [list $sum $n1 $n2 $low [expr {$ratio * $low}]]
+            }
+        }
+    }
+    if {$best ne {}} {
+        return [list {*}[lrange $best 1 end] 1]
+    }
+    return [list {*}[lrange $fallback 1 end] 0]
+}
+
+# Mirror
+
+# Size the mirror for its share of the offset budget, with its diode node at VREF
+# at the reference corner, so that the L and R nodes sit at one level there.
+proc ::oursq::size::mirror {spec fits reference kRef xRef yRef coreData mismatch} {
+    variable passes
+    set sizing [dict get $spec sizing]
+    set vref [dict get $spec load vref]
+    set v2fs [dict get $spec fullscale v2d]
+    set budget [expr {[dict get $sizing mirror share] * [dict get $sizing budgets offset] * 1e-3}]
+    set iR0 [expr {2.0 * $kRef * ($xRef**2 + $yRef**2)}]
+    set avt [dict get $mismatch nmos avt]
+    set abeta [dict get $mismatch nmos abeta]
+    set lengths [lsort -real [dict keys [dict get $fits $reference nmos lengths]]]
+    set lmin [lindex $lengths 0]
+    set lmax [expr {min([lindex $lengths end], [lindex [::oursq::spec::bound nmosLength] 1])}]
+
+    set length $lmax
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        set n [atLength [dict get $fits $reference nmos] $length]
+        set overdrive [expr {$vref - [dict get $n vt]}]
+        if {$overdrive < 0.05} {
+            fail "VREF leaves the mirror [format %.3f $overdrive] V of overdrive at $reference"
+        }
+        set aspect [expr {$iR0 / ([dict get $n ksq] * $overdrive**2)}]
+
+        # Area that keeps the mirror's 3 sigma within its share at the worst corner
+        set area [dict get $sizing mirror area_min]
+        dict for {corner c} $coreData {
+            set nc [atLength [dict get $fits $corner nmos] $length]
+            set ov [expr {$overdrive * sqrt([dict get $n ksq] / [dict get $nc ksq])}]
+            set k [expr {$kRef * [dict get $c ksq] / [dict get $coreData $reference ksq]}]
+            set spread [expr {3.0 * sqrt(2.0) * $iR0 * sqrt($abeta**2 + (2.0 * $avt / $ov)**2) / (2.0 * $k * $v2fs * $budget)}]
+            set area [expr {max($area, $spread**2)}]
+        }
+        set next [expr {min($lmax, max($lmin, sqrt($area / $aspect)))}]
+        if {abs($next - $length) < 1e-4} break
+        set length $next
+    }
+    set width [expr {$aspect * $length}]
+    set fingers [expr {2 * int(ceil($width / 20.0))}]
+    set finger [expr {round($width / $fingers / 0.01) * 0.01}]
+    return [dict create l [format %.2f $length] fingers $fingers finger [format %.2f $finger] \
+        w [format %.2f [expr {$finger * $fingers}]]]
+}
+
+# Offset
+
+# Offset referred to V1 at V2d = v2fs: |mean| + 3 sigma and its parts, in V
+# Each device's sensitivity comes from the square-law circuit, and each
+# sigma from the kit's Pelgrom parameters over its gate area.
+proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismatch drainError} {
+    set v2fs [dict get $spec fullscale v2d]
+    set vt [dict get $c vt]
+    set devices [nominalDevices $k $vt]
+    set mirror [list $kn $mirrorTvt $kn $mirrorTvt]
+    set base [output $devices $mirror $vt $x $y 0.0 $v2fs]
+    set step 1e-4
+    set gain [expr {([output $devices $mirror $vt $x $y $step $v2fs] - $base) / $step}]
+    if {$gain <= 0} {
+        fail "the output does not rise with V1d at V2d = $v2fs V"
+    }
+
+    set area [expr {[dict get $core w] * [dict get $core l]}]
+    set sigmaVt [expr {[dict get $mismatch pmos avt] / sqrt($area)}]
+    set sigmaBeta [expr {[dict get $mismatch pmos abeta] / sqrt($area)}]
+    set sum 0.0
+    foreach convertor {A B C D} {
+        for {set device 0} {$device < 3} {incr device} {
+            set shifted [dict get $devices $convertor]
+            lset shifted [expr {2*$device + 1}] [expr {$vt + $step}]
+            set up [dict replace $devices $convertor $shifted]
+            set dvt [expr {([output $up $mirror $vt $x $y 0.0 $v2fs] - $base) / $step}]
+            set shifted [dict get $devices $convertor]
+            lset shifted [expr {2*$device}] [expr {$k * (1 + $step)}]
+            set up [dict replace $devices $convertor $shifted]
+            set dbeta [expr {([output $up $mirror $vt $x $y 0.0 $v2fs] - $base) / $step}]
+            set sum [expr {$sum + ($dvt * $sigmaVt)**2 + ($dbeta * $sigmaBeta)**2}]
+        }
+    }
+    set coreSigma [expr {sqrt($sum) / $gain}]
+
+    set area [expr {[dict get $mirrorGeometry w] * [dict get $mirrorGeometry l]}]
+    set sigmaVt [expr {[dict get $mismatch nmos avt] / sqrt($area)}]
+    set sigmaBeta [expr {[dict get $mismatch nmos abeta] / sqrt($area)}]
+    set sum 0.0
+    for {set device 0} {$device < 2} {incr device} {
+        set shifted $mirror
+        lset shifted [expr {2*$device + 1}] [expr {$mirrorTvt + $step}]
+        set dvt [expr {([output $devices $shifted $vt $x $y 0.0 $v2fs] - $base) / $step}]
+        set shifted $mirror
+        lset shifted [expr {2*$device}] [expr {$kn * (1 + $step)}]
+        set dbeta [expr {([output $devices $shifted $vt $x $y 0.0 $v2fs] - $base) / $step}]
+        set sum [expr {$sum + ($dvt * $sigmaVt)**2 + ($dbeta * $sigmaBeta)**2}]
+    }
+    set mirrorSigma [expr {sqrt($sum) / $gain}]
+
+    set sigma [expr {sqrt($coreSigma**2 + $mirrorSigma**2)}]
+    set mean [expr {$drainError / $gain}]
+    return [dict create total [expr {abs($mean) + 3.0 * $sigma}] mean $mean sigma $sigma \
+        core [expr {3.0 * $coreSigma}] mirror [expr {3.0 * $mirrorSigma}]]
+}
+
+# Output current from the drain-level difference of the L and R sides through lambda
+# Returns the core's share and the whole, each the largest over the full-scale
+# grid, and the whole at the offset point (V1d = 0, V2d = v2fs).
+proc ::oursq::size::drainError {spec c k x y kn mirrorTvt} {
+    set v1fs [dict get $spec fullscale v1d]
+    set v2fs [dict get $spec fullscale v2d]
+    set vref [dict get $spec load vref]
+    set rload [dict get $spec load r]
+    set vt [dict get $c vt]
+    set devices [nominalDevices $k $vt]
+    set core 0.0
+    set whole 0.0
+    set atOffset {}
+    foreach {v1d v2d} [list 0 $v2fs 0 0 $v1fs $v2fs $v1fs -$v2fs -$v1fs $v2fs -$v1fs -$v2fs] {
+        lassign [branches $devices $vt $x $y $v1d $v2d] il ir
+        set vr [expr {$mirrorTvt + sqrt($ir / $kn)}]
+        set vl [expr {$vref + ($il - $ir) * $rload}]
+        set side [expr {($il + $ir) / 2.0}]
+        set coreError [expr {$side * [dict get $c lambda] * ($vr - $vl)}]
+        set wholeError [expr {$side * ([dict get $c lambda] + [dict get $c nlambda]) * ($vr - $vl)}]
+        if {$atOffset eq {}} {
+            set atOffset $wholeError
+        }
+        if {abs($coreError) > abs($core)} {
+            set core $coreError
+        }
+        if {abs($wholeError) > abs($whole)} {
+            set whole $wholeError
+        }
+    }
+    return [list $core $whole $atOffset]
+}
+
+# Bandwidth
+
+# Capacitance of one drawn M2 well, from the fitted area, perimeter and corner terms
+proc ::oursq::size::wellCapacitance {well fingers length finger} {
+    variable wellAcross
+    variable wellAlong
+    set across [expr {$fingers * $length + $wellAcross}]
+    set along [expr {$finger + $wellAlong}]
+    return [expr {[dict get $well area] * $across * $along
+        + [dict get $well perimeter] * 2.0 * ($across + $along) + [dict get $well corner]}]
+}
+
+# Transconductance of the fitted device at an overdrive, from its gm/ID table
+proc ::oursq::size::tableGm {device overdrive} {
+    set drive [expr {[dict get $device vt] + $overdrive}]
+    set rows [dict get $device gmid]
+    set previous {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $drive} {
+            if {$previous eq {}} {
+                fail "overdrive [format %.4f $overdrive] V lies below the gm/ID table"
+            }
+            lassign $previous d0 n0 g0
+            lassign $row d1 n1 g1
+            set t [expr {($drive - $d0) / ($d1 - $d0)}]
+            set density [expr {exp(log($n0) + $t * (log($n1) - log($n0)))}]
+            set ratio [expr {$g0 + $t * ($g1 - $g0)}]
+            return [expr {$ratio * $density * 1e-6 * [dict get $device w]}]
+        }
+        set previous $row
+    }
+    fail "overdrive [format %.4f $overdrive] V lies above the gm/ID table"
+}
+
+# -3 dB frequency from V2d to the output current, V1d at full scale
+# Each node X is a source follower pole of M2, with the gate charge of M2 as a
+# feed-forward path, and the R side passes the mirror's diode pole.
+proc ::oursq::size::bandwidth {spec fit c k x y kn mirrorTvt core mirrorGeometry} {
+    variable band
+    set v1fs [dict get $spec fullscale v1d]
+    set coefficients [dict get $c poly]
+    set caps [dict get $fit pmos caps]
+    set area [expr {double([dict get $core w]) * [dict get $core l] / ([dict get $fit pmos w] * [dict get $fit pmos l])}]
+    set width [expr {double([dict get $core w]) / [dict get $fit pmos w]}]
+    set half [expr {[dict get $core fingers] / 2}]
+    set well [expr {2.0 * [wellCapacitance [dict get $fit pmos well] $half [dict get $core l] [dict get $core finger]]}]
+    # M2 has its bulk on its source, so its gate-source and gate-bulk charge
+    # couples node X to the input, and only M1's gate, the M3 drain and the well load it
+    set cgs [expr {([dict get $caps cgg] - [dict get $caps cgd]) * $area}]
+    set node [expr {[dict get $caps cgg] * $area + [dict get $caps cjd] * $width + $well}]
+
+    # Small-signal terms of each convertor
+    # gm comes from the gm/ID table, which holds in moderate inversion too,
+    # where the input of one convertor pair sits at full scale.
+    set terms {}
+    set scale [expr {$k / [dict get $fit pmos k]}]
+    foreach s1 [list -$v1fs $v1fs -$v1fs $v1fs] sign {0.5 0.5 -0.5 -0.5} side {L R R L} {
+        set xi [expr {$x + $s1 / 2.0}]
+        set yi [expr {$y - $s1 / 2.0}]
+        set gm2 [expr {$scale * [tableGm [dict get $fit pmos] $xi]}]
+        set gm1 [expr {$scale * [tableGm [dict get $fit pmos] $yi]}]
+        lappend terms [list $gm2 $gm1 $sign $side]
+    }
+    set vt [dict get $c vt]
+    lassign [branches [nominalDevices $k $vt] $vt $x $y $v1fs 0.0] il ir
+    set gmd [expr {2.0 * sqrt($kn * $ir)}]
+    set nArea [expr {double([dict get $mirrorGeometry w]) * [dict get $mirrorGeometry l] / ([dict get $fit nmos w] * [dict get $fit nmos l])}]
+    set cr [expr {2.0 * [dict get $fit nmos caps cgg] * $nArea}]
+
+    set response [list apply {{terms cgs node gmd cr f} {
+        set w [expr {2 * acos(-1) * $f}]
+        set lr 0.0; set li 0.0; set rr 0.0; set ri 0.0
+        foreach term $terms {
+            lassign $term gm2 gm1 sign side
+            # (gm2 + jw cgs) / (gm2 + jw (node + cgs))
+            set nr $gm2; set ni [expr {$w * $cgs}]
+            set dr $gm2; set di [expr {$w * ($node + $cgs)}]
+            set den [expr {$dr**2 + $di**2}]
+            set pr [expr {$gm1 * $sign * ($nr*$dr + $ni*$di) / $den}]
+            set pi [expr {$gm1 * $sign * ($ni*$dr - $nr*$di) / $den}]
+            if {$side eq "L"} {
+                set lr [expr {$lr + $pr}]; set li [expr {$li + $pi}]
+            } else {
+                set rr [expr {$rr + $pr}]; set ri [expr {$ri + $pi}]
+            }
+        }
+        # Mirror 1 / (1 + jw cr / gmd)
+        set md [expr {1 + ($w * $cr / $gmd)**2}]
+        set mr [expr {1 / $md}]; set mi [expr {-$w * $cr / $gmd / $md}]
+        set outr [expr {$lr - ($rr*$mr - $ri*$mi)}]
+        set outi [expr {$li - ($rr*$mi + $ri*$mr)}]
+        return [expr {hypot($outr, $outi)}]
+    }} $terms $cgs $node $gmd $cr]
+
+    lassign $band low high
+    set target [expr {[{*}$response $low] / sqrt(2.0)}]
+    set previous $low
+    for {set f [expr {$low * 1.1}]} {$f <= $high} {set f [expr {$f * 1.1}]} {
+        if {[{*}$response $f] < $target} {
+            set a $previous
+            set b $f
+            for {set pass 0} {$pass < 40} {incr pass} {
+                set mid [expr {sqrt($a * $b)}]
+                if {[{*}$response $mid] < $target} { set b $mid } else { set a $mid }
+            }
+            return [expr {sqrt($a * $b)}]
+        }
+        set previous $f
+    }
+    fail "the predicted output does not fall by 3 dB below [format %g $high] Hz"
+}
+
+# Whole design
+
+# Figures of every corner at a core length and mirror length
+proc ::oursq::size::allData {spec fits length mirrorLength} {
+    set data {}
+    dict for {corner -} [dict get $spec corners] {
+        dict set data $corner [cornerData $spec $fits $corner $length $mirrorLength]
+    }
+    return $data
+}
+
+# Reference K that puts the worst corner's supply current at the budget
+proc ::oursq::size::supplyK {spec data reference xRef yRef biasRatio} {
+    set v1fs [dict get $spec fullscale v1d]
+    set v2fs [dict get $spec fullscale v2d]
+    set budget [expr {[dict get $spec sizing budgets supply] * 1e-6}]
+    set worst 0.0
+    dict for {corner c} $data {
+        set ratio [expr {[dict get $c ksq] / [dict get $data $reference ksq]}]
+        set x [expr {$xRef / sqrt($ratio)}]
+        set y [expr {$yRef / sqrt($ratio)}]
+        set worst [expr {max($worst, $ratio * [supplyOverK $x $y $v1fs $v2fs [expr {$biasRatio * $x**2}]])}]
+    }
+    return [expr {$budget / $worst}]
+}
+
+# Core geometry for a reference K, with an even finger count and a 10 nm finger grid
+proc ::oursq::size::coreGeometry {spec ksqRef kRef length} {
+    set fingerMax [lindex [::oursq::spec::bound fingerWidth] 1]
+    set width [expr {$kRef * $length / $ksqRef}]
+    set fingers [expr {max([dict get $spec sizing core fingers], 2 * int(ceil($width / (2.0 * $fingerMax))))}]
+    set finger [expr {floor($width / $fingers / 0.01 + 1e-9) * 0.01}]
+    return [dict create l $length fingers $fingers finger [format %.2f $finger] \
+        w [format %.2f [expr {$finger * $fingers}]]]
+}
+
+# Core's drain error and the offset at one corner, in the units of their budgets
+proc ::oursq::size::budgetFigures {spec fits corner c data reference xRef yRef kRef core mirrorGeometry mismatch} {
+    set ratio [expr {[dict get $c ksq] / [dict get $data $reference ksq]}]
+    set k [expr {$kRef * $ratio}]
+    set x [expr {$xRef / sqrt($ratio)}]
+    set y [expr {$yRef / sqrt($ratio)}]
+    set nref [atLength [dict get $fits $reference nmos] [dict get $mirrorGeometry l]]
+    set vref [dict get $spec load vref]
+    set iR0 [expr {2.0 * $kRef * ($xRef**2 + $yRef**2)}]
+    set knRef [expr {$iR0 / ($vref - [dict get $nref vt])**2}]
+    set kn [expr {$knRef * [dict get $c nksq] / [dict get $nref ksq]}]
+    set fullScale [expr {2.0 * $k * [dict get $spec fullscale v1d] * [dict get $spec fullscale v2d]}]
+    lassign [drainError $spec $c $k $x $y $kn [dict get $c nvt]] coreError wholeError offsetError
+    set offset [offset $spec $c $k $x $y $kn [dict get $c nvt] $core $mirrorGeometry $mismatch $offsetError]
+    return [dict create k $k x $x y $y kn $kn \
+        drain_pct [expr {100.0 * abs($coreError) / $fullScale}] \
+        drain_whole_pct [expr {100.0 * abs($wholeError) / $fullScale}] \
+        offset $offset]
+}
+
+# Shortest core length on the grid that keeps the drain error and the offset in budget
+proc ::oursq::size::chooseLength {spec fits reference xRef yRef biasRatio mirrorGeometry mismatch} {
+    set step [dict get $spec sizing length_step]
+    set lengths [lsort -real [dict keys [dict get $fits $reference pmos lengths]]]
+    set lmin [expr {max([lindex $lengths 0], [lindex [::oursq::spec::bound pmosLength] 0])}]
+    set lmax [expr {min([lindex $lengths end], [lindex [::oursq::spec::bound pmosLength] 1])}]
+    set drainBudget [dict get $spec sizing budgets drain_error]
+    set offsetBudget [expr {[dict get $spec sizing budgets offset] * 1e-3}]
+    set best {}
+    for {set index [expr {int(ceil($lmin / $step - 1e-9))}]} {$index * $step <= $lmax + 1e-9} {incr index} {
+        set length [expr {round($index * $step * 1000.0) / 1000.0}]
+        set data [allData $spec $fits $length [dict get $mirrorGeometry l]]
+        set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
+        set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
+        set worst 0.0
+        set passed 1
+        dict for {corner c} $data {
+            set figures [budgetFigures $spec $fits $corner $c $data $reference $xRef $yRef $kRef $core $mirrorGeometry $mismatch]
+            set over [expr {[dict get $figures drain_pct] / $drainBudget}]
+            if {$corner eq $reference} {
+                set over [expr {max($over, [dict get $figures offset total] / $offsetBudget)}]
+            }
+            set worst [expr {max($worst, $over)}]
+            if {$over > 1.0} {
+                set passed 0
+                break
+            }
+        }
+        if {$passed} {
+            return [list $length 1]
+        }
+        if {$best eq {} || $worst < [lindex $best 1]} {
+            set best [list $length $worst]
+        }
+    }
+    return [list [lindex $best 0] 0]
+}
+
+# Size the multiplier: overdrives, bias ratios, core W and L, mirror
+proc ::oursq::size::design {spec fits mismatch} {
+    variable passes
+    set sizing [dict get $spec sizing]
+    set reference [dict get $sizing reference]
+    if {![dict exists $spec corners $reference]} {
+        fail "the reference corner $reference is not a corner of the specification"
+    }
+    set length [dict get $fits $reference pmos l]
+    set mirrorLength [lindex [::oursq::spec::bound nmosLength] 1]
+    set fingers [dict get $sizing core fingers]
+    set biasRatio [expr {4.0 / $fingers}]
+    set kRef 1e-4
+    set settled 0
+
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        puts [format "size: pass %d at L %.2f um" $pass $length]
+        set data [allData $spec $fits $length $mirrorLength]
+        lassign [overdrives $spec $data $reference $kRef $biasRatio] xRef yRef feasible
+
+        # Bias fingers for the ratio of the two replica currents
+        lassign [biasFingers $spec $data $reference $kRef $fingers $xRef $yRef [dict get $sizing bias diode]] \
+            n1 n2 xRef yRef rounded
+        set feasible [expr {$feasible && $rounded}]
+        set biasRatio [expr {(2.0 + double($n2) / $n1) / $fingers}]
+
+        # Core width from the supply budget, then the mirror
+        set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
+        set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
+        set kRef [expr {[dict get $data $reference ksq] * [dict get $core w] / $length}]
+        set mirrorGeometry [mirror $spec $fits $reference $kRef $xRef $yRef $data $mismatch]
+
+        lassign [chooseLength $spec $fits $reference $xRef $yRef $biasRatio $mirrorGeometry $mismatch] next inBudget
+        set changed [expr {abs($next - $length) > 1e-9 || [dict get $core fingers] != $fingers
+            || abs([dict get $mirrorGeometry l] - $mirrorLength) > 1e-9}]
+        set length $next
+        set fingers [dict get $core fingers]
+        set mirrorLength [dict get $mirrorGeometry l]
+        set biasRatio [expr {(2.0 + double($n2) / $n1) / $fingers}]
+        if {!$changed} {
+            set settled 1
+            break
+        }
+    }
+
+    # Final geometry at the chosen length
+    set data [allData $spec $fits $length $mirrorLength]
+    set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
+    set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
+    set kRef [expr {[dict get $data $reference ksq] * [dict get $core w] / $length}]
+    set iref [expr {$kRef * $xRef**2 / [dict get $core fingers]}]
+    set bias [dict get $sizing bias]
+    set sizes [dict create \
+        l_core [dict get $core l] w_core [dict get $core w] ng_core [dict get $core fingers] \
+        w_rep [dict get $core finger] ng_rep 1 \
+        l_mirror [dict get $mirrorGeometry l] w_mirror [dict get $mirrorGeometry w] ng_mirror [dict get $mirrorGeometry fingers] \
+        l_bias [dict get $bias l] \
+        w_bias_d [format %.2f [expr {$n1 * [dict get $bias finger]}]] ng_bias_d $n1 \
+        w_bias_1 [format %.2f [expr {$n1 * [dict get $bias finger]}]] ng_bias_1 $n1 \
+        w_bias_2 [format %.2f [expr {$n2 * [dict get $bias finger]}]] ng_bias_2 $n2 \
+        iref [format %.4g $iref] \
+        x [format %.4f $xRef] y [format %.4f $yRef]]
+    return [dict create sizes $sizes data $data core $core mirror $mirrorGeometry kRef $kRef \
+        xRef $xRef yRef $yRef biasRatio $biasRatio feasible $feasible settled $settled \
+        n1 $n1 n2 $n2]
+}
+
+# Predictions at every corner of a design
+proc ::oursq::size::predict {spec fits mismatch design} {
+    set reference [dict get $spec sizing reference]
+    set data [dict get $design data]
+    set kRef [dict get $design kRef]
+    set xRef [dict get $design xRef]
+    set yRef [dict get $design yRef]
+    set core [dict get $design core]
+    set mirrorGeometry [dict get $design mirror]
+    set sizes [dict get $design sizes]
+    set v1fs [dict get $spec fullscale v1d]
+    set v2fs [dict get $spec fullscale v2d]
+    set iref [dict get $sizes iref]
+    set biasCurrent [expr {$iref * (2.0 + double([dict get $design n2]) / [dict get $design n1])}]
+    set margins [margins $spec $data $reference $xRef $yRef $kRef [dict get $design biasRatio]]
+
+    set predictions {}
+    dict for {corner c} $data {
+        set figures [budgetFigures $spec $fits $corner $c $data $reference $xRef $yRef $kRef $core $mirrorGeometry $mismatch]
+        set k [dict get $figures k]
+        set x [dict get $figures x]
+        set y [dict get $figures y]
+        set entry [dict get $margins $corner]
+        set supply [expr {$k * (4*$x**2 + 4*$y**2 + 2*$v1fs**2 + $v2fs**2) + $biasCurrent}]
+        set amplitude [dict get $entry amplitude]
+        set band [bandwidth $spec [dict get $fits $corner] $c $k $x $y [dict get $figures kn] [dict get $c nvt] $core $mirrorGeometry]
+        set offset [dict get $figures offset]
+        set slack {}
+        dict for {name value} [dict get $entry slack] {
+            dict set slack $name [format %.4f $value]
+        }
+        dict set predictions $corner [dict create \
+            k [format %.6g $k] \
+            gain_ua_v2 [format %.5g [expr {2e6 * $k}]] \
+            x [format %.4f $x] y [format %.4f $y] vt [format %.4f [dict get $c vt]] \
+            supply_ua [format %.5g [expr {1e6 * $supply}]] \
+            thd_amplitude [format %.4f $amplitude] \
+            distortion_ratio [format %.4g [distortionRatio $k [dict get $c poly] $y $v1fs $amplitude]] \
+            bandwidth_mhz [format %.4g [expr {$band / 1e6}]] \
+            offset_mv [format %.4g [expr {1e3 * [dict get $offset total]}]] \
+            offset_mean_mv [format %.4g [expr {1e3 * [dict get $offset mean]}]] \
+            offset_core_mv [format %.4g [expr {1e3 * [dict get $offset core]}]] \
+            offset_mirror_mv [format %.4g [expr {1e3 * [dict get $offset mirror]}]] \
+            drain_error_pct [format %.4g [dict get $figures drain_pct]] \
+            drain_error_whole_pct [format %.4g [dict get $figures drain_whole_pct]] \
+            slack $slack]
+    }
+    return $predictions
+}
+
+# Drawn gate area of every device, times the layout's ratio of block to gate area
+proc ::oursq::size::area {spec sizes} {
+    dict with sizes {
+        set gates [expr {12 * $w_core * $l_core + 3 * $w_rep * $l_core
+            + 2 * $w_mirror * $l_mirror + ($w_bias_d + $w_bias_1 + $w_bias_2) * $l_bias}]
+    }
+    return [list $gates [expr {$gates * [dict get $spec sizing area_factor]}]]
+}
+
+# Outputs
+
+# Write a flat dict, one key to a line
+proc ::oursq::size::formatFlat {title values} {
+    set text "# $title\n"
+    dict for {key value} $values {
+        append text "$key [list $value]\n"
+    }
+    return $text
+}
+
+proc ::oursq::size::formatPredictions {predictions area} {
+    set text "# Predictions at every corner, written by tool/size.tcl\n"
+    append text "area_um2 [format %.5g [lindex $area 1]]\n"
+    dict for {corner entry} $predictions {
+        append text "$corner \{\n"
+        dict for {key value} $entry {
+            append text "    $key [list $value]\n"
+        }
+        append text "\}\n"
+    }
+    return $text
+}
+
+# List every condition and budget that the design misses, with its shortfall
+# The offset budget holds at the reference corner, where the offset row is measured.
+proc ::oursq::size::misses {spec predictions} {
+    set budgets [dict get $spec sizing budgets]
+    set reference [dict get $spec sizing reference]
+    set found {}
+    dict for {corner entry} $predictions {
+        dict for {name value} [dict get $entry slack] {
+            if {$value < 0} {
+                lappend found [format "%s: the %s condition is short of its margin by %.1f mV" $corner $name [expr {-1e3 * $value}]]
+            }
+        }
+        foreach {figure budget unit label} [list supply_ua [dict get $budgets supply] uA "supply current" \
+                offset_mv [dict get $budgets offset] mV "offset" drain_error_pct [dict get $budgets drain_error] % "drain error"] {
+            set value [dict get $entry $figure]
+            if {$figure eq "offset_mv" && $corner ne $reference} continue
+            if {$value > $budget * (1 + 1e-6)} {
+                lappend found [format "%s: the %s of %.4g %s is over its budget of %g %s by %.3g %s" \
+                    $corner $label $value $unit $budget $unit [expr {$value - $budget}] $unit]
+            }
+        }
+    }
+    return $found
+}
+
+# Least and greatest of one prediction over the corners, with their corners
+proc ::oursq::size::span {predictions key} {
+    set pairs {}
+    dict for {corner entry} $predictions {
+        lappend pairs $corner [dict get $entry $key]
+    }
+    return [list [::oursq::fit::least $pairs] [::oursq::fit::greatest $pairs]]
+}
+
+proc ::oursq::size::report {spec design predictions area misses} {
+    set sizes [dict get $design sizes]
+    set limits [dict get $spec limits]
+    set text "# Sizing\n\n"
+    append text "The core devices are [dict get $sizes w_core]/[dict get $sizes l_core] um with [dict get $sizes ng_core] fingers, "
+    append text "and the replicas are one finger of [dict get $sizes w_rep] um. "
+    append text "The mirror devices are [dict get $sizes w_mirror]/[dict get $sizes l_mirror] um with [dict get $sizes ng_mirror] fingers. "
+    append text "The bias nMOS have [dict get $sizes ng_bias_d], [dict get $sizes ng_bias_1] and [dict get $sizes ng_bias_2] fingers of [dict get $spec sizing bias finger] um at L [dict get $sizes l_bias] um, "
+    append text "and iref is [format %.4g [expr {1e6 * [dict get $sizes iref]}]] uA. "
+    append text "At [dict get $spec sizing reference] the overdrives are x = [dict get $sizes x] V and y = [dict get $sizes y] V.\n\n"
+    if {![dict get $design feasible]} {
+        append text "No overdrives keep every condition at every corner, so the least-violating point was taken.\n\n"
+    }
+    if {![dict get $design settled]} {
+        append text "The length search did not settle within its passes, so the last pass was taken.\n\n"
+    }
+    append text "| Corner | K (uA/V2) | 2K (uA/V2) | x (V) | y (V) | VT (V) | Supply (uA) | THD amplitude (V) | Distortion ratio | Bandwidth (MHz) | Offset (mV) | Drain error (%) | Least slack (mV) |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    dict for {corner entry} $predictions {
+        set least [::oursq::fit::least [dict get $entry slack]]
+        append text [format "| %s | %.2f | %.2f | %s | %s | %s | %.1f | %s | %.3g | %.3g | %.3g | %.3g | %.1f (%s) |\n" \
+            $corner [expr {1e6 * [dict get $entry k]}] [dict get $entry gain_ua_v2] [dict get $entry x] [dict get $entry y] \
+            [dict get $entry vt] [dict get $entry supply_ua] [dict get $entry thd_amplitude] [dict get $entry distortion_ratio] \
+            [dict get $entry bandwidth_mhz] [dict get $entry offset_mv] [dict get $entry drain_error_pct] \
+            [expr {1e3 * [lindex $least 1]}] [lindex $least 0]]
+    }
+    append text "\n| Prediction | Least | Greatest | Limit |\n|---|---|---|---|\n"
+    foreach {key label row} {supply_ua "Supply current (uA)" supply_current bandwidth_mhz "Bandwidth (MHz)" bandwidth offset_mv "Offset, mean and 3 sigma (mV)" offset} {
+        lassign [span $predictions $key] low high
+        set limit [dict get $limits $row]
+        append text [format "| %s | %s at %s | %s at %s | %s |\n" $label [lindex $low 1] [lindex $low 0] [lindex $high 1] [lindex $high 0] \
+            [join [lmap {bound value} $limit {string cat $bound " " $value}] ", "]]
+    }
+    append text [format "| Area (um2) | %.0f | %.0f | max %s |\n" [lindex $area 1] [lindex $area 1] [dict get $limits area max]]
+    append text "\nThe area is the drawn gate area of [format %.0f [lindex $area 0]] um2 times [dict get $spec sizing area_factor].\n"
+    if {[llength $misses]} {
+        append text "\nMisses:\n\n"
+        foreach miss $misses {
+            append text "- $miss\n"
+        }
+    } else {
+        append text "\nEvery condition and budget is met at every corner.\n"
+    }
+    return $text
+}
+
+proc ::oursq::size::main {argv} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: size.tcl SPEC FITDIR OUTDIR"
+        exit 2
+    }
+    lassign $argv specPath fitDir outDir
+    if {![info exists ::env(PDK_ROOT)]} {
+        set ::env(PDK_ROOT) /opt/pdk
+    }
+    fconfigure stdout -buffering line
+    if {[catch {
+        set spec [::oursq::spec::read $specPath]
+        set fits [readFits $spec $fitDir]
+        set mismatch [readMismatch [file join [::oursq::fit::modelDir] sg13g2_moshv_mismatch.lib]]
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+
+    set design [design $spec $fits $mismatch]
+    set predictions [predict $spec $fits $mismatch $design]
+    set area [area $spec [dict get $design sizes]]
+    set misses [misses $spec $predictions]
+    foreach miss $misses {
+        puts "size: $miss"
+    }
+
+    file mkdir $outDir
+    ::oursq::fit::writeText [file join $outDir sizes.tcl] \
+        [formatFlat "Sizes written by tool/size.tcl" [dict get $design sizes]]
+    ::oursq::fit::writeText [file join $outDir predictions.tcl] [formatPredictions $predictions $area]
+    ::oursq::fit::writeText [file join $outDir report.md] [report $spec $design $predictions $area $misses]
+    set sizes [dict get $design sizes]
+    puts "size: core [dict get $sizes w_core]/[dict get $sizes l_core] um, mirror [dict get $sizes w_mirror]/[dict get $sizes l_mirror] um, iref [format %.4g [dict get $sizes iref]] A, [llength $misses] misses"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ::oursq::size::main $::argv
+}

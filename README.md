@@ -23,7 +23,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, Netgen, KLayout, the IHP SG13G2 ki
     make
     make test
 
-`make` fits the devices at every corner (build/fit), writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds and multiplier.mag), the n-well diodes of the M2 wells (build/layout/wells.spice) and the extracted netlist (build/extracted/multiplier.spice). `make test` runs the unit tests and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction and every row of the specification at the fifteen corners on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`make` fits the devices at every corner (build/fit), sizes the cell (build/sizing), writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds and multiplier.mag), the n-well diodes of the M2 wells (build/layout/wells.spice) and the extracted netlist (build/extracted/multiplier.spice). `make test` runs the unit tests and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction and every row of the specification at the fifteen corners on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 The Makefile sets `PDK=ihp-sg13g2` for ngspice and Magic, because the machine's default kit may be another one. Set `PDK_ROOT` in your shell too if it is not set, because the commands below use it.
 
@@ -52,16 +52,42 @@ Lambda comes from drain sweeps at `fit lambda overdrive` above each length's own
 
 The fit stops with a non-zero exit and a message naming the corner and device when a sweep file is missing, a line of it is garbled, a sweep holds the wrong number of rows, a window holds too few points, the current flows the wrong way for the device type, the kit has no such corner or device, or an ngspice run fails or does not converge. Once one run fails, no further run is started. The fit files of the last run are deleted at the start, so a failed fit leaves no result behind.
 
+## Sizing
+
+The sizer (tool/size.tcl) reads the specification and the fits and sizes the whole cell. You can run it alone with `make size`. It writes three files to build/sizing/:
+
+| File | Contents |
+|---|---|
+| sizes.tcl | W, L and finger count of every device, iref, and the overdrives x and y at the reference corner |
+| predictions.tcl | for each corner: K, 2K (`gain_ua_v2`), x, y, VT, the supply current, the THD amplitude of V2d, the distortion ratio, the bandwidth, the offset and its parts, the drain error and the slack of each condition, with the predicted area at the top |
+| report.md | the design, a row of predictions per corner, the spans against the specification rows, and every condition or budget that the design misses |
+
+The netlist writer takes every size from sizes.tcl, so the layout and the testbenches follow the sizer on the next `make`. The sizer works as follows:
+
+1. Every core device and replica gets one geometry, and each replica is one finger of a core device. The replica bias holds currents, so x and y move as 1/sqrt(K) from the reference corner to the others.
+2. The overdrives are the largest that four conditions allow at every corner, each with the margin of the specification: M3 and M2 in strong inversion (Vin - VT), M3 in saturation (V2 > 2Vin - VT), M1 on (V2 - Vin - VT) and M2 in saturation into the higher of the L and R nodes (V2 < vdd - V(drain) + VT). They are checked at the peaks of each corner's own THD drive, whose V2d amplitude gives an output swing of thd swing times the supply current, and over the full-scale grid. The sum x + y is taken as large as the conditions allow, then x.
+3. The ratio of the two replica currents is rounded to whole finger counts of the bias nMOS, and x is moved along the rounded ratio to the largest value that still keeps every condition. iref is the current of the vcm1 replica.
+4. W sets the worst corner's predicted supply current, K(4x^2 + 4y^2 + 2V1d^2 + V2d^2) plus the bias cell, to the supply budget.
+5. The mirror takes its share of the offset budget and puts its diode node at VREF at the reference corner, so that the L and R nodes sit at one level there.
+6. L is the shortest length on the grid whose fitted lambda keeps the output error from the difference of the L and R drain levels within its budget at every corner, and whose predicted offset (|mean| + 3 sigma from the kit's Pelgrom parameters) stays within the offset budget at the reference corner, where the offset row is measured. Steps 2 to 6 are repeated until L and the finger counts settle.
+
+Bandwidth, offset, area and distortion are predicted from the result and never chosen. The bandwidth comes from a small-signal model of the four node X poles, with gm from the gm/ID table, and the mirror's diode pole, with the fitted capacitances and the M2 well capacitance. The distortion ratio is the third harmonic over the fundamental of equation (18) with full differences at each corner's THD drive.
+
+The sizer stops with a message and a non-zero exit only on a missing or garbled specification or fit. Where no point keeps every condition, it takes the point of the largest least slack, writes the sizes, and prints each condition that is short of its margin with the shortfall, for example `size: tt_27: the saturation condition is short of its margin by 752.9 mV`.
+
 ## Testbenches
 
-Each testbench is a plain ngspice deck in benches/. Both decks drive the inputs differentially around the replica levels vcm1 and vcm2 and sink the output current through a 0 V sense source into rload and cload to vref.
+Each testbench is a plain ngspice deck in benches/. The decks drive the inputs differentially around the replica levels vcm1 and vcm2 and sink the output current through a 0 V sense source into rload and cload to vref.
 
 | Deck | Analysis | Prints | Specification row |
 |---|---|---|---|
 | benches/supply.sp | DC sweep of V1d and V2d, each from minus to plus full scale in steps of half full scale (25 points) | `idd_ua`, the greatest VDD current over the sweep in uA, iref included | supply_current |
 | benches/ac.sp | operating point, then AC from 10 kHz to 1 GHz with a unit source on V2d and V1d at full scale | `f3db_mhz`, the frequency in MHz at which the output current has fallen 3 dB from its 10 kHz value | bandwidth |
+| benches/transfer.sp | DC sweep of V1d from minus to plus full scale in steps of a tenth of full scale, at nine V2d from minus to plus full scale (189 points), written to transfer.dat in the run folder | `gain_ua_v2`, G in uA/V2 of the least-squares fit Iout = G V1d V2d + c0 + c1 V1d + c2 V2d, and `gain_error_pct`, the magnitude of G - P in percent of P, the sizer's 2K for the corner | gain_prediction |
 
-The full-scale inputs, the return level, the load and the THD drive (`v1fs`, `v2fs`, `vref`, `rload`, `cload`, `thd_freq`, `thd_swing`) are the corner parameters of the locked specification. `signoff` places them ahead of each deck as `.param` lines, so no testbench defines them. Each deck includes build/cells/bench_params.spice, which `make` writes from the specification and which holds the reference current `iref`. The ac deck also includes build/layout/wells.spice, which only the layout step of `make` writes, so you must run the whole `make` before that bench. Without that file `signoff sim` stops with SIGNOFF ERROR, and `signoff run` fails the bandwidth row. The ac deck stops with an error if any node X sits below 1 V at its operating point, because a well diode would then hang on no net.
+The figures of the transfer deck come from its post script, benches/transfer_post.tcl, which `signoff` runs after each run of the deck. It reads P from build/sizing/predictions.tcl, a Tcl dict by corner name whose entries hold `gain_ua_v2`, or from the file that the environment variable `OURSQ_PREDICTIONS` names. On a missing or garbled input the script prints no figure and exits with a message.
+
+The full-scale inputs, the return level, the load and the THD drive (`v1fs`, `v2fs`, `vref`, `rload`, `cload`, `thd_freq`, `thd_swing`) are the corner parameters of the locked specification. `signoff` places them ahead of each deck as `.param` lines, so no testbench defines them. Each deck includes build/cells/bench_params.spice, which `make` writes from the sizes and which holds the reference current `iref`. The ac deck also includes build/layout/wells.spice, which only the layout step of `make` writes, so you must run the whole `make` before that bench. Without that file `signoff sim` stops with SIGNOFF ERROR, and `signoff run` fails the bandwidth row. The ac deck stops with an error if any node X sits below 1 V at its operating point, because a well diode would then hang on no net.
 
 After `make`, this command runs one bench at one corner on the extracted netlist:
 
@@ -152,17 +178,21 @@ The path names the kit in full rather than through `$PDK`, because your shell's 
 
 tests/fit.test fits synthetic sweeps of known K, VT and a2 to a5, given once as an nMOS sweep and once as a pMOS VGS sweep, and expects them back within 1e-6. It also reads the fits that `make fit` wrote, and compares the tt_27 fit of each device type with a second ngspice run of one device at one bias (tests/cases/fit_point_pmos.sp and fit_point_nmos.sp): K (drive - VT)^2 at 0.35 V above VT within 5 % of the simulated drain current, and gm/ID of the table within 1 % of ngspice's gm over the drain current. `make unit` therefore runs the fit first.
 
+tests/size.test checks equation (18) against the four-convertor sum of the fitted polynomial, each convertor condition 0.1 mV either side of its margin, the sizer's picks in both orders and its refusals, and one offset sensitivity against a simulation with a 1 mV shift on one M3 gate.
+
+`signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project, runs `make` there and judges one row. The entry vt_sign asks the bandwidth row to catch it and vt_sign_gain the gain_prediction row. Only the second catches it, so vt_sign stands in signoff/pending as a miss.
+
 `make case-probe WORKERS=6` checks the tests themselves. It removes each file of tests/cases/ in turn from a copy of the project and runs the unit tests again, which must then fail, and it lists every case whose removal leaves the suite green. It is not part of `make test`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, reference current, the fit settings and the starting geometry |
-| tool/ | specification reader, device fitter and netlist writer (Tcl) |
+| spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
+| tool/ | specification reader, device fitter, sizer and netlist writer (Tcl) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/multiplier.tcl | Magic layout generator, which reads the built netlist |
-| benches/ | ngspice testbenches (supply, ac) |
+| benches/ | ngspice testbenches (supply, ac, transfer) and the post script of the transfer bench |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests (`tclsh tests/all.tcl`) and their cases |
 | doc/ | design review and results |
