@@ -18,28 +18,28 @@ First review
    * - 1
      - Fixed input levels can't hold M3 of convertor D in saturation over the corners, because the threshold moves from 0.47 V (ff, 125 C) to 0.77 V (ss, -40 C) and the V2 swing of the THD row grows with the corner's current.
      - high
-     - A replica bias cell on pin iref sets vcm1 and vcm2 (cells/bias.spice). The replicas carry a quarter of the core fingers.
-     - The supply and ac testbenches run with the replica at all fifteen corners. The per-corner condition check belongs to the sizer and the saturation margin to the thd testbench, both still open (unbuilt:sizer, unbuilt:bench:thd).
+     - A replica bias cell on pin iref sets vcm1 and vcm2 (cells/bias.spice), and each replica is one finger of a core device. The sizer (tool/size.tcl) works in overdrives and checks the four conditions, M1's on-condition included, at every corner's own THD drive and over the full-scale grid.
+     - In tests/size.test, size-condition-* put each condition 0.1 mV either side of its margin, and size-built-conditions holds every slack of the sized design at or above its margin at all fifteen fitted corners. The saturation margin at the drive peaks in simulation belongs to the thd testbench (unbuilt:bench:thd).
    * - 2
      - Equation (18) converted to half differences predicts a fundamental four times too small.
      - high
      - Equation (18) is used with full differences. The fitter fits a0 to a5 from 0.05 to 1.2 V above VT (the `fit poly` range of the specification), which reaches past an estimated largest M1 overdrive of about 1 V under the THD drive at the hot corners.
-     - The prediction test against the four-convertor sum comes with the sizer (unbuilt:sizer), which must also check each corner's THD amplitude against the fitted range.
+     - size-eq18-square and size-four-square hold equation (18) and the four-convertor sum of a pure square law at 2K V1d V2d, size-eq18-sum holds equation (18) equal to the four-convertor sum of the tt_27 polynomial, and size-distortion-sum holds the predicted distortion ratio equal to the third harmonic of that sum. The THD amplitudes of the sizer (0.31 to 0.54 V of V2d, so M1 overdrives up to about 1.13 V at ss_125) stay within the fitted range of 1.2 V. The distortion_prediction row waits for the thd testbench.
    * - 3
      - The supply formula left out the signal term K(2V1d\ :sup:`2` + V2d\ :sup:`2`).
      - high
-     - The starting geometry was sized on the four-convertor sum plus the bias branches at the full-scale grid corner.
-     - tests/design.test compares the supply figure at tt 27 C with that sum.
+     - The sizer sets W so that the four-convertor sum plus the bias cell meets the supply budget at the worst corner.
+     - In tests/design.test, design-supply-formula works the sum out from the sizer's K, x, y and bias fingers and holds the sizer's figure to it, and design-supply holds the supply testbench at tt 27 C within 5 % of it. size-built-supply holds every corner's prediction within the budget.
    * - 4
      - The planted VT-sign fault had no solution, so the patched sizer exited and no catch was counted.
      - high
-     - The sizer must write its least-violating point and go on.
-     - The vt_sign fault entry comes with the sizer (unbuilt:fault:vt_sign).
+     - The sizer exits non-zero only on a missing or garbled input, and otherwise writes the point of the largest least slack and prints each condition that misses its margin.
+     - size-command-least-violating runs the sizer on margins out of reach and expects sizes, a listed miss and exit status 0. The fault entries vt_sign (bandwidth) and vt_sign_gain (gain_prediction) plant the flipped sign. Only vt_sign_gain catches it, so vt_sign stands in signoff/pending as a miss.
    * - 5
      - The starting point gave 10.9 mV of offset (3 sigma), over the 10 mV row.
      - high
-     - The mirror devices are 80/10 um (800 um\ :sup:`2`). The core length is 2.75 um and not the 4 um of the review, because 4 um would give about 3 MHz of bandwidth with the present overdrives, scaling the schematic figure by 1/L\ :sup:`2`. See the note below.
-     - The offset testbench is still open (unbuilt:bench:offset). A 30-seed schematic probe at tt 27 C outside the flow gave 8.4 mV (mean plus 3 sigma, see doc/results.rst).
+     - The sizer sizes the mirror for half of the offset budget with at least 600 um\ :sup:`2` per device, and takes the shortest core length whose predicted offset fits the budget. See the note below.
+     - The sizer predicts the offset from the kit's Pelgrom parameters and the sensitivities of the square-law circuit, and takes the shortest L that keeps it within the offset budget at tt 27 C. size-offset-sensitivity compares one M3 sensitivity with a simulation. The offset testbench is still open (unbuilt:bench:offset).
    * - 6
      - With the mirror diode on L the output has the wrong sign.
      - medium
@@ -64,7 +64,7 @@ First review
 Core length and offset
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The bandwidth scales close to x/L\ :sup:`2` and the core's share of the offset close to (x + y)/(L sqrt(K)). With the overdrives held by the replica (x = 0.32 V, y = 0.53 V at tt 27 C) and the supply row fixing K, a 4 um core misses the bandwidth row, so the core is 2.75 um long and the mirror is made larger to win back offset.
+The bandwidth scales close to x/L\ :sup:`2` and the core's share of the offset close to (x + y)/(L sqrt(K)). With the overdrives held by the replica and the supply budget fixing K, a 4 um core would miss the bandwidth row. The sizer's offset budget is therefore the row's 10 mV at tt 27 C, where the row is measured, and not the 8 mV aimed at in the plan. It gives L = 2.65 um with 9.96 mV predicted, which leaves no room for the sampling error of 30 samples. At the hot corners, where the row is not measured, the prediction reaches 13 mV.
 
 Second review
 -------------
@@ -83,9 +83,9 @@ Second review
      - The bandwidth row at every corner. At tt 27 C on the extracted netlist the wells lower the bandwidth from 6.83 to 6.44 MHz. The testbench refuses to print a figure when a well diode finds no node X (tests/benches.test), and tests/layout.test compares the diodes with the drawn wells.
    * - 2
      - The full-scale inputs and VREF are set in the project's specification file, so they could be eased while every locked limit stands.
-     - Still open. The benches read 0.4 V for both full-scale values from the specification, and a project test holds them at 0.4 V, but only a locked file can fix them.
-     - tests/limits.test
+     - Held. The full-scale inputs, VREF, the load and the THD drive are corner parameters of the locked specification, which signoff places ahead of every deck. The specification file keeps copies for the sizer.
+     - limits-params in tests/limits.test holds the copies equal to every locked corner, and limits-no-local-copies finds no deck or cell that defines a locked name.
    * - 3
      - A fixed iref holds the replica currents, not the overdrives, so x moves as 1/sqrt(K).
-     - Held. A schematic probe outside the flow at tt (ngspice on build/cells/multiplier.spice, x from the replica current and K taken as half the DC gain) gave x = 0.283, 0.323 and 0.385 V at -40, 27 and 125 C. The rule is in the description of the sizer's pending row.
-     - The sizer (unbuilt:sizer).
+     - Held. The sizer makes iref and the replica ratios its outputs and computes x and y at each corner from the replica currents and that corner's fitted K, before it checks the conditions, the supply current and the distortion.
+     - size-supply-fast-first and size-supply-fast-last hold the supply budget at the corner of the largest K in either order, and size-built-conditions checks the conditions with each corner's own x and y (0.275 to 0.400 V for x in the predictions).

@@ -46,6 +46,8 @@ The device geometry, the drain bias of the drive sweeps and every window are set
 | `poly_residual_pct`, `poly_worst_pct` | RMS and largest relative error of the polynomial over its range |
 | `lambda` | lambda in 1/V at the fit length |
 | `lengths` | K, VT, lambda and the square-law residual at the fit length and at each length of `fit lengths` |
+| `caps` | the model's cgg, cgs, cgd, cdd, css, cjd and cjs in F at the fit geometry, at the lambda overdrive and the fit's drain bias |
+| `well` | pMOS only: the area (F/um2), perimeter (F/um) and corner (F) terms of the kit's n-well diode at `fit well_bias` of reverse bias, solved from three drawn wells |
 | `gmid` | rows of drive (V), current density (uA/um) and gm/ID (1/V), with gm taken from neighbouring sweep points |
 
 Lambda comes from drain sweeps at `fit lambda overdrive` above each length's own VT, as the slope over the intercept of a straight line through the drain bias window. build/fit/report.md has one row per corner and names the corner of the highest VT, the lowest K and the largest residuals for each device type.
@@ -93,10 +95,10 @@ After `make`, this command runs one bench at one corner on the extracted netlist
 
     signoff sim signoff/multiplier.toml ac --corner tt_27
 
-It prints what the deck prints, the row that the figure feeds with its status, and the folder of the run. On the current design it gives the tt_27 bandwidth of the Results document (section Per corner):
+It prints what the deck prints, the row that the figure feeds with its status, and the folder of the run. On the current design it gives the tt_27 bandwidth of the Results document (section Predicted and simulated figures):
 
-    ac tt_27: f3db_hz=6.4393e+06, f3db_mhz=6.4393
-    row bandwidth, met: 6.43925 MHz (at least 5) at tt_27
+    ac tt_27: f3db_hz=6.8876e+06, f3db_mhz=6.8876
+    row bandwidth, met: 6.88757 MHz (at least 5) at tt_27
     Not a sign-off. Extracted netlists; runs in build/signoff/multiplier.sim.ac/spec
 
 Add `--schematic` to run the bench on build/cells/multiplier.spice instead, which is quicker, and leave out `--corner` to run all fifteen corners. `signoff sim` is never a sign-off. It writes its own table.md and values.csv to build/signoff/multiplier.sim.BENCH/spec/, next to a folder for each corner with the deck as run (run.sp) and the ngspice log (run.log). Every run of a bench replaces the previous one.
@@ -145,7 +147,7 @@ The specification (signoff/multiplier.limits.toml) and the pending list are lock
 
 ## Layout
 
-The layout generator (layout/multiplier.tcl) runs in Magic and takes every device's W, L and finger count from build/cells/multiplier.spice, so a change of a size in the specification reaches the layout on the next `make`. Each device is drawn with the kit's Magic device generator and placed in rows, from the bottom up:
+The layout generator (layout/multiplier.tcl) runs in Magic and takes every device's W, L and finger count from build/cells/multiplier.spice, so a change of the sizes reaches the layout on the next `make`. Each device is drawn with the kit's Magic device generator and placed in rows, from the bottom up:
 
 | Row | Devices | Placement |
 |---|---|---|
@@ -154,7 +156,7 @@ The layout generator (layout/multiplier.tcl) runs in Magic and takes every devic
 | x2 | M2 halves and the lower vcm2 replica | A B C D R D C B A, each unit in its own n-well tied to its source |
 | p1, p2 | M3 quad with the vcm1 replica, M1 quad with the upper vcm2 replica | A B C D R D C B A in one n-well at vdd |
 
-ND and N1 share a centroid. N2 has seven fingers, so row b2 is one finger shorter than b1, and both rows start at the same left edge. In the layout that `make` builds from the current specification, the centroid of N2 lies about 5 um to the right of that of ND and N1.
+ND and N1 share a centroid. N2 has seven fingers, so row b2 is one finger shorter than b1, and both rows start at the same left edge. In the layout that `make` builds from the current sizes, the centroid of N2 lies about 5 um to the right of that of ND and N1.
 
 Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds rows p1 and p2 in their n-well, and a ptap ring at vss surrounds the block, with ptap strips between the rows below. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks, and their metal2 gate stubs have a vss line on each side. Rows that carry an input are placed so that no metal4 column passes over an input stub. All ports are labelled on metal3 in the top cell.
 
