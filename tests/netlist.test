@@ -45,8 +45,52 @@ proc sizesPath {} {
     return [::helpers::require [file join $::helpers::root build sizing sizes.tcl]]
 }
 
+# Write a variant of the base sizes case under its own name
+# Each edit sets a key's value, drops its line (value "drop"), or adds a line
+# after the file (key "+").
+variable sizeCases {
+    sizes_not_dict.tcl {iref {}}
+    sizes_no_iref.tcl {iref drop}
+    sizes_garbled.tcl {w_mirror 80u}
+    sizes_zero.tcl {ng_rep 0}
+    sizes_nan.tcl {w_core NaN}
+    sizes_repeated.tcl {+ {w_mirror 60}}
+    sizes_odd_core.tcl {w_core 25.5 ng_core 3}
+    sizes_replica.tcl {w_rep 8.4}
+    sizes_core_inside_wide.tcl {w_core 40 w_rep 10}
+    sizes_core_wide.tcl {w_core 40.04 w_rep 10.01}
+    sizes_core_inside_narrow.tcl {w_core 1.2 w_rep 0.3}
+    sizes_core_narrow.tcl {w_core 1.16 w_rep 0.29}
+}
+
+proc sizesCase {name} {
+    variable sizeCases
+    if {![dict exists $sizeCases $name]} {
+        return [::helpers::case $name]
+    }
+    set lines [split [string trimright [::helpers::readText [::helpers::case sizes_base.tcl]]] \n]
+    foreach {key value} [dict get $sizeCases $name] {
+        if {$key eq "+"} {
+            lappend lines $value
+            continue
+        }
+        set index [lsearch -regexp $lines "^$key\\s"]
+        if {$index < 0} {
+            error "no $key in sizes_base.tcl"
+        }
+        if {$value eq "drop"} {
+            set lines [lreplace $lines $index $index]
+        } else {
+            lset lines $index [string trimright "$key $value"]
+        }
+    }
+    set path [file join [::helpers::runFolder netlist/sizes/[file rootname $name]] $name]
+    ::helpers::writeText $path [join $lines \n]\n
+    return $path
+}
+
 proc sizesOutcome {name} {
-    if {[catch {::oursq::netlist::readSizes [::helpers::case $name]} message]} {
+    if {[catch {::oursq::netlist::readSizes [sizesCase $name]} message]} {
         return $message
     }
     return ok
@@ -222,7 +266,7 @@ test netlist-missing-cell {a missing cell file fails} -body {
 
 test netlist-write-case-sizes {write takes the sizes it is given} -body {
     set folder [::helpers::runFolder netlist/case_sizes]
-    set sizes [::oursq::netlist::readSizes [::helpers::case sizes_core_inside_wide.tcl]]
+    set sizes [::oursq::netlist::readSizes [sizesCase sizes_core_inside_wide.tcl]]
     ::oursq::netlist::write [::helpers::spec] $sizes $cellDir $folder
     set found 0
     foreach line [split [::helpers::readText [file join $folder vi_convertor.spice]] \n] {
@@ -235,7 +279,7 @@ test netlist-write-case-sizes {write takes the sizes it is given} -body {
 
 # Sizes file
 test netlist-sizes-comments {comment lines of a sizes file are skipped} -body {
-    dict get [::oursq::netlist::readSizes [::helpers::case sizes_core_inside_wide.tcl]] w_core
+    dict get [::oursq::netlist::readSizes [sizesCase sizes_core_inside_wide.tcl]] w_core
 } -result 40
 
 test netlist-sizes-missing {a missing sizes file fails} -body {
@@ -359,7 +403,7 @@ test netlist-command-missing-sizes {the command line fails on a missing sizes fi
 test netlist-command-bad-sizes {the command line fails on a sizes file out of bounds} -body {
     set folder [::helpers::runFolder netlist/badsizes_command]
     set run [writer $folder [file join $::helpers::root spec multiplier.tcl] \
-        [::helpers::case sizes_core_wide.tcl] $cellDir [file join $folder out]]
+        [sizesCase sizes_core_wide.tcl] $cellDir [file join $folder out]]
     list [dict get $run status] [string trim [dict get $run log]]
 } -result {1 {netlist: sizes_core_wide.tcl: w_core/l_core: finger width 10.01 um is outside 0.3 to 10 um}}
 

@@ -1,8 +1,8 @@
-# Sizes whose replica finger is narrower than the core finger
+# Sizes of the hand-calculated start geometry
 l_core 2.75
 w_core 34
 ng_core 4
-w_rep 8.4
+w_rep 8.5
 ng_rep 1
 l_mirror 10
 w_mirror 80
@@ -15,3 +15,5 @@ ng_bias_1 4
 w_bias_2 14
 ng_bias_2 7
 iref 4.3e-06
+x 0.32
+y 0.53
