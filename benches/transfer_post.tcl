@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 package require math::linearalgebra
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 namespace eval ::transfer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -13,14 +14,6 @@ namespace eval ::transfer {
     variable leastRatio 1e-6
 }
 
-proc ::transfer::readText {path} {
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
 
 # Read the sweep as a list of V1d, V2d and Iout rows
 proc ::transfer::readSweep {path} {
@@ -29,7 +22,7 @@ proc ::transfer::readSweep {path} {
     if {![file readable $path]} {
         error "no data file $name in [file dirname $path]"
     }
-    set lines [split [readText $path] \n]
+    set lines [split [::post::readText $path] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set columns {}
     foreach column {v1d v2d iout} {
@@ -111,61 +104,18 @@ proc ::transfer::fit {rows} {
     return $result
 }
 
-# Return the predicted gain of one corner in uA/V2
-proc ::transfer::prediction {path corner} {
-    variable number
-    if {![file readable $path]} {
-        error "no predictions file $path"
-    }
-    set kept {}
-    foreach line [split [readText $path] \n] {
-        if {![regexp {^\s*#} $line]} {
-            lappend kept $line
-        }
-    }
-    set predictions [join $kept \n]
-    if {[catch {dict size $predictions} message]} {
-        error "garbled predictions file $path: $message"
-    }
-    if {![dict exists $predictions $corner]} {
-        error "predictions file $path has no corner $corner"
-    }
-    set entry [dict get $predictions $corner]
-    if {[catch {dict size $entry} message]} {
-        error "predictions file $path: garbled entry of $corner: $message"
-    }
-    if {![dict exists $entry gain_ua_v2]} {
-        error "predictions file $path: no gain_ua_v2 for $corner"
-    }
-    set value [dict get $entry gain_ua_v2]
-    if {![regexp "^$number\$" $value] || $value <= 0} {
-        error "predictions file $path: gain_ua_v2 of $corner is not a positive number: '$value'"
-    }
-    return [expr {double($value)}]
-}
-
-proc ::transfer::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 proc ::transfer::main {} {
     variable root
     variable dataName
 
     # Read the settings of the run
-    set corner [setting SIGNOFF_CORNER]
-    set folder [setting SIGNOFF_DIR]
-    set predictions [file join $root build sizing predictions.tcl]
-    if {[info exists ::env(OURSQ_PREDICTIONS)] && $::env(OURSQ_PREDICTIONS) ne {}} {
-        set predictions $::env(OURSQ_PREDICTIONS)
-    }
+    set corner [::post::setting SIGNOFF_CORNER]
+    set folder [::post::setting SIGNOFF_DIR]
+    set predictions [::post::predictionsPath $root]
 
     # Fit the sweep and compare with the prediction
     set gain [expr {1e6 * [dict get [fit [readSweep [file join $folder $dataName]]] g]}]
-    set predicted [prediction $predictions $corner]
+    set predicted [::post::positiveEntry $predictions $corner gain_ua_v2]
     set error [expr {100.0 * abs($gain - $predicted) / $predicted}]
 
     # Print both figures only once every input has been read, because

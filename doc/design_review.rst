@@ -19,12 +19,12 @@ First review
      - Fixed input levels can't hold M3 of convertor D in saturation over the corners, because the threshold moves from 0.47 V (ff, 125 C) to 0.77 V (ss, -40 C) and the V2 swing of the THD row grows with the corner's current.
      - high
      - A replica bias cell on pin iref sets vcm1 and vcm2 (cells/bias.spice), and each replica is one finger of a core device. The sizer (tool/size.tcl) works in overdrives and checks the four conditions, M1's on-condition included, at every corner's own THD drive and over the full-scale grid.
-     - In tests/size.test, size-condition-* put each condition 0.1 mV either side of its margin, and size-built-conditions holds every slack of the sized design at or above its margin at all fifteen fitted corners. The saturation margin at the drive peaks in simulation belongs to the thd testbench (unbuilt:bench:thd).
+     - In tests/size.test, size-condition-* put each condition 0.1 mV either side of its margin, and size-built-conditions holds every slack of the sized design at or above its margin at all fifteen fitted corners. The thd testbench prints the least saturation margin of the core devices at the drive peaks (sat_margin_mv), and a goal of signoff/multiplier.toml holds it at 50 mV or more at every corner. thd-post-margin and thd-margin-orders test that figure.
    * - 2
      - Equation (18) converted to half differences predicts a fundamental four times too small.
      - high
      - Equation (18) is used with full differences. The fitter fits a0 to a5 from 0.05 to 1.2 V above VT (the `fit poly` range of the specification), which reaches past an estimated largest M1 overdrive of about 1 V under the THD drive at the hot corners.
-     - size-eq18-square and size-four-square hold equation (18) and the four-convertor sum of a pure square law at 2K V1d V2d, size-eq18-sum holds equation (18) equal to the four-convertor sum of the tt_27 polynomial, and size-distortion-sum holds the predicted distortion ratio equal to the third harmonic of that sum. The THD amplitudes of the sizer (0.31 to 0.54 V of V2d, so M1 overdrives up to about 1.13 V at ss_125) stay within the fitted range of 1.2 V. The distortion_prediction row waits for the thd testbench.
+     - size-eq18-square and size-four-square hold equation (18) and the four-convertor sum of a pure square law at 2K V1d V2d, size-eq18-sum holds equation (18) equal to the four-convertor sum of the tt_27 polynomial, and size-distortion-sum holds the predicted distortion ratio equal to the third harmonic of that sum. The THD amplitudes of the sizer (0.31 to 0.54 V of V2d, so M1 overdrives up to about 1.13 V at ss_125) stay within the fitted range of 1.2 V. In tests/thd.test, thd-post-prediction works the ratio out from the tt_27 a4, a5 and X and holds the thd post script's value to it, and thd-post-ratio holds distortion_ratio to the simulated over the predicted ratio. The distortion_prediction row holds it between 0.5 and 2 at every corner after extraction.
    * - 3
      - The supply formula left out the signal term K(2V1d\ :sup:`2` + V2d\ :sup:`2`).
      - high

@@ -61,7 +61,7 @@ test design-supply {the supply bench at tt 27 C is within 5 % of the predicted s
 
 # Sign of the output current at one DC point
 # The deck sets V1d = +0.4 V, so the output at V2d = +0.4 V must be near
-# 2K V1d V2d with the sizer's K at tt 27 C, and positive.
+# 2K V1d V2d with the sizer's conversion gain at tt 27 C, and positive.
 proc signRun {} {
     variable signRun
     if {![info exists signRun]} {
@@ -89,7 +89,7 @@ proc signRun {} {
 }
 
 test design-sign-positive {Iout is positive and near 2K V1d V2d at V1d = V2d = +0.4 V} -body {
-    set hand [expr {1e6 * 2 * [dict get [prediction tt_27] k] * 0.4 * 0.4}]
+    set hand [expr {[dict get [prediction tt_27] gain_ua_v2] * 0.4 * 0.4}]
     set simulated [dict get [signRun] positive]
     puts [format "  2K V1d V2d %.1f uA, simulated %.1f uA" $hand $simulated]
     list [expr {$simulated > 0}] [::helpers::near $simulated $hand 15]

@@ -57,6 +57,16 @@ test size-eq18-sum {equation (18) equals the four-convertor sum of the tt_27 pol
     ::helpers::near $equation $direct 1e-6
 } -result {within 1e-6 %}
 
+# The predicted conversion gain is that of the four fitted convertors at full scale
+test size-gain-fullscale {the predicted gain at tt_27 equals the four-convertor sum at the full-scale corner over V1d V2d} -body {
+    set entry [dict get [predictions] tt_27]
+    set sum [::oursq::size::fourConvertors [dict get $entry k] [dict get $entry poly] [dict get $entry y] 0.4 0.4]
+    set hand [expr {1e6 * $sum / 0.16}]
+    puts [format "  four convertors %.2f uA/V2, predictions %s uA/V2, 2K of the window fit %.2f uA/V2" \
+        $hand [dict get $entry gain_ua_v2] [expr {2e6 * [dict get $entry k]}]]
+    list [::helpers::near [dict get $entry gain_ua_v2] $hand 0.01] [::helpers::near [expr {2e6 * [dict get $entry k_gain]}] $hand 0.01]
+} -result {{within 0.01 %} {within 0.01 %}}
+
 # The distortion prediction against a DFT of the four-convertor sum
 proc harmonic {k coefficients y v1d amplitude order} {
     set points 256

@@ -71,7 +71,7 @@ foreach {block names} {
     corners.tt_27 {process temp}
     fit {well_bias}
     thd {swing freq}
-    sizing {reference core bias mirror budgets length_step area_factor}
+    sizing {reference core bias mirror budgets length_step area_factor guard}
     sizing.core {fingers}
     sizing.bias {l finger diode}
     sizing.mirror {share area_min}
@@ -261,6 +261,8 @@ set bounds {
     sizing.length_step  1.0     1.005   {}
     sizing.area_factor  1.0     0.99    {}
     sizing.area_factor  10.0    10.01   {}
+    sizing.guard        0       -0.001  {}
+    sizing.guard        0.5     0.501   {}
 }
 
 foreach {key inside past others} $bounds {

@@ -227,7 +227,7 @@ test transfer-no-gain-entry {a corner entry without gain_ua_v2 gives no figure} 
 test transfer-gain-not-number {a predicted gain that is no number gives no figure} -body {
     set folder [::helpers::runFolder transfer/gain-not-number]
     writeSweep $folder 150e-6 2e-6 5e-6 -3e-6
-    failure [postRun $folder [settings $folder ff_27]] "gain_ua_v2 of ff_27 is not a positive number: '1S0'"
+    failure [postRun $folder [settings $folder ff_27]] "gain_ua_v2 of ff_27 is not a number: '1S0'"
 } -result failed
 
 test transfer-gain-zero {a predicted gain of zero gives no figure} -body {
@@ -242,7 +242,7 @@ test transfer-gain-zero {a predicted gain of zero gives no figure} -body {
 test transfer-default-predictions {without OURSQ_PREDICTIONS the script reads build/sizing/predictions.tcl} -body {
     set root [::helpers::runFolder transfer/default-root]
     file mkdir [file join $root benches] [file join $root build sizing]
-    file copy $::postScript [file join $root benches]
+    file copy $::postScript [file join $::helpers::root benches post.tcl] [file join $root benches]
     file copy [::helpers::case transfer_predictions.tcl] [file join $root build sizing predictions.tcl]
     set folder [::helpers::runFolder transfer/default-predictions]
     writeSweep $folder 150e-6 2e-6 5e-6 -3e-6

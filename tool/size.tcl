@@ -9,6 +9,9 @@ namespace eval ::oursq::size {
     # Passes of the length search and of the mirror sizing before they count as unsettled
     variable passes 8
 
+    # Loss of x + y and of x in V that buys fewer bias fingers
+    variable tolerance 0.005
+
     # Steps of the overdrive search in V, coarse then fine
     variable coarse 0.01
     variable fine 0.001
@@ -282,10 +285,12 @@ proc ::oursq::size::thdAmplitude {k coefficients y v1fs supply swing limit} {
 }
 
 # Margins of every condition at every corner for reference overdrives
-# The replica holds currents, so x and y at a corner scale as 1/sqrt(K) from
+# Each slack is the condition's value less its margin, and for the two
+# saturation conditions less the guard too, which the search keeps for the
+# error of the model in the levels of node X, V2 and the drain nodes. The replica holds currents, so x and y at a corner scale as 1/sqrt(K) from
 # the reference. kRef is the core K at the reference corner, which sets the
 # absolute currents of the drain levels.
-proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio} {
+proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio {guard 0.0}} {
     set vdd [dict get $spec vdd]
     set v1fs [dict get $spec fullscale v1d]
     set v2fs [dict get $spec fullscale v2d]
@@ -306,9 +311,9 @@ proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio} {
         set vt [dict get $c vt]
         set supply [expr {$k * [supplyOverK $x $y $v1fs $v2fs [expr {$biasRatio * $x**2}]]}]
         set amplitude [thdAmplitude $k [dict get $c poly] $y $v1fs $supply $swing $vdd]
-        set peak [expr {max($amplitude, $v2fs)}]
+        set peak $amplitude
 
-        # Highest drain level over the THD peaks and the full-scale grid
+        # Highest drain level at the THD peaks
         set kn [expr {$iR0 / $nOverdrive**2 * [dict get $c nksq] / [dict get $ref nksq]}]
         set drain $vref
         set devices [nominalDevices $k $vt]
@@ -320,7 +325,8 @@ proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio} {
         }
         set slack {}
         dict for {name value} [conditions $vt $x $y [expr {$v1fs / 2.0}] [expr {$peak / 2.0}] $vdd $drain] {
-            dict set slack $name [expr {$value - [required $spec $name]}]
+            set reserve [expr {$name in {saturation headroom} ? $guard : 0.0}]
+            dict set slack $name [expr {$value - [required $spec $name] - $reserve}]
         }
         dict set result $corner [dict create x $x y $y k $k vt $vt amplitude $amplitude \
             supply $supply drain $drain slack $slack]
@@ -387,7 +393,8 @@ proc ::oursq::size::overdrives {spec data reference kRef biasRatio} {
 # For one x, the y of the largest least slack and the largest y that keeps every condition
 proc ::oursq::size::columnBest {spec data reference kRef biasRatio x} {
     set slackAt [list apply {{spec data reference kRef biasRatio x y} {
-        lindex [::oursq::size::worstSlack [::oursq::size::margins $spec $data $reference $x $y $kRef $biasRatio]] 0
+        lindex [::oursq::size::worstSlack [::oursq::size::margins $spec $data $reference $x $y $kRef $biasRatio \
+            [dict get $spec sizing guard]]] 0
     }} $spec $data $reference $kRef $biasRatio $x]
 
     # Golden-section search for the y of the largest least slack
@@ -443,8 +450,9 @@ proc ::oursq::size::columnBest {spec data reference kRef biasRatio x} {
 # asked, x is moved along that line to the largest value that keeps every
 # condition. n1 equals the diode's count, so iref is the vcm1 replica current.
 proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diodeMin} {
+    variable tolerance
     set target [expr {(($xRef + $yRef) / (2.0 * $xRef))**2}]
-    set best {}
+    set candidates {}
     set fallback {}
     for {set n1 $diodeMin} {$n1 <= 12} {incr n1} {
         foreach n2 [lsort -unique -integer [list [expr {int(floor($n1 * $target))}] [expr {int(ceil($n1 * $target))}]]] {
@@ -452,7 +460,8 @@ proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diod
             set ratio [expr {2.0 * sqrt(double($n2) / $n1) - 1.0}]
             set biasRatio [expr {(2.0 + double($n2) / $n1) / $fingers}]
             set slackAt [list apply {{spec data reference kRef biasRatio ratio x} {
-                lindex [::oursq::size::worstSlack [::oursq::size::margins $spec $data $reference $x [expr {$ratio * $x}] $kRef $biasRatio]] 0
+                lindex [::oursq::size::worstSlack [::oursq::size::margins $spec $data $reference $x [expr {$ratio * $x}] \
+                    $kRef $biasRatio [dict get $spec sizing guard]]] 0
             }} $spec $data $reference $kRef $biasRatio $ratio]
 
             # Find a point that keeps every condition, then the top of that range
@@ -473,14 +482,27 @@ proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diod
                 set mid [expr {($low + $high) / 2.0}]
                 if {[{*}$slackAt $mid] >= 0} { set low $mid } else { set high $mid }
             }
-            set sum [expr {$low * (1.0 + $ratio)}]
-            if {$best eq {} || $sum > [lindex $best 0] + 1e-6} {
-                set best [list $sum $n1 $n2 $low [expr {$ratio * $low}]]
-            }
+            lappend candidates [list [expr {$low * (1.0 + $ratio)}] $n1 $n2 $low [expr {$ratio * $low}]]
         }
     }
-    if {$best ne {}} {
-        return [list {*}[lrange $best 1 end] 1]
+
+    # Take the fewest fingers whose x + y and x both come within the tolerance
+    # of the best pair, the one of the largest x + y and then the largest x.
+    # More fingers round the ratio more finely, but each adds bias row length.
+    if {[llength $candidates]} {
+        set best {}
+        foreach candidate $candidates {
+            if {$best eq {} || [lindex $candidate 0] > [lindex $best 0] + 1e-6
+                    || ([lindex $candidate 0] > [lindex $best 0] - 1e-6 && [lindex $candidate 3] > [lindex $best 3])} {
+                set best $candidate
+            }
+        }
+        foreach candidate $candidates {
+            if {[lindex $candidate 0] >= [lindex $best 0] - $tolerance
+                    && [lindex $candidate 3] >= [lindex $best 3] - $tolerance} {
+                return [list {*}[lrange $candidate 1 end] 1]
+            }
+        }
     }
     return [list {*}[lrange $fallback 1 end] 0]
 }
@@ -873,7 +895,20 @@ proc ::oursq::size::design {spec fits mismatch} {
     }
 
     # Final geometry at the chosen length
+    # The drain levels of the conditions follow the absolute currents, so the
+    # overdrives are fitted again to the final K until the two agree.
     set data [allData $spec $fits $length $mirrorLength]
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
+        set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
+        set kRef [expr {[dict get $data $reference ksq] * [dict get $core w] / $length}]
+        set before [list $xRef $yRef $n1 $n2]
+        lassign [biasFingers $spec $data $reference $kRef [dict get $core fingers] $xRef $yRef [dict get $sizing bias diode]] \
+            n1 n2 xRef yRef rounded
+        set biasRatio [expr {(2.0 + double($n2) / $n1) / [dict get $core fingers]}]
+        if {abs([lindex $before 0] - $xRef) < 1e-5 && abs([lindex $before 1] - $yRef) < 1e-5} break
+    }
+    set feasible [expr {$feasible && $rounded}]
     set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
     set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
     set kRef [expr {[dict get $data $reference ksq] * [dict get $core w] / $length}]
@@ -925,13 +960,17 @@ proc ::oursq::size::predict {spec fits mismatch design} {
         dict for {name value} [dict get $entry slack] {
             dict set slack $name [format %.4f $value]
         }
+        # Conversion gain of the fitted convertors at the full-scale grid corner
+        set gain [expr {[fourConvertors $k [dict get $c poly] $y $v1fs $v2fs] / ($v1fs * $v2fs)}]
         dict set predictions $corner [dict create \
             k [format %.6g $k] \
-            gain_ua_v2 [format %.5g [expr {2e6 * $k}]] \
+            k_gain [format %.6g [expr {$gain / 2.0}]] \
+            gain_ua_v2 [format %.5g [expr {1e6 * $gain}]] \
             x [format %.4f $x] y [format %.4f $y] vt [format %.4f [dict get $c vt]] \
             supply_ua [format %.5g [expr {1e6 * $supply}]] \
             thd_amplitude [format %.4f $amplitude] \
             distortion_ratio [format %.4g [distortionRatio $k [dict get $c poly] $y $v1fs $amplitude]] \
+            poly [dict get $c poly] \
             bandwidth_mhz [format %.4g [expr {$band / 1e6}]] \
             offset_mv [format %.4g [expr {1e3 * [dict get $offset total]}]] \
             offset_mean_mv [format %.4g [expr {1e3 * [dict get $offset mean]}]] \

@@ -404,7 +404,7 @@ proc ::oursq::spec::checkFit {value vdd} {
 
 # Check the sizer settings against the corners and the limits
 proc ::oursq::spec::checkSizing {spec limits} {
-    set keys {reference core bias mirror budgets length_step area_factor}
+    set keys {reference core bias mirror budgets length_step area_factor guard}
     set sizing [table sizing [dict get $spec sizing]]
     need sizing $sizing $keys
     only sizing $sizing $keys
@@ -452,6 +452,7 @@ proc ::oursq::spec::checkSizing {spec limits} {
         fail sizing.length_step "$step um is off the 5 nm grid"
     }
     number sizing.area_factor [dict get $sizing area_factor] 1.0 10.0
+    number sizing.guard [dict get $sizing guard] 0 0.5
 }
 
 # Read and check a specification file

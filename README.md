@@ -61,19 +61,19 @@ The sizer (tool/size.tcl) reads the specification and the fits and sizes the who
 | File | Contents |
 |---|---|
 | sizes.tcl | W, L and finger count of every device, iref, and the overdrives x and y at the reference corner |
-| predictions.tcl | for each corner: K, 2K (`gain_ua_v2`), x, y, VT, the supply current, the THD amplitude of V2d, the distortion ratio, the bandwidth, the offset and its parts, the drain error and the slack of each condition, with the predicted area at the top |
+| predictions.tcl | for each corner: K, the conversion gain (`k_gain`, `gain_ua_v2`), x, y, VT, the supply current, the THD amplitude of V2d, the distortion ratio, the bandwidth, the offset and its parts, the drain error and the slack of each condition, with the predicted area at the top |
 | report.md | the design, a row of predictions per corner, the spans against the specification rows, and every condition or budget that the design misses |
 
 The netlist writer takes every size from sizes.tcl, so the layout and the testbenches follow the sizer on the next `make`. The sizer works as follows:
 
 1. Every core device and replica gets one geometry, and each replica is one finger of a core device. The replica bias holds currents, so x and y move as 1/sqrt(K) from the reference corner to the others.
-2. The overdrives are the largest that four conditions allow at every corner, each with the margin of the specification: M3 and M2 in strong inversion (Vin - VT), M3 in saturation (V2 > 2Vin - VT), M1 on (V2 - Vin - VT) and M2 in saturation into the higher of the L and R nodes (V2 < vdd - V(drain) + VT). They are checked at the peaks of each corner's own THD drive, whose V2d amplitude gives an output swing of thd swing times the supply current, and over the full-scale grid. The sum x + y is taken as large as the conditions allow, then x.
+2. The overdrives are the largest that four conditions allow at every corner, each with the margin of the specification: M3 and M2 in strong inversion (Vin - VT), M3 in saturation (V2 > 2Vin - VT), M1 on (V2 - Vin - VT) and M2 in saturation into the higher of the L and R nodes (V2 < vdd - V(drain) + VT). They are checked at the peaks of each corner's own THD drive, whose V2d amplitude gives an output swing of thd swing times the supply current. The two saturation conditions keep `sizing guard` beyond their margin in the sizer's model, because the simulated levels of node X, V2 and the drain nodes differ from it by up to about 20 mV. The sum x + y is taken as large as the conditions allow, then x.
 3. The ratio of the two replica currents is rounded to whole finger counts of the bias nMOS, and x is moved along the rounded ratio to the largest value that still keeps every condition. iref is the current of the vcm1 replica.
 4. W sets the worst corner's predicted supply current, K(4x^2 + 4y^2 + 2V1d^2 + V2d^2) plus the bias cell, to the supply budget.
 5. The mirror takes its share of the offset budget and puts its diode node at VREF at the reference corner, so that the L and R nodes sit at one level there.
 6. L is the shortest length on the grid whose fitted lambda keeps the output error from the difference of the L and R drain levels within its budget at every corner, and whose predicted offset (|mean| + 3 sigma from the kit's Pelgrom parameters) stays within the offset budget at the reference corner, where the offset row is measured. Steps 2 to 6 are repeated until L and the finger counts settle.
 
-Bandwidth, offset, area and distortion are predicted from the result and never chosen. The bandwidth comes from a small-signal model of the four node X poles, with gm from the gm/ID table, and the mirror's diode pole, with the fitted capacitances and the M2 well capacitance. The distortion ratio is the third harmonic over the fundamental of equation (18) with full differences at each corner's THD drive.
+Bandwidth, offset, area and distortion are predicted from the result and never chosen. The conversion gain 2K (`gain_ua_v2`, with `k_gain` its half) is that of the four convertors of the fitted polynomial at the full-scale grid corner, Iout(v1fs, v2fs)/(v1fs v2fs), because the K of the window fit (`k`, which the supply prediction uses) leaves out the curvature of M1 at y and falls up to 4.7 % under the simulated gain at 125 C. The bandwidth comes from a small-signal model of the four node X poles, with gm from the gm/ID table, and the mirror's diode pole, with the fitted capacitances and the M2 well capacitance. The distortion ratio is the third harmonic over the fundamental of equation (18) with full differences at each corner's THD drive.
 
 The sizer stops with a message and a non-zero exit only on a missing or garbled specification or fit. Where no point keeps every condition, it takes the point of the largest least slack, writes the sizes, and prints each condition that is short of its margin with the shortfall, for example `size: tt_27: the saturation condition is short of its margin by 752.9 mV`.
 
@@ -85,7 +85,12 @@ Each testbench is a plain ngspice deck in benches/. The decks drive the inputs d
 |---|---|---|---|
 | benches/supply.sp | DC sweep of V1d and V2d, each from minus to plus full scale in steps of half full scale (25 points) | `idd_ua`, the greatest VDD current over the sweep in uA, iref included | supply_current |
 | benches/ac.sp | operating point, then AC from 10 kHz to 1 GHz with a unit source on V2d and V1d at full scale | `f3db_mhz`, the frequency in MHz at which the output current has fallen 3 dB from its 10 kHz value | bandwidth |
-| benches/transfer.sp | DC sweep of V1d from minus to plus full scale in steps of a tenth of full scale, at nine V2d from minus to plus full scale (189 points), written to transfer.dat in the run folder | `gain_ua_v2`, G in uA/V2 of the least-squares fit Iout = G V1d V2d + c0 + c1 V1d + c2 V2d, and `gain_error_pct`, the magnitude of G - P in percent of P, the sizer's 2K for the corner | gain_prediction |
+| benches/thd.sp | DC grid of the supply bench, DC sweep of V2d to find the amplitude whose output swing peak to peak is thd_swing times that supply current, operating points at both drive peaks, then a transient at thd_freq with V1d at v1fs: one period of settling and four kept periods at a thousandth of a period | `supply_ua`, `amplitude_v`, `swing_ua`, `thd_pct` from the ngspice `fourier` command, and from its post script `dft_thd_pct`, `dft_disagreement_pct`, `h3_ratio`, `predicted_ratio`, `distortion_ratio` and `sat_margin_mv` | thd, thd_stretch, thd_agreement, distortion_prediction |
+| benches/transfer.sp | DC sweep of V1d from minus to plus full scale in steps of a tenth of full scale, at nine V2d from minus to plus full scale (189 points), written to transfer.dat in the run folder | `gain_ua_v2`, G in uA/V2 of the least-squares fit Iout = G V1d V2d + c0 + c1 V1d + c2 V2d, and `gain_error_pct`, the magnitude of G - P in percent of P, the sizer's conversion gain for the corner | gain_prediction |
+| benches/doubler.sp | transient with equal in-phase 1 kHz sines of amplitude v1fs on V1d and v2fs on V2d, one period of settling and four kept periods at a thousandth of a period, written to doubler_record.txt | from its post script `h2_error_pct`, the magnitude of H2 - K A1 A2 in percent of K A1 A2 with the sizer's K for the corner and A1, A2 the two amplitudes, and `fund_pct`, H1 in percent of H2 | goal |
+| benches/modulator.sp | transient with a 1 kHz triangle from minus to plus v1fs on V1d and a 20 kHz sine of amplitude v2fs on V2d, one period of the triangle for settling and one kept at a 0.5 us step, written to modulator_record.txt | from its post script `error_pct`, the greatest magnitude of Iout - 2K V1d V2d over the kept period in percent of 2K v1fs v2fs | goal |
+
+Both THD figures count harmonics 2 to 9 of thd_freq. The `fourier` command reads only the last period and resamples it, so the deck sets its grid to 1000 points (`fourgridsize`) and ten frequencies (`nfreqs`). The post script benches/thd_post.tcl takes a DFT of all four kept periods of the record that the deck writes (thd_record.txt, 4000 samples), prints `dft_thd_pct` and the relative difference of the two THD figures in percent (`dft_disagreement_pct`). `h3_ratio` is the third harmonic over the fundamental of that DFT and `predicted_ratio` the same ratio from equation (18) with full differences, evaluated at the amplitude that the deck reached with the sizer's fitted polynomial and X = y for the corner. `distortion_ratio` is the first over the second. `sat_margin_mv` is the least saturation margin of the twelve core devices at the two drive peaks, VSD - (VSG - VT) with the sizer's VT for the corner, from the node levels that the deck writes (thd_peak_high.txt, thd_peak_low.txt). A goal of signoff/multiplier.toml holds it at 50 mV or more, the saturation margin of the specification (see Tests for how it is judged). Because the amplitude follows the swing and not the full scale, it passes v2fs at the 125 C corners.
 
 The figures of the transfer deck come from its post script, benches/transfer_post.tcl, which `signoff` runs after each run of the deck. It reads P from build/sizing/predictions.tcl, a Tcl dict by corner name whose entries hold `gain_ua_v2`, or from the file that the environment variable `OURSQ_PREDICTIONS` names. On a missing or garbled input the script prints no figure and exits with a message.
 
@@ -180,9 +185,13 @@ The path names the kit in full rather than through `$PDK`, because your shell's 
 
 tests/fit.test fits synthetic sweeps of known K, VT and a2 to a5, given once as an nMOS sweep and once as a pMOS VGS sweep, and expects them back within 1e-6. It also reads the fits that `make fit` wrote, and compares the tt_27 fit of each device type with a second ngspice run of one device at one bias (tests/cases/fit_point_pmos.sp and fit_point_nmos.sp): K (drive - VT)^2 at 0.35 V above VT within 5 % of the simulated drain current, and gm/ID of the table within 1 % of ngspice's gm over the drain current. `make unit` therefore runs the fit first.
 
+tests/thd.test checks the DFT of the post scripts on synthetic records against hand values, the THD post script's figures, refusals and saturation margins, and the distortion prediction at tt_27 worked out from a4, a5 and X. tests/modulation.test does the same for the doubler and modulator post scripts, and tests/goals.test for the goal check.
+
 tests/size.test checks equation (18) against the four-convertor sum of the fitted polynomial, each convertor condition 0.1 mV either side of its margin, the sizer's picks in both orders and its refusals, and one offset sensitivity against a simulation with a 1 mV shift on one M3 gate.
 
-`signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project, runs `make` there and judges one row. The entry vt_sign asks the bandwidth row to catch it and vt_sign_gain the gain_prediction row. Only the second catches it, so vt_sign stands in signoff/pending as a miss.
+`signoff run` judges goals only on the figures of specification rows and cells, and runs a bench only for the rows that use it, so the goals of signoff/multiplier.toml on `thd.sat_margin_mv` and on the doubler and modulator figures stay without a figure (open in signoff/pending as `tool:` rows). `make goals`, which `make test` runs before `signoff run`, stands in: tests/goals.tcl runs the thd, doubler and modulator benches with `signoff sim` at every corner on the extracted netlist and fails when a corner misses a goal of signoff/multiplier.toml or gives no figure. It takes about four minutes.
+
+`signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator runs `tclsh tests/goals.tcl modulator` in the copy. Only the second catches it, so vt_sign stands in signoff/pending as a miss.
 
 `make case-probe WORKERS=6` checks the tests themselves. It removes each file of tests/cases/ in turn from a copy of the project and runs the unit tests again, which must then fail, and it lists every case whose removal leaves the suite green. It is not part of `make test`.
 
@@ -194,7 +203,7 @@ tests/size.test checks equation (18) against the four-convertor sum of the fitte
 | tool/ | specification reader, device fitter, sizer and netlist writer (Tcl) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/multiplier.tcl | Magic layout generator, which reads the built netlist |
-| benches/ | ngspice testbenches (supply, ac, transfer) and the post script of the transfer bench |
+| benches/ | ngspice testbenches (supply, ac, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests (`tclsh tests/all.tcl`) and their cases |
 | doc/ | design review and results |
