@@ -88,9 +88,10 @@ thd {swing 0.3 freq 1000}
 # lambda, in % of the full-scale output, half of the feedthrough row.
 # area_factor is the bounding box over the drawn gate area of the layout built
 # from the hand-calculated start geometry (8633 um2 over 3032 um2).
-# guard (V) is kept beyond every condition's margin in the sizer's model,
-# because the simulated node levels differ from it. Without it the thd bench
-# found M2's saturation margin 16 to 20 mV under the model at ss_125.
+# guard (V) is kept beyond the margin of M2's saturation into the drain node
+# in the sizer's model, because the simulated levels differ from it. At ss_125
+# the thd bench found that margin 16 to 20 mV under the model on the schematic
+# and 27 mV lower again on the extracted netlist.
 sizing {
     reference tt_27
     core {fingers 4}
@@ -99,5 +100,5 @@ sizing {
     budgets {supply 380 offset 10 drain_error 0.5}
     length_step 0.05
     area_factor 2.85
-    guard 0.025
+    guard 0.06
 }

@@ -285,9 +285,9 @@ proc ::oursq::size::thdAmplitude {k coefficients y v1fs supply swing limit} {
 }
 
 # Margins of every condition at every corner for reference overdrives
-# Each slack is the condition's value less its margin, and for the two
-# saturation conditions less the guard too, which the search keeps for the
-# error of the model in the levels of node X, V2 and the drain nodes. The replica holds currents, so x and y at a corner scale as 1/sqrt(K) from
+# Each slack is the condition's value less its margin, and for M2's saturation
+# into the drain node less the guard too, which the search keeps for the error
+# of the model in the levels of V2 and the drain nodes. The replica holds currents, so x and y at a corner scale as 1/sqrt(K) from
 # the reference. kRef is the core K at the reference corner, which sets the
 # absolute currents of the drain levels.
 proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio {guard 0.0}} {
@@ -325,7 +325,7 @@ proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio {guard
         }
         set slack {}
         dict for {name value} [conditions $vt $x $y [expr {$v1fs / 2.0}] [expr {$peak / 2.0}] $vdd $drain] {
-            set reserve [expr {$name in {saturation headroom} ? $guard : 0.0}]
+            set reserve [expr {$name eq "headroom" ? $guard : 0.0}]
             dict set slack $name [expr {$value - [required $spec $name] - $reserve}]
         }
         dict set result $corner [dict create x $x y $y k $k vt $vt amplitude $amplitude \

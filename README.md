@@ -67,7 +67,7 @@ The sizer (tool/size.tcl) reads the specification and the fits and sizes the who
 The netlist writer takes every size from sizes.tcl, so the layout and the testbenches follow the sizer on the next `make`. The sizer works as follows:
 
 1. Every core device and replica gets one geometry, and each replica is one finger of a core device. The replica bias holds currents, so x and y move as 1/sqrt(K) from the reference corner to the others.
-2. The overdrives are the largest that four conditions allow at every corner, each with the margin of the specification: M3 and M2 in strong inversion (Vin - VT), M3 in saturation (V2 > 2Vin - VT), M1 on (V2 - Vin - VT) and M2 in saturation into the higher of the L and R nodes (V2 < vdd - V(drain) + VT). They are checked at the peaks of each corner's own THD drive, whose V2d amplitude gives an output swing of thd swing times the supply current. The two saturation conditions keep `sizing guard` beyond their margin in the sizer's model, because the simulated levels of node X, V2 and the drain nodes differ from it by up to about 20 mV. The sum x + y is taken as large as the conditions allow, then x.
+2. The overdrives are the largest that four conditions allow at every corner, each with the margin of the specification: M3 and M2 in strong inversion (Vin - VT), M3 in saturation (V2 > 2Vin - VT), M1 on (V2 - Vin - VT) and M2 in saturation into the higher of the L and R nodes (V2 < vdd - V(drain) + VT). They are checked at the peaks of each corner's own THD drive, whose V2d amplitude gives an output swing of thd swing times the supply current. M2's saturation into the drain node keeps `sizing guard` beyond its margin in the sizer's model, because the simulated levels of V2 and the drain nodes differ from the model by up to about 20 mV on the schematic and by about 47 mV after extraction. The sum x + y is taken as large as the conditions allow, then x.
 3. The ratio of the two replica currents is rounded to whole finger counts of the bias nMOS, and x is moved along the rounded ratio to the largest value that still keeps every condition. iref is the current of the vcm1 replica.
 4. W sets the worst corner's predicted supply current, K(4x^2 + 4y^2 + 2V1d^2 + V2d^2) plus the bias cell, to the supply budget.
 5. The mirror takes its share of the offset budget and puts its diode node at VREF at the reference corner, so that the L and R nodes sit at one level there.
