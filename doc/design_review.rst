@@ -24,7 +24,7 @@ First review
      - Equation (18) converted to half differences predicts a fundamental four times too small.
      - high
      - Equation (18) is used with full differences. The fitter fits a0 to a5 from 0.05 to 1.2 V above VT (the `fit poly` range of the specification), which reaches past an estimated largest M1 overdrive of about 1 V under the THD drive at the hot corners.
-     - size-eq18-square and size-four-square hold equation (18) and the four-convertor sum of a pure square law at 2K V1d V2d, size-eq18-sum holds equation (18) equal to the four-convertor sum of the tt_27 polynomial, and size-distortion-sum holds the predicted distortion ratio equal to the third harmonic of that sum. The THD amplitudes of the sizer (0.31 to 0.54 V of V2d, so M1 overdrives up to about 1.13 V at ss_125) stay within the fitted range of 1.2 V. In tests/thd.test, thd-post-prediction works the ratio out from the tt_27 a4, a5 and X and holds the thd post script's value to it, and thd-post-ratio holds distortion_ratio to the simulated over the predicted ratio. The distortion_prediction row holds it between 0.5 and 2 at every corner after extraction.
+     - size-eq18-square and size-four-square hold equation (18) and the four-convertor sum of a pure square law at 2K V1d V2d, size-eq18-sum holds equation (18) equal to the four-convertor sum of the tt_27 polynomial, and size-distortion-sum holds the predicted distortion ratio equal to the third harmonic of that sum. The THD amplitudes of the sizer (0.29 to 0.51 V of V2d, so M1 overdrives up to about 1.09 V at ss_125) stay within the fitted range of 1.2 V. In tests/thd.test, thd-post-prediction works the ratio out from the tt_27 a4, a5 and X and holds the thd post script's value to it, and thd-post-ratio holds distortion_ratio to the simulated over the predicted ratio. The distortion_prediction row holds it between 0.5 and 2 at every corner after extraction.
    * - 3
      - The supply formula left out the signal term K(2V1d\ :sup:`2` + V2d\ :sup:`2`).
      - high
@@ -34,7 +34,7 @@ First review
      - The planted VT-sign fault had no solution, so the patched sizer exited and no catch was counted.
      - high
      - The sizer exits non-zero only on a missing or garbled input, and otherwise writes the point of the largest least slack and prints each condition that misses its margin.
-     - size-command-least-violating runs the sizer on margins out of reach and expects sizes, a listed miss and exit status 0. The fault entries vt_sign (bandwidth) and vt_sign_gain (gain_prediction) plant the flipped sign. Only vt_sign_gain catches it, so vt_sign stands in signoff/pending as a miss.
+     - size-command-least-violating runs the sizer on margins out of reach and expects sizes, a listed miss and exit status 0. The fault entries vt_sign (bandwidth row) and vt_sign_modulator (the own goal check on the modulator) plant the flipped sign. Only vt_sign_modulator catches it, so vt_sign stands in signoff/pending as a miss.
    * - 5
      - The starting point gave 10.9 mV of offset (3 sigma), over the 10 mV row.
      - high
@@ -64,7 +64,7 @@ First review
 Core length and offset
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The bandwidth scales close to x/L\ :sup:`2` and the core's share of the offset close to (x + y)/(L sqrt(K)). With the overdrives held by the replica and the supply budget fixing K, a 4 um core would miss the bandwidth row. The sizer's offset budget is therefore the row's 10 mV at tt 27 C, where the row is measured, and not the 8 mV aimed at in the plan. It gives L = 2.65 um with 9.96 mV predicted, which leaves no room for the sampling error of 30 samples. At the hot corners, where the row is not measured, the prediction reaches 13 mV.
+The bandwidth scales close to x/L\ :sup:`2` and the core's share of the offset close to (x + y)/(L sqrt(K)). With the overdrives held by the replica and the supply budget fixing K, a 4 um core would miss the bandwidth row. The sizer's offset budget is therefore the row's 10 mV at tt 27 C, where the row is measured, and not the 8 mV aimed at in the plan. It gives L = 2.5 um with 9.90 mV predicted, which leaves no room for the sampling error of 30 samples. At the hot corners, where the row is not measured, the prediction reaches 13 mV.
 
 Second review
 -------------
@@ -88,4 +88,4 @@ Second review
    * - 3
      - A fixed iref holds the replica currents, not the overdrives, so x moves as 1/sqrt(K).
      - Held. The sizer makes iref and the replica ratios its outputs and computes x and y at each corner from the replica currents and that corner's fitted K, before it checks the conditions, the supply current and the distortion.
-     - size-supply-fast-first and size-supply-fast-last hold the supply budget at the corner of the largest K in either order, and size-built-conditions checks the conditions with each corner's own x and y (0.275 to 0.400 V for x in the predictions).
+     - size-supply-fast-first and size-supply-fast-last hold the supply budget at the corner of the largest K in either order, and size-built-conditions checks the conditions with each corner's own x and y (0.264 to 0.384 V for x in the predictions).

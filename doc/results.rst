@@ -1,9 +1,9 @@
 Results
 =======
 
-The sized multiplier meets the supply_current, bandwidth, area and gain_prediction rows at all fifteen corners on the netlist that signoff extracts from the layout, with parasitics ("rc"). The other rows of the specification have no testbench yet and stay open in signoff/pending.
+The sized multiplier meets the supply_current, bandwidth, area, gain_prediction, thd, thd_agreement and distortion_prediction rows and the stretch row thd_stretch at all fifteen corners on the netlist that signoff extracts from the layout, with parasitics ("rc"). It also meets the four goals of signoff/multiplier.toml (the saturation margin at the THD drive peaks and the doubler and modulator figures). The offset and feedthrough rows have no testbench yet and stay open in signoff/pending.
 
-The figures below come from `bash .ci/run` on a clean clone of commit 56864f8, which runs `make` and `make test` and so `signoff run signoff/multiplier.toml`. Its verdict was SIGNOFF OPEN with lock, drc, lvs and pex passing, spec at 5 of 10 items and faults at 1 of 2. The schematic columns come from `signoff sim signoff/multiplier.toml supply --schematic` and `signoff sim signoff/multiplier.toml ac --schematic` on the same clone, and the predictions from build/sizing/predictions.tcl of that run. The ac testbench includes the kit's n-well diode at each M2 well (build/layout/wells.spice), on the schematic too.
+The figures below come from `bash .ci/run` on a clean clone of commit 16d1f77, which runs `make` and `make test` and so `make goals` and `signoff run signoff/multiplier.toml`. Its verdict was SIGNOFF OPEN with lock, drc, lvs and pex passing, spec at 8 of 10 items, goals open (signoff collects no figure for them, see the Goals section) and faults at 1 of 2. The schematic columns come from `signoff sim signoff/multiplier.toml supply --schematic` and `signoff sim signoff/multiplier.toml ac --schematic` on the same clone, the predictions from build/sizing/predictions.tcl of that run, and the doubler and modulator figures from the `signoff sim` runs of `make goals`. The ac testbench includes the kit's n-well diode at each M2 well (build/layout/wells.spice), on the schematic too.
 
 Summary
 -------
@@ -17,20 +17,36 @@ Summary
      - Worst corner
    * - supply_current
      - at most 400 uA
-     - 326.9 to 383.9 uA
+     - 323.6 to 383.8 uA
      - ff_m40
    * - bandwidth
      - at least 5 MHz
-     - 6.47 to 7.00 MHz
-     - ff_125
+     - 6.65 to 7.29 MHz
+     - ff_m40
    * - area
      - at most 20000 um\ :sup:`2`
-     - 8204 um\ :sup:`2` (the bounding box of the GDS, 108.47 um by 75.63 um)
+     - 7830 um\ :sup:`2` (the bounding box of the GDS, 105.62 um by 74.13 um)
      -
    * - gain_prediction
      - at most 15 %
-     - 0.18 to 4.18 %
-     - sf_125
+     - 0.006 to 0.22 %
+     - ss_125
+   * - thd
+     - at most 1 %
+     - 0.189 to 0.262 %
+     - ss_125
+   * - thd_stretch
+     - at most 0.3 % (stretch)
+     - 0.189 to 0.262 %
+     - ss_125
+   * - thd_agreement
+     - at most 10 %
+     - 1.1e-06 to 2.5e-04 %
+     - tt_m40
+   * - distortion_prediction
+     - 0.5 to 2
+     - 0.81 to 1.27
+     - ff_m40 (greatest), ff_125 (least)
 
 Sizing
 ------
@@ -44,13 +60,13 @@ The sizer gives every core device and replica one geometry and takes all other s
      - W/L (um)
      - Fingers
    * - M1, M2, M3 of each convertor
-     - 33.16/2.65
+     - 33.00/2.50
      - 4
    * - replicas XR1, XR2, XR3
-     - 8.29/2.65
+     - 8.25/2.50
      - 1
    * - mirror XMD, XMO
-     - 74.88/9.12
+     - 69.36/8.65
      - 8
    * - bias diode XND and XN1
      - 8/8
@@ -59,10 +75,14 @@ The sizer gives every core device and replica one geometry and takes all other s
      - 14/8
      - 7
 
-iref is 4.297 uA, and the overdrives at tt_27 are x = 0.323 V and y = 0.531 V. The conditions bind at three corners: M2's headroom into the drain node at ss_125 (0 mV of slack over the 50 mV margin), M3's saturation at ff_125 (1.4 mV) and M1's on-condition at ff_m40 (3.0 mV). The length comes from the offset budget at tt_27, where the prediction is 9.96 mV against the budget of 10 mV. The drain error through lambda reaches 0.30 % of the full-scale output at ss_125, within its budget of 0.5 %, so it does not set the length. The sizer ran in 4.5 to 5.0 s (`/usr/bin/time -f %e make size` on the same clone, build/sizing removed first, two runs).
+iref is 4.191 uA, and the overdrives at tt_27 are x = 0.310 V and y = 0.510 V. The conditions are checked at each corner's THD drive. They bind at three corners: M2's saturation into the drain node at ss_125, which keeps the guard of 60 mV beyond its 50 mV margin in the sizer's model, M3's saturation at ff_125 (8.0 mV of slack) and M1's on-condition at ff_m40 (38.9 mV). The length comes from the offset budget at tt_27, where the prediction is 9.90 mV against the budget of 10 mV. The drain error through lambda reaches 0.31 % of the full-scale output, within its budget of 0.5 %. The sizer ran in 6.8 to 7.1 s (`/usr/bin/time -f %e make size` on the same clone, build/sizing removed first, two runs).
+
+The guard was set from the thd testbench. Without it, M2's saturation margin at ss_125 came out 16 to 20 mV under the model on the schematic, and the extracted netlist took it 27 mV lower again (33.7 mV in the CI run of commit 9bc0137, whose guard of 25 mV was too small). With the guard of 60 mV the least margin is 62.0 mV after extraction.
 
 Predicted and simulated figures
 -------------------------------
+
+The conversion gain 2K is predicted from the four convertors of the fitted polynomial at the full-scale grid corner. The square-law K of the window fit, which the supply prediction uses, gives a 2K up to 4.7 % under the simulated gain at 125 C, and the modulator goal of 2 % could not be met against it.
 
 .. list-table::
    :header-rows: 1
@@ -78,159 +98,159 @@ Predicted and simulated figures
      - Bandwidth extracted (MHz)
      - Bandwidth schematic (MHz)
    * - tt_27
-     - 330.2
-     - 334.0
-     - 1.15
-     - 350.3
-     - 353.9
-     - 353.8
-     - 8.05
-     - 6.89
-     - 7.52
+     - 354.5
+     - 354.3
+     - 0.05
+     - 348.3
+     - 352.1
+     - 352.1
+     - 8.44
+     - 7.16
+     - 7.85
    * - tt_m40
-     - 433.4
-     - 435.0
-     - 0.38
-     - 375.1
-     - 378.1
-     - 378.1
-     - 7.71
-     - 6.75
-     - 7.43
-   * - tt_125
-     - 225.5
-     - 234.8
-     - 4.13
-     - 325.2
-     - 330.4
-     - 330.2
-     - 7.75
-     - 6.54
-     - 7.05
-   * - ss_27
-     - 314.0
-     - 317.0
-     - 0.97
-     - 346.4
-     - 349.1
-     - 349.1
-     - 8.24
-     - 7.00
-     - 7.67
-   * - ss_m40
-     - 411.9
-     - 412.7
-     - 0.18
-     - 369.9
-     - 372.0
-     - 372.0
-     - 8.03
-     - 6.93
-     - 7.66
-   * - ss_125
-     - 214.3
-     - 222.9
-     - 4.00
-     - 322.5
-     - 326.9
-     - 326.8
-     - 7.87
-     - 6.60
-     - 7.13
-   * - ff_27
-     - 346.1
-     - 350.4
-     - 1.25
-     - 354.1
-     - 358.5
-     - 358.4
-     - 7.86
-     - 6.76
-     - 7.36
-   * - ff_m40
-     - 453.8
-     - 456.1
-     - 0.52
-     - 380.0
-     - 383.9
-     - 383.9
-     - 7.39
-     - 6.55
-     - 7.19
-   * - ff_125
-     - 236.6
-     - 246.4
-     - 4.14
-     - 327.9
-     - 333.8
-     - 333.6
-     - 7.62
-     - 6.47
-     - 6.96
-   * - sf_27
-     - 338.0
-     - 342.1
-     - 1.19
-     - 352.2
-     - 355.9
-     - 355.8
-     - 7.95
-     - 6.82
-     - 7.44
-   * - sf_m40
-     - 443.4
-     - 445.4
-     - 0.45
-     - 377.5
-     - 380.7
-     - 380.7
-     - 7.55
-     - 6.64
-     - 7.31
-   * - sf_125
-     - 230.9
-     - 240.5
-     - 4.18
-     - 326.5
-     - 331.8
-     - 331.7
-     - 7.68
-     - 6.50
-     - 7.00
-   * - fs_27
-     - 322.0
-     - 325.4
-     - 1.07
-     - 348.4
-     - 351.8
-     - 351.6
-     - 8.15
-     - 6.95
+     - 461.6
+     - 461.5
+     - 0.03
+     - 374.4
+     - 377.7
+     - 377.8
+     - 7.85
+     - 6.87
      - 7.60
-   * - fs_m40
-     - 422.5
-     - 423.7
-     - 0.29
-     - 372.5
-     - 375.3
-     - 375.3
-     - 7.88
-     - 6.85
+   * - tt_125
+     - 249.3
+     - 249.0
+     - 0.15
+     - 321.7
+     - 327.2
+     - 327.0
+     - 8.23
+     - 6.90
+     - 7.47
+   * - ss_27
+     - 336.5
+     - 336.3
+     - 0.05
+     - 344.1
+     - 347.2
+     - 347.1
+     - 8.65
+     - 7.29
+     - 8.02
+   * - ss_m40
+     - 437.9
+     - 437.9
+     - 0.01
+     - 368.9
+     - 371.4
+     - 371.4
+     - 8.19
+     - 7.09
+     - 7.87
+   * - ss_125
+     - 236.9
+     - 236.4
+     - 0.22
+     - 318.9
+     - 323.6
+     - 323.5
+     - 8.36
+     - 6.97
      - 7.56
-   * - fs_125
-     - 219.7
-     - 228.8
-     - 4.14
-     - 323.8
-     - 328.9
+   * - ff_27
+     - 371.8
+     - 371.7
+     - 0.03
+     - 352.3
+     - 356.9
+     - 356.8
+     - 8.19
+     - 7.02
+     - 7.67
+   * - ff_m40
+     - 484.2
+     - 483.9
+     - 0.07
+     - 379.6
+     - 383.8
+     - 383.8
+     - 7.51
+     - 6.65
+     - 7.33
+   * - ff_125
+     - 261.6
+     - 261.3
+     - 0.10
+     - 324.5
+     - 330.7
+     - 330.6
+     - 8.08
+     - 6.82
+     - 7.36
+   * - sf_27
+     - 363.0
+     - 362.9
+     - 0.05
+     - 350.3
+     - 354.2
+     - 354.2
+     - 8.31
+     - 7.09
+     - 7.76
+   * - sf_m40
+     - 472.8
+     - 472.5
+     - 0.06
+     - 377.0
+     - 380.4
+     - 380.5
+     - 7.68
+     - 6.76
+     - 7.46
+   * - sf_125
+     - 255.4
+     - 255.0
+     - 0.17
+     - 323.1
      - 328.7
-     - 7.81
-     - 6.58
-     - 7.10
+     - 328.6
+     - 8.16
+     - 6.86
+     - 7.41
+   * - fs_27
+     - 345.4
+     - 345.2
+     - 0.04
+     - 346.2
+     - 349.9
+     - 349.8
+     - 8.55
+     - 7.23
+     - 7.95
+   * - fs_m40
+     - 449.6
+     - 449.6
+     - 0.01
+     - 371.6
+     - 374.8
+     - 374.8
+     - 8.02
+     - 6.99
+     - 7.75
+   * - fs_125
+     - 243.1
+     - 242.6
+     - 0.19
+     - 320.2
+     - 325.6
+     - 325.4
+     - 8.29
+     - 6.94
+     - 7.53
 
-The simulated gain lies 0.2 to 4.2 % above 2K, most at 125 C, where the fitted polynomial's a3 is largest. The supply current lies 0.6 to 1.8 % above the prediction, so the supply budget of 380 uA gives 383.9 uA at ff_m40. The bandwidth prediction is 3 to 10 % above the schematic and 13 to 19 % above the extracted netlist, because the prediction leaves out the wiring capacitance that extraction adds. It ranks the corners differently from the simulation, which is lowest at 125 C.
+The simulated gain lies within 0.22 % of the prediction. The supply current lies 0.7 to 1.9 % above the prediction, so the supply budget of 380 uA gives 383.8 uA at ff_m40. The bandwidth prediction is 3 to 11 % above the schematic and 13 to 20 % above the extracted netlist, because the prediction leaves out the wiring capacitance that extraction adds.
 
-The sizer's other predictions have no testbench to meet yet:
+The sizer's other predictions:
 
 .. list-table::
    :header-rows: 1
@@ -241,135 +261,365 @@ The sizer's other predictions have no testbench to meet yet:
      - VT (V)
      - THD amplitude of V2d (V)
      - Offset, |mean| + 3 sigma (mV)
-     - Distortion ratio
      - Least slack (mV)
    * - tt_27
-     - 0.3226
-     - 0.5310
-     - 0.6382
-     - 0.3922
-     - 9.96
-     - 0.0022
-     - 72.6 (inversion)
+     - 0.3098
+     - 0.5099
+     - 0.6376
+     - 0.3671
+     - 9.90
+     - 59.8 (inversion)
    * - tt_m40
-     - 0.2816
-     - 0.4635
-     - 0.7110
-     - 0.3216
-     - 8.82
-     - 0.0016
-     - 13.5 (on)
+     - 0.2705
+     - 0.4452
+     - 0.7103
+     - 0.3023
+     - 8.78
+     - 20.5 (inversion)
    * - tt_125
-     - 0.3905
-     - 0.6426
-     - 0.5014
-     - 0.5198
-     - 12.06
-     - 0.0029
-     - 43.6 (saturation)
+     - 0.3748
+     - 0.6169
+     - 0.5010
+     - 0.4842
+     - 11.97
+     - 50.9 (saturation)
    * - ss_27
-     - 0.3309
-     - 0.5446
-     - 0.6870
-     - 0.4089
-     - 10.73
-     - 0.0024
-     - 80.9 (inversion)
+     - 0.3178
+     - 0.5230
+     - 0.6864
+     - 0.3823
+     - 10.66
+     - 67.8 (inversion)
    * - ss_m40
-     - 0.2889
-     - 0.4754
-     - 0.7612
-     - 0.3346
-     - 9.43
-     - 0.0017
-     - 25.4 (on)
+     - 0.2775
+     - 0.4567
+     - 0.7605
+     - 0.3142
+     - 9.38
+     - 27.5 (inversion)
    * - ss_125
-     - 0.4005
-     - 0.6591
-     - 0.5477
-     - 0.5432
-     - 13.15
-     - 0.0029
-     - 0.0 (headroom)
+     - 0.3844
+     - 0.6327
+     - 0.5474
+     - 0.5054
+     - 13.03
+     - 60.0 (headroom)
    * - ff_27
-     - 0.3152
-     - 0.5187
-     - 0.5891
-     - 0.3777
-     - 9.82
-     - 0.0021
-     - 65.2 (inversion)
+     - 0.3026
+     - 0.4980
+     - 0.5885
+     - 0.3538
+     - 9.73
+     - 52.6 (inversion)
    * - ff_m40
-     - 0.2752
-     - 0.4530
-     - 0.6605
-     - 0.3105
-     - 8.68
-     - 0.0015
-     - 3.0 (on)
+     - 0.2643
+     - 0.4350
+     - 0.6598
+     - 0.2921
+     - 8.60
+     - 14.3 (inversion)
    * - ff_125
-     - 0.3811
-     - 0.6273
-     - 0.4548
-     - 0.4992
-     - 11.63
-     - 0.0028
-     - 1.4 (saturation)
+     - 0.3659
+     - 0.6021
+     - 0.4544
+     - 0.4654
+     - 11.50
+     - 8.0 (saturation)
    * - sf_27
-     - 0.3189
-     - 0.5248
-     - 0.6136
-     - 0.3848
-     - 10.06
-     - 0.0022
-     - 68.9 (inversion)
+     - 0.3062
+     - 0.5039
+     - 0.6130
+     - 0.3604
+     - 10.00
+     - 56.2 (inversion)
    * - sf_m40
-     - 0.2784
-     - 0.4582
-     - 0.6857
-     - 0.3160
-     - 8.88
-     - 0.0016
-     - 8.2 (on)
+     - 0.2674
+     - 0.4401
+     - 0.6850
+     - 0.2971
+     - 8.84
+     - 17.4 (inversion)
    * - sf_125
-     - 0.3859
-     - 0.6351
-     - 0.4779
-     - 0.5093
-     - 12.25
-     - 0.0028
-     - 22.5 (saturation)
+     - 0.3704
+     - 0.6096
+     - 0.4776
+     - 0.4745
+     - 12.14
+     - 29.5 (saturation)
    * - fs_27
-     - 0.3268
-     - 0.5378
-     - 0.6625
-     - 0.4004
-     - 9.94
-     - 0.0023
-     - 76.8 (inversion)
+     - 0.3138
+     - 0.5164
+     - 0.6620
+     - 0.3746
+     - 9.85
+     - 63.8 (inversion)
    * - fs_m40
-     - 0.2852
-     - 0.4694
-     - 0.7361
-     - 0.3280
-     - 8.80
-     - 0.0017
-     - 19.4 (on)
+     - 0.2740
+     - 0.4509
+     - 0.7354
+     - 0.3082
+     - 8.73
+     - 24.0 (inversion)
    * - fs_125
-     - 0.3956
-     - 0.6510
-     - 0.5244
-     - 0.5313
-     - 11.87
-     - 0.0029
-     - 64.2 (saturation)
+     - 0.3797
+     - 0.6249
+     - 0.5241
+     - 0.4945
+     - 11.78
+     - 72.0 (saturation)
 
-The predicted offset is over the row's 10 mV at seven corners, up to 13.2 mV at ss_125, because x and y grow with temperature and the sensitivity of the output to each device's threshold grows with them. The offset row is measured at the typical corner, so only tt_27 enters the sizer's budget. The predicted area is 7770 um\ :sup:`2`, 5 % under the drawn 8204 um\ :sup:`2`.
+The predicted offset is over the row's 10 mV at six corners, up to 13.0 mV at ss_125, because x and y grow with temperature and the sensitivity of the output to each device's threshold grows with them. The offset row is measured at the typical corner, so only tt_27 enters the sizer's budget. The predicted area is 7102 um\ :sup:`2`, 9 % under the drawn 7830 um\ :sup:`2`.
+
+Distortion
+----------
+
+The thd testbench sets each corner's amplitude so that the output swings 30 % of that corner's supply current peak to peak, and the amplitude passes v2fs at the 125 C corners. THD counts harmonics 2 to 9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude of V2d (V)
+     - Swing (uA)
+     - THD, fourier (%)
+     - THD, Tcl DFT (%)
+     - Disagreement (%)
+     - H3/H1 simulated
+     - H3/H1 predicted
+     - Distortion ratio
+     - Saturation margin (mV)
+   * - tt_27
+     - 0.374
+     - 105.6
+     - 0.2076
+     - 0.2076
+     - 6.2e-06
+     - 0.00205
+     - 0.00219
+     - 0.936
+     - 260.1
+   * - tt_m40
+     - 0.308
+     - 113.3
+     - 0.1906
+     - 0.1906
+     - 0.00025
+     - 0.00188
+     - 0.00156
+     - 1.208
+     - 338.2
+   * - tt_125
+     - 0.496
+     - 98.2
+     - 0.2522
+     - 0.2522
+     - 0.00011
+     - 0.00247
+     - 0.00300
+     - 0.825
+     - 106.8
+   * - ss_27
+     - 0.389
+     - 104.1
+     - 0.2138
+     - 0.2138
+     - 0.0002
+     - 0.00211
+     - 0.00231
+     - 0.914
+     - 199.6
+   * - ss_m40
+     - 0.319
+     - 111.4
+     - 0.1940
+     - 0.1940
+     - 0.00019
+     - 0.00192
+     - 0.00167
+     - 1.147
+     - 273.4
+   * - ss_125
+     - 0.517
+     - 97.1
+     - 0.2620
+     - 0.2620
+     - 6.5e-05
+     - 0.00259
+     - 0.00310
+     - 0.835
+     - 62.0
+   * - ff_27
+     - 0.361
+     - 107.1
+     - 0.2031
+     - 0.2031
+     - 1.9e-05
+     - 0.00201
+     - 0.00209
+     - 0.958
+     - 213.5
+   * - ff_m40
+     - 0.298
+     - 115.1
+     - 0.1887
+     - 0.1887
+     - 3.2e-05
+     - 0.00187
+     - 0.00147
+     - 1.272
+     - 289.2
+   * - ff_125
+     - 0.478
+     - 99.2
+     - 0.2415
+     - 0.2415
+     - 1.1e-06
+     - 0.00237
+     - 0.00292
+     - 0.812
+     - 64.7
+   * - sf_27
+     - 0.368
+     - 106.3
+     - 0.2052
+     - 0.2052
+     - 8.4e-06
+     - 0.00202
+     - 0.00213
+     - 0.947
+     - 236.8
+   * - sf_m40
+     - 0.302
+     - 114.1
+     - 0.1894
+     - 0.1894
+     - 0.00015
+     - 0.00187
+     - 0.00151
+     - 1.240
+     - 313.7
+   * - sf_125
+     - 0.487
+     - 98.6
+     - 0.2474
+     - 0.2474
+     - 0.00018
+     - 0.00242
+     - 0.00296
+     - 0.818
+     - 85.8
+   * - fs_27
+     - 0.382
+     - 105.0
+     - 0.2105
+     - 0.2105
+     - 0.00022
+     - 0.00208
+     - 0.00225
+     - 0.925
+     - 283.0
+   * - fs_m40
+     - 0.313
+     - 112.4
+     - 0.1921
+     - 0.1921
+     - 0.00017
+     - 0.00190
+     - 0.00161
+     - 1.177
+     - 362.4
+   * - fs_125
+     - 0.507
+     - 97.7
+     - 0.2577
+     - 0.2577
+     - 2.3e-05
+     - 0.00253
+     - 0.00305
+     - 0.830
+     - 127.3
+
+The two THD figures agree to better than 0.001 %, because the record is coherent and the fourier grid of 1000 points matches the step. Equation (18) with the fitted a4 and a5 predicts the third harmonic within 0.81 to 1.27 of the simulation. It predicts too much at the hot corners and too little at the cold ones. The THD lies only 1 to 2 % above the third harmonic alone, so the other harmonics, which equation (18) leaves out, add little.
+
+Goals
+-----
+
+signoff judges goals only on the figures of specification rows and cells, so the four goals have no figure in `signoff run` and stand in signoff/pending as `tool:` rows. `make goals` (tests/goals.tcl) runs the thd, doubler and modulator testbenches with `signoff sim` at every corner on the extracted netlist and holds each goal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Doubler h2_error_pct (%)
+     - Doubler fund_pct (%)
+     - Modulator error_pct (%)
+   * - tt_27
+     - 0.463
+     - 0.2
+     - 0.654
+   * - tt_m40
+     - 0.678
+     - 0.22
+     - 0.822
+   * - tt_125
+     - 0.350
+     - 0.19
+     - 0.656
+   * - ss_27
+     - 0.437
+     - 0.2
+     - 0.716
+   * - ss_m40
+     - 0.584
+     - 0.22
+     - 0.818
+   * - ss_125
+     - 0.403
+     - 0.19
+     - 0.801
+   * - ff_27
+     - 0.489
+     - 0.2
+     - 0.581
+   * - ff_m40
+     - 0.782
+     - 0.22
+     - 0.831
+   * - ff_125
+     - 0.331
+     - 0.19
+     - 0.501
+   * - sf_27
+     - 0.462
+     - 0.2
+     - 0.713
+   * - sf_m40
+     - 0.712
+     - 0.22
+     - 0.907
+   * - sf_125
+     - 0.363
+     - 0.19
+     - 0.743
+   * - fs_27
+     - 0.459
+     - 0.2
+     - 0.585
+   * - fs_m40
+     - 0.646
+     - 0.22
+     - 0.733
+   * - fs_125
+     - 0.399
+     - 0.19
+     - 0.619
+
+The doubler's second harmonic lies within 0.78 % of K A1 A2, and the input frequency is left at 0.19 to 0.22 % of it, against goals of 15 % and 1 %. On the schematic that component is near zero, so the layout's asymmetry makes it. The modulator's output deviates from 2K V1d V2d by at most 0.91 % of the full-scale output (goal 2 %). The least saturation margin at the THD drive peaks is 62.0 mV at ss_125 (goal 50 mV).
 
 Device fits
 -----------
 
-`make fit` fits an sg13_hv_pmos of 34/2.75 um (4 fingers) and an sg13_hv_nmos of 80/10 um (8 fingers) at every corner, at 1.5 V of drain bias. K and VT come from the window 0.3 to 0.9 V above VT, the pMOS against its source-gate drive. The window spans the M1 overdrives around y, because the conversion gain comes from M1's curvature there. A design sized with the earlier window of 0.15 to 0.6 V, which was not committed, gave gain errors up to 17.6 % at 125 C in `signoff sim signoff/multiplier.toml transfer --schematic`, over the 15 % of the row. The figures are those of build/fit/report.md of the same run.
+`make fit` fits an sg13_hv_pmos of 34/2.75 um (4 fingers) and an sg13_hv_nmos of 80/10 um (8 fingers) at every corner, at 1.5 V of drain bias. K and VT come from the window 0.3 to 0.9 V above VT, the pMOS against its source-gate drive. The window spans the M1 overdrives around y. A design sized with the earlier window of 0.15 to 0.6 V, which was not committed, gave gain errors up to 17.6 % at 125 C in `signoff sim signoff/multiplier.toml transfer --schematic`. The figures are those of build/fit/report.md of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -507,7 +757,7 @@ The residual is the RMS relative error of K (drive - VT)\ :sup:`2` over the wind
 
 The polynomial a0 to a5 is fitted from 0.05 to 1.2 V above VT. It follows the pMOS current within 0.31 to 0.60 % RMS, but its largest error is 3.0 to 6.4 %, at the low end of the range, where the device leaves strong inversion. The fitted pMOS a3 is positive at every corner, as finding 7 of the design review expects of the drive form. The pMOS lambda at 1.5 V of drain bias and 0.4 V above VT is 0.0077 /V at 1 um and 0.0015 /V at 10 um, the nMOS lambda 0.047 /V and 0.0046 /V.
 
-`/usr/bin/time -f %e make fit` on that clone, with build/fit removed before each run, took 3.5 to 5.1 s of wall time in three runs on this 8-core machine, and 6.3 s with `FIT_WORKERS=2`.
+`/usr/bin/time -f %e make fit` on a clean clone of commit 56864f8, whose fitter is the one of 16d1f77, with build/fit removed before each run, took 3.5 to 5.1 s of wall time in three runs on this 8-core machine, and 6.3 s with `FIT_WORKERS=2`.
 
 Checks against hand calculations and second simulations
 -------------------------------------------------------
@@ -522,19 +772,25 @@ Each kind of figure that signoff does not simulate again is compared once with a
      - Result
    * - Supply prediction at tt_27
      - K (4x\ :sup:`2` + 4y\ :sup:`2` + 2V1d\ :sup:`2` + V2d\ :sup:`2`) plus the bias cell, worked out from the sizer's K, x, y and bias fingers, against the sizer's figure and the supply testbench on the schematic (design-supply-formula, design-supply)
-     - 350.32 uA by the formula, 350.33 uA from the sizer, 353.8 uA simulated
+     - 348.29 uA by the formula, 348.27 uA from the sizer, 352.1 uA simulated
    * - Sign of the output
-     - Iout at V1d = V2d = +0.4 V against 2K V1d V2d with the sizer's K (design-sign-positive)
-     - +52.8 uA by hand, +53.6 uA simulated, and -53.4 uA at V2d = -0.4 V
+     - Iout at V1d = V2d = +0.4 V against 2K V1d V2d with the sizer's conversion gain (design-sign-positive)
+     - +56.7 uA from 2K V1d V2d, +56.8 uA simulated, and -56.7 uA at V2d = -0.4 V
+   * - Conversion gain
+     - the sizer's 2K at tt_27 against the four-convertor sum at V1d = V2d = 0.4 V over V1d V2d (size-gain-fullscale)
+     - 354.48 uA/V\ :sup:`2` from the sum, 354.49 uA/V\ :sup:`2` from the sizer, 349.36 uA/V\ :sup:`2` from the window K
    * - Equation (18)
      - against the four-convertor sum of the tt_27 polynomial at V1d = 0.4 V, V2d = 0.3 V (size-eq18-sum)
-     - 40.2596 uA from both
+     - 42.7249 uA from both
    * - Distortion ratio
-     - against the third harmonic of a 256-point DFT of the four-convertor sum at tt_27 (size-distortion-sum)
-     - 0.00222491 from both
+     - against the third harmonic of a 256-point DFT of the four-convertor sum at tt_27 (size-distortion-sum), and the thd post script's prediction against the same ratio worked out from a4, a5 and X (thd-post-prediction)
+     - 0.00210597 from both, and 0.00230421 from both
+   * - THD of the Tcl DFT
+     - a sine with 1 % third harmonic, and harmonics of unequal size in both orders (thd-dft-third, thd-dft-second-larger, thd-dft-third-larger)
+     - 1.000 % and sqrt(5) %
    * - Offset sensitivity
      - a 1 mV lower threshold on M3 of convertor A, referred to V1, against a simulation with a 1 mV source in series with that gate (size-offset-sensitivity)
-     - -2.634 mV from the sizer, -2.568 mV simulated
+     - -2.549 mV from the sizer, -2.476 mV simulated
    * - Square-law current at tt_27
      - K (drive - VT)\ :sup:`2` at 0.35 V above VT against the drain current of one device (fit-point-current-pmos, -nmos)
      - pMOS 19.95 against 19.99 uA, nMOS 51.03 against 52.12 uA
@@ -542,9 +798,9 @@ Each kind of figure that signoff does not simulate again is compared once with a
      - the table against ngspice's gm over the drain current at 0.2 V above VT (fit-point-gmid-pmos, -nmos)
      - pMOS 8.456 against 8.452 /V, nMOS 7.706 against 7.703 /V
 
-The square-law and gm/ID figures of the last two rows come from the decks of those tests, run once more on the same clone to print them.
+The square-law and gm/ID figures of the last two rows come from the decks of those tests, run once more on a clean clone of commit 56864f8 (the same fits) to print them.
 
 Planted fault
 -------------
 
-The deliberate test bug tests/faults/vt_sign.patch flips the sign of VT in the sizer's M3 saturation condition. The patched sizer finds no point that keeps every condition and builds its least-violating point: x = 0.170 V, y = 0.947 V and L = 8.9 um. On the extracted netlist of that design the bandwidth rises to 10.0 to 12.8 MHz at 14 corners, and at ss_125 the output never falls by 3 dB, so the bandwidth row is not broken. The supply current stays met at 355 to 382 uA (schematic). The gain error reaches 51 % at ss_125 (schematic), so the entry vt_sign_gain catches the fault on the gain_prediction row, and the entry vt_sign on the bandwidth row stands in signoff/pending as a miss.
+The deliberate test bug tests/faults/vt_sign.patch flips the sign of VT in the sizer's M3 saturation condition. The patched sizer finds no point that keeps every condition and builds its least-violating point, with core devices of 58.98/7.6 um and iref cut to 0.39 uA, so the input overdrive x falls far below its margin. On the extracted netlist of that design the bandwidth rises to 7.22 to 8.79 MHz, so the bandwidth row is not broken and the entry vt_sign stands in signoff/pending as a miss. The entry vt_sign_modulator runs `tclsh tests/goals.tcl modulator` on the patched copy, which finds the modulator error at 81.7 % at ff_m40 and catches the fault.

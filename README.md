@@ -23,7 +23,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, Netgen, KLayout, the IHP SG13G2 ki
     make
     make test
 
-`make` fits the devices at every corner (build/fit), sizes the cell (build/sizing), writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds and multiplier.mag), the n-well diodes of the M2 wells (build/layout/wells.spice) and the extracted netlist (build/extracted/multiplier.spice). `make test` runs the unit tests and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction and every row of the specification at the fifteen corners on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`make` fits the devices at every corner (build/fit), sizes the cell (build/sizing), writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds and multiplier.mag), the n-well diodes of the M2 wells (build/layout/wells.spice) and the extracted netlist (build/extracted/multiplier.spice). `make test` runs the unit tests, then the goal check `make goals` and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction and every row of the specification at the fifteen corners on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 The Makefile sets `PDK=ihp-sg13g2` for ngspice and Magic, because the machine's default kit may be another one. Set `PDK_ROOT` in your shell too if it is not set, because the commands below use it.
 
@@ -102,8 +102,8 @@ After `make`, this command runs one bench at one corner on the extracted netlist
 
 It prints what the deck prints, the row that the figure feeds with its status, and the folder of the run. On the current design it gives the tt_27 bandwidth of the Results document (section Predicted and simulated figures):
 
-    ac tt_27: f3db_hz=6.8876e+06, f3db_mhz=6.8876
-    row bandwidth, met: 6.88757 MHz (at least 5) at tt_27
+    ac tt_27: f3db_hz=7.1612e+06, f3db_mhz=7.1612
+    row bandwidth, met: 7.16117 MHz (at least 5) at tt_27
     Not a sign-off. Extracted netlists; runs in build/signoff/multiplier.sim.ac/spec
 
 Add `--schematic` to run the bench on build/cells/multiplier.spice instead, which is quicker, and leave out `--corner` to run all fifteen corners. `signoff sim` is never a sign-off. It writes its own table.md and values.csv to build/signoff/multiplier.sim.BENCH/spec/, next to a folder for each corner with the deck as run (run.sp) and the ngspice log (run.log). Every run of a bench replaces the previous one.
@@ -133,7 +133,7 @@ The last line of `signoff run` is the verdict:
 | SIGNOFF FAIL | an item failed that signoff/pending does not list, or a row of signoff/pending has nothing failing under it | 1 |
 | SIGNOFF ERROR | the configuration cannot be read | 2 |
 
-Today the run ends in SIGNOFF OPEN, because the rows without a testbench are pending. A pending item is still run and printed, with its reason after `open:`.
+Today the run ends in SIGNOFF OPEN, because the rows without a testbench, the goals that signoff collects no figure for and the fault entry vt_sign are pending. A pending item is still run and printed, with its reason after `open:`.
 
 signoff/pending holds a row for each open item, with its reason:
 
