@@ -32,7 +32,6 @@ proc ::post::readColumns {path names} {
         }
         lappend indices $index
     }
-    set columns [lrepeat [llength $names] {}]
     set line 1
     foreach text [lrange $lines 1 end] {
         incr line
@@ -47,12 +46,16 @@ proc ::post::readColumns {path names} {
         }
         set position 0
         foreach index $indices {
-            lset columns $position [concat [lindex $columns $position] [list [expr {double([lindex $fields $index])}]]]
+            lappend kept($position) [expr {double([lindex $fields $index])}]
             incr position
         }
     }
     if {$line == 1} {
         error "$name holds no samples"
+    }
+    set columns {}
+    for {set position 0} {$position < [llength $indices]} {incr position} {
+        lappend columns $kept($position)
     }
     return $columns
 }

@@ -6,7 +6,6 @@ source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 namespace eval ::transfer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable dataName transfer.dat
     # One point per unknown of the fit
     variable leastPoints 4
@@ -14,44 +13,12 @@ namespace eval ::transfer {
     variable leastRatio 1e-6
 }
 
-
 # Read the sweep as a list of V1d, V2d and Iout rows
 proc ::transfer::readSweep {path} {
-    variable number
-    set name [file tail $path]
-    if {![file readable $path]} {
-        error "no data file $name in [file dirname $path]"
-    }
-    set lines [split [::post::readText $path] \n]
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns {}
-    foreach column {v1d v2d iout} {
-        set index [lsearch -exact $names $column]
-        if {$index < 0} {
-            error "$name: the header line has no $column column: '[string trim [lindex $lines 0]]'"
-        }
-        lappend columns $index
-    }
-
+    lassign [::post::readColumns $path {v1d v2d iout}] drives1 drives2 currents
     set rows {}
-    set count 1
-    foreach line [lrange $lines 1 end] {
-        incr count
-        if {[string trim $line] eq {}} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "$name line $count: garbled line '[string trim $line]'"
-        }
-        foreach field $fields {
-            if {![regexp "^$number\$" $field]} {
-                error "$name line $count: garbled line '[string trim $line]'"
-            }
-        }
-        set row {}
-        foreach index $columns {
-            lappend row [expr {double([lindex $fields $index])}]
-        }
-        lappend rows $row
+    foreach v1d $drives1 v2d $drives2 current $currents {
+        lappend rows [list $v1d $v2d $current]
     }
     return $rows
 }

@@ -145,7 +145,7 @@ test transfer-error-prediction-below {a prediction below the simulated gain give
 # Refused inputs
 test transfer-no-data {a run folder without the data file gives no figure} -body {
     set folder [::helpers::runFolder transfer/no-data]
-    failure [postRun $folder [settings $folder]] "transfer: no data file transfer.dat in $folder"
+    failure [postRun $folder [settings $folder]] "transfer: no record transfer.dat in $folder"
 } -result failed
 
 test transfer-garbled-line {a data line that is not four numbers gives no figure} -body {
@@ -157,7 +157,7 @@ test transfer-garbled-line {a data line that is not four numbers gives no figure
 test transfer-no-current-column {a header without the current column gives no figure} -body {
     set folder [::helpers::runFolder transfer/no-current]
     file copy [::helpers::case transfer_no_current.dat] [file join $folder transfer.dat]
-    failure [postRun $folder [settings $folder]] "transfer: transfer.dat: the header line has no iout column"
+    failure [postRun $folder [settings $folder]] "transfer: transfer.dat: the header line has no column iout"
 } -result failed
 
 test transfer-too-few-points {three points, one short of the fit, give no figure} -body {

@@ -355,39 +355,46 @@ proc ::oursq::size::worstSlack {margins} {
 proc ::oursq::size::overdrives {spec data reference kRef biasRatio} {
     variable coarse
     variable fine
-    set v1fs [dict get $spec fullscale v1d]
+    set low [expr {[dict get $spec fullscale v1d] / 2.0}]
     set best {}
     set fallback {}
-    set low [expr {$v1fs / 2.0}]
-    foreach {step from to} [list $coarse $low 1.0] {
-        for {set x $from} {$x <= $to + 1e-12} {set x [expr {$x + $step}]} {
-            lassign [columnBest $spec $data $reference $kRef $biasRatio $x] y slack top
-            if {$fallback eq {} || $slack > [lindex $fallback 2]} {
-                set fallback [list $x $y $slack]
-            }
-            if {$slack >= 0 && ($best eq {} || $x + $top > [lindex $best 0] + [lindex $best 1] + 1e-4
-                    || (abs($x + $top - [lindex $best 0] - [lindex $best 1]) <= 1e-4 && $x > [lindex $best 0]))} {
-                set best [list $x $top]
-            }
-        }
+    set steps [expr {int(round((1.0 - $low) / $coarse))}]
+    for {set index 0} {$index <= $steps} {incr index} {
+        consider [expr {$low + $index * $coarse}]
     }
 
     # Refine around the coarse choice
     set centre [expr {$best ne {} ? [lindex $best 0] : [lindex $fallback 0]}]
-    for {set x [expr {max($low, $centre - $coarse)}]} {$x <= $centre + $coarse + 1e-12} {set x [expr {$x + $fine}]} {
-        lassign [columnBest $spec $data $reference $kRef $biasRatio $x] y slack top
-        if {$slack > [lindex $fallback 2]} {
-            set fallback [list $x $y $slack]
-        }
-        if {$slack >= 0 && ($best eq {} || $x + $top > [lindex $best 0] + [lindex $best 1] + 1e-4
-                || (abs($x + $top - [lindex $best 0] - [lindex $best 1]) <= 1e-4 && $x > [lindex $best 0]))} {
-            set best [list $x $top]
+    set steps [expr {int(round(2 * $coarse / $fine))}]
+    for {set index 0} {$index <= $steps} {incr index} {
+        set x [expr {$centre - $coarse + $index * $fine}]
+        if {$x >= $low} {
+            consider $x
         }
     }
     if {$best ne {}} {
         return [list {*}$best 1]
     }
     return [list [lindex $fallback 0] [lindex $fallback 1] 0]
+}
+
+# Weigh one x of the overdrive search against the best and fallback so far
+proc ::oursq::size::consider {x} {
+    upvar 1 spec spec data data reference reference kRef kRef biasRatio biasRatio best best fallback fallback
+    lassign [columnBest $spec $data $reference $kRef $biasRatio $x] y slack top
+    if {$fallback eq {} || $slack > [lindex $fallback 2]} {
+        set fallback [list $x $y $slack]
+    }
+    if {$slack < 0} return
+    set sum [expr {$x + $top}]
+    if {$best eq {}} {
+        set best [list $x $top]
+        return
+    }
+    set bestSum [expr {[lindex $best 0] + [lindex $best 1]}]
+    if {$sum > $bestSum + 1e-4 || (abs($sum - $bestSum) <= 1e-4 && $x > [lindex $best 0])} {
+        set best [list $x $top]
+    }
 }
 
 # For one x, the y of the largest least slack and the largest y that keeps every condition
