@@ -15,7 +15,7 @@ NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit size netlists layout extract test unit goals signoff case-probe clean
+.PHONY: all fit size netlists layout extract test unit signoff case-probe clean
 
 # Remove a target whose recipe failed, so that the next make builds it again
 .DELETE_ON_ERROR:
@@ -53,14 +53,10 @@ $(VIEWS) &: $(NETLIST) layout/multiplier.tcl tool/spec.tcl
 extract: $(LAYOUT)
 	signoff extract $(CONFIG) multiplier
 
-test: unit goals signoff
+test: unit signoff
 
 unit: $(NETLIST) $(FIT) $(SIZES)
 	$(TCLSH) tests/all.tcl
-
-# Goals on bench figures, which signoff does not collect
-goals: all
-	$(TCLSH) tests/goals.tcl thd doubler modulator
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,0 +1,103 @@
+* Offset referred to V1 with V2d at full scale
+.include $ROOT/build/cells/bench_params.spice
+
+Vsup vdd 0 {vdd}
+Iref vdd iref {iref}
+Xdut v1 v1b v2 v2b out iref vcm1 vcm2 vdd 0 multiplier
+
+* inputs around the replica levels
+Vd1 d1 0 0
+Vd2 d2 0 {v2fs}
+Ev1 v1 0 vol='v(vcm1) + v(d1)/2'
+Ev1b v1b 0 vol='v(vcm1) - v(d1)/2'
+Ev2 v2 0 vol='v(vcm2) - v(d2)/2'
+Ev2b v2b 0 vol='v(vcm2) + v(d2)/2'
+
+* load to the return level
+Vsense out outl 0
+Rload outl vref {rload}
+Cload outl vref {cload}
+Vref vref 0 {vref}
+
+.csparam v2full={v2fs}
+
+.control
+* Keep scalars in variables, because every analysis starts a new plot
+* The transfer is linear near V1d = 0, so two secant steps land within
+* 10 pA (under 0.1 uV of V1d). The loop stops there, before the difference
+* of two equal currents is divided by.
+set before = 0
+op
+let current = i(Vsense)
+set ibefore = "$&current"
+set after = 0.01
+alter Vd1 dc = $after
+op
+let current = i(Vsense)
+set iafter = "$&current"
+repeat 4
+  if abs($iafter) < 1e-11
+    break
+  end
+  let next = ($after) - ($iafter)*(($after) - ($before))/(($iafter) - ($ibefore))
+  set before = $after
+  set ibefore = $iafter
+  set after = "$&next"
+  alter Vd1 dc = $after
+  op
+  let current = i(Vsense)
+  set iafter = "$&current"
+end
+if abs($iafter) >= 1e-11
+  echo "offset: the load current is still $iafter A after four secant steps"
+  quit 1
+end
+let vos = 1e3*($after)
+echo "vos_mv = $&vos"
+
+* Product-term offset, the zero of the output less its value at V2d = 0
+* Each point takes an operating point at both V2d levels.
+alter Vd1 dc = $before
+alter Vd2 dc = 0
+op
+let current = i(Vsense)
+set izero = "$&current"
+alter Vd2 dc = $&v2full
+op
+let current = i(Vsense) - ($izero)
+set ibefore = "$&current"
+alter Vd1 dc = $after
+alter Vd2 dc = 0
+op
+let current = i(Vsense)
+set izero = "$&current"
+alter Vd2 dc = $&v2full
+op
+let current = i(Vsense) - ($izero)
+set iafter = "$&current"
+repeat 4
+  if abs($iafter) < 1e-11
+    break
+  end
+  let next = ($after) - ($iafter)*(($after) - ($before))/(($iafter) - ($ibefore))
+  set before = $after
+  set ibefore = $iafter
+  set after = "$&next"
+  alter Vd1 dc = $after
+  alter Vd2 dc = 0
+  op
+  let current = i(Vsense)
+  set izero = "$&current"
+  alter Vd2 dc = $&v2full
+  op
+  let current = i(Vsense) - ($izero)
+  set iafter = "$&current"
+end
+if abs($iafter) >= 1e-11
+  echo "offset: the product term is still $iafter A after four secant steps"
+  quit 1
+end
+let product = 1e3*($after)
+echo "vos_product_mv = $&product"
+.endc
+.end
