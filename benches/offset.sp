@@ -39,6 +39,10 @@ repeat 4
   if abs($iafter) < 1e-11
     break
   end
+  if abs(($iafter) - ($ibefore)) < 1e-15
+    echo "offset: the output does not move with V1d near $after V"
+    quit 1
+  end
   let next = ($after) - ($iafter)*(($after) - ($before))/(($iafter) - ($ibefore))
   set before = $after
   set ibefore = $iafter
@@ -56,28 +60,24 @@ let vos = 1e3*($after)
 echo "vos_mv = $&vos"
 
 * Product-term offset, the zero of the output less its value at V2d = 0
-* Each point takes an operating point at both V2d levels.
-alter Vd1 dc = $before
+* The last two points of the search hold the output at V2d = v2fs already,
+* so they need only the level at V2d = 0.
 alter Vd2 dc = 0
+alter Vd1 dc = $before
 op
-let current = i(Vsense)
-set izero = "$&current"
-alter Vd2 dc = $&v2full
-op
-let current = i(Vsense) - ($izero)
+let current = ($ibefore) - i(Vsense)
 set ibefore = "$&current"
 alter Vd1 dc = $after
-alter Vd2 dc = 0
 op
-let current = i(Vsense)
-set izero = "$&current"
-alter Vd2 dc = $&v2full
-op
-let current = i(Vsense) - ($izero)
+let current = ($iafter) - i(Vsense)
 set iafter = "$&current"
 repeat 4
   if abs($iafter) < 1e-11
     break
+  end
+  if abs(($iafter) - ($ibefore)) < 1e-15
+    echo "offset: the output does not move with V1d near $after V"
+    quit 1
   end
   let next = ($after) - ($iafter)*(($after) - ($before))/(($iafter) - ($ibefore))
   set before = $after

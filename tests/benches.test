@@ -72,4 +72,55 @@ test benches-ac-garbled {the ac bench gives no figure for a garbled stub} -body 
     refusal [::helpers::benchRun ac stub_garbled.spice] f3db_mhz "not enough parameters in line\n   gout vss out v2b"
 } -result refused
 
+# Offset bench
+# The bilinear stub gives Iout = 150u V1d V2d + 2u + 5u V1d - 3u V2d, so at
+# V2d = 0.4 V the output is zero at V1d = -0.8/65 V, and the output less its
+# V2d = 0 value is zero at V1d = 3/150 V.
+test benches-offset-bilinear {the offset bench finds the zero of the output at V2d = v2fs} -body {
+    set run [::helpers::benchRun offset stub_transfer_bilinear.spice]
+    ::helpers::near [::helpers::figure [dict get $run log] vos_mv] [expr {-1e3 * 0.8 / 65}] 0.01
+} -result {within 0.01 %}
+
+test benches-offset-product {the offset bench finds the zero of the product term} -body {
+    set run [::helpers::benchRun offset stub_transfer_bilinear.spice]
+    ::helpers::near [::helpers::figure [dict get $run log] vos_product_mv] 20.0 0.01
+} -result {within 0.01 %}
+
+test benches-offset-flat {the offset bench gives no figure when the output does not move with V1d} -body {
+    refusal [::helpers::benchRun offset stub_offset_flat.spice] vos_mv "offset: the output does not move with V1d"
+} -result refused
+
+test benches-offset-garbled {the offset bench gives no figure for a garbled stub} -body {
+    refusal [::helpers::benchRun offset stub_garbled.spice] vos_mv "not enough parameters in line\n   gout vss out v2b"
+} -result refused
+
+# Feedthrough bench
+# At V2d = 0 the stubs change by 5 uA/V V1d plus 10 uA/V2 V1d^2, so the
+# greatest change of 3.6 uA lies at one end of the sweep, over a full-scale
+# output of 27.6 uA for the rising stub and 23.6 uA for the falling one.
+# The DC sweep leaves the stub's square term short by its coefficient times
+# the step squared (4 nA after the first point), so these cases allow 0.2 %.
+test benches-feedthrough-bilinear {the feedthrough bench gives the V2d = 0 change over the full-scale output} -body {
+    set run [::helpers::benchRun feedthrough stub_transfer_bilinear.spice]
+    ::helpers::near [::helpers::figure [dict get $run log] v1_pct] [expr {100 * 2.0 / 24.8}] 0.01
+} -result {within 0.01 %}
+
+test benches-feedthrough-rising {the feedthrough bench finds the greatest change at V1d = +v1fs} -body {
+    set run [::helpers::benchRun feedthrough stub_feedthrough_rising.spice]
+    ::helpers::near [::helpers::figure [dict get $run log] v1_pct] [expr {100 * 3.6 / 27.6}] 0.2
+} -result {within 0.2 %}
+
+test benches-feedthrough-falling {the feedthrough bench finds the greatest change at V1d = -v1fs} -body {
+    set run [::helpers::benchRun feedthrough stub_feedthrough_falling.spice]
+    ::helpers::near [::helpers::figure [dict get $run log] v1_pct] [expr {100 * 3.6 / 23.6}] 0.2
+} -result {within 0.2 %}
+
+test benches-feedthrough-flat {the feedthrough bench gives no figure without a full-scale output} -body {
+    refusal [::helpers::benchRun feedthrough stub_offset_flat.spice] v1_pct "feedthrough: the full-scale output is only"
+} -result refused
+
+test benches-feedthrough-garbled {the feedthrough bench gives no figure for a garbled stub} -body {
+    refusal [::helpers::benchRun feedthrough stub_garbled.spice] v1_pct "not enough parameters in line\n   gout vss out v2b"
+} -result refused
+
 cleanupTests
