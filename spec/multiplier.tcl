@@ -92,6 +92,16 @@ thd {swing 0.3 freq 1000}
 # in the sizer's model, because the simulated levels differ from it. At ss_125
 # the thd bench found that margin 16 to 20 mV under the model on the schematic
 # and 27 mV lower again on the extracted netlist.
+#
+# Aims: predictions that the sizer holds at every corner besides the rows, so
+# that the measured figures keep their rows. The supply budget serves as the
+# supply aim.
+# - offset (mV): with 30 samples the measured 3 sigma can read about 1.2 times
+#   the true one, and the prediction has lain within 10 % of the measurement.
+# - bandwidth (MHz): the prediction has lain 13 to 20 % above the extracted bench.
+# - area (um2): the prediction lay 9 % under the drawn layout.
+# - thd (%): the distortion_prediction row lets the simulated distortion reach
+#   twice the prediction, so a prediction under half the thd row keeps that row.
 sizing {
     reference tt_27
     core {fingers 4}
@@ -101,4 +111,5 @@ sizing {
     length_step 0.05
     area_factor 2.85
     guard 0.06
+    aims {offset 7.5 bandwidth 6 area 18000 thd 0.5}
 }

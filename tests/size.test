@@ -130,26 +130,135 @@ test size-condition-base {the base point keeps every condition} -body {
     set least
 } -result {1 1 1 1}
 
+# Synthetic predictions of one corner that keep every bound, with changes
+proc entry {args} {
+    set entry {supply_ua 300 bandwidth_mhz 8 offset_mv 5 distortion_ratio 0.002 drain_error_pct 0.1
+        slack {inversion 0.02 saturation 0.1 on 0.1 headroom 0.2}}
+    foreach {key value} $args {
+        dict set entry $key $value
+    }
+    return $entry
+}
+
+# Texts of the misses of synthetic predictions, with an area that keeps its bounds
+proc missTexts {predictions {area 7000}} {
+    return [lmap miss [::oursq::size::misses [::helpers::spec] $predictions $area] {lindex $miss 1}]
+}
+
 # A miss names its corner and condition with the shortfall
 test size-miss-listed {a negative slack is listed with its shortfall in mV} -body {
-    set spec [::helpers::spec]
-    set entry {supply_ua 300 offset_mv 5 drain_error_pct 0.1 slack {inversion 0.02 saturation -0.0123 on 0.1 headroom 0.2}}
-    ::oursq::size::misses $spec [dict create tt_27 $entry]
+    missTexts [dict create tt_27 [entry slack {inversion 0.02 saturation -0.0123 on 0.1 headroom 0.2}]]
 } -result {{tt_27: the saturation condition is short of its margin by 12.3 mV}}
 
-test size-miss-budget {a supply current over its budget is listed} -body {
-    set spec [::helpers::spec]
-    set budget [dict get $spec sizing budgets supply]
-    set entry [dict create supply_ua [expr {$budget + 1}] offset_mv 5 drain_error_pct 0.1 slack {inversion 0.02 saturation 0.1 on 0.1 headroom 0.2}]
-    ::oursq::size::misses $spec [dict create ff_m40 $entry]
-} -match glob -result {{ff_m40: the supply current of * uA is over its budget of * uA by 1 uA}}
+test size-miss-none {predictions inside every bound give no miss} -body {
+    missTexts [dict create tt_27 [entry] ss_125 [entry]]
+} -result {}
 
-test size-miss-offset-reference {an offset over its budget counts only at the reference corner} -body {
-    set spec [::helpers::spec]
-    set budget [dict get $spec sizing budgets offset]
-    set entry [dict create supply_ua 300 offset_mv [expr {$budget + 1}] drain_error_pct 0.1 slack {inversion 0.02 saturation 0.1 on 0.1 headroom 0.2}]
-    llength [::oursq::size::misses $spec [dict create tt_27 $entry tt_125 $entry]]
+test size-miss-budget {a supply current over its budget is listed as a miss of the aim} -body {
+    set budget [dict get [::helpers::spec] sizing budgets supply]
+    missTexts [dict create ff_m40 [entry supply_ua [expr {$budget + 1}]]]
+} -result {{ff_m40: the supply current of 381 uA is over the sizer's aim of 380 uA by 1 uA}}
+
+test size-miss-offset-reference {an offset over its budget counts as a budget miss only at the reference corner} -body {
+    set budget [dict get [::helpers::spec] sizing budgets offset]
+    set entry [entry offset_mv [expr {$budget + 1}]]
+    set kinds [lmap miss [::oursq::size::misses [::helpers::spec] [dict create tt_27 $entry tt_125 $entry] 7000] {lindex $miss 0}]
+    llength [lsearch -all -exact $kinds budget]
 } -result 1
+
+# Rows and aims, each just inside and just past
+foreach {name key value expected} {
+    offset-aim-met      offset_mv        7.49    {}
+    offset-aim-missed   offset_mv        7.51    {{ss_125: the offset of 7.51 mV is over the sizer's aim of 7.5 mV by 0.01 mV}}
+    offset-row          offset_mv        10.01   {{ss_125: the offset of 10.01 mV is over the offset row's limit of 10 mV by 0.01 mV}
+                                                  {ss_125: the offset of 10.01 mV is over the sizer's aim of 7.5 mV by 2.51 mV}}
+    offset-row-negative offset_mv        -10.01  {{ss_125: the offset of 10.01 mV is over the offset row's limit of 10 mV by 0.01 mV}
+                                                  {ss_125: the offset of 10.01 mV is over the sizer's aim of 7.5 mV by 2.51 mV}}
+    offset-row-at       offset_mv        -10     {{ss_125: the offset of 10 mV is over the sizer's aim of 7.5 mV by 2.5 mV}}
+    bandwidth-row       bandwidth_mhz    4.99    {{ss_125: the bandwidth of 4.99 MHz is under the bandwidth row's limit of 5 MHz by 0.01 MHz}
+                                                  {ss_125: the bandwidth of 4.99 MHz is under the sizer's aim of 6 MHz by 1.01 MHz}}
+    bandwidth-aim       bandwidth_mhz    5.99    {{ss_125: the bandwidth of 5.99 MHz is under the sizer's aim of 6 MHz by 0.01 MHz}}
+    bandwidth-aim-met   bandwidth_mhz    6.0     {}
+    supply-row          supply_ua        400.1   {{ss_125: the supply current of 400.1 uA is over the supply_current row's limit of 400 uA by 0.1 uA}
+                                                  {ss_125: the supply current of 400.1 uA is over the sizer's aim of 380 uA by 20.1 uA}}
+    supply-aim          supply_ua        380.1   {{ss_125: the supply current of 380.1 uA is over the sizer's aim of 380 uA by 0.1 uA}}
+    supply-aim-met      supply_ua        380     {}
+    thd-row             distortion_ratio 0.0101  {{ss_125: the THD of 1.01 % is over the thd row's limit of 1 % by 0.01 %}
+                                                  {ss_125: the THD of 1.01 % is over the sizer's aim of 0.5 % by 0.51 %}}
+    thd-aim             distortion_ratio 0.00501 {{ss_125: the THD of 0.501 % is over the sizer's aim of 0.5 % by 0.001 %}}
+    thd-aim-met         distortion_ratio 0.00499 {}
+} {
+    test size-miss-$name "a $key of $value against its row and aim" -body {
+        missTexts [dict create ss_125 [entry $key $value]]
+    } -result [list {*}$expected]
+}
+
+foreach {name area expected} {
+    row      20000.5 {{every corner: the area of 20000.5 um2 is over the area row's limit of 20000 um2 by 0.5 um2}
+                      {every corner: the area of 20000.5 um2 is over the sizer's aim of 18000 um2 by 2000.5 um2}}
+    aim      18000.5 {{every corner: the area of 18000.5 um2 is over the sizer's aim of 18000 um2 by 0.5 um2}}
+    aim-met  18000   {}
+} {
+    test size-miss-area-$name "an area of $area um2 against its row and aim" -body {
+        missTexts [dict create tt_27 [entry]] $area
+    } -result [list {*}$expected]
+}
+
+test size-miss-garbled-figure {a prediction that is no number fails} -body {
+    outcome {missTexts [dict create tt_27 [entry bandwidth_mhz fast]]}
+} -result {size: tt_27: bandwidth_mhz prediction 'fast' is no number}
+
+test size-miss-missing-figure {a corner without a prediction fails} -body {
+    outcome {missTexts [dict create tt_27 [dict remove [entry] distortion_ratio]]}
+} -result {size: tt_27: no distortion_ratio prediction}
+
+test size-miss-garbled-area {an area that is no number fails} -body {
+    outcome {missTexts [dict create tt_27 [entry]] {}}
+} -result {size: area prediction '' is no number}
+
+# Summary sentence from the list of misses
+test size-summary-empty {no miss says that every bound is met} -body {
+    ::oursq::size::summary {}
+} -result {Every condition, row, budget and aim is met at every corner.}
+
+test size-summary-count {the summary counts the misses of each kind} -body {
+    set predictions [dict create tt_27 [entry offset_mv 10.01] ss_125 [entry bandwidth_mhz 5.99 \
+        slack {inversion 0.02 saturation -0.001 on 0.1 headroom 0.2}]]
+    ::oursq::size::summary [::oursq::size::misses [::helpers::spec] $predictions 7000]
+} -result {The design has 5 misses: 1 against a condition margin, 1 against a budget, 1 against a specification row and 2 against aims of the sizer.}
+
+test size-summary-one {a single miss is counted alone} -body {
+    ::oursq::size::summary [::oursq::size::misses [::helpers::spec] [dict create tt_27 [entry bandwidth_mhz 5.99]] 7000]
+} -result {The design has 1 miss: 1 against an aim of the sizer.}
+
+# Worst corner of each figure, unequal values in both orders
+foreach {name key side low high worst} {
+    offset    offset_mv        magnitude 8.6 13.03 {b 13.03}
+    bandwidth bandwidth_mhz    min       5.5 7.5   {a 5.5}
+    supply    supply_ua        max       320 379   {b 379}
+    thd       distortion_ratio max       0.002 0.003 {b 0.3}
+} {
+    test size-worst-$name "the worst $key is named in both orders" -body {
+        set first [dict create a [entry $key $low] b [entry $key $high]]
+        set second [dict create b [entry $key $high] a [entry $key $low]]
+        set scale [expr {$key eq "distortion_ratio" ? 100 : 1}]
+        list [::oursq::size::worst $first $key $scale $side] [::oursq::size::worst $second $key $scale $side]
+    } -result [list $worst $worst]
+}
+
+test size-worst-table {the report's table names the corner of the greatest offset in both orders} -body {
+    set spec [::helpers::spec]
+    set rows {}
+    foreach order {{a b} {b a}} {
+        set predictions {}
+        foreach corner $order {
+            dict set predictions $corner [entry offset_mv [expr {$corner eq "a" ? 9.5 : 12.25}]]
+        }
+        regexp -line {^\| Offset \(mV\) .*$} [::oursq::size::spanTable $spec $predictions 7000] row
+        lappend rows $row
+    }
+    set rows
+} -result [lrepeat 2 {| Offset (mV) | 9.5 at a | 12.25 at b | b (12.25) | min -10, max 10 | max 7.5 |}]
 
 # Picks of a least or greatest, unequal values in both orders
 test size-worst-first {the least slack is found in the first corner} -body {
@@ -247,6 +356,54 @@ test size-command-garbled-spec {a garbled specification stops the sizer and writ
     list [dict get $run status] [string trim [dict get $run log]] [file exists [file join $out sizes.tcl]]
 } -result {1 {spec: key sizing.budgets.drain_error: expected a decimal number, got 'half'} 0}
 
+# Write a variant of the project specification, which must change
+proc specVariant {name from to} {
+    set text [::helpers::readText [file join $::helpers::root spec multiplier.tcl]]
+    set changed [string map [list $from $to] $text]
+    if {$changed eq $text} {
+        error "the specification has no '$from'"
+    }
+    set path [file join $::folder $name.tcl]
+    ::helpers::writeText $path $changed
+    return $path
+}
+
+proc runSizer {name spec} {
+    set out [::helpers::runFolder size/$name-out]
+    set run [::helpers::run $::folder $name.log [info nameofexecutable] \
+        [file join $::helpers::root tool size.tcl] $spec $::fitDir $out]
+    return [dict merge $run [dict create out $out]]
+}
+
+foreach {name to expected} {
+    missing-aim {aims {offset 7.5 bandwidth 6 area 18000}}
+        {spec: key sizing.aims.thd: missing}
+    garbled-aim {aims {offset 7.5 bandwidth 6MHz area 18000 thd 0.5}}
+        {spec: key sizing.aims.bandwidth: expected a decimal number, got '6MHz'}
+} {
+    test size-command-$name "a specification with a $name stops the sizer and writes nothing" -body {
+        set path [specVariant $name {aims {offset 7.5 bandwidth 6 area 18000 thd 0.5}} $to]
+        set run [runSizer $name $path]
+        list [dict get $run status] [string trim [dict get $run log]] [file exists [file join [dict get $run out] sizes.tcl]]
+    } -result [list 1 $expected 0]
+}
+
+# A supply budget of 190 uA gives a bandwidth under its row, listed and counted
+test size-command-low-supply {a sizing on 190 uA lists its bandwidth misses and counts them in the summary} -body {
+    set path [specVariant low-supply {supply 380 offset} {supply 190 offset}]
+    set run [runSizer low-supply $path]
+    set log [dict get $run log]
+    set report [::helpers::readText [::helpers::require [file join [dict get $run out] report.md]]]
+    set listed [regexp -all -line {^- } $report]
+    regexp -line {^size: core .*, (\d+) misses$} $log -> counted
+    regexp -line {^The design has (\d+) misses: (.*)$} $report -> summed kinds
+    puts "  $counted misses, $kinds"
+    list [dict get $run status] \
+        [regexp -line {^size: ff_m40: the bandwidth of [0-9.]+ MHz is under the bandwidth row's limit of 5 MHz by [0-9.]+ MHz$} $log] \
+        [regexp -line {^- ff_m40: the bandwidth of [0-9.]+ MHz is under the sizer's aim of 6 MHz by [0-9.]+ MHz$} $report] \
+        [regexp {Every condition} $report] [expr {$listed == $counted && $listed == $summed}]
+} -result {0 1 1 0 1}
+
 # Margins that no point can keep give the least-violating point, listed
 test size-command-least-violating {margins out of reach still give sizes and list each miss} -body {
     set text [::helpers::readText [file join $::helpers::root spec multiplier.tcl]]
@@ -285,6 +442,33 @@ test size-built-supply {the predicted supply current stays within its budget at 
     }
     set over
 } -result {}
+
+# The report of the built design lists the offset of every corner over its row
+test size-built-offset-listed {the report lists every corner whose predicted offset is over the offset row} -body {
+    set limit [dict get [::helpers::spec] limits offset max]
+    set report [::helpers::readText [::helpers::require [file join $sizingDir report.md]]]
+    set lines [regexp -all -inline -line "^- \\w+: the offset of .* over the offset row's limit of $limit mV by .*\$" $report]
+    set expected {}
+    dict for {corner entry} [dict remove [predictions] area_um2] {
+        set offset [dict get $entry offset_mv]
+        if {abs($offset) > $limit} {
+            lappend expected [format "- %s: the offset of %s mV is over the offset row's limit of %s mV by %s mV" \
+                $corner [::oursq::size::shown [expr {abs($offset)}]] $limit [::oursq::size::shown [expr {abs($offset) - $limit}]]]
+        }
+    }
+    puts "  [llength $expected] corners over $limit mV"
+    list [expr {$lines eq $expected}] [expr {[llength $expected] == 0 || ![regexp {Every condition} $report]}]
+} -result {1 1}
+
+test size-built-summary {the report's summary counts the listed misses} -body {
+    set report [::helpers::readText [::helpers::require [file join $sizingDir report.md]]]
+    set listed [regexp -all -line {^- } $report]
+    if {$listed == 0} {
+        regexp -line {^Every condition, row, budget and aim is met at every corner\.$} $report
+    } else {
+        expr {[regexp -line {^The design has (\d+) miss(?:es)?: } $report -> count] && $count == $listed}
+    }
+} -result 1
 
 # Offset sensitivity of one device against a second simulation
 # A 1 mV source in series with the gate of M3 of convertor A raises its drive

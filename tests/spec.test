@@ -71,11 +71,12 @@ foreach {block names} {
     corners.tt_27 {process temp}
     fit {well_bias}
     thd {swing freq}
-    sizing {reference core bias mirror budgets length_step area_factor guard}
+    sizing {reference core bias mirror budgets length_step area_factor guard aims}
     sizing.core {fingers}
     sizing.bias {l finger diode}
     sizing.mirror {share area_min}
     sizing.budgets {supply offset drain_error}
+    sizing.aims {offset bandwidth area thd}
 } {
     foreach name $names {
         test spec-missing-$block.$name "a specification without $block.$name fails" -body {
@@ -254,7 +255,7 @@ set bounds {
     sizing.budgets.supply 300   300.1   {{limits supply_current} {max 300}}
     sizing.budgets.offset 1e-3  0.9e-3  {}
     sizing.budgets.offset 10    10.01   {}
-    sizing.budgets.offset 5     5.01    {{limits offset} {min -5 max 5}}
+    sizing.budgets.offset 5     5.01    {{limits offset} {min -5 max 5} {sizing aims offset} 5}
     sizing.budgets.drain_error 1e-3 0.9e-3 {}
     sizing.budgets.drain_error 100 100.1 {}
     sizing.length_step  0.005   0.004   {}
@@ -263,6 +264,15 @@ set bounds {
     sizing.area_factor  10.0    10.01   {}
     sizing.guard        0       -0.001  {}
     sizing.guard        0.5     0.501   {}
+    sizing.aims.offset  1e-3    0.9e-3  {}
+    sizing.aims.offset  10      10.01   {}
+    sizing.aims.offset  5       5.01    {{limits offset} {min -5 max 10}}
+    sizing.aims.bandwidth 5     4.99    {}
+    sizing.aims.bandwidth 8     7.99    {{limits bandwidth} {min 8}}
+    sizing.aims.area    1e-3    0.9e-3  {}
+    sizing.aims.area    20000   20000.1 {}
+    sizing.aims.thd     1e-3    0.9e-3  {}
+    sizing.aims.thd     1.0     1.01    {}
 }
 
 foreach {key inside past others} $bounds {
@@ -392,12 +402,31 @@ test spec-thd-garbled {a garbled THD swing fails} -body {
 
 foreach {block key} {
     thd amplitude sizing corner sizing.core width sizing.bias w
-    sizing.mirror ratio sizing.budgets area
+    sizing.mirror ratio sizing.budgets area sizing.aims supply
 } {
     test spec-unknown-$block-$key "an unknown key $key in $block fails" -body {
         outcome [variant [list [concat [split $block .] $key] 1]]
     } -result "spec: key $block.$key: unknown key"
 }
+
+# Aims of the sizer
+foreach {key value} {offset 7.5mV bandwidth six area {} thd 0.5%} {
+    test spec-aims-garbled-$key "a garbled $key aim fails" -body {
+        outcome [variant [list [list sizing aims $key] $value]]
+    } -result "spec: key sizing.aims.$key: expected a decimal number, got '$value'"
+}
+
+test spec-aims-not-dict {an aims block with an odd number of words fails} -body {
+    outcome [variant {{sizing aims} {offset 7.5 bandwidth}}]
+} -result {spec: key sizing.aims: expected a dict, got 'offset 7.5 bandwidth'}
+
+test spec-aims-no-row-min {a bandwidth aim without a min in its row fails} -body {
+    outcome [variant {{limits bandwidth} {max 100}}]
+} -result {spec: key sizing.aims.bandwidth: the bandwidth row has no min to hold the aim over}
+
+test spec-aims-no-row {an area aim without an area row fails} -body {
+    outcome [without {limits area}]
+} -result {spec: key sizing.aims.area: the area row has no max to hold the aim under}
 
 # Bound order in a limit row
 test spec-limit-order-equal {a limit row with min equal to max passes} -body {

@@ -1023,43 +1023,207 @@ proc ::oursq::size::formatPredictions {predictions area} {
     return $text
 }
 
-# List every condition and budget that the design misses, with its shortfall
-# The offset budget holds at the reference corner, where the offset row is measured.
-proc ::oursq::size::misses {spec predictions} {
+# Figures held against their rows and the sizer's aims at every corner
+# Each line gives the prediction, its scale to the row's unit, the label, the
+# unit, the row and the side of the bound. The offset prediction is a magnitude
+# (|mean| + 3 sigma), so it is held within the tighter bound of its row.
+namespace eval ::oursq::size {
+    variable checks {
+        supply_ua        1   "supply current" uA  supply_current max
+        bandwidth_mhz    1   bandwidth        MHz bandwidth      min
+        offset_mv        1   offset           mV  offset         magnitude
+        distortion_ratio 100 THD              %   thd            max
+    }
+}
+
+# Bound of a row on one side
+proc ::oursq::size::rowBound {spec row side} {
+    set limits [dict get $spec limits]
+    switch -- $side {
+        magnitude { return [::oursq::spec::rowMagnitude $limits $row] }
+        default { return [dict get $limits $row $side] }
+    }
+}
+
+# Aim of the sizer for a row, the supply budget standing for the supply aim
+proc ::oursq::size::aim {spec row} {
+    set sizing [dict get $spec sizing]
+    if {$row eq "supply_current"} {
+        return [dict get $sizing budgets supply]
+    }
+    return [dict get $sizing aims $row]
+}
+
+# Show a figure to six digits without an exponent
+proc ::oursq::size::shown {value} {
+    if {abs($value) >= 1e6} {
+        return [format %.0f $value]
+    }
+    return [format %.6g $value]
+}
+
+# Text of a figure that misses one bound, or nothing
+proc ::oursq::size::judge {place label unit value bound side source} {
+    if {$side eq "min"} {
+        if {$value >= $bound} {
+            return {}
+        }
+        set shortfall [expr {$bound - $value}]
+        set word under
+    } else {
+        if {$value <= $bound} {
+            return {}
+        }
+        set shortfall [expr {$value - $bound}]
+        set word over
+    }
+    return "$place: the $label of [shown $value] $unit is $word $source of [shown $bound] $unit by [shown $shortfall] $unit"
+}
+
+# Value of one prediction in its row's unit, which must be a number
+proc ::oursq::size::figure {corner entry key scale side} {
+    if {![dict exists $entry $key]} {
+        fail "$corner: no $key prediction"
+    }
+    set value [dict get $entry $key]
+    if {![string is double -strict $value]} {
+        fail "$corner: $key prediction '$value' is no number"
+    }
+    set value [expr {$scale * $value}]
+    if {$side eq "magnitude"} {
+        set value [expr {abs($value)}]
+    }
+    return $value
+}
+
+# List every condition, budget, row and aim that the design misses, with its shortfall
+# Each miss is a pair of its kind (condition, budget, row or aim) and its text.
+# The offset budget holds at the reference corner, where the offset row is
+# measured, and the supply budget is checked as the supply aim.
+proc ::oursq::size::misses {spec predictions area} {
+    variable checks
     set budgets [dict get $spec sizing budgets]
     set reference [dict get $spec sizing reference]
     set found {}
     dict for {corner entry} $predictions {
         dict for {name value} [dict get $entry slack] {
             if {$value < 0} {
-                lappend found [format "%s: the %s condition is short of its margin by %.1f mV" $corner $name [expr {-1e3 * $value}]]
+                lappend found [list condition [format "%s: the %s condition is short of its margin by %.1f mV" \
+                    $corner $name [expr {-1e3 * $value}]]]
             }
         }
-        foreach {figure budget unit label} [list supply_ua [dict get $budgets supply] uA "supply current" \
-                offset_mv [dict get $budgets offset] mV "offset" drain_error_pct [dict get $budgets drain_error] % "drain error"] {
-            set value [dict get $entry $figure]
-            if {$figure eq "offset_mv" && $corner ne $reference} continue
-            if {$value > $budget * (1 + 1e-6)} {
-                lappend found [format "%s: the %s of %.4g %s is over its budget of %g %s by %.3g %s" \
-                    $corner $label $value $unit $budget $unit [expr {$value - $budget}] $unit]
+
+        # Rows and aims
+        foreach {key scale label unit row side} $checks {
+            set value [figure $corner $entry $key $scale $side]
+            foreach {kind bound source} [list row [rowBound $spec $row $side] "the $row row's limit" \
+                    aim [aim $spec $row] "the sizer's aim"] {
+                set text [judge $corner $label $unit $value $bound $side $source]
+                if {$text ne {}} {
+                    lappend found [list $kind $text]
+                }
             }
+        }
+
+        # Budgets of the length search
+        foreach {key budget unit label} [list offset_mv [dict get $budgets offset] mV "offset" \
+                drain_error_pct [dict get $budgets drain_error] % "drain error"] {
+            if {$key eq "offset_mv" && $corner ne $reference} continue
+            set value [figure $corner $entry $key 1 max]
+            if {$value > $budget * (1 + 1e-6)} {
+                lappend found [list budget [format "%s: the %s of %.4g %s is over its budget of %g %s by %.3g %s" \
+                    $corner $label $value $unit $budget $unit [expr {$value - $budget}] $unit]]
+            }
+        }
+    }
+
+    # Area, one figure for every corner
+    if {![string is double -strict $area]} {
+        fail "area prediction '$area' is no number"
+    }
+    foreach {kind bound source} [list row [rowBound $spec area max] "the area row's limit" \
+            aim [aim $spec area] "the sizer's aim"] {
+        set text [judge "every corner" area um2 $area $bound max $source]
+        if {$text ne {}} {
+            lappend found [list $kind $text]
         }
     }
     return $found
 }
 
+# Sentence that closes the report, counted from the misses
+proc ::oursq::size::summary {misses} {
+    if {![llength $misses]} {
+        return "Every condition, row, budget and aim is met at every corner."
+    }
+    set counts {}
+    foreach miss $misses {
+        dict incr counts [lindex $miss 0]
+    }
+    set parts {}
+    foreach {kind one many} {
+        condition "a condition margin" "condition margins"
+        budget "a budget" budgets
+        row "a specification row" "specification rows"
+        aim "an aim of the sizer" "aims of the sizer"
+    } {
+        if {[dict exists $counts $kind]} {
+            set count [dict get $counts $kind]
+            lappend parts "$count against [expr {$count == 1 ? $one : $many}]"
+        }
+    }
+    set total [llength $misses]
+    set text "The design has $total [expr {$total == 1 ? "miss" : "misses"}]: "
+    if {[llength $parts] == 1} {
+        append text [lindex $parts 0]
+    } else {
+        append text "[join [lrange $parts 0 end-1] ", "] and [lindex $parts end]"
+    }
+    return "$text."
+}
+
 # Least and greatest of one prediction over the corners, with their corners
-proc ::oursq::size::span {predictions key} {
+proc ::oursq::size::span {predictions key {scale 1}} {
     set pairs {}
     dict for {corner entry} $predictions {
-        lappend pairs $corner [dict get $entry $key]
+        lappend pairs $corner [expr {$scale * [dict get $entry $key]}]
     }
     return [list [::oursq::fit::least $pairs] [::oursq::fit::greatest $pairs]]
 }
 
+# Worst corner of one prediction: the least for a min row, else the greatest magnitude
+proc ::oursq::size::worst {predictions key scale side} {
+    set pairs {}
+    dict for {corner entry} $predictions {
+        lappend pairs $corner [figure $corner $entry $key $scale $side]
+    }
+    if {$side eq "min"} {
+        return [::oursq::fit::least $pairs]
+    }
+    return [::oursq::fit::greatest $pairs]
+}
+
+# Table of each figure over the corners against its row and aim
+proc ::oursq::size::spanTable {spec predictions area} {
+    variable checks
+    set limits [dict get $spec limits]
+    set text "| Prediction | Least | Greatest | Worst corner | Row | Aim |\n|---|---|---|---|---|---|\n"
+    foreach {key scale label unit row side} $checks {
+        lassign [span $predictions $key $scale] low high
+        lassign [worst $predictions $key $scale $side] corner value
+        set bounds [join [lmap {bound limit} [dict get $limits $row] {string cat $bound " " $limit}] ", "]
+        set aimSide [expr {$side eq "min" ? "min" : "max"}]
+        append text [format "| %s (%s) | %s at %s | %s at %s | %s (%s) | %s | %s %s |\n" \
+            [string totitle $label 0 0] $unit [shown [lindex $low 1]] [lindex $low 0] [shown [lindex $high 1]] [lindex $high 0] \
+            $corner [shown $value] $bounds $aimSide [aim $spec $row]]
+    }
+    append text [format "| Area (um2) | %.0f | %.0f | every corner | max %s | max %s |\n" \
+        $area $area [dict get $limits area max] [aim $spec area]]
+    return $text
+}
+
 proc ::oursq::size::report {spec design predictions area misses} {
     set sizes [dict get $design sizes]
-    set limits [dict get $spec limits]
     set text "# Sizing\n\n"
     append text "The core devices are [dict get $sizes w_core]/[dict get $sizes l_core] um with [dict get $sizes ng_core] fingers, "
     append text "and the replicas are one finger of [dict get $sizes w_rep] um. "
@@ -1083,23 +1247,16 @@ proc ::oursq::size::report {spec design predictions area misses} {
             [dict get $entry bandwidth_mhz] [dict get $entry offset_mv] [dict get $entry drain_error_pct] \
             [expr {1e3 * [lindex $least 1]}] [lindex $least 0]]
     }
-    append text "\n| Prediction | Least | Greatest | Limit |\n|---|---|---|---|\n"
-    foreach {key label row} {supply_ua "Supply current (uA)" supply_current bandwidth_mhz "Bandwidth (MHz)" bandwidth offset_mv "Offset, mean and 3 sigma (mV)" offset} {
-        lassign [span $predictions $key] low high
-        set limit [dict get $limits $row]
-        append text [format "| %s | %s at %s | %s at %s | %s |\n" $label [lindex $low 1] [lindex $low 0] [lindex $high 1] [lindex $high 0] \
-            [join [lmap {bound value} $limit {string cat $bound " " $value}] ", "]]
-    }
-    append text [format "| Area (um2) | %.0f | %.0f | max %s |\n" [lindex $area 1] [lindex $area 1] [dict get $limits area max]]
-    append text "\nThe area is the drawn gate area of [format %.0f [lindex $area 0]] um2 times [dict get $spec sizing area_factor].\n"
+    append text "\n[spanTable $spec $predictions [lindex $area 1]]"
+    append text "\nThe offset is the mean and 3 sigma, and the THD is 100 times the distortion ratio. "
+    append text "The area is the drawn gate area of [format %.0f [lindex $area 0]] um2 times [dict get $spec sizing area_factor].\n"
     if {[llength $misses]} {
         append text "\nMisses:\n\n"
         foreach miss $misses {
-            append text "- $miss\n"
+            append text "- [lindex $miss 1]\n"
         }
-    } else {
-        append text "\nEvery condition and budget is met at every corner.\n"
     }
+    append text "\n[summary $misses]\n"
     return $text
 }
 
@@ -1125,9 +1282,9 @@ proc ::oursq::size::main {argv} {
     set design [design $spec $fits $mismatch]
     set predictions [predict $spec $fits $mismatch $design]
     set area [area $spec [dict get $design sizes]]
-    set misses [misses $spec $predictions]
+    set misses [misses $spec $predictions [lindex $area 1]]
     foreach miss $misses {
-        puts "size: $miss"
+        puts "size: [lindex $miss 1]"
     }
 
     file mkdir $outDir

@@ -404,7 +404,7 @@ proc ::oursq::spec::checkFit {value vdd} {
 
 # Check the sizer settings against the corners and the limits
 proc ::oursq::spec::checkSizing {spec limits} {
-    set keys {reference core bias mirror budgets length_step area_factor guard}
+    set keys {reference core bias mirror budgets length_step area_factor guard aims}
     set sizing [table sizing [dict get $spec sizing]]
     need sizing $sizing $keys
     only sizing $sizing $keys
@@ -453,6 +453,30 @@ proc ::oursq::spec::checkSizing {spec limits} {
     }
     number sizing.area_factor [dict get $sizing area_factor] 1.0 10.0
     number sizing.guard [dict get $sizing guard] 0 0.5
+
+    # Aims sit within their specification rows
+    set aims [table sizing.aims [dict get $sizing aims]]
+    need sizing.aims $aims {offset bandwidth area thd}
+    only sizing.aims $aims {offset bandwidth area thd}
+    foreach {name row} {offset offset area area thd thd} {
+        if {![dict exists $limits $row max]} {
+            fail sizing.aims.$name "the $row row has no max to hold the aim under"
+        }
+        number sizing.aims.$name [dict get $aims $name] 1e-3 [rowMagnitude $limits $row]
+    }
+    if {![dict exists $limits bandwidth min]} {
+        fail sizing.aims.bandwidth "the bandwidth row has no min to hold the aim over"
+    }
+    number sizing.aims.bandwidth [dict get $aims bandwidth] [dict get $limits bandwidth min]
+}
+
+# Largest magnitude that a row allows, its max or the negated min if that is tighter
+proc ::oursq::spec::rowMagnitude {limits row} {
+    set bound [dict get $limits $row max]
+    if {[dict exists $limits $row min] && [dict get $limits $row min] < 0} {
+        set bound [expr {min($bound, -[dict get $limits $row min])}]
+    }
+    return $bound
 }
 
 # Read and check a specification file

@@ -62,7 +62,7 @@ The sizer (tool/size.tcl) reads the specification and the fits and sizes the who
 |---|---|
 | sizes.tcl | W, L and finger count of every device, iref, and the overdrives x and y at the reference corner |
 | predictions.tcl | for each corner: K, the conversion gain (`k_gain`, `gain_ua_v2`), x, y, VT, the supply current, the THD amplitude of V2d, the distortion ratio, the bandwidth, the offset and its parts, the drain error and the slack of each condition, with the predicted area at the top |
-| report.md | the design, a row of predictions per corner, the spans against the specification rows, and every condition or budget that the design misses |
+| report.md | the design, a row of predictions per corner, the spans and worst corners against the specification rows and the aims, and every condition, budget, row or aim that the design misses |
 
 The netlist writer takes every size from sizes.tcl, so the layout and the testbenches follow the sizer on the next `make`. The sizer works as follows:
 
@@ -74,6 +74,8 @@ The netlist writer takes every size from sizes.tcl, so the layout and the testbe
 6. L is the shortest length on the grid whose fitted lambda keeps the output error from the difference of the L and R drain levels within its budget at every corner, and whose predicted offset (|mean| + 3 sigma from the kit's Pelgrom parameters) stays within the offset budget at the reference corner, where the offset row is measured. Steps 2 to 6 are repeated until L and the finger counts settle.
 
 Bandwidth, offset, area and distortion are predicted from the result and never chosen. The conversion gain 2K (`gain_ua_v2`, with `k_gain` its half) is that of the four convertors of the fitted polynomial at the full-scale grid corner, Iout(v1fs, v2fs)/(v1fs v2fs), because the K of the window fit (`k`, which the supply prediction uses) leaves out the curvature of M1 at y and falls up to 4.7 % under the simulated gain at 125 C. The bandwidth comes from a small-signal model of the four node X poles, with gm from the gm/ID table, and the mirror's diode pole, with the fitted capacitances and the M2 well capacitance. The distortion ratio is the third harmonic over the fundamental of equation (18) with full differences at each corner's THD drive.
+
+Every prediction is then held against its specification row and against the sizer's own aim in `sizing aims` at every corner: the supply current (whose aim is `budgets supply`), the bandwidth, the offset magnitude, the THD (100 times the distortion ratio) and the area, which is one figure for the whole design. The aims are tighter than the rows by the error that each prediction has shown against simulation, and the specification gives the reason for each. A miss of either is printed and listed in report.md with its corner, value, bound and shortfall, for example `size: ss_125: the offset of 13.03 mV is over the offset row's limit of 10 mV by 3.03 mV`, and the report says that every bound is met only when that list is empty.
 
 The sizer stops with a message and a non-zero exit only on a missing or garbled specification or fit. Where no point keeps every condition, it takes the point of the largest least slack, writes the sizes, and prints each condition that is short of its margin with the shortfall, for example `size: tt_27: the saturation condition is short of its margin by 752.9 mV`.
 
