@@ -15,7 +15,7 @@ NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit size netlists layout extract test unit signoff case-probe clean
+.PHONY: all fit size netlists layout extract test unit signoff mc-full case-probe clean
 
 # Remove a target whose recipe failed, so that the next make builds it again
 .DELETE_ON_ERROR:
@@ -60,6 +60,12 @@ unit: $(NETLIST) $(FIT) $(SIZES)
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Offset row with 500 samples at tt_27 and at the worst corner of a sign-off run, outside CI
+MC_FROM ?= build/signoff/multiplier/spec/values.csv
+mc-full: all
+	mkdir -p build/mc_full
+	$(TCLSH) tool/mc_full.tcl $(MC_FROM) 500 build/mc_full
 
 # Remove each test case in turn and run the unit tests, outside CI
 WORKERS ?= 2

@@ -1,0 +1,64 @@
+# Offset Monte Carlo script
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $::helpers::root tool mc_full.tcl]
+
+proc refusal {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error: $message"
+    }
+    return $message
+}
+
+test mc-figures {the offset lines of a values file are read as corner and value pairs} -body {
+    ::oursq::mc::offsetFigures [::helpers::case mc_values.csv]
+} -result {tt_27 -8.470657604292363 tt_27 6.7438324089590305 ss_125 -10.783700543467003 ss_125 7.753947343467003 ff_125 -9.56431864838251 ff_125 8.100835695049177}
+
+test mc-worst-file {the worst corner of a values file is the one farthest from zero} -body {
+    ::oursq::mc::worstCorner [::oursq::mc::offsetFigures [::helpers::case mc_values.csv]]
+} -result {ss_125 -10.783700543467003}
+
+test mc-worst-orders {unequal figures give the same worst corner in both orders} -body {
+    list [::oursq::mc::worstCorner {tt_27 -8.4 ss_125 -10.8}] [::oursq::mc::worstCorner {ss_125 -10.8 tt_27 -8.4}]
+} -result {{ss_125 -10.8} {ss_125 -10.8}}
+
+test mc-worst-sign {a negative figure of greater magnitude is worse than a positive one, in both orders} -body {
+    list [::oursq::mc::worstCorner {ff_125 9.0 fs_125 -9.5}] [::oursq::mc::worstCorner {fs_125 -9.5 ff_125 9.0}]
+} -result {{fs_125 -9.5} {fs_125 -9.5}}
+
+test mc-bounds {the two figures of one corner come back least first, in both orders} -body {
+    list [::oursq::mc::bounds {tt_27 6.7 ss_125 -10.8 tt_27 -8.5} tt_27] [::oursq::mc::bounds {tt_27 -8.5 tt_27 6.7} tt_27]
+} -result {{-8.5 6.7} {-8.5 6.7}}
+
+test mc-bounds-one {a corner with one figure fails} -body {
+    refusal {::oursq::mc::bounds {tt_27 6.7 ss_125 -10.8 ss_125 7.7} tt_27}
+} -result {mc-full: 1 offset figures for tt_27, two expected}
+
+test mc-garbled {a garbled offset value fails with its line} -body {
+    refusal {::oursq::mc::offsetFigures [::helpers::case mc_values_garbled.csv]}
+} -match glob -result {mc-full: mc_values_garbled.csv line 6: garbled offset line *}
+
+test mc-no-offset {a values file without an offset figure fails} -body {
+    refusal {::oursq::mc::offsetFigures [::helpers::case mc_values_no_offset.csv]}
+} -result {mc-full: mc_values_no_offset.csv holds no offset figure}
+
+test mc-missing {a missing values file fails} -body {
+    refusal {::oursq::mc::offsetFigures [file join $::helpers::cases mc_values_absent.csv]}
+} -match glob -result {mc-full: no file *mc_values_absent.csv}
+
+test mc-summary {the least, greatest and sigma come from the line of signoff sim} -body {
+    ::oursq::mc::summary "offset ss_125 mismatch: vos_mv=-7.8569..4.7917(sigma 3.09), vos_product_mv=-1.92..1.5024(sigma 0.837)\n" ss_125
+} -result {least -7.8569 greatest 4.7917 sigma 3.09}
+
+test mc-summary-missing {output without the corner's line fails} -body {
+    refusal {::oursq::mc::summary "offset tt_27 mismatch: vos_mv=-5.968..4.4558(sigma 2.54)\n" ss_125}
+} -result {mc-full: no offset figures for ss_125 in the output of signoff sim}
+
+test mc-simulate-unjudged {a signoff sim run that judges no offset row fails} -body {
+    set ::oursq::mc::config [file join $::helpers::cases mc_values_absent.toml]
+    refusal {::oursq::mc::simulate tt_27 2 [::helpers::runFolder mc/unjudged]}
+} -cleanup {
+    set ::oursq::mc::config signoff/multiplier.toml
+} -match glob -result {mc-full: signoff sim judged no offset row at tt_27: *}
+
+cleanupTests

@@ -23,7 +23,7 @@ You need Tcl 8.6 with tcllib, ngspice, Magic, Netgen, KLayout, the IHP SG13G2 ki
     make
     make test
 
-`make` fits the devices at every corner (build/fit), sizes the cell (build/sizing), writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds and multiplier.mag), the n-well diodes of the M2 wells (build/layout/wells.spice) and the extracted netlist (build/extracted/multiplier.spice). `make test` runs the unit tests, then the goal check `make goals` and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction and every row of the specification at the fifteen corners on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`make` fits the devices at every corner (build/fit), sizes the cell (build/sizing), writes the netlists with numeric sizes (build/cells), the layout (build/layout/multiplier.gds and multiplier.mag), the n-well diodes of the M2 wells (build/layout/wells.spice) and the extracted netlist (build/extracted/multiplier.spice). `make test` runs the unit tests and then `signoff run signoff/multiplier.toml`, which judges DRC, LVS, extraction, every row of the specification and the project's own rows at the fifteen corners on the extracted netlist, and plants the faults. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 The Makefile sets `PDK=ihp-sg13g2` for ngspice and Magic, because the machine's default kit may be another one. Set `PDK_ROOT` in your shell too if it is not set, because the commands below use it.
 
@@ -83,16 +83,20 @@ The sizer stops with a message and a non-zero exit only on a missing or garbled 
 
 Each testbench is a plain ngspice deck in benches/. The decks drive the inputs differentially around the replica levels vcm1 and vcm2 and sink the output current through a 0 V sense source into rload and cload to vref.
 
-| Deck | Analysis | Prints | Specification row |
+| Deck | Analysis | Prints | Row |
 |---|---|---|---|
 | benches/supply.sp | DC sweep of V1d and V2d, each from minus to plus full scale in steps of half full scale (25 points) | `idd_ua`, the greatest VDD current over the sweep in uA, iref included | supply_current |
 | benches/ac.sp | operating point, then AC from 10 kHz to 1 GHz with a unit source on V2d and V1d at full scale | `f3db_mhz`, the frequency in MHz at which the output current has fallen 3 dB from its 10 kHz value | bandwidth |
 | benches/thd.sp | DC grid of the supply bench, DC sweep of V2d to find the amplitude whose output swing peak to peak is thd_swing times that supply current, operating points at both drive peaks, then a transient at thd_freq with V1d at v1fs: one period of settling and four kept periods at a thousandth of a period | `supply_ua`, `amplitude_v`, `swing_ua`, `thd_pct` from the ngspice `fourier` command, and from its post script `dft_thd_pct`, `dft_disagreement_pct`, `h3_ratio`, `predicted_ratio`, `distortion_ratio` and `sat_margin_mv` | thd, thd_stretch, thd_agreement, distortion_prediction |
+| benches/offset.sp | operating points at V2d = v2fs: V1d = 0 and 10 mV, then secant steps until the load current is within 10 pA of zero (at most four); then the same search on the output less its value at V2d = 0, with both V2d levels at each point | `vos_mv`, the V1d in mV at which the load current is zero, and `vos_product_mv`, the V1d at which the output equals its V2d = 0 value (the product-term offset) | offset |
+| benches/feedthrough.sp | operating points at zero input and at V1d = v1fs, V2d = v2fs, then a DC sweep of V1d from minus to plus v1fs in twentieths of full scale at V2d = 0 | `v1_pct`, the greatest change of the output from its value at zero input over the sweep, in percent of the full-scale output (the output at v1fs, v2fs less the output at zero input) | feedthrough |
 | benches/transfer.sp | DC sweep of V1d from minus to plus full scale in steps of a tenth of full scale, at nine V2d from minus to plus full scale (189 points), written to transfer.dat in the run folder | `gain_ua_v2`, G in uA/V2 of the least-squares fit Iout = G V1d V2d + c0 + c1 V1d + c2 V2d, and `gain_error_pct`, the magnitude of G - P in percent of P, the sizer's conversion gain for the corner | gain_prediction |
-| benches/doubler.sp | transient with equal in-phase 1 kHz sines of amplitude v1fs on V1d and v2fs on V2d, one period of settling and four kept periods at a thousandth of a period, written to doubler_record.txt | from its post script `h2_error_pct`, the magnitude of H2 - K A1 A2 in percent of K A1 A2 with the sizer's K for the corner and A1, A2 the two amplitudes, and `fund_pct`, H1 in percent of H2 | goal |
-| benches/modulator.sp | transient with a 1 kHz triangle from minus to plus v1fs on V1d and a 20 kHz sine of amplitude v2fs on V2d, one period of the triangle for settling and one kept at a 0.5 us step, written to modulator_record.txt | from its post script `error_pct`, the greatest magnitude of Iout - 2K V1d V2d over the kept period in percent of 2K v1fs v2fs | goal |
+| benches/doubler.sp | transient with equal in-phase 1 kHz sines of amplitude v1fs on V1d and v2fs on V2d, one period of settling and four kept periods at a thousandth of a period, written to doubler_record.txt | from its post script `h2_error_pct`, the magnitude of H2 - K A1 A2 in percent of K A1 A2 with the sizer's K for the corner and A1, A2 the two amplitudes, and `fund_pct`, H1 in percent of H2 | doubler_h2_error, doubler_fundamental |
+| benches/modulator.sp | transient with a 1 kHz triangle from minus to plus v1fs on V1d and a 20 kHz sine of amplitude v2fs on V2d, one period of the triangle for settling and one kept at a 0.5 us step, written to modulator_record.txt | from its post script `error_pct`, the greatest magnitude of Iout - 2K V1d V2d over the kept period in percent of 2K v1fs v2fs | modulator_error |
 
-Both THD figures count harmonics 2 to 9 of thd_freq. The `fourier` command reads only the last period and resamples it, so the deck sets its grid to 1000 points (`fourgridsize`) and ten frequencies (`nfreqs`). The post script benches/thd_post.tcl takes a DFT of all four kept periods of the record that the deck writes (thd_record.txt, 4000 samples), prints `dft_thd_pct` and the relative difference of the two THD figures in percent (`dft_disagreement_pct`). `h3_ratio` is the third harmonic over the fundamental of that DFT and `predicted_ratio` the same ratio from equation (18) with full differences, evaluated at the amplitude that the deck reached with the sizer's fitted polynomial and X = y for the corner. `distortion_ratio` is the first over the second. `sat_margin_mv` is the least saturation margin of the twelve core devices at the two drive peaks, VSD - (VSG - VT) with the sizer's VT for the corner, from the node levels that the deck writes (thd_peak_high.txt, thd_peak_low.txt). A goal of signoff/multiplier.toml holds it at 50 mV or more, the saturation margin of the specification (see Tests for how it is judged). Because the amplitude follows the swing and not the full scale, it passes v2fs at the 125 C corners.
+Both THD figures count harmonics 2 to 9 of thd_freq. The `fourier` command reads only the last period and resamples it, so the deck sets its grid to 1000 points (`fourgridsize`) and ten frequencies (`nfreqs`). The post script benches/thd_post.tcl takes a DFT of all four kept periods of the record that the deck writes (thd_record.txt, 4000 samples), prints `dft_thd_pct` and the relative difference of the two THD figures in percent (`dft_disagreement_pct`). `h3_ratio` is the third harmonic over the fundamental of that DFT and `predicted_ratio` the same ratio from equation (18) with full differences, evaluated at the amplitude that the deck reached with the sizer's fitted polynomial and X = y for the corner. `distortion_ratio` is the first over the second. `sat_margin_mv` is the least saturation margin of the twelve core devices at the two drive peaks, VSD - (VSG - VT) with the sizer's VT for the corner, from the node levels that the deck writes (thd_peak_high.txt, thd_peak_low.txt). The project's row sat_margin holds it at 50 mV or more, the saturation margin of the specification. Because the amplitude follows the swing and not the full scale, it passes v2fs at the 125 C corners.
+
+The offset row is judged over 30 mismatch samples at each of the fifteen corners, as the mean less and plus 3 sigma, so `signoff run` runs the offset deck 450 times. A sample costs about seven operating points in one ngspice run, because the transfer is linear near V1d = 0 and the secant steps land in one or two steps. The search stops with an error, and prints no figure, when the output does not move with V1d or the current is still over 10 pA after four steps. The feedthrough deck stops with an error when the full-scale output is under 1 nA.
 
 The figures of the transfer deck come from its post script, benches/transfer_post.tcl, which `signoff` runs after each run of the deck. It reads P from build/sizing/predictions.tcl, a Tcl dict by corner name whose entries hold `gain_ua_v2`, or from the file that the environment variable `OURSQ_PREDICTIONS` names. On a missing or garbled input the script prints no figure and exits with a message.
 
@@ -110,6 +114,17 @@ It prints what the deck prints, the row that the figure feeds with its status, a
 
 Add `--schematic` to run the bench on build/cells/multiplier.spice instead, which is quicker, and leave out `--corner` to run all fifteen corners. `signoff sim` is never a sign-off. It writes its own table.md and values.csv to build/signoff/multiplier.sim.BENCH/spec/, next to a folder for each corner with the deck as run (run.sp) and the ngspice log (run.log). Every run of a bench replaces the previous one.
 
+## Rows
+
+The rows of the locked specification (signoff/multiplier.limits.toml) are supply_current, thd, bandwidth, offset, feedthrough, area, gain_prediction, distortion_prediction and thd_agreement, with the stretch rows thd_stretch and noise. signoff/multiplier.toml adds the project's own rows, which `signoff run` judges in the same way at every corner on the extracted netlist:
+
+| Row | Figure | Bound |
+|---|---|---|
+| sat_margin | `thd.sat_margin_mv` | at least 50 mV, the saturation margin of the specification |
+| doubler_h2_error | `doubler.h2_error_pct` | at most 15 % |
+| doubler_fundamental | `doubler.fund_pct` | at most 1 % |
+| modulator_error | `modulator.error_pct` | at most 2 % |
+
 ## Results
 
 `signoff run signoff/multiplier.toml` empties build/signoff/multiplier/ and writes its results there:
@@ -117,7 +132,7 @@ Add `--schematic` to run the bench on build/cells/multiplier.spice instead, whic
 | Path | Contents |
 |---|---|
 | report.json | `verdict`, the `figures`, and `checks[NAME].status` (pass, open, fail or n/a) with `checks[NAME].items[]`, each with `name`, `status` (pass or fail), `text` and, where signoff/pending lists it, `pending` |
-| spec/table.md | a line for each row of the specification: the row's description, limit, worst value, unit, the corner of the worst value, least and greatest value, and status (met, missed or not measured) |
+| spec/table.md | a line for each row of the specification and each project row: the row's description, limit, worst value, unit, the corner of the worst value, least and greatest value, and status (met, missed or not measured) |
 | spec/values.csv | every figure at every corner, with the netlist it was measured on |
 | spec/BENCH/CORNER/ | the deck as run (run.sp, with the models, the corner parameters and the cells), the netlist of the cells and the ngspice log (run.log) |
 | drc/, cells/multiplier/ | the scripts and logs of DRC, extraction and LVS |
@@ -135,13 +150,13 @@ The last line of `signoff run` is the verdict:
 | SIGNOFF FAIL | an item failed that signoff/pending does not list, or a row of signoff/pending has nothing failing under it | 1 |
 | SIGNOFF ERROR | the configuration cannot be read | 2 |
 
-Today the run ends in SIGNOFF OPEN, because the rows without a testbench, the goals that signoff collects no figure for and the fault entry vt_sign are pending. A pending item is still run and printed, with its reason after `open:`.
+Today the run ends in SIGNOFF OPEN, because the offset row is missed at the 125 C corners and the fault entry vt_sign is a miss, and both are pending. A pending item is still run and printed, with its reason after `open:`.
 
 signoff/pending holds a row for each open item, with its reason:
 
 | Row | Meaning |
 |---|---|
-| multiplier:spec:ROW | the specification row ROW fails, usually because its testbench is not built yet |
+| multiplier:spec:ROW | the row ROW fails, with the figures and reason |
 | multiplier:faults:NAME | the planted fault NAME is not caught by any check, and stands as a listed miss |
 | unbuilt:PART | a part of the project that is not built yet, in a row of the project's own that no check judges |
 | a row whose reason starts with `tool:` | signoff itself is wrong or cannot serve the design, as the reason describes, and a small check of the project's own stands in |
@@ -187,13 +202,15 @@ The path names the kit in full rather than through `$PDK`, because your shell's 
 
 tests/fit.test fits synthetic sweeps of known K, VT and a2 to a5, given once as an nMOS sweep and once as a pMOS VGS sweep, and expects them back within 1e-6. It also reads the fits that `make fit` wrote, and compares the tt_27 fit of each device type with a second ngspice run of one device at one bias (tests/cases/fit_point_pmos.sp and fit_point_nmos.sp): K (drive - VT)^2 at 0.35 V above VT within 5 % of the simulated drain current, and gm/ID of the table within 1 % of ngspice's gm over the drain current. `make unit` therefore runs the fit first.
 
-tests/thd.test checks the DFT of the post scripts on synthetic records against hand values, the THD post script's figures, refusals and saturation margins, and the distortion prediction at tt_27 worked out from a4, a5 and X. tests/modulation.test does the same for the doubler and modulator post scripts, and tests/goals.test for the goal check.
+tests/thd.test checks the DFT of the post scripts on synthetic records against hand values, the THD post script's figures, refusals and saturation margins, and the distortion prediction at tt_27 worked out from a4, a5 and X. tests/modulation.test does the same for the doubler and modulator post scripts.
 
 tests/size.test checks equation (18) against the four-convertor sum of the fitted polynomial, each convertor condition 0.1 mV either side of its margin, the sizer's picks in both orders and its refusals, and one offset sensitivity against a simulation with a 1 mV shift on one M3 gate.
 
-`signoff run` judges goals only on the figures of specification rows and cells, and runs a bench only for the rows that use it, so the goals of signoff/multiplier.toml on `thd.sat_margin_mv` and on the doubler and modulator figures stay without a figure (open in signoff/pending as `tool:` rows). `make goals`, which `make test` runs before `signoff run`, stands in: tests/goals.tcl runs the thd, doubler and modulator benches with `signoff sim` at every corner on the extracted netlist and fails when a corner misses a goal of signoff/multiplier.toml or gives no figure. It takes about four minutes.
+tests/benches.test runs each testbench on stub multipliers whose output is a known function of the inputs. The offset deck must find the zero of a bilinear stub and of its product term, and the feedthrough deck the greatest change at either end of the sweep, and both must refuse a stub whose output does not move. tests/offset.test holds the two decks against second simulations at tt_27 on the schematic: the secant offset and product-term offset of one mismatch sample against a DC sweep of the same sample in 0.1 mV steps, within 0.01 mV, and the feedthrough against separate operating points at a reltol of 1e-6, within 2 %. tests/mc.test checks the script of `make mc-full`.
 
-`signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator runs `tclsh tests/goals.tcl modulator` in the copy. Only the second catches it, so vt_sign stands in signoff/pending as a miss.
+`signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator the modulator_error row. Only the second catches it, so vt_sign stands in signoff/pending as a miss.
+
+`make mc-full` runs the offset row with 500 samples on the extracted netlist at tt_27 and at the corner whose 30-sample figure lies farthest from zero in the values.csv of the last `signoff run` (set `MC_FROM=PATH` to read another). It writes build/mc_full/report.md and keeps each corner's table.md and values.csv beside it. It takes about four minutes on 8 cores and is not part of `make test`.
 
 `make case-probe WORKERS=6` checks the tests themselves. It removes each file of tests/cases/ in turn from a copy of the project and runs the unit tests again, which must then fail, and it lists every case whose removal leaves the suite green. It is not part of `make test`.
 
@@ -202,10 +219,10 @@ tests/size.test checks equation (18) against the four-convertor sum of the fitte
 | Path | Contents |
 |---|---|
 | spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
-| tool/ | specification reader, device fitter, sizer and netlist writer (Tcl) |
+| tool/ | specification reader, device fitter, sizer, netlist writer and the Monte Carlo script of `make mc-full` (Tcl) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/multiplier.tcl | Magic layout generator, which reads the built netlist |
-| benches/ | ngspice testbenches (supply, ac, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
+| benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests (`tclsh tests/all.tcl`) and their cases |
 | doc/ | design review and results |
