@@ -22,16 +22,16 @@ Vref vref 0 {vref}
 .csparam v2full={v2fs}
 
 .control
-* Keep scalars in variables, because every analysis starts a new plot
-* The transfer is linear near V1d = 0, so two secant steps land within
-* 10 pA (under 0.1 uV of V1d). The loop stops there, before the difference
-* of two equal currents is divided by.
-set before = 0
+* Keep V1d in Vd1 and only the secant step in a variable
+* A variable holds six digits, which at an offset of 0.1 V or more is a step
+* of 1 uV of V1d, coarser than the 10 pA goal. The transfer is linear near
+* V1d = 0, so two secant steps land within 10 pA (under 0.1 uV of V1d). The
+* loop stops there, before the difference of two equal currents is divided by.
 op
 let current = i(Vsense)
 set ibefore = "$&current"
-set after = 0.01
-alter Vd1 dc = $after
+set step = 0.01
+alter Vd1 dc = $step
 op
 let current = i(Vsense)
 set iafter = "$&current"
@@ -39,11 +39,15 @@ repeat 4
   if abs($iafter) < 1e-11
     break
   end
-  let next = ($after) - ($iafter)*(($after) - ($before))/(($iafter) - ($ibefore))
-  set before = $after
+  if abs(($iafter) - ($ibefore)) < 1e-15
+    let where = @vd1[dc]
+    echo "offset: the output does not move with V1d near $&where V"
+    quit 1
+  end
+  let delta = -($iafter)*($step)/(($iafter) - ($ibefore))
+  set step = "$&delta"
   set ibefore = $iafter
-  set after = "$&next"
-  alter Vd1 dc = $after
+  alter Vd1 dc = @vd1[dc] + $step
   op
   let current = i(Vsense)
   set iafter = "$&current"
@@ -52,52 +56,43 @@ if abs($iafter) >= 1e-11
   echo "offset: the load current is still $iafter A after four secant steps"
   quit 1
 end
-let vos = 1e3*($after)
+let vos = 1e3*@vd1[dc]
 echo "vos_mv = $&vos"
 
 * Product-term offset, the zero of the output less its value at V2d = 0
-* Each point takes an operating point at both V2d levels.
-alter Vd1 dc = $before
-alter Vd2 dc = 0
-op
-let current = i(Vsense)
-set izero = "$&current"
-alter Vd2 dc = $&v2full
-op
-let current = i(Vsense) - ($izero)
+* Both levels come from one sweep of V2d, so that their difference keeps
+* every digit. A variable holds six digits of each, which at a large output
+* is coarser than the 10 pA goal.
+alter Vd1 dc = @vd1[dc] - $step
+dc Vd2 0 $&v2full $&v2full
+let current = i(Vsense)[1] - i(Vsense)[0]
 set ibefore = "$&current"
-alter Vd1 dc = $after
-alter Vd2 dc = 0
-op
-let current = i(Vsense)
-set izero = "$&current"
-alter Vd2 dc = $&v2full
-op
-let current = i(Vsense) - ($izero)
+alter Vd1 dc = @vd1[dc] + $step
+dc Vd2 0 $&v2full $&v2full
+let current = i(Vsense)[1] - i(Vsense)[0]
 set iafter = "$&current"
 repeat 4
   if abs($iafter) < 1e-11
     break
   end
-  let next = ($after) - ($iafter)*(($after) - ($before))/(($iafter) - ($ibefore))
-  set before = $after
+  if abs(($iafter) - ($ibefore)) < 1e-15
+    let where = @vd1[dc]
+    echo "offset: the output does not move with V1d near $&where V"
+    quit 1
+  end
+  let delta = -($iafter)*($step)/(($iafter) - ($ibefore))
+  set step = "$&delta"
   set ibefore = $iafter
-  set after = "$&next"
-  alter Vd1 dc = $after
-  alter Vd2 dc = 0
-  op
-  let current = i(Vsense)
-  set izero = "$&current"
-  alter Vd2 dc = $&v2full
-  op
-  let current = i(Vsense) - ($izero)
+  alter Vd1 dc = @vd1[dc] + $step
+  dc Vd2 0 $&v2full $&v2full
+  let current = i(Vsense)[1] - i(Vsense)[0]
   set iafter = "$&current"
 end
 if abs($iafter) >= 1e-11
   echo "offset: the product term is still $iafter A after four secant steps"
   quit 1
 end
-let product = 1e3*($after)
+let product = 1e3*@vd1[dc]
 echo "vos_product_mv = $&product"
 .endc
 .end
