@@ -804,3 +804,23 @@ Planted fault
 -------------
 
 The deliberate test bug tests/faults/vt_sign.patch flips the sign of VT in the sizer's M3 saturation condition. The patched sizer finds no point that keeps every condition and builds its least-violating point, with core devices of 58.98/7.6 um and iref cut to 0.39 uA, so the input overdrive x falls far below its margin. On the extracted netlist of that design the bandwidth rises to 7.22 to 8.79 MHz, so the bandwidth row is not broken and the entry vt_sign stands in signoff/pending as a miss. The entry vt_sign_modulator runs `tclsh tests/goals.tcl modulator` on the patched copy, which finds the modulator error at 81.7 % at ff_m40 and catches the fault.
+
+The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA to 1.3 times w_core, 42.9 um on six fingers of 7.15 um against the 33 um on four fingers of the other convertors. The patched copy builds with `make`, and its layout passes DRC and LVS, with XA's wider device matched as a device class of its own. The figures below come from `signoff sim` on the extracted netlists of a patched and a clean copy of commit 1a22de0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Clean
+     - Patched
+   * - feedthrough, worst of 15 corners (at most 1 %)
+     - 0.161 % at ss_125
+     - 16.87 % at ss_125 (13.93 % at best)
+   * - offset at tt_27, mean plus and minus 3 sigma of 30 samples (within 10 mV either way)
+     - -8.47 to 6.74 mV
+     - -160.05 to -142.04 mV
+   * - offset at every corner, mean plus and minus 3 sigma
+     - -10.78 to 8.27 mV
+     - -207.92 to -116.07 mV
+
+The entry core_pmos_wide_feedthrough catches the fault on the feedthrough row. The clean design misses the offset row at tt_125, ss_125, sf_125 and fs_125 (down to -10.78 mV at ss_125), so signoff refuses a fault entry on that row until the design meets it at every corner.

@@ -1,0 +1,153 @@
+# Planted faults
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set widePatch [file join $::helpers::root tests faults core_pmos_wide.patch]
+
+# Read every device of a netlist as path -> {model w l ng}, flattened from its top cell
+proc devices {path top} {
+    set subckts {}
+    set cell {}
+    set lines {}
+    foreach line [split [::helpers::readText $path] \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        lappend lines $line
+    }
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set cell [lindex $words 1]
+                dict set subckts $cell {}
+            }
+            .ends {
+                set cell {}
+            }
+            x* {
+                if {$cell eq {}} {
+                    error "[file tail $path]: instance outside a subcircuit: $line"
+                }
+                set nets {}
+                set params {}
+                foreach word [lrange $words 1 end] {
+                    if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                        dict set params $key $value
+                    } else {
+                        lappend nets $word
+                    }
+                }
+                dict lappend subckts $cell [list [lindex $words 0] [lindex $nets end] $params]
+            }
+            default {
+                error "[file tail $path]: unread line: $line"
+            }
+        }
+    }
+    if {![dict exists $subckts $top]} {
+        error "[file tail $path]: no subcircuit $top"
+    }
+    return [flatten $subckts $top {}]
+}
+
+proc flatten {subckts cell prefix} {
+    set found {}
+    foreach instance [dict get $subckts $cell] {
+        lassign $instance name model params
+        if {[dict exists $subckts $model]} {
+            set found [dict merge $found [flatten $subckts $model $prefix$name.]]
+            continue
+        }
+        foreach key {w l ng} {
+            if {![dict exists $params $key]} {
+                error "device $prefix$name has no $key"
+            }
+        }
+        set sizes [list $model]
+        foreach key {w l} {
+            set value [dict get $params $key]
+            if {![regexp {^([0-9.]+)u$} $value -> number] || ![string is double -strict $number]} {
+                error "device $prefix$name: $key=$value is no width in um"
+            }
+            lappend sizes $number
+        }
+        lappend sizes [dict get $params ng]
+        dict set found $prefix$name $sizes
+    }
+    return $found
+}
+
+# Apply a patch in a folder, first as a dry run
+proc applyPatch {folder patch} {
+    foreach pass {{--dry-run} {}} {
+        set run [::helpers::run $folder patch.log patch -p1 {*}$pass -i $patch]
+        if {[dict get $run status] != 0} {
+            error "patch -p1 $pass failed: [dict get $run log]"
+        }
+    }
+}
+
+test faults-core-pmos-wide {the widened pMOS patch makes M1 of XA 1.3 times w_core within 1 % and leaves every other device alone} -body {
+    if {![file readable $widePatch]} {
+        error "missing tests/faults/[file tail $widePatch]"
+    }
+    if {![string match "Deliberate test bug:*" [::helpers::readText $widePatch]]} {
+        error "[file tail $widePatch] does not begin by saying that it is a deliberate test bug"
+    }
+    set sizesPath [::helpers::require [file join $::helpers::root build sizing sizes.tcl]]
+    set cleanNetlist [::helpers::require [file join $::helpers::root build cells multiplier.spice]]
+    set sizes [::oursq::netlist::readSizes $sizesPath]
+
+    # Patch a scratch copy and write its netlists
+    set folder [::helpers::scratchCopy core_pmos_wide]
+    puts "  patch -p1 [file tail $widePatch]"
+    applyPatch $folder $widePatch
+    puts "  netlist writer in [file tail $folder]"
+    set run [::helpers::run $folder netlist.log [info nameofexecutable] tool/netlist.tcl \
+        spec/multiplier.tcl $sizesPath cells build/cells]
+    if {[dict get $run status] != 0} {
+        error "netlist writer failed in the patched copy: [dict get $run log]"
+    }
+
+    # Compare every device with the clean build
+    set clean [devices $cleanNetlist multiplier]
+    set patched [devices [file join $folder build cells multiplier.spice] multiplier]
+    set wrong {}
+    if {[lsort [dict keys $clean]] ne [lsort [dict keys $patched]]} {
+        lappend wrong "devices differ: [lsort [dict keys $patched]]"
+    }
+    dict for {name device} $clean {
+        if {$name eq "xa.xm1" || ![dict exists $patched $name]} continue
+        if {[dict get $patched $name] ne $device} {
+            lappend wrong "$name is [dict get $patched $name], clean $device"
+        }
+    }
+
+    # Check the widened device against the sizes
+    if {[dict exists $patched xa.xm1]} {
+        lassign [dict get $patched xa.xm1] model width length fingers
+        set ratio [expr {$width / [dict get $sizes w_core]}]
+        puts [format "  XA M1 %s um over %s fingers, %.4f times w_core" $width $fingers $ratio]
+        if {abs($ratio - 1.3) > 0.013} {
+            lappend wrong [format "XA M1 is %.4f times w_core" $ratio]
+        }
+        if {$model ne "sg13_hv_pmos" || $length != [dict get $sizes l_core]} {
+            lappend wrong "XA M1 is $model of l $length um"
+        }
+        if {![string is integer -strict $fingers] || $fingers % 2} {
+            lappend wrong "XA M1 has $fingers fingers, not an even count"
+        } else {
+            set fault [::oursq::spec::deviceFault pmos $width $length $fingers]
+            if {$fault ne {}} {
+                lappend wrong "XA M1: $fault"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+cleanupTests

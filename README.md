@@ -189,9 +189,13 @@ tests/thd.test checks the DFT of the post scripts on synthetic records against h
 
 tests/size.test checks equation (18) against the four-convertor sum of the fitted polynomial, each convertor condition 0.1 mV either side of its margin, the sizer's picks in both orders and its refusals, and one offset sensitivity against a simulation with a 1 mV shift on one M3 gate.
 
+tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
+
 `signoff run` judges goals only on the figures of specification rows and cells, and runs a bench only for the rows that use it, so the goals of signoff/multiplier.toml on `thd.sat_margin_mv` and on the doubler and modulator figures stay without a figure (open in signoff/pending as `tool:` rows). `make goals`, which `make test` runs before `signoff run`, stands in: tests/goals.tcl runs the thd, doubler and modulator benches with `signoff sim` at every corner on the extracted netlist and fails when a corner misses a goal of signoff/multiplier.toml or gives no figure. It takes about four minutes.
 
 `signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator runs `tclsh tests/goals.tcl modulator` in the copy. Only the second catches it, so vt_sign stands in signoff/pending as a miss.
+
+The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA by 30 %. XA gets a subcircuit of its own (vi_convertor_wide), the netlist writer derives its width and finger count from the sizes, and the layout generator takes that subcircuit as a convertor too, so the schematic and the layout carry the same wider device and still pass DRC and LVS. The entry core_pmos_wide_feedthrough asks the feedthrough row to catch it. The offset row would catch it too, but it has no entry yet, because signoff takes a fault only on a row that passes without it, and the clean design misses the offset row at tt_125, ss_125, sf_125 and fs_125.
 
 `make case-probe WORKERS=6` checks the tests themselves. It removes each file of tests/cases/ in turn from a copy of the project and runs the unit tests again, which must then fail, and it lists every case whose removal leaves the suite green. It is not part of `make test`.
 
