@@ -22,16 +22,16 @@ Vref vref 0 {vref}
 .csparam v2full={v2fs}
 
 .control
-* Keep scalars in variables, because every analysis starts a new plot
-* The transfer is linear near V1d = 0, so two secant steps land within
-* 10 pA (under 0.1 uV of V1d). The loop stops there, before the difference
-* of two equal currents is divided by.
-set before = 0
+* Keep V1d in Vd1 and only the secant step in a variable
+* A variable holds six digits, which at an offset of 0.1 V or more is a step
+* of 1 uV of V1d, coarser than the 10 pA goal. The transfer is linear near
+* V1d = 0, so two secant steps land within 10 pA (under 0.1 uV of V1d). The
+* loop stops there, before the difference of two equal currents is divided by.
 op
 let current = i(Vsense)
 set ibefore = "$&current"
-set after = 0.01
-alter Vd1 dc = $after
+set step = 0.01
+alter Vd1 dc = $step
 op
 let current = i(Vsense)
 set iafter = "$&current"
@@ -40,14 +40,14 @@ repeat 4
     break
   end
   if abs(($iafter) - ($ibefore)) < 1e-15
-    echo "offset: the output does not move with V1d near $after V"
+    let where = @vd1[dc]
+    echo "offset: the output does not move with V1d near $&where V"
     quit 1
   end
-  let next = ($after) - ($iafter)*(($after) - ($before))/(($iafter) - ($ibefore))
-  set before = $after
+  let delta = -($iafter)*($step)/(($iafter) - ($ibefore))
+  set step = "$&delta"
   set ibefore = $iafter
-  set after = "$&next"
-  alter Vd1 dc = $after
+  alter Vd1 dc = @vd1[dc] + $step
   op
   let current = i(Vsense)
   set iafter = "$&current"
@@ -56,48 +56,42 @@ if abs($iafter) >= 1e-11
   echo "offset: the load current is still $iafter A after four secant steps"
   quit 1
 end
-let vos = 1e3*($after)
+let vos = 1e3*@vd1[dc]
 echo "vos_mv = $&vos"
 
 * Product-term offset, the zero of the output less its value at V2d = 0
-* The last two points of the search hold the output at V2d = v2fs already,
-* so they need only the level at V2d = 0.
-alter Vd2 dc = 0
-alter Vd1 dc = $before
-op
-let current = ($ibefore) - i(Vsense)
+* Both levels come from one two-point sweep of V2d, so that their difference
+* keeps every digit. The search starts 10 mV apart, as the first one does.
+dc Vd2 0 $&v2full $&v2full
+let current = i(Vsense)[1] - i(Vsense)[0]
 set ibefore = "$&current"
-alter Vd1 dc = $after
-op
-let current = ($iafter) - i(Vsense)
+set step = 0.01
+alter Vd1 dc = @vd1[dc] + $step
+dc Vd2 0 $&v2full $&v2full
+let current = i(Vsense)[1] - i(Vsense)[0]
 set iafter = "$&current"
 repeat 4
   if abs($iafter) < 1e-11
     break
   end
   if abs(($iafter) - ($ibefore)) < 1e-15
-    echo "offset: the output does not move with V1d near $after V"
+    let where = @vd1[dc]
+    echo "offset: the output does not move with V1d near $&where V"
     quit 1
   end
-  let next = ($after) - ($iafter)*(($after) - ($before))/(($iafter) - ($ibefore))
-  set before = $after
+  let delta = -($iafter)*($step)/(($iafter) - ($ibefore))
+  set step = "$&delta"
   set ibefore = $iafter
-  set after = "$&next"
-  alter Vd1 dc = $after
-  alter Vd2 dc = 0
-  op
-  let current = i(Vsense)
-  set izero = "$&current"
-  alter Vd2 dc = $&v2full
-  op
-  let current = i(Vsense) - ($izero)
+  alter Vd1 dc = @vd1[dc] + $step
+  dc Vd2 0 $&v2full $&v2full
+  let current = i(Vsense)[1] - i(Vsense)[0]
   set iafter = "$&current"
 end
 if abs($iafter) >= 1e-11
   echo "offset: the product term is still $iafter A after four secant steps"
   quit 1
 end
-let product = 1e3*($after)
+let product = 1e3*@vd1[dc]
 echo "vos_product_mv = $&product"
 .endc
 .end

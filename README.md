@@ -208,7 +208,11 @@ tests/size.test checks equation (18) against the four-convertor sum of the fitte
 
 tests/benches.test runs each testbench on stub multipliers whose output is a known function of the inputs. The offset deck must find the zero of a bilinear stub and of its product term, and the feedthrough deck the greatest change at either end of the sweep, and both must refuse a stub whose output does not move. tests/offset.test holds the two decks against second simulations at tt_27 on the schematic: the secant offset and product-term offset of one mismatch sample against a DC sweep of the same sample in 0.1 mV steps, within 0.01 mV, and the feedthrough against separate operating points at a reltol of 1e-6, within 2 %. tests/mc.test checks the script of `make mc-full`.
 
+tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
+
 `signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator the modulator_error row. Only the second catches it, so vt_sign stands in signoff/pending as a miss.
+
+The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA by 30 %. XA gets a subcircuit of its own (vi_convertor_wide), the netlist writer derives its width and finger count from the sizes, and the layout generator takes that subcircuit as a convertor too, so the schematic and the layout carry the same wider device and still pass DRC and LVS. The entry core_pmos_wide_feedthrough asks the feedthrough row to catch it. The offset row would catch it too, but it has no entry yet, because signoff takes a fault only on a row that passes without it, and the clean design misses the offset row at tt_125, ss_125, sf_125 and fs_125.
 
 `make mc-full` runs the offset row with 500 samples on the extracted netlist at tt_27 and at the corner whose 30-sample figure lies farthest from zero in the values.csv of the last `signoff run` (set `MC_FROM=PATH` to read another). It writes build/mc_full/report.md and keeps each corner's table.md and values.csv beside it. It takes about four minutes on 8 cores and is not part of `make test`.
 
