@@ -149,4 +149,25 @@ test offset-feedthrough-points {the feedthrough at tt_27 matches operating point
     ::helpers::near $bench $second 2
 } -result {within 2 %}
 
+# Mean offset of the sizer against the bench without mismatch
+# The sizer's mean comes from the L and R drain levels through lambda. It
+# must have the sign of the simulated offset and lie within 40 % of it, close
+# enough to catch a swapped sense or a factor of 2.
+test offset-mean-prediction {the sizer's mean offset at tt_27 matches the offset bench without mismatch} -body {
+    set log [simulate offset --samples 0]
+    if {![regexp -line {^offset tt_27: .*vos_mv=([-+0-9.eE]+)} $log -> simulated]} {
+        error "no vos_mv in: $log"
+    }
+    set path [::helpers::require [file join $::helpers::root build sizing predictions.tcl]]
+    set text {}
+    foreach line [split [::helpers::readText $path] \n] {
+        if {![string match {#*} [string trimleft $line]]} {
+            append text $line\n
+        }
+    }
+    set predicted [dict get $text tt_27 offset_mean_mv]
+    puts [format "  predicted %s mV, simulated %s mV" $predicted $simulated]
+    list [expr {$predicted * $simulated > 0}] [::helpers::near $predicted $simulated 40]
+} -result {1 {within 40 %}}
+
 cleanupTests

@@ -612,7 +612,9 @@ proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismat
     set mirrorSigma [expr {sqrt($sum) / $gain}]
 
     set sigma [expr {sqrt($coreSigma**2 + $mirrorSigma**2)}]
-    set mean [expr {$drainError / $gain}]
+    # The output is zero where V1d cancels the drain error, so the mean offset
+    # is minus the error over the gain
+    set mean [expr {-$drainError / $gain}]
     return [dict create total [expr {abs($mean) + 3.0 * $sigma}] mean $mean sigma $sigma \
         core [expr {3.0 * $coreSigma}] mirror [expr {3.0 * $mirrorSigma}]]
 }
