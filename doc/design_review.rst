@@ -19,7 +19,7 @@ First review
      - Fixed input levels can't hold M3 of convertor D in saturation over the corners, because the threshold moves from 0.47 V (ff, 125 C) to 0.77 V (ss, -40 C) and the V2 swing of the THD row grows with the corner's current.
      - high
      - A replica bias cell on pin iref sets vcm1 and vcm2 (cells/bias.spice), and each replica is one finger of a core device. The sizer (tool/size.tcl) works in overdrives and checks the four conditions, M1's on-condition included, at every corner's own THD drive and over the full-scale grid.
-     - In tests/size.test, size-condition-* put each condition 0.1 mV either side of its margin, and size-built-conditions holds every slack of the sized design at or above its margin at all fifteen fitted corners. The thd testbench prints the least saturation margin of the core devices at the drive peaks (sat_margin_mv), and a goal of signoff/multiplier.toml holds it at 50 mV or more at every corner. thd-post-margin and thd-margin-orders test that figure.
+     - In tests/size.test, size-condition-* put each condition 0.1 mV either side of its margin, and size-built-conditions holds every slack of the sized design at or above its margin at all fifteen fitted corners. The thd testbench prints the least saturation margin of the core devices at the drive peaks (sat_margin_mv), and the project's row sat_margin holds it at 50 mV or more at every corner after extraction. thd-post-margin and thd-margin-orders test that figure.
    * - 2
      - Equation (18) converted to half differences predicts a fundamental four times too small.
      - high
@@ -34,12 +34,12 @@ First review
      - The planted VT-sign fault had no solution, so the patched sizer exited and no catch was counted.
      - high
      - The sizer exits non-zero only on a missing or garbled input, and otherwise writes the point of the largest least slack and prints each condition that misses its margin.
-     - size-command-least-violating runs the sizer on margins out of reach and expects sizes, a listed miss and exit status 0. The fault entries vt_sign (bandwidth row) and vt_sign_modulator (the own goal check on the modulator) plant the flipped sign. Only vt_sign_modulator catches it, so vt_sign stands in signoff/pending as a miss.
+     - size-command-least-violating runs the sizer on margins out of reach and expects sizes, a listed miss and exit status 0. The fault entries vt_sign (bandwidth row) and vt_sign_modulator (the modulator_error row) plant the flipped sign. Only vt_sign_modulator catches it, so vt_sign stands in signoff/pending as a miss.
    * - 5
      - The starting point gave 10.9 mV of offset (3 sigma), over the 10 mV row.
      - high
      - The sizer sizes the mirror for half of the offset budget with at least 600 um\ :sup:`2` per device, and takes the shortest core length whose predicted offset fits the budget. See the note below.
-     - The sizer predicts the offset from the kit's Pelgrom parameters and the sensitivities of the square-law circuit, and takes the shortest L that keeps it within the offset budget at tt 27 C. size-offset-sensitivity compares one M3 sensitivity with a simulation. The offset testbench is still open (unbuilt:bench:offset).
+     - The sizer predicts the offset from the kit's Pelgrom parameters and the sensitivities of the square-law circuit, and takes the shortest L that keeps it within the offset budget at tt 27 C. size-offset-sensitivity compares one M3 sensitivity with a simulation. The offset testbench (benches/offset.sp) measures the row with 30 samples at every corner, and the row is missed at the four 125 C corners other than ff_125 (multiplier:spec:offset in signoff/pending, Results document, section Offset and feedthrough).
    * - 6
      - With the mirror diode on L the output has the wrong sign.
      - medium
@@ -64,7 +64,7 @@ First review
 Core length and offset
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The bandwidth scales close to x/L\ :sup:`2` and the core's share of the offset close to (x + y)/(L sqrt(K)). With the overdrives held by the replica and the supply budget fixing K, a 4 um core would miss the bandwidth row. The sizer's offset budget is therefore the row's 10 mV at tt 27 C, where the row is measured, and not the 8 mV aimed at in the plan. It gives L = 2.5 um with 9.90 mV predicted, which leaves no room for the sampling error of 30 samples. At the hot corners, where the row is not measured, the prediction reaches 13 mV.
+The bandwidth scales close to x/L\ :sup:`2` and the core's share of the offset close to (x + y)/(L sqrt(K)). With the overdrives held by the replica and the supply budget fixing K, a 4 um core would miss the bandwidth row. The sizer's length search therefore holds the offset to the row's 10 mV at tt 27 C only, and not to the 8 mV aimed at in the plan. It gives L = 2.5 um with 9.90 mV predicted, which leaves no room for the sampling error of 30 samples. The offset row now binds at all fifteen corners, and at the hot corners the prediction reaches 13 mV. The sizer lists each of those corners as a miss of the row and of its aim of 7.5 mV (review of the offset change, finding 16).
 
 Second review
 -------------
@@ -89,3 +89,43 @@ Second review
      - A fixed iref holds the replica currents, not the overdrives, so x moves as 1/sqrt(K).
      - Held. The sizer makes iref and the replica ratios its outputs and computes x and y at each corner from the replica currents and that corner's fitted K, before it checks the conditions, the supply current and the distortion.
      - size-supply-fast-first and size-supply-fast-last hold the supply budget at the corner of the largest K in either order, and size-built-conditions checks the conditions with each corner's own x and y (0.264 to 0.384 V for x in the predictions).
+
+Review of the offset change
+---------------------------
+
+The plan changed once the offset row came to bind at all fifteen corners. The sizer aims at 7.5 mV, holds every prediction against its row, and the project's own bars became rows of the sign-off configuration. One review of the changed plan raised the findings below. Findings 13 to 15 belong to the offset study that follows this part of the project, so they name the part and the row that stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The plan named the mirror as the larger part of the offset, but by the sensitivities of the twelve core devices the core alone gives about 10.4 mV (3 sigma) at ss_125, so a perfect mirror still misses the row there.
+     - high
+     - The sizer writes the core's and the mirror's part of its prediction for every corner (`offset_core_mv` and `offset_mirror_mv` in build/sizing/predictions.tcl). The Monte Carlo with mismatch on one device group at a time belongs to the offset study.
+     - Open: the per-group Monte Carlo of the offset study. multiplier:spec:offset stays in signoff/pending.
+   * - 14
+     - An offset aim of 7.5 mV reached by L alone needs L near 3.5 um, where the bandwidth falls to about 3.5 MHz and a met row fails CI.
+     - high
+     - The length search is unchanged, so the design keeps L = 2.5 um and its bandwidth. The aim of 7.5 mV is only judged, and its misses are listed. A length search bounded by the bandwidth row belongs to the offset study.
+     - The bandwidth row in every CI run. Open: the sizer cases of a design where the two rows conflict, in the offset study.
+   * - 15
+     - A degenerated mirror or a higher mirror overdrive has 60 mV of headroom at ss_125 before M2 of convertor D leaves saturation.
+     - medium
+     - Neither is used. The mirror stays a plain pair at its sized area.
+     - The sat_margin row holds the least saturation margin of the core devices at 50 mV or more at every corner after extraction.
+   * - 16
+     - The sizer's report ended with "Every condition and budget is met at every corner" while it predicted up to 13.0 mV of offset, and a sizing on a 190 uA budget gave 3.6 MHz of bandwidth with the same sentence.
+     - high
+     - The sizer holds the supply current, bandwidth, offset, THD and area against their rows and its aims (`sizing aims`) at every corner, prints and lists every miss, names the worst corner of each figure, and builds the summary from the same list.
+     - In tests/size.test, size-miss-offset-aim-met and -missed (7.49 and 7.51 mV), size-miss-bandwidth-row (4.99 MHz), size-worst-offset and size-worst-table (two corners of unequal offset in both orders), size-summary-empty and -count, size-command-low-supply (the 190 uA sizing), and size-built-offset-listed, which finds every corner of today's design over 10 mV in the report.
+   * - 17
+     - The offset row runs 450 samples, and a fault entry on it would run 450 more on a rebuilt copy, each with a make and an extraction.
+     - medium
+     - The offset testbench needs about nine operating points a sample in one ngspice run, about 1.2 s of wall time. The offset entry of the widened core pMOS is not added yet (see the Results document, section Planted faults), so CI runs 450 samples.
+     - The per-sample time and the CI time in the Results document, sections Offset and feedthrough and Sign-off run.

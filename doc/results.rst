@@ -1,9 +1,9 @@
 Results
 =======
 
-The sized multiplier meets the supply_current, bandwidth, area, gain_prediction, thd, thd_agreement and distortion_prediction rows and the stretch row thd_stretch at all fifteen corners on the netlist that signoff extracts from the layout, with parasitics ("rc"). It also meets the four goals of signoff/multiplier.toml (the saturation margin at the THD drive peaks and the doubler and modulator figures). The offset and feedthrough rows have no testbench yet and stay open in signoff/pending.
+The sized multiplier meets every row of the specification but the offset row at all fifteen corners on the netlist that signoff extracts from the layout, with parasitics ("rc"), and it meets the project's own rows (the saturation margin at the THD drive peaks and the doubler and modulator figures). The offset row, mean less and plus 3 sigma of 30 mismatch samples, is missed at tt_125, ss_125, sf_125 and fs_125 and stays open in signoff/pending.
 
-The figures below come from `bash .ci/run` on a clean clone of commit 16d1f77, which runs `make` and `make test` and so `make goals` and `signoff run signoff/multiplier.toml`. Its verdict was SIGNOFF OPEN with lock, drc, lvs and pex passing, spec at 8 of 10 items, goals open (signoff collects no figure for them, see the Goals section) and faults at 1 of 2. The schematic columns come from `signoff sim signoff/multiplier.toml supply --schematic` and `signoff sim signoff/multiplier.toml ac --schematic` on the same clone, the predictions from build/sizing/predictions.tcl of that run, and the doubler and modulator figures from the `signoff sim` runs of `make goals`. The ac testbench includes the kit's n-well diode at each M2 well (build/layout/wells.spice), on the schematic too.
+The figures below come from `bash .ci/run` on a clean clone of commit e4dbb83, which runs `make` and `make test`, and so `signoff run signoff/multiplier.toml`, unless a section names another run. Its verdict was SIGNOFF OPEN with drc, lvs and pex passing, spec at 13 of 14 items (the offset row open) and faults at 2 of 3 (vt_sign open as a miss). The design is the one of commit 16d1f77, so the supply, bandwidth, gain, THD and project-row figures equal those of that commit's run. The schematic columns come from `signoff sim signoff/multiplier.toml supply --schematic` and `signoff sim signoff/multiplier.toml ac --schematic`, and the predictions from build/sizing/predictions.tcl of the CI run. The ac testbench includes the kit's n-well diode at each M2 well (build/layout/wells.spice), on the schematic too.
 
 Summary
 -------
@@ -47,6 +47,30 @@ Summary
      - 0.5 to 2
      - 0.81 to 1.27
      - ff_m40 (greatest), ff_125 (least)
+   * - offset (missed)
+     - -10 to 10 mV, mean less and plus 3 sigma of 30 samples
+     - -10.78 to 8.27 mV
+     - ss_125
+   * - feedthrough
+     - at most 1 %
+     - 0.111 to 0.161 %
+     - ss_125
+   * - sat_margin (project)
+     - at least 50 mV
+     - 62.0 to 362.4 mV
+     - ss_125
+   * - doubler_h2_error (project)
+     - at most 15 %
+     - 0.331 to 0.782 %
+     - ff_m40
+   * - doubler_fundamental (project)
+     - at most 1 %
+     - 0.188 to 0.221 %
+     - ff_m40
+   * - modulator_error (project)
+     - at most 2 %
+     - 0.501 to 0.907 %
+     - sf_m40
 
 Sizing
 ------
@@ -82,7 +106,7 @@ The guard was set from the thd testbench. Without it, M2's saturation margin at 
 Predicted and simulated figures
 -------------------------------
 
-The conversion gain 2K is predicted from the four convertors of the fitted polynomial at the full-scale grid corner. The square-law K of the window fit, which the supply prediction uses, gives a 2K up to 4.7 % under the simulated gain at 125 C, and the modulator goal of 2 % could not be met against it.
+The conversion gain 2K is predicted from the four convertors of the fitted polynomial at the full-scale grid corner. The square-law K of the window fit, which the supply prediction uses, gives a 2K up to 4.7 % under the simulated gain at 125 C, and the modulator row of 2 % could not be met against it.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +284,7 @@ The sizer's other predictions:
      - y (V)
      - VT (V)
      - THD amplitude of V2d (V)
-     - Offset, |mean| + 3 sigma (mV)
+     - Offset, magnitude of the mean plus 3 sigma (mV)
      - Least slack (mV)
    * - tt_27
      - 0.3098
@@ -368,7 +392,7 @@ The sizer's other predictions:
      - 11.78
      - 72.0 (saturation)
 
-The predicted offset is over the row's 10 mV at six corners, up to 13.0 mV at ss_125, because x and y grow with temperature and the sensitivity of the output to each device's threshold grows with them. The offset row is measured at the typical corner, so only tt_27 enters the sizer's budget. The predicted area is 7102 um\ :sup:`2`, 9 % under the drawn 7830 um\ :sup:`2`.
+The predicted offset is over the row's 10 mV at six corners, up to 13.0 mV at ss_125, because x and y grow with temperature and the sensitivity of the output to each device's threshold grows with them. The sizer's length search holds the offset to 10 mV at tt_27 only, and its report lists every corner over the row and all fifteen over its aim of 7.5 mV (21 misses in all). The predicted area is 7102 um\ :sup:`2`, 9 % under the drawn 7830 um\ :sup:`2`.
 
 Distortion
 ----------
@@ -541,10 +565,10 @@ The thd testbench sets each corner's amplitude so that the output swings 30 % of
 
 The two THD figures agree to better than 0.001 %, because the record is coherent and the fourier grid of 1000 points matches the step. Equation (18) with the fitted a4 and a5 predicts the third harmonic within 0.81 to 1.27 of the simulation. It predicts too much at the hot corners and too little at the cold ones. The THD lies only 1 to 2 % above the third harmonic alone, so the other harmonics, which equation (18) leaves out, add little.
 
-Goals
------
+Project rows
+------------
 
-signoff judges goals only on the figures of specification rows and cells, so the four goals have no figure in `signoff run` and stand in signoff/pending as `tool:` rows. `make goals` (tests/goals.tcl) runs the thd, doubler and modulator testbenches with `signoff sim` at every corner on the extracted netlist and holds each goal.
+The doubler, modulator and saturation margin figures are rows of signoff/multiplier.toml, so `signoff run` runs their testbenches at every corner on the extracted netlist and judges them like the rows of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -614,7 +638,210 @@ signoff judges goals only on the figures of specification rows and cells, so the
      - 0.19
      - 0.619
 
-The doubler's second harmonic lies within 0.78 % of K A1 A2, and the input frequency is left at 0.19 to 0.22 % of it, against goals of 15 % and 1 %. On the schematic that component is near zero, so the layout's asymmetry makes it. The modulator's output deviates from 2K V1d V2d by at most 0.91 % of the full-scale output (goal 2 %). The least saturation margin at the THD drive peaks is 62.0 mV at ss_125 (goal 50 mV).
+The doubler's second harmonic lies within 0.78 % of K A1 A2, and the input frequency is left at 0.19 to 0.22 % of it, against rows of 15 % and 1 %. On the schematic that component is near zero, so the layout's asymmetry makes it. The modulator's output deviates from 2K V1d V2d by at most 0.91 % of the full-scale output (row 2 %). The least saturation margin at the THD drive peaks is 62.0 mV at ss_125 (row 50 mV).
+
+Offset and feedthrough
+----------------------
+
+The offset testbench finds the V1d at which the load current is zero with V2d at v2fs, and `signoff run` judges the mean less and plus 3 sigma of 30 fixed-seed mismatch samples at every corner. The sizer predicts the magnitude of the mean plus 3 sigma. The measured column below is the larger magnitude of the two judged figures, which is the same quantity. The column without mismatch comes from `signoff sim signoff/multiplier.toml offset --samples 0` on the same clone, and the product-term column from the `vos_product_mv` lines of the 30 sample logs of each corner in the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted (mV)
+     - Predicted mean (mV)
+     - Mean - 3 sigma (mV)
+     - Mean + 3 sigma (mV)
+     - Measured, magnitude of the mean plus 3 sigma (mV)
+     - Predicted over measured
+     - Without mismatch (mV)
+     - Product term, magnitude of the mean plus 3 sigma (mV)
+     - Feedthrough (%)
+   * - tt_27
+     - 9.90
+     - -0.25
+     - -8.47
+     - 6.74
+     - 8.47
+     - 1.17
+     - -0.23
+     - 2.61
+     - 0.131
+   * - tt_m40
+     - 8.78
+     - -0.21
+     - -7.45
+     - 5.96
+     - 7.45
+     - 1.18
+     - -0.22
+     - 2.52
+     - 0.130
+   * - tt_125
+     - 11.97
+     - -0.49
+     - -10.20
+     - 7.87
+     - 10.20
+     - 1.17
+     - -0.36
+     - 2.79
+     - 0.145
+   * - ss_27
+     - 10.66
+     - -0.79
+     - -8.93
+     - 6.65
+     - 8.93
+     - 1.19
+     - -0.49
+     - 2.62
+     - 0.147
+   * - ss_m40
+     - 9.38
+     - -0.63
+     - -7.84
+     - 5.88
+     - 7.84
+     - 1.20
+     - -0.44
+     - 2.53
+     - 0.147
+   * - ss_125
+     - 13.03
+     - -1.27
+     - -10.78
+     - 7.75
+     - 10.78
+     - 1.21
+     - -0.68
+     - 2.79
+     - 0.161
+   * - ff_27
+     - 9.73
+     - 0.26
+     - -7.99
+     - 6.93
+     - 7.99
+     - 1.22
+     - 0.08
+     - 2.58
+     - 0.113
+   * - ff_m40
+     - 8.60
+     - 0.19
+     - -7.04
+     - 6.13
+     - 7.04
+     - 1.22
+     - 0.05
+     - 2.49
+     - 0.111
+   * - ff_125
+     - 11.50
+     - 0.26
+     - -9.56
+     - 8.10
+     - 9.56
+     - 1.20
+     - 0.05
+     - 2.76
+     - 0.127
+   * - sf_27
+     - 10.00
+     - -0.51
+     - -8.46
+     - 6.45
+     - 8.46
+     - 1.18
+     - -0.38
+     - 2.61
+     - 0.141
+   * - sf_m40
+     - 8.84
+     - -0.41
+     - -7.44
+     - 5.72
+     - 7.44
+     - 1.19
+     - -0.34
+     - 2.52
+     - 0.140
+   * - sf_125
+     - 12.14
+     - -0.85
+     - -10.20
+     - 7.50
+     - 10.20
+     - 1.19
+     - -0.56
+     - 2.79
+     - 0.156
+   * - fs_27
+     - 9.85
+     - 0.02
+     - -8.48
+     - 7.07
+     - 8.48
+     - 1.16
+     - -0.07
+     - 2.61
+     - 0.120
+   * - fs_m40
+     - 8.73
+     - 0.00
+     - -7.46
+     - 6.25
+     - 7.46
+     - 1.17
+     - -0.07
+     - 2.51
+     - 0.118
+   * - fs_125
+     - 11.78
+     - -0.09
+     - -10.20
+     - 8.27
+     - 10.20
+     - 1.15
+     - -0.15
+     - 2.80
+     - 0.133
+
+The row is missed at tt_125, ss_125, sf_125 and fs_125, by up to 0.78 mV at ss_125, and met at the other eleven corners. The prediction lies 15 to 22 % above the 30-sample figure at every corner. The 500-sample runs below put most of that on the sampling error of 30 samples: there the prediction lies within 5 % of the measurement. The product term (the offset of the output less its V2d = 0 value) is 2.5 to 2.8 mV, so most of the offset does not depend on V2 and comes from the errors that the core and the mirror make at V2d = 0.
+
+The sizer's mean offset, from the L and R drain levels through lambda, had the wrong sign until commit e4dbb83. It now has the sign of the offset without mismatch at every corner, and lies within 40 % of it at tt_27 (offset-mean-prediction). Its size is up to twice the simulated one at the 125 C corners (-1.27 against -0.68 mV at ss_125).
+
+`make mc-full` in the CI clone, after the CI run, read the worst 30-sample figure (-10.78 mV at ss_125) and ran 500 samples there and at tt_27. It took 224 s on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Mean + 3 sigma (mV)
+     - Magnitude of the mean plus 3 sigma (mV)
+     - Predicted (mV)
+   * - tt_27
+     - 3.23
+     - -9.97
+     - 9.41
+     - 9.97
+     - 9.90
+   * - ss_125
+     - 3.92
+     - -12.50
+     - 11.02
+     - 12.50
+     - 13.03
+
+With 500 samples tt_27 sits at the row's limit, 0.03 mV inside, and ss_125 misses it by 2.5 mV. The 30-sample sigma was 21 % under the 500-sample one at both corners (2.54 against 3.23 mV and 3.09 against 3.92 mV).
+
+A sample of the offset testbench runs nine operating points in one ngspice run: three for the offset and three two-point sweeps of V2d for the product term. Run alone on an idle 8-core machine with one thread (the deck of tt_27 sample 1 of the CI run, beside the kit's .spiceinit, 15 runs of `ngspice -b run.sp`), a sample took 1.20 s of wall time (median, least 1.08 s). The same deck with one operating point took 0.54 s, so loading the kit's models and the extracted netlist is about half of it. In the CI run the spec check, which runs the 450 offset samples and every other testbench at every corner, took 215 s on 8 workers.
+
+The feedthrough is 0.111 to 0.161 % of the full-scale output after extraction and 0.073 to 0.121 % on the schematic (`signoff sim signoff/multiplier.toml feedthrough --schematic` on the same clone), against a row of 1 %. The largest change lies at one end of the V1d sweep at every corner.
 
 Device fits
 -----------
@@ -762,7 +989,7 @@ The polynomial a0 to a5 is fitted from 0.05 to 1.2 V above VT. It follows the pM
 Checks against hand calculations and second simulations
 -------------------------------------------------------
 
-Each kind of figure that signoff does not simulate again is compared once with a hand calculation or a second simulation. The tests named below ran in the same CI run.
+Each kind of figure that signoff does not simulate again is compared once with a hand calculation or a second simulation. The tests named below ran in the same CI run, and the figures of the last three rows are those that the tests printed there.
 
 .. list-table::
    :header-rows: 1
@@ -797,15 +1024,24 @@ Each kind of figure that signoff does not simulate again is compared once with a
    * - gm/ID at tt_27
      - the table against ngspice's gm over the drain current at 0.2 V above VT (fit-point-gmid-pmos, -nmos)
      - pMOS 8.456 against 8.452 /V, nMOS 7.706 against 7.703 /V
+   * - Offset of the secant search
+     - the offset and the product-term offset of tt_27 sample 2 on the schematic against the zero crossings of a DC sweep of the same sample in 0.1 mV steps (offset-secant-sweep)
+     - -1.6384 against -1.63840 mV, and 0.272847 against 0.27284 mV
+   * - Feedthrough
+     - the feedthrough testbench at tt_27 on the schematic against 21 separate operating points at a reltol of 1e-6 (offset-feedthrough-points)
+     - 0.092884 against 0.09288 %
+   * - Mean offset
+     - the sizer's mean offset at tt_27 against the offset testbench without mismatch on the schematic (offset-mean-prediction)
+     - -0.252 against -0.1886 mV
 
 The square-law and gm/ID figures of the last two rows come from the decks of those tests, run once more on a clean clone of commit 56864f8 (the same fits) to print them.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-The deliberate test bug tests/faults/vt_sign.patch flips the sign of VT in the sizer's M3 saturation condition. The patched sizer finds no point that keeps every condition and builds its least-violating point, with core devices of 58.98/7.6 um and iref cut to 0.39 uA, so the input overdrive x falls far below its margin. On the extracted netlist of that design the bandwidth rises to 7.22 to 8.79 MHz, so the bandwidth row is not broken and the entry vt_sign stands in signoff/pending as a miss. The entry vt_sign_modulator runs `tclsh tests/goals.tcl modulator` on the patched copy, which finds the modulator error at 81.7 % at ff_m40 and catches the fault.
+The deliberate test bug tests/faults/vt_sign.patch flips the sign of VT in the sizer's M3 saturation condition. The patched sizer finds no point that keeps every condition and builds its least-violating point, with core devices of 58.98/7.6 um and iref cut to 0.39 uA, so the input overdrive x falls far below its margin. On the extracted netlist of that design the bandwidth rises to 7.22 to 8.79 MHz, so the bandwidth row is not broken and the entry vt_sign stands in signoff/pending as a miss. The entry vt_sign_modulator catches the fault on the modulator_error row (81.7 % at ff_m40, 19.7 % at best, in the CI run).
 
-The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA to 1.3 times w_core, 42.9 um on six fingers of 7.15 um against the 33 um on four fingers of the other convertors. The patched copy builds with `make`, and its layout passes DRC and LVS, with XA's wider device matched as a device class of its own. The figures below come from `signoff sim` on the extracted netlists of a patched and a clean copy of commit 1a22de0.
+The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA to 1.3 times w_core, 42.9 um on six fingers of 7.15 um against the 33 um on four fingers of the other convertors. The patched copy builds with `make`, and its layout passes DRC and LVS, with XA's wider device matched as a device class of its own. The figures below come from `signoff sim` on the extracted netlists of a patched and a clean copy of commit 1a22de0 with the offset testbench of commit a71a09c, which keeps V1d in its source.
 
 .. list-table::
    :header-rows: 1
@@ -823,4 +1059,9 @@ The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor
      - -10.78 to 8.27 mV
      - -207.92 to -116.07 mV
 
-The entry core_pmos_wide_feedthrough catches the fault on the feedthrough row. The clean design misses the offset row at tt_125, ss_125, sf_125 and fs_125 (down to -10.78 mV at ss_125), so signoff refuses a fault entry on that row until the design meets it at every corner.
+The entry core_pmos_wide_feedthrough catches the fault on the feedthrough row (16.87 % at ss_125 and 13.93 % at best in the CI run). The clean design misses the offset row at tt_125, ss_125, sf_125 and fs_125 (down to -10.78 mV at ss_125), so signoff refuses a fault entry on that row until the design meets it at every corner.
+
+Sign-off run
+------------
+
+`bash .ci/run` on the clean clone of commit e4dbb83 took 699 s of wall time on 8 cores. `signoff run` spent 215 s in the spec check (every testbench at every corner, the 450 offset samples among them) and 301 s in the faults check, which builds three patched copies with `make` and simulates one row in each. DRC, LVS and extraction took 12 s together. The unit tests ran 647 tests, all passing. The CI run of commit f9f2039, which differs only in the sign of the sizer's mean offset and one test, gave the same supply, THD, offset and saturation margin figures, while the bandwidth, gain, feedthrough, THD agreement, doubler and modulator figures differed from it in the sixth significant digit or beyond.

@@ -83,8 +83,8 @@ thd {swing 0.3 freq 1000}
 #
 # Budgets: the supply current at the worst corner in uA, 5 % under its row to
 # leave room for extraction and for the error of the square law; the offset
-# (|mean| + 3 sigma) in mV at the reference corner, where the offset row is
-# measured; the output error from the L and R drain levels through the core's
+# (|mean| + 3 sigma) in mV at the reference corner, which the length search
+# holds; the output error from the L and R drain levels through the core's
 # lambda, in % of the full-scale output, half of the feedthrough row.
 # area_factor is the bounding box over the drawn gate area of the layout built
 # from the hand-calculated start geometry (8633 um2 over 3032 um2).

@@ -1100,8 +1100,8 @@ proc ::oursq::size::figure {corner entry key scale side} {
 
 # List every condition, budget, row and aim that the design misses, with its shortfall
 # Each miss is a pair of its kind (condition, budget, row or aim) and its text.
-# The offset budget holds at the reference corner, where the offset row is
-# measured, and the supply budget is checked as the supply aim.
+# The offset budget of the length search holds at the reference corner only,
+# and the supply budget is checked as the supply aim.
 proc ::oursq::size::misses {spec predictions area} {
     variable checks
     set budgets [dict get $spec sizing budgets]

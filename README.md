@@ -71,7 +71,7 @@ The netlist writer takes every size from sizes.tcl, so the layout and the testbe
 3. The ratio of the two replica currents is rounded to whole finger counts of the bias nMOS, and x is moved along the rounded ratio to the largest value that still keeps every condition. iref is the current of the vcm1 replica.
 4. W sets the worst corner's predicted supply current, K(4x^2 + 4y^2 + 2V1d^2 + V2d^2) plus the bias cell, to the supply budget.
 5. The mirror takes its share of the offset budget and puts its diode node at VREF at the reference corner, so that the L and R nodes sit at one level there.
-6. L is the shortest length on the grid whose fitted lambda keeps the output error from the difference of the L and R drain levels within its budget at every corner, and whose predicted offset (|mean| + 3 sigma from the kit's Pelgrom parameters) stays within the offset budget at the reference corner, where the offset row is measured. Steps 2 to 6 are repeated until L and the finger counts settle.
+6. L is the shortest length on the grid whose fitted lambda keeps the output error from the difference of the L and R drain levels within its budget at every corner, and whose predicted offset (|mean| + 3 sigma from the kit's Pelgrom parameters) stays within the offset budget at the reference corner. The offset row binds at every corner, but the design review found that holding it at ss_125 needs L near 2.9 um, where the bandwidth falls to about 4.9 MHz, so the other corners are only judged against the row and the aim. Steps 2 to 6 are repeated until L and the finger counts settle.
 
 Bandwidth, offset, area and distortion are predicted from the result and never chosen. The conversion gain 2K (`gain_ua_v2`, with `k_gain` its half) is that of the four convertors of the fitted polynomial at the full-scale grid corner, Iout(v1fs, v2fs)/(v1fs v2fs), because the K of the window fit (`k`, which the supply prediction uses) leaves out the curvature of M1 at y and falls up to 4.7 % under the simulated gain at 125 C. The bandwidth comes from a small-signal model of the four node X poles, with gm from the gm/ID table, and the mirror's diode pole, with the fitted capacitances and the M2 well capacitance. The distortion ratio is the third harmonic over the fundamental of equation (18) with full differences at each corner's THD drive.
 
@@ -88,7 +88,7 @@ Each testbench is a plain ngspice deck in benches/. The decks drive the inputs d
 | benches/supply.sp | DC sweep of V1d and V2d, each from minus to plus full scale in steps of half full scale (25 points) | `idd_ua`, the greatest VDD current over the sweep in uA, iref included | supply_current |
 | benches/ac.sp | operating point, then AC from 10 kHz to 1 GHz with a unit source on V2d and V1d at full scale | `f3db_mhz`, the frequency in MHz at which the output current has fallen 3 dB from its 10 kHz value | bandwidth |
 | benches/thd.sp | DC grid of the supply bench, DC sweep of V2d to find the amplitude whose output swing peak to peak is thd_swing times that supply current, operating points at both drive peaks, then a transient at thd_freq with V1d at v1fs: one period of settling and four kept periods at a thousandth of a period | `supply_ua`, `amplitude_v`, `swing_ua`, `thd_pct` from the ngspice `fourier` command, and from its post script `dft_thd_pct`, `dft_disagreement_pct`, `h3_ratio`, `predicted_ratio`, `distortion_ratio` and `sat_margin_mv` | thd, thd_stretch, thd_agreement, distortion_prediction |
-| benches/offset.sp | operating points at V2d = v2fs: V1d = 0 and 10 mV, then secant steps until the load current is within 10 pA of zero (at most four); then the same search on the output less its value at V2d = 0, with both V2d levels at each point | `vos_mv`, the V1d in mV at which the load current is zero, and `vos_product_mv`, the V1d at which the output equals its V2d = 0 value (the product-term offset) | offset |
+| benches/offset.sp | operating points at V2d = v2fs: V1d = 0 and 10 mV, then secant steps until the load current is within 10 pA of zero (at most four); then the same search, from that V1d and 10 mV above it, on the output less its value at V2d = 0, with both V2d levels of each point from one two-point sweep | `vos_mv`, the V1d in mV at which the load current is zero, and `vos_product_mv`, the V1d at which the output equals its V2d = 0 value (the product-term offset) | offset |
 | benches/feedthrough.sp | operating points at zero input and at V1d = v1fs, V2d = v2fs, then a DC sweep of V1d from minus to plus v1fs in twentieths of full scale at V2d = 0 | `v1_pct`, the greatest change of the output from its value at zero input over the sweep, in percent of the full-scale output (the output at v1fs, v2fs less the output at zero input) | feedthrough |
 | benches/transfer.sp | DC sweep of V1d from minus to plus full scale in steps of a tenth of full scale, at nine V2d from minus to plus full scale (189 points), written to transfer.dat in the run folder | `gain_ua_v2`, G in uA/V2 of the least-squares fit Iout = G V1d V2d + c0 + c1 V1d + c2 V2d, and `gain_error_pct`, the magnitude of G - P in percent of P, the sizer's conversion gain for the corner | gain_prediction |
 | benches/doubler.sp | transient with equal in-phase 1 kHz sines of amplitude v1fs on V1d and v2fs on V2d, one period of settling and four kept periods at a thousandth of a period, written to doubler_record.txt | from its post script `h2_error_pct`, the magnitude of H2 - K A1 A2 in percent of K A1 A2 with the sizer's K for the corner and A1, A2 the two amplitudes, and `fund_pct`, H1 in percent of H2 | doubler_h2_error, doubler_fundamental |
@@ -96,7 +96,7 @@ Each testbench is a plain ngspice deck in benches/. The decks drive the inputs d
 
 Both THD figures count harmonics 2 to 9 of thd_freq. The `fourier` command reads only the last period and resamples it, so the deck sets its grid to 1000 points (`fourgridsize`) and ten frequencies (`nfreqs`). The post script benches/thd_post.tcl takes a DFT of all four kept periods of the record that the deck writes (thd_record.txt, 4000 samples), prints `dft_thd_pct` and the relative difference of the two THD figures in percent (`dft_disagreement_pct`). `h3_ratio` is the third harmonic over the fundamental of that DFT and `predicted_ratio` the same ratio from equation (18) with full differences, evaluated at the amplitude that the deck reached with the sizer's fitted polynomial and X = y for the corner. `distortion_ratio` is the first over the second. `sat_margin_mv` is the least saturation margin of the twelve core devices at the two drive peaks, VSD - (VSG - VT) with the sizer's VT for the corner, from the node levels that the deck writes (thd_peak_high.txt, thd_peak_low.txt). The project's row sat_margin holds it at 50 mV or more, the saturation margin of the specification. Because the amplitude follows the swing and not the full scale, it passes v2fs at the 125 C corners.
 
-The offset row is judged over 30 mismatch samples at each of the fifteen corners, as the mean less and plus 3 sigma, so `signoff run` runs the offset deck 450 times. A sample costs about seven operating points in one ngspice run, because the transfer is linear near V1d = 0 and the secant steps land in one or two steps. The search stops with an error, and prints no figure, when the output does not move with V1d or the current is still over 10 pA after four steps. The feedthrough deck stops with an error when the full-scale output is under 1 nA.
+The offset row is judged over 30 mismatch samples at each of the fifteen corners, as the mean less and plus 3 sigma, so `signoff run` runs the offset deck 450 times. A sample costs about nine operating points in one ngspice run, because the transfer is linear near V1d = 0 and each search lands in one or two secant steps. V1d is kept in its source rather than in a control variable, which holds only six digits, so that an offset of 100 mV or more is still found to 10 pA. The search stops with an error, and prints no figure, when the output does not move with V1d or the current is still over 10 pA after four steps. The feedthrough deck stops with an error when the full-scale output is under 1 nA.
 
 The figures of the transfer deck come from its post script, benches/transfer_post.tcl, which `signoff` runs after each run of the deck. It reads P from build/sizing/predictions.tcl, a Tcl dict by corner name whose entries hold `gain_ua_v2`, or from the file that the environment variable `OURSQ_PREDICTIONS` names. On a missing or garbled input the script prints no figure and exits with a message.
 
