@@ -44,16 +44,9 @@ test design-supply-formula {the sizer's supply figure at tt 27 C equals the form
 
 test design-supply {the supply bench at tt 27 C is within 5 % of the predicted supply current} -body {
     set hand [supplyHand]
-    ::helpers::require [file join $::helpers::root build cells multiplier.spice]
-    set folder [::helpers::runFolder design/supply]
-    puts "  signoff sim supply --schematic --corner tt_27"
-    set run [::helpers::run $::helpers::root [file join $folder signoff.log] \
-        signoff sim signoff/multiplier.toml supply --schematic --corner tt_27]
-    if {[dict get $run status] != 0} {
-        error "signoff exited with status [dict get $run status]: [dict get $run log]"
-    }
-    if {![regexp -line {^supply tt_27: .*idd_ua=([-+0-9.eE]+)} [dict get $run log] -> simulated]} {
-        error "no idd_ua in: [dict get $run log]"
+    set log [::helpers::schematicSim design/supply supply]
+    if {![regexp -line {^supply tt_27: .*idd_ua=([-+0-9.eE]+)} $log -> simulated]} {
+        error "no idd_ua in: $log"
     }
     puts [format "  predicted %.1f uA, simulated %.1f uA" $hand $simulated]
     ::helpers::near $simulated $hand 5

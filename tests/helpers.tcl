@@ -116,6 +116,20 @@ proc ::helpers::ngspice {folder deck} {
     return [run $folder run.log ngspice -b $deck]
 }
 
+# Run one bench at tt_27 on the schematic with signoff sim and return its output
+proc ::helpers::schematicSim {folder bench args} {
+    variable root
+    require [file join $root build cells multiplier.spice]
+    set folder [runFolder $folder]
+    puts "  signoff sim $bench --schematic --corner tt_27 $args"
+    set run [run $root [file join $folder signoff.log] \
+        signoff sim signoff/multiplier.toml $bench --schematic --corner tt_27 {*}$args]
+    if {[dict get $run status] != 0} {
+        error "signoff exited with status [dict get $run status]: [dict get $run log]"
+    }
+    return [dict get $run log]
+}
+
 # Return the value printed as "name = number", or nothing
 proc ::helpers::figure {log name} {
     variable number

@@ -3,20 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::helpers::root benches post.tcl]
 
-# Run one bench at tt_27 on the schematic and return the signoff log
-proc simulate {bench args} {
-    set root $::helpers::root
-    ::helpers::require [file join $root build cells multiplier.spice]
-    set folder [::helpers::runFolder offset/$bench]
-    puts "  signoff sim $bench --schematic --corner tt_27 $args"
-    set run [::helpers::run $root [file join $folder signoff.log] \
-        signoff sim signoff/multiplier.toml $bench --schematic --corner tt_27 {*}$args]
-    if {[dict get $run status] != 0} {
-        error "signoff exited with status [dict get $run status]: [dict get $run log]"
-    }
-    return [dict get $run log]
-}
-
 # Copy a deck that signoff ran, with a new control section, into a test folder
 proc rerun {source name control} {
     set text [::helpers::readText [file join $source run.sp]]
@@ -84,7 +70,7 @@ test offset-crossing-two {a sweep with two zero crossings fails} -body {
 # Sample 2 of tt_27 gives an offset near -1.6 mV. The sweep deck keeps the
 # sample's seed and netlist, so it draws the same mismatch.
 test offset-secant-sweep {the secant offset and product-term offset of one sample match a 0.1 mV DC sweep} -body {
-    set log [simulate offset --samples 2]
+    set log [::helpers::schematicSim offset/offset offset --samples 2]
     set sample [file join $::helpers::root build signoff multiplier.sim.offset spec offset tt_27_sample_2]
     set sampleLog [::helpers::readText [::helpers::require [file join $sample run.log]]]
     set secant [::helpers::figure $sampleLog vos_mv]
@@ -115,7 +101,7 @@ test offset-secant-sweep {the secant offset and product-term offset of one sampl
 # The bench sweeps V1d in twentieths of full scale; the second simulation
 # takes an operating point at every tenth, so both reach the ends.
 test offset-feedthrough-points {the feedthrough at tt_27 matches operating points at reltol 1e-6} -body {
-    set log [simulate feedthrough]
+    set log [::helpers::schematicSim offset/feedthrough feedthrough]
     if {![regexp -line {^feedthrough tt_27: .*v1_pct=([-+0-9.eE]+)} $log -> bench]} {
         error "no v1_pct in: $log"
     }
@@ -154,18 +140,12 @@ test offset-feedthrough-points {the feedthrough at tt_27 matches operating point
 # must have the sign of the simulated offset and lie within 40 % of it, close
 # enough to catch a swapped sense or a factor of 2.
 test offset-mean-prediction {the sizer's mean offset at tt_27 matches the offset bench without mismatch} -body {
-    set log [simulate offset --samples 0]
+    set log [::helpers::schematicSim offset/nominal offset --samples 0]
     if {![regexp -line {^offset tt_27: .*vos_mv=([-+0-9.eE]+)} $log -> simulated]} {
         error "no vos_mv in: $log"
     }
-    set path [::helpers::require [file join $::helpers::root build sizing predictions.tcl]]
-    set text {}
-    foreach line [split [::helpers::readText $path] \n] {
-        if {![string match {#*} [string trimleft $line]]} {
-            append text $line\n
-        }
-    }
-    set predicted [dict get $text tt_27 offset_mean_mv]
+    set path [file join $::helpers::root build sizing predictions.tcl]
+    set predicted [dict get [::post::prediction $path tt_27 offset_mean_mv] offset_mean_mv]
     puts [format "  predicted %s mV, simulated %s mV" $predicted $simulated]
     list [expr {$predicted * $simulated > 0}] [::helpers::near $predicted $simulated 40]
 } -result {1 {within 40 %}}
