@@ -105,11 +105,13 @@ thd {swing 0.3 freq 1000}
 sizing {
     reference tt_27
     core {fingers 4}
-    bias {l 8 finger 2 diode 4}
+    bias {l 8 finger 2 diode 4 replica 1 resistor {share 0 width 0.5}}
     mirror {share 0.5 area_min 600}
-    budgets {supply 380 offset 10 drain_error 0.5}
+    budgets {supply 380 offset 7.5 drain_error 0.5}
     length_step 0.05
     area_factor 2.85
     guard 0.06
     aims {offset 7.5 bandwidth 6 area 18000 thd 0.5}
+    bandwidth_error 0.1
+    overdrives least
 }

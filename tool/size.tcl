@@ -24,6 +24,9 @@ namespace eval ::oursq::size {
     # width plus 3.03 along the gates
     variable wellAcross 3.32
     variable wellAlong 3.03
+
+    # Kit figures of the bias resistor, set by readResistor
+    variable resistor {}
 }
 
 proc ::oursq::size::fail {message} {
@@ -78,6 +81,53 @@ proc ::oursq::size::readMismatch {path} {
         }
     }
     return $result
+}
+
+# Read the kit's rppd figures: sheet resistance of the typical, best and worst
+# case, temperature coefficients and the head resistance of each end
+proc ::oursq::size::readResistor {modelDir} {
+    set corners [file join $modelDir cornerRES.lib]
+    set models [file join $modelDir resistors_mod.lib]
+    foreach path [list $corners $models] {
+        if {![file readable $path]} {
+            fail "the kit's resistor file $path is missing"
+        }
+    }
+    set result {}
+    set text [::oursq::fit::readText $corners]
+    foreach {key section} {typical res_typ best res_bcs worst res_wcs} {
+        if {![regexp -line "^\\.LIB $section\\s*\n((?:.*\n)*?)\\.ENDL $section" $text -> body]
+                || ![regexp -line {^\s*\.param\s+rsh_rppd\s*=\s*(\S+)} $body -> value]
+                || ![string is double -strict $value] || $value <= 0} {
+            fail "cornerRES.lib: no usable rsh_rppd in section $section"
+        }
+        dict set result $key $value
+    }
+    set text [::oursq::fit::readText $models]
+    if {![regexp {\.subckt rppd .*?\.ends rppd} $text body]} {
+        fail "resistors_mod.lib: no subcircuit rppd"
+    }
+    foreach {key name} {tc1 tc1 tc2 tc2 head rzspec} {
+        if {![regexp -line "^\\+?\\s*$name=(\\S+)" $body -> value] || ![string is double -strict $value]} {
+            fail "resistors_mod.lib: no usable $name in rppd"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+# Resistance of an rppd body of width and length in m, at the typical sheet
+proc ::oursq::size::rppdResistance {resistor width length} {
+    return [expr {[dict get $resistor typical] * $length / ($width + 6e-9) + 2.0 * [dict get $resistor head] / $width}]
+}
+
+# Body length in m of an rppd of a resistance at a width in m
+proc ::oursq::size::rppdLength {resistor width resistance} {
+    set body [expr {$resistance - 2.0 * [dict get $resistor head] / $width}]
+    if {$body <= 0} {
+        fail "a resistance of [format %.4g $resistance] ohm is below the heads of an rppd of [format %.3g [expr {$width * 1e6}]] um"
+    }
+    return [expr {$body * ($width + 6e-9) / [dict get $resistor typical]}]
 }
 
 # Device figures at a length, interpolated in log L between fitted lengths
@@ -242,13 +292,48 @@ proc ::oursq::size::required {spec name} {
 
 # Figures of one corner at a length that do not depend on the overdrives
 proc ::oursq::size::cornerData {spec fits corner length mirrorLength} {
+    variable resistor
     set fit [dict get $fits $corner]
     set p [atLength [dict get $fit pmos] $length]
     set n [atLength [dict get $fit nmos] $mirrorLength]
-    return [dict create \
+    set rscale 1.0
+    if {[dict size $resistor]} {
+        set reference [dict get $spec corners [dict get $spec sizing reference] temp]
+        set t [expr {[dict get $spec corners $corner temp] - $reference}]
+        set rscale [expr {1.0 + [dict get $resistor tc1] * $t + [dict get $resistor tc2] * $t**2}]
+    }
+    return [dict create rscale $rscale \
         ksq [dict get $p ksq] vt [dict get $p vt] lambda [dict get $p lambda] \
         poly [dict get $fit pmos poly] \
         nksq [dict get $n ksq] nvt [dict get $n vt] nlambda [dict get $n lambda]]
+}
+
+# Factors of the resistor's sheet resistance at which the conditions are held
+proc ::oursq::size::spreads {spec} {
+    variable resistor
+    if {[dict get $spec sizing bias resistor share] == 0 || ![dict size $resistor]} {
+        return {1.0}
+    }
+    set typical [dict get $resistor typical]
+    return [list [expr {[dict get $resistor best] / $typical}] 1.0 [expr {[dict get $resistor worst] / $typical}]]
+}
+
+# Overdrive at a corner over that of the reference corner
+# The replica's part scales as 1/sqrt(K) at the fixed bias current, and the
+# part that the series resistor drops follows the resistor, times the spread
+# of its sheet resistance.
+proc ::oursq::size::scale {spec c ratio {spread 1.0}} {
+    set share [dict get $spec sizing bias resistor share]
+    return [expr {(1.0 - $share) / sqrt($ratio) + $share * [dict get $c rscale] * $spread}]
+}
+
+# Bias current over the reference K and the square of the reference x
+# iref is the current of one replica string, (1 - share) x squared through the
+# replica's fingers, and the bias cell draws iref in its diode and both strings.
+proc ::oursq::size::biasRatio {spec n1 n2 fingers} {
+    set bias [dict get $spec sizing bias]
+    set share [dict get $bias resistor share]
+    return [expr {(2.0 + double($n2) / $n1) * [dict get $bias replica] * (1.0 - $share)**2 / $fingers}]
 }
 
 # Supply current over K: the four convertors at the grid corner and the bias cell
@@ -305,31 +390,41 @@ proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio {guard
     dict for {corner c} $data {
         set ratio [expr {[dict get $c ksq] / [dict get $ref ksq]}]
         set k [expr {$kRef * $ratio}]
-        set s [expr {sqrt(1.0 / $ratio)}]
-        set x [expr {$xRef * $s}]
-        set y [expr {$yRef * $s}]
         set vt [dict get $c vt]
-        set supply [expr {$k * [supplyOverK $x $y $v1fs $v2fs [expr {$biasRatio * $x**2}]]}]
-        set amplitude [thdAmplitude $k [dict get $c poly] $y $v1fs $supply $swing $vdd]
-        set peak $amplitude
-
-        # Highest drain level at the THD peaks
         set kn [expr {$iR0 / $nOverdrive**2 * [dict get $c nksq] / [dict get $ref nksq]}]
-        set drain $vref
-        set devices [nominalDevices $k $vt]
-        foreach v2d [list $peak [expr {-$peak}]] {
-            lassign [branches $devices $vt $x $y $v1fs $v2d] il ir
-            set vr [expr {[dict get $c nvt] + sqrt($ir / $kn)}]
-            set vl [expr {$vref + ($il - $ir) * $rload}]
-            set drain [expr {max($drain, $vr, $vl)}]
-        }
+        set biasOverK [expr {$biasRatio * $xRef**2 / $ratio}]
+
+        # Hold each condition at the typical resistor and at both ends of its spread
         set slack {}
-        dict for {name value} [conditions $vt $x $y [expr {$v1fs / 2.0}] [expr {$peak / 2.0}] $vdd $drain] {
-            set reserve [expr {$name eq "headroom" ? $guard : 0.0}]
-            dict set slack $name [expr {$value - [required $spec $name] - $reserve}]
+        foreach spread [spreads $spec] {
+            set s [scale $spec $c $ratio $spread]
+            set x [expr {$xRef * $s}]
+            set y [expr {$yRef * $s}]
+            set supply [expr {$k * [supplyOverK $x $y $v1fs $v2fs $biasOverK]}]
+            set amplitude [thdAmplitude $k [dict get $c poly] $y $v1fs $supply $swing $vdd]
+            set peak $amplitude
+
+            # Highest drain level at the THD peaks
+            set drain $vref
+            set devices [nominalDevices $k $vt]
+            foreach v2d [list $peak [expr {-$peak}]] {
+                lassign [branches $devices $vt $x $y $v1fs $v2d] il ir
+                set vr [expr {[dict get $c nvt] + sqrt($ir / $kn)}]
+                set vl [expr {$vref + ($il - $ir) * $rload}]
+                set drain [expr {max($drain, $vr, $vl)}]
+            }
+            dict for {name value} [conditions $vt $x $y [expr {$v1fs / 2.0}] [expr {$peak / 2.0}] $vdd $drain] {
+                set reserve [expr {$name eq "headroom" ? $guard : 0.0}]
+                set value [expr {$value - [required $spec $name] - $reserve}]
+                if {![dict exists $slack $name] || $value < [dict get $slack $name]} {
+                    dict set slack $name $value
+                }
+            }
+            if {$spread == 1.0} {
+                set typical [dict create x $x y $y amplitude $amplitude supply $supply drain $drain]
+            }
         }
-        dict set result $corner [dict create x $x y $y k $k vt $vt amplitude $amplitude \
-            supply $supply drain $drain slack $slack]
+        dict set result $corner [dict merge $typical [dict create k $k vt $vt slack $slack]]
     }
     return $result
 }
@@ -349,9 +444,12 @@ proc ::oursq::size::worstSlack {margins} {
 
 # Overdrives
 
-# Largest reference overdrives that keep every condition at every corner
-# The sum x + y is taken as large as the conditions allow, then x. Where no
-# point keeps every condition, the point of the largest least slack is taken.
+# Reference overdrives that keep every condition at every corner
+# With the rule least, the sum x + y is taken as small as the conditions allow,
+# because the offset grows with both overdrives while the bandwidth bound sets
+# the core length. With the rule largest, it is taken as large as they allow.
+# Then x is taken as large as it can be. Where no point keeps every condition,
+# the point of the largest least slack is taken.
 proc ::oursq::size::overdrives {spec data reference kRef biasRatio} {
     variable coarse
     variable fine
@@ -381,23 +479,30 @@ proc ::oursq::size::overdrives {spec data reference kRef biasRatio} {
 # Weigh one x of the overdrive search against the best and fallback so far
 proc ::oursq::size::consider {x} {
     upvar 1 spec spec data data reference reference kRef kRef biasRatio biasRatio best best fallback fallback
-    lassign [columnBest $spec $data $reference $kRef $biasRatio $x] y slack top
+    lassign [columnBest $spec $data $reference $kRef $biasRatio $x] y slack edge
     if {$fallback eq {} || $slack > [lindex $fallback 2]} {
         set fallback [list $x $y $slack]
     }
     if {$slack < 0} return
-    set sum [expr {$x + $top}]
     if {$best eq {}} {
-        set best [list $x $top]
+        set best [list $x $edge]
         return
     }
-    set bestSum [expr {[lindex $best 0] + [lindex $best 1]}]
+    set sense [sense $spec]
+    set sum [expr {$sense * ($x + $edge)}]
+    set bestSum [expr {$sense * ([lindex $best 0] + [lindex $best 1])}]
     if {$sum > $bestSum + 1e-4 || (abs($sum - $bestSum) <= 1e-4 && $x > [lindex $best 0])} {
-        set best [list $x $top]
+        set best [list $x $edge]
     }
 }
 
-# For one x, the y of the largest least slack and the largest y that keeps every condition
+# Sign that makes a larger x + y better: 1 for the rule largest, -1 for least
+proc ::oursq::size::sense {spec} {
+    return [expr {[dict get $spec sizing overdrives] eq "least" ? -1 : 1}]
+}
+
+# For one x, the y of the largest least slack and the edge of the range of y
+# that keeps every condition, its bottom for the rule least and else its top
 proc ::oursq::size::columnBest {spec data reference kRef biasRatio x} {
     set slackAt [list apply {{spec data reference kRef biasRatio x y} {
         lindex [::oursq::size::worstSlack [::oursq::size::margins $spec $data $reference $x $y $kRef $biasRatio \
@@ -434,30 +539,49 @@ proc ::oursq::size::columnBest {spec data reference kRef biasRatio x} {
     }
 
     # Bisect for the top of the range of y that keeps every condition
-    set low $y
-    set high 2.0
-    if {[{*}$slackAt $high] >= 0} {
-        return [list $y $slack $high]
+    if {[sense $spec] > 0} {
+        set low $y
+        set high 2.0
+        if {[{*}$slackAt $high] >= 0} {
+            return [list $y $slack $high]
+        }
+        for {set pass 0} {$pass < 30} {incr pass} {
+            set mid [expr {($low + $high) / 2.0}]
+            if {[{*}$slackAt $mid] >= 0} {
+                set low $mid
+            } else {
+                set high $mid
+            }
+        }
+        return [list $y $slack $low]
+    }
+
+    # Bisect for its bottom
+    set low 0.0
+    set high $y
+    if {[{*}$slackAt $low] >= 0} {
+        return [list $y $slack $low]
     }
     for {set pass 0} {$pass < 30} {incr pass} {
         set mid [expr {($low + $high) / 2.0}]
         if {[{*}$slackAt $mid] >= 0} {
-            set low $mid
-        } else {
             set high $mid
+        } else {
+            set low $mid
         }
     }
-    return [list $y $slack $low]
+    return [list $y $slack $high]
 }
 
 # Bias ratios
 
 # Bias finger counts and reference overdrives after rounding the replica ratio
 # The ratio n2/n1 sets y/x = 2 sqrt(n2/n1) - 1, so for each pair near the ratio
-# asked, x is moved along that line to the largest value that keeps every
-# condition. n1 equals the diode's count, so iref is the vcm1 replica current.
+# asked, x is moved along that line to the edge of the range that keeps every
+# condition, the least x for the rule least and else the largest. n1 equals the diode's count, so iref is the vcm1 replica current.
 proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diodeMin} {
     variable tolerance
+    set sense [sense $spec]
     set target [expr {(($xRef + $yRef) / (2.0 * $xRef))**2}]
     set candidates {}
     set fallback {}
@@ -465,13 +589,13 @@ proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diod
         foreach n2 [lsort -unique -integer [list [expr {int(floor($n1 * $target))}] [expr {int(ceil($n1 * $target))}]]] {
             if {$n2 < 1 || $n2 > 64} continue
             set ratio [expr {2.0 * sqrt(double($n2) / $n1) - 1.0}]
-            set biasRatio [expr {(2.0 + double($n2) / $n1) / $fingers}]
+            set biasRatio [biasRatio $spec $n1 $n2 $fingers]
             set slackAt [list apply {{spec data reference kRef biasRatio ratio x} {
                 lindex [::oursq::size::worstSlack [::oursq::size::margins $spec $data $reference $x [expr {$ratio * $x}] \
                     $kRef $biasRatio [dict get $spec sizing guard]]] 0
             }} $spec $data $reference $kRef $biasRatio $ratio]
 
-            # Find a point that keeps every condition, then the top of that range
+            # Find the points that keep every condition, then the edge of that range
             set inside {}
             for {set x [expr {$xRef - 0.03}]} {$x <= $xRef + 0.03} {set x [expr {$x + 0.002}]} {
                 set slack [{*}$slackAt $x]
@@ -479,33 +603,42 @@ proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diod
                     set fallback [list $slack $n1 $n2 $x [expr {$ratio * $x}]]
                 }
                 if {$slack >= 0} {
-                    set inside $x
+                    lappend inside $x
                 }
             }
-            if {$inside eq {}} continue
-            set low $inside
-            set high [expr {$inside + 0.002}]
-            for {set pass 0} {$pass < 20} {incr pass} {
-                set mid [expr {($low + $high) / 2.0}]
-                if {[{*}$slackAt $mid] >= 0} { set low $mid } else { set high $mid }
+            if {![llength $inside]} continue
+            if {$sense > 0} {
+                set good [lindex $inside end]
+                set bad [expr {$good + 0.002}]
+            } else {
+                set good [lindex $inside 0]
+                set bad [expr {$good - 0.002}]
             }
-            lappend candidates [list [expr {$low * (1.0 + $ratio)}] $n1 $n2 $low [expr {$ratio * $low}]]
+            if {[{*}$slackAt $bad] < 0} {
+                for {set pass 0} {$pass < 20} {incr pass} {
+                    set mid [expr {($good + $bad) / 2.0}]
+                    if {[{*}$slackAt $mid] >= 0} { set good $mid } else { set bad $mid }
+                }
+            }
+            lappend candidates [list [expr {$good * (1.0 + $ratio)}] $n1 $n2 $good [expr {$ratio * $good}]]
         }
     }
 
     # Take the fewest fingers whose x + y and x both come within the tolerance
-    # of the best pair, the one of the largest x + y and then the largest x.
-    # More fingers round the ratio more finely, but each adds bias row length.
+    # of the best pair, the one of the best x + y for the rule and then the
+    # largest x. More fingers round the ratio more finely, but each adds bias
+    # row length.
     if {[llength $candidates]} {
         set best {}
         foreach candidate $candidates {
-            if {$best eq {} || [lindex $candidate 0] > [lindex $best 0] + 1e-6
-                    || ([lindex $candidate 0] > [lindex $best 0] - 1e-6 && [lindex $candidate 3] > [lindex $best 3])} {
+            set sum [expr {$sense * [lindex $candidate 0]}]
+            if {$best eq {} || $sum > $sense * [lindex $best 0] + 1e-6
+                    || ($sum > $sense * [lindex $best 0] - 1e-6 && [lindex $candidate 3] > [lindex $best 3])} {
                 set best $candidate
             }
         }
         foreach candidate $candidates {
-            if {[lindex $candidate 0] >= [lindex $best 0] - $tolerance
+            if {$sense * [lindex $candidate 0] >= $sense * [lindex $best 0] - $tolerance
                     && [lindex $candidate 3] >= [lindex $best 3] - $tolerance} {
                 return [list {*}[lrange $candidate 1 end] 1]
             }
@@ -783,9 +916,10 @@ proc ::oursq::size::supplyK {spec data reference xRef yRef biasRatio} {
     set worst 0.0
     dict for {corner c} $data {
         set ratio [expr {[dict get $c ksq] / [dict get $data $reference ksq]}]
-        set x [expr {$xRef / sqrt($ratio)}]
-        set y [expr {$yRef / sqrt($ratio)}]
-        set worst [expr {max($worst, $ratio * [supplyOverK $x $y $v1fs $v2fs [expr {$biasRatio * $x**2}]])}]
+        set s [scale $spec $c $ratio]
+        set x [expr {$xRef * $s}]
+        set y [expr {$yRef * $s}]
+        set worst [expr {max($worst, $ratio * [supplyOverK $x $y $v1fs $v2fs [expr {$biasRatio * $xRef**2 / $ratio}]])}]
     }
     return [expr {$budget / $worst}]
 }
@@ -804,8 +938,9 @@ proc ::oursq::size::coreGeometry {spec ksqRef kRef length} {
 proc ::oursq::size::budgetFigures {spec fits corner c data reference xRef yRef kRef core mirrorGeometry mismatch} {
     set ratio [expr {[dict get $c ksq] / [dict get $data $reference ksq]}]
     set k [expr {$kRef * $ratio}]
-    set x [expr {$xRef / sqrt($ratio)}]
-    set y [expr {$yRef / sqrt($ratio)}]
+    set s [scale $spec $c $ratio]
+    set x [expr {$xRef * $s}]
+    set y [expr {$yRef * $s}]
     set nref [atLength [dict get $fits $reference nmos] [dict get $mirrorGeometry l]]
     set vref [dict get $spec load vref]
     set iR0 [expr {2.0 * $kRef * ($xRef**2 + $yRef**2)}]
@@ -820,7 +955,26 @@ proc ::oursq::size::budgetFigures {spec fits corner c data reference xRef yRef k
         offset $offset]
 }
 
-# Shortest core length on the grid that keeps the drain error and the offset in budget
+# Least predicted bandwidth over the corners at a core length, with its corner
+proc ::oursq::size::leastBandwidth {spec fits reference xRef yRef biasRatio mirrorGeometry mismatch length} {
+    set data [allData $spec $fits $length [dict get $mirrorGeometry l]]
+    set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
+    set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
+    set pairs {}
+    dict for {corner c} $data {
+        set figures [budgetFigures $spec $fits $corner $c $data $reference $xRef $yRef $kRef $core $mirrorGeometry $mismatch]
+        lappend pairs $corner [bandwidth $spec [dict get $fits $corner] $c [dict get $figures k] [dict get $figures x] \
+            [dict get $figures y] [dict get $figures kn] [dict get $c nvt] $core $mirrorGeometry]
+    }
+    return [::oursq::fit::least $pairs]
+}
+
+# Core length from the drain error and offset budgets, under the bandwidth bound
+# The length is the shortest on the grid that keeps both budgets at every
+# corner. It is never longer than the bound where the least predicted bandwidth,
+# less the prediction's own error, still meets the bandwidth row. Returns the
+# length, whether the budgets are met, and the bound (its length, bandwidth in
+# Hz and corner) where the bound held the length back.
 proc ::oursq::size::chooseLength {spec fits reference xRef yRef biasRatio mirrorGeometry mismatch} {
     set step [dict get $spec sizing length_step]
     set lengths [lsort -real [dict keys [dict get $fits $reference pmos lengths]]]
@@ -828,34 +982,63 @@ proc ::oursq::size::chooseLength {spec fits reference xRef yRef biasRatio mirror
     set lmax [expr {min([lindex $lengths end], [lindex [::oursq::spec::bound pmosLength] 1])}]
     set drainBudget [dict get $spec sizing budgets drain_error]
     set offsetBudget [expr {[dict get $spec sizing budgets offset] * 1e-3}]
-    set best {}
+    set floor [expr {1e6 * [dict get $spec limits bandwidth min] / (1.0 - [dict get $spec sizing bandwidth_error])}]
+
+    # Grid of lengths
+    set grid {}
     for {set index [expr {int(ceil($lmin / $step - 1e-9))}]} {$index * $step <= $lmax + 1e-9} {incr index} {
-        set length [expr {round($index * $step * 1000.0) / 1000.0}]
+        lappend grid [expr {round($index * $step * 1000.0) / 1000.0}]
+    }
+
+    # Shortest length in budget, or the one nearest to it
+    set chosen {}
+    set best {}
+    foreach length $grid {
         set data [allData $spec $fits $length [dict get $mirrorGeometry l]]
         set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
         set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
         set worst 0.0
-        set passed 1
         dict for {corner c} $data {
             set figures [budgetFigures $spec $fits $corner $c $data $reference $xRef $yRef $kRef $core $mirrorGeometry $mismatch]
-            set over [expr {[dict get $figures drain_pct] / $drainBudget}]
-            if {$corner eq $reference} {
-                set over [expr {max($over, [dict get $figures offset total] / $offsetBudget)}]
-            }
-            set worst [expr {max($worst, $over)}]
-            if {$over > 1.0} {
-                set passed 0
-                break
-            }
+            set worst [expr {max($worst, [dict get $figures drain_pct] / $drainBudget,
+                [dict get $figures offset total] / $offsetBudget)}]
         }
-        if {$passed} {
-            return [list $length 1]
+        if {$worst <= 1.0} {
+            set chosen $length
+            break
         }
         if {$best eq {} || $worst < [lindex $best 1]} {
             set best [list $length $worst]
         }
     }
-    return [list [lindex $best 0] 0]
+    set inBudget [expr {$chosen ne {}}]
+    if {!$inBudget} {
+        set chosen [lindex $best 0]
+    }
+
+    # Bandwidth bound, found by bisection on the grid because the bandwidth falls with L
+    lassign [leastBandwidth $spec $fits $reference $xRef $yRef $biasRatio $mirrorGeometry $mismatch $chosen] corner band
+    if {$band >= $floor} {
+        return [list $chosen $inBudget {}]
+    }
+    set low 0
+    set high [lsearch -real $grid $chosen]
+    lassign [leastBandwidth $spec $fits $reference $xRef $yRef $biasRatio $mirrorGeometry $mismatch [lindex $grid 0]] corner band
+    if {$band < $floor} {
+        return [list [lindex $grid 0] 0 [list [lindex $grid 0] $band $corner]]
+    }
+    set bound [list [lindex $grid 0] $band $corner]
+    while {$high - $low > 1} {
+        set mid [expr {($low + $high) / 2}]
+        lassign [leastBandwidth $spec $fits $reference $xRef $yRef $biasRatio $mirrorGeometry $mismatch [lindex $grid $mid]] corner band
+        if {$band >= $floor} {
+            set low $mid
+            set bound [list [lindex $grid $mid] $band $corner]
+        } else {
+            set high $mid
+        }
+    }
+    return [list [lindex $bound 0] 0 $bound]
 }
 
 # Size the multiplier: overdrives, bias ratios, core W and L, mirror
@@ -869,7 +1052,7 @@ proc ::oursq::size::design {spec fits mismatch} {
     set length [dict get $fits $reference pmos l]
     set mirrorLength [lindex [::oursq::spec::bound nmosLength] 1]
     set fingers [dict get $sizing core fingers]
-    set biasRatio [expr {4.0 / $fingers}]
+    set biasRatio [biasRatio $spec 1 2 $fingers]
     set kRef 1e-4
     set settled 0
 
@@ -882,7 +1065,7 @@ proc ::oursq::size::design {spec fits mismatch} {
         lassign [biasFingers $spec $data $reference $kRef $fingers $xRef $yRef [dict get $sizing bias diode]] \
             n1 n2 xRef yRef rounded
         set feasible [expr {$feasible && $rounded}]
-        set biasRatio [expr {(2.0 + double($n2) / $n1) / $fingers}]
+        set biasRatio [biasRatio $spec $n1 $n2 $fingers]
 
         # Core width from the supply budget, then the mirror
         set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
@@ -890,13 +1073,13 @@ proc ::oursq::size::design {spec fits mismatch} {
         set kRef [expr {[dict get $data $reference ksq] * [dict get $core w] / $length}]
         set mirrorGeometry [mirror $spec $fits $reference $kRef $xRef $yRef $data $mismatch]
 
-        lassign [chooseLength $spec $fits $reference $xRef $yRef $biasRatio $mirrorGeometry $mismatch] next inBudget
+        lassign [chooseLength $spec $fits $reference $xRef $yRef $biasRatio $mirrorGeometry $mismatch] next inBudget bound
         set changed [expr {abs($next - $length) > 1e-9 || [dict get $core fingers] != $fingers
             || abs([dict get $mirrorGeometry l] - $mirrorLength) > 1e-9}]
         set length $next
         set fingers [dict get $core fingers]
         set mirrorLength [dict get $mirrorGeometry l]
-        set biasRatio [expr {(2.0 + double($n2) / $n1) / $fingers}]
+        set biasRatio [biasRatio $spec $n1 $n2 $fingers]
         if {!$changed} {
             set settled 1
             break
@@ -914,18 +1097,20 @@ proc ::oursq::size::design {spec fits mismatch} {
         set before [list $xRef $yRef $n1 $n2]
         lassign [biasFingers $spec $data $reference $kRef [dict get $core fingers] $xRef $yRef [dict get $sizing bias diode]] \
             n1 n2 xRef yRef rounded
-        set biasRatio [expr {(2.0 + double($n2) / $n1) / [dict get $core fingers]}]
+        set biasRatio [biasRatio $spec $n1 $n2 [dict get $core fingers]]
         if {abs([lindex $before 0] - $xRef) < 1e-5 && abs([lindex $before 1] - $yRef) < 1e-5} break
     }
     set feasible [expr {$feasible && $rounded}]
     set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
     set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
     set kRef [expr {[dict get $data $reference ksq] * [dict get $core w] / $length}]
-    set iref [expr {$kRef * $xRef**2 / [dict get $core fingers]}]
     set bias [dict get $sizing bias]
+    set replica [dict get $bias replica]
+    set share [dict get $bias resistor share]
+    set iref [expr {$kRef * $replica / [dict get $core fingers] * ((1.0 - $share) * $xRef)**2}]
     set sizes [dict create \
         l_core [dict get $core l] w_core [dict get $core w] ng_core [dict get $core fingers] \
-        w_rep [dict get $core finger] ng_rep 1 \
+        w_rep [format %.2f [expr {$replica * [dict get $core finger]}]] ng_rep $replica \
         l_mirror [dict get $mirrorGeometry l] w_mirror [dict get $mirrorGeometry w] ng_mirror [dict get $mirrorGeometry fingers] \
         l_bias [dict get $bias l] \
         w_bias_d [format %.2f [expr {$n1 * [dict get $bias finger]}]] ng_bias_d $n1 \
@@ -933,9 +1118,25 @@ proc ::oursq::size::design {spec fits mismatch} {
         w_bias_2 [format %.2f [expr {$n2 * [dict get $bias finger]}]] ng_bias_2 $n2 \
         iref [format %.4g $iref] \
         x [format %.4f $xRef] y [format %.4f $yRef]]
+
+    # Series resistors that drop the share of x and of x + y at the reference corner
+    if {$share > 0} {
+        variable resistor
+        if {![dict size $resistor]} {
+            fail "a resistor share of $share needs the kit's rppd figures"
+        }
+        set width [expr {[dict get $bias resistor width] * 1e-6}]
+        set r1 [expr {$share * $xRef / $iref}]
+        set r2 [expr {$share * ($xRef + $yRef) / ($iref * $n2 / $n1)}]
+        dict set sizes w_res [format %.2f [dict get $bias resistor width]]
+        dict set sizes l_res1 [format %.2f [expr {1e6 * [rppdLength $resistor $width $r1]}]]
+        dict set sizes l_res2 [format %.2f [expr {1e6 * [rppdLength $resistor $width $r2]}]]
+        dict set sizes r_res1 [format %.5g $r1]
+        dict set sizes r_res2 [format %.5g $r2]
+    }
     return [dict create sizes $sizes data $data core $core mirror $mirrorGeometry kRef $kRef \
         xRef $xRef yRef $yRef biasRatio $biasRatio feasible $feasible settled $settled \
-        n1 $n1 n2 $n2]
+        n1 $n1 n2 $n2 bound $bound]
 }
 
 # Predictions at every corner of a design
@@ -1100,8 +1301,7 @@ proc ::oursq::size::figure {corner entry key scale side} {
 
 # List every condition, budget, row and aim that the design misses, with its shortfall
 # Each miss is a pair of its kind (condition, budget, row or aim) and its text.
-# The offset budget of the length search holds at the reference corner only,
-# and the supply budget is checked as the supply aim.
+# The supply budget is checked as the supply aim.
 proc ::oursq::size::misses {spec predictions area} {
     variable checks
     set budgets [dict get $spec sizing budgets]
@@ -1130,7 +1330,6 @@ proc ::oursq::size::misses {spec predictions area} {
         # Budgets of the length search
         foreach {key budget unit label} [list offset_mv [dict get $budgets offset] mV "offset" \
                 drain_error_pct [dict get $budgets drain_error] % "drain error"] {
-            if {$key eq "offset_mv" && $corner ne $reference} continue
             set value [figure $corner $entry $key 1 max]
             if {$value > $budget * (1 + 1e-6)} {
                 lappend found [list budget [format "%s: the %s of %.4g %s is over its budget of %g %s by %.3g %s" \
@@ -1228,13 +1427,19 @@ proc ::oursq::size::report {spec design predictions area misses} {
     set sizes [dict get $design sizes]
     set text "# Sizing\n\n"
     append text "The core devices are [dict get $sizes w_core]/[dict get $sizes l_core] um with [dict get $sizes ng_core] fingers, "
-    append text "and the replicas are one finger of [dict get $sizes w_rep] um. "
+    append text "and the replicas are [dict get $sizes w_rep]/[dict get $sizes l_core] um with [dict get $sizes ng_rep] [expr {[dict get $sizes ng_rep] == 1 ? "finger" : "fingers"}]. "
     append text "The mirror devices are [dict get $sizes w_mirror]/[dict get $sizes l_mirror] um with [dict get $sizes ng_mirror] fingers. "
     append text "The bias nMOS have [dict get $sizes ng_bias_d], [dict get $sizes ng_bias_1] and [dict get $sizes ng_bias_2] fingers of [dict get $spec sizing bias finger] um at L [dict get $sizes l_bias] um, "
     append text "and iref is [format %.4g [expr {1e6 * [dict get $sizes iref]}]] uA. "
     append text "At [dict get $spec sizing reference] the overdrives are x = [dict get $sizes x] V and y = [dict get $sizes y] V.\n\n"
     if {![dict get $design feasible]} {
         append text "No overdrives keep every condition at every corner, so the least-violating point was taken.\n\n"
+    }
+    set bound [dict get $design bound]
+    if {[llength $bound]} {
+        append text [format "The core length is held at %s um by the bandwidth bound: there the least predicted bandwidth is %.3g MHz (%s), which less the prediction's error of %g %% still meets the row of %g MHz. The offset budget of %g mV would need a longer core.\n\n" \
+            [lindex $bound 0] [expr {[lindex $bound 1] / 1e6}] [lindex $bound 2] [expr {100 * [dict get $spec sizing bandwidth_error]}] \
+            [dict get $spec limits bandwidth min] [dict get $spec sizing budgets offset]]
     }
     if {![dict get $design settled]} {
         append text "The length search did not settle within its passes, so the last pass was taken.\n\n"
@@ -1276,6 +1481,8 @@ proc ::oursq::size::main {argv} {
         set spec [::oursq::spec::read $specPath]
         set fits [readFits $spec $fitDir]
         set mismatch [readMismatch [file join [::oursq::fit::modelDir] sg13g2_moshv_mismatch.lib]]
+        variable resistor
+        set resistor [readResistor [::oursq::fit::modelDir]]
     } message]} {
         puts stderr $message
         exit 1

@@ -15,6 +15,7 @@ namespace eval ::oursq::spec {
         fingerWidth {0.3 10}
         pmosLength {0.64 10}
         nmosLength {0.64 10}
+        resistorWidth {0.5 10}
         fingers {1 64}
     }
 }
@@ -404,7 +405,7 @@ proc ::oursq::spec::checkFit {value vdd} {
 
 # Check the sizer settings against the corners and the limits
 proc ::oursq::spec::checkSizing {spec limits} {
-    set keys {reference core bias mirror budgets length_step area_factor guard aims}
+    set keys {reference core bias mirror budgets length_step area_factor guard aims bandwidth_error overdrives}
     set sizing [table sizing [dict get $spec sizing]]
     need sizing $sizing $keys
     only sizing $sizing $keys
@@ -423,11 +424,17 @@ proc ::oursq::spec::checkSizing {spec limits} {
     }
 
     set bias [table sizing.bias [dict get $sizing bias]]
-    need sizing.bias $bias {l finger diode}
-    only sizing.bias $bias {l finger diode}
+    need sizing.bias $bias {l finger diode replica resistor}
+    only sizing.bias $bias {l finger diode replica resistor}
     number sizing.bias.l [dict get $bias l] {*}[bound nmosLength]
     number sizing.bias.finger [dict get $bias finger] {*}[bound fingerWidth]
     count sizing.bias.diode [dict get $bias diode] 1 12
+    count sizing.bias.replica [dict get $bias replica] 1 $fingers
+    set resistor [table sizing.bias.resistor [dict get $bias resistor]]
+    need sizing.bias.resistor $resistor {share width}
+    only sizing.bias.resistor $resistor {share width}
+    number sizing.bias.resistor.share [dict get $resistor share] 0 0.8
+    number sizing.bias.resistor.width [dict get $resistor width] {*}[bound resistorWidth]
 
     set mirror [table sizing.mirror [dict get $sizing mirror]]
     need sizing.mirror $mirror {share area_min}
@@ -468,6 +475,10 @@ proc ::oursq::spec::checkSizing {spec limits} {
         fail sizing.aims.bandwidth "the bandwidth row has no min to hold the aim over"
     }
     number sizing.aims.bandwidth [dict get $aims bandwidth] [dict get $limits bandwidth min]
+    number sizing.bandwidth_error [dict get $sizing bandwidth_error] 0 0.5
+    if {[dict get $sizing overdrives] ni {least largest}} {
+        fail sizing.overdrives "expected least or largest, got '[dict get $sizing overdrives]'"
+    }
 }
 
 # Largest magnitude that a row allows, its max or the negated min if that is tighter
