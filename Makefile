@@ -15,7 +15,7 @@ NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit size netlists layout extract test unit signoff mc-full case-probe clean
+.PHONY: all fit size netlists layout extract wiring test unit signoff mc-full case-probe clean
 
 # Remove a target whose recipe failed, so that the next make builds it again
 .DELETE_ON_ERROR:
@@ -32,7 +32,7 @@ $(FIT): spec/multiplier.tcl tool/spec.tcl tool/fit.tcl
 # Size the cell from the specification and the fits
 size: $(SIZES)
 
-$(SIZES) &: $(FIT) spec/multiplier.tcl tool/spec.tcl tool/fit.tcl tool/size.tcl
+$(SIZES) &: $(FIT) spec/multiplier.tcl spec/wiring.tcl tool/spec.tcl tool/fit.tcl tool/wiring.tcl tool/size.tcl
 	$(TCLSH) tool/size.tcl spec/multiplier.tcl build/fit build/sizing
 
 netlists: $(NETLIST)
@@ -52,6 +52,10 @@ $(VIEWS) &: $(NETLIST) layout/multiplier.tcl tool/spec.tcl
 
 extract: $(LAYOUT)
 	signoff extract $(CONFIG) multiplier
+
+# Write the committed wiring table from a fresh extraction, after a layout change
+wiring: extract
+	$(TCLSH) tool/wiring.tcl build/extracted/multiplier.spice build/sizing/sizes.tcl spec/wiring.tcl
 
 test: unit signoff
 

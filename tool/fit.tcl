@@ -26,6 +26,11 @@ namespace eval ::oursq::fit {
     # Model capacitances kept at the fit bias, in F
     variable capacitances {cgg cgs cgd cdd css cjd cjs}
 
+    # Charge table of the laid-out device: the sixteen intrinsic capacitances,
+    # the overlaps and the junctions at each overdrive of chargeDrives (V)
+    variable charges {cdd cdg cds cdb cgd cgg cgs cgb csd csg css csb cbd cbg cbs cbb cgsol cgdol cjd cjs}
+    variable chargeDrives {-0.1 1.2 0.05}
+
     # Log lines of a failed or non-converging ngspice run
     variable trouble {
         {^\s*error\y}
@@ -562,6 +567,75 @@ proc ::oursq::fit::drainDeck {title process temp type device drives vdd vds step
     return $deck
 }
 
+# Write a gate sweep of one device that records its charge derivatives
+# The device carries pre_layout=0, as the extraction instantiates it, because
+# the kit's pre-layout overlaps stand in for wiring that the extracted netlist
+# holds apart.
+proc ::oursq::fit::chargeDeck {title process temp type device vt vdd vds} {
+    variable charges
+    variable chargeDrives
+    lassign $chargeDrives first last step
+    set deck "* $title\n[library $process $temp]"
+    set name n[string tolower [dict get $device model]]
+    if {$type eq "pmos"} {
+        append deck "Vs s 0 $vdd\nVd d 0 [format %.6g [expr {$vdd - $vds}]]\n"
+        set low [expr {$vdd - $vt - $last}]
+        set high [expr {$vdd - $vt - $first}]
+    } else {
+        append deck "Vs s 0 0\nVd d 0 $vds\n"
+        set low [expr {$vt + $first}]
+        set high [expr {$vt + $last}]
+    }
+    append deck "Vg g 0 0\n"
+    append deck "X1 d g s s [dict get $device model] w=[dict get $device w]u l=[dict get $device l]u ng=[dict get $device ng] pre_layout=0\n"
+    set saves {}
+    foreach charge $charges {
+        lappend saves "@n.x1.$name\[$charge\]"
+    }
+    append deck ".save v(g) [join $saves]\n"
+    append deck ".control\noption numdgt=12\nset wr_singlescale\nset wr_vecnames\n"
+    append deck [format "dc Vg %.6f %.6f %.6f\n" $low [expr {$high + $step / 2.0}] $step]
+    set names {}
+    foreach charge $charges save $saves {
+        append deck "let $charge = $save\n"
+        lappend names $charge
+    }
+    append deck "let gate = v(g)\nwrdata charges.txt gate $names\n.endc\n.end\n"
+    return $deck
+}
+
+# Rows of overdrive and charge derivatives, in rising overdrive
+proc ::oursq::fit::chargeTable {where type values vt vdd} {
+    variable charges
+    variable chargeDrives
+    lassign $chargeDrives first last step
+    set width [expr {[llength $charges] + 1}]
+    set rows {}
+    for {set index 0} {$index < [llength $values]} {incr index $width} {
+        set gate [lindex $values $index]
+        set drive [expr {$type eq "pmos" ? $vdd - $gate : $gate}]
+        set row [list [format %.4f [expr {$drive - $vt}]]]
+        foreach value [lrange $values [expr {$index + 1}] [expr {$index + $width - 1}]] {
+            lappend row [format %.6g $value]
+        }
+        lappend rows $row
+    }
+    set rows [lsort -real -index 0 $rows]
+    set expected [expr {round(($last - $first) / $step) + 1}]
+    if {[llength $rows] != $expected} {
+        fail $where "charge table holds [llength $rows] rows, expected $expected"
+    }
+    foreach row $rows {
+        foreach name {cgg cjd cjs cgsol cgdol} {
+            set value [lindex $row [expr {[lsearch -exact $charges $name] + 1}]]
+            if {$value <= 0} {
+                fail $where "charge table: $name is $value F at overdrive [lindex $row 0] V"
+            }
+        }
+    }
+    return $rows
+}
+
 # Write three n-well diodes of the kit at the well bias, for their capacitance
 # Two share an area and differ in perimeter, so area, perimeter and corner terms separate.
 proc ::oursq::fit::wellDeck {title temp bias} {
@@ -682,6 +756,14 @@ proc ::oursq::fit::device {spec corner type folder} {
         dict set caps $name [format %.6g $value]
     }
 
+    # Charge table of the laid-out device over its overdrives
+    set vtFit [dict get $table [lengthKey [dict get $device l]] vt]
+    writeText [file join $folder charges.sp] [chargeDeck "Charges of [dict get $device model] at $corner" \
+        $process $temp $type $device $vtFit $vdd [dict get $fit vds]]
+    simulate $where $folder charges.sp {charges.txt}
+    set chargeRows [chargeTable $where $type \
+        [readColumns $where [file join $folder charges.txt] [list gate {*}$::oursq::fit::charges]] $vtFit $vdd]
+
     # M2 well capacitance, measured with the pMOS only
     set well {}
     if {$type eq "pmos"} {
@@ -732,6 +814,7 @@ proc ::oursq::fit::device {spec corner type folder} {
         poly_worst_pct [format %.3g [dict get $poly worst_pct]] \
         lengths $lengthTable \
         caps $caps \
+        charges [dict create names $::oursq::fit::charges rows $chargeRows] \
         {*}[expr {$type eq "pmos" ? [list well $well] : {}}] \
         gmid $gmid]
 }
@@ -761,6 +844,13 @@ proc ::oursq::fit::formatFit {corner spec fits} {
                         append text "        [list $row]\n"
                     }
                     append text "    \}\n"
+                }
+                charges {
+                    append text "    charges \{\n        names [list [dict get $value names]]\n        rows \{\n"
+                    foreach row [dict get $value rows] {
+                        append text "            [list $row]\n"
+                    }
+                    append text "        \}\n    \}\n"
                 }
                 default {
                     append text "    $key [list $value]\n"

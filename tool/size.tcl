@@ -4,6 +4,7 @@ package require Tcl 8.6
 package provide oursq::size 1.0
 
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
+source [file join [file dirname [file normalize [info script]]] wiring.tcl]
 
 namespace eval ::oursq::size {
     # Passes of the length search and of the mirror sizing before they count as unsettled
@@ -686,76 +687,221 @@ proc ::oursq::size::tableGm {device overdrive} {
     fail "overdrive [format %.4f $overdrive] V lies above the gm/ID table"
 }
 
-# -3 dB frequency from V2d to the output current, V1d at full scale
-# Each node X is a source follower pole of M2, with the gate charge of M2 as a
-# feed-forward path, and the R side passes the mirror's diode pole.
-proc ::oursq::size::bandwidth {spec fit c k x y kn mirrorTvt core mirrorGeometry} {
-    variable band
-    set v1fs [dict get $spec fullscale v1d]
-    set coefficients [dict get $c poly]
-    set caps [dict get $fit pmos caps]
-    set area [expr {double([dict get $core w]) * [dict get $core l] / ([dict get $fit pmos w] * [dict get $fit pmos l])}]
-    set width [expr {double([dict get $core w]) / [dict get $fit pmos w]}]
-    set half [expr {[dict get $core fingers] / 2}]
-    set well [expr {2.0 * [wellCapacitance [dict get $fit pmos well] $half [dict get $core l] [dict get $core finger]]}]
-    # M2 has its bulk on its source, so its gate-source and gate-bulk charge
-    # couples node X to the input, and only M1's gate, the M3 drain and the well load it
-    set cgs [expr {([dict get $caps cgg] - [dict get $caps cgd]) * $area}]
-    set node [expr {[dict get $caps cgg] * $area + [dict get $caps cjd] * $width + $well}]
+# Charge derivatives of the fitted device at an overdrive, from its charge table
+proc ::oursq::size::tableCharges {device overdrive} {
+    if {![dict exists $device charges rows]} {
+        fail "the fit has no charge table, run make fit"
+    }
+    set names [dict get $device charges names]
+    set previous {}
+    foreach row [dict get $device charges rows] {
+        if {[lindex $row 0] >= $overdrive} {
+            if {$previous eq {}} {
+                fail "overdrive [format %.4f $overdrive] V lies below the charge table"
+            }
+            set t [expr {($overdrive - [lindex $previous 0]) / ([lindex $row 0] - [lindex $previous 0])}]
+            set result {}
+            foreach name $names v0 [lrange $previous 1 end] v1 [lrange $row 1 end] {
+                dict set result $name [expr {$v0 + $t * ($v1 - $v0)}]
+            }
+            return $result
+        }
+        set previous $row
+    }
+    fail "overdrive [format %.4f $overdrive] V lies above the charge table"
+}
 
-    # Small-signal terms of each convertor
-    # gm comes from the gm/ID table, which holds in moderate inversion too,
-    # where the input of one convertor pair sits at full scale.
-    set terms {}
-    set scale [expr {$k / [dict get $fit pmos k]}]
-    foreach s1 [list -$v1fs $v1fs -$v1fs $v1fs] sign {0.5 0.5 -0.5 -0.5} side {L R R L} {
+# Add one device to the small-signal matrices G and C, keyed by node pairs
+# Terminals are d g s b. The intrinsic charges scale with the gate area and the
+# overlaps and junctions with the width, each from the fit geometry.
+proc ::oursq::size::stampDevice {gName cName terminals gm charges area width} {
+    upvar 1 $gName g $cName c
+    lassign $terminals d gate s b
+    foreach {row column value} [list $d $gate $gm $d $s -$gm $s $gate -$gm $s $s $gm] {
+        addEntry g $row $column $value
+    }
+    foreach i {d g s b} rowNode $terminals {
+        foreach j {d g s b} columnNode $terminals {
+            set value [expr {[dict get $charges c$i$j] * $area}]
+            if {$i ne $j} {
+                set value [expr {-$value}]
+            }
+            addEntry c $rowNode $columnNode $value
+        }
+    }
+    foreach {name a z} [list cgsol $gate $s cgdol $gate $d cjd $d $b cjs $s $b] {
+        couple c $a $z [expr {[dict get $charges $name] * $width}]
+    }
+}
+
+# Add a value to one entry of a matrix kept as a dict of node pairs
+proc ::oursq::size::addEntry {matrixName row column value} {
+    upvar 1 $matrixName matrix
+    set key [list $row $column]
+    dict set matrix $key [expr {([dict exists $matrix $key] ? [dict get $matrix $key] : 0.0) + $value}]
+}
+
+# Add a two-terminal capacitance between nodes a and z
+proc ::oursq::size::couple {cName a z value} {
+    upvar 1 $cName c
+    addEntry c $a $a $value
+    addEntry c $z $z $value
+    addEntry c $a $z -$value
+    addEntry c $z $a -$value
+}
+
+# Read the wiring table for the sizer, which stops when it is missing or garbled
+proc ::oursq::size::loadWiring {path} {
+    variable wiring
+    if {[catch {::oursq::wiring::readTable $path} table]} {
+        fail $table
+    }
+    set wiring $table
+}
+
+# Wiring capacitances scaled from the extracted geometry to this one
+# Each node's wiring follows the summed width of the device terminals on it:
+# a node X holds three core terminals, r four core drains and three mirror
+# terminals, out four core drains and one mirror drain.
+proc ::oursq::size::scaledWiring {core mirrorGeometry} {
+    variable wiring
+    if {![info exists wiring]} {
+        fail "no wiring table is loaded"
+    }
+    set coreRatio [expr {double([dict get $core w]) / [dict get $wiring geometry w_core]}]
+    set mirrorRatio [expr {double([dict get $mirrorGeometry w]) / [dict get $wiring geometry w_mirror]}]
+    set wc [dict get $wiring geometry w_core]
+    set wm [dict get $wiring geometry w_mirror]
+    set scale [dict create xa_x $coreRatio xb_x $coreRatio xc_x $coreRatio xd_x $coreRatio \
+        v2 $coreRatio v2b $coreRatio \
+        r [expr {(4 * $wc * $coreRatio + 3 * $wm * $mirrorRatio) / (4 * $wc + 3 * $wm)}] \
+        out [expr {(4 * $wc * $coreRatio + $wm * $mirrorRatio) / (4 * $wc + $wm)}]]
+    set ground {}
+    dict for {node value} [dict get $wiring ground] {
+        dict set ground $node [expr {$value * [dict get $scale $node]}]
+    }
+    set couplings {}
+    dict for {pair value} [dict get $wiring couplings] {
+        lassign $pair a z
+        dict set couplings $pair [expr {$value * ([dict get $scale $a] + [dict get $scale $z]) / 2.0}]
+    }
+    return [dict create ground $ground couplings $couplings]
+}
+
+# Solve the complex nodal equations at one angular frequency, return the node voltages
+proc ::oursq::size::solveNodes {g c nodes inputs w} {
+    set n [llength $nodes]
+    set rows {}
+    set vector {}
+    foreach part {real imag} {
+        foreach row $nodes {
+            set line {}
+            foreach block {real imag} {
+                foreach column $nodes {
+                    set key [list $row $column]
+                    set gv [expr {[dict exists $g $key] ? [dict get $g $key] : 0.0}]
+                    set bv [expr {[dict exists $c $key] ? $w * [dict get $c $key] : 0.0}]
+                    lappend line [expr {$part eq $block ? $gv : ($part eq "real" ? -$bv : $bv)}]
+                }
+            }
+            lappend rows $line
+            set sum 0.0
+            dict for {input value} $inputs {
+                set key [list $row $input]
+                set gv [expr {[dict exists $g $key] ? [dict get $g $key] : 0.0}]
+                set bv [expr {[dict exists $c $key] ? $w * [dict get $c $key] : 0.0}]
+                set sum [expr {$sum - ($part eq "real" ? $gv : $bv) * $value}]
+            }
+            lappend vector $sum
+        }
+    }
+    set solution [::math::linearalgebra::solveGauss $rows $vector]
+    set result {}
+    foreach node $nodes re [lrange $solution 0 [expr {$n - 1}]] im [lrange $solution $n end] {
+        dict set result $node [list $re $im]
+    }
+    return $result
+}
+
+# Small-signal network of the bench: nodes, inputs, G and C
+# The load is placed at out; every other net is an AC ground (0).
+proc ::oursq::size::network {spec fit c k x y kn mirrorTvt core mirrorGeometry} {
+    set v1fs [dict get $spec fullscale v1d]
+    set pmos [dict get $fit pmos]
+    set nmos [dict get $fit nmos]
+    set coreArea [expr {double([dict get $core w]) * [dict get $core l] / ([dict get $pmos w] * [dict get $pmos l])}]
+    set coreWidth [expr {double([dict get $core w]) / [dict get $pmos w]}]
+    set mirrorArea [expr {double([dict get $mirrorGeometry w]) * [dict get $mirrorGeometry l] / ([dict get $nmos w] * [dict get $nmos l])}]
+    set mirrorWidth [expr {double([dict get $mirrorGeometry w]) / [dict get $nmos w]}]
+    set scale [expr {$k / [dict get $pmos k]}]
+    set g {}
+    set cap {}
+
+    # Convertors A to D
+    foreach node {xa_x xb_x xc_x xd_x} input {v2 v2 v2b v2b} s1 [list -$v1fs $v1fs -$v1fs $v1fs] \
+            d1 {out r r out} d2 {r out out r} {
         set xi [expr {$x + $s1 / 2.0}]
         set yi [expr {$y - $s1 / 2.0}]
-        set gm2 [expr {$scale * [tableGm [dict get $fit pmos] $xi]}]
-        set gm1 [expr {$scale * [tableGm [dict get $fit pmos] $yi]}]
-        lappend terms [list $gm2 $gm1 $sign $side]
+        set gm2 [expr {$scale * [tableGm $pmos $xi]}]
+        set gm1 [expr {$scale * [tableGm $pmos $yi]}]
+        set charges3 [tableCharges $pmos $xi]
+        stampDevice g cap [list $node 0 0 0] 0.0 $charges3 $coreArea $coreWidth
+        stampDevice g cap [list $d2 $input $node $node] $gm2 $charges3 $coreArea $coreWidth
+        stampDevice g cap [list $d1 $node 0 0] $gm1 [tableCharges $pmos $yi] $coreArea $coreWidth
+        set half [expr {[dict get $core fingers] / 2}]
+        couple cap $node 0 [expr {2.0 * [wellCapacitance [dict get $pmos well] $half [dict get $core l] [dict get $core finger]]}]
     }
+
+    # Mirror at the R current of the bench's bias
     set vt [dict get $c vt]
     lassign [branches [nominalDevices $k $vt] $vt $x $y $v1fs 0.0] il ir
     set gmd [expr {2.0 * sqrt($kn * $ir)}]
-    set nArea [expr {double([dict get $mirrorGeometry w]) * [dict get $mirrorGeometry l] / ([dict get $fit nmos w] * [dict get $fit nmos l])}]
-    set cr [expr {2.0 * [dict get $fit nmos caps cgg] * $nArea}]
+    set charges [tableCharges $nmos [expr {sqrt($ir / $kn)}]]
+    stampDevice g cap {r r 0 0} $gmd $charges $mirrorArea $mirrorWidth
+    stampDevice g cap {out r 0 0} $gmd $charges $mirrorArea $mirrorWidth
 
-    set response [list apply {{terms cgs node gmd cr f} {
-        set w [expr {2 * acos(-1) * $f}]
-        set lr 0.0; set li 0.0; set rr 0.0; set ri 0.0
-        foreach term $terms {
-            lassign $term gm2 gm1 sign side
-            # (gm2 + jw cgs) / (gm2 + jw (node + cgs))
-            set nr $gm2; set ni [expr {$w * $cgs}]
-            set dr $gm2; set di [expr {$w * ($node + $cgs)}]
-            set den [expr {$dr**2 + $di**2}]
-            set pr [expr {$gm1 * $sign * ($nr*$dr + $ni*$di) / $den}]
-            set pi [expr {$gm1 * $sign * ($ni*$dr - $nr*$di) / $den}]
-            if {$side eq "L"} {
-                set lr [expr {$lr + $pr}]; set li [expr {$li + $pi}]
-            } else {
-                set rr [expr {$rr + $pr}]; set ri [expr {$ri + $pi}]
-            }
-        }
-        # Mirror 1 / (1 + jw cr / gmd)
-        set md [expr {1 + ($w * $cr / $gmd)**2}]
-        set mr [expr {1 / $md}]; set mi [expr {-$w * $cr / $gmd / $md}]
-        set outr [expr {$lr - ($rr*$mr - $ri*$mi)}]
-        set outi [expr {$li - ($rr*$mi + $ri*$mr)}]
-        return [expr {hypot($outr, $outi)}]
-    }} $terms $cgs $node $gmd $cr]
+    # Wiring of the extracted layout
+    set wiring [scaledWiring $core $mirrorGeometry]
+    dict for {node value} [dict get $wiring ground] {
+        couple cap $node 0 $value
+    }
+    dict for {pair value} [dict get $wiring couplings] {
+        couple cap {*}$pair $value
+    }
 
+    # Load to the return level
+    addEntry g out out [expr {1.0 / [dict get $spec load r]}]
+    addEntry cap out out [dict get $spec load c]
+    return [dict create g $g c $cap nodes {xa_x xb_x xc_x xd_x r out} inputs {v2 -0.5 v2b 0.5}]
+}
+
+# Current into the load at frequency f, in A per V of V2d
+proc ::oursq::size::loadCurrent {spec network f} {
+    set w [expr {2 * acos(-1) * $f}]
+    dict with network {
+        lassign [dict get [solveNodes $g $c $nodes $inputs $w] out] re im
+    }
+    set conductance [expr {1.0 / [dict get $spec load r]}]
+    set susceptance [expr {$w * [dict get $spec load c]}]
+    return [expr {hypot($re * $conductance - $im * $susceptance, $im * $conductance + $re * $susceptance)}]
+}
+
+# -3 dB frequency from V2d to the output current, V1d at full scale
+# The nodal model holds the four nodes X, r and out with every device's charge
+# matrix, so the current that charges node X reaches the far side through M2.
+proc ::oursq::size::bandwidth {spec fit c k x y kn mirrorTvt core mirrorGeometry} {
+    variable band
+    set network [network $spec $fit $c $k $x $y $kn $mirrorTvt $core $mirrorGeometry]
     lassign $band low high
-    set target [expr {[{*}$response $low] / sqrt(2.0)}]
+    set target [expr {[loadCurrent $spec $network $low] / sqrt(2.0)}]
     set previous $low
-    for {set f [expr {$low * 1.1}]} {$f <= $high} {set f [expr {$f * 1.1}]} {
-        if {[{*}$response $f] < $target} {
+    for {set f [expr {$low * 1.25}]} {$f <= $high} {set f [expr {$f * 1.25}]} {
+        if {[loadCurrent $spec $network $f] < $target} {
             set a $previous
             set b $f
-            for {set pass 0} {$pass < 40} {incr pass} {
+            for {set pass 0} {$pass < 30} {incr pass} {
                 set mid [expr {sqrt($a * $b)}]
-                if {[{*}$response $mid] < $target} { set b $mid } else { set a $mid }
+                if {[loadCurrent $spec $network $mid] < $target} { set b $mid } else { set a $mid }
             }
             return [expr {sqrt($a * $b)}]
         }
@@ -1276,6 +1422,7 @@ proc ::oursq::size::main {argv} {
         set spec [::oursq::spec::read $specPath]
         set fits [readFits $spec $fitDir]
         set mismatch [readMismatch [file join [::oursq::fit::modelDir] sg13g2_moshv_mismatch.lib]]
+        loadWiring [file join [file dirname $specPath] wiring.tcl]
     } message]} {
         puts stderr $message
         exit 1
