@@ -25,6 +25,9 @@ namespace eval ::oursq::size {
     # width plus 3.03 along the gates
     variable wellAcross 3.32
     variable wellAlong 3.03
+
+    # Committed wiring table of the extracted layout, beside the specification
+    variable wiringPath [file join [file dirname [file dirname [file normalize [info script]]]] spec wiring.tcl]
 }
 
 proc ::oursq::size::fail {message} {
@@ -1422,7 +1425,7 @@ proc ::oursq::size::main {argv} {
         set spec [::oursq::spec::read $specPath]
         set fits [readFits $spec $fitDir]
         set mismatch [readMismatch [file join [::oursq::fit::modelDir] sg13g2_moshv_mismatch.lib]]
-        loadWiring [file join [file dirname $specPath] wiring.tcl]
+        loadWiring $::oursq::size::wiringPath
     } message]} {
         puts stderr $message
         exit 1
