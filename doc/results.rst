@@ -128,7 +128,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 348.3
      - 352.1
      - 352.1
-     - 8.44
+     - 7.07
      - 7.16
      - 7.85
    * - tt_m40
@@ -138,7 +138,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 374.4
      - 377.7
      - 377.8
-     - 7.85
+     - 6.73
      - 6.87
      - 7.60
    * - tt_125
@@ -148,7 +148,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 321.7
      - 327.2
      - 327.0
-     - 8.23
+     - 6.73
      - 6.90
      - 7.47
    * - ss_27
@@ -158,7 +158,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 344.1
      - 347.2
      - 347.1
-     - 8.65
+     - 7.19
      - 7.29
      - 8.02
    * - ss_m40
@@ -168,7 +168,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 368.9
      - 371.4
      - 371.4
-     - 8.19
+     - 6.95
      - 7.09
      - 7.87
    * - ss_125
@@ -178,7 +178,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 318.9
      - 323.6
      - 323.5
-     - 8.36
+     - 6.79
      - 6.97
      - 7.56
    * - ff_27
@@ -188,7 +188,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 352.3
      - 356.9
      - 356.8
-     - 8.19
+     - 6.91
      - 7.02
      - 7.67
    * - ff_m40
@@ -198,7 +198,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 379.6
      - 383.8
      - 383.8
-     - 7.51
+     - 6.50
      - 6.65
      - 7.33
    * - ff_125
@@ -208,7 +208,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 324.5
      - 330.7
      - 330.6
-     - 8.08
+     - 6.65
      - 6.82
      - 7.36
    * - sf_27
@@ -218,7 +218,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 350.3
      - 354.2
      - 354.2
-     - 8.31
+     - 6.99
      - 7.09
      - 7.76
    * - sf_m40
@@ -228,7 +228,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 377.0
      - 380.4
      - 380.5
-     - 7.68
+     - 6.62
      - 6.76
      - 7.46
    * - sf_125
@@ -238,7 +238,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 323.1
      - 328.7
      - 328.6
-     - 8.16
+     - 6.69
      - 6.86
      - 7.41
    * - fs_27
@@ -248,7 +248,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 346.2
      - 349.9
      - 349.8
-     - 8.55
+     - 7.14
      - 7.23
      - 7.95
    * - fs_m40
@@ -258,7 +258,7 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 371.6
      - 374.8
      - 374.8
-     - 8.02
+     - 6.84
      - 6.99
      - 7.75
    * - fs_125
@@ -268,11 +268,110 @@ The conversion gain 2K is predicted from the four convertors of the fitted polyn
      - 320.2
      - 325.6
      - 325.4
-     - 8.29
+     - 6.76
      - 6.94
      - 7.53
 
-The simulated gain lies within 0.22 % of the prediction. The supply current lies 0.7 to 1.9 % above the prediction, so the supply budget of 380 uA gives 383.8 uA at ff_m40. The bandwidth prediction is 3 to 11 % above the schematic and 13 to 20 % above the extracted netlist, because the prediction leaves out the wiring capacitance that extraction adds.
+The simulated gain lies within 0.22 % of the prediction. The supply current lies 0.7 to 1.9 % above the prediction, so the supply budget of 380 uA gives 383.8 uA at ff_m40. The bandwidth predictions in the table above are those of commit 5fa425d, which lie 1.3 to 2.6 % under the extracted netlist at every corner (next section).
+
+Bandwidth
+~~~~~~~~~
+
+The bandwidth is predicted from a small-signal model of the ac testbench that holds the four nodes X, the mirror's diode node r and the output node with its load. Each device is entered with its gm from the gm/ID table and its whole charge matrix, taken from a charge table that the fitter measures over the overdrive on a device with `pre_layout=0`, as the extraction instantiates it. The M2 wells and the wiring capacitance of the extracted layout are added at their nodes.
+
+The earlier model was 3 to 11 % above the schematic, and most of that came from one missing path. The current that charges node X flows through M2 into the far side (r or out), and because the convertors of a pair sit at different overdrives at V1d = v1fs, these currents do not cancel. Left out, this path alone raised the tt_27 figure from 8.17 to 9.30 MHz in a scratch calculation (not committed) that took every capacitance from the operating point of the schematic. The rest came from the capacitances themselves. The gate charge of M2 is coupled to X as seen from the source and bulk (csg + cbg), not as seen from the gate (cgs + cgb, about 35 % larger). M1 and M2 also have a drain charge that follows the gate (cdg), and the kit's overlaps are left out of its reported cgg. On the diode node, the diode contributes cgg - cdg - cgd + cdd and not a second cgg. With the operating-point capacitances, this model gave 7.87 MHz against 7.85 MHz simulated on the schematic at tt_27.
+
+The wiring table spec/wiring.tcl is generated by `make wiring` (tool/wiring.tcl) from build/extracted/multiplier.spice. It lists, for each node of the model, the capacitance to nets outside the model (counted to ground) and the couplings among the nodes and the inputs v2 and v2b. The couplings are kept apart because the X nodes of opposite inputs swing in antiphase, and a node X couples to its own input as a feed-forward path. At the committed geometry the wiring is 77 to 100 fF on the X nodes, 267 fF on r and 112 fF on out, against about 480 fF of device and well capacitance on each node X. The unit test wiring-committed-current fails when the table and the current extraction differ by more than 5 % or 1 fF in any entry, and you must then run `make wiring` and commit the table.
+
+The wiring of each node is scaled with the summed drawn width of the device terminals on it. A node X holds three core terminals, r holds four core drains and the mirror's diode drain, diode gate and output gate, and out holds four core drains and the mirror's output drain. This rule was chosen from a second extraction of a scratch copy with the core at 39.6/3.0 um (width and length 1.2 times) and the mirror at 138.72/8.65 um in 16 fingers (twice the area). The X nodes then held 1.18 to 1.19 times their wiring, which rules out scaling with the finger count (unchanged at 4). The rule predicts 1.2. For out the rule gives 1.48 against 1.49 extracted, and for r 1.69 against 1.78. With the scaled table the prediction for that geometry was within 0.3 % of the one made from a table generated from its own extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted (MHz)
+     - Schematic (MHz)
+     - Extracted (MHz)
+     - Error to extracted (%)
+   * - tt_27
+     - 7.07
+     - 7.85
+     - 7.16
+     - -1.3
+   * - tt_m40
+     - 6.73
+     - 7.60
+     - 6.87
+     - -2.1
+   * - tt_125
+     - 6.73
+     - 7.47
+     - 6.90
+     - -2.5
+   * - ss_27
+     - 7.19
+     - 8.02
+     - 7.29
+     - -1.4
+   * - ss_m40
+     - 6.95
+     - 7.87
+     - 7.09
+     - -1.9
+   * - ss_125
+     - 6.79
+     - 7.56
+     - 6.97
+     - -2.6
+   * - ff_27
+     - 6.91
+     - 7.67
+     - 7.02
+     - -1.5
+   * - ff_m40
+     - 6.50
+     - 7.33
+     - 6.65
+     - -2.2
+   * - ff_125
+     - 6.65
+     - 7.36
+     - 6.82
+     - -2.5
+   * - sf_27
+     - 6.99
+     - 7.76
+     - 7.09
+     - -1.3
+   * - sf_m40
+     - 6.62
+     - 7.46
+     - 6.76
+     - -2.1
+   * - sf_125
+     - 6.69
+     - 7.41
+     - 6.86
+     - -2.5
+   * - fs_27
+     - 7.14
+     - 7.95
+     - 7.23
+     - -1.3
+   * - fs_m40
+     - 6.84
+     - 7.75
+     - 6.99
+     - -2.1
+   * - fs_125
+     - 6.76
+     - 7.53
+     - 6.94
+     - -2.6
+
+The predictions come from `make size` at commit 5fa425d. The simulated figures come from `signoff sim signoff/multiplier.toml ac` and `signoff sim signoff/multiplier.toml ac --schematic` on the same build. The prediction is now 9.6 to 11.7 % under the schematic, because it carries the extracted wiring and the smaller overlaps of the laid-out devices.
+
+The scratch copy with the 39.6/3.0 um core and the doubled mirror gave 5.15 MHz at tt_27 and 4.80 MHz at ff_m40 extracted. The model predicted 5.08 and 4.66 MHz (-1.4 and -2.9 %). The sizer's mirror gain kn follows its rule for the mirror size, so for this check it was doubled by hand to match the doubled mirror width. Without that, the prediction was 6 % under the extracted figures. The other 13 corners of that geometry were not simulated.
 
 The sizer's other predictions:
 
