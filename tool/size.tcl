@@ -564,8 +564,10 @@ proc ::oursq::size::mirror {spec fits reference kRef xRef yRef coreData mismatch
 
 # Offset referred to V1 at V2d = v2fs: |mean| + 3 sigma and its parts, in V
 # Each device's sensitivity comes from the square-law circuit, and each
-# sigma from the kit's Pelgrom parameters over its gate area.
-proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismatch drainError} {
+# sigma from the kit's Pelgrom parameters over its gate area. The parts are
+# the 3 sigma of each device group, and the bias group counts only when the
+# bias cell's geometry is given (see biasOffset).
+proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismatch drainError {bias {}}} {
     set v2fs [dict get $spec fullscale v2d]
     set vt [dict get $c vt]
     set devices [nominalDevices $k $vt]
@@ -577,12 +579,13 @@ proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismat
         fail "the output does not rise with V1d at V2d = $v2fs V"
     }
 
+    # Core devices, summed by position in the convertor
     set area [expr {[dict get $core w] * [dict get $core l]}]
     set sigmaVt [expr {[dict get $mismatch pmos avt] / sqrt($area)}]
     set sigmaBeta [expr {[dict get $mismatch pmos abeta] / sqrt($area)}]
-    set sum 0.0
+    set sums {m1 0.0 m2 0.0 m3 0.0}
     foreach convertor {A B C D} {
-        for {set device 0} {$device < 3} {incr device} {
+        foreach device {0 1 2} group {m1 m2 m3} {
             set shifted [dict get $devices $convertor]
             lset shifted [expr {2*$device + 1}] [expr {$vt + $step}]
             set up [dict replace $devices $convertor $shifted]
@@ -591,11 +594,15 @@ proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismat
             lset shifted [expr {2*$device}] [expr {$k * (1 + $step)}]
             set up [dict replace $devices $convertor $shifted]
             set dbeta [expr {([output $up $mirror $vt $x $y 0.0 $v2fs] - $base) / $step}]
-            set sum [expr {$sum + ($dvt * $sigmaVt)**2 + ($dbeta * $sigmaBeta)**2}]
+            dict set sums $group [expr {[dict get $sums $group] + ($dvt * $sigmaVt)**2 + ($dbeta * $sigmaBeta)**2}]
         }
     }
-    set coreSigma [expr {sqrt($sum) / $gain}]
+    set groups {}
+    dict for {group sum} $sums {
+        dict set groups $group [expr {sqrt($sum) / $gain}]
+    }
 
+    # Mirror
     set area [expr {[dict get $mirrorGeometry w] * [dict get $mirrorGeometry l]}]
     set sigmaVt [expr {[dict get $mismatch nmos avt] / sqrt($area)}]
     set sigmaBeta [expr {[dict get $mismatch nmos abeta] / sqrt($area)}]
@@ -609,14 +616,97 @@ proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismat
         set dbeta [expr {([output $devices $shifted $vt $x $y 0.0 $v2fs] - $base) / $step}]
         set sum [expr {$sum + ($dvt * $sigmaVt)**2 + ($dbeta * $sigmaBeta)**2}]
     }
-    set mirrorSigma [expr {sqrt($sum) / $gain}]
+    dict set groups mirror [expr {sqrt($sum) / $gain}]
 
-    set sigma [expr {sqrt($coreSigma**2 + $mirrorSigma**2)}]
+    set biasSigma 0.0
+    if {$bias ne {}} {
+        set biasSigma [biasOffset $spec $c $k $x $y $kn $mirrorTvt $mismatch $bias]
+    }
+    dict set groups bias $biasSigma
+
+    set coreSigma [expr {sqrt([dict get $groups m1]**2 + [dict get $groups m2]**2 + [dict get $groups m3]**2)}]
+    set sigma [expr {sqrt($coreSigma**2 + [dict get $groups mirror]**2 + $biasSigma**2)}]
     # The output is zero where V1d cancels the drain error, so the mean offset
     # is minus the error over the gain
     set mean [expr {-$drainError / $gain}]
-    return [dict create total [expr {abs($mean) + 3.0 * $sigma}] mean $mean sigma $sigma \
-        core [expr {3.0 * $coreSigma}] mirror [expr {3.0 * $mirrorSigma}]]
+    set result [dict create total [expr {abs($mean) + 3.0 * $sigma}] mean $mean sigma $sigma \
+        core [expr {3.0 * $coreSigma}]]
+    dict for {group value} $groups {
+        dict set result $group [expr {3.0 * $value}]
+    }
+    return $result
+}
+
+# Mean offset of the square-law circuit at V1d = 0, V2d = v2fs, in V
+proc ::oursq::size::meanOffset {spec c k x y kn mirrorTvt} {
+    set v2fs [dict get $spec fullscale v2d]
+    set vt [dict get $c vt]
+    set devices [nominalDevices $k $vt]
+    set mirror [list $kn $mirrorTvt $kn $mirrorTvt]
+    set step 1e-4
+    set gain [expr {([output $devices $mirror $vt $x $y $step $v2fs] - [output $devices $mirror $vt $x $y 0.0 $v2fs]) / $step}]
+    set error [lindex [drainError $spec $c $k $x $y $kn $mirrorTvt] 2]
+    return [expr {-$error / $gain}]
+}
+
+# Drives of vcm1 and vcm2 below vdd from the bias cell, in V
+# Each device is a pair of K and VT: the nMOS ND, N1 and N2, then the
+# replicas R1, R2 and R3. R3 sits in a well tied to its source, so it sees
+# no body effect.
+proc ::oursq::size::biasDrives {iref devices} {
+    lassign $devices nd n1 n2 r1 r2 r3
+    set gate [expr {[lindex $nd 1] + sqrt($iref / [lindex $nd 0])}]
+    set i1 [expr {[lindex $n1 0] * ($gate - [lindex $n1 1])**2}]
+    set i2 [expr {[lindex $n2 0] * ($gate - [lindex $n2 1])**2}]
+    set drive1 [expr {[lindex $r1 1] + sqrt($i1 / [lindex $r1 0])}]
+    set drive2 [expr {[lindex $r2 1] + sqrt($i2 / [lindex $r2 0]) + [lindex $r3 1] + sqrt($i2 / [lindex $r3 0])}]
+    return [list $drive1 $drive2]
+}
+
+# One sigma of the offset from the bias cell's mismatch, referred to V1, in V
+# A bias error moves vcm1 and vcm2 and with them x and y of all four
+# convertors at once. That cancels in the ideal core, so it reaches the output
+# only through the drain error of the L and R sides and the mirror.
+# bias holds iref in A, the nMOS K per square at the bias length (nksq), that
+# length (l), the finger width and the finger counts (finger, nd, n1, n2), and
+# the replica and core widths and the core length (w_rep, w_core, l_core).
+proc ::oursq::size::biasOffset {spec c k x y kn mirrorTvt mismatch bias} {
+    set vt [dict get $c vt]
+    set length [dict get $bias l]
+    set kSquare [dict get $bias nksq]
+    set nominal {}
+    set sigmas {}
+    foreach name {nd n1 n2} {
+        set width [expr {[dict get $bias $name] * [dict get $bias finger]}]
+        lappend nominal [list [expr {$kSquare * $width / $length}] [dict get $c nvt]]
+        set area [expr {$width * $length}]
+        lappend sigmas [list [expr {[dict get $mismatch nmos abeta] / sqrt($area)}] [expr {[dict get $mismatch nmos avt] / sqrt($area)}]]
+    }
+    set replica [list [expr {$k * [dict get $bias w_rep] / [dict get $bias w_core]}] $vt]
+    lappend nominal $replica $replica $replica
+    set area [expr {[dict get $bias w_rep] * [dict get $bias l_core]}]
+    set replicaSigma [list [expr {[dict get $mismatch pmos abeta] / sqrt($area)}] [expr {[dict get $mismatch pmos avt] / sqrt($area)}]]
+    lappend sigmas $replicaSigma $replicaSigma $replicaSigma
+
+    # Shift K and VT of each device in turn and follow x and y into the mean offset
+    set iref [dict get $bias iref]
+    lassign [biasDrives $iref $nominal] drive1 drive2
+    set base [meanOffset $spec $c $k $x $y $kn $mirrorTvt]
+    set step 1e-4
+    set sum 0.0
+    for {set device 0} {$device < 6} {incr device} {
+        lassign [lindex $nominal $device] kDevice vtDevice
+        lassign [lindex $sigmas $device] sigmaBeta sigmaVt
+        foreach shifted [list [list [expr {$kDevice * (1 + $step)}] $vtDevice] [list $kDevice [expr {$vtDevice + $step}]]] \
+                sigma [list $sigmaBeta $sigmaVt] {
+            lassign [biasDrives $iref [lreplace $nominal $device $device $shifted]] up1 up2
+            set dx [expr {$up1 - $drive1}]
+            set dy [expr {($up2 - $drive2) - $dx}]
+            set moved [meanOffset $spec $c $k [expr {$x + $dx}] [expr {$y + $dy}] $kn $mirrorTvt]
+            set sum [expr {$sum + (($moved - $base) / $step * $sigma)**2}]
+        }
+    }
+    return [expr {sqrt($sum)}]
 }
 
 # Output current from the drain-level difference of the L and R sides through lambda
@@ -964,7 +1054,13 @@ proc ::oursq::size::predict {spec fits mismatch design} {
         set supply [expr {$k * (4*$x**2 + 4*$y**2 + 2*$v1fs**2 + $v2fs**2) + $biasCurrent}]
         set amplitude [dict get $entry amplitude]
         set band [bandwidth $spec [dict get $fits $corner] $c $k $x $y [dict get $figures kn] [dict get $c nvt] $core $mirrorGeometry]
-        set offset [dict get $figures offset]
+        set bias [dict create iref $iref l [dict get $sizes l_bias] finger [dict get $spec sizing bias finger] \
+            nksq [dict get [atLength [dict get $fits $corner nmos] [dict get $sizes l_bias]] ksq] \
+            nd [dict get $sizes ng_bias_d] n1 [dict get $sizes ng_bias_1] n2 [dict get $sizes ng_bias_2] \
+            w_rep [dict get $sizes w_rep] w_core [dict get $core w] l_core [dict get $core l]]
+        set offsetError [lindex [drainError $spec $c $k $x $y [dict get $figures kn] [dict get $c nvt]] 2]
+        set offset [offset $spec $c $k $x $y [dict get $figures kn] [dict get $c nvt] $core $mirrorGeometry \
+            $mismatch $offsetError $bias]
         set slack {}
         dict for {name value} [dict get $entry slack] {
             dict set slack $name [format %.4f $value]
@@ -985,6 +1081,10 @@ proc ::oursq::size::predict {spec fits mismatch design} {
             offset_mean_mv [format %.4g [expr {1e3 * [dict get $offset mean]}]] \
             offset_core_mv [format %.4g [expr {1e3 * [dict get $offset core]}]] \
             offset_mirror_mv [format %.4g [expr {1e3 * [dict get $offset mirror]}]] \
+            offset_m1_mv [format %.4g [expr {1e3 * [dict get $offset m1]}]] \
+            offset_m2_mv [format %.4g [expr {1e3 * [dict get $offset m2]}]] \
+            offset_m3_mv [format %.4g [expr {1e3 * [dict get $offset m3]}]] \
+            offset_bias_mv [format %.4g [expr {1e3 * [dict get $offset bias]}]] \
             drain_error_pct [format %.4g [dict get $figures drain_pct]] \
             drain_error_whole_pct [format %.4g [dict get $figures drain_whole_pct]] \
             slack $slack]
@@ -1224,6 +1324,28 @@ proc ::oursq::size::spanTable {spec predictions area} {
     return $text
 }
 
+# Table of the offset's 3 sigma by device group at every corner, in mV
+proc ::oursq::size::offsetTable {predictions} {
+    set text "| Corner | M1 (mV) | M2 (mV) | M3 (mV) | Replicas and bias (mV) | Mirror (mV) | 3 sigma (mV) | Mean (mV) |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    dict for {corner entry} $predictions {
+        set row [list $corner]
+        set sum 0.0
+        foreach key {offset_m1_mv offset_m2_mv offset_m3_mv offset_bias_mv offset_mirror_mv} {
+            set value [figure $corner $entry $key 1 max]
+            set sum [expr {$sum + $value**2}]
+            lappend row [format %.3f $value]
+        }
+        lappend row [format %.3f [expr {sqrt($sum)}]] [format %.3f [figure $corner $entry offset_mean_mv 1 max]]
+        append text "| [join $row " | "] |\n"
+    }
+    append text "\nEach group's 3 sigma comes from the kit's Pelgrom parameters and the square-law sensitivity of each device, "
+    append text "and the 3 sigma of the offset is their root-sum-square. "
+    append text "The replicas and bias nMOS move x and y of all four convertors at once, "
+    append text "which reaches the output only through the drain error and the mirror.\n"
+    return $text
+}
+
 proc ::oursq::size::report {spec design predictions area misses} {
     set sizes [dict get $design sizes]
     set text "# Sizing\n\n"
@@ -1250,6 +1372,7 @@ proc ::oursq::size::report {spec design predictions area misses} {
             [expr {1e3 * [lindex $least 1]}] [lindex $least 0]]
     }
     append text "\n[spanTable $spec $predictions [lindex $area 1]]"
+    append text "\n[offsetTable $predictions]"
     append text "\nThe offset is the mean and 3 sigma, and the THD is 100 times the distortion ratio. "
     append text "The area is the drawn gate area of [format %.0f [lindex $area 0]] um2 times [dict get $spec sizing area_factor].\n"
     if {[llength $misses]} {
