@@ -15,7 +15,7 @@ NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit size netlists layout extract test unit signoff mc-full case-probe clean
+.PHONY: all fit size netlists layout extract test unit signoff mc-full mc-groups case-probe clean
 
 # Remove a target whose recipe failed, so that the next make builds it again
 .DELETE_ON_ERROR:
@@ -66,6 +66,11 @@ MC_FROM ?= build/signoff/multiplier/spec/values.csv
 mc-full: all
 	mkdir -p build/mc_full
 	$(TCLSH) tool/mc_full.tcl $(MC_FROM) 500 build/mc_full
+
+# Offset row by device group on the schematic at tt_27 and ss_125, outside CI
+GROUP_SAMPLES ?= 200
+mc-groups: $(NETLIST) $(SIZES)
+	$(TCLSH) tool/mc_groups.tcl $(GROUP_SAMPLES) build/mc_groups
 
 # Remove each test case in turn and run the unit tests, outside CI
 WORKERS ?= 2

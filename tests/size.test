@@ -521,4 +521,90 @@ test size-offset-sensitivity {the sizer's offset from one M3 threshold shift mat
     ::helpers::near $predicted $simulated 10
 } -result {within 10 %}
 
+# Offset by device group
+# The figures are worked out again from the built sizes at one corner, the
+# way the sizer's predictions are, and held against predictions.tcl.
+proc groupOffset {corner} {
+    set spec [::helpers::spec]
+    set fits [::oursq::size::readFits $spec $::fitDir]
+    set mismatch [::oursq::size::readMismatch [file join [::oursq::fit::modelDir] sg13g2_moshv_mismatch.lib]]
+    set sizes [::helpers::sizes]
+    set reference [dict get $spec sizing reference]
+    set data [::oursq::size::allData $spec $fits [dict get $sizes l_core] [dict get $sizes l_mirror]]
+    set core [dict create l [dict get $sizes l_core] w [dict get $sizes w_core] \
+        fingers [dict get $sizes ng_core] finger [dict get $sizes w_rep]]
+    set mirror [dict create l [dict get $sizes l_mirror] w [dict get $sizes w_mirror] \
+        fingers [dict get $sizes ng_mirror] finger [expr {[dict get $sizes w_mirror] / [dict get $sizes ng_mirror]}]]
+    set kRef [expr {[dict get $data $reference ksq] * [dict get $sizes w_core] / [dict get $sizes l_core]}]
+    set c [dict get $data $corner]
+    set figures [::oursq::size::budgetFigures $spec $fits $corner $c $data $reference \
+        [dict get $sizes x] [dict get $sizes y] $kRef $core $mirror $mismatch]
+    dict with figures {}
+    set error [lindex [::oursq::size::drainError $spec $c $k $x $y $kn [dict get $c nvt]] 2]
+    set bias [dict create iref [dict get $sizes iref] l [dict get $sizes l_bias] finger [dict get $spec sizing bias finger] \
+        nksq [dict get [::oursq::size::atLength [dict get $fits $corner nmos] [dict get $sizes l_bias]] ksq] \
+        nd [dict get $sizes ng_bias_d] n1 [dict get $sizes ng_bias_1] n2 [dict get $sizes ng_bias_2] \
+        w_rep [dict get $sizes w_rep] w_core [dict get $sizes w_core] l_core [dict get $sizes l_core]]
+    return [::oursq::size::offset $spec $c $k $x $y $kn [dict get $c nvt] $core $mirror $mismatch $error $bias]
+}
+
+test size-offset-groups-rss {the root-sum-square of the groups is the 3 sigma of the offset at tt_27 and ss_125} -body {
+    set result {}
+    foreach corner {tt_27 ss_125} {
+        set offset [groupOffset $corner]
+        set sum 0.0
+        foreach group {m1 m2 m3 bias mirror} {
+            set sum [expr {$sum + [dict get $offset $group]**2}]
+        }
+        set core [expr {sqrt([dict get $offset m1]**2 + [dict get $offset m2]**2 + [dict get $offset m3]**2)}]
+        puts [format "  %s: groups %.4f mV, 3 sigma %.4f mV, bias %.4f mV" $corner [expr {1e3 * sqrt($sum)}] \
+            [expr {3e3 * [dict get $offset sigma]}] [expr {1e3 * [dict get $offset bias]}]]
+        lappend result [::helpers::near [expr {sqrt($sum)}] [expr {3.0 * [dict get $offset sigma]}] 1e-9] \
+            [::helpers::near $core [dict get $offset core] 1e-9]
+    }
+    set result
+} -result {{within 1e-9 %} {within 1e-9 %} {within 1e-9 %} {within 1e-9 %}}
+
+test size-offset-groups-written {the group figures worked out again match predictions.tcl at ss_125} -body {
+    set offset [groupOffset ss_125]
+    set entry [dict get [predictions] ss_125]
+    lmap {key group} {offset_m1_mv m1 offset_m2_mv m2 offset_m3_mv m3 offset_bias_mv bias offset_mirror_mv mirror offset_mv total} {
+        ::helpers::near [dict get $entry $key] [expr {1e3 * [dict get $offset $group]}] 0.1
+    }
+} -result {{within 0.1 %} {within 0.1 %} {within 0.1 %} {within 0.1 %} {within 0.1 %} {within 0.1 %}}
+
+test size-offset-bias-small {the replicas and bias give a non-zero offset well under that of the mirror at every corner} -body {
+    set wrong {}
+    dict for {corner entry} [predictions] {
+        if {$corner eq "area_um2"} continue
+        if {![string is double -strict [dict get $entry offset_bias_mv]] || [dict get $entry offset_bias_mv] <= 0
+                || [dict get $entry offset_bias_mv] > 0.1 * [dict get $entry offset_mirror_mv]} {
+            lappend wrong $corner
+        }
+    }
+    set wrong
+} -result {}
+
+# Hand sensitivity of the plan's Offset section: an M3 threshold error referred
+# to V1 is (x + y +/- v2fs/2)/v2fs times the error, two convertors with each
+# sign. A K error of dK/K acts as a threshold error of x dK/K / 2.
+test size-offset-m3-hand {the M3 group at tt_27 matches the hand sensitivity within 3 %} -body {
+    set spec [::helpers::spec]
+    set sizes [::helpers::sizes]
+    set entry [dict get [predictions] tt_27]
+    set mismatch [::oursq::size::readMismatch [file join [::oursq::fit::modelDir] sg13g2_moshv_mismatch.lib]]
+    set v2fs [dict get $spec fullscale v2d]
+    set x [dict get $entry x]
+    set y [dict get $entry y]
+    set area [expr {[dict get $sizes w_core] * [dict get $sizes l_core]}]
+    set sigmaVt [expr {[dict get $mismatch pmos avt] / sqrt($area)}]
+    set sigmaBeta [expr {[dict get $mismatch pmos abeta] / sqrt($area)}]
+    set device [expr {$sigmaVt**2 + ($x * $sigmaBeta / 2.0)**2}]
+    set high [expr {($x + $y + $v2fs / 2.0) / $v2fs}]
+    set low [expr {($x + $y - $v2fs / 2.0) / $v2fs}]
+    set hand [expr {3e3 * sqrt(2.0 * ($high**2 + $low**2) * $device)}]
+    puts [format "  hand %.3f mV, sizer %s mV" $hand [dict get $entry offset_m3_mv]]
+    ::helpers::near [dict get $entry offset_m3_mv] $hand 3
+} -result {within 3 %}
+
 cleanupTests
