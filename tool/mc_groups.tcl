@@ -418,7 +418,7 @@ proc ::oursq::groups::report {samples results predictions seconds} {
     set text "# Offset by device group\n\n"
     append text "Each group ran the offset bench with $samples samples on the schematic, "
     append text "with mm_ok=0 on every device outside the group. "
-    append text "The run named every device has no device disabled. "
+    append text "The row Every device is the reference run, with no device disabled. "
     append text "The sampling error of the mean is sigma/sqrt(N) and that of 3 sigma is 3 sigma/sqrt(2(N-1)). "
     append text "A difference is flagged when it exceeds twice its sampling error. "
     append text "The runs took [format %.0f $seconds] s in all, two at a time.\n"
@@ -427,6 +427,7 @@ proc ::oursq::groups::report {samples results predictions seconds} {
         append text "| Group | Mean (mV) | Predicted mean (mV) | Error of the mean (mV) | 3 sigma (mV) | Predicted 3 sigma (mV) | Error of 3 sigma (mV) | Over twice the error |\n"
         append text "|---|---|---|---|---|---|---|---|\n"
         set sum 0.0
+        set spread 0.0
         foreach group [concat [dict keys $groups] all] {
             set simulated [dict get $results $group $corner]
             set prediction [predicted $predictions $corner $group]
@@ -442,14 +443,18 @@ proc ::oursq::groups::report {samples results predictions seconds} {
             }
             if {$group ne "all"} {
                 set sum [expr {$sum + $three**2}]
+                set spread [expr {$spread + ($three * $threeError)**2}]
             }
             append text [format "| %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %s |\n" \
                 [lindex [dict get $labels $group] 0] $mean [dict get $prediction mean] $meanError \
                 $three [dict get $prediction three] $threeError [expr {[llength $over] ? [join $over " and "] : "no"}]]
         }
+        # The group runs draw their own samples, so the two errors add
         set whole [dict get $results all $corner three]
-        append text [format "\nThe root-sum-square of the groups is %.3f mV against %.3f mV with every device mismatched.\n" \
-            [expr {sqrt($sum)}] $whole]
+        set rss [expr {sqrt($sum)}]
+        set error [expr {hypot(sqrt($spread) / $rss, [lindex [samplingErrors $whole $samples] 1])}]
+        append text [format "\nThe root-sum-square of the groups is %.3f mV against %.3f mV with every device mismatched, " $rss $whole]
+        append text [format "%.1f times the sampling error of %.3f mV of their difference.\n" [expr {abs($whole - $rss) / $error}] $error]
     }
     return $text
 }
