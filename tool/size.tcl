@@ -119,14 +119,15 @@ proc ::oursq::size::readResistor {modelDir} {
     return $result
 }
 
-# Resistance of an rppd body of width and length in m, at the typical sheet
-proc ::oursq::size::rppdResistance {resistor width length} {
-    return [expr {[dict get $resistor typical] * $length / ($width + 6e-9) + 2.0 * [dict get $resistor head] / $width}]
+# Resistance of an rppd of width and length in m, at the typical sheet
+# The body is drawn as equal segments in series, each with its two heads.
+proc ::oursq::size::rppdResistance {resistor width length segments} {
+    return [expr {[dict get $resistor typical] * $length / ($width + 6e-9) + 2.0 * $segments * [dict get $resistor head] / $width}]
 }
 
 # Body length in m of an rppd of a resistance at a width in m
-proc ::oursq::size::rppdLength {resistor width resistance} {
-    set body [expr {$resistance - 2.0 * [dict get $resistor head] / $width}]
+proc ::oursq::size::rppdLength {resistor width resistance segments} {
+    set body [expr {$resistance - 2.0 * $segments * [dict get $resistor head] / $width}]
     if {$body <= 0} {
         fail "a resistance of [format %.4g $resistance] ohm is below the heads of an rppd of [format %.3g [expr {$width * 1e6}]] um"
     }
@@ -1364,11 +1365,12 @@ proc ::oursq::size::design {spec fits mismatch} {
             fail "a resistor share of $share needs the kit's rppd figures"
         }
         set width [expr {[dict get $bias resistor width] * 1e-6}]
+        set segments [dict get $bias resistor segments]
         set r1 [expr {$share * $xRef / $iref}]
         set r2 [expr {$share * ($xRef + $yRef) / ($iref * $n2 / $n1)}]
         dict set sizes w_res [format %.2f [dict get $bias resistor width]]
-        dict set sizes l_res1 [format %.2f [expr {1e6 * [rppdLength $resistor $width $r1]}]]
-        dict set sizes l_res2 [format %.2f [expr {1e6 * [rppdLength $resistor $width $r2]}]]
+        dict set sizes l_res1 [format %.2f [expr {1e6 * [rppdLength $resistor $width $r1 $segments]}]]
+        dict set sizes l_res2 [format %.2f [expr {1e6 * [rppdLength $resistor $width $r2 $segments]}]]
         dict set sizes r_res1 [format %.5g $r1]
         dict set sizes r_res2 [format %.5g $r2]
     }

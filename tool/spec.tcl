@@ -431,10 +431,11 @@ proc ::oursq::spec::checkSizing {spec limits} {
     count sizing.bias.diode [dict get $bias diode] 1 12
     count sizing.bias.replica [dict get $bias replica] 1 $fingers
     set resistor [table sizing.bias.resistor [dict get $bias resistor]]
-    need sizing.bias.resistor $resistor {share width}
-    only sizing.bias.resistor $resistor {share width}
+    need sizing.bias.resistor $resistor {share width segments}
+    only sizing.bias.resistor $resistor {share width segments}
     number sizing.bias.resistor.share [dict get $resistor share] 0 0.8
     number sizing.bias.resistor.width [dict get $resistor width] {*}[bound resistorWidth]
+    count sizing.bias.resistor.segments [dict get $resistor segments] 1 16
 
     set mirror [table sizing.mirror [dict get $sizing mirror]]
     need sizing.mirror $mirror {share area_min}
