@@ -77,14 +77,20 @@ thd {swing 0.3 freq 1000}
 # Sizer settings
 # The reference corner sets the overdrives x and y. The core keeps at least
 # core fingers and the bias nMOS have fingers of bias finger um at length bias l,
-# the diode with at least bias diode fingers. The mirror takes mirror share of
+# the diode with at least bias diode fingers. Each replica has bias replica
+# fingers of the core geometry. An rppd of bias resistor width um in bias
+# resistor segments equal segments under each replica drops bias resistor share
+# of x and of x + y at the reference corner. The share holds x + y flatter from
+# cold to hot, because iref is fixed and the rppd moves little with
+# temperature. overdrives least takes the least x + y that keeps every
+# condition, which lowers the core's offset. The mirror takes mirror share of
 # the offset budget and at least mirror area_min um2 per device. The core length
 # steps by length_step um. The area is the drawn gate area times area_factor.
 #
 # Budgets: the supply current at the worst corner in uA, 5 % under its row to
 # leave room for extraction and for the error of the square law; the offset
-# (|mean| + 3 sigma) in mV at the reference corner, which the length search
-# holds; the output error from the L and R drain levels through the core's
+# (|mean| + 3 sigma) in mV at every corner, which the length search holds up
+# to the bandwidth bound; the output error from the L and R drain levels through the core's
 # lambda, in % of the full-scale output, half of the feedthrough row.
 # area_factor is the bounding box over the drawn gate area of the layout built
 # from the hand-calculated start geometry (8633 um2 over 3032 um2).
@@ -98,7 +104,9 @@ thd {swing 0.3 freq 1000}
 # supply aim.
 # - offset (mV): with 30 samples the measured 3 sigma can read about 1.2 times
 #   the true one, and the prediction has lain within 10 % of the measurement.
-# - bandwidth (MHz): the prediction has lain 13 to 20 % above the extracted bench.
+# - bandwidth (MHz): the prediction has lain 1.3 to 2.6 % under the extracted
+#   bench. bandwidth_error is the error that the length's bandwidth bound
+#   allows for, under the bandwidth row.
 # - area (um2): the prediction lay 9 % under the drawn layout.
 # - thd (%): the distortion_prediction row lets the simulated distortion reach
 #   twice the prediction, so a prediction under half the thd row keeps that row.

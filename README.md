@@ -60,20 +60,20 @@ The sizer (tool/size.tcl) reads the specification and the fits and sizes the who
 
 | File | Contents |
 |---|---|
-| sizes.tcl | W, L and finger count of every device, iref, and the overdrives x and y at the reference corner |
-| predictions.tcl | for each corner: K, the conversion gain (`k_gain`, `gain_ua_v2`), x, y, VT, the supply current, the THD amplitude of V2d, the distortion ratio, the bandwidth, the offset and its parts, the drain error and the slack of each condition, with the predicted area at the top |
+| sizes.tcl | W, L and finger count of every device, the width and total length of the two bias resistors (`w_res`, `l_res1`, `l_res2`) with their typical resistances, iref, and the overdrives x and y at the reference corner |
+| predictions.tcl | for each corner: K, the conversion gain (`k_gain`, `gain_ua_v2`), x, y, VT, the supply current, the THD amplitude of V2d, the distortion ratio, the bandwidth, the offset and its parts (the core, the mirror, and each device group: M1, M2, M3, replicas and bias), the drain error and the slack of each condition, with the predicted area at the top |
 | report.md | the design, a row of predictions per corner, the spans and worst corners against the specification rows and the aims, and every condition, budget, row or aim that the design misses |
 
 The netlist writer takes every size from sizes.tcl, so the layout and the testbenches follow the sizer on the next `make`. The sizer works as follows:
 
-1. Every core device and replica gets one geometry, and each replica is one finger of a core device. The replica bias holds currents, so x and y move as 1/sqrt(K) from the reference corner to the others.
-2. The overdrives are the largest that four conditions allow at every corner, each with the margin of the specification: M3 and M2 in strong inversion (Vin - VT), M3 in saturation (V2 > 2Vin - VT), M1 on (V2 - Vin - VT) and M2 in saturation into the higher of the L and R nodes (V2 < vdd - V(drain) + VT). They are checked at the peaks of each corner's own THD drive, whose V2d amplitude gives an output swing of thd swing times the supply current. M2's saturation into the drain node keeps `sizing guard` beyond its margin in the sizer's model, because the simulated levels of V2 and the drain nodes differ from the model by up to about 20 mV on the schematic and by about 47 mV after extraction. The sum x + y is taken as large as the conditions allow, then x.
-3. The ratio of the two replica currents is rounded to whole finger counts of the bias nMOS, and x is moved along the rounded ratio to the largest value that still keeps every condition. iref is the current of the vcm1 replica.
+1. Every core device and replica gets one geometry, and each replica is `sizing bias replica` fingers of a core device. Below each replica diode sits an rppd resistor of `sizing bias resistor segments` equal segments, which drops the share `sizing bias resistor share` of x (and of x + y) at the reference corner. The replica currents are fixed by iref, so the square-law part of x and y moves as 1/sqrt(K) from the reference corner to the others, while the resistor's part moves only with the rppd's sheet resistance and temperature.
+2. Every condition is checked at every corner with the rppd at its best, typical and worst sheet resistance (234, 260 and 286 ohm/sq, from the kit): M3 and M2 in strong inversion (Vin - VT), M3 in saturation (V2 > 2Vin - VT), M1 on (V2 - Vin - VT) and M2 in saturation into the higher of the L and R nodes (V2 < vdd - V(drain) + VT), each with the margin of the specification. They are checked at the peaks of each corner's own THD drive, whose V2d amplitude gives an output swing of thd swing times the supply current. M2's saturation into the drain node keeps `sizing guard` beyond its margin in the sizer's model, because the simulated levels of V2 and the drain nodes differ from the model by up to about 20 mV on the schematic and by about 47 mV after extraction. With `sizing overdrives least` the sizer takes the least x + y that keeps every condition, then the largest x, because the core's offset grows with x + y. With `largest` it takes the largest sum.
+3. The ratio of the two replica currents is rounded to whole finger counts of the bias nMOS, and x is moved along the rounded ratio by the same rule while it keeps every condition. iref is the current of the vcm1 replica.
 4. W sets the worst corner's predicted supply current, K(4x^2 + 4y^2 + 2V1d^2 + V2d^2) plus the bias cell, to the supply budget.
 5. The mirror takes its share of the offset budget and puts its diode node at VREF at the reference corner, so that the L and R nodes sit at one level there.
-6. L is the shortest length on the grid whose fitted lambda keeps the output error from the difference of the L and R drain levels within its budget at every corner, and whose predicted offset (|mean| + 3 sigma from the kit's Pelgrom parameters) stays within the offset budget at the reference corner. The offset row binds at every corner, but the design review found that holding it at ss_125 needs L near 2.9 um, where the bandwidth falls to about 4.9 MHz, so the other corners are only judged against the row and the aim. Steps 2 to 6 are repeated until L and the finger counts settle.
+6. L is the shortest length on the grid whose fitted lambda keeps the output error from the difference of the L and R drain levels within its budget, and whose predicted offset (|mean| + 3 sigma from the kit's Pelgrom parameters) stays within the offset budget, both at every corner. L never passes the bandwidth bound, the longest length at which the least predicted bandwidth over the corners, less `sizing bandwidth_error` of itself, still meets the bandwidth row. Where the budgets need a longer core, L stays at the bound, and the report names the bound and lists the offset misses. Steps 2 to 6 are repeated until L and the finger counts settle.
 
-Bandwidth, offset, area and distortion are predicted from the result and never chosen. The conversion gain 2K (`gain_ua_v2`, with `k_gain` its half) is that of the four convertors of the fitted polynomial at the full-scale grid corner, Iout(v1fs, v2fs)/(v1fs v2fs), because the K of the window fit (`k`, which the supply prediction uses) leaves out the curvature of M1 at y and falls up to 4.7 % under the simulated gain at 125 C. The bandwidth comes from a small-signal model of the four node X poles, with gm from the gm/ID table, and the mirror's diode pole, with the fitted capacitances and the M2 well capacitance. The distortion ratio is the third harmonic over the fundamental of equation (18) with full differences at each corner's THD drive.
+Bandwidth, offset, area and distortion are predicted from the result and never chosen. The conversion gain 2K (`gain_ua_v2`, with `k_gain` its half) is that of the four convertors of the fitted polynomial at the full-scale grid corner, Iout(v1fs, v2fs)/(v1fs v2fs), because the K of the window fit (`k`, which the supply prediction uses) leaves out the curvature of M1 at y and falls up to 4.7 % under the simulated gain at 125 C. The bandwidth comes from a nodal model of the ac testbench, with gm from the gm/ID table, each device's charges from the fit, the M2 well capacitance and the wiring capacitance of each node from the committed wiring table spec/wiring.tcl, which `make wiring` writes from the extracted netlist after a layout change. The distortion ratio is the third harmonic over the fundamental of equation (18) with full differences at each corner's THD drive.
 
 Every prediction is then held against its specification row and against the sizer's own aim in `sizing aims` at every corner: the supply current (whose aim is `budgets supply`), the bandwidth, the offset magnitude, the THD (100 times the distortion ratio) and the area, which is one figure for the whole design. The aims are tighter than the rows by the error that each prediction has shown against simulation, and the specification gives the reason for each. A miss of either is printed and listed in report.md with its corner, value, bound and shortfall, for example `size: ss_125: the offset of 13.03 mV is over the offset row's limit of 10 mV by 3.03 mV`, and the report says that every bound is met only when that list is empty.
 
