@@ -216,6 +216,8 @@ The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor
 
 `make mc-full` runs the offset row with 500 samples on the extracted netlist at tt_27 and at the corner whose 30-sample figure lies farthest from zero in the values.csv of the last `signoff run` (set `MC_FROM=PATH` to read another). It writes build/mc_full/report.md and keeps each corner's table.md and values.csv beside it. It takes about four minutes on 8 cores and is not part of `make test`.
 
+`make mc-groups` runs the offset row on the schematic at tt_27 and ss_125 once for each device group (M1, M2, M3, the replicas and bias with the bias resistors, the mirror) with the kit's mismatch switched off (`mm_ok=0`) on every device outside the group, and once with every device mismatched. It uses 200 samples per run (set `GROUP_SAMPLES=N`), writes build/mc_groups/report.md with each group's 3 sigma beside the sizer's `offset_m1_mv`, `offset_m2_mv`, `offset_m3_mv`, `offset_bias_mv` and `offset_mirror_mv`, and is not part of `make test`.
+
 `make case-probe WORKERS=6` checks the tests themselves. It removes each file of tests/cases/ in turn from a copy of the project and runs the unit tests again, which must then fail, and it lists every case whose removal leaves the suite green. It is not part of `make test`.
 
 ## Files
@@ -223,7 +225,7 @@ The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor
 | Path | Contents |
 |---|---|
 | spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
-| tool/ | specification reader, device fitter, sizer, netlist writer and the Monte Carlo script of `make mc-full` (Tcl) |
+| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/multiplier.tcl | Magic layout generator, which reads the built netlist |
 | benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
