@@ -1,7 +1,7 @@
 * Replica bias cell
-* The replicas have the core's finger count and geometry, so they sit in the
-* core array. Each resistor is eight equal straight rppd segments in series,
-* drawn side by side in the layout, with its substrate terminal on vss.
+* The replicas have the core finger geometry, so they sit in the core array.
+* Each resistor is eight equal straight rppd segments in series, drawn side by
+* side in the layout, with its substrate terminal on vss.
 .subckt bias iref vcm1 vcm2 vdd vss
 XND iref iref vss vss sg13_hv_nmos w={w_bias_d} l={l_bias} ng={ng_bias_d}
 XN1 vcm1 iref vss vss sg13_hv_nmos w={w_bias_1} l={l_bias} ng={ng_bias_1}

@@ -113,7 +113,7 @@ thd {swing 0.3 freq 1000}
 sizing {
     reference tt_27
     core {fingers 4}
-    bias {l 8 finger 2 diode 4 replica 1 resistor {share 0.5 width 0.5 segments 8}}
+    bias {l 8 finger 2 diode 4 replica 1 resistor {share 0.4 width 0.5 segments 8}}
     mirror {share 0.5 area_min 600}
     budgets {supply 380 offset 7.5 drain_error 0.5}
     length_step 0.05

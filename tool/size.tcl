@@ -1155,10 +1155,14 @@ proc ::oursq::size::supplyK {spec data reference xRef yRef biasRatio} {
     set worst 0.0
     dict for {corner c} $data {
         set ratio [expr {[dict get $c ksq] / [dict get $data $reference ksq]}]
-        set s [scale $spec $c $ratio]
-        set x [expr {$xRef * $s}]
-        set y [expr {$yRef * $s}]
-        set worst [expr {max($worst, $ratio * [supplyOverK $x $y $v1fs $v2fs [expr {$biasRatio * $xRef**2 / $ratio}]])}]
+
+        # Hold the budget at every sheet resistance of the bias resistor
+        foreach spread [spreads $spec] {
+            set s [scale $spec $c $ratio $spread]
+            set x [expr {$xRef * $s}]
+            set y [expr {$yRef * $s}]
+            set worst [expr {max($worst, $ratio * [supplyOverK $x $y $v1fs $v2fs [expr {$biasRatio * $xRef**2 / $ratio}]])}]
+        }
     }
     return [expr {$budget / $worst}]
 }
@@ -1174,10 +1178,10 @@ proc ::oursq::size::coreGeometry {spec ksqRef kRef length} {
 }
 
 # Core's drain error and the offset at one corner, in the units of their budgets
-proc ::oursq::size::budgetFigures {spec fits corner c data reference xRef yRef kRef core mirrorGeometry mismatch} {
+proc ::oursq::size::budgetFigures {spec fits corner c data reference xRef yRef kRef core mirrorGeometry mismatch {spread 1.0}} {
     set ratio [expr {[dict get $c ksq] / [dict get $data $reference ksq]}]
     set k [expr {$kRef * $ratio}]
-    set s [scale $spec $c $ratio]
+    set s [scale $spec $c $ratio $spread]
     set x [expr {$xRef * $s}]
     set y [expr {$yRef * $s}]
     set nref [atLength [dict get $fits $reference nmos] [dict get $mirrorGeometry l]]
@@ -1201,9 +1205,18 @@ proc ::oursq::size::leastBandwidth {spec fits reference xRef yRef biasRatio mirr
     set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
     set pairs {}
     dict for {corner c} $data {
-        set figures [budgetFigures $spec $fits $corner $c $data $reference $xRef $yRef $kRef $core $mirrorGeometry $mismatch]
-        lappend pairs $corner [bandwidth $spec [dict get $fits $corner] $c [dict get $figures k] [dict get $figures x] \
-            [dict get $figures y] [dict get $figures kn] [dict get $c nvt] $core $mirrorGeometry]
+
+        # Take the least bandwidth over the sheet resistances of the bias resistor
+        set least {}
+        foreach spread [spreads $spec] {
+            set figures [budgetFigures $spec $fits $corner $c $data $reference $xRef $yRef $kRef $core $mirrorGeometry $mismatch $spread]
+            set band [bandwidth $spec [dict get $fits $corner] $c [dict get $figures k] [dict get $figures x] \
+                [dict get $figures y] [dict get $figures kn] [dict get $c nvt] $core $mirrorGeometry]
+            if {$least eq {} || $band < $least} {
+                set least $band
+            }
+        }
+        lappend pairs $corner $least
     }
     return [::oursq::fit::least $pairs]
 }
