@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set cellDir [file join $::helpers::root cells]
 set cellNames {vi_convertor mirror bias multiplier}
-set kitDevices {sg13_hv_pmos sg13_hv_nmos}
+set kitDevices {sg13_hv_pmos sg13_hv_nmos rppd}
 
 # Write the netlists once for the whole file
 proc built {} {
@@ -61,6 +61,14 @@ variable sizeCases {
     sizes_core_wide.tcl {w_core 40.04 w_rep 10.01}
     sizes_core_inside_narrow.tcl {w_core 1.2 w_rep 0.3}
     sizes_core_narrow.tcl {w_core 1.16 w_rep 0.29}
+    sizes_no_l_res1.tcl {l_res1 drop}
+    sizes_res_narrow.tcl {w_res 0.49}
+    sizes_res_wide.tcl {w_res 1000.01}
+    sizes_res_inside_wide.tcl {w_res 1000}
+    sizes_res_short.tcl {l_res1 3.99}
+    sizes_res_inside_short.tcl {l_res1 4}
+    sizes_res_long.tcl {l_res2 8000.1}
+    sizes_res_inside_long.tcl {l_res2 8000}
 }
 
 proc sizesCase {name} {
@@ -340,6 +348,70 @@ test netlist-sizes-core-narrow {core fingers 0.29 um wide fail} -body {
     sizesOutcome sizes_core_narrow.tcl
 } -result {netlist: sizes_core_narrow.tcl: w_core/l_core: finger width 0.29 um is outside 0.3 to 10 um}
 
+# Bias resistors
+# Widths of 0.5 um and 1000 um pass and the widths past them fail, and so do
+# segments of 0.5 um and 1000 um against their neighbours, eight to a resistor.
+test netlist-sizes-no-l-res1 {a sizes file without l_res1 fails} -body {
+    sizesOutcome sizes_no_l_res1.tcl
+} -result {netlist: sizes_no_l_res1.tcl has no l_res1}
+
+foreach {name expected} {
+    sizes_res_narrow.tcl {netlist: sizes_res_narrow.tcl: w_res 0.49 um is outside the rppd width of 0.5 to 1000 um}
+    sizes_res_inside_wide.tcl ok
+    sizes_res_wide.tcl {netlist: sizes_res_wide.tcl: w_res 1000.01 um is outside the rppd width of 0.5 to 1000 um}
+    sizes_res_inside_short.tcl ok
+    sizes_res_short.tcl {netlist: sizes_res_short.tcl: l_res1 3.99 um gives segments of 0.4988 um, outside the rppd length of 0.5 to 1000 um}
+    sizes_res_inside_long.tcl ok
+    sizes_res_long.tcl {netlist: sizes_res_long.tcl: l_res2 8000.1 um gives segments of 1000 um, outside the rppd length of 0.5 to 1000 um}
+} {
+    set label [string map {_ -} [file rootname $name]]
+    test netlist-$label "the resistor sizes of $name are checked against the rppd limits" -body {
+        sizesOutcome $name
+    } -result $expected
+}
+
+test netlist-res-segments-built {each bias resistor is written as eight equal segments that add up to its length} -body {
+    set sizes [::helpers::sizes]
+    set text [builtText bias]
+    set result {}
+    foreach {number key} {1 l_res1 2 l_res2} {
+        set lengths [regexp -all -inline -line "^XRES${number}_\\d+ .* rppd w=\\S+ l=(\\S+)u\$" $text]
+        set lengths [lmap {- length} $lengths {set length}]
+        set total [expr [join $lengths +]]
+        lappend result [llength $lengths] [llength [lsort -unique $lengths]] \
+            [expr {abs($total - [dict get $sizes $key]) <= 8 * 0.0025 + 1e-9}]
+    }
+    set result
+} -result {8 1 1 8 1 1}
+
+test netlist-res-width-built {every bias resistor segment carries w_res} -body {
+    set width [::oursq::netlist::micron [dict get [::helpers::sizes] w_res]]
+    set widths [regexp -all -inline -line {^XRES\d+_\d+ .* rppd w=(\S+) } [builtText bias]]
+    lsort -unique [lmap {- value} $widths {expr {$value eq $width}}]
+} -result 1
+
+# Segment count of the specification against the cells
+test netlist-segments-spec-other {the bias cell, split in eights, fails against a specification of four segments} -body {
+    set folder [::helpers::runFolder netlist/segments_four]
+    set ::oursq::netlist::segments 4
+    try {
+        failure {::oursq::netlist::write [::helpers::spec] [::helpers::sizes] $cellDir $folder}
+    } finally {
+        set ::oursq::netlist::segments 8
+    }
+} -match glob -result {netlist: *bias.spice line *: 'l_res1/8' is not split into 4 segments}
+
+test netlist-segments-count {a cell with seven segments of l_res1 fails} -body {
+    set path [::helpers::case cell_seven_segments.spice]
+    failure {::oursq::netlist::fill [::helpers::readText $path] \
+        [::oursq::netlist::values [::helpers::sizes]] $path}
+} -match glob -result {netlist: *cell_seven_segments.spice: l_res1 is split into 7 segments, not 8}
+
+test netlist-segments-unknown {a split length that the sizes lack fails} -body {
+    failure {::oursq::netlist::fill "XR a b vss rppd w={w_res} l={l_res3/8}" \
+        [::oursq::netlist::values [::helpers::sizes]] inline}
+} -result {netlist: inline line 1: unknown length 'l_res3'}
+
 # Command line
 proc writer {folder args} {
     set script [file join $::helpers::root tool netlist.tcl]
@@ -406,6 +478,19 @@ test netlist-command-bad-sizes {the command line fails on a sizes file out of bo
         [sizesCase sizes_core_wide.tcl] $cellDir [file join $folder out]]
     list [dict get $run status] [string trim [dict get $run log]]
 } -result {1 {netlist: sizes_core_wide.tcl: w_core/l_core: finger width 10.01 um is outside 0.3 to 10 um}}
+
+test netlist-command-segments {the command line takes the segment count from the specification and fails on a cell split otherwise} -body {
+    set folder [::helpers::runFolder netlist/segments_command]
+    set text [::helpers::readText [file join $::helpers::root spec multiplier.tcl]]
+    set changed [string map {"segments 8" "segments 4"} $text]
+    if {$changed eq $text} {
+        error "the specification has no 'segments 8'"
+    }
+    set spec [file join $folder segments.tcl]
+    ::helpers::writeText $spec $changed
+    set run [writer $folder $spec [sizesPath] $cellDir [file join $folder out]]
+    list [dict get $run status] [string trim [dict get $run log]] [file exists [file join $folder out]]
+} -match glob -result {1 {netlist: *bias.spice line *: 'l_res1/8' is not split into 4 segments} 0}
 
 test netlist-command-usage {the command line without arguments prints its usage} -body {
     set folder [::helpers::runFolder netlist/usage]

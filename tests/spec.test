@@ -71,9 +71,10 @@ foreach {block names} {
     corners.tt_27 {process temp}
     fit {well_bias}
     thd {swing freq}
-    sizing {reference core bias mirror budgets length_step area_factor guard aims}
+    sizing {reference core bias mirror budgets length_step area_factor guard aims bandwidth_error overdrives}
     sizing.core {fingers}
-    sizing.bias {l finger diode}
+    sizing.bias {l finger diode replica resistor}
+    sizing.bias.resistor {share width segments}
     sizing.mirror {share area_min}
     sizing.budgets {supply offset drain_error}
     sizing.aims {offset bandwidth area thd}
@@ -246,6 +247,17 @@ set bounds {
     sizing.bias.finger  10      10.01   {}
     sizing.bias.diode   1       0       {}
     sizing.bias.diode   12      13      {}
+    sizing.bias.replica 1       0       {}
+    sizing.bias.replica 4       5       {}
+    sizing.bias.replica 6       7       {{sizing core fingers} 6}
+    sizing.bias.resistor.share 0 -0.01  {}
+    sizing.bias.resistor.share 0.8 0.81 {}
+    sizing.bias.resistor.width 0.5 0.49 {}
+    sizing.bias.resistor.width 10 10.01 {}
+    sizing.bias.resistor.segments 1 0   {}
+    sizing.bias.resistor.segments 16 17 {}
+    sizing.bandwidth_error 0    -0.01   {}
+    sizing.bandwidth_error 0.5  0.51    {}
     sizing.mirror.share 0.05    0.049   {}
     sizing.mirror.share 0.95    0.951   {}
     sizing.mirror.area_min 1    0.99    {}
@@ -408,6 +420,45 @@ foreach {block key} {
         outcome [variant [list [concat [split $block .] $key] 1]]
     } -result "spec: key $block.$key: unknown key"
 }
+
+# Bias resistor and overdrive rule
+foreach rule {least largest} {
+    test spec-overdrives-$rule "the overdrive rule $rule passes" -body {
+        outcome [variant [list {sizing overdrives} $rule]]
+    } -result ok
+}
+
+foreach {name value} {capital Least other smallest empty {} two {least largest}} {
+    test spec-overdrives-$name "an overdrive rule written as '$value' fails" -body {
+        outcome [variant [list {sizing overdrives} $value]]
+    } -result "spec: key sizing.overdrives: expected least or largest, got '$value'"
+}
+
+foreach {key value expected} {
+    share     half {expected a decimal number, got 'half'}
+    width     0.5u {expected a decimal number, got '0.5u'}
+    segments  8.0  {expected a whole number of at least 1, got '8.0'}
+} {
+    test spec-resistor-garbled-$key "a garbled resistor $key fails" -body {
+        outcome [variant [list [list sizing bias resistor $key] $value]]
+    } -result "spec: key sizing.bias.resistor.$key: $expected"
+}
+
+test spec-replica-fraction {a fractional replica finger count fails} -body {
+    outcome [variant {{sizing bias replica} 1.5}]
+} -result {spec: key sizing.bias.replica: expected a whole number of at least 1, got '1.5'}
+
+test spec-resistor-not-dict {a resistor block with an odd number of words fails} -body {
+    outcome [variant {{sizing bias resistor} {share 0.5 width}}]
+} -result {spec: key sizing.bias.resistor: expected a dict, got 'share 0.5 width'}
+
+test spec-unknown-resistor-length {an unknown key length in the resistor block fails} -body {
+    outcome [variant {{sizing bias resistor length} 100}]
+} -result {spec: key sizing.bias.resistor.length: unknown key}
+
+test spec-bandwidth-error-garbled {a bandwidth error written in percent fails} -body {
+    outcome [variant {{sizing bandwidth_error} 10%}]
+} -result {spec: key sizing.bandwidth_error: expected a decimal number, got '10%'}
 
 # Aims of the sizer
 foreach {key value} {offset 7.5mV bandwidth six area {} thd 0.5%} {

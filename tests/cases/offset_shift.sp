@@ -1,5 +1,6 @@
 * Output current with one M3 gate shifted by 1 mV
 .lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
 .temp 27
 .include cells.spice
 .param vdd=3.3 shift=0

@@ -17,3 +17,8 @@ ng_bias_2 7
 iref 4.3e-06
 x 0.32
 y 0.53
+w_res 0.50
+l_res1 70.23
+l_res2 107.74
+r_res1 37209
+r_res2 56478
