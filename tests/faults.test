@@ -62,6 +62,10 @@ proc flatten {subckts cell prefix} {
             set found [dict merge $found [flatten $subckts $model $prefix$name.]]
             continue
         }
+        # Count an rppd segment as one finger, because the kit's resistor takes no ng
+        if {$model eq "rppd" && ![dict exists $params ng]} {
+            dict set params ng 1
+        }
         foreach key {w l ng} {
             if {![dict exists $params $key]} {
                 error "device $prefix$name has no $key"

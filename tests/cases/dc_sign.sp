@@ -1,5 +1,6 @@
 * Output current of the multiplier at two DC points
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include $ROOT/build/cells/multiplier.spice
 .include $ROOT/build/cells/bench_params.spice
 .temp 27
