@@ -120,9 +120,11 @@ proc ::oursq::size::readResistor {modelDir} {
 }
 
 # Resistance of an rppd of width and length in m, at the typical sheet
-# The body is drawn as equal segments in series, each with its two heads.
+# The body is drawn as equal segments in series, each with its two heads. The
+# kit widens the body by 6 nm in its rppd subcircuit and by xw = 6 nm more in
+# its r3_cmc card, so the effective width is 12 nm over the drawn one.
 proc ::oursq::size::rppdResistance {resistor width length segments} {
-    return [expr {[dict get $resistor typical] * $length / ($width + 6e-9) + 2.0 * $segments * [dict get $resistor head] / $width}]
+    return [expr {[dict get $resistor typical] * $length / ($width + 12e-9) + 2.0 * $segments * [dict get $resistor head] / $width}]
 }
 
 # Body length in m of an rppd of a resistance at a width in m
@@ -131,7 +133,7 @@ proc ::oursq::size::rppdLength {resistor width resistance segments} {
     if {$body <= 0} {
         fail "a resistance of [format %.4g $resistance] ohm is below the heads of an rppd of [format %.3g [expr {$width * 1e6}]] um"
     }
-    return [expr {$body * ($width + 6e-9) / [dict get $resistor typical]}]
+    return [expr {$body * ($width + 12e-9) / [dict get $resistor typical]}]
 }
 
 # Device figures at a length, interpolated in log L between fitted lengths
@@ -1593,7 +1595,7 @@ proc ::oursq::size::misses {spec predictions area} {
         # Budgets of the length search
         foreach {key budget unit label} [list offset_mv [dict get $budgets offset] mV "offset" \
                 drain_error_pct [dict get $budgets drain_error] % "drain error"] {
-            set value [figure $corner $entry $key 1 max]
+            set value [expr {abs([figure $corner $entry $key 1 max])}]
             if {$value > $budget * (1 + 1e-6)} {
                 lappend found [list budget [format "%s: the %s of %.4g %s is over its budget of %g %s by %.3g %s" \
                     $corner $label $value $unit $budget $unit [expr {$value - $budget}] $unit]]
