@@ -18,6 +18,8 @@ namespace eval lay {
     variable cells [dict create] ;# unit cell cache: key -> info
     variable insts {}            ;# placed units (dicts)
     variable taps {}             ;# horizontal tap bars: {net y x0 x1}
+    variable rppd_lmin 0.5       ;# kit's least rppd length
+    variable rppd_space 0.48     ;# rppd head to head, as the kit's generator spaces an array
 }
 
 proc lay::note {msg} { puts stdout "multiplier.tcl: $msg" }
@@ -115,7 +117,7 @@ proc lay::read_netlist {path} {
             set e [dict create name $t0 nets [lrange $pos 0 end-1] model [lindex $pos end] params $par]
             dict with subckts $cur { lappend elems $e }
         } else {
-            error "unknown device line (only subcircuit instances and sg13_hv_pmos/nmos are drawn): $l"
+            error "unknown device line (only subcircuit instances, sg13_hv_pmos/nmos and rppd are drawn): $l"
         }
     }
     if {$cur ne ""} { error "missing .ends for $cur" }
@@ -174,6 +176,27 @@ proc lay::flatten {subckts cell netmap prefix} {
             lappend devs [dict create name "${prefix}${name}" local $name model $model \
                 d $d g $g s $s b $b w $sizes(w) l $sizes(l) ng $ng \
                 inst "" sub $cell]
+        } elseif {$model eq "rppd"} {
+            if {[llength $nets] != 3} { error "resistor $prefix$name has [llength $nets] nets, not 3" }
+            set p [dict get $e params]
+            foreach k [dict keys $p] {
+                if {$k ni {w l m}} { error "resistor $prefix$name: parameter '$k' is not supported" }
+            }
+            foreach k {w l} {
+                if {![dict exists $p $k]} { error "resistor $prefix$name has no $k" }
+            }
+            if {[dict exists $p m] && [dict get $p m] ne "1"} { error "resistor $prefix$name: m other than 1 is not supported" }
+            foreach k {w l} {
+                if {[catch {spice_um [dict get $p $k]} size]} {
+                    error "resistor $prefix$name: $k: $size"
+                }
+                set sizes($k) $size
+            }
+            set fault [resistor_fault $sizes(w) $sizes(l)]
+            if {$fault ne ""} { error "resistor $prefix$name: $fault" }
+            lassign $nets a b body
+            lappend devs [dict create name "${prefix}${name}" local $name model $model \
+                a $a b $b body $body w $sizes(w) l $sizes(l) inst "" sub $cell]
         } else {
             error "unknown device type '$model' in $prefix$name"
         }
@@ -181,15 +204,31 @@ proc lay::flatten {subckts cell netmap prefix} {
     return $devs
 }
 
+# Return the bound that one rppd segment breaks, or nothing
+# The width bound is the specification's, the length floor the kit's.
+proc lay::resistor_fault {width length} {
+    lassign [::oursq::spec::bound resistorWidth] low high
+    if {$width < $low - 1e-9} { return "w $width um is below $low um" }
+    if {$width > $high + 1e-9} { return "w $width um is above $high um" }
+    variable rppd_lmin
+    if {$length < $rppd_lmin - 1e-9} { return "l $length um is below $rppd_lmin um" }
+    return {}
+}
+
 # Unit cells
 
 # Read a saved .mag into layer -> list of rects in um
+# Magic saves a cell in lambda (0.01 um) unless a magscale line halves the unit.
 proc lay::read_mag {path} {
-    variable G
     set f [open $path]
     set layer ""
     set rects [dict create]
+    set G 0.01
     while {[gets $f line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set G [expr {0.01 * $numerator / $denominator}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
             if {$layer in {checkpaint properties labels}} continue
@@ -306,6 +345,59 @@ proc lay::unit_cell {model wf l nf guard {yguard ""}} {
     }
     dict set cells $key $info
     return $info
+}
+
+# Make (or reuse) a straight rppd segment and learn its body and end contacts
+# Bar contacts break CntB.h1, and vias are left to the block's own wiring.
+proc lay::res_cell {w l} {
+    variable cells
+    set key [list rppd $w $l]
+    if {[dict exists $cells $key]} { return [dict get $cells $key] }
+    set name [magic::gencell_makecell sg13g2::rppd w $w l $l m 1 nx 1 \
+        guard 0 bar 0 vias 0 doports 0 full_metal 1]
+    if {$name eq ""} { error "the kit's generator made no cell for $key" }
+    load $name
+    save $name
+    set r [read_mag $name.mag]
+    set body [layers $r ppolyres]
+    set heads [lsort -real -index 1 [layers $r polycont]]
+    if {[llength $body] != 1} { error "$name: [llength $body] resistor bodies drawn, 1 expected" }
+    if {[llength $heads] != 2} { error "$name: [llength $heads] end contacts drawn, 2 expected" }
+    lassign [lindex $body 0] a b c d
+    if {abs(($c - $a) - $w) > 0.006 || abs(($d - $b) - $l) > 0.006} {
+        error "$name: body [expr {$c-$a}] x [expr {$d-$b}] um, expected w $w l $l"
+    }
+    set ends {}
+    foreach h $heads {
+        lassign $h a b c d
+        lappend ends [list [expr {($a+$c)/2.0}] [expr {($b+$d)/2.0}]]
+    }
+    set all {}
+    dict for {k v} $r { lappend all {*}$v }
+    set info [dict create name $name w $w l $l bbox [bbox $all] \
+        poly [bbox [layers $r {poly polycont ppolyres}]] ends $ends]
+    dict set cells $key $info
+    return $info
+}
+
+# Place a cell with its bounding box's lower left corner at (x, y) and return the instance
+proc lay::put {cell x y} {
+    lassign [dict get $cell bbox] a b c d
+    box values [um $x] [um $y] [um $x] [um $y]
+    set inst [getcell [dict get $cell name]]
+    select cell $inst
+    lassign [box values] p q r s
+    if {abs($p - $x) > 0.003 || abs($q - $y) > 0.003} {
+        move to [um $x] [um $y]
+        select cell $inst
+        lassign [box values] p q r s
+    }
+    if {abs($p - $x) > 0.003 || abs($q - $y) > 0.003 ||
+        abs(($r - $p) - ($c - $a)) > 0.003 || abs(($s - $q) - ($d - $b)) > 0.003} {
+        error "instance $inst landed at [box values], expected $x $y"
+    }
+    select clear
+    return $inst
 }
 
 # Placement
@@ -547,7 +639,8 @@ proc lay::wire_row {row} {
             if {[dict get $u guard] && $k % 2 == 1} {
                 if {[dict get $u b] ne [dict get $u s]} { error "unit of [dict get $u dev]: bulk is not the source" }
                 lassign [dict get $c ringtop] ra rb rc rd
-                rect metal1 [expr {$xc - 0.15}] [expr {$sy1 - 0.2}] [expr {$xc + 0.15}] [expr {($rb + $rd)/2.0 + $oy}]
+                # Start the tie at the source's own pad when that lies near the strip top, for M1.b
+                rect metal1 [expr {$xc - 0.15}] [expr {min($sy1 - 0.2, $vy)}] [expr {$xc + 0.15}] [expr {($rb + $rd)/2.0 + $oy}]
             }
         }
     }
@@ -649,6 +742,232 @@ proc lay::separate_gates {row y flanks} {
     return $xs
 }
 
+# Resistor block
+
+# Follow a series chain of rppd segments from one net to another
+# Every inner node must join exactly two segments and nothing else, because the
+# block wires only the chain.  Returns the segments in order, each with its
+# entry net first.
+proc lay::chain {resistors from to uses} {
+    set out {}
+    set net $from
+    while {$net ne $to} {
+        set next {}
+        dict for {name r} $resistors {
+            if {[dict get $r a] eq $net || [dict get $r b] eq $net} { lappend next $name }
+        }
+        if {![llength $next]} { error "no rppd segment continues the chain from $from at $net" }
+        if {[llength $next] > 1} { error "the rppd chain from $from branches at $net into [join $next {, }]" }
+        set r [dict get $resistors [lindex $next 0]]
+        dict unset resistors [lindex $next 0]
+        if {[dict get $r a] ne $net} { dict set r b [dict get $r a]; dict set r a $net }
+        lappend out $r
+        set net [dict get $r b]
+        if {$net ne $to && [dict get $uses $net] != 2} {
+            set count [dict get $uses $net]
+            set terminals [expr {$count == 1 ? "1 device terminal" : "$count device terminals"}]
+            error "node $net of the rppd chain from $from to $to is on $terminals, not 2"
+        }
+    }
+    if {![llength $out]} { error "no rppd segment between $from and $to" }
+    return $out
+}
+
+# Slots of the block, left to right, with the two chains interleaved in pairs
+# A B, B A, A B, ... puts both chains on one centroid for an even count.
+proc lay::res_plan {chains} {
+    variable rppd_space
+    lassign $chains first second
+    set slots {}
+    for {set i 0} {$i < max([llength $first], [llength $second])} {incr i} {
+        set pair [list [list 0 $i] [list 1 $i]]
+        if {$i % 2} { set pair [lreverse $pair] }
+        foreach item $pair {
+            lassign $item k j
+            set segments [lindex $chains $k]
+            if {$j >= [llength $segments]} continue
+            set r [lindex $segments $j]
+            lappend slots [dict create chain $k seg $j dev $r \
+                cell [res_cell [snap [dict get $r w]] [snap [dict get $r l]]]]
+        }
+    }
+
+    # Close each end with a plain poly strip the shape of its neighbour, so that
+    # the outer segments see the same poly on both sides
+    set left [dict create chain -1 seg -1 dev {} cell [dict get [lindex $slots 0] cell]]
+    set right [dict create chain -1 seg -1 dev {} cell [dict get [lindex $slots end] cell]]
+    set slots [concat [list $left] $slots [list $right]]
+
+    set wide 0.0
+    set tall 0.0
+    foreach slot $slots {
+        lassign [dict get $slot cell poly] a b c d
+        set wide [expr {max($wide, $c - $a)}]
+        set tall [expr {max($tall, $d - $b)}]
+    }
+    set pitch [snap [expr {$wide + $rppd_space}]]
+    set width [expr {([llength $slots] - 1) * $pitch + $wide}]
+    return [dict create slots $slots pitch $pitch wide $wide width $width height $tall]
+}
+
+# Chain ends of a plan as {net slot dy}, with dy from the poly bottom
+# A chain enters at the bottom of its first segment, so it leaves at the bottom
+# after an even count of segments and at the top after an odd one.
+proc lay::res_ends {plan} {
+    set slots [dict get $plan slots]
+    set out {}
+    foreach chain {0 1} {
+        set mine {}
+        set k 0
+        foreach slot $slots {
+            if {[dict get $slot chain] == $chain} { lappend mine [list [dict get $slot seg] $k $slot] }
+            incr k
+        }
+        set mine [lsort -integer -index 0 $mine]
+        lassign [lindex $mine 0] - k slot
+        set pb [lindex [dict get $slot cell poly] 1]
+        lappend out [list [dict get $slot dev a] $k [expr {[lindex [dict get $slot cell ends] 0 1] - $pb}]]
+        lassign [lindex $mine end] - k slot
+        set pb [lindex [dict get $slot cell poly] 1]
+        set side [expr {[llength $mine] % 2}]
+        lappend out [list [dict get $slot dev b] $k [expr {[lindex [dict get $slot cell ends] $side 1] - $pb}]]
+    }
+    return $out
+}
+
+# Pick the nearest metal3 track of each chain end's net for its metal4 column
+# Returns the joins as {net x y row track} and the clashes of a track, stretched
+# right to its column, with another end's metal3 pad.
+proc lay::res_joins {plan ends tracks X Y} {
+    set joins {}
+    foreach e $ends {
+        lassign $e net k dy
+        set x [snap [expr {$X + [dict get $plan wide] / 2.0 + $k * [dict get $plan pitch]}]]
+        set y [snap [expr {$Y + $dy}]]
+        set best {}
+        dict for {r ty} $tracks {
+            if {![dict exists $ty $net]} continue
+            foreach t [dict get $ty $net] {
+                if {![llength $best] || abs($t - $y) < abs([lindex $best 1] - $y)} { set best [list $r $t] }
+            }
+        }
+        if {![llength $best]} { error "net $net of the rppd block has no metal3 track" }
+        lappend joins [list $net $x $y {*}$best]
+    }
+    set clash {}
+    foreach j $joins {
+        lassign $j net x y r t
+        foreach other $joins {
+            lassign $other onet ox oy
+            if {$other eq $j || $ox > $x + 0.6} continue
+            if {abs($oy - $t) < 0.65} { lappend clash "$net track of row $r at y $t meets the pad of $onet" }
+        }
+    }
+    return [dict create joins $joins clash $clash]
+}
+
+# Draw the block with the left edge of its first segment's poly at X and every
+# segment's poly bottom at Y.  Each chain enters at the bottom of its first
+# segment; its links alternate between the ends, on metal1 between neighbours
+# and on metal2 over the segments in between.  Returns the chain ends as
+# {net x y}, each with a via stack up to metal3 and via3, and the EXTBlock
+# rectangles that Magic leaves out of the GDS.
+proc lay::res_draw {plan X Y} {
+    set pitch [dict get $plan pitch]
+    set wide [dict get $plan wide]
+    set slots {}
+    set k 0
+    foreach slot [dict get $plan slots] {
+        set c [dict get $slot cell]
+        lassign [dict get $c poly] pa pb pc pd
+        set xc [expr {$X + $wide / 2.0 + $k * $pitch}]
+        set ox [snap [expr {$xc - ($pa + $pc) / 2.0}]]
+        set oy [snap [expr {$Y - $pb}]]
+        dict set slot x [expr {($pa + $pc) / 2.0 + $ox}]
+        if {[dict get $slot chain] < 0} {
+            rect poly [expr {$pa + $ox}] [expr {$pb + $oy}] [expr {$pc + $ox}] [expr {$pd + $oy}]
+            dict set slot ends {}
+        } else {
+            lassign [dict get $c bbox] a b
+            dict set slot inst [put $c [expr {$a + $ox}] [expr {$b + $oy}]]
+            dict set slot ends [lmap e [dict get $c ends] {list [expr {[lindex $e 0] + $ox}] [expr {[lindex $e 1] + $oy}]}]
+        }
+        dict set slot top [expr {$pd + $oy}]
+        dict set slot k $k
+        lappend slots $slot
+        incr k
+    }
+
+    # Pad every end contact, for the metal1 area rule
+    foreach slot $slots {
+        foreach e [dict get $slot ends] { crect metal1 {*}$e 0.46 0.3 }
+    }
+
+    # Link the segments of each chain and collect the chain ends
+    set terminals {}
+    set busy {}
+    foreach chain {0 1} {
+        set mine {}
+        foreach slot $slots {
+            if {[dict get $slot chain] == $chain} { lappend mine [list [dict get $slot seg] $slot] }
+        }
+        set mine [lmap item [lsort -integer -index 0 $mine] {lindex $item 1}]
+        set side 0
+        set first [lindex $mine 0]
+        lappend terminals [list [dict get $first dev a] {*}[lindex [dict get $first ends] 0]]
+        for {set j 0} {$j < [llength $mine] - 1} {incr j} {
+            set here [lindex $mine $j]
+            set there [lindex $mine [expr {$j + 1}]]
+            set side [expr {1 - $side}]
+            lassign [lindex [dict get $here ends] $side] x0 y0
+            lassign [lindex [dict get $there ends] $side] x1 y1
+            if {abs($y0 - $y1) > 0.001} {
+                error "rppd segments [dict get $here dev name] and [dict get $there dev name] differ in length"
+            }
+            if {abs([dict get $here k] - [dict get $there k]) == 1} {
+                rect metal1 $x0 [expr {$y0 - 0.15}] $x1 [expr {$y0 + 0.15}]
+            } else {
+                foreach x [list $x0 $x1] { crect via1 $x $y0 0.2 0.2 }
+                rect metal2 [expr {min($x0,$x1) - 0.15}] [expr {$y0 - 0.15}] [expr {max($x0,$x1) + 0.15}] [expr {$y0 + 0.15}]
+                lappend busy [list $y0 [expr {min($x0,$x1) - 0.15}] [expr {max($x0,$x1) + 0.15}] [dict get $here dev name]]
+            }
+        }
+        set last [lindex $mine end]
+        lappend terminals [list [dict get $last dev b] {*}[lindex [dict get $last ends] [expr {1 - $side}]]]
+    }
+    foreach t $terminals {
+        lassign $t net x y
+        crect via1 $x $y 0.2 0.2
+        crect metal2 $x $y 0.3 0.5
+        crect via2 $x $y 0.2 0.2
+        crect metal3 $x $y 0.3 0.5
+        crect via3 $x $y 0.2 0.2
+        lappend busy [list $y [expr {$x - 0.15}] [expr {$x + 0.15}] $net]
+    }
+
+    # Check that no two metal2 links or stacks at one end come closer than the metal2 spacing
+    foreach p $busy {
+        foreach q $busy {
+            if {$p eq $q} continue
+            lassign $p py pa pb pn
+            lassign $q qy qa qb qn
+            if {abs($py - $qy) < 0.51 && $pa < $qb + 0.21 && $qa < $pb + 0.21} {
+                error "metal2 of $pn and $qn meet in the rppd block"
+            }
+        }
+    }
+
+    # Cover each segment with EXTBlock 0.18 beyond its poly, joined across the pitch
+    set blocks {}
+    foreach slot $slots {
+        if {[dict get $slot chain] < 0} continue
+        set x [dict get $slot x]
+        lappend blocks [list [expr {$x - $pitch / 2.0}] [expr {$Y - 0.18}] \
+            [expr {$x + $pitch / 2.0}] [expr {[dict get $slot top] + 0.18}]]
+    }
+    return [dict create terminals $terminals blocks $blocks]
+}
+
 # Taps
 
 # Horizontal or vertical tap bar (diffusion + contact + metal1) from (x0,y0) to (x1,y1), centre line
@@ -697,7 +1016,7 @@ proc lay::main {} {
     if {![info exists ::env(NETLIST)]} { error "NETLIST is not set" }
     set top multiplier
     foreach f [list $top.gds $top.mag wells.spice] { file delete -force $f }
-    foreach f [glob -nocomplain sg13_hv_*.mag] { file delete -force $f }
+    foreach f [glob -nocomplain sg13_hv_*.mag rppd_*.mag] { file delete -force $f }
 
     set subckts [read_netlist $::env(NETLIST)]
     if {![dict exists $subckts $top]} { error "no subckt $top in $::env(NETLIST)" }
@@ -749,6 +1068,32 @@ proc lay::main {} {
     }
     foreach k {xr1 xr2} { if {[dict get $dv($k) b] ne "vdd"} { error "$k bulk is not vdd" } }
     if {[dict get $dv(xr3) b] ne [dict get $dv(xr3) s]} { error "xr3 bulk is not its source" }
+
+    # Count the terminals on each net, ports included
+    set uses [dict create]
+    foreach p $ports { dict incr uses $p }
+    foreach d $devs {
+        set keys [expr {[dict get $d model] eq "rppd" ? {a b body} : {d g s b}}]
+        foreach k $keys { dict incr uses [dict get $d $k] }
+    }
+
+    # Chain the bias resistors from each replica down to its bias nMOS
+    set resistors [dict create]
+    foreach d $devs {
+        if {[dict get $d model] ne "rppd"} continue
+        if {[dict get $d inst] ne $bia} { error "resistor [dict get $d name] is outside the bias cell" }
+        if {[dict get $d body] ne "vss"} { error "resistor [dict get $d name] body is not vss" }
+        dict set resistors [dict get $d name] $d
+    }
+    set chains {}
+    foreach {replica sink} {xr1 xn1 xr3 xn2} {
+        set segments [chain $resistors [dict get $dv($replica) d] [dict get $dv($sink) d] $uses]
+        foreach r $segments {
+            dict unset resistors [dict get $r name]
+            dict set used [dict get $r name] 1
+        }
+        lappend chains $segments
+    }
     foreach d $devs {
         if {![dict exists $used [dict get $d name]]} { error "device [dict get $d name] has no place in the layout" }
     }
@@ -825,6 +1170,7 @@ proc lay::main {} {
     set R(x2) [row_geometry [make_row x2 $x2 1]]
     set R(p1) [row_geometry [make_row p1 $p1 0]]
     set R(p2) [row_geometry [make_row p2 $p2 0]]
+    set plan [res_plan $chains]
     load $top
 
     set rows {b1 b2 n1 n2 x2 p1 p2}
@@ -944,6 +1290,36 @@ proc lay::main {} {
     set nw_x0 [expr {$pring_x0 - $hw - 1.0}]
     set nw_x1 [expr {$pring_x1 + $hw + 1.0}]
     set xmax [expr {max($xmax, $nw_x1)}]
+
+    # Place the resistor block right of the rows above b1, clear of the tracks it joins
+    set clear 1.5
+    set by [expr {[lindex $stripys 0] + $hw + $clear + 0.18}]
+    set ends [res_ends $plan]
+    # EXTBlock reaches half the spacing beyond the outer segments
+    set margin [expr {([dict get $plan pitch] - [dict get $plan wide]) / 2.0}]
+    for {set try 0} {1} {incr try} {
+        set top_y [expr {$by + [dict get $plan height]}]
+        set bx -1e9
+        foreach r $rows {
+            lassign [dict get $R($r) gext] a b c d
+            if {$b < $top_y + 0.18 + $clear && $d > $by - 0.18 - $clear} { set bx [expr {max($bx, $c)}] }
+        }
+        if {$nw_y0 < $top_y + 0.18 + $clear && $nw_y1 > $by - 0.18 - $clear} { set bx [expr {max($bx, $nw_x1)}] }
+        set bx [snap [expr {$bx + $clear + $margin}]]
+        set tracks [dict create]
+        foreach r $rows { dict set tracks $r [dict get $R($r) gty] }
+        set joins [res_joins $plan $ends $tracks $bx $by]
+        if {![llength [dict get $joins clash]]} break
+        if {$try == 40} { error "no place for the rppd block: [dict get $joins clash]" }
+        set by [snap [expr {$by + 0.6}]]
+    }
+    set bx1 [expr {$bx + [dict get $plan width]}]
+    set by1 [expr {$by + [dict get $plan height]}]
+    set xmax [expr {max($xmax, $bx1 + $margin + $clear - $gap)}]
+    set oring_y1 [expr {max($oring_y1, $by1 + 0.18 + $clear + $hw)}]
+    note [format "rppd block: %d segments and 2 poly dummies at a pitch of %.2f um, %.2f x %.2f um at (%.2f, %.2f)" \
+        [expr {[llength [dict get $plan slots]] - 2}] [dict get $plan pitch] [dict get $plan width] [dict get $plan height] $bx $by]
+
     rect nwell $nw_x0 $nw_y0 $nw_x1 $nw_y1
     ring n vdd $pring_x0 $pring_y0 $pring_x1 $pring_y1
     foreach sy $pstrips { strip n vdd $pring_x0 $pring_x1 $sy }
@@ -951,7 +1327,15 @@ proc lay::main {} {
     set oring_x0 [expr {$xin - $gap - $hw}]
     set oring_x1 [expr {$xmax + $gap + $hw}]
     ring p vss $oring_x0 $oring_y0 $oring_x1 $oring_y1
-    foreach sy $stripys { strip p vss $oring_x0 $oring_x1 $sy }
+
+    # Stop the strips that would run into the resistor block short of it
+    foreach sy $stripys {
+        set x1 $oring_x1
+        if {$sy + $hw > $by - 0.18 - $clear && $sy - $hw < $by1 + 0.18 + $clear} {
+            set x1 [expr {$bx - $margin - $clear - $hw}]
+        }
+        strip p vss $oring_x0 $x1 $sy
+    }
 
     foreach r $rows {
         set us {}
@@ -992,6 +1376,13 @@ proc lay::main {} {
             }
         }
     }
+    # Stretch the joined tracks to the resistor block's columns
+    foreach j [dict get $joins joins] {
+        lassign $j n x y r t
+        lassign [dict get $spans "$r $t"] sn a b
+        if {$sn ne $n} { error "track of row $r at y $t is $sn, not $n" }
+        dict set spans "$r $t" [list $n [expr {min($a, $x)}] [expr {max($b, $x)}] $r $t]
+    }
     set colspan [dict create]
     foreach key [dict keys $spans] {
         lassign [dict get $spans $key] n a b r y
@@ -1024,6 +1415,25 @@ proc lay::main {} {
             rect metal4 [expr {$x - $cw/2}] [expr {$lo - 0.25}] [expr {$x + $cw/2}] [expr {$hi + 0.25}]
         }
     }
+    # Draw the resistor block and its metal4 columns, which must not pass over an input unit
+    set block [res_draw $plan $bx $by]
+    foreach j [dict get $joins joins] {
+        lassign $j n x y r t
+        crect via3 $x $t 0.2 0.2
+        rect metal4 [expr {$x - $cw/2}] [expr {min($y, $t) - 0.25}] [expr {$x + $cw/2}] [expr {max($y, $t) + 0.25}]
+        foreach row $rows {
+            if {![llength [input_zone $R($row)]]} continue
+            lassign [dict get $R($row) gext] a b c d
+            if {$x > $a - 0.5 && $x < $c + 0.5 && min($y, $t) < $d && max($y, $t) > $b} {
+                error "the rppd column of $n passes over row $row, which carries an input"
+            }
+        }
+    }
+    set saved [units]
+    units microns
+    property MASKHINTS_EXTBLOCK [join [lmap r [dict get $block blocks] {lmap v $r {format %.3f [snap $v]}}]]
+    units {*}$saved
+
     # nets that still have a single landing point and no column need nothing more;
     # check that every net with two or more rows got a column
     dict for {n rs} $rowsof {

@@ -240,12 +240,42 @@ foreach {type width length fingers} {
     } -result {}
 }
 
+# Resistor segments, each just past a bound or wired out of a chain
+foreach {name device message} {
+    resistor_narrow     xbias.xres1_3   {w 0.495 um is below 0.5 um}
+    resistor_wide       xbias.xres2_6   {w 10.005 um is above 10 um}
+    resistor_short      xbias.xres1_7   {l 0.495 um is below 0.5 um}
+    resistor_garbled    xbias.xres1_6   {l: cannot read the value 'abc'}
+} {
+    set folder [string map {_ -} $name]
+    test layout-$folder "the generator stops on $device with $message" -body {
+        refusal [generate $folder [::helpers::case layout_$name.spice]]
+    } -result "stopped: resistor $device: $message"
+}
+
+foreach {name text message} {
+    resistor_body   {XRES1_1 with its body on vdd}
+        {resistor xbias.xres1_1 body is not vss}
+    resistor_open   {the vcm2 resistor without XRES2_5}
+        {node xbias.res2_4 of the rppd chain from xbias.a2 to vcm2 is on 1 device terminal, not 2}
+    resistor_branch {a branch at node res2_2 of the vcm2 resistor}
+        {node xbias.res2_2 of the rppd chain from xbias.a2 to vcm2 is on 3 device terminals, not 2}
+    resistor_tap    {the gate of XR2 on node res1_4 of the vcm1 resistor}
+        {node xbias.res1_4 of the rppd chain from xbias.a1 to vcm1 is on 3 device terminals, not 2}
+} {
+    set folder [string map {_ -} $name]
+    test layout-$folder "the generator stops on $text" -body {
+        refusal [generate $folder [::helpers::case layout_$name.spice]]
+    } -result "stopped: $message"
+}
+
 # Drawn devices at a bound
 foreach {name text} {
     inside_short    {XM3 and XMO with l=0.64u}
     inside_fingers  {XMO with 64 fingers}
     inside_narrow   {XND with fingers of 0.3 um}
     inside_long     {XM3 with l=10u}
+    inside_resistor {rppd segments of l=0.5u and of w=10u}
 } {
     set folder [string map {_ -} $name]
     test layout-bound-$folder "the generator draws $text" -body {
@@ -320,5 +350,17 @@ test layout-wells-drawn {every well in wells.spice has a drawn n-well island of 
     puts "  $result, [llength [dict get $layout islands]] islands in multiplier.gds"
     set result
 } -match regexp -result {^\d+ wells on drawn islands, area off by }
+
+# Resistor block of the built netlist
+test layout-resistors-extblock {the built layout draws the sixteen rppd segments, each poly inside EXTBlock by 0.18 um} -body {
+    set folder [dict get [drawn] folder]
+    set listing [klayoutScript $folder extblock.log [file join $::helpers::root tests layout_extblock.py] multiplier.gds]
+    set found {}
+    foreach key {resistors uncovered} {
+        if {![regexp -line "^$key (\\S+)\$" $listing -> value]} { error "no $key line in: $listing" }
+        lappend found $key $value
+    }
+    set found
+} -result {resistors 16 uncovered 0.000000}
 
 cleanupTests

@@ -182,7 +182,9 @@ ND and N1 share a centroid. N2 has seven fingers, so row b2 is one finger shorte
 
 Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds rows p1 and p2 in their n-well, and a ptap ring at vss surrounds the block, with ptap strips between the rows below. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks, and their metal2 gate stubs have a vss line on each side. Rows that carry an input are placed so that no metal4 column passes over an input stub. All ports are labelled on metal3 in the top cell.
 
-The generator stops before it draws anything, naming the device, on any size outside the bounds of the specification reader: a finger width of 0.3 to 10 um, a gate length of 0.64 to 10 um and 1 to 64 fingers. The gate length starts at 0.64 um, above the kit's least length, because the generator's gate stubs need it. The GDS is written under a temporary name and renamed only once it is complete, so a Magic run that is stopped part way leaves no build/layout/multiplier.gds behind.
+The two bias resistors are drawn as one block of straight rppd segments from the kit's generator, placed right of the rows above b1, with the poly of every segment starting on one line. The segments of the vcm1 resistor (A) and of the vcm2 resistor (B) are interleaved in pairs, A B B A A B B A and so on, so both resistors share a centroid, and a plain poly strip closes each end of the block. Each resistor enters at the bottom of its first segment, and its segments are chained at alternate ends, on metal1 between neighbours and on metal2 where a link passes over segments of the other resistor. With eight segments both ends of a resistor lie at the bottom of the block, and a metal4 column from each end reaches the nearest metal3 track of its net in the rows. The ptap strips that would run into the block stop short of it. Magic writes no EXTBlock over rppd, so the generator adds it as a mask hint of the top cell, 0.18 um beyond the poly of each segment (Rppd.d).
+
+The generator stops before it draws anything, naming the device, on any size outside the bounds of the specification reader: a finger width of 0.3 to 10 um, a gate length of 0.64 to 10 um and 1 to 64 fingers. The gate length starts at 0.64 um, above the kit's least length, because the generator's gate stubs need it. A resistor segment must be 0.5 to 10 um wide, the bound of the specification reader, and at least 0.5 um long, the kit's least rppd length. The segments must form two series chains, from the drain of the vcm1 replica to that of N1 and from the lower vcm2 replica to N2, whose inner nodes join nothing else. The GDS is written under a temporary name and renamed only once it is complete, so a Magic run that is stopped part way leaves no build/layout/multiplier.gds behind.
 
 The extraction gives no well capacitance, so the generator also writes build/layout/wells.spice with one instance of the kit's n-well diode (ddnwpsub) per drawn M2 well, sized from the drawn rectangle. The ac testbench includes it at node X of each convertor.
 
