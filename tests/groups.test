@@ -23,7 +23,7 @@ set summaryLine "offset tt_27 mismatch: vos_mv=-6.0121..5.8819(sigma 2.46), vos_
 # Netlist patch
 test groups-devices {every kit device of the netlist is found by cell and instance} -body {
     lsort [dict keys [::oursq::groups::devices [netlist groups_netlist.spice]]]
-} -result {bias/XN1 bias/XN2 bias/XND bias/XR1 bias/XR2 bias/XR3 mirror/XMD mirror/XMO vi_convertor/XM1 vi_convertor/XM2 vi_convertor/XM3}
+} -result {bias/XN1 bias/XN2 bias/XND bias/XR1 bias/XR2 bias/XR3 bias/XRES1_1 bias/XRES1_2 bias/XRES1_3 bias/XRES1_4 bias/XRES1_5 bias/XRES1_6 bias/XRES1_7 bias/XRES1_8 bias/XRES2_1 bias/XRES2_2 bias/XRES2_3 bias/XRES2_4 bias/XRES2_5 bias/XRES2_6 bias/XRES2_7 bias/XRES2_8 mirror/XMD mirror/XMO vi_convertor/XM1 vi_convertor/XM2 vi_convertor/XM3}
 
 test groups-patch-m3 {only the devices outside the M3 group get mm_ok=0} -body {
     set patched [::oursq::groups::patch [netlist groups_netlist.spice] m3]
@@ -32,15 +32,20 @@ test groups-patch-m3 {only the devices outside the M3 group get mm_ok=0} -body {
         lindex $line 0
     }]
     list [lsort $off] [regexp -line {^XM3 .* ng=4$} $patched]
-} -result {{XM1 XM2 XMD XMO XN1 XN2 XND XR1 XR2 XR3} 1}
+} -result {{XM1 XM2 XMD XMO XN1 XN2 XND XR1 XR2 XR3 XRES1_1 XRES1_2 XRES1_3 XRES1_4 XRES1_5 XRES1_6 XRES1_7 XRES1_8 XRES2_1 XRES2_2 XRES2_3 XRES2_4 XRES2_5 XRES2_6 XRES2_7 XRES2_8} 1}
 
-test groups-patch-bias {the bias group keeps the mismatch of its six devices} -body {
+test groups-patch-bias {the bias group keeps the mismatch of its six transistors and sixteen resistor segments} -body {
     set patched [::oursq::groups::patch [netlist groups_netlist.spice] bias]
     lsort [lmap line [split $patched \n] {
-        if {![regexp {^X\w+ .*sg13_hv_\w+ .*ng=\d+$} $line]} continue
+        if {![regexp {^X\w+ .*(sg13_hv_\w+|rppd) } $line] || [string match {* mm_ok=0} $line]} continue
         lindex $line 0
     }]
-} -result {XN1 XN2 XND XR1 XR2 XR3}
+} -result {XN1 XN2 XND XR1 XR2 XR3 XRES1_1 XRES1_2 XRES1_3 XRES1_4 XRES1_5 XRES1_6 XRES1_7 XRES1_8 XRES2_1 XRES2_2 XRES2_3 XRES2_4 XRES2_5 XRES2_6 XRES2_7 XRES2_8}
+
+test groups-patch-resistor {a resistor segment outside the group gets mm_ok=0 after its sizes} -body {
+    set patched [::oursq::groups::patch [netlist groups_netlist.spice] mirror]
+    lsearch -inline -all -regexp [split $patched \n] {^XRES2_8 }
+} -result {{XRES2_8 res2_7 vcm2 vss rppd w=0.5u l=55.125u mm_ok=0}}
 
 test groups-patch-all {the reference run keeps every device mismatched} -body {
     set text [netlist groups_netlist.spice]
@@ -63,15 +68,31 @@ test groups-unknown-instance {a group member that is not in the netlist fails} -
 
 test groups-unknown-cell {an instance of a cell that the netlist does not define fails} -body {
     refusal {::oursq::groups::patch [netlist groups_unknown_cell.spice] m1}
-} -result {mc-groups: netlist line 32: instance XD of unknown cell 'vi_nowhere'}
+} -result {mc-groups: netlist line 49: instance XD of unknown cell 'vi_nowhere'}
 
 test groups-no-ends {a cell without its .ends fails} -body {
     refusal {::oursq::groups::patch [netlist groups_no_ends.spice] m1}
-} -result {mc-groups: netlist line 17: .subckt bias inside mirror}
+} -result {mc-groups: netlist line 18: .subckt bias inside mirror}
 
 test groups-garbled-parameter {a garbled device parameter fails} -body {
     refusal {::oursq::groups::patch [netlist groups_garbled_parameter.spice] m1}
 } -result {mc-groups: netlist line 5: garbled parameter 'l' of XM2}
+
+test groups-resistor-garbled {a resistor segment whose length lost its equals sign fails} -body {
+    refusal {::oursq::groups::patch [netlist groups_resistor_garbled.spice] m1}
+} -result {mc-groups: netlist line 36: garbled parameter 'l' of XRES2_3}
+
+test groups-resistor-no-length {a resistor segment without its length fails} -body {
+    refusal {::oursq::groups::patch [netlist groups_resistor_no_length.spice] m1}
+} -result {mc-groups: netlist line 30: XRES1_5 has no l}
+
+test groups-resistor-width {a resistor segment whose width is no number fails} -body {
+    refusal {::oursq::groups::patch [netlist groups_resistor_width.spice] m1}
+} -result {mc-groups: netlist line 27: garbled w '0.5xu' of XRES1_2}
+
+test groups-no-resistor {a bias cell without one of its resistor segments fails} -body {
+    refusal {::oursq::groups::patch [netlist groups_no_resistor.spice] m1}
+} -result {mc-groups: group bias names bias/XRES2_8, which is not in the netlist}
 
 test groups-unknown-group {an unknown group name fails} -body {
     refusal {::oursq::groups::patch [netlist groups_netlist.spice] m4}

@@ -8,7 +8,10 @@ namespace eval ::oursq::groups {
     variable config signoff/multiplier.toml
     variable corners {tt_27 ss_125}
     variable workers 2
-    variable models {sg13_hv_pmos sg13_hv_nmos}
+    variable models {sg13_hv_pmos sg13_hv_nmos rppd}
+    # Parameters that every kit device must give, as plain numbers with an optional scale
+    variable sizeParameters {w l}
+    variable sizePattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?(?:[fpnumkg]|meg)?$}
 
     # Device instances of the built netlist in each group, as CELL/INSTANCE
     # The convertor cell is instanced four times, so one line covers all four.
@@ -16,7 +19,13 @@ namespace eval ::oursq::groups {
         m1     {vi_convertor/XM1}
         m2     {vi_convertor/XM2}
         m3     {vi_convertor/XM3}
-        bias   {bias/XR1 bias/XR2 bias/XR3 bias/XND bias/XN1 bias/XN2}
+        bias   {
+            bias/XR1 bias/XR2 bias/XR3 bias/XND bias/XN1 bias/XN2
+            bias/XRES1_1 bias/XRES1_2 bias/XRES1_3 bias/XRES1_4
+            bias/XRES1_5 bias/XRES1_6 bias/XRES1_7 bias/XRES1_8
+            bias/XRES2_1 bias/XRES2_2 bias/XRES2_3 bias/XRES2_4
+            bias/XRES2_5 bias/XRES2_6 bias/XRES2_7 bias/XRES2_8
+        }
         mirror {mirror/XMD mirror/XMO}
     }
 
@@ -56,11 +65,14 @@ proc ::oursq::groups::writeText {path text} {
 # Netlist
 
 # Kit devices of a netlist, as a list of CELL/INSTANCE and the index of its last line
-# A kit device is an X instance of sg13_hv_pmos or sg13_hv_nmos. Any other
-# element, a hierarchical instance of an unknown cell, or a device outside a
-# cell is refused, because its mismatch could not be switched.
+# A kit device is an X instance of sg13_hv_pmos, sg13_hv_nmos or rppd, each of
+# which takes mm_ok. Any other element, a hierarchical instance of an unknown
+# cell, or a device outside a cell is refused, because its mismatch could not
+# be switched. A kit device without a numeric w and l is refused too.
 proc ::oursq::groups::devices {text} {
     variable models
+    variable sizeParameters
+    variable sizePattern
     set lines [split $text \n]
 
     # Join continuation lines, keeping the index of each statement's last line
@@ -135,6 +147,19 @@ proc ::oursq::groups::devices {text} {
                 if {$target in $models} {
                     if {[regexp -nocase {(^|\s)mm_ok=} $body]} {
                         fail "$place: [lindex $words 0] already sets mm_ok"
+                    }
+                    set given {}
+                    foreach parameter $parameters {
+                        regexp {^(\w+)=(\S+)$} $parameter -> key number
+                        dict set given [string tolower $key] $number
+                    }
+                    foreach key $sizeParameters {
+                        if {![dict exists $given $key]} {
+                            fail "$place: [lindex $words 0] has no $key"
+                        }
+                        if {![regexp -nocase $sizePattern [dict get $given $key]]} {
+                            fail "$place: garbled $key '[dict get $given $key]' of [lindex $words 0]"
+                        }
                     }
                     set name $cell/[lindex $words 0]
                     if {[dict exists $found $name]} {
