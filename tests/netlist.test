@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set cellDir [file join $::helpers::root cells]
 set cellNames {vi_convertor mirror bias multiplier}
-set kitDevices {sg13_hv_pmos sg13_hv_nmos}
+set kitDevices {sg13_hv_pmos sg13_hv_nmos rppd}
 
 # Write the netlists once for the whole file
 proc built {} {
@@ -61,6 +61,10 @@ variable sizeCases {
     sizes_core_wide.tcl {w_core 40.04 w_rep 10.01}
     sizes_core_inside_narrow.tcl {w_core 1.2 w_rep 0.3}
     sizes_core_narrow.tcl {w_core 1.16 w_rep 0.29}
+    sizes_res_narrow.tcl {w_res 0.495}
+    sizes_res_inside_short.tcl {l_res1 4}
+    sizes_res_short.tcl {l_res1 3.96}
+    sizes_no_res.tcl {l_res2 drop}
 }
 
 proc sizesCase {name} {
@@ -339,6 +343,63 @@ test netlist-sizes-core-inside-narrow {core fingers 0.3 um wide pass} -body {
 test netlist-sizes-core-narrow {core fingers 0.29 um wide fail} -body {
     sizesOutcome sizes_core_narrow.tcl
 } -result {netlist: sizes_core_narrow.tcl: w_core/l_core: finger width 0.29 um is outside 0.3 to 10 um}
+
+# Bias resistor width of 0.5 um and segments of 0.5 um pass, 0.495 um fails in either
+test netlist-sizes-res-inside {a resistor 0.5 um wide passes} -body {
+    sizesOutcome sizes_base.tcl
+} -result ok
+
+test netlist-sizes-res-narrow {a resistor 0.495 um wide fails} -body {
+    sizesOutcome sizes_res_narrow.tcl
+} -result {netlist: sizes_res_narrow.tcl: w_res 0.495 um is outside the rppd width of 0.5 to 1000 um}
+
+test netlist-sizes-res-inside-short {a resistor of 4 um in segments of 0.5 um passes} -body {
+    sizesOutcome sizes_res_inside_short.tcl
+} -result ok
+
+test netlist-sizes-res-short {a resistor of 3.96 um in segments of 0.495 um fails} -body {
+    sizesOutcome sizes_res_short.tcl
+} -result {netlist: sizes_res_short.tcl: l_res1 3.96 um gives segments of 0.495 um, outside the rppd length of 0.5 to 1000 um}
+
+test netlist-sizes-no-res {a sizes file without l_res2 fails} -body {
+    sizesOutcome sizes_no_res.tcl
+} -result {netlist: sizes_no_res.tcl has no l_res2}
+
+# Bias resistors
+test netlist-bias-resistors {each bias resistor is a chain of equal segments of the sized width whose lengths add up to its own} -body {
+    set sizes [::helpers::sizes]
+    set found {}
+    foreach {name from to length} {1 a1 vcm1 l_res1 2 a2 vcm2 l_res2} {
+        set net $from
+        set total 0.0
+        set count 0
+        foreach line [split [builtText bias] \n] {
+            if {![regexp "^XRES${name}_\\d+ (\\S+) (\\S+) vss rppd w=(\\S+)u l=(\\S+)u\$" $line -> a b w l]} continue
+            if {$a ne $net || abs($w - [dict get $sizes w_res]) > 0.0025 + 1e-9} {
+                error "segment out of the chain or of another width: $line"
+            }
+            set net $b
+            set total [expr {$total + $l}]
+            incr count
+        }
+        set error [expr {abs($total - [dict get $sizes $length])}]
+        lappend found $net $count [expr {$error <= $count * 0.0025 + 1e-9}]
+    }
+    set found
+} -result {vcm1 8 1 vcm2 8 1}
+
+test netlist-fill-split-count {a length split into another count of segments than the specification's fails} -body {
+    failure {::oursq::netlist::fill "XRES a b vss rppd w=0.5u l={l_res1/7}" {l_res1 278.1u}}
+} -result {netlist: cell line 1: 'l_res1/7' is not split into 8 segments}
+
+test netlist-fill-split-uses {a length used for fewer segments than the specification's fails} -body {
+    set text [join [lrepeat 7 "XRES a b vss rppd w=0.5u l={l_res1/8}"] \n]
+    failure {::oursq::netlist::fill $text {l_res1 278.1u}}
+} -result {netlist: cell: l_res1 is split into 7 segments, not 8}
+
+test netlist-fill-split-unknown {a split length that the sizes do not give fails} -body {
+    failure {::oursq::netlist::fill "XRES a b vss rppd w=0.5u l={l_res3/8}" {l_res1 278.1u}}
+} -result {netlist: cell line 1: unknown length 'l_res3'}
 
 # Command line
 proc writer {folder args} {
