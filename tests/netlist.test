@@ -63,12 +63,13 @@ variable sizeCases {
     sizes_core_narrow.tcl {w_core 1.16 w_rep 0.29}
     sizes_no_l_res1.tcl {l_res1 drop}
     sizes_res_narrow.tcl {w_res 0.49}
-    sizes_res_wide.tcl {w_res 1000.01}
-    sizes_res_inside_wide.tcl {w_res 1000}
+    sizes_res_wide.tcl {w_res 10.01}
+    sizes_res_inside_wide.tcl {w_res 10}
     sizes_res_short.tcl {l_res1 3.99}
     sizes_res_inside_short.tcl {l_res1 4}
     sizes_res_long.tcl {l_res2 8000.1}
     sizes_res_inside_long.tcl {l_res2 8000}
+    sizes_no_res.tcl {l_res2 drop}
 }
 
 proc sizesCase {name} {
@@ -349,16 +350,16 @@ test netlist-sizes-core-narrow {core fingers 0.29 um wide fail} -body {
 } -result {netlist: sizes_core_narrow.tcl: w_core/l_core: finger width 0.29 um is outside 0.3 to 10 um}
 
 # Bias resistors
-# Widths of 0.5 um and 1000 um pass and the widths past them fail, and so do
+# Widths of 0.5 um and 10 um pass and the widths past them fail, and so do
 # segments of 0.5 um and 1000 um against their neighbours, eight to a resistor.
 test netlist-sizes-no-l-res1 {a sizes file without l_res1 fails} -body {
     sizesOutcome sizes_no_l_res1.tcl
 } -result {netlist: sizes_no_l_res1.tcl has no l_res1}
 
 foreach {name expected} {
-    sizes_res_narrow.tcl {netlist: sizes_res_narrow.tcl: w_res 0.49 um is outside the rppd width of 0.5 to 1000 um}
+    sizes_res_narrow.tcl {netlist: sizes_res_narrow.tcl: w_res 0.49 um is outside the rppd width of 0.5 to 10 um}
     sizes_res_inside_wide.tcl ok
-    sizes_res_wide.tcl {netlist: sizes_res_wide.tcl: w_res 1000.01 um is outside the rppd width of 0.5 to 1000 um}
+    sizes_res_wide.tcl {netlist: sizes_res_wide.tcl: w_res 10.01 um is outside the rppd width of 0.5 to 10 um}
     sizes_res_inside_short.tcl ok
     sizes_res_short.tcl {netlist: sizes_res_short.tcl: l_res1 3.99 um gives segments of 0.4988 um, outside the rppd length of 0.5 to 1000 um}
     sizes_res_inside_long.tcl ok
@@ -411,6 +412,34 @@ test netlist-segments-unknown {a split length that the sizes lack fails} -body {
     failure {::oursq::netlist::fill "XR a b vss rppd w={w_res} l={l_res3/8}" \
         [::oursq::netlist::values [::helpers::sizes]] inline}
 } -result {netlist: inline line 1: unknown length 'l_res3'}
+
+test netlist-sizes-no-res {a sizes file without l_res2 fails} -body {
+    sizesOutcome sizes_no_res.tcl
+} -result {netlist: sizes_no_res.tcl has no l_res2}
+
+# Bias resistors
+test netlist-bias-resistors {each bias resistor is a chain of equal segments of the sized width whose lengths add up to its own} -body {
+    set sizes [::helpers::sizes]
+    set found {}
+    foreach {name from to length} {1 a1 vcm1 l_res1 2 a2 vcm2 l_res2} {
+        set net $from
+        set total 0.0
+        set count 0
+        foreach line [split [builtText bias] \n] {
+            if {![regexp "^XRES${name}_\\d+ (\\S+) (\\S+) vss rppd w=(\\S+)u l=(\\S+)u\$" $line -> a b w l]} continue
+            if {$a ne $net || abs($w - [dict get $sizes w_res]) > 0.0025 + 1e-9} {
+                error "segment out of the chain or of another width: $line"
+            }
+            set net $b
+            set total [expr {$total + $l}]
+            incr count
+        }
+        set error [expr {abs($total - [dict get $sizes $length])}]
+        lappend found $net $count [expr {$error <= $count * 0.0025 + 1e-9}]
+    }
+    set found
+} -result {vcm1 8 1 vcm2 8 1}
+
 
 # Command line
 proc writer {folder args} {

@@ -11,9 +11,9 @@ namespace eval ::oursq::netlist {
         w_res l_res1 l_res2 iref
     }
 
-    # Series segments of each bias resistor, set from the specification, and the kit's rppd limits in um
+    # Series segments of each bias resistor, set from the specification, and the rppd limits in um (width as the specification's)
     variable segments 8
-    variable rppdBounds {w {0.5 1000} l {0.5 1000}}
+    variable rppdBounds {w {0.5 10} l {0.5 1000}}
 }
 
 # Snap a length in um to the 5 nm grid of the kit
