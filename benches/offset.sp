@@ -19,7 +19,14 @@ Rload outl vref {rload}
 Cload outl vref {cload}
 Vref vref 0 {vref}
 
+* Shunt every node with 1e15 ohm
+* The extracted rppd segments (postsim=1) left the matrix singular at their
+* joints at the -40 C corners, and the transient fallback then left the output
+* too unsettled for the 10 pA goal. A shunt draws at most 3.3 fA a node.
+.options rshunt=1e15
+
 .csparam v2full={v2fs}
+.csparam v2step={-v2fs/4}
 
 .control
 * Keep V1d in Vd1 and only the secant step in a variable
@@ -60,15 +67,18 @@ let vos = 1e3*@vd1[dc]
 echo "vos_mv = $&vos"
 
 * Product-term offset, the zero of the output less its value at V2d = 0
-* Both levels come from one two-point sweep of V2d, so that their difference
-* keeps every digit. The search starts 10 mV apart, as the first one does.
-dc Vd2 0 $&v2full $&v2full
-let current = i(Vsense)[1] - i(Vsense)[0]
+* Both levels come from one sweep of V2d, so that their difference keeps every
+* digit. The sweep walks down from v2fs in quarter steps, because a cold start
+* at V2d = 0 needed ngspice's transient fallback at the -40 C corners, which
+* left the output too unsettled for the 10 pA goal. The search starts 10 mV
+* apart, as the first one does.
+dc Vd2 $&v2full 0 $&v2step
+let current = i(Vsense)[0] - i(Vsense)[length(i(Vsense))-1]
 set ibefore = "$&current"
 set step = 0.01
 alter Vd1 dc = @vd1[dc] + $step
-dc Vd2 0 $&v2full $&v2full
-let current = i(Vsense)[1] - i(Vsense)[0]
+dc Vd2 $&v2full 0 $&v2step
+let current = i(Vsense)[0] - i(Vsense)[length(i(Vsense))-1]
 set iafter = "$&current"
 repeat 4
   if abs($iafter) < 1e-11
@@ -83,8 +93,8 @@ repeat 4
   set step = "$&delta"
   set ibefore = $iafter
   alter Vd1 dc = @vd1[dc] + $step
-  dc Vd2 0 $&v2full $&v2full
-  let current = i(Vsense)[1] - i(Vsense)[0]
+  dc Vd2 $&v2full 0 $&v2step
+  let current = i(Vsense)[0] - i(Vsense)[length(i(Vsense))-1]
   set iafter = "$&current"
 end
 if abs($iafter) >= 1e-11

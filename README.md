@@ -88,7 +88,7 @@ Each testbench is a plain ngspice deck in benches/. The decks drive the inputs d
 | benches/supply.sp | DC sweep of V1d and V2d, each from minus to plus full scale in steps of half full scale (25 points) | `idd_ua`, the greatest VDD current over the sweep in uA, iref included | supply_current |
 | benches/ac.sp | operating point, then AC from 10 kHz to 1 GHz with a unit source on V2d and V1d at full scale | `f3db_mhz`, the frequency in MHz at which the output current has fallen 3 dB from its 10 kHz value | bandwidth |
 | benches/thd.sp | DC grid of the supply bench, DC sweep of V2d to find the amplitude whose output swing peak to peak is thd_swing times that supply current, operating points at both drive peaks, then a transient at thd_freq with V1d at v1fs: one period of settling and four kept periods at a thousandth of a period | `supply_ua`, `amplitude_v`, `swing_ua`, `thd_pct` from the ngspice `fourier` command, and from its post script `dft_thd_pct`, `dft_disagreement_pct`, `h3_ratio`, `predicted_ratio`, `distortion_ratio` and `sat_margin_mv` | thd, thd_stretch, thd_agreement, distortion_prediction |
-| benches/offset.sp | operating points at V2d = v2fs: V1d = 0 and 10 mV, then secant steps until the load current is within 10 pA of zero (at most four); then the same search, from that V1d and 10 mV above it, on the output less its value at V2d = 0, with both V2d levels of each point from one two-point sweep | `vos_mv`, the V1d in mV at which the load current is zero, and `vos_product_mv`, the V1d at which the output equals its V2d = 0 value (the product-term offset) | offset |
+| benches/offset.sp | operating points at V2d = v2fs: V1d = 0 and 10 mV, then secant steps until the load current is within 10 pA of zero (at most four); then the same search, from that V1d and 10 mV above it, on the output less its value at V2d = 0, with both V2d levels of each point from one sweep of V2d from v2fs down to 0 in quarter steps | `vos_mv`, the V1d in mV at which the load current is zero, and `vos_product_mv`, the V1d at which the output equals its V2d = 0 value (the product-term offset) | offset |
 | benches/feedthrough.sp | operating points at zero input and at V1d = v1fs, V2d = v2fs, then a DC sweep of V1d from minus to plus v1fs in twentieths of full scale at V2d = 0 | `v1_pct`, the greatest change of the output from its value at zero input over the sweep, in percent of the full-scale output (the output at v1fs, v2fs less the output at zero input) | feedthrough |
 | benches/transfer.sp | DC sweep of V1d from minus to plus full scale in steps of a tenth of full scale, at nine V2d from minus to plus full scale (189 points), written to transfer.dat in the run folder | `gain_ua_v2`, G in uA/V2 of the least-squares fit Iout = G V1d V2d + c0 + c1 V1d + c2 V2d, and `gain_error_pct`, the magnitude of G - P in percent of P, the sizer's conversion gain for the corner | gain_prediction |
 | benches/doubler.sp | transient with equal in-phase 1 kHz sines of amplitude v1fs on V1d and v2fs on V2d, one period of settling and four kept periods at a thousandth of a period, written to doubler_record.txt | from its post script `h2_error_pct`, the magnitude of H2 - K A1 A2 in percent of K A1 A2 with the sizer's K for the corner and A1, A2 the two amplitudes, and `fund_pct`, H1 in percent of H2 | doubler_h2_error, doubler_fundamental |
