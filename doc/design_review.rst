@@ -129,3 +129,55 @@ The plan changed once the offset row came to bind at all fifteen corners. The si
      - medium
      - The offset testbench needs about nine operating points a sample in one ngspice run, about 1.2 s of wall time. The offset entry of the widened core pMOS is not added yet (see the Results document, section Planted faults), so CI runs 450 samples.
      - The per-sample time and the CI time in the Results document, sections Offset and feedthrough and Sign-off run.
+
+Review of the resistor bias
+---------------------------
+
+The offset study changed the cell's topology. An rppd resistor below each replica diode now drops a share of x and of x + y, so that part of the overdrive holds from cold to hot, and the sizer takes the least x + y that keeps every condition. One review of the changed plan, with no part in the change, worked the design sized at a resistor share of 0.5 (core 35.08/2.4 um, iref 0.995 uA) on the schematic at the fifteen corners and at the rppd's best, typical and worst sheet resistance (234, 260 and 286 ohm/sq). It raised the findings below. The signed-off design takes a share of 0.4 after findings 18 and 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - At ff_m40 with the rppd at its worst sheet, the supply current reached 402.5 uA against the row's 400 uA (375.7 uA at the typical sheet). The sizer held its conditions at three sheets but set W for the supply budget at the typical sheet only. The locked corners run the typical sheet, so `signoff run` never sees the case.
+     - high
+     - The sizer holds the supply budget at every sheet (supplyK), so the typical sheet now predicts 359 uA at ff_m40. The best share fell from 0.5 to 0.4 with this bound (10.41 against 10.25 mV predicted at ss_125).
+     - size-supply-spread holds the worst corner's supply at the worst sheet to the budget and the typical one under it. Open: no corner of signoff/multiplier.toml sets res, so no sign-off run measures the sheet spread.
+   * - 19
+     - The offset row is missed at the hot corners. 230 mismatch samples at ss_125 read 10.70 mV (|mean| + 3 sigma) against 9.58 mV predicted, and 100 samples at the other 125 C corners 10.77 to 10.90 mV. With mismatch on one group at a time, M1 read 4.90 mV against 4.09 mV predicted and the mirror 3.90 against 3.52 mV.
+     - high
+     - The row stays open in signoff/pending with the three attempts of the offset study and its best figure. `make mc-groups` sets each group beside the sizer's prediction.
+     - The Results document, section Offset study.
+   * - 20
+     - At ff_m40 and the best sheet the sizer showed no slack on the inversion condition, while the simulated x was 5.3 mV short of it. The replica runs at an overdrive of 0.13 to 0.16 V, under the fit window of 0.3 to 0.9 V, so the square law puts its source-gate drive 5 to 17 mV high. No row failed, and the distortion ratio there was 1.87 against the row's 2.
+     - medium
+     - Open. A share of 0.4 raises the replica's overdrive to 0.6 x (about 0.17 V at tt_27). The replica's drive from the gm/ID table is not modelled yet.
+     - The distortion_prediction, modulator_error and gain_prediction rows at every corner after extraction.
+   * - 21
+     - The conditions are held at the THD drive only, and the least-overdrive rule has used the room that full scale needs. At V1d = V2d = -0.4 V at ff_m40 M1 of convertor A is off at the best sheet, and at ff_125 M3's saturation margin at full scale is 29 to 37 mV.
+     - medium
+     - Open. The rows at full scale (modulator_error, gain_prediction, supply_current) still pass at every corner.
+     - Those rows in every CI run.
+   * - 22
+     - At the best sheet the bandwidth at ss_125 fell 7.6 % (6.07 to 5.61 MHz on the schematic without the well diodes), while the bandwidth bound was held at the typical sheet.
+     - low
+     - The bandwidth bound takes the least bandwidth over the three sheets (leastBandwidth).
+     - size-bound-* in tests/size.test and the bandwidth row at every corner after extraction, at the typical sheet.
+   * - 23
+     - Without iref the core has no defined level. At six corners the operating point draws 1.14 to 1.30 mA with M1 hard on, and at the others the core is off. The fault was there before the resistors.
+     - medium
+     - Open. The datasheet, not built yet, must state that iref is present whenever vdd is.
+     - None yet. The datasheet row stays in signoff/pending.
+   * - 24
+     - The bias cell's comment said that the replicas had the core's finger count.
+     - low
+     - The comment now says that they share the core's finger geometry.
+     - None needed.
+
+The review also found sound that the bias does what the plan asks (x + y grows only from 0.708 V at tt_27 to 0.797 V at ss_125), that N1 and N2 keep at least 0.93 V of headroom, that there is one operating point with iref present, and that resistor noise, mismatch and leakage do not reach the output. vcm1 and vcm2 are now high-impedance outputs of about 230 and 350 kohm at tt_27, so a load on them needs a buffer.
