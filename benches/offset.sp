@@ -19,12 +19,6 @@ Rload outl vref {rload}
 Cload outl vref {cload}
 Vref vref 0 {vref}
 
-* Shunt every node with 1e15 ohm
-* The extracted rppd segments (postsim=1) left the matrix singular at their
-* joints at the -40 C corners, and the transient fallback then left the output
-* too unsettled for the 10 pA goal. A shunt draws at most 3.3 fA a node.
-.options rshunt=1e15
-
 .csparam v2full={v2fs}
 .csparam v2step={-v2fs/4}
 

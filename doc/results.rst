@@ -373,6 +373,76 @@ The predictions come from `make size` at commit 5fa425d. The simulated figures c
 
 The scratch copy with the 39.6/3.0 um core and the doubled mirror gave 5.15 MHz at tt_27 and 4.80 MHz at ff_m40 extracted. The model predicted 5.08 and 4.66 MHz (-1.4 and -2.9 %). The sizer's mirror gain kn follows its rule for the mirror size, so for this check it was doubled by hand to match the doubled mirror width. Without that, the prediction was 6 % under the extracted figures. The other 13 corners of that geometry were not simulated.
 
+The resistor bias and the least-overdrive rule moved the design to a 32.76/2.35 um core and added the resistor block to the layout. After `make wiring` the sizes did not change. On that design the prediction lies 0.4 to 3.9 % above the extracted netlist, within the 10 % that the bandwidth bound allows for. The figures come from `make` and `make wiring` on the build of commit 5bb8ba3, then `signoff sim signoff/multiplier.toml ac` on its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted (MHz)
+     - Extracted (MHz)
+     - Error to extracted (%)
+   * - tt_27
+     - 6.77
+     - 6.52
+     - +3.8
+   * - tt_m40
+     - 7.10
+     - 7.04
+     - +0.9
+   * - tt_125
+     - 5.92
+     - 5.71
+     - +3.7
+   * - ss_27
+     - 6.77
+     - 6.53
+     - +3.6
+   * - ss_m40
+     - 7.15
+     - 7.08
+     - +1.0
+   * - ss_125
+     - 5.90
+     - 5.70
+     - +3.5
+   * - ff_27
+     - 6.74
+     - 6.50
+     - +3.7
+   * - ff_m40
+     - 7.01
+     - 6.99
+     - +0.4
+   * - ff_125
+     - 5.92
+     - 5.71
+     - +3.8
+   * - sf_27
+     - 6.75
+     - 6.50
+     - +3.9
+   * - sf_m40
+     - 7.06
+     - 6.99
+     - +1.0
+   * - sf_125
+     - 5.92
+     - 5.70
+     - +3.8
+   * - fs_27
+     - 6.77
+     - 6.54
+     - +3.5
+   * - fs_m40
+     - 7.13
+     - 7.08
+     - +0.7
+   * - fs_125
+     - 5.91
+     - 5.71
+     - +3.4
+
 The sizer's other predictions:
 
 .. list-table::
