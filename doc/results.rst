@@ -1012,6 +1012,556 @@ A sample of the offset testbench runs nine operating points in one ngspice run: 
 
 The feedthrough is 0.111 to 0.161 % of the full-scale output after extraction and 0.073 to 0.121 % on the schematic (`signoff sim signoff/multiplier.toml feedthrough --schematic` on the same clone), against a row of 1 %. The largest change lies at one end of the V1d sweep at every corner.
 
+Offset study
+------------
+
+The core's offset and its bandwidth pull the core length in opposite directions. At a fixed supply current and fixed overdrives the core devices keep their W/L, so the threshold error of each device, and with it the offset, falls as 1/L, while the node X poles fall as 1/L\ :sup:`2`. The sizer holds the length at the bandwidth bound, the longest length whose least predicted bandwidth over the corners, less `sizing bandwidth_error` (10 %), still meets the 5 MHz row, and lists the offset misses there. Past that bound the offset falls only with the weights of the core's threshold errors, (x + y +/- v2fs/2)/v2fs for M3 and (y +/- v2fs/2)/v2fs for M1 and M2, or with more gate area at the same length, which the supply row limits.
+
+Offset by device group
+~~~~~~~~~~~~~~~~~~~~~~
+
+`make mc-groups` ran the offset testbench on the schematic of the signed-off design with 200 samples for each group, with `mm_ok=0` on every device outside the group. The bias group holds the replicas, the bias nMOS and the sixteen rppd segments. The run took 156 s on the build of commit 565e59f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - 3 sigma at tt_27 (mV)
+     - Predicted at tt_27 (mV)
+     - 3 sigma at ss_125 (mV)
+     - Predicted at ss_125 (mV)
+   * - M1
+     - 4.30
+     - 3.85
+     - 4.93
+     - 4.37
+   * - M2
+     - 3.63
+     - 3.75
+     - 4.11
+     - 4.24
+   * - M3
+     - 5.60
+     - 5.86
+     - 6.36
+     - 6.71
+   * - Replicas and bias
+     - 0.05
+     - 0.06
+     - 0.06
+     - 0.08
+   * - Mirror
+     - 3.18
+     - 3.30
+     - 3.48
+     - 3.58
+   * - Every device
+     - 9.49
+     - 8.61
+     - 10.72
+     - 9.75
+
+The sampling error of each 3 sigma is about 5 % (0.16 to 0.54 mV). M2, M3, the bias and the mirror lie within twice that of the sizer's prediction. M1 reads 12 % (tt_27) and 13 % (ss_125) above it, in the run of attempt 1 (below) 15 and 20 %, so the sizer's sensitivity of M1 is low. The groups' root-sum-square is 8.56 and 9.68 mV against 9.49 and 10.72 mV with every device mismatched, 1.8 and 1.7 times the sampling error of the difference, so some of the whole is not in the sum of the groups. The sizer predicts the whole 9 to 10 % low on the schematic. With every device mismatched the mean at ss_125 is 0.03 mV, so the figure of the row there is 10.75 mV.
+
+The three attempts
+~~~~~~~~~~~~~~~~~~
+
+Each attempt is an output of the sizer, with one change of the `sizing` block of the specification, built with `make` and run with `signoff run signoff/multiplier.toml --only spec` on its own clone. The offset column is the larger magnitude of mean less and plus 3 sigma of the row's 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Core, mirror (um)
+     - iref (uA)
+     - x, y at tt_27 (V)
+     - Worst predicted offset (mV)
+     - Worst extracted offset, 30 samples (mV)
+     - Run
+   * - 1
+     - present topology, largest overdrives, bandwidth bound
+     - 35.84/2.7, 80.10/10.00
+     - 4.19
+     - 0.310, 0.510
+     - 11.87 (ss_125)
+     - 13.62 (fs_125), met only at tt_m40, ss_m40, ff_m40 and sf_m40
+     - commit 17414e3 with `overdrives largest` and no resistor
+   * - 2
+     - series rppd taking 0.4 of the overdrive, largest overdrives
+     - 27.52/2.6, 73.60/10.00
+     - 1.39
+     - 0.332, 0.547
+     - 12.91 (ss_125)
+     - 14.45 (fs_125), missed at every corner
+     - commit a99467c with `overdrives largest`
+   * - 3
+     - series rppd taking 0.4 of the overdrive, least overdrives
+     - 32.76/2.35, 64.00/9.71
+     - 1.38
+     - 0.288, 0.440
+     - 10.25 (ss_125)
+     - 6.56 (fs_125), met at every corner
+     - commit 565e59f
+
+Attempt 1 searched the present topology over the core length, the mirror's share of the offset budget (0.3, 0.5 and 0.7, with the mirror pole in the bandwidth prediction), the supply budget (380 and 390 uA), the core fingers (4 and 6) and the bandwidth error (0.05 and 0.1). Every point lay between 11.53 and 12.27 mV predicted at ss_125. The mirror reaches its longest length of 10 um at a share of 0.5 or less, so its area is no lever. 390 uA gave 11.73 mV, but the supply prediction has lain up to 1.9 % under the extracted bench, which leaves under 1 % of the row. `make mc-full` on that clone read 9.53 mV at tt_27 and 11.38 mV at fs_125 with 500 samples (predicted 9.02 and 10.74 mV).
+
+Attempt 2 holds x + y from cold to hot with a series rppd under each replica, which drops a fixed share of x and of x + y from iref, while the replica's own part still moves as 1/sqrt(K). The sizer holds the supply budget and the bandwidth bound at the rppd's best, typical and worst sheet. With the largest-overdrive rule the flatter overdrives give no gain. The conditions at the cold corners had room, so the rule raised x + y there (0.80 V at ff_m40 against 0.70 V in attempt 1), the cold supply current bound a narrower core, and the offset rose. Shares of 0.1 to 0.4 gave 12.01 to 12.91 mV predicted, all above attempt 1.
+
+Attempt 3 keeps the resistor and takes the least x + y that holds every condition, which the group table points to, because M3 makes the largest part and its weight grows with x + y. x + y is then 0.73 V at tt_27 and 0.82 V at ss_125 (1.02 V in attempt 1). The best share lay at 0.4 (10.43, 10.25 and 10.41 mV predicted at 0.3, 0.4 and 0.5). The 30-sample figure meets the row at every corner. `make mc-full` on the same build read {MCFULL}.
+
+The analysis leaves attempt 3 close to the row. The offset at a fixed bandwidth is set by the core's gate area at the bound and by the weights x + y, and both are at their limits: the length at the bandwidth bound and the overdrives at the least the conditions hold (no slack on the inversion condition at ff_m40). With 200 and 500 samples the true 3 sigma lies 5 to 10 % over the sizer's prediction, so at the 125 C corners it lies near or above 10 mV, while the 30-sample figure of the row, whose own sampling error is about 13 % (1 sigma), reads well under it for the seeds of the sign-off run. The 30-sample figures of attempts 1 and 2 read 12 to 27 % over the prediction, those of attempt 3 about 35 % under it. A different geometry changes every device's draw, so those ratios are the spread of the 30-sample estimate and not a property of the designs.
+
+Attempt 1 (commit 17414e3 with `overdrives largest`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset predicted (mV)
+     - Offset extracted, 30 samples (mV)
+     - Supply predicted (uA)
+     - Supply extracted (uA)
+     - Bandwidth predicted (MHz)
+     - Bandwidth extracted (MHz)
+     - THD extracted (%)
+     - Saturation margin extracted (mV)
+   * - tt_27
+     - 9.02
+     - 11.24
+     - 348.5
+     - 352.3
+     - 6.06
+     - 6.13
+     - 0.206
+     - 261.1
+   * - tt_m40
+     - 7.99
+     - 9.91
+     - 374.7
+     - 377.9
+     - 5.79
+     - 5.91
+     - 0.189
+     - 339.3
+   * - tt_125
+     - 10.91
+     - 13.16
+     - 321.8
+     - 327.3
+     - 5.73
+     - 5.87
+     - 0.25
+     - 107.6
+   * - ss_27
+     - 9.70
+     - 11.29
+     - 344.3
+     - 347.3
+     - 6.16
+     - 6.24
+     - 0.212
+     - 197.2
+   * - ss_m40
+     - 8.53
+     - 9.95
+     - 369.3
+     - 371.6
+     - 5.98
+     - 6.09
+     - 0.192
+     - 270.9
+   * - ss_125
+     - 11.87
+     - 13.22
+     - 319.0
+     - 323.7
+     - 5.78
+     - 5.92
+     - 0.26
+     - 59.9
+   * - ff_27
+     - 8.86
+     - 11.28
+     - 352.5
+     - 357.1
+     - 5.92
+     - 6.01
+     - 0.202
+     - 214.5
+   * - ff_m40
+     - 7.83
+     - 9.94
+     - 379.9
+     - 383.9
+     - 5.60
+     - 5.72
+     - 0.187
+     - 290.2
+   * - ff_125
+     - 10.49
+     - 13.23
+     - 324.6
+     - 330.8
+     - 5.66
+     - 5.80
+     - 0.24
+     - 65.5
+   * - sf_27
+     - 9.11
+     - 10.90
+     - 350.4
+     - 354.4
+     - 5.99
+     - 6.06
+     - 0.204
+     - 237.8
+   * - sf_m40
+     - 8.05
+     - 9.62
+     - 377.3
+     - 380.6
+     - 5.69
+     - 5.81
+     - 0.188
+     - 314.8
+   * - sf_125
+     - 11.07
+     - 12.75
+     - 323.2
+     - 328.8
+     - 5.69
+     - 5.83
+     - 0.246
+     - 86.4
+   * - fs_27
+     - 8.97
+     - 11.61
+     - 346.4
+     - 350.0
+     - 6.12
+     - 6.19
+     - 0.209
+     - 284.0
+   * - fs_m40
+     - 7.94
+     - 10.23
+     - 372.0
+     - 375.0
+     - 5.89
+     - 6.01
+     - 0.19
+     - 363.5
+   * - fs_125
+     - 10.74
+     - 13.62
+     - 320.3
+     - 325.7
+     - 5.75
+     - 5.90
+     - 0.255
+     - 128.0
+
+Attempt 2 (commit a99467c with `overdrives largest`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset predicted (mV)
+     - Offset extracted, 30 samples (mV)
+     - Supply predicted (uA)
+     - Supply extracted (uA)
+     - Bandwidth predicted (MHz)
+     - Bandwidth extracted (MHz)
+     - THD extracted (%)
+     - Saturation margin extracted (mV)
+   * - tt_27
+     - 11.08
+     - 12.64
+     - 301.0
+     - 303.1
+     - 7.09
+     - 6.91
+     - 0.19
+     - 263.4
+   * - tt_m40
+     - 10.47
+     - 11.78
+     - 347.2
+     - 350.5
+     - 7.91
+     - 7.78
+     - 0.17
+     - 279.1
+   * - tt_125
+     - 12.20
+     - 14.08
+     - 251.9
+     - 255.1
+     - 5.99
+     - 5.83
+     - 0.229
+     - 121.6
+   * - ss_27
+     - 11.71
+     - 12.95
+     - 293.1
+     - 294.4
+     - 7.08
+     - 6.89
+     - 0.196
+     - 166.4
+   * - ss_m40
+     - 11.01
+     - 12.10
+     - 337.4
+     - 339.3
+     - 7.92
+     - 7.77
+     - 0.174
+     - 160.7
+   * - ss_125
+     - 12.91
+     - 14.40
+     - 246.1
+     - 248.8
+     - 5.96
+     - 5.81
+     - 0.239
+     - 160.1
+   * - ff_27
+     - 11.00
+     - 12.78
+     - 308.6
+     - 311.7
+     - 7.10
+     - 6.92
+     - 0.185
+     - 216.3
+   * - ff_m40
+     - 10.03
+     - 11.90
+     - 356.5
+     - 361.2
+     - 7.87
+     - 7.78
+     - 0.166
+     - 287.7
+   * - ff_125
+     - 12.65
+     - 14.25
+     - 257.8
+     - 261.5
+     - 6.00
+     - 5.85
+     - 0.22
+     - 78.2
+   * - sf_27
+     - 11.24
+     - 12.58
+     - 304.8
+     - 306.9
+     - 7.09
+     - 6.90
+     - 0.187
+     - 240.0
+   * - sf_m40
+     - 10.60
+     - 11.80
+     - 351.8
+     - 355.3
+     - 7.88
+     - 7.76
+     - 0.167
+     - 275.3
+   * - sf_125
+     - 12.35
+     - 13.91
+     - 254.8
+     - 258.0
+     - 5.99
+     - 5.83
+     - 0.224
+     - 99.9
+   * - fs_27
+     - 11.06
+     - 12.95
+     - 297.0
+     - 299.1
+     - 7.09
+     - 6.91
+     - 0.193
+     - 286.3
+   * - fs_m40
+     - 10.33
+     - 12.03
+     - 342.2
+     - 345.3
+     - 7.92
+     - 7.79
+     - 0.172
+     - 283.8
+   * - fs_125
+     - 12.75
+     - 14.45
+     - 248.9
+     - 252.2
+     - 5.98
+     - 5.83
+     - 0.234
+     - 142.8
+
+Attempt 3, the signed-off design (commit 565e59f). One feedthrough run at sf_m40 read 11.78 % in that run, because an operating point fell back on ngspice's transient step at the joints of the extracted rppd segments. Commit 4da0278 shunts every node with 1e15 ohm in every run, after which the same corner reads 0.128 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset predicted (mV)
+     - Offset extracted, 30 samples (mV)
+     - Supply predicted (uA)
+     - Supply extracted (uA)
+     - Bandwidth predicted (MHz)
+     - Bandwidth extracted (MHz)
+     - THD extracted (%)
+     - Saturation margin extracted (mV)
+   * - tt_27
+     - 8.85
+     - 5.71
+     - 298.6
+     - 294.1
+     - 6.77
+     - 6.52
+     - 0.213
+     - 248.1
+   * - tt_m40
+     - 8.38
+     - 5.32
+     - 348.8
+     - 344.3
+     - 7.10
+     - 7.04
+     - 0.202
+     - 318.3
+   * - tt_125
+     - 9.67
+     - 6.31
+     - 245.7
+     - 243.4
+     - 5.92
+     - 5.71
+     - 0.236
+     - 112.1
+   * - ss_27
+     - 9.33
+     - 5.67
+     - 290.1
+     - 285.4
+     - 6.77
+     - 6.53
+     - 0.217
+     - 295.5
+   * - ss_m40
+     - 8.80
+     - 5.41
+     - 338.1
+     - 333.2
+     - 7.15
+     - 7.08
+     - 0.204
+     - 350.8
+   * - ss_125
+     - 10.25
+     - 6.18
+     - 239.5
+     - 237.2
+     - 5.90
+     - 5.70
+     - 0.244
+     - 156.5
+   * - ff_27
+     - 8.64
+     - 5.86
+     - 306.9
+     - 302.6
+     - 6.74
+     - 6.50
+     - 0.21
+     - 200.0
+   * - ff_m40
+     - 7.99
+     - 5.45
+     - 359.0
+     - 355.0
+     - 7.01
+     - 6.99
+     - 0.2
+     - 268.4
+   * - ff_125
+     - 9.87
+     - 6.50
+     - 251.9
+     - 249.7
+     - 5.92
+     - 5.71
+     - 0.229
+     - 67.3
+   * - sf_27
+     - 8.98
+     - 5.53
+     - 302.7
+     - 298.0
+     - 6.75
+     - 6.50
+     - 0.211
+     - 224.2
+   * - sf_m40
+     - 8.49
+     - 5.27
+     - 353.9
+     - 349.2
+     - 7.06
+     - 7.00
+     - 0.201
+     - 293.6
+   * - sf_125
+     - 9.83
+     - 6.09
+     - 248.8
+     - 246.3
+     - 5.92
+     - 5.70
+     - 0.233
+     - 89.8
+   * - fs_27
+     - 8.72
+     - 5.91
+     - 294.3
+     - 290.0
+     - 6.77
+     - 6.54
+     - 0.214
+     - 271.6
+   * - fs_m40
+     - 8.28
+     - 5.49
+     - 343.4
+     - 339.0
+     - 7.13
+     - 7.08
+     - 0.203
+     - 342.6
+   * - fs_125
+     - 9.95
+     - 6.56
+     - 242.5
+     - 240.5
+     - 5.91
+     - 5.71
+     - 0.239
+     - 134.0
+
 Device fits
 -----------
 

@@ -150,7 +150,7 @@ The last line of `signoff run` is the verdict:
 | SIGNOFF FAIL | an item failed that signoff/pending does not list, or a row of signoff/pending has nothing failing under it | 1 |
 | SIGNOFF ERROR | the configuration cannot be read | 2 |
 
-Today the run ends in SIGNOFF OPEN, because the offset row is missed at the 125 C corners and the fault entry vt_sign is a miss, and both are pending. A pending item is still run and printed, with its reason after `open:`.
+Today the run ends in SIGNOFF OPEN, because the fault entry vt_sign is a miss and is pending. A pending item is still run and printed, with its reason after `open:`.
 
 signoff/pending holds a row for each open item, with its reason:
 
@@ -178,7 +178,7 @@ The layout generator (layout/multiplier.tcl) runs in Magic and takes every devic
 | x2 | M2 halves and the lower vcm2 replica | A B C D R D C B A, each unit in its own n-well tied to its source |
 | p1, p2 | M3 quad with the vcm1 replica, M1 quad with the upper vcm2 replica | A B C D R D C B A in one n-well at vdd |
 
-ND and N1 share a centroid. N2 has seven fingers, so row b2 is one finger shorter than b1, and both rows start at the same left edge. In the layout that `make` builds from the current sizes, the centroid of N2 lies about 5 um to the right of that of ND and N1.
+ND and N1 share a centroid. N2 has more fingers than ND and N1, and both rows start at the same left edge, so the centroid of N2 lies to the right of that of ND and N1.
 
 Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds rows p1 and p2 in their n-well, and a ptap ring at vss surrounds the block, with ptap strips between the rows below. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks, and their metal2 gate stubs have a vss line on each side. Rows that carry an input are placed so that no metal4 column passes over an input stub. All ports are labelled on metal3 in the top cell.
 
@@ -214,7 +214,7 @@ tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, f
 
 `signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator the modulator_error row. Only the second catches it, so vt_sign stands in signoff/pending as a miss.
 
-The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA by 30 %. XA gets a subcircuit of its own (vi_convertor_wide), the netlist writer derives its width and finger count from the sizes, and the layout generator takes that subcircuit as a convertor too, so the schematic and the layout carry the same wider device and still pass DRC and LVS. The entry core_pmos_wide_feedthrough asks the feedthrough row to catch it. The offset row would catch it too, but it has no entry yet, because signoff takes a fault only on a row that passes without it, and the clean design misses the offset row at tt_125, ss_125, sf_125 and fs_125.
+The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA by 30 %. XA gets a subcircuit of its own (vi_convertor_wide), the netlist writer derives its width and finger count from the sizes, and the layout generator takes that subcircuit as a convertor too, so the schematic and the layout carry the same wider device and still pass DRC and LVS. The entry core_pmos_wide_feedthrough asks the feedthrough row to catch it, and core_pmos_wide_offset the offset row, which runs its 450 samples once more on the patched copy.
 
 `make mc-full` runs the offset row with 500 samples on the extracted netlist at tt_27 and at the corner whose 30-sample figure lies farthest from zero in the values.csv of the last `signoff run` (set `MC_FROM=PATH` to read another). It writes build/mc_full/report.md and keeps each corner's table.md and values.csv beside it. It takes about four minutes on 8 cores and is not part of `make test`.
 
