@@ -152,8 +152,8 @@ The offset study changed the cell's topology. An rppd resistor below each replic
    * - 19
      - The offset row is missed at the hot corners. 230 mismatch samples at ss_125 read 10.70 mV (|mean| + 3 sigma) against 9.58 mV predicted, and 100 samples at the other 125 C corners 10.77 to 10.90 mV. With mismatch on one group at a time, M1 read 4.90 mV against 4.09 mV predicted and the mirror 3.90 against 3.52 mV.
      - high
-     - The row stays open in signoff/pending with the three attempts of the offset study and its best figure. `make mc-groups` sets each group beside the sizer's prediction.
-     - The Results document, section Offset study.
+     - The signed-off design takes a share of 0.4, which lowers the prediction at ss_125 to 10.25 mV. With 500 samples on the extracted netlist it reads 9.70 mV at ss_125 and 9.49 mV at fs_125, so the row holds with about 3 % to spare. The sizer's M1 term stays about 12 % low (open). `make mc-groups` sets each group beside the sizer's prediction.
+     - The offset row at every corner in every CI run, and the 500-sample runs of the Results document, section Offset study.
    * - 20
      - At ff_m40 and the best sheet the sizer showed no slack on the inversion condition, while the simulated x was 5.3 mV short of it. The replica runs at an overdrive of 0.13 to 0.16 V, under the fit window of 0.3 to 0.9 V, so the square law puts its source-gate drive 5 to 17 mV high. No row failed, and the distortion ratio there was 1.87 against the row's 2.
      - medium

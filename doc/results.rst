@@ -1,9 +1,9 @@
 Results
 =======
 
-The sized multiplier meets every row of the specification but the offset row at all fifteen corners on the netlist that signoff extracts from the layout, with parasitics ("rc"), and it meets the project's own rows (the saturation margin at the THD drive peaks and the doubler and modulator figures). The offset row, mean less and plus 3 sigma of 30 mismatch samples, is missed at tt_125, ss_125, sf_125 and fs_125 and stays open in signoff/pending.
+The signed-off multiplier is the third design of the offset study (section Offset study): a series rppd resistor under each replica takes 0.4 of the overdrive, and the sizer takes the least overdrives that hold every condition. On the netlist that signoff extracts from the layout, with parasitics ("rc"), it meets every row of the specification at all fifteen corners, the offset row among them, and the project's own rows. The figures of that design are in the section Offset study and in the closing CI run of the section Sign-off run.
 
-The figures below come from `bash .ci/run` on a clean clone of commit e4dbb83, which runs `make` and `make test`, and so `signoff run signoff/multiplier.toml`, unless a section names another run. Its verdict was SIGNOFF OPEN with drc, lvs and pex passing, spec at 13 of 14 items (the offset row open) and faults at 2 of 3 (vt_sign open as a miss). The design is the one of commit 16d1f77, so the supply, bandwidth, gain, THD and project-row figures equal those of that commit's run. The schematic columns come from `signoff sim signoff/multiplier.toml supply --schematic` and `signoff sim signoff/multiplier.toml ac --schematic`, and the predictions from build/sizing/predictions.tcl of the CI run. The ac testbench includes the kit's n-well diode at each M2 well (build/layout/wells.spice), on the schematic too.
+The sections from Summary to Offset and feedthrough describe the earlier design, before the offset study. Their figures come from `bash .ci/run` on a clean clone of commit e4dbb83, which runs `make` and `make test`, and so `signoff run signoff/multiplier.toml`, unless a section names another run. Its verdict was SIGNOFF OPEN with drc, lvs and pex passing, spec at 13 of 14 items (the offset row open) and faults at 2 of 3 (vt_sign open as a miss). The design is the one of commit 16d1f77, so the supply, bandwidth, gain, THD and project-row figures equal those of that commit's run. The schematic columns come from `signoff sim signoff/multiplier.toml supply --schematic` and `signoff sim signoff/multiplier.toml ac --schematic`, and the predictions from build/sizing/predictions.tcl of the CI run. The ac testbench includes the kit's n-well diode at each M2 well (build/layout/wells.spice), on the schematic too.
 
 Summary
 -------
@@ -1108,9 +1108,9 @@ Attempt 1 searched the present topology over the core length, the mirror's share
 
 Attempt 2 holds x + y from cold to hot with a series rppd under each replica, which drops a fixed share of x and of x + y from iref, while the replica's own part still moves as 1/sqrt(K). The sizer holds the supply budget and the bandwidth bound at the rppd's best, typical and worst sheet. With the largest-overdrive rule the flatter overdrives give no gain. The conditions at the cold corners had room, so the rule raised x + y there (0.80 V at ff_m40 against 0.70 V in attempt 1), the cold supply current bound a narrower core, and the offset rose. Shares of 0.1 to 0.4 gave 12.01 to 12.91 mV predicted, all above attempt 1.
 
-Attempt 3 keeps the resistor and takes the least x + y that holds every condition, which the group table points to, because M3 makes the largest part and its weight grows with x + y. x + y is then 0.73 V at tt_27 and 0.82 V at ss_125 (1.02 V in attempt 1). The best share lay at 0.4 (10.43, 10.25 and 10.41 mV predicted at 0.3, 0.4 and 0.5). The 30-sample figure meets the row at every corner. `make mc-full` on the same build read {MCFULL}.
+Attempt 3 keeps the resistor and takes the least x + y that holds every condition, which the group table points to, because M3 makes the largest part and its weight grows with x + y. x + y is then 0.73 V at tt_27 and 0.82 V at ss_125 (1.02 V in attempt 1). The best share lay at 0.4 (10.43, 10.25 and 10.41 mV predicted at 0.3, 0.4 and 0.5). The 30-sample figure meets the row at every corner. With 500 samples on the extracted netlist of the same build, `make mc-full` read 8.58 mV at tt_27 and 9.49 mV at fs_125 (the worst 30-sample corner), and `signoff sim signoff/multiplier.toml offset --corner ss_125 --samples 500` read 9.70 mV at ss_125, against 8.85, 9.95 and 10.25 mV predicted.
 
-The analysis leaves attempt 3 close to the row. The offset at a fixed bandwidth is set by the core's gate area at the bound and by the weights x + y, and both are at their limits: the length at the bandwidth bound and the overdrives at the least the conditions hold (no slack on the inversion condition at ff_m40). With 200 and 500 samples the true 3 sigma lies 5 to 10 % over the sizer's prediction, so at the 125 C corners it lies near or above 10 mV, while the 30-sample figure of the row, whose own sampling error is about 13 % (1 sigma), reads well under it for the seeds of the sign-off run. The 30-sample figures of attempts 1 and 2 read 12 to 27 % over the prediction, those of attempt 3 about 35 % under it. A different geometry changes every device's draw, so those ratios are the spread of the 30-sample estimate and not a property of the designs.
+The analysis leaves attempt 3 close to the row. The offset at a fixed bandwidth is set by the core's gate area at the bound and by the weights x + y, and both are at their limits: the length at the bandwidth bound and the overdrives at the least that the conditions hold (no slack on the inversion condition at ff_m40). With 500 samples on the extracted netlist the row holds with 0.30 mV to spare at ss_125, while the 200-sample schematic run of the group table reads 10.75 mV there, so the margin is within the spread of the schematic and extracted estimates. The 30-sample figure of the row has a sampling error of about 13 % (1 sigma) on its 3 sigma. It read 12 to 27 % over the prediction in attempts 1 and 2 and about 35 % under it in attempt 3. A different geometry changes every device's draw, so those ratios are the spread of the 30-sample estimate and not a property of the designs.
 
 Attempt 1 (commit 17414e3 with `overdrives largest`):
 
