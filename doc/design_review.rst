@@ -112,8 +112,8 @@ The plan changed once the offset row came to bind at all fifteen corners. The si
    * - 14
      - An offset aim of 7.5 mV reached by L alone needs L near 3.5 um, where the bandwidth falls to about 3.5 MHz and a met row fails CI.
      - high
-     - The length search is unchanged, so the design keeps L = 2.5 um and its bandwidth. The aim of 7.5 mV is only judged, and its misses are listed. A length search bounded by the bandwidth row belongs to the offset study.
-     - The bandwidth row in every CI run. Open: the sizer cases of a design where the two rows conflict, in the offset study.
+     - The length search never passes the bandwidth bound, where the least predicted bandwidth less its 10 % error meets the row. The aim of 7.5 mV is only judged, and its misses are listed.
+     - The bandwidth row in every CI run. The offset study added the bandwidth bound on the length, with size-bound-conflict (the rows conflict and the bound holds the length), size-bound-none (they do not) and size-bound-past (a row just past the bound moves it).
    * - 15
      - A degenerated mirror or a higher mirror overdrive has 60 mV of headroom at ss_125 before M2 of convertor D leaves saturation.
      - medium

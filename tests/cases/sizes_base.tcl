@@ -14,9 +14,6 @@ w_bias_1 8
 ng_bias_1 4
 w_bias_2 14
 ng_bias_2 7
-w_res 0.5
-l_res1 278.1
-l_res2 441
 iref 4.3e-06
 x 0.32
 y 0.53
