@@ -371,7 +371,7 @@ The wiring of each node is scaled with the summed drawn width of the device term
 
 The predictions come from `make size` at commit 5fa425d. The simulated figures come from `signoff sim signoff/multiplier.toml ac` and `signoff sim signoff/multiplier.toml ac --schematic` on the same build. The prediction is now 9.6 to 11.7 % under the schematic, because it carries the extracted wiring and the smaller overlaps of the laid-out devices.
 
-The scratch copy with the 39.6/3.0 um core and the doubled mirror gave 5.15 MHz at tt_27 and 4.80 MHz at ff_m40 extracted. The model predicted 5.08 and 4.66 MHz (-1.4 and -2.9 %). The sizer's mirror gain kn follows its rule for the mirror size, so for this check it was doubled by hand to match the doubled mirror width. Without that, the prediction was 6 % under the extracted figures. The other 13 corners of that geometry were not simulated.
+The scratch copy with the 39.6/3.0 um core and the doubled mirror gave 5.15 MHz at tt_27 and 4.80 MHz at ff_m40 extracted. The model predicted 5.08 and 4.66 MHz (-1.4 and -2.9 %). The sizer's mirror gain kn follows its rule for the mirror size, so for this check the scratch calculation doubled it to match the doubled mirror width. Without that, the prediction was 6 % under the extracted figures. The other 13 corners of that geometry were not simulated.
 
 The resistor bias and the least-overdrive rule moved the design to a 32.76/2.35 um core and added the resistor block to the layout. After `make wiring` the sizes did not change. On that design the prediction lies 0.4 to 3.9 % above the extracted netlist, within the 10 % that the bandwidth bound allows for. The figures come from `make` and `make wiring` on the build of commit 5bb8ba3, then `signoff sim signoff/multiplier.toml ac` on its extracted netlist.
 

@@ -206,7 +206,7 @@ tests/fit.test fits synthetic sweeps of known K, VT and a2 to a5, given once as 
 
 tests/thd.test checks the DFT of the post scripts on synthetic records against hand values, the THD post script's figures, refusals and saturation margins, and the distortion prediction at tt_27 worked out from a4, a5 and X. tests/modulation.test does the same for the doubler and modulator post scripts.
 
-tests/size.test checks equation (18) against the four-convertor sum of the fitted polynomial, each convertor condition 0.1 mV either side of its margin, the sizer's picks in both orders and its refusals, and one offset sensitivity against a simulation with a 1 mV shift on one M3 gate. It works out the overdrive scale, the bias ratio, iref and the series resistors by hand, holds the bandwidth bound on the core length with the row raised just past its figure, and runs the overdrive rule both ways. The resistance of the design's vcm1 resistor must match an ngspice run of its eight rppd segments within 3 %, and the heads of those segments within 2 %.
+tests/size.test checks equation (18) against the four-convertor sum of the fitted polynomial, each convertor condition 0.1 mV either side of its margin, the sizer's picks in both orders and its refusals, and one offset sensitivity against a simulation with a 1 mV shift on one M3 gate. It works out the overdrive scale, the bias ratio, iref and the series resistors from their formulas in the test, holds the bandwidth bound on the core length with the row raised just past its figure, and runs the overdrive rule both ways. The resistance of the design's vcm1 resistor must match an ngspice run of its eight rppd segments within 3 %, and the heads of those segments within 2 %.
 
 tests/benches.test runs each testbench on stub multipliers whose output is a known function of the inputs. The offset deck must find the zero of a bilinear stub and of its product term, and the feedthrough deck the greatest change at either end of the sweep, and both must refuse a stub whose output does not move. tests/offset.test holds the two decks against second simulations at tt_27 on the schematic: the secant offset and product-term offset of one mismatch sample against a DC sweep of the same sample in 0.1 mV steps, within 0.01 mV, and the feedthrough against separate operating points at a reltol of 1e-6, within 2 %. tests/mc.test checks the script of `make mc-full`.
 
