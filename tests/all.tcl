@@ -24,6 +24,28 @@ foreach path [lsort [glob -nocomplain -directory $testDir *.test]] {
 set passed 0
 set failed 0
 set skipped 0
+set missed 0
+
+# Read the listed misses, one test name and its reason a line
+set misses {}
+set missPath [file join $testDir misses]
+if {![file readable $missPath]} {
+    puts "all: no list of misses at $missPath"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set missChannel [open $missPath r]
+foreach line [split [read $missChannel] \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    if {![regexp {^(\S+)\s+(\S.*)$} $line -> testName reason]} {
+        puts "all: garbled line in tests/misses: $line"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+    dict set misses $testName $reason
+}
+close $missChannel
+set seen {}
 
 if {[auto_execok timeout] eq {}} {
     puts "all: timeout is not installed"
@@ -38,8 +60,18 @@ foreach path $files {
     # Run each file in a child so that a crash stays in its own file
     set channel [open |[list timeout $watchdog [info nameofexecutable] $path 2>@1] r]
     set summary {}
+    set listed 0
     while {[gets $channel line] >= 0} {
         puts $line
+
+        # Count a listed miss apart, and a listed test that passes as a failure
+        if {[regexp {^==== (\S+) FAILED$} $line -> testName] && [dict exists $misses $testName]} {
+            incr listed
+            dict set seen $testName missed
+        }
+        if {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> testName] && [dict exists $misses $testName]} {
+            dict set seen $testName passed
+        }
         if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> total pass skip fail]} {
             set summary [list $pass $skip $fail]
         }
@@ -57,9 +89,11 @@ foreach path $files {
         continue
     }
     lassign $summary pass skip fail
+    set fail [expr {$fail - $listed}]
     incr passed $pass
     incr skipped $skip
     incr failed $fail
+    incr missed $listed
     if {$status == 124} {
         puts "== $name: stopped after $watchdog s"
         incr failed
@@ -70,7 +104,20 @@ foreach path $files {
     puts "== $name: $pass passed, $fail failed"
 }
 
-set last "$passed passed, $failed failed"
+# Fail a listed miss that passed or never ran
+dict for {testName reason} $misses {
+    if {![dict exists $seen $testName]} {
+        puts "all: listed miss $testName did not run"
+        incr failed
+    } elseif {[dict get $seen $testName] eq "passed"} {
+        puts "all: listed miss $testName now passes, remove it from tests/misses"
+        incr failed
+    } else {
+        puts "all: listed miss $testName: $reason"
+    }
+}
+
+set last "$passed passed, $failed failed, $missed listed misses"
 if {$skipped > 0} {
     append last ", $skipped skipped"
 }

@@ -220,6 +220,8 @@ The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor
 
 `make mc-groups` runs the offset row on the schematic at tt_27 and ss_125 once for each device group (M1, M2, M3, the replicas and bias with the bias resistors, the mirror) with the kit's mismatch switched off (`mm_ok=0`) on every device outside the group, and once with every device mismatched. It uses 200 samples per run (set `GROUP_SAMPLES=N`), writes build/mc_groups/report.md with each group's 3 sigma beside the sizer's `offset_m1_mv`, `offset_m2_mv`, `offset_m3_mv`, `offset_bias_mv` and `offset_mirror_mv`, and is not part of `make test`.
 
+tests/misses lists the tests that fail and stay in, each with its reason. tests/all.tcl counts them apart from the failures, prints each with its reason, and fails when a listed test passes or does not run.
+
 `make case-probe WORKERS=6` checks the tests themselves. It removes each file of tests/cases/ in turn from a copy of the project and runs the unit tests again, which must then fail, and it lists every case whose removal leaves the suite green. It is not part of `make test`.
 
 ## Files
