@@ -134,13 +134,20 @@ test bandwidth-wiring-scale {a core twice as wide doubles the wiring of node X a
             [expr {[dict get $table ground r] * (8 * $wc + 3 * $wm) / (4 * $wc + 3 * $wm)}] 1e-6]
 } -result {{within 1e-6 %} {within 1e-6 %}}
 
-test bandwidth-charges-below {an overdrive under the charge table fails} -body {
-    outcome {::oursq::size::tableCharges $pmos -0.2}
-} -result {size: overdrive -0.2000 V lies below the charge table}
+# A least-violating point can fall outside the table, so the nearest row stands
+test bandwidth-charges-below {an overdrive under the charge table takes its first row} -body {
+    set rows [dict get $pmos charges rows]
+    set below [::oursq::size::tableCharges $pmos [expr {[lindex $rows 0 0] - 0.01}]]
+    list [expr {$below eq [::oursq::size::tableCharges $pmos [lindex $rows 0 0]]}] \
+        [expr {$below ne [::oursq::size::tableCharges $pmos [lindex $rows 1 0]]}]
+} -result {1 1}
 
-test bandwidth-charges-above {an overdrive over the charge table fails} -body {
-    outcome {::oursq::size::tableCharges $pmos 1.3}
-} -result {size: overdrive 1.3000 V lies above the charge table}
+test bandwidth-charges-above {an overdrive over the charge table takes its last row} -body {
+    set rows [dict get $pmos charges rows]
+    set above [::oursq::size::tableCharges $pmos [expr {[lindex $rows end 0] + 0.01}]]
+    list [expr {$above eq [::oursq::size::tableCharges $pmos [lindex $rows end 0]]}] \
+        [expr {$above ne [::oursq::size::tableCharges $pmos [lindex $rows end-1 0]]}]
+} -result {1 1}
 
 test bandwidth-charges-missing {a fit without a charge table fails} -body {
     outcome {::oursq::size::tableCharges [dict remove $pmos charges] 0.3}

@@ -921,11 +921,26 @@ proc ::oursq::size::tableCharges {device overdrive} {
         fail "the fit has no charge table, run make fit"
     }
     set names [dict get $device charges names]
+    set rows [dict get $device charges rows]
+
+    # Hold an overdrive outside the table at its nearest row
+    # A least-violating point can lie outside the fitted range. The sizer must
+    # still write that point, so it says so once and goes on.
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$overdrive < $first || $overdrive > $last} {
+        variable chargeClamp
+        if {![info exists chargeClamp]} {
+            set chargeClamp 1
+            puts "size: overdrive [format %.4f $overdrive] V lies outside the charge table ([format %.3f $first] to [format %.3f $last] V), so its nearest row is taken"
+        }
+        set overdrive [expr {min(max($overdrive, $first), $last)}]
+    }
     set previous {}
-    foreach row [dict get $device charges rows] {
+    foreach row $rows {
         if {[lindex $row 0] >= $overdrive} {
             if {$previous eq {}} {
-                fail "overdrive [format %.4f $overdrive] V lies below the charge table"
+                return [lindex [tableChargeRow $names $row] 0]
             }
             set t [expr {($overdrive - [lindex $previous 0]) / ([lindex $row 0] - [lindex $previous 0])}]
             set result {}
@@ -936,7 +951,16 @@ proc ::oursq::size::tableCharges {device overdrive} {
         }
         set previous $row
     }
-    fail "overdrive [format %.4f $overdrive] V lies above the charge table"
+    return [lindex [tableChargeRow $names [lindex $rows end]] 0]
+}
+
+# Charges of one row of a charge table, keyed by name
+proc ::oursq::size::tableChargeRow {names row} {
+    set result {}
+    foreach name $names value [lrange $row 1 end] {
+        dict set result $name $value
+    }
+    return [list $result]
 }
 
 # Add one device to the small-signal matrices G and C, keyed by node pairs
@@ -1135,7 +1159,12 @@ proc ::oursq::size::bandwidth {spec fit c k x y kn mirrorTvt core mirrorGeometry
         }
         set previous $f
     }
-    fail "the predicted output does not fall by 3 dB below [format %g $high] Hz"
+
+    # Take the scan's top where the model never falls by 3 dB
+    # A least-violating point can leave the output flat over the scan. The
+    # sizer must still write that point, so it says so and goes on.
+    puts "size: the predicted output does not fall by 3 dB below [format %g $high] Hz, so the bandwidth is taken as [format %g $high] Hz"
+    return $high
 }
 
 # Whole design
