@@ -1785,4 +1785,8 @@ The entry core_pmos_wide_feedthrough catches the fault on the feedthrough row (1
 Sign-off run
 ------------
 
+The signed-off design was checked in pieces before the closing CI run. `signoff run signoff/multiplier.toml --only spec` on the build of commit 565e59f passed every row but feedthrough at sf_m40 (the transient fallback of attempt 3 above) in 519 s. `signoff run signoff/multiplier.toml --only faults` on a clone of commit 38e0cbf took 793 s. Its core_pmos_wide_feedthrough and core_pmos_wide_offset entries caught the fault, while both vt_sign entries failed to build, because the patched sizer stopped on its bandwidth model. Commit 5dd884c lets the sizer write that point, and the patched copy above then broke both rows. `signoff run signoff/multiplier.toml --only lock,drc,lvs,pex,lef,rebuilt,goals` on the build of commit 9ca03eb passed lock, DRC, LVS and extraction with an area of 9324.2 um\ :sup:`2`. The verdict and time of `bash .ci/run` on a clean clone of the final commit are given in the closing note of the offset study, because this document is part of that commit.
+
+The earlier CI run, of the design before the offset study, follows.
+
 `bash .ci/run` on the clean clone of commit e4dbb83 took 699 s of wall time on 8 cores. `signoff run` spent 215 s in the spec check (every testbench at every corner, the 450 offset samples among them) and 301 s in the faults check, which builds three patched copies with `make` and simulates one row in each. DRC, LVS and extraction took 12 s together. The unit tests ran 647 tests, all passing. The CI run of commit f9f2039, which differs only in the sign of the sizer's mean offset and one test, gave the same supply, THD, offset and saturation margin figures, while the bandwidth, gain, feedthrough, THD agreement, doubler and modulator figures differed from it in the sixth significant digit or beyond.
