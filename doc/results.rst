@@ -1760,7 +1760,7 @@ Planted faults
 
 The deliberate test bug tests/faults/vt_sign.patch flips the sign of VT in the sizer's M3 saturation condition. The patched sizer finds no point that keeps every condition and builds its least-violating point, with core devices of 58.98/7.6 um and iref cut to 0.39 uA, so the input overdrive x falls far below its margin. On the extracted netlist of that design the bandwidth rises to 7.22 to 8.79 MHz, so the bandwidth row is not broken and the entry vt_sign stands in signoff/pending as a miss. The entry vt_sign_modulator catches the fault on the modulator_error row (81.7 % at ff_m40, 19.7 % at best, in the CI run).
 
-On the signed-off design the patched sizer takes the bandwidth bound, which finds no 3 dB point under 1 GHz in its model at that point and so holds no length back, and writes a 68.08/10.0 um core with iref at 0.081 uA. On a patched copy of commit 5dd884c, `signoff sim signoff/multiplier.toml ac` read 3.22 to 12.2 MHz (no value at ss_m40 and fs_m40, where the output does not fall by 3 dB below 1 GHz), under the row at the 125 C corners and at ff_27, and `signoff sim signoff/multiplier.toml modulator` read a modulator error of 70.7 to 146 % at the tt corners. Both entries catch the fault, and vt_sign left signoff/pending.
+On the signed-off design the patched sizer takes the bandwidth bound, which finds no 3 dB point under 1 GHz in its model at that point and so holds no length back, and writes a 68.08/10.0 um core with iref at 0.081 uA. On a patched copy of commit 5dd884c, `signoff sim signoff/multiplier.toml ac` read 3.22 to 12.2 MHz (no value at ss_m40 and fs_m40, where the output does not fall by 3 dB below 1 GHz), under the row at the 125 C corners and at ff_27, and `signoff sim signoff/multiplier.toml modulator` read a modulator error of 70.7 to 146 % at the tt corners. The closing CI run counted vt_sign as a miss again, because a row with runs that give no value is an error to signoff and not a catch, so vt_sign stays in signoff/pending. vt_sign_modulator catches the fault.
 
 The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA to 1.3 times w_core, 42.9 um on six fingers of 7.15 um against the 33 um on four fingers of the other convertors. The patched copy builds with `make`, and its layout passes DRC and LVS, with XA's wider device matched as a device class of its own. The figures below come from `signoff sim` on the extracted netlists of a patched and a clean copy of commit 1a22de0 with the offset testbench of commit a71a09c, which keeps V1d in its source.
 

@@ -150,7 +150,7 @@ The last line of `signoff run` is the verdict:
 | SIGNOFF FAIL | an item failed that signoff/pending does not list, or a row of signoff/pending has nothing failing under it | 1 |
 | SIGNOFF ERROR | the configuration cannot be read | 2 |
 
-The run ends in SIGNOFF OPEN while signoff/pending holds a row that fails, and in SIGNOFF PASS once nothing fails. A pending item is still run and printed, with its reason after `open:`.
+Today the run ends in SIGNOFF OPEN, because the fault entry vt_sign is a miss and is pending. A pending item is still run and printed, with its reason after `open:`.
 
 signoff/pending holds a row for each open item, with its reason:
 
@@ -212,7 +212,7 @@ tests/benches.test runs each testbench on stub multipliers whose output is a kno
 
 tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
 
-`signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator the modulator_error row. The patched sizer writes its least-violating point with a 10 um core, whose bandwidth falls to about 3.2 MHz at the 125 C corners.
+`signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator the modulator_error row. The patched sizer writes its least-violating point with a 10 um core, whose bandwidth falls to about 3.2 MHz at the 125 C corners. At ss_m40 and fs_m40 the ac bench finds no 3 dB point under 1 GHz and prints no figure, so signoff counts the bandwidth row as an error and not a catch, and vt_sign stands in signoff/pending as a miss.
 
 The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA by 30 %. XA gets a subcircuit of its own (vi_convertor_wide), the netlist writer derives its width and finger count from the sizes, and the layout generator takes that subcircuit as a convertor too, so the schematic and the layout carry the same wider device and still pass DRC and LVS. The entry core_pmos_wide_feedthrough asks the feedthrough row to catch it, and core_pmos_wide_offset the offset row, which runs its 450 samples once more on the patched copy.
 
