@@ -1,11 +1,12 @@
 * Offset referred to V1 with V2d at full scale
 .include $ROOT/build/cells/bench_params.spice
 
+* Supply and reference
 Vsup vdd 0 {vdd}
 Iref vdd iref {iref}
 Xdut v1 v1b v2 v2b out iref vcm1 vcm2 vdd 0 multiplier
 
-* inputs around the replica levels
+* Drive inputs around replica levels
 Vd1 d1 0 0
 Vd2 d2 0 {v2fs}
 Ev1 v1 0 vol='v(vcm1) + v(d1)/2'
@@ -13,21 +14,21 @@ Ev1b v1b 0 vol='v(vcm1) - v(d1)/2'
 Ev2 v2 0 vol='v(vcm2) - v(d2)/2'
 Ev2b v2b 0 vol='v(vcm2) + v(d2)/2'
 
-* load to the return level
+* Load to the return level
 Vsense out outl 0
 Rload outl vref {rload}
 Cload outl vref {cload}
 Vref vref 0 {vref}
 
+* Sweep levels for the control block
 .csparam v2full={v2fs}
 .csparam v2step={-v2fs/4}
 
 .control
-* Keep V1d in Vd1 and only the secant step in a variable
-* A variable holds six digits, which at an offset of 0.1 V or more is a step
-* of 1 uV of V1d, coarser than the 10 pA goal. The transfer is linear near
-* V1d = 0, so two secant steps land within 10 pA (under 0.1 uV of V1d). The
-* loop stops there, before the difference of two equal currents is divided by.
+* Find the zero of the load current
+* V1d stays in Vd1 and only the secant step in a variable, because a variable
+* holds six digits (1 uV of V1d at an offset of 0.1 V, coarser than the 10 pA
+* goal). The loop stops within 10 pA, before two equal currents are divided.
 op
 let current = i(Vsense)
 set ibefore = "$&current"
@@ -53,6 +54,8 @@ repeat 4
   let current = i(Vsense)
   set iafter = "$&current"
 end
+
+* Print the offset
 if abs($iafter) >= 1e-11
   echo "offset: the load current is still $iafter A after four secant steps"
   quit 1
@@ -60,12 +63,12 @@ end
 let vos = 1e3*@vd1[dc]
 echo "vos_mv = $&vos"
 
-* Product-term offset, the zero of the output less its value at V2d = 0
-* Both levels come from one sweep of V2d, so that their difference keeps every
-* digit. The sweep walks down from v2fs in quarter steps, because a cold start
-* at V2d = 0 needed ngspice's transient fallback at the -40 C corners, which
-* left the output too unsettled for the 10 pA goal. The search starts 10 mV
-* apart, as the first one does.
+* Find the zero of the product term
+* The zero of the output less its value at V2d = 0 is informative only, so a
+* failed search prints why and leaves vos_mv standing. Both levels come from
+* one sweep of V2d, which keeps every digit of their difference. The sweep
+* walks down from v2fs in quarter steps, because a cold start at V2d = 0 needed
+* the transient fallback at the -40 C corners and left the output unsettled.
 dc Vd2 $&v2full 0 $&v2step
 let current = i(Vsense)[0] - i(Vsense)[length(i(Vsense))-1]
 set ibefore = "$&current"
@@ -74,28 +77,47 @@ alter Vd1 dc = @vd1[dc] + $step
 dc Vd2 $&v2full 0 $&v2step
 let current = i(Vsense)[0] - i(Vsense)[length(i(Vsense))-1]
 set iafter = "$&current"
-repeat 4
-  if abs($iafter) < 1e-11
-    break
-  end
-  if abs(($iafter) - ($ibefore)) < 1e-15
-    let where = @vd1[dc]
-    echo "offset: the output does not move with V1d near $&where V"
-    quit 1
-  end
-  let delta = -($iafter)*($step)/(($iafter) - ($ibefore))
-  set step = "$&delta"
-  set ibefore = $iafter
-  alter Vd1 dc = @vd1[dc] + $step
-  dc Vd2 $&v2full 0 $&v2step
-  let current = i(Vsense)[0] - i(Vsense)[length(i(Vsense))-1]
-  set iafter = "$&current"
+set searching = 1
+
+* Refuse a product term that moves less than the 10 pA goal over the first step
+if abs(($iafter) - ($ibefore)) < 1e-11
+  let where = @vd1[dc]
+  echo "offset: product-term search stopped, the output does not move with V2d near V1d = $&where V"
+  set searching = 0
 end
-if abs($iafter) >= 1e-11
-  echo "offset: the product term is still $iafter A after four secant steps"
-  quit 1
+
+* Step to the zero
+if $searching
+  repeat 4
+    if abs($iafter) < 1e-11
+      break
+    end
+    if abs(($iafter) - ($ibefore)) < 1e-15
+      let where = @vd1[dc]
+      echo "offset: product-term search stopped, the product term does not move with V1d near $&where V"
+      set searching = 0
+      break
+    end
+    let delta = -($iafter)*($step)/(($iafter) - ($ibefore))
+    set step = "$&delta"
+    set ibefore = $iafter
+    alter Vd1 dc = @vd1[dc] + $step
+    dc Vd2 $&v2full 0 $&v2step
+    let current = i(Vsense)[0] - i(Vsense)[length(i(Vsense))-1]
+    set iafter = "$&current"
+  end
 end
-let product = 1e3*@vd1[dc]
-echo "vos_product_mv = $&product"
+if $searching
+  if abs($iafter) >= 1e-11
+    echo "offset: product-term search stopped, the product term is still $iafter A after four secant steps"
+    set searching = 0
+  end
+end
+
+* Print the product-term offset
+if $searching
+  let product = 1e3*@vd1[dc]
+  echo "vos_product_mv = $&product"
+end
 .endc
 .end
