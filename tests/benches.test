@@ -86,6 +86,38 @@ test benches-offset-product {the offset bench finds the zero of the product term
     ::helpers::near [::helpers::figure [dict get $run log] vos_product_mv] 20.0 0.01
 } -result {within 0.01 %}
 
+# Say how a run ended when its product-term search stopped
+# vos_mv must stand, the run must end without an error, and no product-term
+# figure may be printed.
+proc productStop {run message} {
+    set log [dict get $run log]
+    return [list [::helpers::figure $log vos_mv] [::helpers::figure $log vos_product_mv] \
+        [expr {[string first $message $log] >= 0}] [dict get $run status]]
+}
+
+test benches-offset-v2-dead {the product-term search refuses an output that V2d does not move, and vos_mv stands} -body {
+    lassign [productStop [::helpers::benchRun offset stub_offset_v2_dead.spice] \
+        "offset: product-term search stopped, the output does not move with V2d near V1d ="] vos product found status
+    list [::helpers::near $vos -2.0 0.01] $product $found $status
+} -result {{within 0.01 %} {} 1 0}
+
+test benches-offset-product-9pa {a product term that moves 9 pA over the first 10 mV step is refused} -body {
+    lassign [productStop [::helpers::benchRun offset stub_offset_product_9pa.spice] \
+        "offset: product-term search stopped, the output does not move with V2d"] vos product found status
+    list [expr {$vos ne {}}] $product $found $status
+} -result {1 {} 1 0}
+
+test benches-offset-product-11pa {a product term that moves 11 pA over the first 10 mV step is searched} -body {
+    set run [::helpers::benchRun offset stub_offset_product_11pa.spice]
+    ::helpers::near [::helpers::figure [dict get $run log] vos_product_mv] 100.0 0.01
+} -result {within 0.01 %}
+
+test benches-offset-product-slow {a product-term search that does not land in four steps stops, and vos_mv stands} -body {
+    lassign [productStop [::helpers::benchRun offset stub_offset_product_slow.spice] \
+        "offset: product-term search stopped, the product term is still"] vos product found status
+    list [expr {$vos ne {}}] $product $found $status
+} -result {1 {} 1 0}
+
 test benches-offset-flat {the offset bench gives no figure when the output does not move with V1d} -body {
     refusal [::helpers::benchRun offset stub_offset_flat.spice] vos_mv "offset: the output does not move with V1d"
 } -result refused
@@ -98,8 +130,8 @@ test benches-offset-garbled {the offset bench gives no figure for a garbled stub
 # At V2d = 0 the stubs change by 5 uA/V V1d plus 10 uA/V2 V1d^2, so the
 # greatest change of 3.6 uA lies at one end of the sweep, over a full-scale
 # output of 27.6 uA for the rising stub and 23.6 uA for the falling one.
-# The DC sweep leaves the stub's square term short by its coefficient times
-# the step squared (4 nA after the first point), so these cases allow 0.2 %.
+# Both stubs set reltol to 1e-6, because at 1e-3 ngspice left the rising
+# stub's square term 4 nA short at the top three sweep points (0.11 %).
 test benches-feedthrough-bilinear {the feedthrough bench gives the V2d = 0 change over the full-scale output} -body {
     set run [::helpers::benchRun feedthrough stub_transfer_bilinear.spice]
     ::helpers::near [::helpers::figure [dict get $run log] v1_pct] [expr {100 * 2.0 / 24.8}] 0.01
@@ -107,13 +139,13 @@ test benches-feedthrough-bilinear {the feedthrough bench gives the V2d = 0 chang
 
 test benches-feedthrough-rising {the feedthrough bench finds the greatest change at V1d = +v1fs} -body {
     set run [::helpers::benchRun feedthrough stub_feedthrough_rising.spice]
-    ::helpers::near [::helpers::figure [dict get $run log] v1_pct] [expr {100 * 3.6 / 27.6}] 0.2
-} -result {within 0.2 %}
+    ::helpers::near [::helpers::figure [dict get $run log] v1_pct] [expr {100 * 3.6 / 27.6}] 0.01
+} -result {within 0.01 %}
 
 test benches-feedthrough-falling {the feedthrough bench finds the greatest change at V1d = -v1fs} -body {
     set run [::helpers::benchRun feedthrough stub_feedthrough_falling.spice]
-    ::helpers::near [::helpers::figure [dict get $run log] v1_pct] [expr {100 * 3.6 / 23.6}] 0.2
-} -result {within 0.2 %}
+    ::helpers::near [::helpers::figure [dict get $run log] v1_pct] [expr {100 * 3.6 / 23.6}] 0.01
+} -result {within 0.01 %}
 
 test benches-feedthrough-flat {the feedthrough bench gives no figure without a full-scale output} -body {
     refusal [::helpers::benchRun feedthrough stub_offset_flat.spice] v1_pct "feedthrough: the full-scale output is only"
