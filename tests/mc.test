@@ -54,11 +54,45 @@ test mc-summary-missing {output without the corner's line fails} -body {
     refusal {::oursq::mc::summary "offset tt_27 mismatch: vos_mv=-5.968..4.4558(sigma 2.54)\n" ss_125}
 } -result {mc-full: no offset figures for ss_125 in the output of signoff sim}
 
+test mc-products {the product-term offsets of every sample log come back in sample order} -body {
+    ::oursq::mc::productFigures [::helpers::case mc_logs/good] tt_27 3
+} -result {1.5 -0.5 2.0}
+
+test mc-products-stopped {a sample whose product-term search stopped fails with the search's reason} -body {
+    refusal {::oursq::mc::productFigures [::helpers::case mc_logs/stopped] tt_27 3}
+} -result {mc-full: tt_27_sample_2 printed no vos_product_mv (offset: product-term search stopped, the product term is still 2.1E-11 A after four secant steps)}
+
+test mc-products-silent {a sample log without the figure or a reason fails} -body {
+    refusal {::oursq::mc::productFigures [::helpers::case mc_logs/silent] tt_27 1}
+} -result {mc-full: tt_27_sample_1 printed no vos_product_mv}
+
+test mc-products-garbled {a garbled product-term figure fails} -body {
+    refusal {::oursq::mc::productFigures [::helpers::case mc_logs/garbled] tt_27 3}
+} -result {mc-full: tt_27_sample_2: garbled vos_product_mv '-0.5.1'}
+
+test mc-products-missing {a missing sample log fails} -body {
+    refusal {::oursq::mc::productFigures [::helpers::case mc_logs/good] tt_27 4}
+} -match glob -result {mc-full: no file *tt_27_sample_4*run.log}
+
+# Mean 1.0 and sample sigma sqrt(1.75) = 1.3229 mV by hand
+test mc-spread {the product term's mean less and plus 3 sigma use the sample sigma} -body {
+    set spread [::oursq::mc::spread {1.5 -0.5 2.0}]
+    list [format %.4f [dict get $spread productLow]] [format %.4f [dict get $spread productHigh]]
+} -result {-2.9686 4.9686}
+
+test mc-spread-orders {the spread does not depend on the order of the samples} -body {
+    list [::oursq::mc::spread {2.0 -0.5 1.5}] [::oursq::mc::spread {-0.5 1.5 2.0}]
+} -result [list [::oursq::mc::spread {1.5 -0.5 2.0}] [::oursq::mc::spread {1.5 -0.5 2.0}]]
+
+test mc-spread-one {one sample gives no spread} -body {
+    refusal {::oursq::mc::spread {1.5}}
+} -result {mc-full: 1 product-term figures, two or more expected}
+
 test mc-simulate-unjudged {a signoff sim run that judges no offset row fails} -body {
-    set ::oursq::mc::config [file join $::helpers::cases mc_values_absent.toml]
+    set ::oursq::mc::config [::helpers::case mc_no_offset_row.toml]
     refusal {::oursq::mc::simulate tt_27 2 [::helpers::runFolder mc/unjudged]}
 } -cleanup {
     set ::oursq::mc::config signoff/multiplier.toml
-} -match glob -result {mc-full: signoff sim judged no offset row at tt_27: *}
+} -result {mc-full: signoff sim judged no offset row at tt_27: Not a sign-off. Extracted netlists; runs in build/signoff/mc_no_offset_row.sim.offset/spec}
 
 cleanupTests

@@ -87,6 +87,7 @@ proc ::oursq::mc::simulate {corner samples outDir} {
     }
     set figures [summary $log $corner]
     set spec build/signoff/multiplier.sim.offset/spec
+    set products [productFigures [file join $spec offset] $corner $samples]
     set folder [file join $outDir $corner]
     file delete -force $folder
     file mkdir $folder
@@ -94,7 +95,47 @@ proc ::oursq::mc::simulate {corner samples outDir} {
         file copy [file join $spec $name] $folder
     }
     lassign [bounds [offsetFigures [file join $folder values.csv]] $corner] low high
-    return [dict merge $figures [dict create low $low high $high]]
+    return [dict merge $figures [dict create low $low high $high] [spread $products]]
+}
+
+# Product-term offsets of every sample log of one corner, in sample order
+proc ::oursq::mc::productFigures {folder corner samples} {
+    variable number
+    set values {}
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        set name ${corner}_sample_$sample
+        set log [readText [file join $folder $name run.log]]
+        if {[regexp -line {^\s*vos_product_mv\s*=(.*)$} $log -> value]} {
+            set value [string trim $value]
+            if {![regexp $number $value]} {
+                fail "$name: garbled vos_product_mv '$value'"
+            }
+            lappend values $value
+            continue
+        }
+
+        # Name the search's own reason where the log gives one
+        if {[regexp -line {^offset: product-term search stopped.*$} $log reason]} {
+            fail "$name printed no vos_product_mv ($reason)"
+        }
+        fail "$name printed no vos_product_mv"
+    }
+    return $values
+}
+
+# Mean less and plus 3 sigma of the product term, with the sample sigma
+proc ::oursq::mc::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "$count product-term figures, two or more expected"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($sum / ($count - 1))}]
+    return [dict create productLow [expr {$mean - 3 * $sigma}] productHigh [expr {$mean + 3 * $sigma}]]
 }
 
 # Mean less and plus 3 sigma of one corner, in that order
@@ -115,11 +156,12 @@ proc ::oursq::mc::report {samples from rows} {
     set text "# Offset Monte Carlo\n\n"
     append text "Each corner ran the offset row with $samples samples on the extracted netlist. "
     append text "The worst corner of the 30-sample figure was read from $from.\n\n"
-    append text "| Corner | Samples | Least (mV) | Greatest (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |\n"
-    append text "|---|---|---|---|---|---|---|\n"
+    append text "The product-term columns come from the vos_product_mv line of every sample log.\n\n"
+    append text "| Corner | Samples | Least (mV) | Greatest (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Product term, mean - 3 sigma (mV) | Product term, mean + 3 sigma (mV) |\n"
+    append text "|---|---|---|---|---|---|---|---|---|\n"
     foreach {corner figures} $rows {
         dict with figures {
-            append text "| $corner | $samples | $least | $greatest | $sigma | [format %.3f $low] | [format %.3f $high] |\n"
+            append text "| $corner | $samples | $least | $greatest | $sigma | [format %.3f $low] | [format %.3f $high] | [format %.3f $productLow] | [format %.3f $productHigh] |\n"
         }
     }
     return $text
