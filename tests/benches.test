@@ -1,10 +1,8 @@
-# Bench measurements on stub multipliers
+# Bench tests on stubs
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# Expected VDD current of a supply stub in uA
-# Each stub draws vdd over 10 kOhm plus one transconductance on each input
-# difference, and the bench adds the reference current.
+# Expected supply current in uA
 proc supplyExpected {gain1 gain2} {
     set locked [::helpers::lockedParams tt_27]
     set vdd [dict get [::helpers::spec] vdd]
@@ -13,7 +11,6 @@ proc supplyExpected {gain1 gain2} {
         + $gain2 * [dict get $locked v2fs] + $iref)}]
 }
 
-# Say whether a run refused its figure with the given message
 # A run that stops for any other reason, such as a missing include, prints
 # no figure either, so the message itself is asserted.
 proc refusal {run name message} {
@@ -73,6 +70,7 @@ test benches-ac-garbled {the ac bench gives no figure for a garbled stub} -body 
 } -result refused
 
 # Offset bench
+
 # The bilinear stub gives Iout = 150u V1d V2d + 2u + 5u V1d - 3u V2d, so at
 # V2d = 0.4 V the output is zero at V1d = -0.8/65 V, and the output less its
 # V2d = 0 value is zero at V1d = 3/150 V.
@@ -86,9 +84,7 @@ test benches-offset-product {the offset bench finds the zero of the product term
     ::helpers::near [::helpers::figure [dict get $run log] vos_product_mv] 20.0 0.01
 } -result {within 0.01 %}
 
-# Say how a run ended when its product-term search stopped
-# vos_mv must stand, the run must end without an error, and no product-term
-# figure may be printed.
+# Read a stopped search
 proc productStop {run message} {
     set log [dict get $run log]
     return [list [::helpers::figure $log vos_mv] [::helpers::figure $log vos_product_mv] \
@@ -127,6 +123,7 @@ test benches-offset-garbled {the offset bench gives no figure for a garbled stub
 } -result refused
 
 # Feedthrough bench
+
 # At V2d = 0 the stubs change by 5 uA/V V1d plus 10 uA/V2 V1d^2, so the
 # greatest change of 3.6 uA lies at one end of the sweep, over a full-scale
 # output of 27.6 uA for the rising stub and 23.6 uA for the falling one.

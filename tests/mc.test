@@ -10,6 +10,7 @@ proc refusal {script} {
     return $message
 }
 
+# Read the values file
 test mc-figures {the offset lines of a values file are read as corner and value pairs} -body {
     ::oursq::mc::offsetFigures [::helpers::case mc_values.csv]
 } -result {tt_27 -8.470657604292363 tt_27 6.7438324089590305 ss_125 -10.783700543467003 ss_125 7.753947343467003 ff_125 -9.56431864838251 ff_125 8.100835695049177}
@@ -46,6 +47,7 @@ test mc-missing {a missing values file fails} -body {
     refusal {::oursq::mc::offsetFigures [file join $::helpers::cases mc_values_absent.csv]}
 } -match glob -result {mc-full: no file *mc_values_absent.csv}
 
+# Read the summary line
 test mc-summary {the least, greatest and sigma come from the line of signoff sim} -body {
     ::oursq::mc::summary "offset ss_125 mismatch: vos_mv=-7.8569..4.7917(sigma 3.09), vos_product_mv=-1.92..1.5024(sigma 0.837)\n" ss_125
 } -result {least -7.8569 greatest 4.7917 sigma 3.09}
@@ -54,6 +56,7 @@ test mc-summary-missing {output without the corner's line fails} -body {
     refusal {::oursq::mc::summary "offset tt_27 mismatch: vos_mv=-5.968..4.4558(sigma 2.54)\n" ss_125}
 } -result {mc-full: no offset figures for ss_125 in the output of signoff sim}
 
+# Read the sample logs
 test mc-products {the product-term offsets of every sample log come back in sample order} -body {
     ::oursq::mc::productFigures [::helpers::case mc_logs/good] tt_27 3
 } -result {1.5 -0.5 2.0}
@@ -74,7 +77,8 @@ test mc-products-missing {a missing sample log fails} -body {
     refusal {::oursq::mc::productFigures [::helpers::case mc_logs/good] tt_27 4}
 } -match glob -result {mc-full: no file *tt_27_sample_4*run.log}
 
-# Mean 1.0 and sample sigma sqrt(1.75) = 1.3229 mV by hand
+# Spread the product term
+# Mean 1.0 and sample sigma sqrt(1.75) = 1.3229 mV, worked by hand.
 test mc-spread {the product term's mean less and plus 3 sigma use the sample sigma} -body {
     set spread [::oursq::mc::spread {1.5 -0.5 2.0}]
     list [format %.4f [dict get $spread productLow]] [format %.4f [dict get $spread productHigh]]
@@ -88,6 +92,7 @@ test mc-spread-one {one sample gives no spread} -body {
     refusal {::oursq::mc::spread {1.5}}
 } -result {mc-full: 1 product-term figures, two or more expected}
 
+# Run signoff sim
 test mc-simulate-unjudged {a signoff sim run that judges no offset row fails} -body {
     set ::oursq::mc::config [::helpers::case mc_no_offset_row.toml]
     refusal {::oursq::mc::simulate tt_27 2 [::helpers::runFolder mc/unjudged]}

@@ -1,9 +1,9 @@
-# Offset and feedthrough benches against second simulations
+# Offset and feedthrough cross-checks
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::helpers::root benches post.tcl]
 
-# Copy a deck that signoff ran, with a new control section, into a test folder
+# Rerun a signoff deck
 proc rerun {source name control} {
     set text [::helpers::readText [file join $source run.sp]]
     set start [string first "\n.control" $text]
@@ -21,7 +21,7 @@ proc rerun {source name control} {
     return [dict create folder $folder log $log]
 }
 
-# Zero crossing of a sampled curve, interpolated between the two samples around it
+# Interpolate the zero crossing
 proc crossing {xs ys} {
     set found {}
     foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
@@ -37,7 +37,7 @@ proc crossing {xs ys} {
     return [lindex $found 0]
 }
 
-# Compare two figures in mV within an absolute tolerance
+# Compare figures in mV
 proc within {value expected tolerance} {
     if {$value eq {} || $expected eq {}} {
         return "no figure"
@@ -48,6 +48,7 @@ proc within {value expected tolerance} {
     return [format "%g against %g mV" $value $expected]
 }
 
+# Check the interpolation
 test offset-crossing-rising {the zero crossing of a rising line is interpolated} -body {
     crossing {-2 -1 0 1 2} {-3 -1 1 3 5}
 } -result -0.5
@@ -66,8 +67,7 @@ test offset-crossing-two {a sweep with two zero crossings fails} -body {
     set message
 } -result {2 zero crossings in the sweep, one expected}
 
-# Secant search against a fine DC sweep of the same sample
-# Sample 2 of tt_27 gives an offset near -1.6 mV. The sweep deck keeps the
+# Sample 2 of tt_27 gives an offset near -1.2 mV. The sweep deck keeps the
 # sample's seed and netlist, so it draws the same mismatch.
 test offset-secant-sweep {the secant offset and product-term offset of one sample match a 0.1 mV DC sweep} -body {
     set log [::helpers::schematicSim offset/offset offset --samples 2]
@@ -97,9 +97,8 @@ test offset-secant-sweep {the secant offset and product-term offset of one sampl
     list [within $secant $swept 0.01] [within $product $sweptProduct 0.01]
 } -result {{within 0.01 mV} {within 0.01 mV}}
 
-# Feedthrough from separate operating points with tight tolerances
-# The bench sweeps V1d in twentieths of full scale; the second simulation
-# takes an operating point at every tenth, so both reach the ends.
+# The bench sweeps V1d in twentieths of full scale and the operating points
+# take every tenth, so both reach the ends.
 test offset-feedthrough-points {the feedthrough at tt_27 matches operating points at reltol 1e-6} -body {
     set log [::helpers::schematicSim offset/feedthrough feedthrough]
     if {![regexp -line {^feedthrough tt_27: .*v1_pct=([-+0-9.eE]+)} $log -> bench]} {
@@ -135,10 +134,8 @@ test offset-feedthrough-points {the feedthrough at tt_27 matches operating point
     ::helpers::near $bench $second 2
 } -result {within 2 %}
 
-# Mean offset of the sizer against the bench without mismatch
-# The sizer's mean comes from the L and R drain levels through lambda. It
-# must have the sign of the simulated offset and lie within 40 % of it, close
-# enough to catch a swapped sense or a factor of 2.
+# The sizer's mean comes from the L and R drain levels through lambda. A
+# window of 40 % still catches a swapped sense or a factor of 2.
 test offset-mean-prediction {the sizer's mean offset at tt_27 matches the offset bench without mismatch} -body {
     set log [::helpers::schematicSim offset/nominal offset --samples 0]
     if {![regexp -line {^offset tt_27: .*vos_mv=([-+0-9.eE]+)} $log -> simulated]} {

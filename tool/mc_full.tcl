@@ -1,4 +1,4 @@
-# Offset Monte Carlo with 500 samples
+# Offset Monte Carlo
 
 package require Tcl 8.6
 package require csv
@@ -24,8 +24,7 @@ proc ::oursq::mc::readText {path} {
     }
 }
 
-# Offset figures of a sign-off values.csv, as corner and value pairs
-# Each corner gives the mean less and plus 3 sigma, two lines of the offset row.
+# Read corner and value pairs
 proc ::oursq::mc::offsetFigures {path} {
     variable number
     set name [file tail $path]
@@ -54,7 +53,7 @@ proc ::oursq::mc::offsetFigures {path} {
     return $pairs
 }
 
-# Corner whose 30-sample figure lies farthest from zero
+# Pick the worst corner
 proc ::oursq::mc::worstCorner {pairs} {
     set worst {}
     foreach {corner value} $pairs {
@@ -65,7 +64,7 @@ proc ::oursq::mc::worstCorner {pairs} {
     return $worst
 }
 
-# Samples, least and greatest value and sigma from the line that signoff sim prints
+# Read the summary line
 proc ::oursq::mc::summary {log corner} {
     set pattern "^offset $corner mismatch: vos_mv=(\\S+)\\.\\.(\\S+)\\(sigma (\\S+)\\)"
     if {![regexp -line $pattern $log -> least greatest sigma]} {
@@ -74,7 +73,7 @@ proc ::oursq::mc::summary {log corner} {
     return [dict create least $least greatest $greatest sigma $sigma]
 }
 
-# Run the offset row at one corner and keep its table and values
+# Run one corner
 proc ::oursq::mc::simulate {corner samples outDir} {
     variable config
     puts "mc-full: signoff sim $config offset --corner $corner --samples $samples"
@@ -98,7 +97,7 @@ proc ::oursq::mc::simulate {corner samples outDir} {
     return [dict merge $figures [dict create low $low high $high] [spread $products]]
 }
 
-# Product-term offsets of every sample log of one corner, in sample order
+# Read every sample's product term
 proc ::oursq::mc::productFigures {folder corner samples} {
     variable number
     set values {}
@@ -114,7 +113,7 @@ proc ::oursq::mc::productFigures {folder corner samples} {
             continue
         }
 
-        # Name the search's own reason where the log gives one
+        # Name the search's reason
         if {[regexp -line {^offset: product-term search stopped.*$} $log reason]} {
             fail "$name printed no vos_product_mv ($reason)"
         }
@@ -123,7 +122,7 @@ proc ::oursq::mc::productFigures {folder corner samples} {
     return $values
 }
 
-# Mean less and plus 3 sigma of the product term, with the sample sigma
+# Spread with the sample sigma
 proc ::oursq::mc::spread {values} {
     set count [llength $values]
     if {$count < 2} {
@@ -138,7 +137,7 @@ proc ::oursq::mc::spread {values} {
     return [dict create productLow [expr {$mean - 3 * $sigma}] productHigh [expr {$mean + 3 * $sigma}]]
 }
 
-# Mean less and plus 3 sigma of one corner, in that order
+# Bounds of one corner
 proc ::oursq::mc::bounds {pairs corner} {
     set values {}
     foreach {name value} $pairs {
