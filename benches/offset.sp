@@ -1,12 +1,12 @@
 * Offset referred to V1 with V2d at full scale
 .include $ROOT/build/cells/bench_params.spice
 
-* Supply and reference
+* Power and bias the multiplier
 Vsup vdd 0 {vdd}
 Iref vdd iref {iref}
 Xdut v1 v1b v2 v2b out iref vcm1 vcm2 vdd 0 multiplier
 
-* Drive inputs around replica levels
+* Inputs around the replica levels
 Vd1 d1 0 0
 Vd2 d2 0 {v2fs}
 Ev1 v1 0 vol='v(vcm1) + v(d1)/2'
@@ -20,7 +20,6 @@ Rload outl vref {rload}
 Cload outl vref {cload}
 Vref vref 0 {vref}
 
-* Sweep levels for the control block
 .csparam v2full={v2fs}
 .csparam v2step={-v2fs/4}
 
