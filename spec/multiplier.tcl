@@ -1,11 +1,15 @@
 # Multiplier specification
-# Read as a Tcl dict by tool/spec.tcl, after whole-line comments are dropped.
-# Values in V, A, ohm, F and degrees C, sizes in um, and limits in the unit of each specification row.
+
+# tool/spec.tcl drops whole-line comments and reads the rest as a Tcl dict.
+# Values are in V, A, ohm, F and degrees C, sizes in um, and limits in the unit
+# of each specification row. V1d is V1' - V1 and V2d is V2 - V2'. The THD swing
+# is the output swing peak to peak as a share of the supply current.
 
 kit ihp-sg13g2
 cell multiplier
 vdd 3.3
 
+# Process and temperature corners
 corners {
     tt_27  {process tt temp 27}
     tt_m40 {process tt temp -40}
@@ -27,13 +31,13 @@ corners {
 # Bench load and return level
 load {r 1000 c 1e-12 vref 1.15}
 
-# Full-scale differences V1' - V1 and V2 - V2'
+# Full-scale V1d and V2d
 fullscale {v1d 0.4 v2d 0.4}
 
-# Least margins of the convertor conditions
+# Least convertor condition margins
 margins {inversion 0.05 saturation 0.05 on 0.05}
 
-# Limits repeated from the locked specification
+# Copy of the locked limits
 limits {
     supply_current {max 400}
     thd {max 1.0}
@@ -47,17 +51,16 @@ limits {
 }
 
 # Device fits at each corner
-# Drive sweeps run at a drain bias of vds and in steps of step. The square law is
-# fitted on the window and the polynomial over poly, both as drive above VT. The
+# Drive sweeps run at a drain bias of vds in steps of step. The square law is
+# fitted over window and the polynomial over poly, both in drive above VT. The
 # window spans the M1 overdrives around y, because the conversion gain 2K comes
-# from M1's curvature there. The poly range reaches from the inversion margin to
-# the largest M1 overdrive of the THD drive with headroom (y + V1d/2 + V2d/2 near
-# 1 V at the hot corners).
-# Lambda comes from drain sweeps at each length, at the given overdrive, between
-# the lambda min and max of drain bias, which span M2 (near 1 V) to M1 (near 2.3 V).
-# The gm/ID table has a row every gmid step of drive, down to a current density
-# of gmid floor in uA/um. The M2 well capacitance is measured at well_bias of
-# reverse bias, near the level of node X.
+# from the M1 curvature there. poly reaches from the inversion margin to the
+# largest M1 overdrive of the THD drive with headroom (y + V1d/2 + V2d/2 is near
+# 1 V at the hot corners). Lambda comes from drain sweeps at each length at the
+# lambda overdrive, with the drain bias from min (M2, near 1 V) to max (M1,
+# near 2.3 V). The gm/ID table has a row every gmid step of drive, down to a
+# current density of gmid floor in uA/um. The M2 well capacitance is measured
+# at well_bias of reverse bias, near the level of node X.
 fit {
     pmos {model sg13_hv_pmos w 34 l 2.75 ng 4}
     nmos {model sg13_hv_nmos w 80 l 10 ng 8}
@@ -71,35 +74,37 @@ fit {
     well_bias 2.1
 }
 
-# THD drive: output swing peak to peak as a share of the supply current, and frequency
+# THD swing and frequency
 thd {swing 0.3 freq 1000}
 
 # Sizer settings
-# The reference corner sets the overdrives x and y. The core keeps at least
-# core fingers and the bias nMOS have fingers of bias finger um at length bias l,
-# the diode with at least bias diode fingers. Each replica has bias replica
-# fingers of the core geometry. An rppd of bias resistor width um in bias
-# resistor segments equal segments under each replica drops bias resistor share
-# of x and of x + y at the reference corner. The share holds x + y flatter from
-# cold to hot, because iref is fixed and the rppd moves little with
-# temperature. overdrives least takes the least x + y that keeps every
-# condition, which lowers the core's offset. The mirror takes mirror share of
-# the offset budget and at least mirror area_min um2 per device. The core length
-# steps by length_step um. The area is the drawn gate area times area_factor.
+# The reference corner sets the overdrives x and y. The core keeps at least core
+# fingers. The bias nMOS have fingers of bias finger um at length bias l, the
+# diode at least bias diode fingers, and each replica has bias replica fingers
+# of the core geometry. An rppd of bias resistor width um, in bias resistor
+# segments equal segments under each replica, drops bias resistor share of x and
+# of x + y at the reference corner. That share holds x + y flatter from cold to
+# hot, because iref is fixed and the rppd moves little with temperature.
+# overdrives least takes the least x + y that keeps every condition, which
+# lowers the core offset. The mirror takes mirror share of the offset budget and
+# at least mirror area_min um2 per device. The core length steps by length_step
+# um, and the area is the drawn gate area times area_factor.
 #
-# Budgets: the supply current at the worst corner in uA, 5 % under its row to
-# leave room for extraction and for the error of the square law; the offset
-# (|mean| + 3 sigma) in mV at every corner, which the length search holds up
-# to the bandwidth bound; the output error from the L and R drain levels through the core's
-# lambda, in % of the full-scale output, half of the feedthrough row.
-# area_factor is the bounding box over the drawn gate area of the layout built
-# from the hand-calculated start geometry (8633 um2 over 3032 um2).
-# guard (V) is kept beyond the margin of M2's saturation into the drain node
-# in the sizer's model, because the simulated levels differ from it. At ss_125
-# the thd bench found that margin 16 to 20 mV under the model on the schematic
-# and 27 mV lower again on the extracted netlist.
+# Budgets: supply is the supply current at the worst corner in uA, 5 % under its
+# row to leave room for extraction and for the error of the square law. offset
+# is |mean| + 3 sigma in mV at every corner, which the length search holds up to
+# the bandwidth bound. drain_error is the output error from the L and R drain
+# levels through the core lambda, in % of the full-scale output, and is half of
+# the feedthrough row. area_factor is the bounding box over the drawn gate area
+# of the layout built from the hand-calculated start geometry (8633 um2 over
+# 3032 um2).
 #
-# Aims: predictions that the sizer holds at every corner besides the rows, so
+# guard (V) is kept beyond the margin of M2's saturation into the drain node in
+# the sizer's model, because the simulated levels differ from it. At ss_125 the
+# thd bench found that margin 16 to 20 mV under the model on the schematic and
+# 27 mV lower again on the extracted netlist.
+#
+# Aims are predictions that the sizer holds at every corner besides the rows, so
 # that the measured figures keep their rows. The supply budget serves as the
 # supply aim.
 # - offset (mV): with 30 samples the measured 3 sigma can read about 1.2 times

@@ -7,28 +7,27 @@ source [file join [file dirname [file normalize [info script]]] fit.tcl]
 source [file join [file dirname [file normalize [info script]]] wiring.tcl]
 
 namespace eval ::oursq::size {
-    # Passes of the length search and of the mirror sizing before they count as unsettled
+    # Most passes of each search
     variable passes 8
 
-    # Loss of x + y and of x in V that buys fewer bias fingers
+    # Allowed overdrive loss in V
     variable tolerance 0.005
 
-    # Steps of the overdrive search in V, coarse then fine
+    # Overdrive search steps in V
     variable coarse 0.01
     variable fine 0.001
 
-    # Frequencies of the bandwidth scan in Hz
+    # Bandwidth scan range in Hz
     variable band {1e4 1e9}
 
-    # Drawn size of a half M2 well beyond its gates, in um, from the kit's
-    # generator with a guard ring: fingers times L plus 3.32 across, the finger
-    # width plus 3.03 along the gates
+    # A half M2 well reaches this far beyond its gates, in um, as the kit's
+    # generator draws it with a guard ring.
     variable wellAcross 3.32
     variable wellAlong 3.03
 
-    # Kit figures of the bias resistor, set by readResistor
+    # Bias resistor kit figures
     variable resistor {}
-    # Committed wiring table of the extracted layout, beside the specification
+    # Committed wiring table
     variable wiringPath [file join [file dirname [file dirname [file normalize [info script]]]] spec wiring.tcl]
 }
 
@@ -36,9 +35,8 @@ proc ::oursq::size::fail {message} {
     return -code error -errorcode {OURSQ SIZE} "size: $message"
 }
 
-# Inputs
+# Input readers
 
-# Read the fits of every corner of the specification
 proc ::oursq::size::readFits {spec fitDir} {
     set fits {}
     dict for {corner -} [dict get $spec corners] {
@@ -64,8 +62,8 @@ proc ::oursq::size::readFits {spec fitDir} {
     return $fits
 }
 
-# Read the one-sigma mismatch parameters of the kit's hv devices
-# Each is divided by sqrt(W L) in um: delvto in V and factuo as a fraction.
+# Each one-sigma mismatch parameter is divided by sqrt(W L) in um, delvto in V
+# and factuo as a fraction.
 proc ::oursq::size::readMismatch {path} {
     if {![file readable $path]} {
         fail "the kit's mismatch file $path is missing"
@@ -86,8 +84,7 @@ proc ::oursq::size::readMismatch {path} {
     return $result
 }
 
-# Read the kit's rppd figures: sheet resistance of the typical, best and worst
-# case, temperature coefficients and the head resistance of each end
+# Read the kit's rppd figures
 proc ::oursq::size::readResistor {modelDir} {
     set corners [file join $modelDir cornerRES.lib]
     set models [file join $modelDir resistors_mod.lib]
@@ -119,15 +116,15 @@ proc ::oursq::size::readResistor {modelDir} {
     return $result
 }
 
-# Resistance of an rppd of width and length in m, at the typical sheet
-# The body is drawn as equal segments in series, each with its two heads. The
-# kit widens the body by 6 nm in its rppd subcircuit and by xw = 6 nm more in
-# its r3_cmc card, so the effective width is 12 nm over the drawn one.
+# Width and length are in m. The body is drawn as equal segments in series,
+# each with its two heads. The kit widens the body by 6 nm in its rppd
+# subcircuit and by xw = 6 nm more in its r3_cmc card, so 12 nm is added to
+# the drawn width.
 proc ::oursq::size::rppdResistance {resistor width length segments} {
     return [expr {[dict get $resistor typical] * $length / ($width + 12e-9) + 2.0 * $segments * [dict get $resistor head] / $width}]
 }
 
-# Body length in m of an rppd of a resistance at a width in m
+# Rppd body length in m
 proc ::oursq::size::rppdLength {resistor width resistance segments} {
     set body [expr {$resistance - 2.0 * $segments * [dict get $resistor head] / $width}]
     if {$body <= 0} {
@@ -136,7 +133,7 @@ proc ::oursq::size::rppdLength {resistor width resistance segments} {
     return [expr {$body * ($width + 12e-9) / [dict get $resistor typical]}]
 }
 
-# Device figures at a length, interpolated in log L between fitted lengths
+# Interpolate between fitted lengths
 proc ::oursq::size::atLength {device length} {
     set table [dict get $device lengths]
     set lengths [lsort -real [dict keys $table]]
@@ -171,7 +168,7 @@ proc ::oursq::size::atLength {device length} {
 
 # Device models
 
-# Current and slope of the fitted polynomial, K0 (a0 + ... + a5 x^5), at x
+# Polynomial current and slope
 proc ::oursq::size::poly {k coefficients x} {
     set current 0.0
     set slope 0.0
@@ -188,9 +185,8 @@ proc ::oursq::size::poly {k coefficients x} {
     return [list [expr {$k * $current}] [expr {$k * $slope}]]
 }
 
-# Output current of the four convertors from the polynomial, IL - IR
-# Drives are measured down from vdd. V1d = V1' - V1 and V2d = V2 - V2', and X is
-# the common-mode overdrive of M1.
+# Returns IL - IR, with drives measured down from vdd. V1d = V1' - V1,
+# V2d = V2 - V2', and xm is the common-mode overdrive of M1.
 proc ::oursq::size::fourConvertors {k coefficients xm v1d v2d} {
     set u [expr {($v2d + $v1d) / 2.0}]
     set v [expr {($v2d - $v1d) / 2.0}]
@@ -201,30 +197,30 @@ proc ::oursq::size::fourConvertors {k coefficients xm v1d v2d} {
     return $sum
 }
 
-# Equation (18) of the reference with full differences, IL - IR
+# Equation (18) of the reference with full differences, as IL - IR
 proc ::oursq::size::equation18 {k coefficients xm v1d v2d} {
     lassign $coefficients a0 a1 a2 a3 a4 a5
     return [expr {$k * $v1d * $v2d * (2*$a2 + 6*$a3*$xm + 12*$a4*$xm**2 + 20*$a5*$xm**3
         + ($a4 + 5*$a5*$xm) * ($v1d**2 + $v2d**2))}]
 }
 
-# Fundamental gain of equation (18) for a sine of amplitude A on V2d, Iout / (V1d A)
+# Fundamental gain Iout / (V1d A) of equation (18) for a sine of amplitude A on V2d
 proc ::oursq::size::fundamental {k coefficients xm v1d amplitude} {
     lassign $coefficients a0 a1 a2 a3 a4 a5
     return [expr {$k * (2*$a2 + 6*$a3*$xm + 12*$a4*$xm**2 + 20*$a5*$xm**3
         + ($a4 + 5*$a5*$xm) * ($v1d**2 + 0.75 * $amplitude**2))}]
 }
 
-# Ratio of the third harmonic to the fundamental of equation (18) for that sine
+# Third harmonic over the fundamental
 proc ::oursq::size::distortionRatio {k coefficients xm v1d amplitude} {
     lassign $coefficients a0 a1 a2 a3 a4 a5
     set third [expr {$k * abs($a4 + 5*$a5*$xm) * $amplitude**2 / 4.0}]
     return [expr {$third / abs([fundamental $k $coefficients $xm $v1d $amplitude])}]
 }
 
-# Square-law branch currents of the core, IL and IR, with each device's own K and VT
-# The M2 drive equals the M3 drive only through their square laws, so each
-# device keeps its own numbers for the offset sensitivities.
+# Returns IL and IR of the core from the square law. Each device keeps its own
+# K and VT for the offset sensitivities, because the M2 drive equals the M3
+# drive only through their square laws.
 proc ::oursq::size::branches {devices vt x y v1d v2d} {
     set il 0.0
     set ir 0.0
@@ -257,7 +253,7 @@ proc ::oursq::size::nominalDevices {k vt} {
     return $devices
 }
 
-# Output current with the mirror, IL - IO
+# Output current IL - IO
 proc ::oursq::size::output {devices mirror vt x y v1d v2d} {
     lassign [branches $devices $vt $x $y $v1d $v2d] il ir
     lassign $mirror kd td ko to
@@ -266,11 +262,10 @@ proc ::oursq::size::output {devices mirror vt x y v1d v2d} {
     return [expr {$il - $io}]
 }
 
-# Conditions
+# Convertor conditions
 
-# Margins of the four convertor conditions at the worst input peaks, in V
-# a and b are half of V1d and of the V2d amplitude, and drain is the highest
-# drain level of M2 (the L or R node).
+# Margins in V at the worst input peaks. a and b are half of V1d and of the
+# V2d amplitude, and drain is the highest drain level of M2 (the L or R node).
 proc ::oursq::size::conditions {vt x y a b vdd drain} {
     set vinLow [expr {$vt + $x - $a}]
     set vinHigh [expr {$vt + $x + $a}]
@@ -283,7 +278,7 @@ proc ::oursq::size::conditions {vt x y a b vdd drain} {
         headroom [expr {($vdd - $drain + $vt) - $v2High}]]
 }
 
-# Margin that each condition must keep, from the specification
+# Margin each condition must keep
 proc ::oursq::size::required {spec name} {
     set margins [dict get $spec margins]
     switch -- $name {
@@ -296,7 +291,7 @@ proc ::oursq::size::required {spec name} {
 
 # Corner figures
 
-# Figures of one corner at a length that do not depend on the overdrives
+# Corner figures independent of overdrives
 proc ::oursq::size::cornerData {spec fits corner length mirrorLength} {
     variable resistor
     set fit [dict get $fits $corner]
@@ -314,7 +309,7 @@ proc ::oursq::size::cornerData {spec fits corner length mirrorLength} {
         nksq [dict get $n ksq] nvt [dict get $n vt] nlambda [dict get $n lambda]]
 }
 
-# Factors of the resistor's sheet resistance at which the conditions are held
+# Sheet resistance spread factors
 proc ::oursq::size::spreads {spec} {
     variable resistor
     if {[dict get $spec sizing bias resistor share] == 0 || ![dict size $resistor]} {
@@ -324,17 +319,16 @@ proc ::oursq::size::spreads {spec} {
     return [list [expr {[dict get $resistor best] / $typical}] 1.0 [expr {[dict get $resistor worst] / $typical}]]
 }
 
-# Overdrive at a corner over that of the reference corner
-# The replica's part scales as 1/sqrt(K) at the fixed bias current, and the
-# part that the series resistor drops follows the resistor, times the spread
-# of its sheet resistance.
+# Overdrive at a corner over that at the reference. The replica's part scales
+# as 1/sqrt(K) at the fixed bias current, and the part that the series resistor
+# drops follows the resistor, times the spread of its sheet resistance.
 proc ::oursq::size::scale {spec c ratio {spread 1.0}} {
     set share [dict get $spec sizing bias resistor share]
     return [expr {(1.0 - $share) / sqrt($ratio) + $share * [dict get $c rscale] * $spread}]
 }
 
-# Bias current over the reference K and the square of the reference x
-# iref is the current of one replica string, (1 - share) x squared through the
+# Bias current over the reference K and the square of the reference x. iref is
+# the current of one replica string, (1 - share) x squared through the
 # replica's fingers, and the bias cell draws iref in its diode and both strings.
 proc ::oursq::size::biasRatio {spec n1 n2 fingers} {
     set bias [dict get $spec sizing bias]
@@ -342,15 +336,15 @@ proc ::oursq::size::biasRatio {spec n1 n2 fingers} {
     return [expr {(2.0 + double($n2) / $n1) * [dict get $bias replica] * (1.0 - $share)**2 / $fingers}]
 }
 
-# Supply current over K: the four convertors at the grid corner and the bias cell
+# Full-scale supply current over K
 proc ::oursq::size::supplyOverK {x y v1fs v2fs biasOverK} {
     return [expr {4*$x**2 + 4*$y**2 + 2*$v1fs**2 + $v2fs**2 + $biasOverK}]
 }
 
-# V2d amplitude whose output swing is the THD share of the supply current
-# The fundamental of equation (18) is G0 A + G2 A^3, solved by Newton steps. An
-# amplitude that the polynomial cannot reach is held at the limit, so the
-# conditions fail there rather than the search.
+# V2d amplitude whose output swing is the THD share of the supply current. The
+# fundamental G0 A + G2 A^3 is solved by Newton steps. An amplitude that the
+# polynomial cannot reach is held at the limit, so that the conditions fail
+# there rather than the search.
 proc ::oursq::size::thdAmplitude {k coefficients y v1fs supply swing limit} {
     lassign $coefficients a0 a1 a2 a3 a4 a5
     set g0 [fundamental $k $coefficients $y $v1fs 0.0]
@@ -375,12 +369,12 @@ proc ::oursq::size::thdAmplitude {k coefficients y v1fs supply swing limit} {
     return [expr {min($amplitude, $limit)}]
 }
 
-# Margins of every condition at every corner for reference overdrives
-# Each slack is the condition's value less its margin, and for M2's saturation
-# into the drain node less the guard too, which the search keeps for the error
-# of the model in the levels of V2 and the drain nodes. The replica holds currents, so x and y at a corner scale as 1/sqrt(K) from
-# the reference. kRef is the core K at the reference corner, which sets the
-# absolute currents of the drain levels.
+# Slack of every condition at every corner for reference overdrives. Each slack
+# is the value less its margin, and the headroom (M2's saturation into the
+# drain node) also less the guard, which covers the model's error in the levels
+# of V2 and the drain nodes. x and y scale as 1/sqrt(K) from the reference
+# because the replica holds currents. kRef is the core K at the reference
+# corner, which sets the absolute currents of the drain levels.
 proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio {guard 0.0}} {
     set vdd [dict get $spec vdd]
     set v1fs [dict get $spec fullscale v1d]
@@ -400,7 +394,7 @@ proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio {guard
         set kn [expr {$iR0 / $nOverdrive**2 * [dict get $c nksq] / [dict get $ref nksq]}]
         set biasOverK [expr {$biasRatio * $xRef**2 / $ratio}]
 
-        # Hold each condition at the typical resistor and at both ends of its spread
+        # Check each resistor spread
         set slack {}
         foreach spread [spreads $spec] {
             set s [scale $spec $c $ratio $spread]
@@ -410,7 +404,7 @@ proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio {guard
             set amplitude [thdAmplitude $k [dict get $c poly] $y $v1fs $supply $swing $vdd]
             set peak $amplitude
 
-            # Highest drain level at the THD peaks
+            # Find the highest drain level
             set drain $vref
             set devices [nominalDevices $k $vt]
             foreach v2d [list $peak [expr {-$peak}]] {
@@ -435,7 +429,7 @@ proc ::oursq::size::margins {spec data reference xRef yRef kRef biasRatio {guard
     return $result
 }
 
-# Least slack over every condition and corner, with its corner and condition
+# Least slack, corner and condition
 proc ::oursq::size::worstSlack {margins} {
     set worst {}
     dict for {corner entry} $margins {
@@ -448,20 +442,21 @@ proc ::oursq::size::worstSlack {margins} {
     return $worst
 }
 
-# Overdrives
+# Overdrive search
 
-# Reference overdrives that keep every condition at every corner
-# With the rule least, the sum x + y is taken as small as the conditions allow,
-# because the offset grows with both overdrives while the bandwidth bound sets
-# the core length. With the rule largest, it is taken as large as they allow.
-# Then x is taken as large as it can be. Where no point keeps every condition,
-# the point of the largest least slack is taken.
+# With the rule least, x + y is taken as small as the conditions allow, because
+# the offset grows with both overdrives while the bandwidth bound sets the core
+# length. With the rule largest, it is taken as large as they allow. Then x is
+# taken as large as it can be. Where no point keeps every condition, the point
+# of the largest least slack is taken.
 proc ::oursq::size::overdrives {spec data reference kRef biasRatio} {
     variable coarse
     variable fine
     set low [expr {[dict get $spec fullscale v1d] / 2.0}]
     set best {}
     set fallback {}
+
+    # Scan x in coarse steps
     set steps [expr {int(round((1.0 - $low) / $coarse))}]
     for {set index 0} {$index <= $steps} {incr index} {
         consider [expr {$low + $index * $coarse}]
@@ -482,7 +477,7 @@ proc ::oursq::size::overdrives {spec data reference kRef biasRatio} {
     return [list [lindex $fallback 0] [lindex $fallback 1] 0]
 }
 
-# Weigh one x of the overdrive search against the best and fallback so far
+# Weigh one candidate x
 proc ::oursq::size::consider {x} {
     upvar 1 spec spec data data reference reference kRef kRef biasRatio biasRatio best best fallback fallback
     lassign [columnBest $spec $data $reference $kRef $biasRatio $x] y slack edge
@@ -502,20 +497,21 @@ proc ::oursq::size::consider {x} {
     }
 }
 
-# Sign that makes a larger x + y better: 1 for the rule largest, -1 for least
+# Sign of the overdrive rule
 proc ::oursq::size::sense {spec} {
     return [expr {[dict get $spec sizing overdrives] eq "least" ? -1 : 1}]
 }
 
-# For one x, the y of the largest least slack and the edge of the range of y
-# that keeps every condition, its bottom for the rule least and else its top
+# For one x, return the y of the largest least slack, that slack, and the edge
+# of the range of y that keeps every condition (its bottom for the rule least,
+# else its top).
 proc ::oursq::size::columnBest {spec data reference kRef biasRatio x} {
     set slackAt [list apply {{spec data reference kRef biasRatio x y} {
         lindex [::oursq::size::worstSlack [::oursq::size::margins $spec $data $reference $x $y $kRef $biasRatio \
             [dict get $spec sizing guard]]] 0
     }} $spec $data $reference $kRef $biasRatio $x]
 
-    # Golden-section search for the y of the largest least slack
+    # Search y by golden section
     set a 0.0
     set b 2.0
     set ratio [expr {(sqrt(5.0) - 1) / 2}]
@@ -544,7 +540,7 @@ proc ::oursq::size::columnBest {spec data reference kRef biasRatio x} {
         return [list $y $slack $y]
     }
 
-    # Bisect for the top of the range of y that keeps every condition
+    # Bisect for the range top
     if {[sense $spec] > 0} {
         set low $y
         set high 2.0
@@ -562,7 +558,7 @@ proc ::oursq::size::columnBest {spec data reference kRef biasRatio x} {
         return [list $y $slack $low]
     }
 
-    # Bisect for its bottom
+    # Bisect for the range bottom
     set low 0.0
     set high $y
     if {[{*}$slackAt $low] >= 0} {
@@ -581,10 +577,10 @@ proc ::oursq::size::columnBest {spec data reference kRef biasRatio x} {
 
 # Bias ratios
 
-# Bias finger counts and reference overdrives after rounding the replica ratio
 # The ratio n2/n1 sets y/x = 2 sqrt(n2/n1) - 1, so for each pair near the ratio
 # asked, x is moved along that line to the edge of the range that keeps every
-# condition, the least x for the rule least and else the largest. n1 equals the diode's count, so iref is the vcm1 replica current.
+# condition, the least x for the rule least and else the largest. n1 equals
+# the diode's count, so iref is the vcm1 replica current.
 proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diodeMin} {
     variable tolerance
     set sense [sense $spec]
@@ -601,7 +597,7 @@ proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diod
                     $kRef $biasRatio [dict get $spec sizing guard]]] 0
             }} $spec $data $reference $kRef $biasRatio $ratio]
 
-            # Find the points that keep every condition, then the edge of that range
+            # Find the feasible range edge
             set inside {}
             for {set x [expr {$xRef - 0.03}]} {$x <= $xRef + 0.03} {set x [expr {$x + 0.002}]} {
                 set slack [{*}$slackAt $x]
@@ -630,10 +626,9 @@ proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diod
         }
     }
 
-    # Take the fewest fingers whose x + y and x both come within the tolerance
-    # of the best pair, the one of the best x + y for the rule and then the
-    # largest x. More fingers round the ratio more finely, but each adds bias
-    # row length.
+    # Take the fewest fingers whose x + y and x both come within the tolerance of
+    # the best pair, which has the best x + y for the rule and then the largest x.
+    # More fingers round the ratio more finely, but each adds bias row length.
     if {[llength $candidates]} {
         set best {}
         foreach candidate $candidates {
@@ -653,10 +648,10 @@ proc ::oursq::size::biasFingers {spec data reference kRef fingers xRef yRef diod
     return [list {*}[lrange $fallback 1 end] 0]
 }
 
-# Mirror
+# Mirror sizing
 
-# Size the mirror for its share of the offset budget, with its diode node at VREF
-# at the reference corner, so that the L and R nodes sit at one level there.
+# The diode node sits at VREF at the reference corner, so that the L and R
+# nodes sit at one level there.
 proc ::oursq::size::mirror {spec fits reference kRef xRef yRef coreData mismatch} {
     variable passes
     set sizing [dict get $spec sizing]
@@ -679,7 +674,7 @@ proc ::oursq::size::mirror {spec fits reference kRef xRef yRef coreData mismatch
         }
         set aspect [expr {$iR0 / ([dict get $n ksq] * $overdrive**2)}]
 
-        # Area that keeps the mirror's 3 sigma within its share at the worst corner
+        # Area for the offset share
         set area [dict get $sizing mirror area_min]
         dict for {corner c} $coreData {
             set nc [atLength [dict get $fits $corner nmos] $length]
@@ -699,13 +694,13 @@ proc ::oursq::size::mirror {spec fits reference kRef xRef yRef coreData mismatch
         w [format %.2f [expr {$finger * $fingers}]]]
 }
 
-# Offset
+# Offset prediction
 
-# Offset referred to V1 at V2d = v2fs: |mean| + 3 sigma and its parts, in V
-# Each device's sensitivity comes from the square-law circuit, and each
-# sigma from the kit's Pelgrom parameters over its gate area. The parts are
-# the 3 sigma of each device group, and the bias group counts only when the
-# bias cell's geometry is given (see biasOffset).
+# Offset referred to V1 at V2d = v2fs, as |mean| + 3 sigma and its parts, in V.
+# Each device's sensitivity comes from the square-law circuit and each sigma
+# from the kit's Pelgrom parameters over its gate area. The parts are the
+# 3 sigma of each device group, and the bias group counts only when bias is
+# given.
 proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismatch drainError {bias {}}} {
     set v2fs [dict get $spec fullscale v2d]
     set vt [dict get $c vt]
@@ -718,7 +713,7 @@ proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismat
         fail "the output does not rise with V1d at V2d = $v2fs V"
     }
 
-    # Core devices, summed by position in the convertor
+    # Core devices by position
     set area [expr {[dict get $core w] * [dict get $core l]}]
     set sigmaVt [expr {[dict get $mismatch pmos avt] / sqrt($area)}]
     set sigmaBeta [expr {[dict get $mismatch pmos abeta] / sqrt($area)}]
@@ -741,7 +736,7 @@ proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismat
         dict set groups $group [expr {sqrt($sum) / $gain}]
     }
 
-    # Mirror
+    # Mirror devices
     set area [expr {[dict get $mirrorGeometry w] * [dict get $mirrorGeometry l]}]
     set sigmaVt [expr {[dict get $mismatch nmos avt] / sqrt($area)}]
     set sigmaBeta [expr {[dict get $mismatch nmos abeta] / sqrt($area)}]
@@ -757,6 +752,7 @@ proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismat
     }
     dict set groups mirror [expr {sqrt($sum) / $gain}]
 
+    # Bias cell group
     set biasSigma 0.0
     if {$bias ne {}} {
         set biasSigma [biasOffset $spec $c $k $x $y $kn $mirrorTvt $mismatch $bias]
@@ -766,7 +762,7 @@ proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismat
     set coreSigma [expr {sqrt([dict get $groups m1]**2 + [dict get $groups m2]**2 + [dict get $groups m3]**2)}]
     set sigma [expr {sqrt($coreSigma**2 + [dict get $groups mirror]**2 + $biasSigma**2)}]
     # The output is zero where V1d cancels the drain error, so the mean offset
-    # is minus the error over the gain
+    # is minus the error over the gain.
     set mean [expr {-$drainError / $gain}]
     set result [dict create total [expr {abs($mean) + 3.0 * $sigma}] mean $mean sigma $sigma \
         core [expr {3.0 * $coreSigma}]]
@@ -776,7 +772,7 @@ proc ::oursq::size::offset {spec c k x y kn mirrorTvt core mirrorGeometry mismat
     return $result
 }
 
-# Mean offset of the square-law circuit at V1d = 0, V2d = v2fs, in V
+# Mean offset in V
 proc ::oursq::size::meanOffset {spec c k x y kn mirrorTvt} {
     set v2fs [dict get $spec fullscale v2d]
     set vt [dict get $c vt]
@@ -788,10 +784,9 @@ proc ::oursq::size::meanOffset {spec c k x y kn mirrorTvt} {
     return [expr {-$error / $gain}]
 }
 
-# Drives of vcm1 and vcm2 below vdd from the bias cell, in V
-# Each device is a pair of K and VT: the nMOS ND, N1 and N2, then the
-# replicas R1, R2 and R3. R3 sits in a well tied to its source, so it sees
-# no body effect.
+# Drives of vcm1 and vcm2 below vdd, in V. devices holds a pair of K and VT for
+# each of ND, N1 and N2 (nMOS) and R1, R2 and R3 (replicas), in that order. R3
+# sits in a well tied to its source, so it sees no body effect.
 proc ::oursq::size::biasDrives {iref devices} {
     lassign $devices nd n1 n2 r1 r2 r3
     set gate [expr {[lindex $nd 1] + sqrt($iref / [lindex $nd 0])}]
@@ -802,13 +797,11 @@ proc ::oursq::size::biasDrives {iref devices} {
     return [list $drive1 $drive2]
 }
 
-# One sigma of the offset from the bias cell's mismatch, referred to V1, in V
-# A bias error moves vcm1 and vcm2 and with them x and y of all four
-# convertors at once. That cancels in the ideal core, so it reaches the output
-# only through the drain error of the L and R sides and the mirror.
-# bias holds iref in A, the nMOS K per square at the bias length (nksq), that
-# length (l), the finger width and the finger counts (finger, nd, n1, n2), and
-# the replica and core widths and the core length (w_rep, w_core, l_core).
+# One sigma of the bias cell's offset, referred to V1, in V. A bias error moves
+# vcm1 and vcm2 and with them x and y of all four convertors at once. That
+# cancels in the ideal core, so it reaches the output only through the drain
+# error of the L and R sides and the mirror. In bias, iref is in A and nksq is
+# the nMOS K per square at the bias length l.
 proc ::oursq::size::biasOffset {spec c k x y kn mirrorTvt mismatch bias} {
     set vt [dict get $c vt]
     set length [dict get $bias l]
@@ -827,7 +820,7 @@ proc ::oursq::size::biasOffset {spec c k x y kn mirrorTvt mismatch bias} {
     set replicaSigma [list [expr {[dict get $mismatch pmos abeta] / sqrt($area)}] [expr {[dict get $mismatch pmos avt] / sqrt($area)}]]
     lappend sigmas $replicaSigma $replicaSigma $replicaSigma
 
-    # Shift K and VT of each device in turn and follow x and y into the mean offset
+    # Shift each K and VT
     set iref [dict get $bias iref]
     lassign [biasDrives $iref $nominal] drive1 drive2
     set base [meanOffset $spec $c $k $x $y $kn $mirrorTvt]
@@ -848,9 +841,9 @@ proc ::oursq::size::biasOffset {spec c k x y kn mirrorTvt mismatch bias} {
     return [expr {sqrt($sum)}]
 }
 
-# Output current from the drain-level difference of the L and R sides through lambda
-# Returns the core's share and the whole, each the largest over the full-scale
-# grid, and the whole at the offset point (V1d = 0, V2d = v2fs).
+# Output current from the drain-level difference of the L and R sides through
+# lambda. Returns the core's share and the whole, each the largest over the
+# full-scale grid, then the whole at the offset point (V1d = 0, V2d = v2fs).
 proc ::oursq::size::drainError {spec c k x y kn mirrorTvt} {
     set v1fs [dict get $spec fullscale v1d]
     set v2fs [dict get $spec fullscale v2d]
@@ -881,9 +874,9 @@ proc ::oursq::size::drainError {spec c k x y kn mirrorTvt} {
     return [list $core $whole $atOffset]
 }
 
-# Bandwidth
+# Bandwidth model
 
-# Capacitance of one drawn M2 well, from the fitted area, perimeter and corner terms
+# Capacitance of one M2 well
 proc ::oursq::size::wellCapacitance {well fingers length finger} {
     variable wellAcross
     variable wellAlong
@@ -893,7 +886,7 @@ proc ::oursq::size::wellCapacitance {well fingers length finger} {
         + [dict get $well perimeter] * 2.0 * ($across + $along) + [dict get $well corner]}]
 }
 
-# Transconductance of the fitted device at an overdrive, from its gm/ID table
+# Interpolate the gm/ID table
 proc ::oursq::size::tableGm {device overdrive} {
     set drive [expr {[dict get $device vt] + $overdrive}]
     set rows [dict get $device gmid]
@@ -915,7 +908,7 @@ proc ::oursq::size::tableGm {device overdrive} {
     fail "overdrive [format %.4f $overdrive] V lies above the gm/ID table"
 }
 
-# Charge derivatives of the fitted device at an overdrive, from its charge table
+# Interpolate the charge table
 proc ::oursq::size::tableCharges {device overdrive} {
     if {![dict exists $device charges rows]} {
         fail "the fit has no charge table, run make fit"
@@ -923,9 +916,9 @@ proc ::oursq::size::tableCharges {device overdrive} {
     set names [dict get $device charges names]
     set rows [dict get $device charges rows]
 
-    # Hold an overdrive outside the table at its nearest row
-    # A least-violating point can lie outside the fitted range. The sizer must
-    # still write that point, so it says so once and goes on.
+    # Hold an overdrive outside the table at its nearest row. A least-violating
+    # point can lie outside the fitted range, and the sizer must still write it,
+    # so it says so once and goes on.
     set first [lindex $rows 0 0]
     set last [lindex $rows end 0]
     if {$overdrive < $first || $overdrive > $last} {
@@ -954,7 +947,6 @@ proc ::oursq::size::tableCharges {device overdrive} {
     return [lindex [tableChargeRow $names [lindex $rows end]] 0]
 }
 
-# Charges of one row of a charge table, keyed by name
 proc ::oursq::size::tableChargeRow {names row} {
     set result {}
     foreach name $names value [lrange $row 1 end] {
@@ -963,9 +955,9 @@ proc ::oursq::size::tableChargeRow {names row} {
     return [list $result]
 }
 
-# Add one device to the small-signal matrices G and C, keyed by node pairs
-# Terminals are d g s b. The intrinsic charges scale with the gate area and the
-# overlaps and junctions with the width, each from the fit geometry.
+# Stamp one device into G and C, dicts keyed by node pairs. Terminals are
+# d g s b. The intrinsic charges scale with the gate area and the overlaps and
+# junctions with the width, each relative to the fit geometry.
 proc ::oursq::size::stampDevice {gName cName terminals gm charges area width} {
     upvar 1 $gName g $cName c
     lassign $terminals d gate s b
@@ -986,14 +978,13 @@ proc ::oursq::size::stampDevice {gName cName terminals gm charges area width} {
     }
 }
 
-# Add a value to one entry of a matrix kept as a dict of node pairs
 proc ::oursq::size::addEntry {matrixName row column value} {
     upvar 1 $matrixName matrix
     set key [list $row $column]
     dict set matrix $key [expr {([dict exists $matrix $key] ? [dict get $matrix $key] : 0.0) + $value}]
 }
 
-# Add a two-terminal capacitance between nodes a and z
+# Stamp a two-terminal capacitance
 proc ::oursq::size::couple {cName a z value} {
     upvar 1 $cName c
     addEntry c $a $a $value
@@ -1002,7 +993,6 @@ proc ::oursq::size::couple {cName a z value} {
     addEntry c $z $a -$value
 }
 
-# Read the wiring table for the sizer, which stops when it is missing or garbled
 proc ::oursq::size::loadWiring {path} {
     variable wiring
     if {[catch {::oursq::wiring::readTable $path} table]} {
@@ -1011,10 +1001,10 @@ proc ::oursq::size::loadWiring {path} {
     set wiring $table
 }
 
-# Wiring capacitances scaled from the extracted geometry to this one
-# Each node's wiring follows the summed width of the device terminals on it:
-# a node X holds three core terminals, r four core drains and three mirror
-# terminals, out four core drains and one mirror drain.
+# Scale the wiring from the extracted geometry to this one. Each node's wiring
+# follows the summed width of the device terminals on it: a node X holds three
+# core terminals, r four core drains and three mirror terminals, out four core
+# drains and one mirror drain.
 proc ::oursq::size::scaledWiring {core mirrorGeometry} {
     variable wiring
     if {![info exists wiring]} {
@@ -1040,7 +1030,7 @@ proc ::oursq::size::scaledWiring {core mirrorGeometry} {
     return [dict create ground $ground couplings $couplings]
 }
 
-# Solve the complex nodal equations at one angular frequency, return the node voltages
+# Solve the complex nodal equations
 proc ::oursq::size::solveNodes {g c nodes inputs w} {
     set n [llength $nodes]
     set rows {}
@@ -1075,8 +1065,8 @@ proc ::oursq::size::solveNodes {g c nodes inputs w} {
     return $result
 }
 
-# Small-signal network of the bench: nodes, inputs, G and C
-# The load is placed at out; every other net is an AC ground (0).
+# Small-signal network of the bench. The load is placed at out, and every
+# other net is an AC ground (0).
 proc ::oursq::size::network {spec fit c k x y kn mirrorTvt core mirrorGeometry} {
     set v1fs [dict get $spec fullscale v1d]
     set pmos [dict get $fit pmos]
@@ -1104,7 +1094,7 @@ proc ::oursq::size::network {spec fit c k x y kn mirrorTvt core mirrorGeometry} 
         couple cap $node 0 [expr {2.0 * [wellCapacitance [dict get $pmos well] $half [dict get $core l] [dict get $core finger]]}]
     }
 
-    # Mirror at the R current of the bench's bias
+    # Mirror at the R current
     set vt [dict get $c vt]
     lassign [branches [nominalDevices $k $vt] $vt $x $y $v1fs 0.0] il ir
     set gmd [expr {2.0 * sqrt($kn * $ir)}]
@@ -1127,7 +1117,7 @@ proc ::oursq::size::network {spec fit c k x y kn mirrorTvt core mirrorGeometry} 
     return [dict create g $g c $cap nodes {xa_x xb_x xc_x xd_x r out} inputs {v2 -0.5 v2b 0.5}]
 }
 
-# Current into the load at frequency f, in A per V of V2d
+# Load current in A/V
 proc ::oursq::size::loadCurrent {spec network f} {
     set w [expr {2 * acos(-1) * $f}]
     dict with network {
@@ -1138,8 +1128,8 @@ proc ::oursq::size::loadCurrent {spec network f} {
     return [expr {hypot($re * $conductance - $im * $susceptance, $im * $conductance + $re * $susceptance)}]
 }
 
-# -3 dB frequency from V2d to the output current, V1d at full scale
-# The nodal model holds the four nodes X, r and out with every device's charge
+# -3 dB frequency from V2d to the output current, with V1d at full scale. The
+# nodal model holds the four X nodes, r and out with every device's charge
 # matrix, so the current that charges node X reaches the far side through M2.
 proc ::oursq::size::bandwidth {spec fit c k x y kn mirrorTvt core mirrorGeometry} {
     variable band
@@ -1160,16 +1150,15 @@ proc ::oursq::size::bandwidth {spec fit c k x y kn mirrorTvt core mirrorGeometry
         set previous $f
     }
 
-    # Take the scan's top where the model never falls by 3 dB
-    # A least-violating point can leave the output flat over the scan. The
-    # sizer must still write that point, so it says so and goes on.
+    # Take the scan's top where the model never falls by 3 dB. A least-violating
+    # point can leave the output flat over the scan, and the sizer must still
+    # write it, so it says so and goes on.
     puts "size: the predicted output does not fall by 3 dB below [format %g $high] Hz, so the bandwidth is taken as [format %g $high] Hz"
     return $high
 }
 
 # Whole design
 
-# Figures of every corner at a core length and mirror length
 proc ::oursq::size::allData {spec fits length mirrorLength} {
     set data {}
     dict for {corner -} [dict get $spec corners] {
@@ -1178,7 +1167,7 @@ proc ::oursq::size::allData {spec fits length mirrorLength} {
     return $data
 }
 
-# Reference K that puts the worst corner's supply current at the budget
+# K for the supply budget
 proc ::oursq::size::supplyK {spec data reference xRef yRef biasRatio} {
     set v1fs [dict get $spec fullscale v1d]
     set v2fs [dict get $spec fullscale v2d]
@@ -1187,7 +1176,7 @@ proc ::oursq::size::supplyK {spec data reference xRef yRef biasRatio} {
     dict for {corner c} $data {
         set ratio [expr {[dict get $c ksq] / [dict get $data $reference ksq]}]
 
-        # Hold the budget at every sheet resistance of the bias resistor
+        # Check each resistor spread
         foreach spread [spreads $spec] {
             set s [scale $spec $c $ratio $spread]
             set x [expr {$xRef * $s}]
@@ -1198,7 +1187,6 @@ proc ::oursq::size::supplyK {spec data reference xRef yRef biasRatio} {
     return [expr {$budget / $worst}]
 }
 
-# Core geometry for a reference K, with an even finger count and a 10 nm finger grid
 proc ::oursq::size::coreGeometry {spec ksqRef kRef length} {
     set fingerMax [lindex [::oursq::spec::bound fingerWidth] 1]
     set width [expr {$kRef * $length / $ksqRef}]
@@ -1208,7 +1196,7 @@ proc ::oursq::size::coreGeometry {spec ksqRef kRef length} {
         w [format %.2f [expr {$finger * $fingers}]]]
 }
 
-# Core's drain error and the offset at one corner, in the units of their budgets
+# Drain error and offset
 proc ::oursq::size::budgetFigures {spec fits corner c data reference xRef yRef kRef core mirrorGeometry mismatch {spread 1.0}} {
     set ratio [expr {[dict get $c ksq] / [dict get $data $reference ksq]}]
     set k [expr {$kRef * $ratio}]
@@ -1229,7 +1217,7 @@ proc ::oursq::size::budgetFigures {spec fits corner c data reference xRef yRef k
         offset $offset]
 }
 
-# Least predicted bandwidth over the corners at a core length, with its corner
+# Least bandwidth and its corner
 proc ::oursq::size::leastBandwidth {spec fits reference xRef yRef biasRatio mirrorGeometry mismatch length} {
     set data [allData $spec $fits $length [dict get $mirrorGeometry l]]
     set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
@@ -1237,7 +1225,7 @@ proc ::oursq::size::leastBandwidth {spec fits reference xRef yRef biasRatio mirr
     set pairs {}
     dict for {corner c} $data {
 
-        # Take the least bandwidth over the sheet resistances of the bias resistor
+        # Take the least over spreads
         set least {}
         foreach spread [spreads $spec] {
             set figures [budgetFigures $spec $fits $corner $c $data $reference $xRef $yRef $kRef $core $mirrorGeometry $mismatch $spread]
@@ -1252,9 +1240,8 @@ proc ::oursq::size::leastBandwidth {spec fits reference xRef yRef biasRatio mirr
     return [::oursq::fit::least $pairs]
 }
 
-# Core length from the drain error and offset budgets, under the bandwidth bound
 # The length is the shortest on the grid that keeps both budgets at every
-# corner. It is never longer than the bound where the least predicted bandwidth,
+# corner, but never longer than the bound where the least predicted bandwidth,
 # less the prediction's own error, still meets the bandwidth row. Returns the
 # length, whether the budgets are met, and the bound (its length, bandwidth in
 # Hz and corner) where the bound held the length back.
@@ -1267,13 +1254,13 @@ proc ::oursq::size::chooseLength {spec fits reference xRef yRef biasRatio mirror
     set offsetBudget [expr {[dict get $spec sizing budgets offset] * 1e-3}]
     set floor [expr {1e6 * [dict get $spec limits bandwidth min] / (1.0 - [dict get $spec sizing bandwidth_error])}]
 
-    # Grid of lengths
+    # Build the length grid
     set grid {}
     for {set index [expr {int(ceil($lmin / $step - 1e-9))}]} {$index * $step <= $lmax + 1e-9} {incr index} {
         lappend grid [expr {round($index * $step * 1000.0) / 1000.0}]
     }
 
-    # Shortest length in budget, or the one nearest to it
+    # Find the shortest in budget
     set chosen {}
     set best {}
     foreach length $grid {
@@ -1299,7 +1286,7 @@ proc ::oursq::size::chooseLength {spec fits reference xRef yRef biasRatio mirror
         set chosen [lindex $best 0]
     }
 
-    # Bandwidth bound, found by bisection on the grid because the bandwidth falls with L
+    # Bisect for the bandwidth bound
     lassign [leastBandwidth $spec $fits $reference $xRef $yRef $biasRatio $mirrorGeometry $mismatch $chosen] corner band
     if {$band >= $floor} {
         return [list $chosen $inBudget {}]
@@ -1324,7 +1311,7 @@ proc ::oursq::size::chooseLength {spec fits reference xRef yRef biasRatio mirror
     return [list [lindex $bound 0] 0 $bound]
 }
 
-# Size the multiplier: overdrives, bias ratios, core W and L, mirror
+# Size the multiplier
 proc ::oursq::size::design {spec fits mismatch} {
     variable passes
     set sizing [dict get $spec sizing]
@@ -1344,13 +1331,13 @@ proc ::oursq::size::design {spec fits mismatch} {
         set data [allData $spec $fits $length $mirrorLength]
         lassign [overdrives $spec $data $reference $kRef $biasRatio] xRef yRef feasible
 
-        # Bias fingers for the ratio of the two replica currents
+        # Round the bias fingers
         lassign [biasFingers $spec $data $reference $kRef $fingers $xRef $yRef [dict get $sizing bias diode]] \
             n1 n2 xRef yRef rounded
         set feasible [expr {$feasible && $rounded}]
         set biasRatio [biasRatio $spec $n1 $n2 $fingers]
 
-        # Core width from the supply budget, then the mirror
+        # Size the core and mirror
         set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
         set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
         set kRef [expr {[dict get $data $reference ksq] * [dict get $core w] / $length}]
@@ -1369,9 +1356,9 @@ proc ::oursq::size::design {spec fits mismatch} {
         }
     }
 
-    # Final geometry at the chosen length
-    # The drain levels of the conditions follow the absolute currents, so the
-    # overdrives are fitted again to the final K until the two agree.
+    # Settle the final geometry at the chosen length. The drain levels of the
+    # conditions follow the absolute currents, so the overdrives are fitted
+    # again to the final K until the two agree.
     set data [allData $spec $fits $length $mirrorLength]
     for {set pass 0} {$pass < $passes} {incr pass} {
         set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
@@ -1387,6 +1374,8 @@ proc ::oursq::size::design {spec fits mismatch} {
     set kRef [supplyK $spec $data $reference $xRef $yRef $biasRatio]
     set core [coreGeometry $spec [dict get $data $reference ksq] $kRef $length]
     set kRef [expr {[dict get $data $reference ksq] * [dict get $core w] / $length}]
+
+    # Collect the sizes
     set bias [dict get $sizing bias]
     set replica [dict get $bias replica]
     set share [dict get $bias resistor share]
@@ -1402,7 +1391,7 @@ proc ::oursq::size::design {spec fits mismatch} {
         iref [format %.4g $iref] \
         x [format %.4f $xRef] y [format %.4f $yRef]]
 
-    # Series resistors that drop the share of x and of x + y at the reference corner
+    # Size the series resistors
     if {$share > 0} {
         variable resistor
         if {![dict size $resistor]} {
@@ -1423,7 +1412,6 @@ proc ::oursq::size::design {spec fits mismatch} {
         n1 $n1 n2 $n2 bound $bound]
 }
 
-# Predictions at every corner of a design
 proc ::oursq::size::predict {spec fits mismatch design} {
     set reference [dict get $spec sizing reference]
     set data [dict get $design data]
@@ -1460,7 +1448,7 @@ proc ::oursq::size::predict {spec fits mismatch design} {
         dict for {name value} [dict get $entry slack] {
             dict set slack $name [format %.4f $value]
         }
-        # Conversion gain of the fitted convertors at the full-scale grid corner
+        # Conversion gain at full scale
         set gain [expr {[fourConvertors $k [dict get $c poly] $y $v1fs $v2fs] / ($v1fs * $v2fs)}]
         dict set predictions $corner [dict create \
             k [format %.6g $k] \
@@ -1487,7 +1475,7 @@ proc ::oursq::size::predict {spec fits mismatch design} {
     return $predictions
 }
 
-# Drawn gate area of every device, times the layout's ratio of block to gate area
+# Gate area and block area
 proc ::oursq::size::area {spec sizes} {
     dict with sizes {
         set gates [expr {12 * $w_core * $l_core + 3 * $w_rep * $l_core
@@ -1496,9 +1484,8 @@ proc ::oursq::size::area {spec sizes} {
     return [list $gates [expr {$gates * [dict get $spec sizing area_factor]}]]
 }
 
-# Outputs
+# Output files and report
 
-# Write a flat dict, one key to a line
 proc ::oursq::size::formatFlat {title values} {
     set text "# $title\n"
     dict for {key value} $values {
@@ -1520,10 +1507,10 @@ proc ::oursq::size::formatPredictions {predictions area} {
     return $text
 }
 
-# Figures held against their rows and the sizer's aims at every corner
-# Each line gives the prediction, its scale to the row's unit, the label, the
-# unit, the row and the side of the bound. The offset prediction is a magnitude
-# (|mean| + 3 sigma), so it is held within the tighter bound of its row.
+# Figures held against their rows and aims at every corner. Each line gives the
+# prediction, its scale to the row's unit, the label, the unit, the row and the
+# side of the bound. The offset prediction is a magnitude (|mean| + 3 sigma), so
+# it is held within the tighter bound of its row.
 namespace eval ::oursq::size {
     variable checks {
         supply_ua        1   "supply current" uA  supply_current max
@@ -1533,7 +1520,6 @@ namespace eval ::oursq::size {
     }
 }
 
-# Bound of a row on one side
 proc ::oursq::size::rowBound {spec row side} {
     set limits [dict get $spec limits]
     switch -- $side {
@@ -1542,7 +1528,6 @@ proc ::oursq::size::rowBound {spec row side} {
     }
 }
 
-# Aim of the sizer for a row, the supply budget standing for the supply aim
 proc ::oursq::size::aim {spec row} {
     set sizing [dict get $spec sizing]
     if {$row eq "supply_current"} {
@@ -1551,7 +1536,7 @@ proc ::oursq::size::aim {spec row} {
     return [dict get $sizing aims $row]
 }
 
-# Show a figure to six digits without an exponent
+# Six digits, no exponent
 proc ::oursq::size::shown {value} {
     if {abs($value) >= 1e6} {
         return [format %.0f $value]
@@ -1559,7 +1544,7 @@ proc ::oursq::size::shown {value} {
     return [format %.6g $value]
 }
 
-# Text of a figure that misses one bound, or nothing
+# Describe a missed bound
 proc ::oursq::size::judge {place label unit value bound side source} {
     if {$side eq "min"} {
         if {$value >= $bound} {
@@ -1577,7 +1562,7 @@ proc ::oursq::size::judge {place label unit value bound side source} {
     return "$place: the $label of [shown $value] $unit is $word $source of [shown $bound] $unit by [shown $shortfall] $unit"
 }
 
-# Value of one prediction in its row's unit, which must be a number
+# Prediction in its row's unit
 proc ::oursq::size::figure {corner entry key scale side} {
     if {![dict exists $entry $key]} {
         fail "$corner: no $key prediction"
@@ -1593,7 +1578,6 @@ proc ::oursq::size::figure {corner entry key scale side} {
     return $value
 }
 
-# List every condition, budget, row and aim that the design misses, with its shortfall
 # Each miss is a pair of its kind (condition, budget, row or aim) and its text.
 # The supply budget is checked as the supply aim.
 proc ::oursq::size::misses {spec predictions area} {
@@ -1602,6 +1586,7 @@ proc ::oursq::size::misses {spec predictions area} {
     set reference [dict get $spec sizing reference]
     set found {}
     dict for {corner entry} $predictions {
+        # Condition margins
         dict for {name value} [dict get $entry slack] {
             if {$value < 0} {
                 lappend found [list condition [format "%s: the %s condition is short of its margin by %.1f mV" \
@@ -1632,7 +1617,7 @@ proc ::oursq::size::misses {spec predictions area} {
         }
     }
 
-    # Area, one figure for every corner
+    # Check the area once
     if {![string is double -strict $area]} {
         fail "area prediction '$area' is no number"
     }
@@ -1646,7 +1631,7 @@ proc ::oursq::size::misses {spec predictions area} {
     return $found
 }
 
-# Sentence that closes the report, counted from the misses
+# Closing sentence of the report
 proc ::oursq::size::summary {misses} {
     if {![llength $misses]} {
         return "Every condition, row, budget and aim is met at every corner."
@@ -1677,7 +1662,7 @@ proc ::oursq::size::summary {misses} {
     return "$text."
 }
 
-# Least and greatest of one prediction over the corners, with their corners
+# Least and greatest over corners
 proc ::oursq::size::span {predictions key {scale 1}} {
     set pairs {}
     dict for {corner entry} $predictions {
@@ -1686,7 +1671,7 @@ proc ::oursq::size::span {predictions key {scale 1}} {
     return [list [::oursq::fit::least $pairs] [::oursq::fit::greatest $pairs]]
 }
 
-# Worst corner of one prediction: the least for a min row, else the greatest magnitude
+# Worst corner of one prediction
 proc ::oursq::size::worst {predictions key scale side} {
     set pairs {}
     dict for {corner entry} $predictions {
@@ -1698,7 +1683,7 @@ proc ::oursq::size::worst {predictions key scale side} {
     return [::oursq::fit::greatest $pairs]
 }
 
-# Table of each figure over the corners against its row and aim
+# Spans against rows and aims
 proc ::oursq::size::spanTable {spec predictions area} {
     variable checks
     set limits [dict get $spec limits]
@@ -1717,7 +1702,7 @@ proc ::oursq::size::spanTable {spec predictions area} {
     return $text
 }
 
-# Table of the offset's 3 sigma by device group at every corner, in mV
+# Offset 3 sigma by group
 proc ::oursq::size::offsetTable {predictions} {
     set text "| Corner | M1 (mV) | M2 (mV) | M3 (mV) | Replicas and bias (mV) | Mirror (mV) | 3 sigma (mV) | Mean (mV) |\n"
     append text "|---|---|---|---|---|---|---|---|\n"
@@ -1794,6 +1779,8 @@ proc ::oursq::size::main {argv} {
         set ::env(PDK_ROOT) /opt/pdk
     }
     fconfigure stdout -buffering line
+
+    # Read the inputs
     if {[catch {
         set spec [::oursq::spec::read $specPath]
         set fits [readFits $spec $fitDir]
@@ -1806,6 +1793,7 @@ proc ::oursq::size::main {argv} {
         exit 1
     }
 
+    # Size and predict
     set design [design $spec $fits $mismatch]
     set predictions [predict $spec $fits $mismatch $design]
     set area [area $spec [dict get $design sizes]]
@@ -1814,6 +1802,7 @@ proc ::oursq::size::main {argv} {
         puts "size: [lindex $miss 1]"
     }
 
+    # Write the outputs
     file mkdir $outDir
     ::oursq::fit::writeText [file join $outDir sizes.tcl] \
         [formatFlat "Sizes written by tool/size.tcl" [dict get $design sizes]]

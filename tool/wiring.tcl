@@ -4,15 +4,15 @@ package require Tcl 8.6
 package provide oursq::wiring 1.0
 
 namespace eval ::oursq::wiring {
-    # Nodes of the bandwidth model, and the inputs they couple to
+    # Bandwidth model nodes and inputs
     variable nodes {xa_x xb_x xc_x xd_x r out}
     variable inputs {v2 v2b}
 
-    # Sizes that the wiring of each node scales with
+    # Geometry the wiring scales with
     variable geometry {w_core w_mirror}
 
-    # Allowed difference between the table and a fresh extraction: the larger
-    # of a share of the value and an absolute floor in F
+    # The table may differ from a fresh extraction by the larger of a share of
+    # the value and an absolute floor in F.
     variable share 0.05
     variable floor 1e-15
 
@@ -34,15 +34,15 @@ proc ::oursq::wiring::readText {path} {
     return $text
 }
 
-# Net of an extracted node name, the part before the first double underscore
+# Net of an extracted node
 proc ::oursq::wiring::net {name} {
     set index [string first __ $name]
     return [expr {$index < 0 ? $name : [string range $name 0 [expr {$index - 1}]]}]
 }
 
-# Sum the capacitors of an extracted netlist for each model node
-# A capacitor to a net outside the model counts to ground, and one between two
-# fragments of one net is left out.
+# Sum the capacitors of an extracted netlist for each model node. A capacitor
+# to a net outside the model counts to ground, and one between two fragments
+# of one net is left out.
 proc ::oursq::wiring::extract {path} {
     variable nodes
     variable inputs
@@ -89,7 +89,7 @@ proc ::oursq::wiring::extract {path} {
             fail "[file tail $path] holds no wiring capacitance on node $node"
         }
     }
-    # Couplings between two inputs load no node of the model
+    # Drop couplings between two inputs
     foreach pair [dict keys $couplings] {
         if {[lindex $pair 0] ni $nodes && [lindex $pair 1] ni $nodes} {
             dict unset couplings $pair
@@ -98,7 +98,7 @@ proc ::oursq::wiring::extract {path} {
     return [dict create ground $ground couplings $couplings]
 }
 
-# Read the flat sizes file for the geometry that the extraction was drawn at
+# Read the drawn geometry
 proc ::oursq::wiring::sizes {path} {
     variable geometry
     variable number
@@ -135,7 +135,7 @@ proc ::oursq::wiring::formatTable {table source} {
     return $text
 }
 
-# Read a table back, refusing a missing file, a garbled entry or a missing node
+# Read and check a table
 proc ::oursq::wiring::readTable {path} {
     variable nodes
     variable inputs
@@ -197,7 +197,7 @@ proc ::oursq::wiring::readTable {path} {
         couplings [dict get $text couplings]]
 }
 
-# List every entry of the table that differs from a fresh extraction by more than the tolerance
+# List entries beyond tolerance
 proc ::oursq::wiring::compare {table fresh} {
     variable share
     variable floor
