@@ -6,8 +6,8 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 TCLSH ?= tclsh
 CONFIG := signoff/multiplier.toml
 
-# Cells that tool/netlist.tcl reads, named one by one
-# A wildcard would drop a removed cell file and leave the old netlist standing.
+# Name every cell, because a wildcard would drop a removed cell file and leave
+# the old netlist standing.
 CELLS := cells/vi_convertor.spice cells/mirror.spice cells/bias.spice cells/multiplier.spice
 FIT := build/fit/report.md
 SIZES := build/sizing/sizes.tcl build/sizing/predictions.tcl build/sizing/report.md
@@ -17,24 +17,24 @@ VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
 .PHONY: all fit size netlists layout extract wiring test unit signoff mc-full mc-groups case-probe clean
 
-# Remove a target whose recipe failed, so that the next make builds it again
 .DELETE_ON_ERROR:
 
 all: fit size netlists layout extract
 
-# Fit both device types at every corner, one ngspice thread for each run
+# Fit devices at every corner
 FIT_WORKERS ?= $(shell nproc)
 fit: $(FIT)
 
 $(FIT): spec/multiplier.tcl tool/spec.tcl tool/fit.tcl
 	$(TCLSH) tool/fit.tcl spec/multiplier.tcl build/fit $(FIT_WORKERS)
 
-# Size the cell from the specification and the fits
+# Size the cell
 size: $(SIZES)
 
 $(SIZES) &: $(FIT) spec/multiplier.tcl spec/wiring.tcl tool/spec.tcl tool/fit.tcl tool/wiring.tcl tool/size.tcl
 	$(TCLSH) tool/size.tcl spec/multiplier.tcl build/fit build/sizing
 
+# Write the cell netlists
 netlists: $(NETLIST)
 
 $(NETLIST): build/sizing/sizes.tcl spec/multiplier.tcl tool/spec.tcl tool/netlist.tcl $(CELLS)
@@ -42,7 +42,7 @@ $(NETLIST): build/sizing/sizes.tcl spec/multiplier.tcl tool/spec.tcl tool/netlis
 
 layout: $(VIEWS)
 
-# One Magic run writes all three views, so a missing one redraws them all
+# Draw the views in Magic
 $(VIEWS) &: $(NETLIST) layout/multiplier.tcl tool/spec.tcl
 	mkdir -p build/layout
 	cd build/layout && NETLIST=../cells/multiplier.spice magic -dnull -noconsole \
@@ -53,7 +53,7 @@ $(VIEWS) &: $(NETLIST) layout/multiplier.tcl tool/spec.tcl
 extract: $(LAYOUT)
 	signoff extract $(CONFIG) multiplier
 
-# Write the committed wiring table from a fresh extraction, after a layout change
+# Rewrite wiring after layout changes
 wiring: extract
 	$(TCLSH) tool/wiring.tcl build/extracted/multiplier.spice build/sizing/sizes.tcl spec/wiring.tcl
 
@@ -65,18 +65,19 @@ unit: $(NETLIST) $(FIT) $(SIZES)
 signoff: all
 	signoff run $(CONFIG)
 
-# Offset row with 500 samples at tt_27 and at the worst corner of a sign-off run, outside CI
+# mc-full, mc-groups and case-probe run outside CI. mc-full draws 500 offset
+# samples at tt_27 and at the worst corner of a sign-off run.
 MC_FROM ?= build/signoff/multiplier/spec/values.csv
 mc-full: all
 	mkdir -p build/mc_full
 	$(TCLSH) tool/mc_full.tcl $(MC_FROM) 500 build/mc_full
 
-# Offset row by device group on the schematic at tt_27 and ss_125, outside CI
+# Split offset by device group
 GROUP_SAMPLES ?= 200
 mc-groups: $(NETLIST) $(SIZES)
 	$(TCLSH) tool/mc_groups.tcl $(GROUP_SAMPLES) build/mc_groups
 
-# Remove each test case in turn and run the unit tests, outside CI
+# Remove each case in turn
 WORKERS ?= 2
 case-probe:
 	$(TCLSH) tests/case_probe.tcl $(WORKERS)

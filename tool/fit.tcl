@@ -9,29 +9,28 @@ source [file join [file dirname [file normalize [info script]]] spec.tcl]
 namespace eval ::oursq::fit {
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
-    # Worker slots and the coroutines that wait for one
+    # Worker slots and waiting coroutines
     variable free 1
     variable waiting {}
 
-    # Set once a run of the whole fit fails
+    # Set after the first failure
     variable stopping 0
 
-    # Passes of the window fit before it counts as unsettled
+    # Window fit passes and tolerance
     variable passes 100
     variable settle 1e-7
 
-    # Widths and lengths in um of the n-wells whose capacitance is measured
+    # N-well widths and lengths, um
     variable wells {10 10 20 20 4 25}
 
-    # Model capacitances kept at the fit bias, in F
+    # Model capacitances at fit bias
     variable capacitances {cgg cgs cgd cdd css cjd cjs}
 
-    # Charge table of the laid-out device: the sixteen intrinsic capacitances,
-    # the overlaps and the junctions at each overdrive of chargeDrives (V)
+    # Charge columns, overdrives in V
     variable charges {cdd cdg cds cdb cgd cgg cgs cgb csd csg css csb cbd cbg cbs cbb cgsol cgdol cjd cjs}
     variable chargeDrives {-0.1 1.2 0.05}
 
-    # Log lines of a failed or non-converging ngspice run
+    # Log patterns of failed runs
     variable trouble {
         {^\s*error\y}
         {timestep too small}
@@ -56,7 +55,7 @@ proc ::oursq::fit::readText {path} {
     return $text
 }
 
-# Write a file through a .part copy, so that a stopped run leaves no half file
+# Write through a .part copy
 proc ::oursq::fit::writeText {path text} {
     set channel [open $path.part w]
     puts -nonewline $channel $text
@@ -66,7 +65,7 @@ proc ::oursq::fit::writeText {path text} {
 
 # Sweep files
 
-# Read the named columns of a wrdata file as a flat list of rows
+# Flatten named wrdata columns
 proc ::oursq::fit::readColumns {where path names {rows {}}} {
     variable number
     set name [file tail $path]
@@ -87,6 +86,7 @@ proc ::oursq::fit::readColumns {where path names {rows {}}} {
         lappend indices $index
     }
 
+    # Check every data line
     set data {}
     set count 0
     set line 1
@@ -115,7 +115,6 @@ proc ::oursq::fit::readColumns {where path names {rows {}}} {
     return $data
 }
 
-# Turn terminal voltage and current pairs into drive and current pairs, in rising order
 # The pMOS is fitted against its source-gate drive, so both signs flip.
 proc ::oursq::fit::toDrive {where type data {label vgs}} {
     switch -- $type {
@@ -132,7 +131,7 @@ proc ::oursq::fit::toDrive {where type data {label vgs}} {
     }
     set points [lsort -real -index 0 $points]
 
-    # Refuse a sweep whose largest current flows the wrong way
+    # Refuse a wrong-way current
     set sizes {}
     foreach point $points {
         lappend sizes $point [expr {abs([lindex $point 1])}]
@@ -145,14 +144,12 @@ proc ::oursq::fit::toDrive {where type data {label vgs}} {
     return $points
 }
 
-# Read a drive or drain sweep of one device as drive and current pairs
 proc ::oursq::fit::sweep {where type path voltage {rows {}}} {
     return [toDrive $where $type [readColumns $where $path [list $voltage id] $rows] $voltage]
 }
 
-# Fits
+# Curve fits
 
-# Keep the points whose shifted first value lies within low and high
 proc ::oursq::fit::select {points low high {shift 0.0}} {
     set kept {}
     foreach point $points {
@@ -164,7 +161,7 @@ proc ::oursq::fit::select {points low high {shift 0.0}} {
     return $kept
 }
 
-# Fit a straight line through x and y pairs, returning slope and intercept
+# Least-squares slope and intercept
 proc ::oursq::fit::line {pairs} {
     set count [llength $pairs]
     set sx 0.0
@@ -190,7 +187,7 @@ proc ::oursq::fit::line {pairs} {
     return [list $slope [expr {$my - $slope * $mx}]]
 }
 
-# Estimate VT where the root of the current rises fastest
+# Estimate VT at steepest sqrt(Id)
 proc ::oursq::fit::firstThreshold {where points} {
     set slopes {}
     for {set index 1} {$index < [llength $points]} {incr index} {
@@ -208,8 +205,7 @@ proc ::oursq::fit::firstThreshold {where points} {
     return [lindex [greatest $slopes] 0]
 }
 
-# Fit K and VT of the square law on a window of drive above VT
-# VT and the window move together, so the fit is repeated until VT settles.
+# VT and the window move together, so the fit repeats until VT settles.
 proc ::oursq::fit::squareLaw {where points low high} {
     variable passes
     variable settle
@@ -218,7 +214,7 @@ proc ::oursq::fit::squareLaw {where points low high} {
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set kept [select $points $low $high $vt]
 
-        # A window that swaps one edge point back and forth settles on both sets
+        # A window that swaps one edge point back and forth settles on both sets.
         if {[llength $history] >= 2 && $kept eq [lindex $history end-1]} {
             set kept [lsort -unique -real -index 0 [concat $kept [lindex $history end]]]
             set cycled 1
@@ -248,7 +244,7 @@ proc ::oursq::fit::squareLaw {where points low high} {
         fail $where "VT of the window fit does not settle within $passes passes"
     }
 
-    # Relative residual of the square law over the window
+    # Compute the relative residual
     set k [expr {$slope ** 2}]
     if {![info exists cycled]} {
         set kept [select $points $low $high $vt]
@@ -262,7 +258,7 @@ proc ::oursq::fit::squareLaw {where points low high} {
     return [dict create k $k vt $vt points [llength $kept] residual_pct $residual]
 }
 
-# Fit a0 to a5 of Id = K0 (a0 + a1 x + ... + a5 x^5), x the drive above VT
+# Fit Id = K0 (a0 + a1 x + ... + a5 x^5), with x the drive above VT.
 proc ::oursq::fit::polynomial {where points k vt low high} {
     set kept [select $points $low $high $vt]
     if {[llength $kept] < 12} {
@@ -281,7 +277,7 @@ proc ::oursq::fit::polynomial {where points k vt low high} {
     }
     set coefficients [::math::linearalgebra::leastSquaresSVD $matrix $values]
 
-    # RMS and largest error against the current at each point
+    # RMS and largest relative error
     set errors {}
     set sum 0.0
     foreach point $kept row $matrix value $values {
@@ -298,7 +294,7 @@ proc ::oursq::fit::polynomial {where points k vt low high} {
         worst_pct [expr {100.0 * [lindex [greatest $errors] 1]}]]
 }
 
-# Fit lambda from a drain sweep, Id = I0 (1 + lambda VDS), over a window of drain bias
+# Fit Id = I0 (1 + lambda VDS) over a window of drain bias.
 proc ::oursq::fit::lambda {where points low high} {
     set kept [select $points $low $high]
     if {[llength $kept] < 3} {
@@ -311,8 +307,7 @@ proc ::oursq::fit::lambda {where points low high} {
     return [expr {$slope / $intercept}]
 }
 
-# Tabulate gm/ID against current density in uA/um from a drive sweep
-# gm is the central difference of neighbouring sweep points.
+# Rows hold the drive, the current density in uA/um and gm/ID.
 proc ::oursq::fit::gmid {where points width every floor} {
     set table {}
     set last [expr {[llength $points] - 1}]
@@ -332,9 +327,9 @@ proc ::oursq::fit::gmid {where points width every floor} {
     return $table
 }
 
-# Picks
+# Worst-case picks
 
-# Return the name and value of the greatest value in name and value pairs
+# Return name and value
 proc ::oursq::fit::greatest {pairs} {
     set best {}
     foreach {name value} $pairs {
@@ -355,20 +350,19 @@ proc ::oursq::fit::least {pairs} {
     return $best
 }
 
-# Kit
+# Kit models
 
 proc ::oursq::fit::modelDir {} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 }
 
-# Refuse a process or device that the kit's hv corner library does not hold
 proc ::oursq::fit::checkKit {where process model} {
     set library [file join [modelDir] cornerMOShv.lib]
     if {![file readable $library]} {
         fail $where "the kit's corner library $library is missing"
     }
 
-    # Collect the files that the corner's section includes
+    # Collect the section's includes
     set inside 0
     set found 0
     set includes {}
@@ -398,8 +392,7 @@ proc ::oursq::fit::checkKit {where process model} {
 
 # ngspice runs
 
-# Run one deck in its folder and judge its log, yielding while it runs
-# Outside a coroutine the run waits in the event loop.
+# A run yields inside a coroutine and waits in the event loop outside one.
 proc ::oursq::fit::simulate {where folder deck outputs} {
     variable free
     variable waiting
@@ -418,7 +411,7 @@ proc ::oursq::fit::simulate {where folder deck outputs} {
         return -options $options $value
     }
 
-    # Wait for a free worker slot, and start nothing after a failed run
+    # Wait for a worker slot
     if {$free > 0} {
         incr free -1
     } else {
@@ -472,7 +465,6 @@ proc ::oursq::fit::simulate {where folder deck outputs} {
     return $log
 }
 
-# Hand a worker slot to the next waiting run
 proc ::oursq::fit::release {} {
     variable free
     variable waiting
@@ -485,7 +477,7 @@ proc ::oursq::fit::release {} {
     }
 }
 
-# Refuse a run that stopped, failed to converge or printed an error
+# Refuse failed ngspice runs
 proc ::oursq::fit::judge {where deck status log} {
     variable trouble
     foreach pattern $trouble {
@@ -498,13 +490,13 @@ proc ::oursq::fit::judge {where deck status log} {
     }
 }
 
-# Decks
+# Deck writers
 
 proc ::oursq::fit::library {process temp} {
     return ".lib cornerMOShv.lib mos_$process\n.temp $temp\n"
 }
 
-# Write the drive sweeps of one device at every length, the fit length first
+# Drive sweeps at every length
 proc ::oursq::fit::driveDeck {title process temp type device lengths vds vdd step} {
     set deck "* $title\n[library $process $temp]"
     if {$type eq "pmos"} {
@@ -530,7 +522,7 @@ proc ::oursq::fit::driveDeck {title process temp type device lengths vds vdd ste
     return $deck
 }
 
-# Write the drain sweeps, each length at its own gate drive
+# Drain sweeps at per-length drives
 proc ::oursq::fit::drainDeck {title process temp type device drives vdd vds step} {
     set deck "* $title\n[library $process $temp]"
     if {$type eq "pmos"} {
@@ -555,7 +547,7 @@ proc ::oursq::fit::drainDeck {title process temp type device drives vdd vds step
         append deck "let id = i(Vm$index)\nwrdata drain-$length.txt vds id\n"
     }
 
-    # Capacitances of the first device at the fit drain bias
+    # Read the capacitances of X1, the fit length, at the fit drain bias.
     set level [expr {$type eq "pmos" ? $vdd - $vds : $vds}]
     append deck "alter Vd dc = [format %.6g $level]\nop\n"
     set names {}
@@ -567,10 +559,8 @@ proc ::oursq::fit::drainDeck {title process temp type device drives vdd vds step
     return $deck
 }
 
-# Write a gate sweep of one device that records its charge derivatives
-# The device carries pre_layout=0, as the extraction instantiates it, because
-# the kit's pre-layout overlaps stand in for wiring that the extracted netlist
-# holds apart.
+# The device carries pre_layout=0 as in the extraction, because the kit's
+# pre-layout overlaps stand in for wiring that the extracted netlist holds apart.
 proc ::oursq::fit::chargeDeck {title process temp type device vt vdd vds} {
     variable charges
     variable chargeDrives
@@ -604,7 +594,7 @@ proc ::oursq::fit::chargeDeck {title process temp type device vt vdd vds} {
     return $deck
 }
 
-# Rows of overdrive and charge derivatives, in rising overdrive
+# Rows by rising overdrive
 proc ::oursq::fit::chargeTable {where type values vt vdd} {
     variable charges
     variable chargeDrives
@@ -636,8 +626,8 @@ proc ::oursq::fit::chargeTable {where type values vt vdd} {
     return $rows
 }
 
-# Write three n-well diodes of the kit at the well bias, for their capacitance
-# Two share an area and differ in perimeter, so area, perimeter and corner terms separate.
+# Two of the three wells share an area and differ in perimeter, so that the
+# area, perimeter and corner terms separate.
 proc ::oursq::fit::wellDeck {title temp bias} {
     variable wells
     set deck "* $title\n.lib cornerDIO.lib dio_tt\n.temp $temp\n"
@@ -656,7 +646,7 @@ proc ::oursq::fit::wellDeck {title temp bias} {
     return $deck
 }
 
-# Solve C = area A + perimeter P + corner for the three wells
+# Split well capacitance terms
 proc ::oursq::fit::wellTerms {where values} {
     variable wells
     set rows {}
@@ -675,12 +665,12 @@ proc ::oursq::fit::wellTerms {where values} {
 
 # One device at one corner
 
-# Write a length in um as a key, so that 10 and 10.0 name one length
+# Key a length in um, so that 10 and 10.0 name one length.
 proc ::oursq::fit::lengthKey {length} {
     return [format %g $length]
 }
 
-# List the fit length first, then the lambda lengths without it
+# Fit length leads the list
 proc ::oursq::fit::lengthList {spec type} {
     set fit [dict get $spec fit]
     set lengths [list [lengthKey [dict get $fit $type l]]]
@@ -692,7 +682,6 @@ proc ::oursq::fit::lengthList {spec type} {
     return $lengths
 }
 
-# Sweep and fit one device type at one corner in its own run folder
 proc ::oursq::fit::device {spec corner type folder} {
     set fit [dict get $spec fit]
     set vdd [dict get $spec vdd]
@@ -706,7 +695,7 @@ proc ::oursq::fit::device {spec corner type folder} {
     checkKit $where $process [dict get $device model]
     file mkdir $folder
 
-    # Drive sweeps at every length
+    # Sweep drive at every length
     set lengths [lengthList $spec $type]
     set outputs {}
     foreach length $lengths {
@@ -716,6 +705,7 @@ proc ::oursq::fit::device {spec corner type folder} {
         $process $temp $type $device $lengths [dict get $fit vds] $vdd $step]
     simulate $where $folder drive.sp $outputs
 
+    # Fit each length's square law
     set low [dict get $fit window min]
     set high [dict get $fit window max]
     set table {}
@@ -730,7 +720,7 @@ proc ::oursq::fit::device {spec corner type folder} {
         }
     }
 
-    # Drain sweeps at the lambda overdrive
+    # Sweep drain at lambda overdrive
     set outputs {caps.txt}
     foreach length $lengths {
         lappend outputs drain-$length.txt
@@ -744,8 +734,8 @@ proc ::oursq::fit::device {spec corner type folder} {
             [dict get $fit lambda min] [dict get $fit lambda max]]
     }
 
-    # Refuse a non-positive gate or junction capacitance
-    # The intrinsic cgd and cdd are small charge derivatives of either sign.
+    # The intrinsic cgd and cdd are small charge derivatives of either sign, so
+    # only the gate and junction capacitances must be positive.
     variable capacitances
     set values [readColumns $where [file join $folder caps.txt] $capacitances 1]
     set caps {}
@@ -756,7 +746,7 @@ proc ::oursq::fit::device {spec corner type folder} {
         dict set caps $name [format %.6g $value]
     }
 
-    # Charge table of the laid-out device over its overdrives
+    # Tabulate the laid-out charges
     set vtFit [dict get $table [lengthKey [dict get $device l]] vt]
     writeText [file join $folder charges.sp] [chargeDeck "Charges of [dict get $device model] at $corner" \
         $process $temp $type $device $vtFit $vdd [dict get $fit vds]]
@@ -764,7 +754,7 @@ proc ::oursq::fit::device {spec corner type folder} {
     set chargeRows [chargeTable $where $type \
         [readColumns $where [file join $folder charges.txt] [list gate {*}$::oursq::fit::charges]] $vtFit $vdd]
 
-    # M2 well capacitance, measured with the pMOS only
+    # M2 well capacitance, pMOS only
     set well {}
     if {$type eq "pmos"} {
         writeText [file join $folder well.sp] [wellDeck "N-well capacitance at $corner" $temp [dict get $fit well_bias]]
@@ -773,7 +763,7 @@ proc ::oursq::fit::device {spec corner type folder} {
         dict set well bias [dict get $fit well_bias]
     }
 
-    # Square law, polynomial and gm/ID at the fit geometry
+    # Fit the polynomial and gm/ID
     set law [dict get $table [lengthKey [dict get $device l]]]
     set k [dict get $law k]
     set vt [dict get $law vt]
@@ -781,6 +771,7 @@ proc ::oursq::fit::device {spec corner type folder} {
     set every [expr {round([dict get $fit gmid step] / $step)}]
     set gmid [gmid $where $main [dict get $device w] $every [dict get $fit gmid floor]]
 
+    # Round the reported figures
     set lengthTable {}
     foreach length [lsort -real [dict keys $table]] {
         set entry [dict get $table $length]
@@ -821,7 +812,7 @@ proc ::oursq::fit::device {spec corner type folder} {
 
 # Fit files and report
 
-# Format a nested fit dict, one key to a line
+# One fit key per line
 proc ::oursq::fit::formatFit {corner spec fits} {
     set text "# Fits at corner $corner, written by tool/fit.tcl\n"
     append text "corner $corner\n"
@@ -862,7 +853,6 @@ proc ::oursq::fit::formatFit {corner spec fits} {
     return $text
 }
 
-# Read a fit file back, refusing a missing file or a missing figure
 proc ::oursq::fit::readFit {path} {
     set name [file tail $path]
     if {![file readable $path]} {
@@ -899,7 +889,7 @@ proc ::oursq::fit::readFit {path} {
     return $text
 }
 
-# Write the report, one row per corner and the worst corners below
+# Corner rows, then worst corners
 proc ::oursq::fit::report {spec results seconds} {
     set fit [dict get $spec fit]
     set shortest [lengthKey [lindex [dict get $fit lengths] 0]]
@@ -950,7 +940,6 @@ proc ::oursq::fit::report {spec results seconds} {
 
 # Whole fit
 
-# Fit both device types at every corner, several runs at a time
 proc ::oursq::fit::all {spec outDir workers} {
     variable free
     variable waiting
@@ -958,13 +947,14 @@ proc ::oursq::fit::all {spec outDir workers} {
     set waiting {}
     set started [clock milliseconds]
 
-    # Clear old fits, so that a failed fit leaves none behind
+    # Clear the old fits
     file mkdir $outDir
     file delete [file join $outDir report.md]
     dict for {corner -} [dict get $spec corners] {
         file delete [file join $outDir $corner.tcl]
     }
 
+    # Queue every corner and type
     set jobs {}
     dict for {corner -} [dict get $spec corners] {
         foreach type {pmos nmos} {
@@ -978,6 +968,7 @@ proc ::oursq::fit::all {spec outDir workers} {
     set ::oursq::fit::running $total
     set ::oursq::fit::skipped 0
     set ::oursq::fit::stopping 0
+    # Run jobs as coroutines
     foreach job $jobs {
         lassign $job corner type
         coroutine ::oursq::fit::job-$corner-$type ::apply {{spec corner type folder total} {
@@ -1002,6 +993,7 @@ proc ::oursq::fit::all {spec outDir workers} {
         vwait ::oursq::fit::running
     }
 
+    # Report every failure
     if {[llength $::oursq::fit::errors]} {
         set message [join [lsort $::oursq::fit::errors] \n]
         if {$::oursq::fit::skipped} {
@@ -1010,7 +1002,7 @@ proc ::oursq::fit::all {spec outDir workers} {
         return -code error -errorcode {OURSQ FIT} $message
     }
 
-    # Write the fits in corner order, then the report last
+    # Write fits, then the report
     set results {}
     dict for {corner -} [dict get $spec corners] {
         set fits [dict get $::oursq::fit::fits $corner]

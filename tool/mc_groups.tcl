@@ -1,4 +1,4 @@
-# Offset Monte Carlo by device group
+# Offset Monte Carlo by group
 
 package require Tcl 8.6
 package require csv
@@ -9,12 +9,12 @@ namespace eval ::oursq::groups {
     variable corners {tt_27 ss_125}
     variable workers 2
     variable models {sg13_hv_pmos sg13_hv_nmos rppd}
-    # Parameters that every kit device must give, as plain numbers with an optional scale
+    # Required kit device sizes
     variable sizeParameters {w l}
     variable sizePattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?(?:[fpnumkg]|meg)?$}
 
-    # Device instances of the built netlist in each group, as CELL/INSTANCE
-    # The convertor cell is instanced four times, so one line covers all four.
+    # Devices are named CELL/INSTANCE. The convertor cell is instanced four
+    # times, so one entry covers all four.
     variable groups {
         m1     {vi_convertor/XM1}
         m2     {vi_convertor/XM2}
@@ -29,7 +29,7 @@ namespace eval ::oursq::groups {
         mirror {mirror/XMD mirror/XMO}
     }
 
-    # Label and prediction key of each group, and of the run with every device mismatched
+    # Report label, then prediction key
     variable labels {
         m1     {M1 offset_m1_mv}
         m2     {M2 offset_m2_mv}
@@ -62,20 +62,20 @@ proc ::oursq::groups::writeText {path text} {
     close $channel
 }
 
-# Netlist
+# Netlist devices
 
-# Kit devices of a netlist, as a list of CELL/INSTANCE and the index of its last line
-# A kit device is an X instance of sg13_hv_pmos, sg13_hv_nmos or rppd, each of
-# which takes mm_ok. Any other element, a hierarchical instance of an unknown
-# cell, or a device outside a cell is refused, because its mismatch could not
-# be switched. A kit device without a numeric w and l is refused too.
+# Return CELL/INSTANCE and the index of the last line of every kit device. Only
+# X instances of sg13_hv_pmos, sg13_hv_nmos and rppd take mm_ok, so any other
+# element, an instance of an unknown cell or a device outside a cell is refused,
+# because its mismatch could not be switched. So is a device without a numeric
+# w and l.
 proc ::oursq::groups::devices {text} {
     variable models
     variable sizeParameters
     variable sizePattern
     set lines [split $text \n]
 
-    # Join continuation lines, keeping the index of each statement's last line
+    # Join continuation lines
     set statements {}
     set index -1
     foreach line $lines {
@@ -93,7 +93,7 @@ proc ::oursq::groups::devices {text} {
         lappend statements [list $index $trimmed $index]
     }
 
-    # Cells defined in the netlist
+    # Collect the defined cells
     set cells {}
     foreach statement $statements {
         set words [regexp -all -inline {\S+} [lindex $statement 1]]
@@ -105,6 +105,7 @@ proc ::oursq::groups::devices {text} {
         }
     }
 
+    # Find the kit devices
     set found {}
     set cell {}
     foreach statement $statements {
@@ -182,7 +183,7 @@ proc ::oursq::groups::devices {text} {
     return $found
 }
 
-# Group of every device, failing on a device in no group or in two, and on an unknown instance
+# Map devices to groups
 proc ::oursq::groups::assign {found groups} {
     set owner {}
     dict for {group members} $groups {
@@ -204,8 +205,7 @@ proc ::oursq::groups::assign {found groups} {
     return $owner
 }
 
-# Netlist text with mm_ok=0 on every device outside one group
-# The group all keeps the mismatch of every device.
+# Disable mismatch outside one group
 proc ::oursq::groups::patch {text group} {
     variable groups
     set found [devices $text]
@@ -221,7 +221,7 @@ proc ::oursq::groups::patch {text group} {
     return [join $lines \n]
 }
 
-# Scratch copy of what signoff sim needs for the offset bench on the schematic
+# Stage a scratch signoff folder
 proc ::oursq::groups::scratch {group folder} {
     variable config
     file delete -force $folder
@@ -237,7 +237,7 @@ proc ::oursq::groups::scratch {group folder} {
 
 # Output of signoff sim
 
-# Mean and 3 sigma of one run, in mV, from its values.csv and its printed sigma
+# One run's figures in mV
 proc ::oursq::groups::figures {log values corner samples} {
     variable number
     set pattern "^offset $corner mismatch: vos_mv=(\\S+)\\.\\.(\\S+)\\(sigma (\\S+)\\)"
@@ -250,6 +250,7 @@ proc ::oursq::groups::figures {log values corner samples} {
         }
     }
 
+    # Read both offset bounds
     set lines [split [string trim $values] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "values.csv: unexpected header '[lindex $lines 0]'"
@@ -279,15 +280,14 @@ proc ::oursq::groups::figures {log values corner samples} {
     set mean [expr {($low + $high) / 2.0}]
     set three [expr {($high - $low) / 2.0}]
 
-    # The printed sigma has three digits
+    # Allow 1 %, because the printed sigma has three digits.
     if {abs($three - 3.0 * $sigma) > 0.01 * $three + 1e-6} {
         fail "$corner: the 3 sigma of [format %.4g $three] mV in values.csv disagrees with the printed sigma of $sigma mV"
     }
     return [dict create mean $mean three $three least $least greatest $greatest]
 }
 
-# Sizer's prediction of one group at one corner, in mV
-# The group all is predicted as the root-sum-square of the groups.
+# Sizer's prediction in mV
 proc ::oursq::groups::predicted {predictions corner group} {
     variable labels
     variable number
@@ -321,9 +321,8 @@ proc ::oursq::groups::readPredictions {path} {
     return $text
 }
 
-# Runs
+# Parallel runs
 
-# Start signoff sim for one corner of a group in its scratch folder
 proc ::oursq::groups::start {job} {
     variable config
     variable running
@@ -345,7 +344,8 @@ proc ::oursq::groups::collect {channel} {
     dict set running $channel log "[dict get $running $channel log][read $channel]"
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
-    # signoff sim exits 1 on a missed row too, so only a run without its row line fails
+    # signoff sim exits 1 on a missed row too, so only a run without its row line
+    # fails.
     catch {close $channel}
     set state [dict get $running $channel]
     dict unset running $channel
@@ -377,7 +377,7 @@ proc ::oursq::groups::collect {channel} {
     next $folder $group
 }
 
-# Run the next corner of this group's folder, or the next group
+# The corners of a group share its folder, so they run one after another.
 proc ::oursq::groups::next {folder group} {
     variable queue
     variable running
@@ -410,6 +410,7 @@ proc ::oursq::groups::runAll {samples outDir} {
     variable results {}
     variable failure {}
     variable done 0
+    # Stage every group
     set queue {}
     foreach group [concat all [dict keys $groups]] {
         set folder [file join $outDir $group]
@@ -417,6 +418,7 @@ proc ::oursq::groups::runAll {samples outDir} {
         dict set pending $group [lmap corner $corners {list $group $corner $samples $folder}]
         lappend queue $group
     }
+    # Start one group per worker
     for {set worker 0} {$worker < $workers && [llength $queue]} {incr worker} {
         set group [lindex $queue 0]
         set queue [lrange $queue 1 end]
@@ -429,9 +431,9 @@ proc ::oursq::groups::runAll {samples outDir} {
     return $results
 }
 
-# Report
+# Markdown report
 
-# Standard errors of the mean and of 3 sigma over N samples, from the 3 sigma
+# Mean and 3-sigma sampling errors
 proc ::oursq::groups::samplingErrors {three samples} {
     return [list [expr {$three / 3.0 / sqrt($samples)}] [expr {$three / sqrt(2.0 * ($samples - 1))}]]
 }
@@ -474,7 +476,7 @@ proc ::oursq::groups::report {samples results predictions seconds} {
                 [lindex [dict get $labels $group] 0] $mean [dict get $prediction mean] $meanError \
                 $three [dict get $prediction three] $threeError [expr {[llength $over] ? [join $over " and "] : "no"}]]
         }
-        # The group runs draw their own samples, so the two errors add
+        # The group runs draw their own samples, so the two errors add.
         set whole [dict get $results all $corner three]
         set rss [expr {sqrt($sum)}]
         set error [expr {hypot(sqrt($spread) / $rss, [lindex [samplingErrors $whole $samples] 1])}]

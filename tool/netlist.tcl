@@ -11,19 +11,20 @@ namespace eval ::oursq::netlist {
         w_res l_res1 l_res2 iref
     }
 
-    # Series segments of each bias resistor, set from the specification, and the rppd limits in um (width as the specification's)
+    # The segment count is replaced from the specification. The rppd limits are
+    # in um, with the width bound of the specification.
     variable segments 8
     variable rppdBounds {w {0.5 10} l {0.5 1000}}
 }
 
-# Snap a length in um to the 5 nm grid of the kit
+# Snap to the 5 nm grid
 proc ::oursq::netlist::micron {value} {
     set text [format %.3f [expr {round($value / 0.005) * 0.005}]]
     set text [string trimright [string trimright $text 0] .]
     return ${text}u
 }
 
-# Map the geometry of a checked spec to netlist values
+# Format the device sizes
 proc ::oursq::netlist::values {geometry} {
     set values {}
     dict for {name value} $geometry {
@@ -35,7 +36,7 @@ proc ::oursq::netlist::values {geometry} {
     return $values
 }
 
-# Put numbers into one cell's text
+# Fill one cell's parameters
 proc ::oursq::netlist::fill {text values {source cell}} {
     variable segments
     set out {}
@@ -51,7 +52,7 @@ proc ::oursq::netlist::fill {text values {source cell}} {
         foreach name [regexp -all -inline -- {\{[^{}]*\}} $line] {
             set key [string range $name 1 end-1]
 
-            # Split a length into equal series segments
+            # Split a length into segments
             if {[regexp {^(\w+)/([0-9]+)$} $key -> whole count]} {
                 if {$count != $segments} {
                     return -code error -errorcode {OURSQ NETLIST} \
@@ -78,7 +79,7 @@ proc ::oursq::netlist::fill {text values {source cell}} {
         lappend out $filled
     }
 
-    # Check that the segments of each length add up to it
+    # Check each length's segment count
     dict for {whole count} $uses {
         if {$count != $segments} {
             return -code error -errorcode {OURSQ NETLIST} \
@@ -86,7 +87,7 @@ proc ::oursq::netlist::fill {text values {source cell}} {
         }
     }
 
-    # Check whole instances, continuation lines joined
+    # Refuse m= on joined instances
     set instance {}
     set first 0
     set number 0
@@ -116,7 +117,6 @@ proc ::oursq::netlist::slurp {path} {
     return $text
 }
 
-# Read the sizer's sizes, refusing a missing key, a garbled value or a device out of bounds
 proc ::oursq::netlist::readSizes {path} {
     variable sizeKeys
     variable segments
@@ -125,6 +125,7 @@ proc ::oursq::netlist::readSizes {path} {
     if {![file readable $path]} {
         return -code error -errorcode {OURSQ NETLIST} "netlist: no sizes file $path, run make size"
     }
+    # Drop comment lines
     set text {}
     foreach line [split [slurp $path] \n] {
         if {![string match {#*} [string trimleft $line]]} {
@@ -134,6 +135,7 @@ proc ::oursq::netlist::readSizes {path} {
     if {[catch {llength $text} count] || $count % 2} {
         return -code error -errorcode {OURSQ NETLIST} "netlist: $name is no dict"
     }
+    # Check keys and values
     set seen {}
     foreach {key value} $text {
         if {$key in $seen} {
@@ -151,7 +153,8 @@ proc ::oursq::netlist::readSizes {path} {
         }
     }
 
-    # Keep the layout's assumptions: core devices drawn as two halves, replicas one core finger
+    # The layout draws each core device as two halves and a replica with the core
+    # finger width.
     if {[dict get $text ng_core] % 2} {
         return -code error -errorcode {OURSQ NETLIST} "netlist: $name: ng_core [dict get $text ng_core] is odd"
     }
@@ -160,6 +163,7 @@ proc ::oursq::netlist::readSizes {path} {
     if {abs($finger - $replica) > 1e-6} {
         return -code error -errorcode {OURSQ NETLIST} "netlist: $name: replica finger width $replica um differs from the core's $finger um"
     }
+    # Check every device's bounds
     foreach {type w l ng} {
         pmos w_core l_core ng_core pmos w_rep l_core ng_rep nmos w_mirror l_mirror ng_mirror
         nmos w_bias_d l_bias ng_bias_d nmos w_bias_1 l_bias ng_bias_1 nmos w_bias_2 l_bias ng_bias_2
@@ -170,7 +174,7 @@ proc ::oursq::netlist::readSizes {path} {
         }
     }
 
-    # Hold the resistor width and every segment length within the kit's rppd limits
+    # Check rppd width and segments
     lassign [dict get $rppdBounds w] low high
     set width [dict get $text w_res]
     if {$width < $low || $width > $high} {
@@ -187,9 +191,8 @@ proc ::oursq::netlist::readSizes {path} {
     return $text
 }
 
-# Write build/cells/CELL.spice for every cell and the self-contained top
-# Every cell is read and checked before the first file is written, so a bad
-# cell leaves the earlier build as it was.
+# Every cell is filled and checked before the first file is written, so that a
+# bad cell leaves the earlier build as it was.
 proc ::oursq::netlist::write {spec sizes cellDir outDir {extra {}}} {
     variable cells
     set values [values $sizes]
@@ -220,7 +223,7 @@ proc ::oursq::netlist::write {spec sizes cellDir outDir {extra {}}} {
         dict set files $name $text
     }
 
-    # Write under temporary names, then rename
+    # Write .part files, then rename
     file mkdir $outDir
     dict for {name text} $files {
         set channel [open [file join $outDir $name.part] w]
@@ -232,9 +235,8 @@ proc ::oursq::netlist::write {spec sizes cellDir outDir {extra {}}} {
     }
 }
 
-# Bench levels from the sizes
-# The load, the full-scale inputs and the THD drive are locked corner
-# parameters that signoff places ahead of every deck, so only iref is written.
+# Write only iref, because signoff places the load, the full-scale inputs and
+# the THD drive ahead of every deck as locked corner parameters.
 proc ::oursq::netlist::benchParams {sizes} {
     return [format ".param iref=%.6g" [dict get $sizes iref]]
 }

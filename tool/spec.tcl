@@ -8,9 +8,9 @@ namespace eval ::oursq::spec {
     variable processes {tt ss ff sf fs}
     variable required {kit cell vdd corners load fullscale margins limits fit thd sizing}
     variable fitKeys {pmos nmos vds step window poly lengths lambda gmid well_bias}
-    # Device bounds in um, also enforced by the layout generator
-    # Lengths start at 0.64 um, above the kit's 0.4 um (pMOS) and 0.45 um
-    # (nMOS), because the generator's gate stubs need that much gate.
+    # Device bounds in um, which the layout generator enforces too. Lengths
+    # start at 0.64 um, above the kit's 0.4 um (pMOS) and 0.45 um (nMOS),
+    # because the generator's gate stubs need that much gate.
     variable deviceBounds {
         fingerWidth {0.3 10}
         pmosLength {0.64 10}
@@ -25,7 +25,7 @@ proc ::oursq::spec::fail {key message} {
 }
 
 proc ::oursq::spec::number {key value {low {}} {high {}}} {
-    # Accept plain decimals only, so NaN, Inf, hex and overflow all fail
+    # Accept plain decimals only, so that NaN, Inf, hex and overflow fail.
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
             || ![string is double -strict $value] || abs($value) > 1e300} {
         fail $key "expected a decimal number, got '$value'"
@@ -54,7 +54,6 @@ proc ::oursq::spec::bound {name} {
     return [dict get $deviceBounds $name]
 }
 
-# Return the finger width bound that a device breaks, or nothing
 proc ::oursq::spec::fingerFault {width fingers} {
     lassign [bound fingerWidth] low high
     set finger [expr {double($width) / $fingers}]
@@ -64,7 +63,6 @@ proc ::oursq::spec::fingerFault {width fingers} {
     return {}
 }
 
-# Return the bound that one pmos or nmos device breaks, or nothing
 proc ::oursq::spec::deviceFault {type width length fingers} {
     lassign [bound fingers] low high
     if {![regexp {^[1-9][0-9]*$} $fingers] || $fingers < $low} {
@@ -89,7 +87,7 @@ proc ::oursq::spec::deviceFault {type width length fingers} {
 
 proc ::oursq::spec::table {key value} {
     if {[catch {llength $value} length] || $length % 2 != 0} {
-        # Quote a whole file by its fault only, because it can be long
+        # Quote only the fault of a whole file, because it can be long.
         if {$key eq "(file)"} {
             if {![string is integer -strict $length]} {
                 fail $key "expected a dict, got a text that is no Tcl list ($length)"
@@ -109,7 +107,6 @@ proc ::oursq::spec::table {key value} {
     return $value
 }
 
-# Refuse keys outside the allowed names
 proc ::oursq::spec::only {key dictionary names} {
     foreach name [dict keys $dictionary] {
         if {$name ni $names} {
@@ -130,7 +127,6 @@ proc ::oursq::spec::failLine {line message} {
     return -code error -errorcode [list OURSQ SPEC (file) $line] "spec: line $line: $message"
 }
 
-# Tell whether every brace pairs, counting in text order
 proc ::oursq::spec::balanced {lines} {
     set depth 0
     foreach {line text} $lines {
@@ -150,11 +146,10 @@ proc ::oursq::spec::balanced {lines} {
     return [expr {$depth == 0}]
 }
 
-# Find the brace fault of an unbalanced text from its line structure
-# A plain stack lets the closing brace of a block pair with an entry that lost
-# its own, and then blames the block. So a block is taken to close on a line of
-# its own at the indentation of its opening line, and a line at column 0 to
-# start a new top-level key.
+# A plain stack pairs the closing brace of a block with an entry that lost its
+# own, and then blames the block. So a block is taken to close on a line of its
+# own at the indentation of its opening line, and a line at column 0 starts a
+# new top-level key.
 proc ::oursq::spec::blameBraces {lines} {
     set stack {}
     foreach {line text} $lines {
@@ -162,7 +157,7 @@ proc ::oursq::spec::blameBraces {lines} {
         if {$body eq {}} continue
         set indent [expr {[string length $text] - [string length $body]}]
 
-        # Expect every block closed before a top-level key
+        # Find a block left open
         if {$indent == 0 && [string index $body 0] ne "\}" && [llength $stack]} {
             return [list open [lindex $stack 0 0]]
         }
@@ -177,7 +172,7 @@ proc ::oursq::spec::blameBraces {lines} {
                 }
                 "\}" {
                     if {$index == $indent} {
-                        # Close the nearest block opened at this indentation
+                        # Match the block by indentation
                         set found -1
                         for {set level [llength $stack]} {[incr level -1] >= 0} {} {
                             if {[lindex $stack $level 1] == $indent} {
@@ -210,9 +205,8 @@ proc ::oursq::spec::blameBraces {lines} {
     return {}
 }
 
-# Refuse unbalanced braces, naming the line at fault
-# The layout rules of blameBraces are applied only to a text that does not
-# pair, so a balanced file in another layout still reads.
+# Apply the layout rules of blameBraces only to a text that does not pair, so
+# that a balanced file in another layout still reads.
 proc ::oursq::spec::braces {lines} {
     if {[balanced $lines]} {
         return
@@ -224,13 +218,12 @@ proc ::oursq::spec::braces {lines} {
     failLine $line "closing brace has no opening brace"
 }
 
-# Parse the text of a specification file into a checked dict
 proc ::oursq::spec::parse {text} {
     variable kits
     variable processes
     variable required
 
-    # Drop whole-line comments, keeping the line numbers
+    # Drop comments, keep line numbers
     set lines {}
     set number 0
     foreach line [split $text \n] {
@@ -240,6 +233,7 @@ proc ::oursq::spec::parse {text} {
     }
     braces $lines
     set spec [table (file) [join [dict values $lines] \n]]
+    # Check the top-level keys
     foreach key $required {
         if {![dict exists $spec $key]} {
             fail $key "missing"
@@ -251,6 +245,7 @@ proc ::oursq::spec::parse {text} {
         }
     }
 
+    # Check kit, cell and supply
     if {[dict get $spec kit] ni $kits} {
         fail kit "unknown kit '[dict get $spec kit]'"
     }
@@ -259,6 +254,7 @@ proc ::oursq::spec::parse {text} {
     }
     set vdd [number vdd [dict get $spec vdd] 0.1 5.0]
 
+    # Check every corner
     set corners [table corners [dict get $spec corners]]
     if {[dict size $corners] == 0} {
         fail corners "no corner"
@@ -294,6 +290,7 @@ proc ::oursq::spec::parse {text} {
         number margins.$name $value 0 1.0
     }
 
+    # Check every limit row
     set limits [table limits [dict get $spec limits]]
     dict for {row bounds} $limits {
         table limits.$row $bounds
@@ -324,7 +321,7 @@ proc ::oursq::spec::parse {text} {
     return $spec
 }
 
-# Check a window of two drive or drain levels in V
+# Check a window in V
 proc ::oursq::spec::window {key value low high} {
     table $key $value
     need $key $value {min max}
@@ -336,13 +333,13 @@ proc ::oursq::spec::window {key value low high} {
     }
 }
 
-# Check the fit settings: devices, drain bias, sweep step and windows
 proc ::oursq::spec::checkFit {value vdd} {
     variable fitKeys
     set fit [table fit $value]
     need fit $fit $fitKeys
     only fit $fit $fitKeys
 
+    # Check both fit devices
     foreach type {pmos nmos} {
         set device [table fit.$type [dict get $fit $type]]
         need fit.$type $device {model w l ng}
@@ -358,6 +355,7 @@ proc ::oursq::spec::checkFit {value vdd} {
         number fit.$type.l [dict get $device l] {*}[bound ${type}Length]
     }
 
+    # Check bias, step and windows
     number fit.vds [dict get $fit vds] 0.1 $vdd
     set step [number fit.step [dict get $fit step] 0.001 0.05]
     set ratio [expr {$vdd / $step}]
@@ -367,7 +365,7 @@ proc ::oursq::spec::checkFit {value vdd} {
     window fit.window [dict get $fit window] 0 $vdd
     window fit.poly [dict get $fit poly] 0 $vdd
 
-    # Lambda needs at least four lengths, from 1 um to 10 um, within both length bounds
+    # Check the lambda lengths
     set lengths [dict get $fit lengths]
     if {[catch {llength $lengths} count] || $count < 4} {
         fail fit.lengths "expected at least four lengths, got '$lengths'"
@@ -403,7 +401,6 @@ proc ::oursq::spec::checkFit {value vdd} {
     number fit.well_bias [dict get $fit well_bias] 0 $vdd
 }
 
-# Check the sizer settings against the corners and the limits
 proc ::oursq::spec::checkSizing {spec limits} {
     set keys {reference core bias mirror budgets length_step area_factor guard aims bandwidth_error overdrives}
     set sizing [table sizing [dict get $spec sizing]]
@@ -443,7 +440,7 @@ proc ::oursq::spec::checkSizing {spec limits} {
     number sizing.mirror.share [dict get $mirror share] 0.05 0.95
     number sizing.mirror.area_min [dict get $mirror area_min] 1 10000
 
-    # Budgets sit within their specification rows
+    # Hold budgets under their rows
     set budgets [table sizing.budgets [dict get $sizing budgets]]
     need sizing.budgets $budgets {supply offset drain_error}
     only sizing.budgets $budgets {supply offset drain_error}
@@ -462,7 +459,7 @@ proc ::oursq::spec::checkSizing {spec limits} {
     number sizing.area_factor [dict get $sizing area_factor] 1.0 10.0
     number sizing.guard [dict get $sizing guard] 0 0.5
 
-    # Aims sit within their specification rows
+    # Hold aims within their rows
     set aims [table sizing.aims [dict get $sizing aims]]
     need sizing.aims $aims {offset bandwidth area thd}
     only sizing.aims $aims {offset bandwidth area thd}
@@ -482,7 +479,7 @@ proc ::oursq::spec::checkSizing {spec limits} {
     }
 }
 
-# Largest magnitude that a row allows, its max or the negated min if that is tighter
+# Largest magnitude a row allows
 proc ::oursq::spec::rowMagnitude {limits row} {
     set bound [dict get $limits $row max]
     if {[dict exists $limits $row min] && [dict get $limits $row min] < 0} {
@@ -491,7 +488,6 @@ proc ::oursq::spec::rowMagnitude {limits row} {
     return $bound
 }
 
-# Read and check a specification file
 proc ::oursq::spec::read {path} {
     if {![file readable $path]} {
         fail (file) "cannot read '$path'"
