@@ -1,13 +1,14 @@
 * Bandwidth from V2 to the output current
 .include $ROOT/build/cells/bench_params.spice
-* M2 wells at node X, which the extraction leaves out
+* Add the M2 wells at node X, because the extraction leaves them out.
 .include $ROOT/build/layout/wells.spice
 
+* Power and bias the multiplier
 Vsup vdd 0 {vdd}
 Iref vdd iref {iref}
 Xdut v1 v1b v2 v2b out iref vcm1 vcm2 vdd 0 multiplier
 
-* inputs around the replica levels
+* Inputs around the replica levels
 Vd1 d1 0 {v1fs}
 Vd2 d2 0 0 ac 1
 Ev1 v1 0 vol='v(vcm1) + v(d1)/2'
@@ -15,16 +16,16 @@ Ev1b v1b 0 vol='v(vcm1) - v(d1)/2'
 Ev2 v2 0 vol='v(vcm2) - v(d2)/2'
 Ev2b v2b 0 vol='v(vcm2) + v(d2)/2'
 
-* load to the return level
+* Load to the return level
 Vsense out outl 0
 Rload outl vref {rload}
 Cload outl vref {cload}
 Vref vref 0 {vref}
 
 .control
-* Refuse a well diode that hangs on no net
-* Each node is named in full, because signoff renames these names in the
-* deck text for the extracted netlist and a loop variable would escape it.
+* Refuse a well diode on no net. Each node is named in full, because signoff
+* renames these names in the deck text for the extracted netlist and would
+* miss a loop variable.
 op
 let nodex = 0
 let nodex = vecmin(v(xdut.xa.x))
@@ -42,6 +43,7 @@ if nodex < 1
   quit 1
 end
 
+* Find the 3 dB edge
 ac dec 40 10k 1g
 let mag = abs(i(Vsense))
 let edge = mag[0]/sqrt(2)

@@ -1,4 +1,4 @@
-# Figures of the frequency doubler bench
+# Frequency doubler figures
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] post.tcl]
@@ -14,14 +14,14 @@ proc ::doubler::main {} {
     variable frequency
     variable recordName
 
-    # Read the settings of the run
+    # Read the run settings
     set corner [::post::setting SIGNOFF_CORNER]
     set folder [::post::setting SIGNOFF_DIR]
     set v1fs [::post::positive SIGNOFF_V1FS]
     set v2fs [::post::positive SIGNOFF_V2FS]
     set path [::post::predictionsPath $root]
 
-    # Take the harmonics of the periods after the first
+    # Take the settled harmonics
     set record [file join $folder $recordName]
     lassign [::post::readColumns $record {time i(Vsense)}] times values
     lassign [::post::window $times $values [expr {1.0 / $frequency}]] samples step
@@ -30,16 +30,16 @@ proc ::doubler::main {} {
         error "the record has no second harmonic"
     }
 
-    # Compare the second harmonic with K A1 A2
+    # Predict the second harmonic
     set expected [expr {[::post::positiveEntry $path $corner k_gain] * $v1fs * $v2fs}]
 
-    # Print the figures only once every input has been read, because
-    # signoff judges any figure that a failed run leaves in its log.
+    # Print the figures only after every input is read, because signoff
+    # judges any figure that a failed run leaves in its log.
     puts [format "h2_error_pct = %.10g" [expr {100.0 * abs($second - $expected) / $expected}]]
     puts [format "fund_pct = %.10g" [expr {100.0 * $first / $second}]]
 }
 
-# Run only when called as a script, so that tests can source the procs
+# Run only as a script
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {::doubler::main} message]} {
         puts stderr "doubler: $message"

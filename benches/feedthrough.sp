@@ -1,11 +1,12 @@
 * V1 feedthrough with V2d = 0
 .include $ROOT/build/cells/bench_params.spice
 
+* Power and bias the multiplier
 Vsup vdd 0 {vdd}
 Iref vdd iref {iref}
 Xdut v1 v1b v2 v2b out iref vcm1 vcm2 vdd 0 multiplier
 
-* inputs around the replica levels
+* Inputs around the replica levels
 Vd1 d1 0 0
 Vd2 d2 0 0
 Ev1 v1 0 vol='v(vcm1) + v(d1)/2'
@@ -13,7 +14,7 @@ Ev1b v1b 0 vol='v(vcm1) - v(d1)/2'
 Ev2 v2 0 vol='v(vcm2) - v(d2)/2'
 Ev2b v2b 0 vol='v(vcm2) + v(d2)/2'
 
-* load to the return level
+* Load to the return level
 Vsense out outl 0
 Rload outl vref {rload}
 Cload outl vref {cload}
@@ -23,12 +24,12 @@ Vref vref 0 {vref}
 .csparam v2full={v2fs}
 
 .control
-* Output at zero input
+* Measure the zero-input output
 op
 let current = i(Vsense)
 set izero = "$&current"
 
-* Full-scale output at V1d = v1fs, V2d = v2fs
+* Measure the full-scale output
 alter Vd1 dc = $&v1full
 alter Vd2 dc = $&v2full
 op
@@ -39,7 +40,7 @@ if abs($full) < 1e-9
   quit 1
 end
 
-* Largest change of the output over V1d in twentieths of full scale, V2d = 0
+* Sweep V1d at zero V2d
 alter Vd2 dc = 0
 let v1lo = -v1full
 let v1step = v1full/20

@@ -1,4 +1,4 @@
-# Shared procedures of the post scripts
+# Post script procedures
 
 package require Tcl 8.6
 
@@ -15,7 +15,7 @@ proc ::post::readText {path} {
     }
 }
 
-# Read named columns of a wrdata file as one list for each column
+# Read wrdata columns by name
 proc ::post::readColumns {path names} {
     variable number
     set name [file tail $path]
@@ -60,12 +60,12 @@ proc ::post::readColumns {path names} {
     return $columns
 }
 
-# Keep the samples from a start time to the end, checking the even step
-# The last sample closes the record's last period and repeats the phase of
-# the first kept sample, so it is left out.
 proc ::post::window {times values start} {
     set kept {}
     set keptTimes {}
+
+    # Leave out the last sample, because it closes the last period and
+    # repeats the phase of the first kept sample.
     foreach time [lrange $times 0 end-1] value [lrange $values 0 end-1] {
         if {$time >= $start - 1e-12} {
             lappend keptTimes $time
@@ -75,6 +75,8 @@ proc ::post::window {times values start} {
     if {[llength $kept] < 2} {
         error "the record holds [llength $kept] samples after [format %g $start] s"
     }
+
+    # Check the even step
     set step [expr {([lindex $keptTimes end] - [lindex $keptTimes 0]) / ([llength $keptTimes] - 1)}]
     set previous {}
     foreach time $keptTimes {
@@ -86,9 +88,7 @@ proc ::post::window {times values start} {
     return [list $kept $step]
 }
 
-# Amplitudes of harmonics 0 to count of a record of whole periods
-# The record must hold a whole number of periods of the fundamental, so each
-# harmonic falls on one bin and no window is needed.
+# Harmonic amplitudes, 0 to count
 proc ::post::harmonics {samples step frequency count} {
     set total [llength $samples]
     if {$total == 0} {
@@ -96,6 +96,9 @@ proc ::post::harmonics {samples step frequency count} {
     }
     set perPeriod [expr {1.0 / ($frequency * $step)}]
     set periods [expr {$total / $perPeriod}]
+
+    # Refuse a partial period, because without a window each harmonic must
+    # fall on one bin.
     if {abs($perPeriod - round($perPeriod)) > 1e-6 * $perPeriod
             || abs($periods - round($periods)) > 1e-6 || round($periods) < 1} {
         error [format "the record of %d samples is not a whole number of periods of %d samples" $total [expr {round($perPeriod)}]]
@@ -120,7 +123,7 @@ proc ::post::harmonics {samples step frequency count} {
     return $amplitudes
 }
 
-# Total harmonic distortion in percent of harmonics 2 to the last
+# Return THD in percent
 proc ::post::thd {amplitudes} {
     set fundamental [lindex $amplitudes 1]
     if {$fundamental <= 0} {
@@ -133,7 +136,6 @@ proc ::post::thd {amplitudes} {
     return [expr {100.0 * sqrt($sum) / $fundamental}]
 }
 
-# Read a setting of the run from the environment
 proc ::post::setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq {}} {
         error "$name is not set"
@@ -141,7 +143,7 @@ proc ::post::setting {name} {
     return $::env($name)
 }
 
-# Path of the sizer's predictions, or the file that OURSQ_PREDICTIONS names
+# Locate the sizing predictions
 proc ::post::predictionsPath {root} {
     if {[info exists ::env(OURSQ_PREDICTIONS)] && $::env(OURSQ_PREDICTIONS) ne {}} {
         return $::env(OURSQ_PREDICTIONS)
@@ -149,7 +151,7 @@ proc ::post::predictionsPath {root} {
     return [file join $root build sizing predictions.tcl]
 }
 
-# Return the prediction of one corner, each named key a checked number
+# Read and check a prediction
 proc ::post::prediction {path corner keys} {
     variable number
     if {![file readable $path]} {
@@ -185,7 +187,7 @@ proc ::post::prediction {path corner keys} {
     return $entry
 }
 
-# Read a setting of the run that must be a positive number
+# Read a positive run setting
 proc ::post::positive {name} {
     set value [setting $name]
     if {![string is double -strict $value] || $value <= 0} {
@@ -194,7 +196,7 @@ proc ::post::positive {name} {
     return [expr {double($value)}]
 }
 
-# Return one prediction of a corner that must be a positive number
+# Read a positive prediction
 proc ::post::positiveEntry {path corner key} {
     set value [dict get [prediction $path $corner $key] $key]
     if {$value <= 0} {

@@ -1,11 +1,12 @@
 * Harmonic distortion with V1d at full scale and a sine on V2d
 .include $ROOT/build/cells/bench_params.spice
 
+* Power and bias the multiplier
 Vsup vdd 0 {vdd}
 Iref vdd iref {iref}
 Xdut v1 v1b v2 v2b out iref vcm1 vcm2 vdd 0 multiplier
 
-* inputs around the replica levels
+* Inputs around the replica levels
 Vd1 d1 0 0
 Vd2 d2 0 dc 0 sin(0 0 1k)
 Ev1 v1 0 vol='v(vcm1) + v(d1)/2'
@@ -13,7 +14,7 @@ Ev1b v1b 0 vol='v(vcm1) - v(d1)/2'
 Ev2 v2 0 vol='v(vcm2) - v(d2)/2'
 Ev2b v2b 0 vol='v(vcm2) + v(d2)/2'
 
-* load to the return level
+* Load to the return level
 Vsense out outl 0
 Rload outl vref {rload}
 Cload outl vref {cload}
@@ -25,7 +26,7 @@ Vref vref 0 {vref}
 .csparam freq={thd_freq}
 
 .control
-* Supply current over the full-scale grid, as the supply bench finds it
+* Repeat the supply bench
 let v1lo = -v1full
 let v1step = v1full/2
 let v2lo = -v2full
@@ -37,10 +38,10 @@ let target = share*supply
 let supply_ua = supply*1e6
 echo "supply_ua = $&supply_ua"
 
-* Keep scalars in variables, because every analysis starts a new plot
+* Keep scalars in variables, because every analysis starts a new plot.
 set target = "$&target"
 
-* Swing of the output against the V2d amplitude, V1d at full scale
+* Find the V2d amplitude
 alter Vd1 dc = $&v1full
 dc Vd2 -1.2 1.2 0.002
 let iout = i(Vsense)
@@ -68,11 +69,11 @@ set amplitude = "$&amplitude"
 let trough = -amplitude
 set trough = "$&trough"
 
-* Operating points at the two drive peaks, for the saturation margins
+* Save peaks for saturation margins
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* Name the nodes in the deck, because the extracted netlist renames inner nets
+* Name each node in the deck, because the extracted netlist renames inner nets.
 alter Vd2 dc = $amplitude
 op
 let x_a = v(xdut.xa.x)
@@ -90,7 +91,7 @@ let x_d = v(xdut.xd.x)
 let r = v(xdut.r)
 wrdata thd_peak_low.txt x_a x_b x_c x_d v1 v1b v2 v2b out r
 
-* One period of settling, then four kept periods at a fixed step
+* Settle one period, keep four
 alter Vd2 dc = 0
 alter @vd2[sin] = [ 0 $amplitude $&freq ]
 let period = 1/freq

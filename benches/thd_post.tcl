@@ -1,14 +1,14 @@
-# Distortion figures of the thd bench
+# THD bench figures
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 namespace eval ::thd {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # Harmonics taken into the THD
+    # Highest harmonic in the THD
     variable highest 9
-    # Node columns of the peak files and the convertors that use them
-    # Each convertor gives its M1 drain, M2 drain, M3 gate, M2 gate and node X.
+    # Each convertor lists its M1 drain, M2 drain, M3 gate, M2 gate and node X
+    # as columns of the peak files.
     variable convertors {
         A {out r v1 v2 x_a}
         B {r out v1b v2 x_b}
@@ -17,7 +17,7 @@ namespace eval ::thd {
     }
 }
 
-# Read one figure that the deck printed as name = number
+# Read a printed figure
 proc ::thd::printed {log name} {
     set pattern [string map [list NAME $name] {(?n)^\s*NAME\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$}]
     if {![regexp $pattern $log -> value]} {
@@ -26,7 +26,7 @@ proc ::thd::printed {log name} {
     return $value
 }
 
-# Ratio of the third harmonic to the fundamental of equation (18) with full differences
+# Equation (18) with full differences
 proc ::thd::predictedRatio {coefficients xm v1d amplitude} {
     lassign $coefficients a0 a1 a2 a3 a4 a5
     set third [expr {abs($a4 + 5*$a5*$xm) * $amplitude**2 / 4.0}]
@@ -38,9 +38,9 @@ proc ::thd::predictedRatio {coefficients xm v1d amplitude} {
     return [expr {$third / abs($first)}]
 }
 
-# Least saturation margin of the twelve core devices at one drive peak, in V
-# With drives measured down from vdd, M3 keeps Vg - VX + VT, M2 keeps
-# Vg - Vdrain + VT and M1 keeps VX - Vdrain + VT.
+# Return the least saturation margin of the twelve core devices at one drive
+# peak, in V. With drives measured down from vdd, M3 keeps Vg - VX + VT, M2
+# keeps Vg - Vdrain + VT and M1 keeps VX - Vdrain + VT.
 proc ::thd::saturationMargin {path vt} {
     variable convertors
     set names {x_a x_b x_c x_d v1 v1b v2 v2b out r}
@@ -77,7 +77,7 @@ proc ::thd::main {} {
     set v1d [::post::positive SIGNOFF_V1FS]
     set path [::post::predictionsPath $root]
 
-    # Figures of the deck
+    # Read the deck figures
     set logPath [file join $folder run.log]
     if {![file readable $logPath]} {
         error "no run.log in $folder"
@@ -86,7 +86,7 @@ proc ::thd::main {} {
     set amplitude [printed $log amplitude_v]
     set fourier [printed $log thd_pct]
 
-    # Harmonics of every kept period, after one period of settling
+    # Take the settled harmonics
     lassign [::post::readColumns [file join $folder thd_record.txt] {time i(Vsense)}] times values
     lassign [::post::window $times $values [expr {1.0 / $frequency}]] samples step
     set amplitudes [::post::harmonics $samples $step $frequency $highest]
@@ -96,13 +96,14 @@ proc ::thd::main {} {
     }
     set simulated [expr {[lindex $amplitudes 3] / [lindex $amplitudes 1]}]
 
-    # Prediction at the amplitude that the deck reached
+    # Predict at the reached amplitude
     set entry [::post::prediction $path $corner {poly y vt}]
     set predicted [predictedRatio [dict get $entry poly] [dict get $entry y] $v1d $amplitude]
     set vt [dict get $entry vt]
     set margin [expr {min([saturationMargin [file join $folder thd_peak_high.txt] $vt],
         [saturationMargin [file join $folder thd_peak_low.txt] $vt])}]
 
+    # Print the figures
     puts [format "dft_thd_pct = %.6g" $dft]
     puts [format "dft_disagreement_pct = %.6g" [expr {100.0 * abs($fourier - $dft) / $dft}]]
     puts [format "h3_ratio = %.6g" $simulated]
@@ -111,6 +112,7 @@ proc ::thd::main {} {
     puts [format "sat_margin_mv = %.6g" [expr {1e3 * $margin}]]
 }
 
+# Run only as a script
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {::thd::main} message]} {
         puts stderr "thd: $message"

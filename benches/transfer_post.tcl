@@ -1,4 +1,4 @@
-# Conversion gain of the transfer bench
+# Transfer bench conversion gain
 
 package require Tcl 8.6
 package require math::linearalgebra
@@ -7,13 +7,13 @@ source [file join [file dirname [file normalize [info script]]] post.tcl]
 namespace eval ::transfer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable dataName transfer.dat
-    # One point per unknown of the fit
+    # One point per unknown
     variable leastPoints 4
-    # Least ratio of the smallest to the largest singular value of the scaled columns
+    # Least ratio of singular values
     variable leastRatio 1e-6
 }
 
-# Read the sweep as a list of V1d, V2d and Iout rows
+# Rows of V1d, V2d, Iout
 proc ::transfer::readSweep {path} {
     lassign [::post::readColumns $path {v1d v2d iout}] drives1 drives2 currents
     set rows {}
@@ -23,9 +23,9 @@ proc ::transfer::readSweep {path} {
     return $rows
 }
 
-# Fit Iout = g V1d V2d + c0 + c1 V1d + c2 V2d by least squares
-# The columns are scaled to unit length first, so the singular values compare
-# the shapes of the columns and not their sizes.
+# Fit Iout = g V1d V2d + c0 + c1 V1d + c2 V2d by least squares. The columns
+# are scaled to unit length first, so the singular values compare their
+# shapes and not their sizes.
 proc ::transfer::fit {rows} {
     variable leastPoints
     variable leastRatio
@@ -57,7 +57,7 @@ proc ::transfer::fit {rows} {
         lappend scaled [lmap term $terms scale $scales {expr {$term / $scale}}]
     }
 
-    # Refuse inputs whose columns are nearly dependent
+    # Refuse nearly dependent columns
     lassign [::math::linearalgebra::determineSVD $scaled] - singular -
     set singular [lsort -real $singular]
     if {[lindex $singular 0] < $leastRatio * [lindex $singular end]} {
@@ -75,23 +75,23 @@ proc ::transfer::main {} {
     variable root
     variable dataName
 
-    # Read the settings of the run
+    # Read the run settings
     set corner [::post::setting SIGNOFF_CORNER]
     set folder [::post::setting SIGNOFF_DIR]
     set predictions [::post::predictionsPath $root]
 
-    # Fit the sweep and compare with the prediction
+    # Fit and compare the gain
     set gain [expr {1e6 * [dict get [fit [readSweep [file join $folder $dataName]]] g]}]
     set predicted [::post::positiveEntry $predictions $corner gain_ua_v2]
     set error [expr {100.0 * abs($gain - $predicted) / $predicted}]
 
-    # Print both figures only once every input has been read, because
-    # signoff judges any figure that a failed run leaves in its log.
+    # Print both figures only after every input is read, because signoff
+    # judges any figure that a failed run leaves in its log.
     puts [format "gain_ua_v2 = %.10g" $gain]
     puts [format "gain_error_pct = %.10g" $error]
 }
 
-# Run only when called as a script, so that tests can source the procs
+# Run only as a script
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {::transfer::main} message]} {
         puts stderr "transfer: $message"

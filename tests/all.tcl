@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 set testDir [file dirname [file normalize [info script]]]
-# Seconds before a hung test file is stopped and counted as failed
+# Test file timeout in seconds
 set watchdog 600
 fconfigure stdout -buffering line
 
@@ -26,7 +26,7 @@ set failed 0
 set skipped 0
 set missed 0
 
-# Read the listed misses, one test name and its reason a line
+# Read the listed misses
 set misses {}
 set missPath [file join $testDir misses]
 if {![file readable $missPath]} {
@@ -57,14 +57,14 @@ foreach path $files {
     set name [file tail $path]
     puts "== $name"
 
-    # Run each file in a child so that a crash stays in its own file
+    # Run files in child processes
     set channel [open |[list timeout $watchdog [info nameofexecutable] $path 2>@1] r]
     set summary {}
     set listed 0
     while {[gets $channel line] >= 0} {
         puts $line
 
-        # Count a listed miss apart, and a listed test that passes as a failure
+        # Track the listed misses
         if {[regexp {^==== (\S+) FAILED$} $line -> testName] && [dict exists $misses $testName]} {
             incr listed
             dict set seen $testName missed
@@ -82,7 +82,7 @@ foreach path $files {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
 
-    # Count a file that stopped early as one more failure
+    # Fail a file without summary
     if {$summary eq {}} {
         puts "== $name: no summary, exit status $status"
         incr failed
@@ -104,7 +104,7 @@ foreach path $files {
     puts "== $name: $pass passed, $fail failed"
 }
 
-# Fail a listed miss that passed or never ran
+# Check the listed misses
 dict for {testName reason} $misses {
     if {![dict exists $seen $testName]} {
         puts "all: listed miss $testName did not run"

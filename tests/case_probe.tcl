@@ -11,12 +11,13 @@ if {![string is integer -strict $workers] || $workers < 1} {
 set probeDir [file join $root build caseprobe]
 fconfigure stdout -buffering line
 
+# Select the kit
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
 set ::env(PDK) ihp-sg13g2
 
-# Copy the sources into the base folder and build them once
+# Build a base copy once
 file delete -force $probeDir
 set base [file join $probeDir base]
 file mkdir $base
@@ -32,14 +33,14 @@ if {[catch {exec make -C $base >& [file join $probeDir base.log]}]} {
     exit 1
 }
 
-# Run the whole suite once, which must pass before any case is removed
+# Require a green base suite
 puts "probe: unit tests in [file tail $base]"
 if {[catch {exec [info nameofexecutable] [file join $base tests all.tcl] >& [file join $probeDir base-tests.log]}]} {
     puts "probe: the unit tests fail with every case in place, see [file join $probeDir base-tests.log]"
     exit 1
 }
 
-# Start one suite with one case removed
+# Start a reduced suite
 proc start {name} {
     global probeDir base running
     set folder [file join $probeDir run-$name]
@@ -53,7 +54,7 @@ proc start {name} {
     incr running
 }
 
-# Record how the suite ended
+# Judge how the suite ended
 proc finish {channel logChannel name folder log args} {
     global running results
     close $logChannel
@@ -77,6 +78,7 @@ proc finish {channel logChannel name folder log args} {
     incr running -1
 }
 
+# Remove each case in turn
 set cases [lsort [glob -tails -directory [file join $base tests cases] *]]
 puts "probe: [llength $cases] cases, $workers at a time"
 set running 0
@@ -91,7 +93,7 @@ while {$running > 0} {
     vwait running
 }
 
-# Report the cases whose removal left the suite green
+# Report the green removals
 set green {}
 set unjudged {}
 dict for {name result} $results {

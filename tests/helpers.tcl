@@ -4,19 +4,19 @@ package require Tcl 8.6
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-# Report each test as it ends
+# Report tests as they end
 fconfigure stdout -buffering line
 configure -verbose {pass body error skip} {*}$::argv
 
 namespace eval ::helpers {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $root tests cases]
-    # Seconds before a hung ngspice or signoff run is stopped and its test fails
+    # Tool run timeout in seconds
     variable watchdog 300
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-# Run the kit with one thread
+# Set the kit and threads
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
@@ -39,7 +39,7 @@ proc ::helpers::writeText {path text} {
     close $channel
 }
 
-# Fail early on an input that make has not built
+# Require a built input
 proc ::helpers::require {path} {
     if {![file readable $path]} {
         error "missing [file tail $path], run make first"
@@ -52,13 +52,12 @@ proc ::helpers::spec {} {
     return [::oursq::spec::read [file join $root spec multiplier.tcl]]
 }
 
-# Read the sizes that the sizer left in build/sizing
 proc ::helpers::sizes {} {
     variable root
     return [::oursq::netlist::readSizes [require [file join $root build sizing sizes.tcl]]]
 }
 
-# Read the bench levels that the netlist writer left in build/cells
+# Read the netlist writer's bench levels
 proc ::helpers::benchParams {} {
     variable root
     set path [require [file join $root build cells bench_params.spice]]
@@ -72,7 +71,6 @@ proc ::helpers::benchParams {} {
     return $values
 }
 
-# Make an empty run folder under build/tests
 proc ::helpers::runFolder {name} {
     variable root
     set folder [file join $root build tests $name]
@@ -81,7 +79,6 @@ proc ::helpers::runFolder {name} {
     return $folder
 }
 
-# Run an external tool and return its exit status and output
 proc ::helpers::run {folder logName args} {
     variable watchdog
     foreach tool [list timeout [lindex $args 0]] {
@@ -108,7 +105,6 @@ proc ::helpers::run {folder logName args} {
     return [dict create status $status log [readText $log]]
 }
 
-# Run one deck in its folder beside a copy of the kit's .spiceinit
 proc ::helpers::ngspice {folder deck} {
     set init [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
     writeText [file join $folder .spiceinit] "[readText $init]\nset num_threads=1\n"
@@ -116,7 +112,7 @@ proc ::helpers::ngspice {folder deck} {
     return [run $folder run.log ngspice -b $deck]
 }
 
-# Run one bench at tt_27 on the schematic with signoff sim and return its output
+# Simulate a bench at tt_27
 proc ::helpers::schematicSim {folder bench args} {
     variable root
     require [file join $root build cells multiplier.spice]
@@ -130,7 +126,7 @@ proc ::helpers::schematicSim {folder bench args} {
     return [dict get $run log]
 }
 
-# Return the value printed as "name = number", or nothing
+# Printed figure, empty if none
 proc ::helpers::figure {log name} {
     variable number
     if {[regexp -line "^\\s*$name\\s*=\\s*($number)\\s*\$" $log -> value]} {
@@ -143,7 +139,7 @@ proc ::helpers::errors {log} {
     return [regexp -all -inline -line -nocase {^\s*error\y.*$} $log]
 }
 
-# Compare a figure with its expected value, in percent
+# Compare a figure in percent
 proc ::helpers::near {value expected percent} {
     if {$value eq {}} {
         return "no figure"
@@ -155,7 +151,6 @@ proc ::helpers::near {value expected percent} {
     return [format "%g against %g, off by %.3g %%" $value $expected $error]
 }
 
-# List the project's files below a folder, without build/ and .git/
 proc ::helpers::sourceFiles {folder {prefix {}}} {
     set found {}
     foreach path [glob -nocomplain -directory $folder -tails * .*] {
@@ -170,12 +165,13 @@ proc ::helpers::sourceFiles {folder {prefix {}}} {
     return $found
 }
 
-# Copy the project's sources, without build/, into an empty scratch folder
-# Files come from git when the tree is a checkout, so that new files count
-# too, and from the folder itself in a copy that has no .git.
+# Copy the sources to scratch
 proc ::helpers::scratchCopy {name} {
     variable root
     set folder [runFolder scratch/$name]
+
+    # List the files with git in a checkout, so that new files count too, and
+    # walk the folder in a copy that has no .git.
     if {[file exists [file join $root .git]]} {
         set here [pwd]
         cd $root
@@ -197,7 +193,7 @@ proc ::helpers::scratchCopy {name} {
     return $folder
 }
 
-# Fail on a test input that is missing from tests/cases
+# Require a test case
 proc ::helpers::case {name} {
     variable cases
     set path [file join $cases $name]
@@ -207,8 +203,8 @@ proc ::helpers::case {name} {
     return $path
 }
 
-# Read the tables of a limits file as a list of table name and fields
-# Only single-line values occur in a limits file, so anything else is garbled.
+# Return a limits file as a list of table name and fields. Only single-line
+# values occur in a limits file, so anything else is garbled.
 proc ::helpers::readTables {path} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set tables {}
@@ -246,7 +242,7 @@ proc ::helpers::readTables {path} {
     return $tables
 }
 
-# Read the params of every corner of a limits file as a dict by corner name
+# Read corner params by name
 proc ::helpers::cornerParams {path} {
     set corners {}
     foreach {table fields} [::helpers::readTables $path] {
@@ -271,7 +267,7 @@ proc ::helpers::cornerParams {path} {
     return $corners
 }
 
-# Read the parameters of one locked corner as a dict
+# Read locked corner params
 proc ::helpers::lockedParams {corner} {
     variable root
     set path [file join $root signoff multiplier.limits.toml]
@@ -285,7 +281,7 @@ proc ::helpers::lockedParams {corner} {
     return [dict get $corners $corner]
 }
 
-# Write the locked parameters of a corner as .param lines, as signoff does
+# Write .param lines like signoff
 proc ::helpers::paramLines {corner} {
     set lines {}
     dict for {key value} [lockedParams $corner] {
@@ -294,9 +290,7 @@ proc ::helpers::paramLines {corner} {
     return $lines
 }
 
-# Copy a bench into its own run folder with a stub in place of the multiplier
-# The deck's title line stays first, and the supply level and the stub go
-# right below it, where signoff puts its own header.
+# Run a bench on a stub multiplier
 proc ::helpers::benchRun {bench stub} {
     set root $::helpers::root
     set folder [::helpers::runFolder benches/$bench-[file rootname $stub]]
@@ -305,6 +299,9 @@ proc ::helpers::benchRun {bench stub} {
     set wells [::helpers::case stub_wells.spice]
     set text [string map [list {$ROOT/build/layout/wells.spice} $wells {$ROOT} $root] $text]
     set lines [split $text \n]
+
+    # Keep the title line first and put the supply level and the stub right
+    # below it, where signoff puts its own header.
     set header [concat [list [lindex $lines 0] ".param vdd=[dict get [::helpers::spec] vdd]"] \
         [::helpers::paramLines tt_27] [list ".include [::helpers::case $stub]"]]
     ::helpers::writeText [file join $folder run.sp] [join [concat $header [lrange $lines 1 end]] \n]

@@ -1,4 +1,4 @@
-# Resistor bodies of a layout and their EXTBlock cover
+# Resistor EXTBlock cover
 
 import sys
 
@@ -7,14 +7,14 @@ try:
 except ImportError:
     import pya as db
 
-# Layers of the kit's KLayout layer properties
+# Layers from the kit's .lyp
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
-# Least EXTBlock enclosure of an rppd's poly in nm (Rppd.d)
+# Rppd.d EXTBlock enclosure, in nm
 ENCLOSURE = 180
 
-# Take the layout from -rd gds=PATH under klayout -zz, else from the command line
+# Under klayout -zz the layout comes from -rd gds=PATH, else from the command line.
 path = globals().get("gds") or (sys.argv[1] if len(sys.argv) > 1 else None)
 if not path:
     print("layout_extblock: give the layout file")
@@ -40,7 +40,7 @@ def region(pair):
     return shapes
 
 
-# Grow the poly of every resistor by the enclosure and take away the EXTBlock
+# Find the uncovered enclosure
 bodies = region(POLYRES)
 poly = region(GATPOLY).interacting(bodies)
 uncovered = poly.sized(int(round(ENCLOSURE * 0.001 / unit))) - region(EXTBLOCK)

@@ -7,10 +7,10 @@ try:
 except ImportError:
     import pya as db
 
-# NWell.drawing in the kit's KLayout layer properties
+# NWell.drawing in the kit's .lyp
 NWELL = (31, 0)
 
-# Take the layout from -rd gds=PATH under klayout -zz, else from the command line
+# Under klayout -zz the layout comes from -rd gds=PATH, else from the command line.
 path = globals().get("gds") or (sys.argv[1] if len(sys.argv) > 1 else None)
 if not path:
     print("layout_wells: give the layout file")
@@ -35,7 +35,7 @@ if layer is None:
 region = db.Region(top.begin_shapes_rec(layer))
 region.merge()
 
-# List each island as x0 y0 width height area in um
+# Print each island in um
 islands = sorted(region.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
 for polygon in islands:
     box = polygon.bbox()
