@@ -12,7 +12,7 @@ proc outcome {script} {
     return ok
 }
 
-# Network of the built design at tt_27, with the inputs of predict
+# Rebuild predict's tt_27 network
 proc builtNetwork {} {
     set spec [::helpers::spec]
     set fits [::oursq::size::readFits $spec $::fitDir]
@@ -51,6 +51,7 @@ proc fF {value} {
     return [format %.2f [expr {$value * 1e15}]]
 }
 
+# Unpack the tt_27 figures
 set built [builtNetwork]
 dict with built {}
 set pmos [dict get $fit pmos]
@@ -62,7 +63,7 @@ set x [dict get $figures x]
 set y [dict get $figures y]
 set table [::oursq::wiring::readTable $::oursq::size::wiringPath]
 
-# Node X of convertor A: M1 gate, M3 drain, M2 source and well, the two wells, wiring
+# Check the node capacitances
 test bandwidth-node-x {node X of convertor A at tt_27 holds the sum of its device, well and wiring capacitances} -body {
     set m1 [::oursq::size::tableCharges $pmos [expr {$y + $v1fs / 2.0}]]
     set m23 [::oursq::size::tableCharges $pmos [expr {$x - $v1fs / 2.0}]]
@@ -123,7 +124,7 @@ test bandwidth-node-r {the mirror's diode node holds both mirror gates, the diod
     ::helpers::near $model $sum 1e-6
 } -result {within 1e-6 %}
 
-# Wiring follows the width of the device terminals on each node
+# Scale wiring with terminal widths
 test bandwidth-wiring-scale {a core twice as wide doubles the wiring of node X and scales r by its terminal widths} -body {
     set wide [dict replace $core w [expr {2.0 * [dict get $core w]}]]
     set scaled [::oursq::size::scaledWiring $wide $mirror]
@@ -134,7 +135,7 @@ test bandwidth-wiring-scale {a core twice as wide doubles the wiring of node X a
             [expr {[dict get $table ground r] * (8 * $wc + 3 * $wm) / (4 * $wc + 3 * $wm)}] 1e-6]
 } -result {{within 1e-6 %} {within 1e-6 %}}
 
-# A least-violating point can fall outside the table, so the nearest row stands
+# A least-violating point can fall outside the charge table, so the nearest row is used.
 test bandwidth-charges-below {an overdrive under the charge table takes its first row} -body {
     set rows [dict get $pmos charges rows]
     set below [::oursq::size::tableCharges $pmos [expr {[lindex $rows 0 0] - 0.01}]]
@@ -149,6 +150,7 @@ test bandwidth-charges-above {an overdrive over the charge table takes its last 
         [expr {$above ne [::oursq::size::tableCharges $pmos [lindex $rows end-1 0]]}]
 } -result {1 1}
 
+# Refuse missing or garbled tables
 test bandwidth-charges-missing {a fit without a charge table fails} -body {
     outcome {::oursq::size::tableCharges [dict remove $pmos charges] 0.3}
 } -result {size: the fit has no charge table, run make fit}
@@ -161,7 +163,7 @@ test bandwidth-wiring-garbled {the sizer refuses a garbled wiring table} -body {
     outcome {::oursq::size::loadWiring [::helpers::case wiring_garbled.tcl]}
 } -result {size: wiring: wiring_garbled.tcl: ground r is no capacitance: '1.8786e-13F'}
 
-# Restore the committed table for the cases above
+# Restore the committed wiring table
 ::oursq::size::loadWiring $::oursq::size::wiringPath
 
 cleanupTests

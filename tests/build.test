@@ -2,10 +2,11 @@
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# Keep the messages of make in English, because the tests read them
+# Keep the messages of make in English, because the tests read them.
 set ::env(LC_ALL) C
 
-# Stand-in for magic that sources a hook script ahead of the layout generator
+# This stand-in for magic passes the hook script in place of the layout generator,
+# and the hook sources the generator named in GENERATOR.
 set wrapperText {#!/bin/sh
 for arg do
     shift
@@ -22,7 +23,7 @@ proc runMake {folder logName target} {
     return [::helpers::run $folder $logName make $target]
 }
 
-# Copy the sources and build their netlists
+# Copy and build the netlists
 proc scratch {name} {
     set folder [::helpers::scratchCopy $name]
     set run [runMake $folder netlists.log netlists]
@@ -32,7 +33,7 @@ proc scratch {name} {
     return $folder
 }
 
-# Run make layout with the stand-in magic first on PATH
+# Run layout with wrapped magic
 proc hookedLayout {folder hook} {
     set magic [lindex [auto_execok magic] 0]
     if {$magic eq {}} {
@@ -61,7 +62,7 @@ proc outcome {run} {
     return "make failed"
 }
 
-# List the GDS files that a run left in build/layout
+# List the GDS files left
 proc views {folder} {
     set left [glob -nocomplain -tails -directory [file join $folder build layout] multiplier.gds*]
     if {![llength $left]} {
@@ -78,6 +79,7 @@ proc generatorError {folder} {
     return $message
 }
 
+# Check the netlist rules
 test build-cell-removed {make netlists fails on a cell file that has been removed} -body {
     set folder [scratch cell-removed]
     file delete [file join $folder cells bias.spice]
@@ -97,6 +99,7 @@ test build-cell-list {the Makefile names exactly the cells that the netlist writ
     expr {$names eq $::oursq::netlist::cells ? "equal" : "Makefile {$names}, writer {$::oursq::netlist::cells}"}
 } -result equal
 
+# Check the layout rules
 test build-wells-removed {make layout draws again when wells.spice has been removed} -body {
     set folder [scratch wells-removed]
     set first [runMake $folder layout.log layout]

@@ -1,8 +1,8 @@
-# Design figures against the square law
+# Design against the square law
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# Read the sizer's prediction for one corner
+# Read one corner's prediction
 proc prediction {corner} {
     set path [::helpers::require [file join $::helpers::root build sizing predictions.tcl]]
     set text {}
@@ -17,10 +17,7 @@ proc prediction {corner} {
     return [dict get $text $corner]
 }
 
-# Supply current at the full-scale grid corner, tt 27 C
-# The prediction K (4x^2 + 4y^2 + 2V1d^2 + V2d^2) plus the bias cell is worked
-# out here from the sizer's K, x, y and bias fingers, and compared first with
-# the sizer's own figure and then with the supply bench.
+# Work out full-scale supply current
 proc supplyHand {} {
     set spec [::helpers::spec]
     set sizes [::helpers::sizes]
@@ -35,6 +32,7 @@ proc supplyHand {} {
     return [expr {1e6 * ($k * (4*$x**2 + 4*$y**2 + 2*$v1d**2 + $v2d**2) + $bias)}]
 }
 
+# Check the supply current
 test design-supply-formula {the sizer's supply figure at tt 27 C equals the formula worked out here} -body {
     set hand [supplyHand]
     set predicted [dict get [prediction tt_27] supply_ua]
@@ -52,9 +50,7 @@ test design-supply {the supply bench at tt 27 C is within 5 % of the predicted s
     ::helpers::near $simulated $hand 5
 } -result {within 5 %}
 
-# Sign of the output current at one DC point
-# The deck sets V1d = +0.4 V, so the output at V2d = +0.4 V must be near
-# 2K V1d V2d with the sizer's conversion gain at tt 27 C, and positive.
+# Run the DC sign deck
 proc signRun {} {
     variable signRun
     if {![info exists signRun]} {
@@ -81,6 +77,7 @@ proc signRun {} {
     return $signRun
 }
 
+# Check the output sign
 test design-sign-positive {Iout is positive and near 2K V1d V2d at V1d = V2d = +0.4 V} -body {
     set hand [expr {[dict get [prediction tt_27] gain_ua_v2] * 0.4 * 0.4}]
     set simulated [dict get [signRun] positive]

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set widePatch [file join $::helpers::root tests faults core_pmos_wide.patch]
 
-# Read every device of a netlist as path -> {model w l ng}, flattened from its top cell
+# Map each device path below the top cell to its model, w, l and ng.
 proc devices {path top} {
     set subckts {}
     set cell {}
@@ -62,7 +62,7 @@ proc flatten {subckts cell prefix} {
             set found [dict merge $found [flatten $subckts $model $prefix$name.]]
             continue
         }
-        # Count an rppd segment as one finger, because the kit's resistor takes no ng
+        # Count an rppd segment as one finger, because the kit's resistor takes no ng.
         if {$model eq "rppd" && ![dict exists $params ng]} {
             dict set params ng 1
         }
@@ -85,7 +85,7 @@ proc flatten {subckts cell prefix} {
     return $found
 }
 
-# Apply a patch in a folder, first as a dry run
+# Dry-run, then apply a patch
 proc applyPatch {folder patch} {
     foreach pass {{--dry-run} {}} {
         set run [::helpers::run $folder patch.log patch -p1 {*}$pass -i $patch]
@@ -96,6 +96,7 @@ proc applyPatch {folder patch} {
 }
 
 test faults-core-pmos-wide {the widened pMOS patch makes M1 of XA 1.3 times w_core within 1 % and leaves every other device alone} -body {
+    # Check the patch file
     if {![file readable $widePatch]} {
         error "missing tests/faults/[file tail $widePatch]"
     }
@@ -106,7 +107,7 @@ test faults-core-pmos-wide {the widened pMOS patch makes M1 of XA 1.3 times w_co
     set cleanNetlist [::helpers::require [file join $::helpers::root build cells multiplier.spice]]
     set sizes [::oursq::netlist::readSizes $sizesPath]
 
-    # Patch a scratch copy and write its netlists
+    # Patch and netlist a copy
     set folder [::helpers::scratchCopy core_pmos_wide]
     puts "  patch -p1 [file tail $widePatch]"
     applyPatch $folder $widePatch
@@ -117,7 +118,7 @@ test faults-core-pmos-wide {the widened pMOS patch makes M1 of XA 1.3 times w_co
         error "netlist writer failed in the patched copy: [dict get $run log]"
     }
 
-    # Compare every device with the clean build
+    # Compare with the clean build
     set clean [devices $cleanNetlist multiplier]
     set patched [devices [file join $folder build cells multiplier.spice] multiplier]
     set wrong {}
@@ -131,7 +132,7 @@ test faults-core-pmos-wide {the widened pMOS patch makes M1 of XA 1.3 times w_co
         }
     }
 
-    # Check the widened device against the sizes
+    # Check the widened device
     if {[dict exists $patched xa.xm1]} {
         lassign [dict get $patched xa.xm1] model width length fingers
         set ratio [expr {$width / [dict get $sizes w_core]}]

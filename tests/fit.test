@@ -7,8 +7,7 @@ set folder [::helpers::runFolder fit]
 set step 0.005
 set rows 661
 
-# Write a sweep in the terminal convention of the device type
-# The pMOS gets negative vgs and id, as ngspice writes them.
+# The pMOS sweep gets negative vgs and id, as ngspice writes them.
 proc writeSweep {path type voltage points} {
     set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
     set text "v-sweep $voltage id\n"
@@ -20,7 +19,7 @@ proc writeSweep {path type voltage points} {
     return $path
 }
 
-# Drive sweep of K (a2 x^2 + ... + a5 x^5) above VT and no current below
+# Build a square-law sweep
 proc squareSweep {k vt {a3 0} {a4 0} {a5 0}} {
     set points {}
     for {set index 0} {$index < $::rows} {incr index} {
@@ -40,7 +39,7 @@ proc binomial {n k} {
     return $value
 }
 
-# Coefficients of the same current about another K and VT
+# Re-expand about the fitted pair
 proc shifted {coefficients k vt fitK fitVt} {
     set delta [expr {$fitVt - $vt}]
     set result {}
@@ -54,7 +53,7 @@ proc shifted {coefficients k vt fitK fitVt} {
     return $result
 }
 
-# Compare two lists of numbers within an absolute tolerance
+# Compare lists, absolute tolerance
 proc within {values expected tolerance} {
     foreach value $values target $expected {
         if {abs($value - $target) > $tolerance} {
@@ -64,7 +63,6 @@ proc within {values expected tolerance} {
     return ok
 }
 
-# Read a fitter error, or ok
 proc outcome {script} {
     if {[catch {uplevel 1 $script} message]} {
         return $message
@@ -72,8 +70,7 @@ proc outcome {script} {
     return ok
 }
 
-# Synthetic sweeps, each given as an nMOS and as a pMOS VGS sweep
-# Fitted values must come back within 1e-6 relative for K and 1e-6 V for VT.
+# Fit nMOS and pMOS sweeps
 foreach type {nmos pmos} {
     test fit-square-$type "a pure square law given as an $type sweep comes back" -body {
         set path [writeSweep [file join $folder square-$type.txt] $type vgs [squareSweep 2e-4 0.6]]
@@ -92,7 +89,7 @@ foreach type {nmos pmos} {
     } -result ok
 
     # The square law of a curved sweep lands off the true K and VT, so the
-    # expected coefficients are those of the same current about the fitted pair.
+    # expected coefficients are re-expanded about the fitted pair.
     test fit-poly-whole-$type "the whole fit of an $type sweep keeps the signs of a3 to a5" -body {
         set path [writeSweep [file join $folder poly-$type.txt] $type vgs [squareSweep 2e-4 0.6 0.5 -0.4 0.1]]
         set points [::oursq::fit::sweep test $type $path vgs $rows]
@@ -121,7 +118,7 @@ test fit-pmos-equals-nmos {one current fits alike as an nMOS and as a pMOS VGS s
     within [lindex $fits 1] [lindex $fits 0] 1e-12
 } -result ok
 
-# Lambda from a drain sweep that saturates at 0.5 V
+# Fit lambda from drain sweeps
 foreach type {nmos pmos} {
     test fit-lambda-$type "lambda of 0.02 /V comes back from an $type drain sweep" -body {
         set points {}
@@ -136,7 +133,7 @@ foreach type {nmos pmos} {
     } -result 0.020000000
 }
 
-# gm/ID against hand values
+# Check gm/ID against hand values
 test fit-gmid-weak {an exponential current gives gm/ID of 1/(n Ut)} -body {
     set points {}
     for {set index 0} {$index < $rows} {incr index} {
@@ -165,8 +162,7 @@ test fit-gmid-square {a square law gives gm/ID of 2 over the drive above VT} -bo
     set misses
 } -result {}
 
-# Window edges, each with a point just inside and just outside
-# The square-law window is shifted by VT, the others are not.
+# Check the window edges
 foreach {name shift low high} {window 0.6 0.15 0.6 poly 0.6 0.05 1.2 lambda 0 0.9 2.4} {
     test fit-edges-$name "the $name limits keep a point just inside and drop one just outside" -body {
         set points {}
@@ -181,7 +177,7 @@ foreach {name shift low high} {window 0.6 0.15 0.6 poly 0.6 0.05 1.2 lambda 0 0.
     } -result [list [format %.6f [expr {$low + 1e-6}]] [format %.6f [expr {$high - 1e-6}]]]
 }
 
-# A lambda window that holds three points fits, one point fewer fails
+# Count the lambda window points
 test fit-lambda-three {a lambda window with three points inside fits} -body {
     set points {{0.9 1.0} {1.5 1.01} {2.4 1.02} {2.41 1.5}}
     format %.4f [::oursq::fit::lambda test $points 0.9 2.4]
@@ -192,7 +188,7 @@ test fit-lambda-two {a lambda window with a point just outside holds too few} -b
     outcome {::oursq::fit::lambda test $points 0.9 2.4}
 } -result {fit: test: the lambda window 0.9 to 2.4 V of drain bias holds 2 sweep points, at least 3 needed}
 
-# A square-law window that holds three points fits, two fail
+# Count the square-law window points
 test fit-window-three {a square-law window with three points inside fits} -body {
     set points [list {0.5 0} [list 0.8 [expr {2e-4 * 0.04}]] [list 0.9 [expr {2e-4 * 0.09}]] \
         [list 1.0 [expr {2e-4 * 0.16}]] [list 1.3 [expr {2e-4 * 0.49}]]]
@@ -206,7 +202,7 @@ test fit-window-two {a square-law window with two points inside fails} -body {
     outcome {::oursq::fit::squareLaw test $points 0.15 0.6}
 } -match glob -result {fit: test: the strong-inversion window 0.15 to 0.6 V above VT * holds 2 sweep points, at least 3 needed}
 
-# The window fit settles within its count of passes
+# Limit the window fit passes
 test fit-settle-one-pass {a curved sweep does not settle in one pass} -body {
     set saved $::oursq::fit::passes
     set ::oursq::fit::passes 1
@@ -221,16 +217,15 @@ test fit-settle-default {the same sweep settles within the default count} -body 
     dict get [::oursq::fit::squareLaw test [squareSweep 2e-4 0.6 0.5 -0.4 0.1] 0.15 0.6] points
 } -result 90
 
-# A window that swaps one edge point back and forth settles on both sets
-# The case is the ss_m40 pMOS sweep at L = 1 um, whose window fit cycled
-# between two sets of 120 points 0.18 mV of VT apart.
+# The case is the ss_m40 pMOS sweep at L = 1 um, whose window fit cycled between
+# two sets of 120 points 0.18 mV of VT apart.
 test fit-window-cycle {a window fit that cycles between two point sets settles on their union} -body {
     set points [::oursq::fit::sweep test pmos [::helpers::case fit_cycle_sweep.txt] vgs]
     set law [::oursq::fit::squareLaw test $points 0.3 0.9]
     list [dict get $law points] [format %.4f [dict get $law vt]]
 } -result {121 0.7450}
 
-# The gm/ID table keeps rows at its density floor and needs two of them
+# Check the gm/ID density floor
 test fit-gmid-floor-at {a floor at the second row density keeps two rows} -body {
     llength [::oursq::fit::gmid test {{0 1e-6} {1 2e-6} {2 3e-6} {3 4e-6} {4 5e-6}} 1 1 3.0]
 } -result 2
@@ -239,7 +234,7 @@ test fit-gmid-floor-past {a floor just above it keeps one row and fails} -body {
     outcome {::oursq::fit::gmid test {{0 1e-6} {1 2e-6} {2 3e-6} {3 4e-6} {4 5e-6}} 1 1 3.0001}
 } -result {fit: test: the gm/ID table holds 1 rows at or above 3.0001 uA/um}
 
-# Picks of a greatest or least, unequal values in both orders
+# Pick greatest and least corners
 test fit-greatest-first {greatest picks the first corner when it is higher} -body {
     ::oursq::fit::greatest {ss_m40 0.76 ff_125 0.43}
 } -result {ss_m40 0.76}
@@ -253,7 +248,7 @@ test fit-least-last {least picks the last corner when it is lower} -body {
     ::oursq::fit::least {ff_m40 221e-6 ss_125 94e-6}
 } -result {ss_125 94e-6}
 
-# Smallest fit results of two corners for the report
+# Build minimal two-corner fits
 proc reportFits {vtA kA residualA vtB kB residualB} {
     set results {}
     foreach {corner vt k residual} [list alpha $vtA $kA $residualA beta $vtB $kB $residualB] {
@@ -279,7 +274,7 @@ test fit-report-last {the report names the last corner where it holds the worst 
     reportPick [::oursq::fit::report [::helpers::spec] [reportFits 0.5 200e-6 1.0 0.7 100e-6 3.0] 1.0]
 } -result {{0.7000 V at beta} {100.00 uA/V2 at beta} {3 % at beta} {3 % at beta}}
 
-# The first VT estimate follows the steepest rise of the root of the current
+# The first VT estimate follows the steepest rise of the square root of the current.
 test fit-first-vt-late {a steeper rise after a shallow one sets the first VT} -body {
     format %.4f [::oursq::fit::firstThreshold test {{0 0} {0.1 0.04} {0.2 0.36} {0.3 0.49}}]
 } -result 0.0500
@@ -288,7 +283,7 @@ test fit-first-vt-early {a steeper rise before a shallow one sets the first VT} 
     format %.4f [::oursq::fit::firstThreshold test {{0 0} {0.1 0.16} {0.2 0.36}}]
 } -result 0.0000
 
-# The direction check reads the largest current, wherever it falls
+# Check the current direction
 foreach {name data result} {
     negative-first {0 -5e-3 1 1e-3 2 2e-3} fail
     negative-last {0 1e-3 1 2e-3 2 -5e-3} fail
@@ -301,7 +296,7 @@ foreach {name data result} {
     } -result $result
 }
 
-# Missing, garbled and empty inputs
+# Refuse bad sweep inputs
 test fit-missing-file {a missing sweep fails naming the corner} -body {
     outcome {::oursq::fit::sweep {tt_27 pmos} pmos [file join $folder absent.txt] vgs}
 } -result {fit: tt_27 pmos: sweep file absent.txt is missing}
@@ -362,7 +357,7 @@ test fit-flat-sweep {a sweep whose current never rises fails} -body {
     outcome {::oursq::fit::squareLaw {tt_27 nmos} $points 0.15 0.6}
 } -result {fit: tt_27 nmos: the drain current never rises with the drive}
 
-# Corners and devices outside the kit
+# Refuse nokit corners and devices
 test fit-nokit-corner {a corner that the kit lacks fails naming the corner} -body {
     set spec [::helpers::spec]
     dict set spec corners nokit_27 {process nokit temp 27}
@@ -389,7 +384,7 @@ test fit-command-nokit {the command line stops with a non-zero exit on a device 
         [file exists [file join $out tt_27.tcl]] [file exists [file join $out report.md]] [file exists [file join $out keep.tcl]]
 } -result {1 1 0 0 1}
 
-# A run that does not converge
+# Refuse a failed simulation
 test fit-no-convergence {an ngspice run without a solution fails naming the corner} -body {
     set run [::helpers::runFolder fit/convergence]
     file copy [::helpers::case fit_no_convergence.sp] $run
@@ -403,7 +398,7 @@ test fit-no-convergence-cause {the message of a run without a solution gives its
     regexp -nocase {could not be simulated|timestep too small|no convergence} $message
 } -result 1
 
-# Fit files written by make fit
+# Check the make fit output
 set fitDir [file join $::helpers::root build fit]
 
 test fit-files {make fit wrote a fit of both device types at every corner} -body {
@@ -446,9 +441,7 @@ test fit-read-garbled {a fit file without K fails naming the file} -body {
     outcome {::oursq::fit::readFit [::helpers::case fit_no_k.tcl]}
 } -result {fit: fit_no_k.tcl: pmos fit has no k}
 
-# Second simulation at tt 27 C, one bias for each device type
-# The current of K (drive - VT)^2 must hold within 5 % at 0.35 V above VT, and
-# gm/ID of the table within 1 % against ngspice's gm over the drain current.
+# Resimulate one tt_27 bias point
 proc pointRun {type drive} {
     set fits [::oursq::fit::readFit [file join $::fitDir tt_27.tcl]]
     set device [dict get $fits $type]
@@ -468,7 +461,7 @@ proc pointRun {type drive} {
         error "no drain current or gm in [file join $run run.log]"
     }
 
-    # Turn the current into the drain to the drive convention here, not with the fitter
+    # Convert the current to the drive convention here, not with the fitter's code.
     set current [expr {$type eq "pmos" ? -$id : $id}]
     return [list $current $gm $device]
 }

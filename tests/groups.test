@@ -20,7 +20,7 @@ proc values {name} {
 
 set summaryLine "offset tt_27 mismatch: vos_mv=-6.0121..5.8819(sigma 2.46), vos_product_mv=-1.1..1.2(sigma 0.6)\n"
 
-# Netlist patch
+# Patch the netlist
 test groups-devices {every kit device of the netlist is found by cell and instance} -body {
     lsort [dict keys [::oursq::groups::devices [netlist groups_netlist.spice]]]
 } -result {bias/XN1 bias/XN2 bias/XND bias/XR1 bias/XR2 bias/XR3 bias/XRES1_1 bias/XRES1_2 bias/XRES1_3 bias/XRES1_4 bias/XRES1_5 bias/XRES1_6 bias/XRES1_7 bias/XRES1_8 bias/XRES2_1 bias/XRES2_2 bias/XRES2_3 bias/XRES2_4 bias/XRES2_5 bias/XRES2_6 bias/XRES2_7 bias/XRES2_8 mirror/XMD mirror/XMO vi_convertor/XM1 vi_convertor/XM2 vi_convertor/XM3}
@@ -102,7 +102,7 @@ test groups-empty-netlist {a netlist without a kit device fails} -body {
     refusal {::oursq::groups::patch "* nothing\n" m1}
 } -result {mc-groups: netlist holds no kit device}
 
-# Output of signoff sim
+# Read the signoff sim output
 test groups-figures {the mean and 3 sigma come from values.csv, checked against the printed sigma} -body {
     set figures [::oursq::groups::figures $summaryLine [values groups_values.csv] tt_27 200]
     list [format %.4f [dict get $figures mean]] [format %.4f [dict get $figures three]]

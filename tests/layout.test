@@ -5,10 +5,10 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set generator [file join $::helpers::root layout multiplier.tcl]
 set reader [file join $::helpers::root tests layout_wells.py]
 set builtNetlist [file join $::helpers::root build cells multiplier.spice]
-# Largest difference in um between a stated and a drawn well side, one grid step
+# Allow one grid step (um)
 set gridStep 0.005
 
-# Run the generator in its own folder as the Makefile does, with NETLIST unset when netlist is empty
+# Run magic as make does
 proc generate {name netlist} {
     set folder [::helpers::runFolder layout/$name]
     set magicrc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic ihp-sg13g2.magicrc]
@@ -27,7 +27,7 @@ proc generate {name netlist} {
     return $run
 }
 
-# Say how a run that should stop ended
+# Describe how a run stopped
 proc refusal {run} {
     set drawn [file exists [file join [dict get $run folder] multiplier.gds]]
     if {[dict get $run status] == 0 && $drawn} {
@@ -39,7 +39,7 @@ proc refusal {run} {
     return "stopped: $message"
 }
 
-# Run a KLayout Python script in a folder, under PYTHON_EXE or else klayout -zz
+# Run a KLayout script
 proc klayoutScript {folder logName script path} {
     if {[info exists ::env(PYTHON_EXE)] && [auto_execok $::env(PYTHON_EXE)] ne {}} {
         set command [list $::env(PYTHON_EXE) $script $path]
@@ -56,7 +56,7 @@ proc klayoutScript {folder logName script path} {
     return [dict get $run log]
 }
 
-# Read the island lines of a listing as {width height area}
+# Read island width, height, area
 proc islands {text} {
     set number $::helpers::number
     set found {}
@@ -69,7 +69,7 @@ proc islands {text} {
     return $found
 }
 
-# Read the well lines of a wells.spice as {name node l w}
+# Read the well lines as name, node, l and w.
 proc wells {text} {
     set number $::helpers::number
     set found {}
@@ -92,8 +92,7 @@ proc sameSide {drawn stated} {
     return [expr {abs($drawn - $stated) <= $::gridStep + 1e-9}]
 }
 
-# Give each well a drawn island of its own of the stated size, then compare the total areas
-# Either orientation is accepted, because the diode model uses only the area and perimeter.
+# Match wells to drawn islands
 proc compareWells {wellList islandList} {
     set free $islandList
     set stated 0.0
@@ -104,6 +103,7 @@ proc compareWells {wellList islandList} {
         set found -1
         foreach island $free {
             lassign $island width height
+            # Accept either orientation, because the diode model uses only the area and perimeter.
             if {([sameSide $width $w] && [sameSide $height $l]) ||
                     ([sameSide $width $l] && [sameSide $height $w])} {
                 set found $index
@@ -134,11 +134,11 @@ proc nodeCounts {wellList} {
     return [lsort -stride 2 $counts]
 }
 
-# Run the generator on the built netlist once, and list the wells and islands it drew
-# A failed run is kept too, so that the tests after it do not run Magic again.
+# Draw the built netlist once
 proc drawn {} {
     variable drawnRun
     if {![info exists drawnRun]} {
+        # Keep a failed run too, so that the tests after it do not run Magic again.
         set drawnRun [catch {
             set run [generate multiplier [::helpers::require $::builtNetlist]]
             set folder [dict get $run folder]
@@ -165,7 +165,7 @@ proc caseText {name} {
     return [::helpers::readText [file join $::helpers::cases $name]]
 }
 
-# Error paths
+# Refuse bad netlists
 test layout-missing-netlist {the generator stops on a netlist file that does not exist} -body {
     refusal [generate missing-netlist [file join $::helpers::cases layout_absent.spice]]
 } -match regexp -result {^stopped: .*layout_absent\.spice.* not found}
@@ -203,7 +203,7 @@ test layout-no-bounds {the generator stops when it cannot load the device bounds
     }
 } -match regexp -result {^stopped: cannot load the device bounds: .*tool/spec\.tcl}
 
-# Device bounds, each just past, read before anything is drawn
+# Refuse devices past bounds
 test layout-huge-width {the generator stops on w=8000u on XMD and writes no layout} -body {
     set run [generate huge-width [::helpers::case layout_huge_width.spice]]
     list [refusal $run] [file exists [file join [dict get $run folder] multiplier.gds]]
@@ -224,7 +224,7 @@ foreach {name device message} {
     } -result "stopped: device $device: $message"
 }
 
-# Shared bounds, each just inside, as the generator applies them to a device
+# Accept devices just inside
 foreach {type width length fingers} {
     nmos    1.2     8       4
     pmos    40      2.75    4
@@ -240,7 +240,7 @@ foreach {type width length fingers} {
     } -result {}
 }
 
-# Resistor segments, each just past a bound or wired out of a chain
+# Refuse bad resistor segments
 foreach {name device message} {
     resistor_narrow     xbias.xres1_3   {w 0.495 um is below 0.5 um}
     resistor_wide       xbias.xres2_6   {w 10.005 um is above 10 um}
@@ -269,7 +269,7 @@ foreach {name text message} {
     } -result "stopped: $message"
 }
 
-# Drawn devices at a bound
+# Draw devices at a bound
 foreach {name text} {
     inside_short    {XM3 and XMO with l=0.64u}
     inside_fingers  {XMO with 64 fingers}
@@ -283,7 +283,7 @@ foreach {name text} {
     } -result {wrote multiplier.gds}
 }
 
-# Island reader on a small layout
+# Check the island reader
 set builder {
 import sys
 try:
@@ -313,7 +313,7 @@ test layout-reader {the island reader flattens and merges the n-well and skips o
     islands [klayoutScript $folder wells.log $::reader cells.gds]
 } -result {{8.8200 11.5300 101.694600} {10.0000 10.0000 36.000000} {8.8200 11.5300 101.694600}}
 
-# Well comparison on small cases
+# Compare wells on cases
 test layout-compare-match {wells within one grid step of the drawn islands pass} -body {
     compareWells [wells [caseText layout_wells_match.spice]] [islands [caseText layout_islands.txt]]
 } -match glob -result {4 wells on drawn islands, *}
@@ -339,7 +339,7 @@ test layout-compare-empty {a wells file with no wells fails} -body {
         [catch {wells [caseText layout_wells_empty.spice]} message] $message
 } -result {1 {no wells} 1 {no wells}}
 
-# Wells of the built netlist against the drawn layout
+# Check the built wells
 test layout-wells-nodes {wells.spice gives exactly two wells to node x of each convertor} -body {
     nodeCounts [wells [dict get [drawn] wells]]
 } -result {xdut.xa.x 2 xdut.xb.x 2 xdut.xc.x 2 xdut.xd.x 2}
@@ -351,7 +351,7 @@ test layout-wells-drawn {every well in wells.spice has a drawn n-well island of 
     set result
 } -match regexp -result {^\d+ wells on drawn islands, area off by }
 
-# Resistor block of the built netlist
+# Check the built resistor block
 test layout-resistors-extblock {the built layout draws the sixteen rppd segments, each poly inside EXTBlock by 0.18 um} -body {
     set folder [dict get [drawn] folder]
     set listing [klayoutScript $folder extblock.log [file join $::helpers::root tests layout_extblock.py] multiplier.gds]

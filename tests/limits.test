@@ -1,10 +1,10 @@
-# Limit rows against the locked limits file
+# Limits against the locked file
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set lockedPath [file join $::helpers::root signoff multiplier.limits.toml]
 
-# Collect the bounds of the [[spec]] rows by name
+# Read locked rows by name
 proc lockedRows {path} {
     set rows {}
     foreach {table fields} [::helpers::readTables $path] {
@@ -22,7 +22,7 @@ proc lockedRows {path} {
     return $rows
 }
 
-# Fail unless every repeated limit equals its locked row
+# Compare with the locked rows
 proc compareLimits {limits path} {
     set rows [lockedRows $path]
     dict for {name bounds} $limits {
@@ -49,7 +49,7 @@ proc caseResult {name} {
     return $message
 }
 
-# Project rows
+# Check the project rows
 test limits-all-rows {every limit of the specification equals its locked row} -body {
     compareLimits [dict get [::helpers::spec] limits] $lockedPath
 } -result equal
@@ -77,7 +77,7 @@ test limits-corners {the specification corners equal the locked corners} -body {
     expr {[lsort -stride 2 $ours] eq [lsort -stride 2 $locked] ? "equal" : "specification {$ours}, locked {$locked}"}
 } -result equal
 
-# Cases of the comparison
+# Check the comparison cases
 test limits-case-match {an equal limits file passes} -body {
     caseResult limits_match.toml
 } -result equal
@@ -122,9 +122,8 @@ test limits-case-garbled-value {a limits file with a maximum that is no number f
     caseResult limits_garbled_value.toml
 } -match glob -result {limits: limits_garbled_value.toml line 14: garbled value *4o0*}
 
-# Corner parameters
-# The specification file keeps copies of the load and the full-scale inputs
-# for the sizer, and each copy must equal the locked value at every corner.
+# The specification keeps copies of the load and full-scale inputs for the
+# sizer, and each copy must equal the locked value at every corner.
 set copies {rload {load r} cload {load c} vref {load vref} v1fs {fullscale v1d} v2fs {fullscale v2d}}
 
 proc compareParams {spec path} {
@@ -147,6 +146,7 @@ proc paramsResult {name} {
     return $message
 }
 
+# Check the corner parameters
 test limits-params {the load and full-scale copies of the specification equal every locked corner} -body {
     compareParams [::helpers::spec] $lockedPath
 } -result equal
@@ -180,9 +180,8 @@ test limits-params-garbled {a garbled corner parameter fails} -body {
     paramsResult limits_params_garbled.toml
 } -result {limits: corner ff_m40: garbled parameter 'rload = 1k'}
 
-# Locked names defined by the project
-# A deck, a cell or a generated include that sets one of these names would
-# shadow or repeat the locked value, so none may.
+# A deck, cell or generated include that sets one of these names would shadow
+# or repeat the locked value, so none may.
 set lockedNames {v1fs v2fs vref rload cload thd_freq thd_swing}
 
 proc definitions {path} {
@@ -201,6 +200,7 @@ proc definitions {path} {
     return $found
 }
 
+# Scan for local copies
 test limits-no-local-copies {no bench, cell or generated include defines a locked corner parameter} -body {
     set root $::helpers::root
     set paths [concat [glob -directory [file join $root benches] *.sp] \

@@ -1,4 +1,4 @@
-# Frequency doubler and modulator benches and their post scripts
+# Doubler and modulator benches
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::helpers::root benches post.tcl]
@@ -7,7 +7,7 @@ set doublerScript [file join $::helpers::root benches doubler_post.tcl]
 set modulatorScript [file join $::helpers::root benches modulator_post.tcl]
 set pi [expr {acos(-1)}]
 
-# Write a doubler record of h0 + h1 sin(wt) - h2 cos(2wt) at 1 kHz, as wrdata writes it
+# Write a wrdata doubler record
 proc writeDoubler {folder h0 h1 h2 {stop 5e-3}} {
     set omega [expr {2.0 * $::pi * 1e3}]
     set lines [list [format " %-19s %-19s" time i(Vsense)]]
@@ -19,8 +19,7 @@ proc writeDoubler {folder h0 h1 h2 {stop 5e-3}} {
     ::helpers::writeText [file join $folder doubler_record.txt] "[join $lines \n]\n"
 }
 
-# Write a modulator record of 2K V1d V2d with errors added at given times
-# V1d is a 1 kHz triangle and V2d a 20 kHz sine, both of 0.4 V amplitude.
+# Write a modulator record
 proc writeModulator {folder k {errors {}} {stop 2e-3}} {
     set bumps {}
     dict for {time error} $errors {
@@ -41,7 +40,7 @@ proc writeModulator {folder k {errors {}} {stop 2e-3}} {
     ::helpers::writeText [file join $folder modulator_record.txt] "[join $lines \n]\n"
 }
 
-# Run a post script with only the given variables of its own set
+# Run a post script isolated
 proc postRun {script folder settings} {
     set names {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_V1FS SIGNOFF_V2FS OURSQ_PREDICTIONS}
     set saved {}
@@ -67,13 +66,13 @@ proc postRun {script folder settings} {
     }
 }
 
-# Settings of a run folder against the predictions case file
+# Point at the case predictions
 proc settings {folder {corner tt_27}} {
     return [list SIGNOFF_DIR $folder SIGNOFF_CORNER $corner SIGNOFF_V1FS 0.4 SIGNOFF_V2FS 0.4 \
         OURSQ_PREDICTIONS [::helpers::case modulation_predictions.tcl]]
 }
 
-# Say whether a post run failed with the given message and printed no figure
+# Require a failure, no figure
 proc failure {run message} {
     set log [dict get $run log]
     foreach name {h2_error_pct fund_pct error_pct} {
@@ -91,7 +90,6 @@ proc failure {run message} {
     return failed
 }
 
-# Say whether a figure is zero within a bound
 proc zero {value bound} {
     if {$value eq {}} {
         return "no figure"
@@ -102,7 +100,6 @@ proc zero {value bound} {
     return "$value, above $bound"
 }
 
-# Doubler figures of synthetic records
 # K A1 A2 is 75 uA/V2 x 0.4 V x 0.4 V = 12 uA, so a first harmonic of 1.5 uA
 # gives fund_pct = 12.5.
 test doubler-exact {a record of K A1 A2 (1 - cos 2wt) gives no H2 error and the expected fund_pct} -body {
@@ -126,7 +123,7 @@ test doubler-h2-below {an H2 10 % below K A1 A2 gives 10} -body {
     ::helpers::near [::helpers::figure $log h2_error_pct] 10 1e-4
 } -result {within 1e-4 %}
 
-# Doubler refusals
+# Check the doubler refusals
 test doubler-no-record {a run folder without the record gives no figure} -body {
     set folder [::helpers::runFolder modulation/doubler-no-record]
     failure [postRun $::doublerScript $folder [settings $folder]] "doubler: no record doubler_record.txt in $folder"
@@ -179,7 +176,6 @@ test doubler-garbled-amplitude {a full-scale setting that is no number gives no 
     failure $run "doubler: SIGNOFF_V1FS is not a positive number: '0.4V'"
 } -result failed
 
-# Modulator figures of synthetic records
 # 2K v1fs v2fs is 150 uA/V2 x 0.4 V x 0.4 V = 24 uA, so an error of 1.2 uA
 # gives 5 % and one of 0.6 uA gives 2.5 %.
 test modulator-exact {a record of exactly 2K V1d V2d gives 0} -body {
@@ -209,7 +205,7 @@ test modulator-settling-left-out {an error in the settling period does not count
     ::helpers::near [::helpers::figure $log error_pct] 2.5 1e-4
 } -result {within 1e-4 %}
 
-# Modulator refusals
+# Check the modulator refusals
 test modulator-no-record {a run folder without the record gives no figure} -body {
     set folder [::helpers::runFolder modulation/modulator-no-record]
     failure [postRun $::modulatorScript $folder [settings $folder]] "modulator: no record modulator_record.txt in $folder"
@@ -248,7 +244,6 @@ test modulator-k-not-number {a k that is no number gives no figure} -body {
     failure [postRun $::modulatorScript $folder [settings $folder ff_27]] "k_gain of ff_27 is not a number: '7S.5e-6'"
 } -result failed
 
-# Benches on a stub multiplier
 # The stub gives 150 uA/V2 V1d V2d + 1.2 uA + 5 uA/V V1d, so its K is the
 # 75 uA/V2 of the predictions case. The doubler then sees H1 = 2 uA against
 # H2 = 12 uA, and the modulator's error peaks at 1.2 + 2 = 3.2 uA on the
@@ -266,12 +261,13 @@ proc stubRun {bench} {
     return $stubRuns($bench)
 }
 
-# Settings of a stub run with the locked full-scale inputs
+# Use the locked full-scale inputs
 proc stubSettings {folder} {
     set locked [::helpers::lockedParams tt_27]
     return [dict replace [settings $folder] SIGNOFF_V1FS [dict get $locked v1fs] SIGNOFF_V2FS [dict get $locked v2fs]]
 }
 
+# Check the stub benches
 test doubler-bench-record {the doubler bench writes 5 ms of output current at a 1 us step} -body {
     lassign [::post::readColumns [file join [stubRun doubler] doubler_record.txt] {time i(Vsense)}] times
     list [llength $times] [lindex $times 0] [format %.9f [lindex $times 1]] [format %.9f [lindex $times end]]
@@ -294,7 +290,7 @@ test modulator-bench-record {the modulator bench writes 2 ms of a triangle and a
     set names {time v(d1) v(d2)}
     lassign [::post::readColumns [file join [stubRun modulator] modulator_record.txt] $names] times v1 v2
 
-    # Compare the drives at the turning points of both inputs
+    # Check the turning points
     set found {}
     foreach {time column expected} [list 1e-3 v1 -$v1fs 1.25e-3 v1 0 1.5e-3 v1 $v1fs \
             1.0125e-3 v2 $v2fs 1.0375e-3 v2 -$v2fs] {

@@ -6,7 +6,7 @@ set cellDir [file join $::helpers::root cells]
 set cellNames {vi_convertor mirror bias multiplier}
 set kitDevices {sg13_hv_pmos sg13_hv_nmos rppd}
 
-# Write the netlists once for the whole file
+# Write the netlists once
 proc built {} {
     variable builtDir
     if {![info exists builtDir]} {
@@ -21,7 +21,7 @@ proc builtText {cell} {
     return [::helpers::readText [file join [built] $cell.spice]]
 }
 
-# Join continuation lines onto their instance lines
+# Join continuation lines
 proc statements {text} {
     set out {}
     foreach line [split $text \n] {
@@ -45,9 +45,8 @@ proc sizesPath {} {
     return [::helpers::require [file join $::helpers::root build sizing sizes.tcl]]
 }
 
-# Write a variant of the base sizes case under its own name
-# Each edit sets a key's value, drops its line (value "drop"), or adds a line
-# after the file (key "+").
+# Each edit sets a key's value, drops its line with the value drop, or adds a
+# line after the file with the key +.
 variable sizeCases {
     sizes_not_dict.tcl {iref {}}
     sizes_no_iref.tcl {iref drop}
@@ -105,7 +104,7 @@ proc sizesOutcome {name} {
     return ok
 }
 
-# Values
+# Check the filled values
 test netlist-values {lengths and widths take the micron suffix, counts stay whole} -body {
     ::oursq::netlist::values {l_core 2.75 w_core 34 ng_core 4 x 0.32 y 0.53}
 } -result {l_core 2.75u w_core 34u ng_core 4}
@@ -128,7 +127,7 @@ test netlist-every-parameter {every parameter of every cell is filled with its s
     set wrong {}
     foreach cell $cellNames {
         set template [split [::helpers::readText [file join $cellDir $cell.spice]] \n]
-        # Skip the header line that the writer adds
+        # Skip the writer's header line
         set lines [lrange [split [builtText $cell] \n] 1 end]
         foreach source $template line $lines {
             foreach {- key name} [regexp -all -inline {(\w+)=\{(\w+)\}} $source] {
@@ -139,7 +138,7 @@ test netlist-every-parameter {every parameter of every cell is filled with its s
                 regsub {u$} $value {} value
                 set size [dict get $sizes $name]
 
-                # Allow half a grid step on widths and lengths, because the writer snaps them to 5 nm
+                # Allow half a grid step on widths and lengths, because the writer snaps them to 5 nm.
                 set allowed [expr {[string match ng_* $name] ? 0 : 0.0025 + 1e-9}]
                 if {![string is double -strict $value] || abs($value - $size) > $allowed} {
                     lappend wrong "$cell: $key=$value for $name $size"
@@ -160,7 +159,7 @@ test netlist-no-braces {no built file keeps a brace} -body {
     set left
 } -result {}
 
-# Top file
+# Check the top file
 test netlist-top-subckts {the top file holds every subcircuit exactly once} -body {
     set text [builtText multiplier]
     set counts {}
@@ -211,7 +210,7 @@ test netlist-bench-params {the bench levels give iref from the sizes and nothing
     list [string match .param* $line] [dict keys $values] [expr {[dict get $values iref] == [dict get $sizes iref]}]
 } -result {1 iref 1}
 
-# Errors of fill and write
+# Refuse bad cells
 test netlist-unknown-parameter {a parameter that the sizes lack fails} -body {
     set path [::helpers::case cell_unknown_parameter.spice]
     failure {::oursq::netlist::fill [::helpers::readText $path] \
@@ -246,13 +245,14 @@ test netlist-comment-brace {a brace in a comment line is left alone} -body {
     list [lindex [split $text \n] 0] [expr {[lindex [split $text \n] 2] eq $expected}]
 } -result {{* Cell whose comment names {w_unknown}} 1}
 
-# Grid snap
+# Snap to the grid
 foreach {value text} {2.75 2.75u 2.7524 2.75u 2.7526 2.755u 8.5 8.5u 0.3 0.3u 10 10u} {
     test netlist-micron-$value "a length of $value um is written as $text" -body {
         ::oursq::netlist::micron $value
     } -result $text
 }
 
+# Check the write step
 test netlist-write-bad-cell {write stops on a bad cell} -body {
     set folder [::helpers::runFolder netlist/bad]
     file mkdir [file join $folder cells]
@@ -286,7 +286,7 @@ test netlist-write-case-sizes {write takes the sizes it is given} -body {
     set found
 } -result 3
 
-# Sizes file
+# Read the sizes file
 test netlist-sizes-comments {comment lines of a sizes file are skipped} -body {
     dict get [::oursq::netlist::readSizes [sizesCase sizes_core_inside_wide.tcl]] w_core
 } -result 40
@@ -332,7 +332,7 @@ test netlist-sizes-replica {a replica finger unequal to the core finger fails} -
     sizesOutcome sizes_replica.tcl
 } -result {netlist: sizes_replica.tcl: replica finger width 8.4 um differs from the core's 8.5 um}
 
-# Core finger widths of 10 um and 0.3 um pass, 10.01 um and 0.29 um fail
+# Check core finger widths
 test netlist-sizes-core-inside-wide {core fingers 10 um wide pass} -body {
     sizesOutcome sizes_core_inside_wide.tcl
 } -result ok
@@ -349,9 +349,7 @@ test netlist-sizes-core-narrow {core fingers 0.29 um wide fail} -body {
     sizesOutcome sizes_core_narrow.tcl
 } -result {netlist: sizes_core_narrow.tcl: w_core/l_core: finger width 0.29 um is outside 0.3 to 10 um}
 
-# Bias resistors
-# Widths of 0.5 um and 10 um pass and the widths past them fail, and so do
-# segments of 0.5 um and 1000 um against their neighbours, eight to a resistor.
+# Check the bias resistor sizes
 test netlist-sizes-no-l-res1 {a sizes file without l_res1 fails} -body {
     sizesOutcome sizes_no_l_res1.tcl
 } -result {netlist: sizes_no_l_res1.tcl has no l_res1}
@@ -391,7 +389,7 @@ test netlist-res-width-built {every bias resistor segment carries w_res} -body {
     lsort -unique [lmap {- value} $widths {expr {$value eq $width}}]
 } -result 1
 
-# Segment count of the specification against the cells
+# Check the segment count
 test netlist-segments-spec-other {the bias cell, split in eights, fails against a specification of four segments} -body {
     set folder [::helpers::runFolder netlist/segments_four]
     set ::oursq::netlist::segments 4
@@ -417,7 +415,7 @@ test netlist-sizes-no-res {a sizes file without l_res2 fails} -body {
     sizesOutcome sizes_no_res.tcl
 } -result {netlist: sizes_no_res.tcl has no l_res2}
 
-# Bias resistors
+# Check the bias resistor chains
 test netlist-bias-resistors {each bias resistor is a chain of equal segments of the sized width whose lengths add up to its own} -body {
     set sizes [::helpers::sizes]
     set found {}
@@ -441,13 +439,12 @@ test netlist-bias-resistors {each bias resistor is a chain of equal segments of 
 } -result {vcm1 8 1 vcm2 8 1}
 
 
-# Command line
+# Run the command line
 proc writer {folder args} {
     set script [file join $::helpers::root tool netlist.tcl]
     return [::helpers::run $folder writer.log [info nameofexecutable] $script {*}$args]
 }
 
-# A bad cell after good ones must leave the earlier build as it was
 test netlist-command-bad-cell-writes-nothing {the command line writes no file when a later cell carries m=} -body {
     set folder [::helpers::runFolder netlist/untouched]
     set out [file join $folder out]

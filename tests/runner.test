@@ -1,8 +1,8 @@
-# Unit test runner and its listed misses
+# Test runner and listed misses
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# Run a copy of the runner on the stub file with a list of misses
+# Run a copied runner
 proc runStub {misses} {
     set folder [file join [::tcltest::temporaryDirectory] runner_[incr ::runnerCount]]
     file delete -force $folder
@@ -21,6 +21,7 @@ proc runStub {misses} {
 }
 set ::runnerCount 0
 
+# Check the listed misses
 test runner-listed-miss {a listed failing test is counted apart and the run passes} -body {
     runStub "stub-bad its reason\n"
 } -result {0 {1 passed, 0 failed, 1 listed misses}}

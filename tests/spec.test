@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set specPath [file join $::helpers::root spec multiplier.tcl]
 
-# Check a variant of the real specification
+# Parse a specification variant
 proc outcome {spec} {
     if {[catch {::oursq::spec::parse $spec} message]} {
         return $message
@@ -12,7 +12,7 @@ proc outcome {spec} {
     return ok
 }
 
-# Apply path and value pairs to the real specification
+# Change the real specification
 proc variant {changes} {
     set spec [::oursq::spec::read $::specPath]
     foreach {path value} $changes {
@@ -21,7 +21,7 @@ proc variant {changes} {
     return $spec
 }
 
-# Read a case file, which must exist
+# Read a specification case
 proc caseOutcome {name} {
     if {[catch {::oursq::spec::read [::helpers::case $name]} message]} {
         return $message
@@ -35,7 +35,7 @@ proc without {path} {
     return $spec
 }
 
-# Real file
+# Read the real file
 test spec-real-file {the project specification reads} -body {
     set spec [::oursq::spec::read $specPath]
     list [dict get $spec kit] [dict get $spec cell] [dict size [dict get $spec corners]]
@@ -52,7 +52,7 @@ test spec-errorcode {an error carries the key in its error code} -body {
     dict get $options -errorcode
 } -result {OURSQ SPEC vdd}
 
-# Missing keys
+# Refuse missing keys
 set topKeys {kit cell vdd corners load fullscale margins limits fit thd sizing}
 foreach key $topKeys {
     test spec-missing-$key "a specification without $key fails" -body {
@@ -140,7 +140,7 @@ test spec-unbalanced {a text with an open brace fails} -body {
     outcome "kit ihp-sg13g2\nsizing \{reference tt_27\n"
 } -result {spec: line 2: brace opened here is never closed}
 
-# Brace faults in short specification cases, named by their line
+# Locate brace faults by line
 test spec-brace-entry {a corner entry without its closing brace is named, not its block} -body {
     caseOutcome spec_brace_entry.tcl
 } -result {spec: line 6: brace opened here is never closed}
@@ -185,9 +185,7 @@ test spec-missing-file {a missing file fails} -body {
     set message
 } -match glob -result {spec: key (file): cannot read *absent.tcl*}
 
-# Bounds, each as a pair just inside and just past
-# Each row gives the key, the value inside, the value past, and other changes
-# that keep the variant consistent.
+# The last column holds the other changes that keep the variant consistent.
 set bounds {
     vdd                 0.1     0.099   {{load vref} 0.05 {fullscale v1d} 0.05 {fullscale v2d} 0.05
                                          {fit vds} 0.1 {fit window} {min 0.05 max 0.1} {fit poly} {min 0.05 max 0.1}
@@ -287,6 +285,7 @@ set bounds {
     sizing.aims.thd     1.0     1.01    {}
 }
 
+# Check each bound both ways
 foreach {key inside past others} $bounds {
     set path [split $key .]
     test spec-bound-$key=$inside "$key = $inside passes" -body {
@@ -297,7 +296,7 @@ foreach {key inside past others} $bounds {
     } -match glob -result "spec: key $key: *"
 }
 
-# Numbers outside plain decimal form
+# Refuse non-decimal numbers
 foreach {name value} {nan NaN inf Inf huge 1e400 hex 0x3} {
     test spec-number-$name "a supply written as $value fails" -body {
         outcome [variant [list vdd $value]]
@@ -308,7 +307,7 @@ test spec-count-octal {a finger count with a leading zero fails} -body {
     outcome [variant {{sizing core fingers} 04}]
 } -result {spec: key sizing.core.fingers: expected a whole number of at least 2, got '04'}
 
-# Repeated and unknown keys in blocks
+# Refuse repeated and unknown keys
 test spec-repeated-top {a repeated top-level key fails} -body {
     outcome "[::helpers::readText $specPath]\nvdd 3.0\n"
 } -result {spec: key vdd: repeated key}
@@ -323,7 +322,7 @@ foreach {block key} {load rr fullscale v3d margins headroom corners.tt_27 vdd} {
     } -result "spec: key $block.$key: unknown key"
 }
 
-# Fit settings
+# Check the fit settings
 test spec-fit-lengths-three {three lambda lengths fail} -body {
     outcome [variant {{fit lengths} {1 4 10}}]
 } -result {spec: key fit.lengths: expected at least four lengths, got '1 4 10'}
@@ -370,7 +369,7 @@ foreach {block key} {fit wl fit.pmos m fit.lambda step fit.gmid rows} {
     } -result "spec: key $block.$key: unknown key"
 }
 
-# Sizer settings
+# Check the sizer settings
 test spec-sizing-reference-other {a reference at another corner passes} -body {
     outcome [variant {{sizing reference} ss_m40}]
 } -result ok
@@ -460,7 +459,7 @@ test spec-bandwidth-error-garbled {a bandwidth error written in percent fails} -
     outcome [variant {{sizing bandwidth_error} 10%}]
 } -result {spec: key sizing.bandwidth_error: expected a decimal number, got '10%'}
 
-# Aims of the sizer
+# Check the sizer aims
 foreach {key value} {offset 7.5mV bandwidth six area {} thd 0.5%} {
     test spec-aims-garbled-$key "a garbled $key aim fails" -body {
         outcome [variant [list [list sizing aims $key] $value]]
@@ -479,7 +478,7 @@ test spec-aims-no-row {an area aim without an area row fails} -body {
     outcome [without {limits area}]
 } -result {spec: key sizing.aims.area: the area row has no max to hold the aim under}
 
-# Bound order in a limit row
+# Check limit bound order
 test spec-limit-order-equal {a limit row with min equal to max passes} -body {
     outcome [variant {{limits offset} {min 10 max 10}}]
 } -result ok

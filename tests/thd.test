@@ -1,4 +1,4 @@
-# THD bench post script and DFT tests
+# THD post script and DFT
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::helpers::root benches thd_post.tcl]
@@ -12,8 +12,7 @@ proc outcome {script} {
     return ok
 }
 
-# Write a record of 5 ms at 1 us of the given harmonics of 1 kHz, in A
-# Each harmonic is a pair of order and amplitude.
+# Harmonics of 1 kHz are given as pairs of order and amplitude in A.
 proc writeRecord {path harmonics {stop 5e-3} {step 1e-6}} {
     set text " time                i(Vsense)\n"
     set count [expr {round($stop / $step)}]
@@ -29,7 +28,7 @@ proc writeRecord {path harmonics {stop 5e-3} {step 1e-6}} {
     return $path
 }
 
-# THD of a synthetic record through the shared DFT, in percent
+# Measure THD in percent
 proc recordThd {name harmonics args} {
     set path [writeRecord [file join [::helpers::runFolder thd/$name] record.txt] $harmonics {*}$args]
     lassign [::post::readColumns $path {time i(Vsense)}] times values
@@ -37,7 +36,7 @@ proc recordThd {name harmonics args} {
     return [::post::thd [::post::harmonics $samples $step 1e3 9]]
 }
 
-# DFT against hand values
+# Check the DFT by hand
 test thd-dft-pure {a pure sine has no distortion} -body {
     format %.6f [recordThd pure {1 1e-4}]
 } -result 0.000000
@@ -77,9 +76,7 @@ test thd-dft-garbled {a garbled line of a record fails naming its line} -body {
     outcome {::post::readColumns [::helpers::case thd_record_garbled.txt] {time i(Vsense)}}
 } -result {thd_record_garbled.txt line 4: garbled line '2.000000000000e-06  1.2566O4e-06'}
 
-# Post script runs on prepared run folders
-
-# Fill a run folder as the deck would: its log, the record and the peaks
+# Mimic the deck's run folder
 proc runFolder {name fourier harmonics {record 1}} {
     set folder [::helpers::runFolder thd/post-$name]
     ::helpers::writeText [file join $folder run.log] "supply_ua = 350\namplitude_v = 0.4\nthd_pct = $fourier\nswing_ua = 105\n"
@@ -98,7 +95,7 @@ proc postRun {folder {corner tt_27}} {
     return [::helpers::run $folder post.log env {*}$settings [info nameofexecutable] $::postScript]
 }
 
-# Say whether a post run refused with the message and printed no figure
+# Require a refusal, no figure
 proc refused {run message} {
     set log [dict get $run log]
     if {[regexp -line {^\s*\w+\s*=\s*[-+0-9.]} $log]} {
@@ -113,6 +110,7 @@ proc refused {run message} {
     return refused
 }
 
+# Check the post figures
 test thd-post-fourier-above {a fourier THD 2 % above the DFT gives a disagreement of 2 %} -body {
     set run [postRun [runFolder above 1.02 {1 1e-4 3 1e-6}]]
     ::helpers::near [::helpers::figure [dict get $run log] dft_disagreement_pct] 2.0 0.01
@@ -128,10 +126,8 @@ test thd-post-dft {the post script prints the DFT THD of the record} -body {
     ::helpers::near [::helpers::figure [dict get $run log] dft_thd_pct] 1.0 0.01
 } -result {within 0.01 %}
 
-# The distortion prediction at tt_27, worked out here from a4, a5 and X
-# With V1d = 0.4 V and an amplitude A = 0.4 V the third harmonic over the
-# fundamental is |a4 + 5 a5 X| A^2 / 4 over 2a2 + 6a3 X + 12a4 X^2 + 20a5 X^3
-# + (a4 + 5a5 X)(V1d^2 + 3A^2/4).
+# With V1d = A = 0.4 V the third harmonic over the fundamental is
+# |a4 + 5a5 X| A^2 / 4 over 2a2 + 6a3 X + 12a4 X^2 + 20a5 X^3 + (a4 + 5a5 X)(V1d^2 + 3A^2/4).
 test thd-post-prediction {the predicted ratio at tt_27 matches the hand value} -body {
     set entry [::post::prediction [::helpers::case thd_predictions.tcl] tt_27 {poly y}]
     lassign [dict get $entry poly] a0 a1 a2 a3 a4 a5
@@ -150,9 +146,8 @@ test thd-post-ratio {the distortion ratio is the simulated third harmonic ratio 
     ::helpers::near [::helpers::figure $log distortion_ratio] [expr {0.002 / [::helpers::figure $log predicted_ratio]}] 0.01
 } -result {within 0.01 %}
 
-# Saturation margins at the drive peaks
-# The case peaks leave M2 of convertor D least at the low peak and M3 of
-# convertor D least at the high peak; with VT = 0.6 V the least is the M2.
+# The case peaks leave M2 of convertor D least at the low peak and its M3 least
+# at the high peak, and with VT = 0.6 V the M2 is the least.
 test thd-post-margin {the least saturation margin of the twelve devices is found} -body {
     set run [postRun [runFolder margin 1.0 {1 1e-4 3 1e-6}]]
     ::helpers::near [::helpers::figure [dict get $run log] sat_margin_mv] 61 0.01
@@ -164,7 +159,7 @@ test thd-margin-orders {the least margin is found at either peak} -body {
     list [format %.3f $high] [format %.3f $low]
 } -result {0.152 0.061}
 
-# Refusals, each with no figure
+# Check the refusals
 test thd-post-no-record {a run whose record is missing prints no figure} -body {
     refused [postRun [runFolder norecord 1.0 {} 0]] "no record thd_record.txt"
 } -result refused
@@ -185,7 +180,7 @@ test thd-post-no-peak {a run without its peak file prints no figure} -body {
     refused [postRun $folder] "no record thd_peak_low.txt"
 } -result refused
 
-# A stub multiplier whose deck writes no record
+# Run a recordless stub
 test thd-stub-no-record {a stub that stops the deck before its record gives no figure} -body {
     set run [::helpers::benchRun thd stub_garbled.spice]
     set folder [dict get $run folder]

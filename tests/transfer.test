@@ -1,11 +1,11 @@
-# Transfer bench and its gain fit
+# Transfer bench and gain fit
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::helpers::root benches transfer_post.tcl]
 
 set postScript [file join $::helpers::root benches transfer_post.tcl]
 
-# Write a sweep file of a known bilinear current, laid out as wrdata writes it
+# Write a bilinear wrdata sweep
 proc writeSweep {folder gain c0 c1 c2 {v1Levels {}} {v2Levels {}}} {
     if {$v1Levels eq {}} {
         for {set step -10} {$step <= 10} {incr step} {
@@ -25,7 +25,7 @@ proc writeSweep {folder gain c0 c1 c2 {v1Levels {}} {v2Levels {}}} {
     ::helpers::writeText [file join $folder transfer.dat] "[join $lines \n]\n"
 }
 
-# Write a sweep file from explicit V1d, V2d and current rows
+# Write explicit sweep rows
 proc writeRows {folder rows} {
     set lines [list " v-sweep v1d v2d iout"]
     foreach row $rows {
@@ -35,7 +35,7 @@ proc writeRows {folder rows} {
     ::helpers::writeText [file join $folder transfer.dat] "[join $lines \n]\n"
 }
 
-# Run the post script with only the given variables of its own set
+# Run the post script isolated
 proc postRun {folder settings {command {}}} {
     set names {SIGNOFF_DIR SIGNOFF_CORNER OURSQ_PREDICTIONS}
     set saved {}
@@ -64,13 +64,13 @@ proc postRun {folder settings {command {}}} {
     }
 }
 
-# Settings of a run folder against the predictions case file
+# Point at the case predictions
 proc settings {folder {corner tt_27}} {
     return [list SIGNOFF_DIR $folder SIGNOFF_CORNER $corner \
         OURSQ_PREDICTIONS [::helpers::case transfer_predictions.tcl]]
 }
 
-# Say whether a post run failed with the given message and printed no figure
+# Require a failure, no figure
 proc failure {run message} {
     set log [dict get $run log]
     foreach name {gain_ua_v2 gain_error_pct} {
@@ -88,7 +88,7 @@ proc failure {run message} {
     return failed
 }
 
-# Fit of synthetic sweeps
+# Fit synthetic sweeps
 test transfer-fit-positive {a positive gain comes back from a synthetic sweep within 1e-6} -body {
     set folder [::helpers::runFolder transfer/fit-positive]
     writeSweep $folder 150e-6 2e-6 5e-6 -3e-6
@@ -125,9 +125,8 @@ test transfer-fit-four-points {four points, the least the fit takes, give the ga
     ::helpers::near [::helpers::figure [dict get $run log] gain_ua_v2] 150 1e-4
 } -result {within 1e-4 %}
 
-# Gain error against the prediction
-# The synthetic gain is 150 uA/V2, so a prediction of 165 gives
-# 100 x 15 / 165 = 9.0909 % and one of 140 gives 100 x 10 / 140 = 7.1429 %.
+# The synthetic gain is 150 uA/V2, so a prediction of 165 gives 100 x 15 / 165
+# = 9.0909 % and one of 140 gives 100 x 10 / 140 = 7.1429 %.
 test transfer-error-prediction-above {a prediction above the simulated gain gives its relative error} -body {
     set folder [::helpers::runFolder transfer/error-above]
     writeSweep $folder 150e-6 2e-6 5e-6 -3e-6
@@ -142,7 +141,7 @@ test transfer-error-prediction-below {a prediction below the simulated gain give
     ::helpers::near [::helpers::figure [dict get $run log] gain_error_pct] 7.142857 1e-4
 } -result {within 1e-4 %}
 
-# Refused inputs
+# Check the refused inputs
 test transfer-no-data {a run folder without the data file gives no figure} -body {
     set folder [::helpers::runFolder transfer/no-data]
     failure [postRun $folder [settings $folder]] "transfer: no record transfer.dat in $folder"
@@ -236,9 +235,8 @@ test transfer-gain-zero {a predicted gain of zero gives no figure} -body {
     failure [postRun $folder [settings $folder sf_27]] "gain_ua_v2 of sf_27 is not a positive number: '0'"
 } -result failed
 
-# Copy the post script into a root of its own with build/sizing/predictions.tcl
-# The script finds its default predictions file from its own place, so the
-# copy never reads the predictions of the project itself.
+# The script finds its default predictions file from its own place, so a copy
+# in a root of its own never reads the project's predictions.
 test transfer-default-predictions {without OURSQ_PREDICTIONS the script reads build/sizing/predictions.tcl} -body {
     set root [::helpers::runFolder transfer/default-root]
     file mkdir [file join $root benches] [file join $root build sizing]
@@ -258,9 +256,7 @@ test transfer-failure-stderr {a refused input leaves stdout empty} -body {
     list [dict get $run status] [string trim [dict get $run log]]
 } -result {1 {}}
 
-# Bench on a stub multiplier
-# The stub gives 150 uA/V2 V1d V2d with offset and feedthrough terms, so
-# the fit must return 150 uA/V2 from the deck's own sweep.
+# Run the stub bench
 proc stubRun {} {
     variable stubRun
     if {![info exists stubRun]} {
@@ -293,6 +289,7 @@ test transfer-bench-grid {the bench sweeps V1d and at least five V2d levels over
         [expr {abs([lindex $v2Levels end] - [dict get $locked v2fs]) < 1e-6}]
 } -result {189 1 1 1 1 1 1}
 
+# The stub gives 150 uA/V2 V1d V2d plus offset and feedthrough terms.
 test transfer-bench-stub {the bench and the post script give the gain of a bilinear stub} -body {
     set folder [stubRun]
     set run [postRun $folder [settings $folder]]

@@ -16,7 +16,7 @@ proc tableWith {key name value} {
     return $table
 }
 
-# Extraction of the capacitors
+# Extract the capacitors
 test wiring-extract-sum {capacitors sum per net, fragments of one net drop out, other nets count to ground} -body {
     set table [::oursq::wiring::extract [::helpers::case wiring_extracted.spice]]
     puts "  ground xa_x [dict get $table ground xa_x], couplings [dict get $table couplings]"
@@ -39,7 +39,7 @@ test wiring-extract-no-node {an extraction without wiring on a model node fails}
     outcome {::oursq::wiring::extract [::helpers::case wiring_extracted_no_out.spice]}
 } -result {wiring: wiring_extracted_no_out.spice holds no wiring capacitance on node out}
 
-# Reader
+# Read the table
 test wiring-read-committed {the committed table reads back with every node} -body {
     set table [::oursq::wiring::readTable [::helpers::require [file join $::helpers::root spec wiring.tcl]]]
     lsort [dict keys [dict get $table ground]]
@@ -61,7 +61,7 @@ test wiring-read-unknown-coupling {a coupling to a net outside the model fails} 
     outcome {::oursq::wiring::readTable [::helpers::case wiring_unknown_coupling.tcl]}
 } -result {wiring: wiring_unknown_coupling.tcl: coupling 'out vref' does not join two known nodes}
 
-# Tolerance of the comparison, 5 % or 1 fF
+# Check the comparison tolerance
 test wiring-compare-inside {a value 4.9 % off the extraction passes} -body {
     set fresh [tableWith ground r 2e-13]
     ::oursq::wiring::compare [tableWith ground r 2.098e-13] $fresh
@@ -84,7 +84,7 @@ test wiring-compare-geometry {a table of another core width fails} -body {
     ::oursq::wiring::compare [tableWith geometry w_core 39.60] $fresh
 } -result {{geometry w_core: 39.60 in the table, 33.00 extracted}}
 
-# The committed table against the layout that make builds
+# Check the committed table
 test wiring-committed-current {spec/wiring.tcl matches the current extraction within 5 % or 1 fF} -body {
     set fresh [::oursq::wiring::extract [file join $::helpers::root build extracted multiplier.spice]]
     dict set fresh geometry [::oursq::wiring::sizes [file join $::helpers::root build sizing sizes.tcl]]
