@@ -78,7 +78,7 @@ test mc-products-missing {a missing sample log fails} -body {
 } -match glob -result {mc-full: no file *tt_27_sample_4*run.log}
 
 # Spread the product term
-# Mean 1.0 and sample sigma sqrt(1.75) = 1.3229 mV, worked by hand.
+# Mean 1.0 mV and sample sigma sqrt(1.75) = 1.3229 mV.
 test mc-spread {the product term's mean less and plus 3 sigma use the sample sigma} -body {
     set spread [::oursq::mc::spread {1.5 -0.5 2.0}]
     list [format %.4f [dict get $spread productLow]] [format %.4f [dict get $spread productHigh]]

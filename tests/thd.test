@@ -36,7 +36,7 @@ proc recordThd {name harmonics args} {
     return [::post::thd [::post::harmonics $samples $step 1e3 9]]
 }
 
-# Check the DFT by hand
+# Check the DFT on known records
 test thd-dft-pure {a pure sine has no distortion} -body {
     format %.6f [recordThd pure {1 1e-4}]
 } -result 0.000000
