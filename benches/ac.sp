@@ -43,8 +43,11 @@ if nodex < 1
   quit 1
 end
 
-* Find the 3 dB edge
-ac dec 40 10k 1g
+* Find the 3 dB edge from the DC gain
+* The sweep starts at 1 Hz, because a convertor whose M3 is nearly off at
+* full-scale V1d leaves its node X at megohms, which puts a pole-zero pair near
+* 20 kHz, and an edge taken from a point inside it is misplaced.
+ac dec 40 1 1g
 let mag = abs(i(Vsense))
 let edge = mag[0]/sqrt(2)
 let f3db_hz = -1

@@ -57,6 +57,11 @@ test benches-ac-4.9mhz {the ac bench finds a pole at 4.9 MHz, below the bandwidt
     list [::helpers::near $value 4.9 2] [expr {$value ne {} && $value < $limit}]
 } -result {{within 2 %} 1}
 
+test benches-ac-doublet {the ac bench takes the edge from the DC gain, below a doublet at 20 kHz} -body {
+    set run [::helpers::benchRun ac stub_ac_doublet.spice]
+    ::helpers::near [::helpers::figure [dict get $run log] f3db_mhz] 3.937 1
+} -result {within 1 %}
+
 test benches-ac-no-edge {the ac bench gives no figure when the output never falls by 3 dB} -body {
     refusal [::helpers::benchRun ac stub_ac_pole_3ghz.spice] f3db_mhz "ac: the output does not fall by 3 dB below 1 GHz"
 } -result refused
@@ -67,6 +72,18 @@ test benches-ac-no-node-x {the ac bench gives no figure when the well diodes fin
 
 test benches-ac-garbled {the ac bench gives no figure for a garbled stub} -body {
     refusal [::helpers::benchRun ac stub_garbled.spice] f3db_mhz "not enough parameters in line\n   gout vss out v2b"
+} -result refused
+
+# Levels bench
+test benches-levels {the levels bench gives the replica levels and the supply current at zero input} -body {
+    set log [dict get [::helpers::benchRun levels stub_transfer_bilinear.spice] log]
+    list [::helpers::near [::helpers::figure $log vcm1_v] [expr {0.666667 * [dict get [::helpers::spec] vdd]}] 0.01] \
+        [::helpers::near [::helpers::figure $log vcm2_v] [expr {0.333333 * [dict get [::helpers::spec] vdd]}] 0.01] \
+        [::helpers::near [::helpers::figure $log idd_zero_ua] [supplyExpected 0 0] 0.01]
+} -result {{within 0.01 %} {within 0.01 %} {within 0.01 %}}
+
+test benches-levels-garbled {the levels bench gives no figure for a garbled stub} -body {
+    refusal [::helpers::benchRun levels stub_garbled.spice] vcm1_v "not enough parameters in line\n   gout vss out v2b"
 } -result refused
 
 # Offset bench
