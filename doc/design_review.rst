@@ -34,7 +34,7 @@ First review
      - The planted VT-sign fault had no solution, so the patched sizer exited and no catch was counted.
      - high
      - The sizer exits non-zero only on a missing or garbled input, and otherwise writes the point of the largest least slack and prints each condition that misses its margin.
-     - size-command-least-violating runs the sizer on margins out of reach and expects sizes, a listed miss and exit status 0. The fault entries vt_sign (bandwidth row) and vt_sign_modulator (the modulator_error row) plant the flipped sign. Only vt_sign_modulator catches it, so vt_sign stands in signoff/pending as a miss.
+     - size-command-least-violating runs the sizer on margins out of reach and expects sizes, a listed miss and exit status 0. The fault entries vt_sign (bandwidth row) and vt_sign_modulator (the modulator_error row) plant the flipped sign, and both catch it (see Planted faults below).
    * - 5
      - The starting point gave 10.9 mV of offset (3 sigma), over the 10 mV row.
      - high
@@ -127,7 +127,7 @@ The plan changed once the offset row came to bind at all fifteen corners. The si
    * - 17
      - The offset row runs 450 samples, and a fault entry on it would run 450 more on a rebuilt copy, each with a make and an extraction.
      - medium
-     - The offset testbench needs about nine operating points a sample in one ngspice run, about 1.2 s of wall time. The offset entry of the widened core pMOS is not added yet (see the Results document, section Planted faults), so CI runs 450 samples.
+     - The offset testbench needs about nine operating points a sample in one ngspice run, about 1.2 s of wall time. The offset entry of the widened core pMOS (core_pmos_wide_offset) runs its 450 samples once more on the patched copy, so CI runs 900.
      - The per-sample time and the CI time in the Results document, sections Offset and feedthrough and Sign-off run.
 
 Review of the resistor bias
@@ -181,3 +181,37 @@ The offset study changed the cell's topology. An rppd resistor below each replic
      - None needed.
 
 The review also found sound that the bias does what the plan asks (x + y grows only from 0.708 V at tt_27 to 0.797 V at ss_125), that N1 and N2 keep at least 0.93 V of headroom, that there is one operating point with iref present, and that resistor noise, mismatch and leakage do not reach the output. vcm1 and vcm2 are now high-impedance outputs of about 230 and 350 kohm at tt_27, so a load on them needs a buffer.
+
+Planted faults
+--------------
+
+Each fault that the specification names has a row below, with the entry or check that must catch it and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Fault
+     - Patch target
+     - Entry and row
+     - Test or run
+   * - VT sign flipped in the sizer's M3 saturation condition (tests/faults/vt_sign.patch)
+     - sizer
+     - vt_sign on spec:bandwidth, vt_sign_modulator on spec:modulator_error
+     - The faults check of `signoff run` in every CI run. The analysis and the three attempts are in the Results document, section Planted faults. The bandwidth row catches the fault since the ac testbench takes its edge from the DC gain (benches-ac-doublet in tests/benches.test).
+   * - One core pMOS widened by 30 % (tests/faults/core_pmos_wide.patch)
+     - cell netlists, netlist writer and layout generator
+     - core_pmos_wide_feedthrough on spec:feedthrough, core_pmos_wide_offset on spec:offset
+     - The faults check of `signoff run` in every CI run, and faults-core-pmos-wide in tests/faults.test, which checks that the patch widens only M1 of convertor XA.
+   * - A mirror gate opened
+     - layout generator
+     - lvs
+     - Open: unbuilt:fault:mirror_gate_open in signoff/pending, for the layout issue.
+   * - A contact spacing cut
+     - layout generator
+     - drc
+     - Open: unbuilt:fault:contact_space in signoff/pending, for the layout issue.
+   * - Guard ring removed, one shield removed
+     - layout generator
+     - the project's layout check
+     - Open: unbuilt:layout:check in signoff/pending, for the layout issue.

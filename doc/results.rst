@@ -1758,9 +1758,138 @@ The square-law and gm/ID figures of the last two rows come from the decks of tho
 Planted faults
 --------------
 
-The deliberate test bug tests/faults/vt_sign.patch flips the sign of VT in the sizer's M3 saturation condition. The patched sizer finds no point that keeps every condition and builds its least-violating point, with core devices of 58.98/7.6 um and iref cut to 0.39 uA, so the input overdrive x falls far below its margin. On the extracted netlist of that design the bandwidth rises to 7.22 to 8.79 MHz, so the bandwidth row is not broken and the entry vt_sign stands in signoff/pending as a miss. The entry vt_sign_modulator catches the fault on the modulator_error row (81.7 % at ff_m40, 19.7 % at best, in the CI run).
+Two faults of the specification are planted by `signoff run` today, each by a patch to a copy of the project and a rebuild with `make`. The three layout faults wait for the layout issue and stand in signoff/pending (see the design review, section Planted faults).
 
-On the signed-off design the patched sizer takes the bandwidth bound, which finds no 3 dB point under 1 GHz in its model at that point and so holds no length back, and writes a 68.08/10.0 um core with iref at 0.081 uA. On a patched copy of commit 5dd884c, `signoff sim signoff/multiplier.toml ac` read 3.22 to 12.2 MHz (no value at ss_m40 and fs_m40, where the output does not fall by 3 dB below 1 GHz), under the row at the 125 C corners and at ff_27, and `signoff sim signoff/multiplier.toml modulator` read a modulator error of 70.7 to 146 % at the tt corners. The closing CI run counted vt_sign as a miss again, because a row with runs that give no value is an error to signoff and not a catch, so vt_sign stays in signoff/pending. vt_sign_modulator catches the fault.
+VT sign in the saturation condition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deliberate test bug tests/faults/vt_sign.patch flips the sign of VT in the sizer's M3 saturation condition. The figures below come from a patched copy of main at commit 11bb4c6 (the signed-off design), built with `make`, and from `signoff sim signoff/multiplier.toml BENCH` on its extracted netlist.
+
+**What the flipped sign does.** With drives measured down from vdd, a = v1fs/2 = 0.2 V, b half the V2d amplitude of the THD drive, and the margin m = 50 mV, the sizer holds four conditions at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Correct form
+     - Under the fault
+   * - inversion (M3 and M1 on at the V1d peak)
+     - x - a >= m
+     - unchanged
+   * - saturation (M3 at the V1d and V2d peaks)
+     - VT + y - x - b - 2a >= m
+     - y - x - b - 2a - VT >= m
+   * - on (M2 on)
+     - y - a - b >= m
+     - unchanged
+   * - headroom (M2 into the drain node)
+     - vdd - drain - VT - x - y - b >= m + guard
+     - unchanged
+
+The saturation condition tightens by 2 VT, which is 0.92 to 1.54 V over the corners. Added to the headroom condition it asks 2x + 2b <= vdd - drain - 2a - 2VT - 2m - guard. With the drain node at vref (1.15 V) or above, the right side is at most 0.30 V at tt_27 (VT = 0.644 V, guard 0.06 V), while the inversion condition alone asks 2x >= 0.5 V. No overdrives keep every condition at any corner, and the gap grows at the cold corners, where VT is 0.67 to 0.77 V.
+
+**Where the search lands.** Every column of the overdrive search has a negative least slack, so the sizer takes its fallback, the point of the largest least slack over every condition and corner. The flipped condition gains with y - x, so that point has y high and x low: x = 0.144 V and y = 0.854 V at tt_27. The saturation condition is still short by 517 to 887 mV, the inversion condition by 90 to 125 mV at every corner, and the headroom condition by up to 263 mV. The overdrive rule (least or largest) plays no part, because it only orders points that keep every condition.
+
+**What follows from it.** y/x = 5.9 takes the bias ratio to n2/n1 = 48/4, and iref, which is the replica's current at 0.6 x, falls to 0.081 uA (1.38 uA in the clean design). The series resistors, 0.4 x and 0.4 (x + y) over their currents, grow to 712 and 411 kohm (1399 and 807 um of rppd). W follows the supply budget, where 4y\ :sup:`2` now dominates, so K falls to 86.75 uA/V\ :sup:`2` at tt_27 (185.05 in the clean design). The low x and high y raise the predicted offset over the 7.5 mV budget at every length, so the length search takes the grid's longest length, 10 um, where the miss is least. The bandwidth bound holds a length back only where the predicted bandwidth less 10 % is under 5 MHz, and the model predicts 8.74 to 21.6 MHz at 10 um, so the core is 68.08/10.0 um with 8 fingers.
+
+**Why the rows move as they do.** The supply row can't catch a fault that acts only on the overdrives, because the sizer sets W from the supply budget (380 uA at the worst corner and rppd sheet) whatever x and y are. The simulated supply current lies 4 to 8 % above the prediction, mostly because y is high. The replica runs at 0.6 x, about 0.09 V, far under the fit window, so the simulated x is 20 to 44 mV low and y 54 to 70 mV high. It still stays under the row. The bandwidth falls, because at V1d = v1fs the drive of M3 in two convertors, x - a, is below VT (-56 mV predicted and -87 mV simulated at tt_27). Those devices are nearly off, and the model, which gives every device the square law's current and transconductance at its drive, is 1.8 to 2.7 times high. With its 10 um core the design then reaches only 3.2 to 3.5 MHz at the 125 C corners, where K is lowest.
+
+The levels testbench (benches/levels.sp) gives vcm1 and vcm2 at zero input, and x and y follow as vdd - vcm1 - VT and vcm1 - vcm2 - VT with the sizer's VT for the corner. The supply column is the supply testbench and the bandwidth column the ac testbench, which takes its edge from the DC gain (attempt 3 below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - x predicted (V)
+     - x simulated (V)
+     - y predicted (V)
+     - y simulated (V)
+     - Supply predicted (uA)
+     - Supply simulated (uA)
+     - Bandwidth predicted (MHz)
+     - Bandwidth simulated (MHz)
+   * - tt_27
+     - 0.1440
+     - 0.1127
+     - 0.8537
+     - 0.9118
+     - 302.8
+     - 318.3
+     - 13.5
+     - 5.03
+   * - ss_125
+     - 0.1662
+     - 0.1227
+     - 0.9851
+     - 1.0550
+     - 252.2
+     - 273.0
+     - 9.91
+     - 3.54
+   * - ff_m40
+     - 0.1307
+     - 0.1112
+     - 0.7747
+     - 0.8282
+     - 353.3
+     - 366.2
+     - 17.6
+     - 7.38
+
+The same formulas on the clean design give x within 0.5 to 9.2 mV and y within 0.7 to 2.6 mV of the sizer at these three corners (`signoff sim signoff/multiplier.toml levels` on the build of commit 11bb4c6).
+
+Attempt 1: the fault on each design of the offset study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each design of the offset study (section The three attempts) was patched and built with `make`. Commit 5dd884c, which lets the patched sizer write a point whose bandwidth model finds no 3 dB edge, came after the study's first two commits, so it was applied to them too. The bandwidth column is the ac testbench as it stood, with its edge taken from the value at 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Study design
+     - Patched design
+     - Bandwidth (MHz, row at least 5)
+     - Supply (uA, row at most 400)
+     - Modulator error (%, row at most 2)
+   * - Attempt 1, present topology, rule largest (commit 17414e3)
+     - 78.32/10.0 um, x = 0.154 V, y = 0.868 V, iref 0.296 uA
+     - 8.90 to 14.13, met
+     - 358.9 to 385.9, met
+     - 33.8 to 117.1, missed
+   * - Attempt 2, resistor bias, rule largest (commit a99467c)
+     - 68.08/10.0 um, x = 0.144 V, y = 0.854 V, iref 0.081 uA
+     - 3.22 to 12.22 at 13 corners, no value at ss_m40 and fs_m40
+     - 273.0 to 366.2, met
+     - 68.3 to 148.9, missed
+   * - Attempt 3, the signed-off design (commit 11bb4c6)
+     - the same sizes as attempt 2
+     - 3.21 to 12.14 at 13 corners, no value at ss_m40 and fs_m40
+     - 273.0 to 366.2, met
+     - 68.3 to 148.9, missed
+
+The modulator row catches the fault on every design. The bandwidth row misses it on the first design, and on the other two signoff counts the row as an error and not as a catch, because two runs give no value. Attempts 2 and 3 share the patched design, because the fallback ignores the overdrive rule.
+
+Attempt 2: a fallback that keeps the devices on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For a specification that truly has no solution, a designer would rather give up accuracy than let a device turn off, so this attempt weighed a shortfall of the inversion or on condition more than one of saturation or headroom. The search and the bias rounding took the least slack with those shortfalls multiplied by a weight, which keeps its sign, so the clean design came out the same (its sizes and report were identical at weight 10, the one weight tried on it). It was tried at two weights on a scratch branch and is not kept.
+
+- Weight 10: x = 0.184 V, y = 1.091 V and a 44.28/10.0 um core with 6 fingers. The inversion condition was still short by up to 90 mV. The ac testbench found no 3 dB point at any of the fifteen corners, from 10 kHz or from 1 Hz, because the output first rises (1.36 times its DC value at 300 kHz at tt_27), then dips to 0.78 of it near 10 MHz and rises again. The supply read 262 to 355 uA and the modulator error 37.6 to 186.9 %.
+- Weight 1000: x = 0.287 V held the inversion condition at every corner but ff_m40 (short by 0.9 mV), and y = 1.119 V left the saturation condition short by up to 1.02 V and the headroom condition by up to 0.95 V. The patched copy did not build, because the extraction found one rppd of the bias without its EXTBlock layer at resistor lengths of 876 and 715 um, so LVS counted one resistor against two. That is a fault of the layout generator at such lengths, noted for the layout issue.
+
+Neither weight gives a design that works better than the least-violating point, and neither lets the bandwidth or supply row catch the fault, so the sizer keeps the fallback of the plan.
+
+Attempt 3: the edge of the ac testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The analysis points at the two runs without a value. At ss_m40 the patched design's output, from V2d, is 7.81 x 10\ :sup:`-5` A/V at 1 Hz, 7.69 at 10 kHz and 7.14 at 100 kHz, so the 10 kHz value lies inside a pole-zero pair. From there the output dips to 5.45 near 12 MHz, 0.709 of the 10 kHz value and so not 3 dB under it, and then rises with the capacitive feedthrough, so the testbench found no edge below 1 GHz. The pair stays when the input levels are held at fixed voltages instead of following vcm1 and vcm2, and when the mirror is shrunk to a hundredth of its area, while at V1d = v1fs/2 it moves up to between 100 and 400 kHz, and it shows on the schematic too, so it comes from node X of the convertors whose M3 is nearly off.
+
+The -3 dB bandwidth is taken from the DC gain, so benches/ac.sp now sweeps from 1 Hz. On the patched design the bandwidth row then has a value at every corner, 3.22 to 8.72 MHz, and is missed at seven (tt_125, ss_125, ff_27, ff_125, sf_27, sf_125 and fs_125), so the entry vt_sign catches the fault and multiplier:faults:vt_sign has left signoff/pending. On the clean design the fifteen figures are the same to four digits from 1 Hz and from 10 kHz (5.6969 to 7.0784 MHz, `signoff sim signoff/multiplier.toml ac` on the build of commit 11bb4c6 with each sweep). The test benches-ac-doublet holds the edge of a stub with a pole-zero pair near 20 kHz to its DC gain (3.937 MHz, where the sweep from 10 kHz read 4.172 MHz).
+
+The design itself is unchanged, and no row was eased. The supply row still can't catch this fault, for the reason given above.
+
+Widened core pMOS
+~~~~~~~~~~~~~~~~~
 
 The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA to 1.3 times w_core, 42.9 um on six fingers of 7.15 um against the 33 um on four fingers of the other convertors. The patched copy builds with `make`, and its layout passes DRC and LVS, with XA's wider device matched as a device class of its own. The figures below come from `signoff sim` on the extracted netlists of a patched and a clean copy of commit 1a22de0 with the offset testbench of commit a71a09c, which keeps V1d in its source.
 

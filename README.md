@@ -86,9 +86,10 @@ Each testbench is a plain ngspice deck in benches/. The decks drive the inputs d
 | Deck | Analysis | Prints | Row |
 |---|---|---|---|
 | benches/supply.sp | DC sweep of V1d and V2d, each from minus to plus full scale in steps of half full scale (25 points) | `idd_ua`, the greatest VDD current over the sweep in uA, iref included | supply_current |
-| benches/ac.sp | operating point, then AC from 10 kHz to 1 GHz with a unit source on V2d and V1d at full scale | `f3db_mhz`, the frequency in MHz at which the output current has fallen 3 dB from its 10 kHz value | bandwidth |
+| benches/ac.sp | operating point, then AC from 1 Hz to 1 GHz with a unit source on V2d and V1d at full scale | `f3db_mhz`, the frequency in MHz at which the output current has fallen 3 dB from its value at 1 Hz (the DC gain) | bandwidth |
 | benches/thd.sp | DC grid of the supply bench, DC sweep of V2d to find the amplitude whose output swing peak to peak is thd_swing times that supply current, operating points at both drive peaks, then a transient at thd_freq with V1d at v1fs: one period of settling and four kept periods at a thousandth of a period | `supply_ua`, `amplitude_v`, `swing_ua`, `thd_pct` from the ngspice `fourier` command, and from its post script `dft_thd_pct`, `dft_disagreement_pct`, `h3_ratio`, `predicted_ratio`, `distortion_ratio` and `sat_margin_mv` | thd, thd_stretch, thd_agreement, distortion_prediction |
 | benches/offset.sp | operating points at V2d = v2fs: V1d = 0 and 10 mV, then secant steps until the load current is within 10 pA of zero (at most four); then the same search, from that V1d and 10 mV above it, on the output less its value at V2d = 0, with both V2d levels of each point from one sweep of V2d from v2fs down to 0 in quarter steps | `vos_mv`, the V1d in mV at which the load current is zero, and `vos_product_mv`, the V1d at which the output equals its V2d = 0 value (the product-term offset). The product-term search is informative, so when it stops it prints a line beginning `offset: product-term search stopped`, prints no `vos_product_mv` and leaves `vos_mv` and the run standing. It stops when the product term moves by less than 10 pA over the first 10 mV step (an output that V2d does not move), and when four secant steps leave it 10 pA or more from zero | offset |
+| benches/levels.sp | operating point at zero input, each input at its replica level | `vcm1_v` and `vcm2_v`, the replica levels in V, and `idd_zero_ua`, the VDD current at zero input, iref included | none (characterisation) |
 | benches/feedthrough.sp | operating points at zero input and at V1d = v1fs, V2d = v2fs, then a DC sweep of V1d from minus to plus v1fs in twentieths of full scale at V2d = 0 | `v1_pct`, the greatest change of the output from its value at zero input over the sweep, in percent of the full-scale output (the output at v1fs, v2fs less the output at zero input) | feedthrough |
 | benches/transfer.sp | DC sweep of V1d from minus to plus full scale in steps of a tenth of full scale, at nine V2d from minus to plus full scale (189 points), written to transfer.dat in the run folder | `gain_ua_v2`, G in uA/V2 of the least-squares fit Iout = G V1d V2d + c0 + c1 V1d + c2 V2d, and `gain_error_pct`, the magnitude of G - P in percent of P, the sizer's conversion gain for the corner | gain_prediction |
 | benches/doubler.sp | transient with equal in-phase 1 kHz sines of amplitude v1fs on V1d and v2fs on V2d, one period of settling and four kept periods at a thousandth of a period, written to doubler_record.txt | from its post script `h2_error_pct`, the magnitude of H2 - K A1 A2 in percent of K A1 A2 with the sizer's K for the corner and A1, A2 the two amplitudes, and `fund_pct`, H1 in percent of H2 | doubler_h2_error, doubler_fundamental |
@@ -208,7 +209,7 @@ tests/thd.test checks the DFT of the post scripts on synthetic records against h
 
 tests/size.test checks equation (18) against the four-convertor sum of the fitted polynomial, each convertor condition 0.1 mV either side of its margin, the sizer's picks in both orders and its refusals, and one offset sensitivity against a simulation with a 1 mV shift on one M3 gate. It works out the overdrive scale, the bias ratio, iref and the series resistors from their formulas in the test, holds the bandwidth bound on the core length with the row raised just past its figure, and runs the overdrive rule both ways. The resistance of the design's vcm1 resistor must match an ngspice run of its eight rppd segments within 3 %, and the heads of those segments within 2 %.
 
-tests/benches.test runs each testbench on stub multipliers whose output is a known function of the inputs. The offset deck must find the zero of a bilinear stub and of its product term, and the feedthrough deck the greatest change at either end of the sweep, and both must refuse a stub whose output does not move. The offset deck must also print `vos_mv` and no `vos_product_mv`, and end without an error, for a stub whose output does not depend on V2, for one whose product term moves 9 pA over the first 10 mV step, and for one whose product term has a triple zero that four secant steps do not reach, while a product term moving 11 pA is searched to its zero at 100 mV.
+tests/benches.test runs each testbench on stub multipliers whose output is a known function of the inputs. The offset deck must find the zero of a bilinear stub and of its product term, and the feedthrough deck the greatest change at either end of the sweep, and both must refuse a stub whose output does not move. The ac deck must take its edge from the DC gain on a stub whose gain falls to 0.9 through a pole-zero pair near 20 kHz ahead of a pole at 5 MHz (3.937 MHz; the sweep from 10 kHz that the deck used before read 4.172 MHz), and the levels deck must give the stub's replica levels and supply current within 0.01 %. The offset deck must also print `vos_mv` and no `vos_product_mv`, and end without an error, for a stub whose output does not depend on V2, for one whose product term moves 9 pA over the first 10 mV step, and for one whose product term has a triple zero that four secant steps do not reach, while a product term moving 11 pA is searched to its zero at 100 mV.
 
 The two feedthrough stubs with a square term set reltol to 1e-6. At the default of 1e-3, ngspice accepts the first Newton step from the previous sweep point wherever its error (10 uA/V2 times the 20 mV step squared, 4 nA) is under reltol times the output, so the rising stub came out 0.11 % low at the top three points. On the extracted multiplier the feedthrough bench gave the same `v1_pct` to five digits at all 15 corners with reltol at 1e-3 and at 1e-6 (`signoff sim` of the feedthrough bench on main eea24c7, the second run with `reltol=1e-6` added to the [spice] options of a scratch copy of the configuration).
 
@@ -216,7 +217,7 @@ tests/offset.test holds the two decks against second simulations at tt_27 on the
 
 tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
 
-`signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator the modulator_error row. The patched sizer writes its least-violating point with a 10 um core, whose bandwidth falls to about 3.2 MHz at the 125 C corners. At ss_m40 and fs_m40 the ac bench finds no 3 dB point under 1 GHz and prints no figure, so signoff counts the bandwidth row as an error and not a catch, and vt_sign stands in signoff/pending as a miss.
+`signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator the modulator_error row. The patched sizer finds no overdrives that keep every condition and writes its least-violating point, a 68.08/10.0 um core at x = 0.144 V, whose bandwidth falls to 3.2 to 4.9 MHz at seven of the fifteen corners. The Results document, section Planted faults, works the fault out from the sizer's equations and records three attempts at a design that the bandwidth or supply row catches.
 
 The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA by 30 %. XA gets a subcircuit of its own (vi_convertor_wide), the netlist writer derives its width and finger count from the sizes, and the layout generator takes that subcircuit as a convertor too, so the schematic and the layout carry the same wider device and still pass DRC and LVS. The entry core_pmos_wide_feedthrough asks the feedthrough row to catch it, and core_pmos_wide_offset the offset row, which runs its 450 samples once more on the patched copy.
 
