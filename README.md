@@ -151,7 +151,7 @@ The last line of `signoff run` is the verdict:
 | SIGNOFF FAIL | an item failed that signoff/pending does not list, or a row of signoff/pending has nothing failing under it | 1 |
 | SIGNOFF ERROR | the configuration cannot be read | 2 |
 
-Today the run ends in SIGNOFF OPEN, because the fault entry vt_sign is a miss and is pending. A pending item is still run and printed, with its reason after `open:`.
+Today the run ends in SIGNOFF PASS: every row holds at every corner and each of the four fault entries catches its fault. signoff/pending still holds the parts that are not built yet (the unbuilt: rows below), which no check judges, so the project is not released while they stand. A pending item is still run and printed, with its reason after `open:`.
 
 signoff/pending holds a row for each open item, with its reason:
 
