@@ -1884,7 +1884,7 @@ Attempt 3: the edge of the ac testbench
 
 The analysis points at the two runs without a value. At ss_m40 the patched design's output, from V2d, is 7.81 x 10\ :sup:`-5` A/V at 1 Hz, 7.69 at 10 kHz and 7.14 at 100 kHz, so the 10 kHz value lies inside a pole-zero pair. From there the output dips to 5.45 near 12 MHz, 0.709 of the 10 kHz value and so not 3 dB under it, and then rises with the capacitive feedthrough, so the testbench found no edge below 1 GHz. The pair stays when the input levels are held at fixed voltages instead of following vcm1 and vcm2, and when the mirror is shrunk to a hundredth of its area, while at V1d = v1fs/2 it moves up to between 100 and 400 kHz, and it shows on the schematic too, so it comes from node X of the convertors whose M3 is nearly off.
 
-The -3 dB bandwidth is taken from the DC gain, so benches/ac.sp now sweeps from 1 Hz. On the patched design the bandwidth row then has a value at every corner, 3.22 to 8.72 MHz, and is missed at seven (tt_125, ss_125, ff_27, ff_125, sf_27, sf_125 and fs_125), so the entry vt_sign catches the fault and multiplier:faults:vt_sign has left signoff/pending. On the clean design the fifteen figures are the same to four digits from 1 Hz and from 10 kHz (5.6969 to 7.0784 MHz, `signoff sim signoff/multiplier.toml ac` on the build of commit 11bb4c6 with each sweep). The test benches-ac-doublet holds the edge of a stub with a pole-zero pair near 20 kHz to its DC gain (3.937 MHz, where the sweep from 10 kHz read 4.172 MHz).
+The -3 dB bandwidth is taken from the DC gain, so benches/ac.sp now sweeps from 1 Hz. On the patched design the bandwidth row then has a value at every corner, 3.22 to 8.72 MHz, and is missed at seven (tt_125, ss_125, ff_27, ff_125, sf_27, sf_125 and fs_125), so the entry vt_sign catches the fault and multiplier:faults:vt_sign has left signoff/pending. `signoff run signoff/multiplier.toml` on a clean clone of commit 25a2ed8 caught it there with 3.22 to 8.70 MHz (faults 4 of 4 in 486 s, verdict SIGNOFF PASS). On the clean design the fifteen figures are the same to four digits from 1 Hz and from 10 kHz (5.6969 to 7.0784 MHz, `signoff sim signoff/multiplier.toml ac` on the build of commit 11bb4c6 with each sweep). The test benches-ac-doublet holds the edge of a stub with a pole-zero pair near 20 kHz to its DC gain (3.937 MHz, where the sweep from 10 kHz read 4.172 MHz).
 
 The design itself is unchanged, and no row was eased. The supply row still can't catch this fault, for the reason given above.
 
@@ -1914,7 +1914,7 @@ The entry core_pmos_wide_feedthrough catches the fault on the feedthrough row (1
 Sign-off run
 ------------
 
-The signed-off design was checked in pieces before the closing CI run. `signoff run signoff/multiplier.toml --only spec` on the build of commit 565e59f passed every row but feedthrough at sf_m40 (the transient fallback of attempt 3 above) in 519 s. `signoff run signoff/multiplier.toml --only faults` on a clone of commit 38e0cbf took 793 s. Its core_pmos_wide_feedthrough and core_pmos_wide_offset entries caught the fault, while both vt_sign entries failed to build, because the patched sizer stopped on its bandwidth model. Commit 5dd884c lets the sizer write that point, and the patched copy above then broke both rows. `signoff run signoff/multiplier.toml --only lock,drc,lvs,pex,lef,rebuilt,goals` on the build of commit 9ca03eb passed lock, DRC, LVS and extraction with an area of 9324.2 um\ :sup:`2`. The verdict and time of `bash .ci/run` on a clean clone of the final commit are given in the closing note of the offset study, because this document is part of that commit.
+The signed-off design was checked in pieces before the closing CI run. `signoff run signoff/multiplier.toml --only spec` on the build of commit 565e59f passed every row but feedthrough at sf_m40 (the transient fallback of attempt 3 above) in 519 s. `signoff run signoff/multiplier.toml --only faults` on a clone of commit 38e0cbf took 793 s. Its core_pmos_wide_feedthrough and core_pmos_wide_offset entries caught the fault, while both vt_sign entries failed to build, because the patched sizer stopped on its bandwidth model. Commit 5dd884c lets the sizer write that point, and the patched copy above then broke both rows. `signoff run signoff/multiplier.toml --only lock,drc,lvs,pex,lef,rebuilt,goals` on the build of commit 9ca03eb passed lock, DRC, LVS and extraction with an area of 9324.2 um\ :sup:`2`. The verdict and time of `bash .ci/run` on a clean clone of the final commit are given in the closing note of the change that last touched this document, because this document is part of that commit.
 
 The earlier CI run, of the design before the offset study, follows.
 
