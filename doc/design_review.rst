@@ -150,7 +150,7 @@ The offset study changed the cell's topology. An rppd resistor below each replic
      - The sizer holds the supply budget at every sheet (supplyK), so the typical sheet now predicts 359 uA at ff_m40. The best share fell from 0.5 to 0.4 with this bound (10.41 against 10.25 mV predicted at ss_125).
      - size-supply-spread holds the worst corner's supply at the worst sheet to the budget and the typical one under it. Open: no corner of the sign-off configuration sets res, so no sign-off run measures the sheet spread, and the pending list, which the lock fixes, has no row for it.
    * - 19
-     - The offset row is missed at the hot corners. 230 mismatch samples at ss_125 read 10.70 mV (|mean| + 3 sigma) against 9.58 mV predicted, and 100 samples at the other 125 C corners 10.77 to 10.90 mV. With mismatch on one group at a time, M1 read 4.90 mV against 4.09 mV predicted and the mirror 3.90 against 3.52 mV.
+     - The offset row is missed at the hot corners. 230 mismatch samples at ss_125 read 10.70 mV (the magnitude of the mean plus 3 sigma) against 9.58 mV predicted, and 100 samples at the other 125 C corners 10.77 to 10.90 mV. With mismatch on one group at a time, M1 read 4.90 mV against 4.09 mV predicted and the mirror 3.90 against 3.52 mV.
      - high
      - The signed-off design takes a share of 0.4, which lowers the prediction at ss_125 to 10.25 mV. With 500 samples on the extracted netlist it reads 9.70 mV at ss_125 and 9.49 mV at fs_125, so the row holds with about 3 % to spare. The sizer's M1 term stays about 12 % low (open). `make mc-groups` sets each group beside the sizer's prediction.
      - The offset row at every corner in every CI run, and the 500-sample runs of the Results document, section Offset study.
