@@ -44,9 +44,9 @@ if nodex < 1
 end
 
 * Find the 3 dB edge from the DC gain
-* The sweep starts at 1 Hz, because a convertor whose M3 is nearly off at
-* full-scale V1d leaves its node X at megohms, which puts a pole-zero pair near
-* 20 kHz, and an edge taken from a point inside it is misplaced.
+* The sweep starts at 1 Hz, because a design with convertors near cut-off at
+* full-scale V1d showed a pole-zero pair near 20 kHz, and an edge taken from a
+* point inside it is misplaced.
 ac dec 40 1 1g
 let mag = abs(i(Vsense))
 let edge = mag[0]/sqrt(2)
