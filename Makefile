@@ -9,6 +9,12 @@ CONFIG := signoff/multiplier.toml
 # Name every cell, because a wildcard would drop a removed cell file and leave
 # the old netlist standing.
 CELLS := cells/vi_convertor.spice cells/mirror.spice cells/bias.spice cells/multiplier.spice
+
+# Name every file of the layout library for the same reason
+LAYOUT_LIB := layout/lib/rules.tcl layout/lib/netlist.tcl layout/lib/cells.tcl layout/lib/rows.tcl \
+	layout/lib/routes.tcl layout/lib/shields.tcl layout/lib/resistors.tcl layout/lib/rings.tcl \
+	layout/lib/checks.tcl
+
 FIT := build/fit/report.md
 SIZES := build/sizing/sizes.tcl build/sizing/predictions.tcl build/sizing/report.md
 NETLIST := build/cells/multiplier.spice
@@ -43,7 +49,7 @@ $(NETLIST): build/sizing/sizes.tcl spec/multiplier.tcl tool/spec.tcl tool/netlis
 layout: $(VIEWS)
 
 # Draw the views in Magic
-$(VIEWS) &: $(NETLIST) layout/multiplier.tcl tool/spec.tcl
+$(VIEWS) &: $(NETLIST) layout/multiplier.tcl $(LAYOUT_LIB) tool/spec.tcl
 	mkdir -p build/layout
 	cd build/layout && NETLIST=../cells/multiplier.spice magic -dnull -noconsole \
 		-rcfile $(MAGICRC) ../../layout/multiplier.tcl < /dev/null > magic.log 2>&1 \

@@ -192,8 +192,7 @@ test layout-mil-width {the generator refuses the unit mil} -body {
 
 test layout-no-bounds {the generator stops when it cannot load the device bounds} -body {
     set folder [::helpers::runFolder layout/no-bounds-copy]
-    file mkdir [file join $folder layout]
-    file copy $generator [file join $folder layout multiplier.tcl]
+    file copy [file dirname $generator] [file join $folder layout]
     set saved $generator
     set generator [file join $folder layout multiplier.tcl]
     try {

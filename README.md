@@ -189,6 +189,20 @@ The generator stops before it draws anything, naming the device, on any size out
 
 The extraction gives no well capacitance, so the generator also writes build/layout/wells.spice with one instance of the kit's n-well diode (ddnwpsub) per drawn M2 well, sized from the drawn rectangle. The ac testbench includes it at node X of each convertor.
 
+The generator is the multiplier's floorplan, layout/multiplier.tcl, on top of a layout library in layout/lib/. The floorplan holds the multiplier's own facts (its cells and device names, the contents and patterns of the rows, the nets and the ports) and draws the block in steps, while the library holds no fact of the multiplier, so another block can be drawn from it with a floorplan of its own. The Makefile names every library file, so a change to any of them draws the layout again.
+
+| File | Contents |
+|---|---|
+| rules.tcl | grid, track and column pitches and widths, snapping and rectangles |
+| netlist.tcl | SPICE reader, flattening and the device and resistor bounds |
+| cells.tcl | unit cells from the kit's generator, their cache and placement |
+| rows.tcl | units, rows, track order, row geometry and placement |
+| routes.tcl | row wiring, input zones, gate separation, metal3 tracks, metal4 columns and port labels |
+| shields.tcl | shield lines beside the input gate stubs |
+| resistors.tcl | rppd chains, the block's plan, placement, links and EXTBlock |
+| rings.tcl | tap bars, rings, strips and their via stacks |
+| checks.tcl | check of the written GDS |
+
 To look at the layout in KLayout with the kit's technology and layer colours, run from the project's root:
 
     klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/layout/multiplier.gds
@@ -236,7 +250,7 @@ tests/misses lists the tests that fail and stay in, each with its reason. tests/
 | spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
 | tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
-| layout/multiplier.tcl | Magic layout generator, which reads the built netlist |
+| layout/ | Magic layout generator, the multiplier's floorplan (multiplier.tcl) on the layout library (lib/), which reads the built netlist |
 | benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests (`tclsh tests/all.tcl`) and their cases |
