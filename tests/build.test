@@ -99,6 +99,27 @@ test build-cell-list {the Makefile names exactly the cells that the netlist writ
     expr {$names eq $::oursq::netlist::cells ? "equal" : "Makefile {$names}, writer {$::oursq::netlist::cells}"}
 } -result equal
 
+test build-layout-list {the Makefile names every layout library file, and the floorplan loads only those} -body {
+    set text [::helpers::readText [file join $::helpers::root Makefile]]
+    if {![regexp -line {^LAYOUT_LIB\s*:=\s*((?:.*\\\n)*.*)$} $text -> list]} {
+        error "no LAYOUT_LIB line in the Makefile"
+    }
+    set named [lsort [string map [list \\ { }] $list]]
+    set floorplan [::helpers::readText [file join $::helpers::root layout multiplier.tcl]]
+    if {![regexp {foreach part \{([^\}]*)\}} $floorplan -> parts]} {
+        error "no list of library files in layout/multiplier.tcl"
+    }
+    set present [lsort [glob -nocomplain -tails -directory $::helpers::root layout/lib/*.tcl]]
+    set unnamed {}
+    foreach part $parts {
+        if {"layout/lib/$part.tcl" ni $named} { lappend unnamed $part }
+    }
+    if {$named ne $present} {
+        return "Makefile {$named}, folder {$present}"
+    }
+    expr {[llength $unnamed] ? "floorplan loads unnamed {$unnamed}" : "named"}
+} -result named
+
 # Check the layout rules
 test build-wells-removed {make layout draws again when wells.spice has been removed} -body {
     set folder [scratch wells-removed]
