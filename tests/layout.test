@@ -202,6 +202,20 @@ test layout-no-bounds {the generator stops when it cannot load the device bounds
     }
 } -match regexp -result {^stopped: cannot load the device bounds: .*tool/spec\.tcl}
 
+test layout-no-library {the generator stops when a file of its layout library is missing} -body {
+    set folder [::helpers::runFolder layout/no-library-copy]
+    file copy [file dirname $generator] [file join $folder layout]
+    file copy [file join $::helpers::root tool] [file join $folder tool]
+    file delete [file join $folder layout lib shields.tcl]
+    set saved $generator
+    set generator [file join $folder layout multiplier.tcl]
+    try {
+        refusal [generate no-library [::helpers::require $builtNetlist]]
+    } finally {
+        set generator $saved
+    }
+} -match regexp -result {^stopped: cannot load the layout library: .*lib/shields\.tcl}
+
 # Refuse devices past bounds
 test layout-huge-width {the generator stops on w=8000u on XMD and writes no layout} -body {
     set run [generate huge-width [::helpers::case layout_huge_width.spice]]
