@@ -203,14 +203,14 @@ Each fault that the specification names has a row below, with the entry or check
      - cell netlists, netlist writer and layout generator
      - core_pmos_wide_feedthrough on spec:feedthrough, core_pmos_wide_offset on spec:offset
      - The faults check of `signoff run` in every CI run, and faults-core-pmos-wide in tests/faults.test, which checks that the patch widens only M1 of convertor XA.
-   * - A mirror gate opened
-     - layout generator
-     - lvs
-     - Open: unbuilt:fault:mirror_gate_open in signoff/pending, for the layout issue.
-   * - A contact spacing cut
-     - layout generator
-     - drc
-     - Open: unbuilt:fault:contact_space in signoff/pending, for the layout issue.
+   * - A mirror gate opened (tests/faults/mirror_gate_open.patch, no via2 from the gate stub of one mirror output unit)
+     - layout library (routes)
+     - mirror_gate_open on lvs
+     - The faults check of `signoff run` in every CI run, and faults-layout-mirror_gate_open in tests/faults.test, which checks that the patch applies and that the patched generator draws the bug.
+   * - A contact spacing cut (tests/faults/contact_space.patch, a second via1 0.16 um from a supply stack's via1)
+     - layout library (rings)
+     - contact_space on drc (V1.b)
+     - The faults check of `signoff run` in every CI run, and faults-layout-contact_space in tests/faults.test.
    * - Guard ring removed, one shield removed
      - layout generator
      - the project's layout check

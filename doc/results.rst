@@ -1758,7 +1758,7 @@ The square-law and gm/ID figures of the last two rows come from the decks of tho
 Planted faults
 --------------
 
-Two faults of the specification are planted by `signoff run` today, each by a patch to a copy of the project and a rebuild with `make`. The three layout faults wait for the layout issue and stand in signoff/pending (see the design review, section Planted faults).
+Four faults of the specification are planted by `signoff run` today, each by a patch to a copy of the project and a rebuild. The fifth, the guard ring or a shield removed, needs the layout check of the layout issue and stands in signoff/pending as unbuilt:layout:check (see the design review, section Planted faults).
 
 VT sign in the saturation condition
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1887,6 +1887,11 @@ The analysis points at the two runs without a value. At ss_m40 the patched desig
 The -3 dB bandwidth is taken from the DC gain, so benches/ac.sp now sweeps from 1 Hz. On the patched design the bandwidth row then has a value at every corner, 3.22 to 8.72 MHz, and is missed at seven (tt_125, ss_125, ff_27, ff_125, sf_27, sf_125 and fs_125), so the entry vt_sign catches the fault and multiplier:faults:vt_sign has left signoff/pending. `signoff run signoff/multiplier.toml` on a clean clone of commit 25a2ed8 caught it there with 3.22 to 8.70 MHz (faults 4 of 4 in 486 s, verdict SIGNOFF PASS). On the clean design the fifteen figures are the same to four digits from 1 Hz and from 10 kHz (5.6969 to 7.0784 MHz, `signoff sim signoff/multiplier.toml ac` on the build of commit 11bb4c6 with each sweep). The test benches-ac-doublet holds the edge of a stub with a pole-zero pair near 20 kHz to its DC gain (3.937 MHz, where the sweep from 10 kHz read 4.172 MHz).
 
 The design itself is unchanged, and no row was eased. The supply row still can't catch this fault, for the reason given above.
+
+Layout faults
+~~~~~~~~~~~~~
+
+tests/faults/mirror_gate_open.patch leaves out the via2 that joins the gate stub of the first unit of the mirror output device to its gate track, and tests/faults/contact_space.patch draws a second via1 0.16 um from the via1 of the first supply stack. Each entry rebuilds only the layout. `signoff run signoff/multiplier.toml --only faults,drc,lvs` on the library split of the layout generator (branch i15, before the documents of this change) caught both. LVS found 6 nMOS in the layout against 5 in the schematic and an unmatched net at (32.41, 9.59) um with one nMOS gate on it, and DRC found one V1.b violation (Via1 space under 0.22 um) at (7.68, 45.53) um. The same run caught the four other entries with the figures of the sections above. The faults check took 1326 s there, because with `--only` it also runs the clean design's rows for its own comparison.
 
 Widened core pMOS
 ~~~~~~~~~~~~~~~~~

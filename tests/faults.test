@@ -155,4 +155,39 @@ test faults-core-pmos-wide {the widened pMOS patch makes M1 of XA 1.3 times w_co
     set wrong
 } -result {}
 
+# Plant each layout fault in a copy and draw it
+# Signoff's faults check shows that LVS or DRC catches it; this test shows that
+# the patch still applies to the generator and that the bug is drawn.
+foreach {name message} {
+    mirror_gate_open {deliberate test bug: no via2 from the gate stub of a mirror output unit}
+    contact_space    {deliberate test bug: a second via1 0.16 um beside the first supply stack}
+} {
+    test faults-layout-$name "the $name patch applies to a copy and its generator draws the bug" -body {
+        set patch [file join $::helpers::root tests faults $name.patch]
+        if {![file readable $patch]} {
+            error "missing tests/faults/$name.patch"
+        }
+        if {![string match "Deliberate test bug:*" [::helpers::readText $patch]]} {
+            error "$name.patch does not begin by saying that it is a deliberate test bug"
+        }
+        set netlist [::helpers::require [file join $::helpers::root build cells multiplier.spice]]
+        set folder [::helpers::scratchCopy $name]
+        puts "  patch -p1 $name.patch"
+        applyPatch $folder $patch
+        set out [file join $folder build layout]
+        file mkdir $out
+        set magicrc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic ihp-sg13g2.magicrc]
+        set ::env(NETLIST) $netlist
+        puts "  magic layout/multiplier.tcl in [file tail $folder]"
+        try {
+            set run [::helpers::run $out magic.log magic -dnull -noconsole -rcfile $magicrc \
+                [file join $folder layout multiplier.tcl] < /dev/null]
+        } finally {
+            unset -nocomplain ::env(NETLIST)
+        }
+        list [dict get $run status] [file exists [file join $out multiplier.gds]] \
+            [expr {[string first $message [dict get $run log]] >= 0}]
+    } -result {0 1 1}
+}
+
 cleanupTests

@@ -235,6 +235,8 @@ tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, f
 
 The deliberate test bug tests/faults/core_pmos_wide.patch widens M1 of convertor XA by 30 %. XA gets a subcircuit of its own (vi_convertor_wide), the netlist writer derives its width and finger count from the sizes, and the layout generator takes that subcircuit as a convertor too, so the schematic and the layout carry the same wider device and still pass DRC and LVS. The entry core_pmos_wide_feedthrough asks the feedthrough row to catch it, and core_pmos_wide_offset the offset row, which runs its 450 samples once more on the patched copy.
 
+The deliberate test bugs tests/faults/mirror_gate_open.patch and tests/faults/contact_space.patch plant two layout faults in the generator's library. The first leaves out the via2 from the gate stub of one unit of the mirror output device, so that unit's gate floats, and the entry mirror_gate_open asks LVS to catch it. The second draws a second via1 0.16 um beside the via stack where the first supply column meets its tap bar, under the kit's Via1 space of 0.22 um (V1.b), and the entry contact_space asks DRC to catch it. Both entries rebuild only the layout (`make layout`), because the extraction in `make` stops on an LVS mismatch. tests/faults.test applies each patch to a scratch copy and checks that the patched generator draws the bug.
+
 `make mc-full` runs the offset row with 500 samples on the extracted netlist at tt_27 and at the corner whose 30-sample figure lies farthest from zero in the values.csv of the last `signoff run` (set `MC_FROM=PATH` to read another). It writes build/mc_full/report.md and keeps each corner's table.md and values.csv beside it. The report also gives the product-term offset's mean less and plus 3 sigma, read from the `vos_product_mv` line of every sample log. It takes about four minutes on 8 cores and is not part of `make test`.
 
 `make mc-groups` runs the offset row on the schematic at tt_27 and ss_125 once for each device group (M1, M2, M3, the replicas and bias with the bias resistors, the mirror) with the kit's mismatch switched off (`mm_ok=0`) on every device outside the group, and once with every device mismatched. It uses 200 samples per run (set `GROUP_SAMPLES=N`), writes build/mc_groups/report.md with each group's 3 sigma beside the sizer's `offset_m1_mv`, `offset_m2_mv`, `offset_m3_mv`, `offset_bias_mv` and `offset_mirror_mv`, and is not part of `make test`.
