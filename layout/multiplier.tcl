@@ -4,7 +4,7 @@ namespace eval lay {
     variable folder [file dirname [file normalize [info script]]]
 }
 
-# Load the device bounds of the specification reader
+# Load the device bounds
 if {[catch {source [file join $lay::folder .. tool spec.tcl]} err]} {
     puts stderr "multiplier.tcl: ERROR: cannot load the device bounds: $err"
     exit 1
@@ -27,12 +27,12 @@ namespace eval lay {
     variable inputs {v1 v1b v2 v2b}
     variable shield vss
 
-    # Row extent to tap bar edge, and the left edge of the rows
+    # Row-to-tap gap and left edge
     variable gap 0.7
     variable xin 0.0
 }
 
-# Read the netlist and flatten the top cell
+# Read and flatten the netlist
 proc lay::read_design {netlist top} {
     set subckts [read_netlist $netlist]
     if {![dict exists $subckts $top]} { error "no subckt $top in $netlist" }
@@ -45,7 +45,7 @@ proc lay::read_design {netlist top} {
     return [dict create subckts $subckts ports $ports devs $devs]
 }
 
-# Find the devices of the convertors, mirror and bias cell, and check their bulks
+# Find devices and check bulks
 proc lay::find_devices {design top} {
     set subckts [dict get $design subckts]
     set index [device_index [dict get $design devs]]
@@ -76,14 +76,13 @@ proc lay::find_devices {design top} {
     return [dict create convs $convs bias $bia devices $dv used $used]
 }
 
-# Chain the bias resistors from each replica down to its bias nMOS
 proc lay::chain_resistors {design found} {
     set devs [dict get $design devs]
     set dv [dict get $found devices]
     set used [dict get $found used]
     set uses [terminal_counts [dict get $design ports] $devs]
 
-    # Collect the segments, which belong to the bias cell
+    # Collect the bias cell segments
     set resistors [dict create]
     foreach d $devs {
         if {[dict get $d model] ne "rppd"} continue
@@ -92,7 +91,7 @@ proc lay::chain_resistors {design found} {
         dict set resistors [dict get $d name] $d
     }
 
-    # Follow the vcm1 chain from XR1 to N1 and the vcm2 chain from XR3 to N2
+    # The vcm1 chain runs from XR1 to N1 and the vcm2 chain from XR3 to N2.
     set chains {}
     foreach {replica sink} {xr1 xn1 xr3 xn2} {
         set segments [chain $resistors [dict get $dv $replica d] [dict get $dv $sink d] $uses]
@@ -107,7 +106,7 @@ proc lay::chain_resistors {design found} {
     return $found
 }
 
-# List the units of each row, bottom to top
+# List the rows bottom up
 proc lay::row_units {found} {
     set dv [dict get $found devices]
     lassign [bias_rows $dv] b1 b2
@@ -116,11 +115,10 @@ proc lay::row_units {found} {
     return [dict create b1 $b1 b2 $b2 n1 $n1 n2 $n2 x2 $x2 p1 $p1 p2 $p2]
 }
 
-# Fill the bias rows b1 and b2 with two-finger units of ND, N1 and N2
-# Each device's first half goes round robin into b1 and its second half, mirrored,
-# into b2.  A device with an odd finger count (N2 has 7) ends in a one-finger
-# unit, so its centroid is off the others' and the rows are point-symmetric only
-# for even counts.
+# Each device is cut into two-finger units. Its first half goes round robin into
+# b1 and its second half, mirrored, into b2. A device with an odd finger count
+# (N2 has 7) ends in a one-finger unit, so its centroid is off the others' and
+# the rows are point-symmetric only for even counts.
 proc lay::bias_rows {dv} {
     set r1 {}; set r2 {}
     foreach k {xnd xn1 xn2} {
@@ -134,8 +132,7 @@ proc lay::bias_rows {dv} {
     return [list $b1 $b2]
 }
 
-# Fill the mirror rows n1 and n2 with two-finger units of D and O interleaved,
-# the two rows point-symmetric
+# Interleave D and O symmetrically
 proc lay::mirror_rows {dv} {
     set ua [split_dev [dict get $dv xmd] 2]; set ub [split_dev [dict get $dv xmo] 2]
     set seq {}
@@ -149,8 +146,7 @@ proc lay::mirror_rows {dv} {
     return [list $n1 $n2]
 }
 
-# Fill the core rows x2, p1 and p2 with the convertor quads around a replica
-# Rows p1 (M3 with XR1) and p2 (M1 with XR2) share the vdd well.  Row x2 (M2
+# Rows p1 (M3 with XR1) and p2 (M1 with XR2) share the vdd well. Row x2 (M2
 # with XR3) lies right under them with every unit in a well of its own, and its
 # end dummies sit in wells of their own at vdd.
 proc lay::core_rows {dv convs} {
@@ -164,7 +160,7 @@ proc lay::core_rows {dv convs} {
     return [list $x2 $p1 $p2]
 }
 
-# Order a quad on one centroid, A B C D R D C B A, from the halves of each device
+# Each quad is ordered A B C D R D C B A on one centroid.
 proc lay::cc_row {dv convs key mid} {
     set first {}; set second {}
     foreach c $convs {
@@ -175,7 +171,7 @@ proc lay::cc_row {dv convs key mid} {
     return [concat $first $mid $second]
 }
 
-# Make the unit cells of each row and work out its tracks
+# Make row cells and tracks
 proc lay::build_rows {units} {
     set rows [dict create]
     dict for {name members} $units {
@@ -205,13 +201,13 @@ proc lay::stack_rows {rows} {
         set y [expr {$y + 2*$gap + $tapw}]
     }
 
-    # Leave room for the M2 wells of row x2
+    # Leave room for x2 wells
     set y [expr {$y + 0.6}]
     lassign [dict get $rows x2 ext] a b c d
     dict set at x2 [list [expr {$xin - $a}] [expr {$y - $b}]]
     set y [expr {$y + ($d - $b)}]
 
-    # Put the nwell edge 2.2 above the wells and the ring 1.0 inside the nwell
+    # Place the nwell and ring
     set nw_y0 [expr {$y + 2.2}]
     set pring_y0 [expr {$nw_y0 + 1.0 + $hw}]
     set y [expr {$pring_y0 + $hw + 0.9}]
@@ -234,8 +230,8 @@ proc lay::stack_rows {rows} {
 }
 
 # Move the input rows right until no metal4 column that passes their gate stubs
-# lies over an input unit, because coupling from the x nodes, r and out would
-# bypass the shields
+# lies over an input unit. Coupling from the x nodes, r and out would bypass the
+# shields.
 proc lay::clear_inputs {rows frame colx order} {
     dict with frame {}
     set reach [dict create vss [list $oring_y0 $oring_y1] vdd [list $pring_y0 $pring_y1]]
@@ -255,7 +251,7 @@ proc lay::clear_inputs {rows frame colx order} {
     return $frame
 }
 
-# Find the x extent of the rows and of the pMOS nwell
+# Find the x extents
 proc lay::frame_x {rows frame} {
     variable xin
     variable tapw
@@ -279,7 +275,7 @@ proc lay::frame_x {rows frame} {
         pring_x0 $pring_x0 pring_x1 $pring_x1 nw_x0 $nw_x0 nw_x1 $nw_x1]]
 }
 
-# Place the resistor block right of the rows above b1, clear of the tracks it joins
+# The block goes right of the rows, above b1 and clear of the tracks it joins.
 proc lay::place_resistors {rows frame plan} {
     variable gap
     variable tapw
@@ -301,7 +297,7 @@ proc lay::place_resistors {rows frame plan} {
         margin $margin clear $clear joins $joins]]
 }
 
-# Draw the nwell, the vdd ring and strips around the pMOS rows, and the outer vss ring and strips
+# Draw nwell, rings and strips
 proc lay::draw_taps {frame} {
     variable gap
     variable xin
@@ -315,7 +311,7 @@ proc lay::draw_taps {frame} {
     set oring_x1 [expr {$xmax + $gap + $hw}]
     ring p vss $oring_x0 $oring_y0 $oring_x1 $oring_y1
 
-    # Stop the strips that would run into the resistor block short of it
+    # Stop strips short of resistors
     foreach sy $stripys {
         set x1 $oring_x1
         if {$sy + $hw > $by - 0.18 - $clear && $sy - $hw < $by1 + 0.18 + $clear} {
@@ -325,7 +321,7 @@ proc lay::draw_taps {frame} {
     }
 }
 
-# Wire the rows to their tracks and the tracks to the metal4 columns
+# Wire rows, tracks and columns
 proc lay::wire {rows colx frame} {
     set rows [wire_rows $rows]
     set spans [cover_inputs [track_spans $rows $colx] $rows]
@@ -335,7 +331,7 @@ proc lay::wire {rows colx frame} {
     return [list $rows $spans $colspan]
 }
 
-# List the M2 wells, each tied to its convertor's node x
+# Write wells on node x
 proc lay::write_wells {rows} {
     set f [open wells.spice w]
     puts $f "* Generated by layout/multiplier.tcl: drawn n-wells of the M2 devices (well to substrate), left out by Magic's extraction"
@@ -350,7 +346,7 @@ proc lay::write_wells {rows} {
     close $f
 }
 
-# Save the top cell and write its GDS
+# Save the cell and GDS
 proc lay::write_views {top} {
     select top cell
     lassign [box values] a b c d
@@ -359,8 +355,9 @@ proc lay::write_views {top} {
     writeall force
     save $top
 
-    # Write the GDS under a temporary name and rename it once it is whole
-    # A killed Magic leaves a partial file, and gds write only prints a message when it cannot open the file.
+    # Write the GDS under a temporary name and rename it once it is whole. A
+    # killed Magic leaves a partial file, and gds write only prints a message
+    # when it cannot open the file.
     set part $top.gds.part
     file delete -force $part
     gds write $part
@@ -376,7 +373,7 @@ proc lay::main {} {
     if {![info exists ::env(NETLIST)]} { error "NETLIST is not set" }
     set top multiplier
 
-    # Clear the views and generator cells of an earlier run
+    # Clear an earlier run
     foreach f [list $top.gds $top.mag wells.spice] { file delete -force $f }
     foreach f [glob -nocomplain sg13_hv_*.mag rppd_*.mag] { file delete -force $f }
 
@@ -385,7 +382,7 @@ proc lay::main {} {
     set found [chain_resistors $design [find_devices $design $top]]
     check_used [dict get $design devs] [dict get $found used]
 
-    # Make the rows and the resistor segments
+    # Make rows and resistor segments
     load $top
     box values 0 0 0 0
     set rows [build_rows [row_units $found]]
@@ -398,21 +395,21 @@ proc lay::main {} {
     note "metal4 columns, left to right: $order"
     set colx [column_x $order [expr {$xin + 1.0 + $tapw / 2.0 + 1.5}]]
 
-    # Place the rows and the resistor block, and draw the taps
+    # Place rows, block and taps
     set frame [clear_inputs $rows [stack_rows $rows] $colx $order]
     set rows [place_rows $rows [dict get $frame at]]
     set frame [place_resistors $rows [frame_x $rows $frame] $plan]
     draw_taps $frame
     describe_rows $rows
 
-    # Wire the rows and draw the resistor block
+    # Wire the rows and block
     lassign [wire $rows $colx $frame] rows spans colspan
     set block [res_draw $plan [dict get $frame bx] [dict get $frame by]]
     res_columns [dict get $frame joins] $rows
     extblock_hint $block
     check_joined $rowsof $colspan
 
-    # Label the ports and write the views
+    # Label ports and write views
     label_ports [dict get $design ports] $spans
     write_wells $rows
     write_views $top

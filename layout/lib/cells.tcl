@@ -1,12 +1,12 @@
-# Unit cells of the kit's generator
+# Generated device cells
 
 namespace eval lay {
-    # Cell cache, key -> info
+    # Cell cache by key
     variable cells [dict create]
 }
 
-# Read a saved .mag into layer -> list of rects in um
-# Magic saves a cell in lambda (0.01 um) unless a magscale line halves the unit.
+# Returns the rects of each layer in um. Magic saves a cell in lambda (0.01 um)
+# unless a magscale line halves the unit.
 proc lay::read_mag {path} {
     set f [open $path]
     set layer ""
@@ -28,7 +28,6 @@ proc lay::read_mag {path} {
     return $rects
 }
 
-# Find the bounding box of a list of rects
 proc lay::bbox {rl} {
     set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
     foreach r $rl {
@@ -41,7 +40,6 @@ proc lay::bbox {rl} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# Gather the rects of some layers
 proc lay::layers {rects names} {
     set out {}
     foreach n $names {
@@ -50,14 +48,13 @@ proc lay::layers {rects names} {
     return $out
 }
 
-# Gather every rect of a cell
 proc lay::all_rects {rects} {
     set all {}
     dict for {k v} $rects { lappend all {*}$v }
     return $all
 }
 
-# Group rects into columns by overlapping x range: list of {xc y0 y1 x0 x1}, sorted by x
+# Group rects by overlapping x
 proc lay::columns {rl} {
     set groups {}
     foreach r [lsort -real -index 0 $rl] {
@@ -81,7 +78,6 @@ proc lay::columns {rl} {
     return $out
 }
 
-# Make a cell with the kit's generator, save it and return its name
 proc lay::generate {key device params} {
     set name [magic::gencell_makecell sg13g2::$device {*}$params]
     if {$name eq ""} { error "the kit's generator made no cell for $key" }
@@ -90,7 +86,7 @@ proc lay::generate {key device params} {
     return $name
 }
 
-# Make (or reuse) a MOS unit cell and learn its terminal geometry
+# Make or reuse MOS cells
 proc lay::unit_cell {model wf l nf guard {yguard ""}} {
     variable cells
     set key [list $model $wf $l $nf $guard]
@@ -102,14 +98,15 @@ proc lay::unit_cell {model wf l nf guard {yguard ""}} {
         viasrc 0 viadrn 0 viagate 100 doports 0 full_metal 1 {*}$extra]]
     set info [measure_unit $name [read_mag $name.mag] $model $wf $l $nf $guard]
 
-    # pSD.i1: the pSD that Magic writes stops 0.03 short of the n-tap, and must
-    # enclose the gate by 0.4, so keep the ring's diffusion 0.5 off the gate's top end.
+    # Keep the guard ring diffusion 0.5 off the top end of the gate for pSD.i1.
+    # The pSD that Magic writes stops 0.03 short of the n-tap and must enclose
+    # the gate by 0.4. A cell that falls short is drawn again with set_y_to_guard
+    # raised from the generator's default of 0.22 um.
     if {$guard} {
         set gtop [lindex [dict get $info gates] 0 2]
         set d0 [expr {[lindex [dict get $info ringtop] 1] - 0.07 - $gtop}]
         if {$d0 < 0.5 - 0.001} {
             if {$yguard ne ""} { error "$name: guard ring still [format %.3f $d0] um from the gate" }
-            # The generator's default distance to the guard ring is 0.22 um.
             set yg [expr {ceil((0.22 + 0.5 - $d0) * 100.0) / 100.0}]
             cellname delete $name
             file delete -force $name.mag
@@ -120,13 +117,15 @@ proc lay::unit_cell {model wf l nf guard {yguard ""}} {
     return $info
 }
 
-# Find the gates, source/drain strips, gate bar, well and guard ring of a MOS cell
 proc lay::measure_unit {name r model wf l nf guard} {
+    # Pick the device layers
     if {$model eq "sg13_hv_pmos"} {
         set gl hvpmos; set dl hvpdiff; set cl hvpdiffc; set tl hvnsubdiffcont
     } else {
         set gl hvnmos; set dl hvndiff; set cl hvndiffc; set tl hvpsubdiffcont
     }
+
+    # Find and check the fingers
     set gates [columns [layers $r $gl]]
     set sd [columns [layers $r $cl]]
     if {[llength $gates] != $nf} { error "$name: [llength $gates] gates drawn, $nf expected" }
@@ -137,6 +136,8 @@ proc lay::measure_unit {name r model wf l nf guard} {
             error "$name: gate [expr {$x1-$x0}] x [expr {$y1-$y0}] um, expected l $l w $wf"
         }
     }
+
+    # Record the terminal geometry
     set gbar [layers $r {metal2 via1}]
     if {![llength $gbar]} { error "$name: no gate via" }
     set info [dict create name $name model $model wf $wf l $l nf $nf guard $guard \
@@ -154,8 +155,8 @@ proc lay::measure_unit {name r model wf l nf guard} {
     return $info
 }
 
-# Make (or reuse) a straight rppd segment and learn its body and end contacts
-# Bar contacts break CntB.h1, and vias are left to the block's own wiring.
+# Draw segments without bar contacts, which break CntB.h1, and without vias,
+# which the block wiring adds.
 proc lay::res_cell {w l} {
     variable cells
     set key [list rppd $w $l]
@@ -182,7 +183,7 @@ proc lay::res_cell {w l} {
     return $info
 }
 
-# Place a cell with its bounding box's lower left corner at (x, y) and return the instance
+# Place by lower left corner
 proc lay::put {cell x y} {
     lassign [dict get $cell bbox] a b c d
     box values [um $x] [um $y] [um $x] [um $y]

@@ -1,6 +1,6 @@
 # GDS check
 
-# Follow the records of a GDS stream from its start to the ENDLIB record
+# Walk the records to ENDLIB
 proc lay::check_gds {path} {
     if {![file exists $path]} { error "Magic did not write $path" }
     set channel [open $path rb]

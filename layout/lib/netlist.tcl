@@ -1,11 +1,11 @@
 # Netlist reader and device bounds
 
 namespace eval lay {
-    # Least rppd length of the kit (um)
+    # Kit's least rppd length (um)
     variable rppd_lmin 0.5
 }
 
-# Convert a SPICE value (metres, with an optional scale suffix) to microns
+# Convert SPICE metres to um
 proc lay::spice_um {v} {
     set v [string tolower $v]
     if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $v -> num suf]} {
@@ -23,7 +23,7 @@ proc lay::spice_um {v} {
     return [expr {$num * [dict get $scale $s]}]
 }
 
-# Read the lines of a netlist, without comments and with continuations joined
+# Drop comments, join continuations
 proc lay::netlist_lines {path} {
     if {![file readable $path]} { error "netlist '$path' not found" }
     set f [open $path]
@@ -44,7 +44,6 @@ proc lay::netlist_lines {path} {
     return $lines
 }
 
-# Read the subckts of a netlist as name -> pins and elements
 proc lay::read_netlist {path} {
     set subckts [dict create]
     set cur ""
@@ -80,7 +79,6 @@ proc lay::read_netlist {path} {
     return $subckts
 }
 
-# Split an instance line into its nets, model and parameters
 proc lay::instance_line {l toks} {
     set pos {}
     set par [dict create]
@@ -96,7 +94,6 @@ proc lay::instance_line {l toks} {
     return [dict create name [lindex $toks 0] nets [lrange $pos 0 end-1] model [lindex $pos end] params $par]
 }
 
-# Flatten a subckt into its devices, each a dict of name, model, terminals and sizes
 proc lay::flatten {subckts cell netmap prefix} {
     set devs {}
     foreach e [dict get $subckts $cell elems] {
@@ -132,7 +129,7 @@ proc lay::flatten {subckts cell netmap prefix} {
     return $devs
 }
 
-# Check a MOS line against the device bounds
+# Check a MOS device's bounds
 proc lay::mos_device {e nets prefix cell} {
     set name [dict get $e name]
     set model [dict get $e model]
@@ -164,7 +161,7 @@ proc lay::mos_device {e nets prefix cell} {
         inst "" sub $cell]
 }
 
-# Check an rppd line against the resistor bounds
+# Check an rppd segment's bounds
 proc lay::rppd_device {e nets prefix cell} {
     set name [dict get $e name]
     set model [dict get $e model]
@@ -190,8 +187,7 @@ proc lay::rppd_device {e nets prefix cell} {
         a $a b $b body $body w $sizes(w) l $sizes(l) inst "" sub $cell]
 }
 
-# Return the bound that one rppd segment breaks, or nothing
-# The width bound is the specification's, the length floor the kit's.
+# The width bound is the specification's and the length floor the kit's.
 proc lay::resistor_fault {width length} {
     lassign [::oursq::spec::bound resistorWidth] low high
     if {$width < $low - 1e-9} { return "w $width um is below $low um" }
@@ -201,7 +197,6 @@ proc lay::resistor_fault {width length} {
     return {}
 }
 
-# List the instances of some cells in a subckt
 proc lay::instances {subckts cell models} {
     set names {}
     foreach e [dict get $subckts $cell elems] {
@@ -210,7 +205,6 @@ proc lay::instances {subckts cell models} {
     return $names
 }
 
-# Index devices by their instance in the top cell and their local name
 proc lay::device_index {devs} {
     set index [dict create]
     foreach d $devs {
@@ -219,7 +213,6 @@ proc lay::device_index {devs} {
     return $index
 }
 
-# Take a device of the index, check its model and mark it used
 proc lay::take_device {index inst loc model used_var} {
     upvar $used_var used
     if {![dict exists $index $inst $loc]} { error "device $inst.$loc not in the netlist" }
@@ -229,7 +222,7 @@ proc lay::take_device {index inst loc model used_var} {
     return $d
 }
 
-# Count the terminals on each net, ports included
+# Count terminals, ports included
 proc lay::terminal_counts {ports devs} {
     set uses [dict create]
     foreach p $ports { dict incr uses $p }
@@ -240,7 +233,6 @@ proc lay::terminal_counts {ports devs} {
     return $uses
 }
 
-# Check that every device has found its place
 proc lay::check_used {devs used} {
     foreach d $devs {
         if {![dict exists $used [dict get $d name]]} { error "device [dict get $d name] has no place in the layout" }

@@ -1,14 +1,13 @@
 # Resistor block
 
 namespace eval lay {
-    # Head to head spacing of rppd segments, as the kit's generator spaces an array
+    # Segment spacing of kit arrays
     variable rppd_space 0.48
 }
 
-# Follow a series chain of rppd segments from one net to another
 # Every inner node must join exactly two segments and nothing else, because the
-# block wires only the chain.  Returns the segments in order, each with its
-# entry net first.
+# block wires only the chain. Returns the segments in order, each with its entry
+# net as a.
 proc lay::chain {resistors from to uses} {
     set out {}
     set net $from
@@ -34,8 +33,8 @@ proc lay::chain {resistors from to uses} {
     return $out
 }
 
-# Lay out the slots of the block, left to right, with two chains interleaved in pairs
-# A B, B A, A B, ... puts both chains on one centroid for an even count.
+# The two chains interleave in pairs (A B, B A, A B and so on), which puts both
+# on one centroid for an even count.
 proc lay::res_plan {chains} {
     variable rppd_space
     lassign $chains first second
@@ -53,8 +52,7 @@ proc lay::res_plan {chains} {
         }
     }
 
-    # Close each end with a plain poly strip the shape of its neighbour, so that
-    # the outer segments see the same poly on both sides.
+    # Close each end with poly
     set left [dict create chain -1 seg -1 dev {} cell [dict get [lindex $slots 0] cell]]
     set right [dict create chain -1 seg -1 dev {} cell [dict get [lindex $slots end] cell]]
     set slots [concat [list $left] $slots [list $right]]
@@ -71,9 +69,9 @@ proc lay::res_plan {chains} {
     return [dict create slots $slots pitch $pitch wide $wide width $width height $tall]
 }
 
-# List the chain ends of a plan as {net slot dy}, with dy from the poly bottom
-# A chain enters at the bottom of its first segment, so it leaves at the bottom
-# after an even count of segments and at the top after an odd one.
+# Each end is net, slot and dy, with dy from the poly bottom. A chain enters at
+# the bottom of its first segment, so it leaves at the bottom after an even count
+# of segments and at the top after an odd one.
 proc lay::res_ends {plan} {
     set slots [dict get $plan slots]
     set out {}
@@ -96,9 +94,9 @@ proc lay::res_ends {plan} {
     return $out
 }
 
-# Pick the nearest metal3 track of each chain end's net for its metal4 column
-# Returns the joins as {net x y row track} and the clashes of a track, stretched
-# right to its column, with another end's metal3 pad.
+# Each chain end joins the nearest metal3 track of its net. Returns the joins as
+# net, x, y, row and track, and the clashes of a track, stretched right to its
+# column, with the metal3 pad of another end.
 proc lay::res_joins {plan ends tracks X Y} {
     set joins {}
     foreach e $ends {
@@ -127,9 +125,8 @@ proc lay::res_joins {plan ends tracks X Y} {
     return [dict create joins $joins clash $clash]
 }
 
-# Find the lowest spot from y upward where the block fits right of the obstacles
-# The block moves up in steps of 0.6 um until no track that a chain end joins
-# clashes with the pad of another end.  Returns x, y and the joins.
+# The block moves up from y in steps of 0.6 um until no track that a chain end
+# joins clashes with the pad of another end.
 proc lay::res_spot {plan rows obstacles y clear} {
     set ends [res_ends $plan]
     set margin [res_margin $plan]
@@ -151,19 +148,18 @@ proc lay::res_spot {plan rows obstacles y clear} {
     return [list $x $y $joins]
 }
 
-# Return how far EXTBlock reaches beyond the poly of the outer segments, half the spacing
+# EXTBlock reach past outer poly
 proc lay::res_margin {plan} {
     return [expr {([dict get $plan pitch] - [dict get $plan wide]) / 2.0}]
 }
 
-# Draw the block with the left edge of its first segment's poly at X and every
-# segment's poly bottom at Y
-# Returns the chain ends as {net x y}, each with a via stack up to metal3 and
-# via3, and the EXTBlock rectangles that Magic leaves out of the GDS.
+# X is the left poly edge of the first segment and Y the poly bottom of every
+# segment. Returns the chain ends, each with a via stack up to via3, and the
+# EXTBlock rectangles, which Magic leaves out of the GDS.
 proc lay::res_draw {plan X Y} {
     set slots [res_slots $plan $X $Y]
 
-    # Pad every end contact, for the metal1 area rule
+    # Pad contacts for metal1 area
     foreach slot $slots {
         foreach e [dict get $slot ends] { crect metal1 {*}$e 0.46 0.3 }
     }
@@ -174,7 +170,7 @@ proc lay::res_draw {plan X Y} {
     return [dict create terminals $terminals blocks [res_blocks $slots [dict get $plan pitch] $Y]]
 }
 
-# Place the segments and draw the poly of the two end strips
+# Place segments and end strips
 proc lay::res_slots {plan X Y} {
     set pitch [dict get $plan pitch]
     set wide [dict get $plan wide]
@@ -203,9 +199,7 @@ proc lay::res_slots {plan X Y} {
     return $slots
 }
 
-# Link the segments of each chain at alternate ends
-# Neighbours are linked on metal1 and segments farther apart on metal2.  Returns
-# the chain ends as {net x y} and the metal2 links as {y x0 x1 name}.
+# Link chains at alternate ends
 proc lay::res_links {slots} {
     set terminals {}
     set busy {}
@@ -241,7 +235,7 @@ proc lay::res_links {slots} {
     return [list $terminals $busy]
 }
 
-# Stack vias from each chain end up to via3 and return their metal2 as {y x0 x1 net}
+# Stack vias up to via3
 proc lay::res_stacks {terminals} {
     set busy {}
     foreach t $terminals {
@@ -256,7 +250,7 @@ proc lay::res_stacks {terminals} {
     return $busy
 }
 
-# Check that no two metal2 links or stacks at one end come closer than the metal2 spacing
+# Check metal2 spacing at ends
 proc lay::res_spacing {busy} {
     foreach p $busy {
         foreach q $busy {
@@ -270,7 +264,7 @@ proc lay::res_spacing {busy} {
     }
 }
 
-# Cover each segment with EXTBlock 0.18 beyond its poly, joined across the pitch
+# Cover segments with EXTBlock
 proc lay::res_blocks {slots pitch Y} {
     set blocks {}
     foreach slot $slots {
@@ -282,7 +276,7 @@ proc lay::res_blocks {slots pitch Y} {
     return $blocks
 }
 
-# Stretch the joined tracks to the block's columns
+# Stretch joined tracks to columns
 proc lay::res_stretch {spans joins} {
     foreach j [dict get $joins joins] {
         lassign $j n x y r t
@@ -293,7 +287,7 @@ proc lay::res_stretch {spans joins} {
     return $spans
 }
 
-# Draw the block's metal4 columns, which must not pass over a row that carries an input
+# Keep columns off input rows
 proc lay::res_columns {joins rows} {
     variable cw
     foreach j [dict get $joins joins] {
@@ -310,7 +304,7 @@ proc lay::res_columns {joins rows} {
     }
 }
 
-# Add the EXTBlock rectangles to the top cell as a mask hint
+# Store EXTBlock as mask hint
 proc lay::extblock_hint {block} {
     set saved [units]
     units microns

@@ -1,11 +1,11 @@
 # Tap bars, rings and strips
 
 namespace eval lay {
-    # Horizontal tap bars as {net y x0 x1}
+    # Horizontal tap bars, each as net, y, x0 and x1.
     variable taps {}
 }
 
-# Draw a horizontal or vertical tap bar (diffusion, contact and metal1) on its centre line
+# Coordinates give the centre line
 proc lay::tapbar {kind x0 y0 x1 y1} {
     variable tapw
     if {$kind eq "n"} { set dl hvnsd; set cl hvnsc } else { set dl hvpsd; set cl hvpsc }
@@ -21,7 +21,7 @@ proc lay::tapbar {kind x0 y0 x1 y1} {
     }
 }
 
-# Draw a ring of tap bars and record its top and bottom sides
+# Record only top and bottom
 proc lay::ring {kind net x0 y0 x1 y1} {
     variable taps
     tapbar $kind $x0 $y0 $x1 $y0
@@ -31,15 +31,13 @@ proc lay::ring {kind net x0 y0 x1 y1} {
     lappend taps [list $net $y0 $x0 $x1] [list $net $y1 $x0 $x1]
 }
 
-# Draw a horizontal tap strip and record it
 proc lay::strip {kind net x0 x1 y} {
     variable taps
     tapbar $kind $x0 $y $x1 $y
     lappend taps [list $net $y $x0 $x1]
 }
 
-# Stack vias where a supply's columns cross its tap bars
-# Returns the column landings with the stacks added.
+# Stack vias at column crossings
 proc lay::tap_stacks {colx colspan} {
     variable taps
     foreach t $taps {

@@ -1,14 +1,14 @@
 # Row wiring, tracks and columns
 
 namespace eval lay {
-    # Input nets and the net that shields them, set by the floorplan
+    # Set by the floorplan
     variable inputs {}
     variable shield {}
 }
 
-# Find the input gate bars of a row, relative to the row
-# Returns the left edge of the first one and the height range from the gate bars
-# to the top shield track, or nothing for a row without an input.
+# Returns, in row coordinates, the left edge of the first input gate bar and the
+# height range from the gate bars to the top shield track, or nothing for a row
+# without an input.
 proc lay::input_zone {row} {
     variable inputs
     variable shield
@@ -24,7 +24,7 @@ proc lay::input_zone {row} {
     return [list $first $lo $hi]
 }
 
-# Wire a placed row to its metal3 tracks and list each track's landing points
+# Wire units to metal3 tracks
 proc lay::wire_row {row} {
     variable inputs
     variable shield
@@ -53,7 +53,7 @@ proc lay::wire_row {row} {
         foreach x [separate_gates $row [lindex $shields 0] $flanks] { dict lappend pts $shield $x }
     }
 
-    # Run each track from its first to its last landing point, and let the columns extend it later
+    # List each track's landing points
     set row_tracks {}
     dict for {n ys} $ty {
         foreach y $ys {
@@ -66,7 +66,7 @@ proc lay::wire_row {row} {
     return $row
 }
 
-# Draw a metal2 stub from a unit's gate bar up over its first gate to the track at gy
+# Stub gate bar to track
 proc lay::wire_gate {u gy} {
     variable tw
     set c [dict get $u cell]
@@ -82,8 +82,7 @@ proc lay::wire_gate {u gy} {
     return $gxc
 }
 
-# Join each source/drain strip of a unit by via1 and metal2 to its track
-# Returns the landing points as net and x.
+# Join source/drain strips to tracks
 proc lay::wire_strips {u ty} {
     variable tw
     set c [dict get $u cell]
@@ -103,7 +102,7 @@ proc lay::wire_strips {u ty} {
         crect via2 $xc $y 0.2 0.2
         lappend pts $n $xc
 
-        # Tie the source to the ring of its own well, since bulk is the source
+        # Tie sources to the ring
         if {[dict get $u guard] && $k % 2 == 1} {
             if {[dict get $u b] ne [dict get $u s]} { error "unit of [dict get $u dev]: bulk is not the source" }
             lassign [dict get $c ringtop] ra rb rc rd
@@ -114,8 +113,7 @@ proc lay::wire_strips {u ty} {
     return $pts
 }
 
-# Put a shield line between the gate bars of neighbouring units where one of them
-# is an input, tied to the lowest shield track at y.  Returns the lines' x.
+# Shield between input gate bars
 proc lay::separate_gates {row y flanks} {
     variable tw
     variable inputs
@@ -141,7 +139,8 @@ proc lay::separate_gates {row y flanks} {
         crect via2 $x $y 0.2 0.2
         lappend xs $x
 
-        # Join a stub's shield line that comes closer than the metal2 spacing, as short gates do
+        # Join a stub's shield line that comes within the metal2 spacing, as it
+        # does for short gates.
         foreach line $flanks {
             lassign $line fx fy0 fy1
             if {abs($fx - $x) - $tw >= 0.21 || $fy0 > $top + 0.21 || $fy1 < $bottom - 0.21} continue
@@ -154,7 +153,6 @@ proc lay::separate_gates {row y flanks} {
     return $xs
 }
 
-# Wire every placed row
 proc lay::wire_rows {rows} {
     dict for {r row} $rows {
         dict set rows $r [wire_row $row]
@@ -162,7 +160,6 @@ proc lay::wire_rows {rows} {
     return $rows
 }
 
-# Map each net to the rows whose tracks carry it
 proc lay::net_rows {rows} {
     set rowsof [dict create]
     dict for {r row} $rows {
@@ -173,9 +170,8 @@ proc lay::net_rows {rows} {
     return $rowsof
 }
 
-# Order the metal4 columns
-# Columns carry the nets on tracks in more than one row and the supplies.  The
-# shield comes first, each input follows with the shield after it, then the rest.
+# Columns carry the supplies and the nets on tracks in more than one row. The
+# shield comes first, then each input followed by the shield, then the rest.
 proc lay::column_order {rowsof supplies} {
     variable inputs
     variable shield
@@ -189,7 +185,7 @@ proc lay::column_order {rowsof supplies} {
     return $order
 }
 
-# Set the columns at the column pitch from x0, a list of x per net
+# Space columns at the pitch
 proc lay::column_x {order x0} {
     variable cp
     set colx [dict create]
@@ -201,7 +197,7 @@ proc lay::column_x {order x0} {
     return $colx
 }
 
-# Add the tracks of placed rows at (X, Y) to the heights each net's column must reach
+# Collect heights columns must reach
 proc lay::track_reach {rows at reach} {
     dict for {r row} $rows {
         lassign [dict get $at $r] X Y
@@ -212,8 +208,7 @@ proc lay::track_reach {rows at reach} {
     return $reach
 }
 
-# Find how far a group of rows must move right to leave their input zones clear
-# of every metal4 column that reaches past them
+# Shift inputs clear of columns
 proc lay::input_shift {rows group at colx order reach} {
     variable cw
     set shift 0.0
@@ -234,7 +229,7 @@ proc lay::input_shift {rows group at colx order reach} {
     return $shift
 }
 
-# Span each track from its landing points to its net's columns, as {net x0 x1 row y} by "row y"
+# Each span is net, x0, x1, row and y, keyed by row and y.
 proc lay::track_spans {rows colx} {
     set spans [dict create]
     dict for {r row} $rows {
@@ -249,7 +244,7 @@ proc lay::track_spans {rows colx} {
     return $spans
 }
 
-# Stretch the shield tracks of each row over its input tracks
+# Stretch shields over input tracks
 proc lay::cover_inputs {spans rows} {
     variable inputs
     variable shield
@@ -270,8 +265,7 @@ proc lay::cover_inputs {spans rows} {
     return $spans
 }
 
-# Draw the metal3 tracks with a via3 at each column of their net
-# Returns the heights where each net's columns land.
+# Draw tracks and column via3s
 proc lay::draw_tracks {spans colx} {
     variable tw
     set colspan [dict create]
@@ -288,7 +282,6 @@ proc lay::draw_tracks {spans colx} {
     return $colspan
 }
 
-# Draw each metal4 column from its lowest to its highest landing
 proc lay::draw_columns {colx colspan} {
     variable cw
     dict for {n ys} $colspan {
@@ -299,15 +292,13 @@ proc lay::draw_columns {colx colspan} {
     }
 }
 
-# Check that every net on two or more rows got a column
-# A net with a single landing point and no column needs nothing more.
 proc lay::check_joined {rowsof colspan} {
     dict for {n rs} $rowsof {
         if {[llength $rs] > 1 && ![dict exists $colspan $n]} { error "net $n is not joined" }
     }
 }
 
-# Label each port on the first metal3 track of its net
+# Label ports on their tracks
 proc lay::label_ports {ports spans} {
     variable tw
     foreach p $ports {

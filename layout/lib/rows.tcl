@@ -5,8 +5,8 @@ namespace eval lay {
     variable insts {}
 }
 
-# Make a unit: one generator cell drawing nf fingers of a device
-# A dummy takes the finger geometry of the device and every terminal on its supply net.
+# A unit is one generator cell with nf fingers of a device. A dummy takes the
+# finger geometry of the device and puts every terminal on its supply net.
 proc lay::unit {dev nf {dummy ""}} {
     set wf [snap [expr {[dict get $dev w] / double([dict get $dev ng])}]]
     set u [dict create dev [dict get $dev name] model [dict get $dev model] wf $wf \
@@ -20,7 +20,6 @@ proc lay::unit {dev nf {dummy ""}} {
     return $u
 }
 
-# Split a device into units of `per` fingers, the last one possibly smaller
 proc lay::split_dev {dev per} {
     set ng [dict get $dev ng]
     set out {}
@@ -32,7 +31,7 @@ proc lay::split_dev {dev per} {
     return $out
 }
 
-# Split a device into two halves for a common centroid, the first larger if odd
+# Halve for a common centroid
 proc lay::halves {dev} {
     set ng [dict get $dev ng]
     if {$ng == 1} { return [list [unit $dev 1]] }
@@ -40,7 +39,6 @@ proc lay::halves {dev} {
     return [list [unit $dev $a] [unit $dev [expr {$ng - $a}]]]
 }
 
-# Take one item of each list in turn until all are used
 proc lay::round_robin {lists} {
     set seq {}
     for {set i 0} {1} {incr i} {
@@ -53,12 +51,11 @@ proc lay::round_robin {lists} {
     return $seq
 }
 
-# End a row with a one-finger dummy of a device on each side
 proc lay::add_dummies {units dev net} {
     return [concat [list [unit $dev 1 $net]] $units [list [unit $dev 1 $net]]]
 }
 
-# Build a row: units left to right from x = 0 with their diffusion bottoms on y = 0
+# Units run left to right from x = 0 with their diffusion bottoms on y = 0.
 # With guard set, each unit sits in a well of its own.
 proc lay::make_row {name units guard} {
     set placed {}
@@ -69,7 +66,7 @@ proc lay::make_row {name units guard} {
         dict set u guard $guard
         lassign [dict get $c diff] dx0 dy0 dx1 dy1
         if {$guard} {
-            # Put the well edge at x, and keep NW.b1 of 1.8 between wells
+            # Keep NW.b1 (1.8) between wells
             lassign [dict get $c well] wx0 wy0 wx1 wy1
             set ox [expr {$x - $wx0}]
             set x [expr {$x + ($wx1 - $wx0) + 2.0}]
@@ -84,7 +81,6 @@ proc lay::make_row {name units guard} {
     return [dict create name $name units $placed nets [row_nets $placed] guard $guard]
 }
 
-# List the nets of a row's units in the order they appear
 proc lay::row_nets {units} {
     set nets {}
     foreach u $units {
@@ -98,7 +94,8 @@ proc lay::row_nets {units} {
     return $nets
 }
 
-# Order a row's tracks: the inputs between shield lines nearest the gate bars, then the rest
+# The inputs, each between shield tracks, come nearest the gate bars and the
+# other nets above them.
 proc lay::track_order {nets} {
     variable inputs
     variable shield
@@ -115,7 +112,7 @@ proc lay::track_order {nets} {
     return $order
 }
 
-# Work out a row's tracks and extent relative to its diffusion line
+# Measure a row before placement
 proc lay::row_geometry {row} {
     variable tp
     set gtop -1e9
@@ -131,7 +128,7 @@ proc lay::row_geometry {row} {
     }
     set order [track_order [dict get $row nets]]
 
-    # Keep a list of tracks per net, because the shield net takes several
+    # Stack tracks over gate bars
     set ty [dict create]
     set i 0
     foreach n $order {
@@ -146,7 +143,7 @@ proc lay::row_geometry {row} {
     return $row
 }
 
-# Place a row's units with the row's origin at (X, Y) and add the absolute geometry
+# Place units, add absolute geometry
 proc lay::place_row {row X Y} {
     variable insts
     set out {}
@@ -188,7 +185,6 @@ proc lay::place_row {row X Y} {
     return $row
 }
 
-# Report the units and tracks of each row
 proc lay::describe_rows {rows} {
     dict for {r row} $rows {
         set us {}
@@ -198,7 +194,6 @@ proc lay::describe_rows {rows} {
     }
 }
 
-# Place every row at its origin in `at`
 proc lay::place_rows {rows at} {
     dict for {r row} $rows {
         dict set rows $r [place_row $row {*}[dict get $at $r]]

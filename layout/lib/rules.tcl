@@ -4,7 +4,7 @@ namespace eval lay {
     # Database grid (um)
     variable G 0.005
 
-    # Metal3 track pitch, and the width of tracks and metal2 stubs
+    # Metal3 tracks and metal2 stubs
     variable tp 0.6
     variable tw 0.3
 
@@ -12,29 +12,27 @@ namespace eval lay {
     variable cp 0.8
     variable cw 0.3
 
-    # Tap diffusion and metal1 width of rings and strips
+    # Ring and strip tap width
     variable tapw 0.4
 
-    # Name that prefixes every note, set by the floorplan
+    # Note prefix from the floorplan
     variable program layout
 }
 
-# Print a progress note
 proc lay::note {msg} {
     variable program
     puts stdout "$program: $msg"
 }
 
-# Snap to the database grid
 proc lay::snap {v} {
     variable G
     return [expr {round($v / $G) * $G}]
 }
 
-# Format a length for Magic's box command
+# Length for Magic's box command
 proc lay::um {v} { return [format %.3fum [snap $v]] }
 
-# Paint a rectangle given by two corners
+# Take corners in any order
 proc lay::rect {layer x0 y0 x1 y1} {
     if {$x1 < $x0} { set t $x0; set x0 $x1; set x1 $t }
     if {$y1 < $y0} { set t $y0; set y0 $y1; set y1 $t }
@@ -42,7 +40,7 @@ proc lay::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Paint a rectangle of width w and height h centred at (x, y)
+# Paint a centred rectangle
 proc lay::crect {layer x y w h} {
     rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
 }

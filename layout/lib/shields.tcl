@@ -1,8 +1,7 @@
 # Input shield stubs
 
-# Shield an input's gate stub with a line of the shield net on each side
-# A line runs from just above the gate bar to the first shield track above the
-# input's own track.  Returns the lines as {x y0 y1}.
+# Each line runs from just above the gate bar to the first shield track above
+# the input track. Lines and pads are given as x, y0 and y1.
 proc lay::shield_stub {u gxc gy shields ty} {
     variable tw
     set c [dict get $u cell]
@@ -34,7 +33,7 @@ proc lay::shield_stub {u gxc gy shields ty} {
     return $lines
 }
 
-# List a unit's metal2 source/drain pads, as wire_strips draws them, as {x y0 y1}
+# List the pads wire_strips draws
 proc lay::stub_pads {u ty} {
     set c [dict get $u cell]
     set ox [dict get $u gx]; set oy [dict get $u gy]
