@@ -1,10 +1,5 @@
 # Rows of units
 
-namespace eval lay {
-    # Placed units
-    variable insts {}
-}
-
 # A unit is one generator cell with nf fingers of a device. A dummy takes the
 # finger geometry of the device and puts every terminal on its supply net.
 proc lay::unit {dev nf {dummy ""}} {
@@ -145,7 +140,6 @@ proc lay::row_geometry {row} {
 
 # Place units, add absolute geometry
 proc lay::place_row {row X Y} {
-    variable insts
     set out {}
     foreach u [dict get $row units] {
         set c [dict get $u cell]
@@ -170,7 +164,6 @@ proc lay::place_row {row X Y} {
         dict set u gy $oy
         dict set u inst $inst
         lappend out $u
-        lappend insts $u
     }
     dict set row units $out
     dict set row X $X
