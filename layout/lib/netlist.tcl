@@ -129,29 +129,46 @@ proc lay::flatten {subckts cell netmap prefix} {
     return $devs
 }
 
+# Refuse unknown parameters and a missing w or l
+proc lay::check_params {what name p allowed} {
+    foreach k [dict keys $p] {
+        if {$k ni $allowed} { error "$what $name: parameter '$k' is not supported" }
+    }
+    foreach k {w l} {
+        if {![dict exists $p $k]} { error "$what $name has no $k" }
+    }
+}
+
+# Refuse an m other than 1
+proc lay::check_single {what name p} {
+    if {[dict exists $p m] && [dict get $p m] ne "1"} { error "$what $name: m other than 1 is not supported" }
+}
+
+# Read w and l in um, as a list of name and value
+proc lay::read_sizes {what name p positive} {
+    set sizes {}
+    foreach k {w l} {
+        if {[catch {spice_um [dict get $p $k]} size]} {
+            error "$what $name: $k: $size"
+        }
+        if {$positive && $size <= 0} { error "$what $name: $k=[dict get $p $k] is not positive" }
+        lappend sizes $k $size
+    }
+    return $sizes
+}
+
 # Check a MOS device's bounds
 proc lay::mos_device {e nets prefix cell} {
     set name [dict get $e name]
     set model [dict get $e model]
     if {[llength $nets] != 4} { error "device $prefix$name has [llength $nets] nets, not 4" }
     set p [dict get $e params]
-    foreach k [dict keys $p] {
-        if {$k ni {w l ng m}} { error "device $prefix$name: parameter '$k' is not supported" }
-    }
-    foreach k {w l} {
-        if {![dict exists $p $k]} { error "device $prefix$name has no $k" }
-    }
+    check_params device $prefix$name $p {w l ng m}
     set ng 1
     if {[dict exists $p ng]} { set ng [dict get $p ng] }
     if {![string is integer -strict $ng] || $ng < 1} { error "device $prefix$name: bad ng '$ng'" }
-    if {[dict exists $p m] && [dict get $p m] ne "1"} { error "device $prefix$name: m other than 1 is not supported" }
-    foreach k {w l} {
-        if {[catch {spice_um [dict get $p $k]} size]} {
-            error "device $prefix$name: $k: $size"
-        }
-        if {$size <= 0} { error "device $prefix$name: $k=[dict get $p $k] is not positive" }
-        set sizes($k) $size
-    }
+    check_single device $prefix$name $p
+    array set sizes [read_sizes device $prefix$name $p 1]
     set type [dict get {sg13_hv_pmos pmos sg13_hv_nmos nmos} $model]
     set fault [::oursq::spec::deviceFault $type $sizes(w) $sizes(l) $ng]
     if {$fault ne ""} { error "device $prefix$name: $fault" }
@@ -167,19 +184,9 @@ proc lay::rppd_device {e nets prefix cell} {
     set model [dict get $e model]
     if {[llength $nets] != 3} { error "resistor $prefix$name has [llength $nets] nets, not 3" }
     set p [dict get $e params]
-    foreach k [dict keys $p] {
-        if {$k ni {w l m}} { error "resistor $prefix$name: parameter '$k' is not supported" }
-    }
-    foreach k {w l} {
-        if {![dict exists $p $k]} { error "resistor $prefix$name has no $k" }
-    }
-    if {[dict exists $p m] && [dict get $p m] ne "1"} { error "resistor $prefix$name: m other than 1 is not supported" }
-    foreach k {w l} {
-        if {[catch {spice_um [dict get $p $k]} size]} {
-            error "resistor $prefix$name: $k: $size"
-        }
-        set sizes($k) $size
-    }
+    check_params resistor $prefix$name $p {w l m}
+    check_single resistor $prefix$name $p
+    array set sizes [read_sizes resistor $prefix$name $p 0]
     set fault [resistor_fault $sizes(w) $sizes(l)]
     if {$fault ne ""} { error "resistor $prefix$name: $fault" }
     lassign $nets a b body
