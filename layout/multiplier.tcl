@@ -30,6 +30,10 @@ namespace eval lay {
     # Row-to-tap gap and left edge
     variable gap 0.7
     variable xin 0.0
+
+    # N-well over its tap bar on each side, and NW.b1 between wells on other nets
+    variable wellover 1.0
+    variable wellspace 1.8
 }
 
 # Read and flatten the netlist
@@ -182,13 +186,18 @@ proc lay::build_rows {units} {
 }
 
 # Stack the rows, bottom to top:
-#   outer ptap ring | b1 | strip | b2 | strip | n1 | strip | n2 | strip | x2 |
-#   nwell: ring p1 strip p2 ring | outer ring
+#   outer ptap ring | b1 | strip | b2 | strip | n1 | strip | n2 | strip |
+#   nwell: ring x2 ring p1 strip p2 ring | outer ring
+# The vdd ring round x2 sits in an n-well frame whose top is the bottom of the
+# n-well of p1 and p2, so one ntap figure at vdd encloses every pMOS.
 proc lay::stack_rows {rows} {
     variable gap
     variable xin
     variable tapw
+    variable wellover
+    variable wellspace
     set hw [expr {$tapw / 2.0}]
+    set frame [expr {2 * $wellover + $tapw}]
     set y 0.0
     set oring_y0 [expr {$y - $gap - $hw}]
     set at [dict create]
@@ -201,14 +210,16 @@ proc lay::stack_rows {rows} {
         set y [expr {$y + 2*$gap + $tapw}]
     }
 
-    # Leave room for x2 wells
-    set y [expr {$y + 0.6}]
+    # Place x2 inside its ring
+    set fw_y0 [expr {$y + 0.6}]
+    set xring_y0 [expr {$fw_y0 + $wellover + $hw}]
+    set y [expr {$fw_y0 + $frame + $wellspace}]
     lassign [dict get $rows x2 ext] a b c d
-    dict set at x2 [list [expr {$xin - $a}] [expr {$y - $b}]]
+    dict set at x2 [list [expr {$xin + $frame + $wellspace - $a}] [expr {$y - $b}]]
     set y [expr {$y + ($d - $b)}]
 
     # Place the nwell and ring
-    set nw_y0 [expr {$y + 2.2}]
+    set nw_y0 [expr {$y + max(2.2, $wellspace)}]
     set pring_y0 [expr {$nw_y0 + 1.0 + $hw}]
     set y [expr {$pring_y0 + $hw + 0.9}]
     set pstrips {}
@@ -226,7 +237,7 @@ proc lay::stack_rows {rows} {
     set oring_y1 [expr {$nw_y1 + 1.0 + $hw}]
     return [dict create at $at stripys $stripys pstrips $pstrips \
         oring_y0 $oring_y0 oring_y1 $oring_y1 nw_y0 $nw_y0 nw_y1 $nw_y1 \
-        pring_y0 $pring_y0 pring_y1 $pring_y1]
+        pring_y0 $pring_y0 pring_y1 $pring_y1 fw_y0 $fw_y0 xring_y0 $xring_y0]
 }
 
 # Move the input rows right until no metal4 column that passes their gate stubs
@@ -234,7 +245,7 @@ proc lay::stack_rows {rows} {
 # shields.
 proc lay::clear_inputs {rows frame colx order} {
     dict with frame {}
-    set reach [dict create vss [list $oring_y0 $oring_y1] vdd [list $pring_y0 $pring_y1]]
+    set reach [dict create vss [list $oring_y0 $oring_y1] vdd [list $xring_y0 $pring_y1]]
     set reach [track_reach $rows $at $reach]
     foreach group {x2 {p1 p2}} {
         set shift [input_shift $rows $group $at $colx $order $reach]
@@ -255,6 +266,8 @@ proc lay::clear_inputs {rows frame colx order} {
 proc lay::frame_x {rows frame} {
     variable xin
     variable tapw
+    variable wellover
+    variable wellspace
     set hw [expr {$tapw / 2.0}]
     set xmax -1e9
     dict for {r row} $rows {
@@ -268,6 +281,8 @@ proc lay::frame_x {rows frame} {
     }
     set pring_x0 [expr {$xin + 1.0 + $hw}]
     set pring_x1 [expr {$pxmax + 0.9 + $hw}]
+    lassign [dict get $rows x2 gext] a b c d
+    set pring_x1 [expr {max($pring_x1, $c + $wellspace + $wellover + $hw)}]
     set nw_x0 [expr {$pring_x0 - $hw - 1.0}]
     set nw_x1 [expr {$pring_x1 + $hw + 1.0}]
     set xmax [expr {max($xmax, $nw_x1)}]
@@ -284,7 +299,7 @@ proc lay::place_resistors {rows frame plan} {
     set clear 1.5
     set margin [res_margin $plan]
     set obstacles [lmap row [dict values $rows] {dict get $row gext}]
-    lappend obstacles [list $nw_x0 $nw_y0 $nw_x1 $nw_y1]
+    lappend obstacles [list $nw_x0 $fw_y0 $nw_x1 $nw_y1]
     set by [expr {[lindex $stripys 0] + $hw + $clear + 0.18}]
     lassign [res_spot $plan $rows $obstacles $by $clear] bx by joins
     set bx1 [expr {$bx + [dict get $plan width]}]
@@ -302,10 +317,18 @@ proc lay::draw_taps {frame} {
     variable gap
     variable xin
     variable tapw
+    variable wellover
     dict with frame {}
     set hw [expr {$tapw / 2.0}]
     rect nwell $nw_x0 $nw_y0 $nw_x1 $nw_y1
     ring n vdd $pring_x0 $pring_y0 $pring_x1 $pring_y1
+
+    # Frame x2 with n-well and its vdd ring
+    set fw [expr {2 * $wellover + $tapw}]
+    rect nwell $nw_x0 $fw_y0 $nw_x1 [expr {$fw_y0 + $fw}]
+    rect nwell $nw_x0 $fw_y0 [expr {$nw_x0 + $fw}] $nw_y0
+    rect nwell [expr {$nw_x1 - $fw}] $fw_y0 $nw_x1 $nw_y0
+    ring n vdd $pring_x0 $xring_y0 $pring_x1 $pring_y0
     foreach sy $pstrips { strip n vdd $pring_x0 $pring_x1 $sy }
     set oring_x0 [expr {$xin - $gap - $hw}]
     set oring_x1 [expr {$xmax + $gap + $hw}]

@@ -181,7 +181,7 @@ The layout generator (layout/multiplier.tcl) runs in Magic and takes every devic
 
 ND and N1 share a centroid. N2 has more fingers than ND and N1, and both rows start at the same left edge, so the centroid of N2 lies to the right of that of ND and N1.
 
-Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds rows p1 and p2 in their n-well, and a ptap ring at vss surrounds the block, with ptap strips between the rows below. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks, and their metal2 gate stubs have a vss line on each side. Rows that carry an input are placed so that no metal4 column passes over an input stub. All ports are labelled on metal3 in the top cell.
+Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds rows p1 and p2 in their n-well and continues round row x2, whose wells it encloses in an n-well frame 1.8 um (NW.b1) clear of them, so one ring at vdd encloses every pMOS. A ptap ring at vss surrounds the block, with ptap strips between the rows below. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks, and their metal2 gate stubs have a vss line on each side. Rows that carry an input are placed so that no metal4 column passes over an input stub. All ports are labelled on metal3 in the top cell.
 
 The two bias resistors are drawn as one block of straight rppd segments from the kit's generator, placed right of the rows above b1, with the poly of every segment starting on one line. The segments of the vcm1 resistor (A) and of the vcm2 resistor (B) are interleaved in pairs, A B B A A B B A and so on, so both resistors share a centroid, and a plain poly strip closes each end of the block. Each resistor enters at the bottom of its first segment, and its segments are chained at alternate ends, on metal1 between neighbours and on metal2 where a link passes over segments of the other resistor. With eight segments both ends of a resistor lie at the bottom of the block, and a metal4 column from each end reaches the nearest metal3 track of its net in the rows. The ptap strips that would run into the block stop short of it. Magic writes no EXTBlock over rppd, so the generator adds it as a mask hint of the top cell, 0.18 um beyond the poly of each segment (Rppd.d).
 
