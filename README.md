@@ -213,6 +213,27 @@ To open it in Magic, load the kit's startup file with `-rcfile`:
 
 The path names the kit in full rather than through `$PDK`, because your shell's `PDK` may name another kit (the Makefile sets `PDK=ihp-sg13g2` only for its own recipes). Without `-rcfile` Magic loads no IHP technology. Both views are written again whenever the layout is generated, so change the generator or the specification rather than the drawn layout.
 
+### Layout check
+
+The layout check (tool/layout_check.py) reads the GDS in KLayout and extracts its connectivity flat, with the gate, n-tap and p-tap layers derived as in the kit's KLayout LVS deck. It runs four parts:
+
+| Part | Passes when |
+|---|---|
+| well | every pMOS gate lies in a hole of a merged n-tap ring on the well-ring net |
+| substrate | every MOS gate and poly resistor body lies in a hole of a merged p-tap ring on the substrate-ring net |
+| centroid | in each of the M3, M2 and M1 quads, no two convertors' gate-area centroids lie further apart than the bound |
+| shield | always, because it only measures for now |
+
+A ring counts only where its diffusion is closed, so a gap of any width in the tap opens it even when metal1 bridges the gap. Node X of a convertor is the one net on a source or drain of both a pMOS gated by its first input and a pMOS gated by its second. M3 and M2 are the pMOS gated by those inputs with X on a source or drain, and M1 is the pMOS gated by X. The part fails when X or one of the three devices is missing, or when the matching gates have more than one set of source and drain nets.
+
+The shield part prints, for each input and metal layer, the length of input metal edge that has no vss metal of the same layer facing it within 0.6 um, leaving out the part within 1 um of the input's own gates. It also lists every crossing with another net's metal on an adjacent layer, and every overlap with another net two or more layers away that no vss metal in between covers. It is not a gate yet, because the block does not shield its inputs fully.
+
+Give the options as name=value words:
+
+    $PYTHON_EXE tool/layout_check.py gds=build/layout/multiplier.gds inputs=v1,v1b,v2,v2b shield=vss well=vdd substrate=vss convertors=v1:v2,v1b:v2,v1:v2b,v1b:v2b bound=0.05
+
+Under `klayout -b -r tool/layout_check.py` give each option as `-rd name=value`. Add `checks=well,centroid` to run some of the parts only. The script prints what it measured and ends with `layout check PASS` or `layout check FAIL`. It fails with a message on a missing or unreadable layout, an unknown option, a missing option of a part, a net label that the layout lacks and a part that finds nothing to check.
+
 ## Tests
 
 `make unit` runs the unit tests (`tclsh tests/all.tcl`), which read their inputs from tests/cases/. Each file of tests/ reports its tests as they run, and the last line gives the count of passed and failed tests.
@@ -228,6 +249,8 @@ tests/benches.test runs each testbench on stub multipliers whose output is a kno
 The two feedthrough stubs with a square term set reltol to 1e-6. At the default of 1e-3, ngspice accepts the first Newton step from the previous sweep point wherever its error (10 uA/V2 times the 20 mV step squared, 4 nA) is under reltol times the output, so the rising stub came out 0.11 % low at the top three points. On the extracted multiplier the feedthrough bench gave the same `v1_pct` to five digits at all 15 corners with reltol at 1e-3 and at 1e-6 (`signoff sim` of the feedthrough bench on main eea24c7, the second run with `reltol=1e-6` added to the [spice] options of a scratch copy of the configuration).
 
 tests/offset.test holds the two decks against second simulations at tt_27 on the schematic: the secant offset and product-term offset of one mismatch sample against a DC sweep of the same sample in 0.1 mV steps, within 0.01 mV, and the feedthrough against separate operating points at a reltol of 1e-6, within 2 %. tests/mc.test checks the script of `make mc-full`, which also reads the product-term offset from every sample log and fails, naming the sample and the search's reason, when one lacks it. Its case for a run that judges no offset row runs `signoff sim` on tests/cases/mc_no_offset_row.toml, a configuration with the offset bench and no offset row.
+
+tests/layout_check.test draws small layouts at test time with tests/cases/layout_check_cases.py and runs the layout check on them: closed, cut, mislabelled and missing tap rings, quads with one or two devices moved 0.04 and 0.06 um either way along x and y against the bound of 0.05 um, a missing and a duplicated device, a missing and a garbled layout file, a missing label and shield cases with vss 0.59 and 0.61 um from the input. It also runs the check on build/layout/multiplier.gds and expects it to pass.
 
 tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
 
@@ -250,7 +273,7 @@ tests/misses lists the tests that fail and stay in, each with its reason. tests/
 | Path | Contents |
 |---|---|
 | spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
-| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl) |
+| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl), and the layout check (KLayout Python) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/ | Magic layout generator, the multiplier's floorplan (multiplier.tcl) on the layout library (lib/), which reads the built netlist |
 | benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
