@@ -21,7 +21,7 @@ NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit size netlists layout extract wiring test unit signoff mc-full mc-groups case-probe clean
+.PHONY: all fit size netlists layout layout-check render extract wiring test unit signoff mc-full mc-groups case-probe clean
 
 .DELETE_ON_ERROR:
 
@@ -56,6 +56,25 @@ $(VIEWS) &: $(NETLIST) layout/multiplier.tcl $(LAYOUT_LIB) tool/spec.tcl
 		|| { tail -40 magic.log; exit 1; }
 	for view in $(VIEWS); do test -s $$view || { echo "make: $$view is empty"; exit 1; }; done
 
+# Check the guard rings, input shields and quad centroids of the drawn layout
+LAYOUT_CHECK := gds=$(LAYOUT) inputs=v1,v1b,v2,v2b shield=vss well=vdd substrate=vss \
+	convertors=v1:v2,v1b:v2,v1:v2b,v1b:v2b bound=0.05
+
+layout-check: $(LAYOUT)
+ifdef PYTHON_EXE
+	$(PYTHON_EXE) tool/layout_check.py $(LAYOUT_CHECK)
+else
+	klayout -b -r tool/layout_check.py $(addprefix -rd ,$(LAYOUT_CHECK))
+endif
+
+# Draw a picture of the layout, not committed
+render: $(LAYOUT)
+ifdef PYTHON_EXE
+	$(PYTHON_EXE) layout/render.py gds=$(LAYOUT) png=build/layout/multiplier.png
+else
+	klayout -b -r layout/render.py -rd gds=$(LAYOUT) -rd png=build/layout/multiplier.png
+endif
+
 extract: $(LAYOUT)
 	signoff extract $(CONFIG) multiplier
 
@@ -63,7 +82,7 @@ extract: $(LAYOUT)
 wiring: extract
 	$(TCLSH) tool/wiring.tcl build/extracted/multiplier.spice build/sizing/sizes.tcl spec/wiring.tcl
 
-test: unit signoff
+test: unit layout-check signoff
 
 unit: $(NETLIST) $(FIT) $(SIZES)
 	$(TCLSH) tests/all.tcl

@@ -211,7 +211,11 @@ Each fault that the specification names has a row below, with the entry or check
      - layout library (rings)
      - contact_space on drc (V1.b)
      - The faults check of `signoff run` in every CI run, and faults-layout-contact_space in tests/faults.test.
-   * - Guard ring removed, one shield removed
-     - layout generator
-     - the project's layout check
-     - Open: unbuilt:layout:check in signoff/pending, for the layout issue.
+   * - Guard ring removed (tests/faults/ring_removed.patch, no vdd ring round the pMOS rows)
+     - layout floorplan
+     - ring_removed, `make layout-check`, which must print "outside every closed ring at vdd"
+     - The faults check of `signoff run` in every CI run, and faults-layout-check-ring_removed in tests/faults.test, which draws the bug in a scratch copy and runs the check there. The planted case ring_gap (a gap of 0.21 um in the ring) has the same test and no entry.
+   * - One shield removed (tests/faults/shield_removed.patch, no vss track above the v2b track)
+     - layout floorplan
+     - shield_removed, `make layout-check`, which must print "of unshielded edge"
+     - The faults check of `signoff run` in every CI run, and faults-layout-check-shield_removed in tests/faults.test. The planted cases shield_short (that track 1 um shorter at the port end) and centroid_moved (one M3 unit 0.11 um off its place) have the same test and no entry.

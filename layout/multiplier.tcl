@@ -31,6 +31,9 @@ namespace eval lay {
     variable gap 0.7
     variable xin 0.0
 
+    # Ports reach past the outer ring and its thick-oxide layer (0.27 um)
+    variable portout 0.3
+
     # N-well over its tap bar on each side, and NW.b1 between wells on other nets
     variable wellover 1.0
     variable wellspace 1.8
@@ -240,7 +243,7 @@ proc lay::stack_rows {rows} {
         pring_y0 $pring_y0 pring_y1 $pring_y1 fw_y0 $fw_y0 xring_y0 $xring_y0]
 }
 
-# Move the input rows right until no metal4 column that passes their gate stubs
+# Move the input rows right until no metal5 column that passes their gate stubs
 # lies over an input unit. Coupling from the x nodes, r and out would bypass the
 # shields.
 proc lay::clear_inputs {rows frame colx order} {
@@ -251,7 +254,7 @@ proc lay::clear_inputs {rows frame colx order} {
         set shift [input_shift $rows $group $at $colx $order $reach]
         if {$shift > 0} {
             set what [expr {[llength $group] > 1 ? "rows" : "row"}]
-            note [format "%s %s moved %.2f um right, clear of the metal4 columns" $what [join $group " and "] $shift]
+            note [format "%s %s moved %.2f um right, clear of the metal5 columns" $what [join $group " and "] $shift]
             foreach r $group {
                 lassign [dict get $at $r] X Y
                 dict set at $r [list [expr {$X + $shift}] $Y]
@@ -344,14 +347,30 @@ proc lay::draw_taps {frame} {
     }
 }
 
-# Wire rows, tracks and columns
-proc lay::wire {rows colx frame} {
-    set rows [wire_rows $rows]
-    set spans [cover_inputs [track_spans $rows $colx] $rows]
+# Wire rows, tracks and columns. The input bands run to the left edge of the
+# block, and the column of every other port runs to its top or bottom edge.
+proc lay::wire {rows colx frame ports} {
+    variable inputs
+    variable portout
+    variable gap
+    variable xin
+    variable tapw
+    set edge [expr {$xin - $gap - $tapw - $portout}]
+    set top [expr {[dict get $frame oring_y1] + $tapw / 2.0 + $portout}]
+    set bottom [expr {[dict get $frame oring_y0] - $tapw / 2.0 - $portout}]
+    set rows [wire_rows $rows $edge]
+    set spans [cover_inputs [track_spans $rows $colx] $rows $edge]
     set spans [res_stretch $spans [dict get $frame joins]]
     set colspan [tap_stacks $colx [draw_tracks $spans $colx]]
+    band_ends $spans
+    set ends [port_ends $ports $colspan $bottom $top]
+    dict for {p end} $ends {
+        lassign $end y dir
+        dict lappend colspan $p [expr {$y + $dir * 0.25}]
+    }
     draw_columns $colx $colspan
-    return [list $rows $spans $colspan]
+    trunk_planes $rows $colx
+    return [list $rows $spans $colspan $ends]
 }
 
 # Write wells on node x
@@ -412,10 +431,10 @@ proc lay::main {} {
     set plan [res_plan [dict get $found chains]]
     load $top
 
-    # Plan the metal4 columns
+    # Plan the metal5 columns
     set rowsof [net_rows $rows]
     set order [column_order $rowsof {vdd vss}]
-    note "metal4 columns, left to right: $order"
+    note "metal5 columns, left to right: $order"
     set colx [column_x $order [expr {$xin + 1.0 + $tapw / 2.0 + 1.5}]]
 
     # Place rows, block and taps
@@ -426,14 +445,14 @@ proc lay::main {} {
     describe_rows $rows
 
     # Wire the rows and block
-    lassign [wire $rows $colx $frame] rows spans colspan
+    lassign [wire $rows $colx $frame [dict get $design ports]] rows spans colspan ends
     set block [res_draw $plan [dict get $frame bx] [dict get $frame by]]
     res_columns [dict get $frame joins] $rows
     extblock_hint $block
     check_joined $rowsof $colspan
 
     # Label ports and write views
-    label_ports [dict get $design ports] $spans
+    label_ports [dict get $design ports] $spans $colx $ends
     write_wells $rows
     write_views $top
 }

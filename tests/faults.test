@@ -190,4 +190,52 @@ foreach {name message} {
     } -result {0 1 1}
 }
 
+# Plant each planted case of the layout check in a copy, draw it and check it
+# The first two are also fault entries of signoff/multiplier.toml.
+foreach {name message failure} {
+    ring_removed   {deliberate test bug: no vdd ring round the pMOS rows}
+                   {FAIL n-tap ring: device at * um is outside every closed ring at vdd}
+    ring_gap       {deliberate test bug: a 0.21 um gap in the vdd ring left of row x2}
+                   {FAIL n-tap ring: device at * um is outside every closed ring at vdd}
+    shield_removed {deliberate test bug: no shield track above the v2b band of row x2}
+                   {FAIL shield: v2b has * um of unshielded edge}
+    shield_short   {deliberate test bug: the shield track above the v2b band of row x2 starts 1 um further from the block edge}
+                   {FAIL shield: v2b has 0.99* um of unshielded edge}
+    centroid_moved {deliberate test bug: the first unit of xa.xm3 sits 0.11 um right of its place}
+                   {FAIL centroid: quad M3 centroids of v1:v2 and * are 0.0550 um apart, over 0.05 um}
+} {
+    test faults-layout-check-$name "the $name patch draws its bug and the layout check fails on it" -body {
+        set patch [file join $::helpers::root tests faults $name.patch]
+        if {![file readable $patch]} {
+            error "missing tests/faults/$name.patch"
+        }
+        if {![string match "Deliberate test bug:*" [::helpers::readText $patch]]} {
+            error "$name.patch does not begin by saying that it is a deliberate test bug"
+        }
+        set netlist [::helpers::require [file join $::helpers::root build cells multiplier.spice]]
+        set folder [::helpers::scratchCopy $name]
+        puts "  patch -p1 $name.patch"
+        applyPatch $folder $patch
+        set out [file join $folder build layout]
+        file mkdir $out
+        set magicrc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic ihp-sg13g2.magicrc]
+        set ::env(NETLIST) $netlist
+        puts "  magic layout/multiplier.tcl in [file tail $folder]"
+        try {
+            set run [::helpers::run $out magic.log magic -dnull -noconsole -rcfile $magicrc \
+                [file join $folder layout multiplier.tcl] < /dev/null]
+        } finally {
+            unset -nocomplain ::env(NETLIST)
+        }
+        if {[dict get $run status] != 0 || [string first $message [dict get $run log]] < 0} {
+            error "the patched generator did not draw the bug: [dict get $run log]"
+        }
+        puts "  make layout-check in [file tail $folder]"
+        set check [::helpers::run $folder check.log make -s -o build/layout/multiplier.gds layout-check]
+        set lines [lsearch -all -inline -glob [split [dict get $check log] \n] $failure]
+        puts "  [lindex $lines 0]"
+        list [expr {[dict get $check status] != 0}] [expr {[llength $lines] > 0}]
+    } -result {1 1}
+}
+
 cleanupTests

@@ -282,6 +282,15 @@ foreach {name text message} {
     } -result "stopped: $message"
 }
 
+# Refuse rows that the input bands cannot serve
+test layout-shield-terminal {the generator stops on a source on vss in a row with input bands} -body {
+    refusal [generate shield-terminal [::helpers::case layout_shield_terminal.spice]]
+} -result {stopped: unit of xa.xm3: a terminal on the shield net vss in a row with input bands}
+
+test layout-tracks-tall {the generator stops when the middle tracks of row x2 reach the upper gate bars} -body {
+    refusal [generate tracks-tall [::helpers::case layout_tracks_tall.spice]]
+} -match glob -result {stopped: row x2: 9 middle tracks reach * um, above the upper gate bars at * um}
+
 # Draw devices at a bound
 foreach {name text} {
     inside_short    {XM3 and XMO with l=0.64u}

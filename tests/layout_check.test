@@ -139,16 +139,29 @@ test layout-check-missing-option {a check without its options fails} -body {
     verdict [check [drawCase quad_no_bound quad] quad_no_bound.gds checks=centroid $convertors]
 } -result {fail: the centroid check needs the option bound}
 
-# Measure the shields
+# Check the shields
 foreach {name case space result} {
-    covered     shield_covered  0.3     {{shield v1: 0.000 um unshielded (none), 3.200 um more within 1 um of its 1 gates} {  0 crossings, 0 overlaps with no vss between} pass}
-    reach_59    shield_covered  0.59    {{shield v1: 0.000 um unshielded (none), 3.200 um more within 1 um of its 1 gates} {  0 crossings, 0 overlaps with no vss between} pass}
-    reach_61    shield_covered  0.61    {{shield v1: 35.400 um unshielded (metal3 35.400 um), 8.200 um more within 1 um of its 1 gates} {  0 crossings, 0 overlaps with no vss between} pass}
-    bare        shield_bare     0.3     {{shield v1: 1.000 um unshielded (metal3 1.000 um), 4.200 um more within 1 um of its 1 gates} {  1 crossings, 1 overlaps with no vss between} {  crossing metal3 over metal2 of n1 at (15.000, 0.100) um, 0.040 um2} {  overlap metal3 over metal1 of n2 at (5.000, 0.100) um, 0.040 um2} pass}
+    covered     shield_covered  0.3     {{shield v1: 0.000 um unshielded (none), 3.200 um more within 1 um of its 1 gates, 0.000 um at the block edge} {  0 crossings, 0 overlaps with no vss between, 0 crossings of its own units' well ties} pass}
+    reach_59    shield_covered  0.59    {{shield v1: 0.000 um unshielded (none), 3.200 um more within 1 um of its 1 gates, 0.000 um at the block edge} {  0 crossings, 0 overlaps with no vss between, 0 crossings of its own units' well ties} pass}
+    reach_61    shield_covered  0.61    {{shield v1: 35.400 um unshielded (metal3 35.400 um), 8.200 um more within 1 um of its 1 gates, 0.000 um at the block edge} {  0 crossings, 0 overlaps with no vss between, 0 crossings of its own units' well ties} {fail: shield: v1 has 35.400 um of unshielded edge}}
+    bare        shield_bare     0.3     {{shield v1: 1.000 um unshielded (metal3 1.000 um), 4.200 um more within 1 um of its 1 gates, 0.000 um at the block edge} {  1 crossings, 1 overlaps with no vss between, 0 crossings of its own units' well ties} {  crossing metal3 over metal2 of n1 at (15.000, 0.100) um, 0.040 um2} {  overlap metal3 over metal1 of n2 at (5.000, 0.100) um, 0.040 um2} {fail: shield: v1 has 1.000 um of unshielded edge}}
+    port        shield_port     0.3     {{shield v1: 0.000 um unshielded (none), 3.200 um more within 1 um of its 1 gates, 0.200 um at the block edge} {  0 crossings, 0 overlaps with no vss between, 0 crossings of its own units' well ties} pass}
+    port_inside shield_port_inside 0.3  {{shield v1: 0.200 um unshielded (metal3 0.200 um), 3.200 um more within 1 um of its 1 gates, 0.000 um at the block edge} {  0 crossings, 0 overlaps with no vss between, 0 crossings of its own units' well ties} {fail: shield: v1 has 0.200 um of unshielded edge}}
 } {
-    test layout-check-shield-[string map {_ -} $name] "the shield case $name with vss $space um from the input prints its lengths and passes" -body {
+    test layout-check-shield-[string map {_ -} $name] "the shield case $name with vss $space um from the input gives: [lindex $result end]" -body {
         set result [check [drawCase shield_$name $case space=$space] shield_$name.gds checks=shield inputs=v1 shield=vss]
-        concat [lines $result {^(?:shield v1:|  \d+ crossings,|  crossing|  overlap) .*$}] [verdict $result]
+        list {*}[lines $result {^(?:shield v1:|  \d+ crossings,|  crossing|  overlap) .*$}] [verdict $result]
+    } -result $result
+}
+
+# A gate stub may leave over the well tie of its own unit only
+foreach {name result} {
+    tie         {{  0 crossings, 0 overlaps with no vss between, 1 crossings of its own units' well ties} pass}
+    tie_other   {{  1 crossings, 0 overlaps with no vss between, 0 crossings of its own units' well ties} {fail: shield: v1 crossing metal2 over metal1 of xa at (0.000, 3.800) um, 0.120 um2}}
+} {
+    test layout-check-shield-[string map {_ -} $name] "the gate stub over the n-tap ring in case $name gives: [lindex $result end]" -body {
+        set result [check [drawCase shield_$name $name] shield_$name.gds checks=shield inputs=v1 shield=vss]
+        list {*}[lines $result {^  \d+ crossings,.*$}] [verdict $result]
     } -result $result
 }
 
@@ -161,5 +174,22 @@ test layout-check-block {the built multiplier passes the layout check} -body {
     }
     verdict $result
 } -result pass
+
+# Render the block
+set renderer [file join $::helpers::root layout render.py]
+test layout-render-block {the render of the built multiplier is a PNG image} -body {
+    set folder [::helpers::runFolder layout_check/render]
+    set run [klayoutRun $folder render.log $renderer gds=[::helpers::require $blockLayout] png=block.png]
+    set channel [open [file join $folder block.png] rb]
+    set head [read $channel 8]
+    close $channel
+    list [dict get $run status] [expr {$head eq "\x89PNG\r\n\x1a\n"}]
+} -result {0 1}
+
+test layout-render-missing {the render of a missing layout fails} -body {
+    set folder [::helpers::runFolder layout_check/render_missing]
+    set run [klayoutRun $folder render.log $renderer gds=absent.gds png=absent.png]
+    list [dict get $run status] [string trim [dict get $run log]] [file exists [file join $folder absent.png]]
+} -result {1 {render: no layout file absent.gds} 0}
 
 cleanupTests

@@ -88,6 +88,7 @@ class Extraction:
     def __init__(self, layout):
         top = layout.top_cell()
         self.dbu = layout.dbu
+        self.bbox = top.bbox()
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         l2n.threads = 1
 
@@ -319,7 +320,26 @@ def centroid_check(extraction, convertors, bound):
 
 
 # Shielding of the inputs
-# Measure the shielding and return each shortfall as a message
+# Returns the n-tap rings whose holes hold gates of this input alone, each as
+# its tap polygon and net. A gate stub leaves its unit over such a ring, the
+# well tie of the input's own device.
+def own_rings(extraction, gate_list, gate_nets, net):
+    rings = [ring for ring in extraction.ntap.merged().each() if ring.holes() > 0]
+    owners = extraction.nets_of(rings, extraction.ntap)
+    found = []
+    for ring, ring_nets in zip(rings, owners):
+        for hole_index in range(ring.holes()):
+            hole = db.Region(db.Polygon(list(ring.each_point_hole(hole_index))))
+            held = [nets for gate, nets in zip(gate_list, gate_nets)
+                    if not db.Region(gate).inside(hole).is_empty()]
+            if held and all(nets == {net.cluster_id} for nets in held):
+                found.append((db.Region(ring), ring_nets))
+                break
+    return found
+
+
+# Measure the shielding and return each shortfall as a message. An edge on the
+# block boundary is the port's opening and is not counted.
 def shield_report(extraction, inputs, shield_name):
     shield = extraction.net(shield_name)
     reach = int(round(SHIELD_REACH / extraction.dbu))
@@ -327,24 +347,36 @@ def shield_report(extraction, inputs, shield_name):
     gate_list = list(extraction.gates.each())
     gate_nets = extraction.nets_of(gate_list, extraction.poly)
     guard = [extraction.shapes(shield, metal).merged() for metal in extraction.metals]
+    block = extraction.bbox
+    boundary = db.Region(block.enlarged(1, 1)) - db.Region(block.enlarged(-1, -1))
     shortfalls = []
     for name in inputs:
         net = extraction.net(name)
         own = [extraction.shapes(net, metal).merged() for metal in extraction.metals]
         gates = db.Region([gate for gate, nets in zip(gate_list, gate_nets) if nets == {net.cluster_id}])
         near_gates = gates.sized(clearance)
+        ties = own_rings(extraction, gate_list, gate_nets, net)
 
         # Measure edges with no shield beside them
         bare_lengths = []
+        bare_places = []
         near_length = 0.0
-        for metal, beside in zip(own, guard):
+        port_length = 0.0
+        for layer, (metal, beside) in enumerate(zip(own, guard)):
             covered = metal.separation_check(beside, reach, False, db.Region.Projection).first_edges()
             bare = metal.edges() - covered
             near_length += extraction.um(bare.inside_part(near_gates).length())
-            bare_lengths.append(extraction.um(bare.outside_part(near_gates).length()))
+            bare = bare.outside_part(near_gates)
+            port_length += extraction.um(bare.inside_part(boundary).length())
+            bare = bare.outside_part(boundary)
+            bare_lengths.append(extraction.um(bare.length()))
+            bare_places += ["metal%d edge at %s um, %.3f um" % (layer + 1, extraction.where(edge.bbox()),
+                                                                  extraction.um(edge.length()))
+                            for edge in bare.merged().each()]
 
         # Find crossings and overlaps with no shield between
         crossings, overlaps = [], []
+        tie_crossings = 0
         for layer, metal in enumerate(own):
             for other, wires in enumerate(extraction.metals):
                 if other == layer or metal.is_empty():
@@ -356,6 +388,10 @@ def shield_report(extraction, inputs, shield_name):
                 places = list(overlap.merged().each())
                 owners = extraction.nets_of(places, wires)
                 for polygon, nets in zip(places, owners):
+                    if any(nets == tie_nets and not db.Region(polygon).interacting(tie).is_empty()
+                           for tie, tie_nets in ties):
+                        tie_crossings += 1
+                        continue
                     names = ",".join(sorted(extraction.name(item) for item in extraction.nets
                                             if item.cluster_id in nets))
                     text = "metal%d %s metal%d of %s at %s um, %.3f um2" % (
@@ -367,9 +403,12 @@ def shield_report(extraction, inputs, shield_name):
         total = sum(bare_lengths)
         per_layer = ", ".join("metal%d %.3f um" % (index + 1, length)
                               for index, length in enumerate(bare_lengths) if length > 0)
-        print("shield %s: %.3f um unshielded (%s), %.3f um more within %g um of its %d gates"
-              % (name, total, per_layer or "none", near_length, GATE_CLEARANCE, gates.count()))
-        print("  %d crossings, %d overlaps with no %s between" % (len(crossings), len(overlaps), shield_name))
+        print("shield %s: %.3f um unshielded (%s), %.3f um more within %g um of its %d gates, %.3f um at the block edge"
+              % (name, total, per_layer or "none", near_length, GATE_CLEARANCE, gates.count(), port_length))
+        for text in bare_places[:PLACES]:
+            print("  unshielded " + text)
+        print("  %d crossings, %d overlaps with no %s between, %d crossings of its own units' well ties"
+              % (len(crossings), len(overlaps), shield_name, tie_crossings))
         for text in crossings[:PLACES]:
             print("  crossing " + text)
         for text in overlaps[:PLACES]:
@@ -405,9 +444,9 @@ def main():
             stop("convertors %s are not pairs first:second" % given["convertors"])
         failures += centroid_check(extraction, convertors, bound)
 
-    # Measure the shields, not yet a gate because the block does not shield its inputs fully
+    # Check the shields
     if "shield" in given["checks"]:
-        shield_report(extraction, given["inputs"].split(","), given["shield"])
+        failures += shield_report(extraction, given["inputs"].split(","), given["shield"])
 
     for failure in failures:
         print("FAIL " + failure)

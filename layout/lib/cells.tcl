@@ -86,31 +86,36 @@ proc lay::generate {key device params} {
     return $name
 }
 
-# Make or reuse MOS cells
-proc lay::unit_cell {model wf l nf guard {yguard ""}} {
+# Make or reuse MOS cells, with the gate contacts on the bottom or top side
+proc lay::unit_cell {model wf l nf guard {side bottom} {yguard ""}} {
     variable cells
-    set key [list $model $wf $l $nf $guard]
+    if {$side ni {bottom top}} { error "gate contact side $side is neither bottom nor top" }
+    set key [list $model $wf $l $nf $guard $side]
     if {[dict exists $cells $key]} { return [dict get $cells $key] }
     set extra {}
     if {$yguard ne ""} { set extra [list set_y_to_guard $yguard] }
     set name [generate $key $model [list w $wf l $l nf $nf m 1 \
-        guard $guard topc 0 botc 1 gate_ring 0 conn_gates 1 \
+        guard $guard topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] gate_ring 0 conn_gates 1 \
         viasrc 0 viadrn 0 viagate 100 doports 0 full_metal 1 {*}$extra]]
     set info [measure_unit $name [read_mag $name.mag] $model $wf $l $nf $guard]
 
-    # Keep the guard ring diffusion 0.5 off the top end of the gate for pSD.i1.
+    # Keep the guard ring diffusion 0.5 off the free end of the gate for pSD.i1.
     # The pSD that Magic writes stops 0.03 short of the n-tap and must enclose
     # the gate by 0.4. A cell that falls short is drawn again with set_y_to_guard
     # raised from the generator's default of 0.22 um.
     if {$guard} {
-        set gtop [lindex [dict get $info gates] 0 2]
-        set d0 [expr {[lindex [dict get $info ringtop] 1] - 0.07 - $gtop}]
+        lassign [lindex [dict get $info gates] 0] xc gbot gtop
+        if {$side eq "bottom"} {
+            set d0 [expr {[lindex [dict get $info ringtop] 1] - 0.07 - $gtop}]
+        } else {
+            set d0 [expr {$gbot - [lindex [dict get $info ringbot] 3] - 0.07}]
+        }
         if {$d0 < 0.5 - 0.001} {
             if {$yguard ne ""} { error "$name: guard ring still [format %.3f $d0] um from the gate" }
             set yg [expr {ceil((0.22 + 0.5 - $d0) * 100.0) / 100.0}]
             cellname delete $name
             file delete -force $name.mag
-            return [unit_cell $model $wf $l $nf $guard $yg]
+            return [unit_cell $model $wf $l $nf $guard $side $yg]
         }
     }
     dict set cells $key $info
@@ -143,14 +148,16 @@ proc lay::measure_unit {name r model wf l nf guard} {
     set info [dict create name $name model $model wf $wf l $l nf $nf guard $guard \
         bbox [bbox [all_rects $r]] \
         diff [bbox [layers $r [list $gl $dl $cl]]] \
-        gates $gates sd $sd gbar [bbox $gbar]]
+        gates $gates sd $sd gbar [bbox $gbar] metal [bbox [layers $r {metal1 metal2}]]]
     if {[dict exists $r nwell]} { dict set info well [bbox [dict get $r nwell]] }
     if {$guard} {
         set tc [layers $r $tl]
         if {![llength $tc]} { error "$name: no guard ring contacts" }
-        set top -1e9
-        foreach t $tc { if {[lindex $t 3] > $top} { set top [lindex $t 3]; set ring $t } }
-        dict set info ringtop $ring
+        set top -1e9; set bottom 1e9
+        foreach t $tc {
+            if {[lindex $t 3] > $top} { set top [lindex $t 3]; dict set info ringtop $t }
+            if {[lindex $t 1] < $bottom} { set bottom [lindex $t 1]; dict set info ringbot $t }
+        }
     }
     return $info
 }

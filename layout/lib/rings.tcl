@@ -51,6 +51,8 @@ proc lay::tap_stacks {colx colspan} {
             crect via2 $x $y 0.2 0.2
             crect metal3 $x $y 0.3 0.5
             crect via3 $x $y 0.2 0.2
+            crect metal4 $x $y 0.3 0.5
+            crect via4 $x $y 0.2 0.2
             dict lappend colspan $n $y
         }
     }

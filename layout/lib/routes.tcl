@@ -7,50 +7,55 @@ namespace eval lay {
 }
 
 # Returns, in row coordinates, the left edge of the first input gate bar and the
-# height range from the gate bars to the top shield track, or nothing for a row
-# without an input.
+# height of the row, or nothing for a row without an input.
 proc lay::input_zone {row} {
     variable inputs
-    variable shield
-    set first 1e9; set lo 1e9
+    set first 1e9
     foreach u [dict get $row units] {
         if {[dict get $u g] ni $inputs} continue
-        lassign [dict get $u cell gbar] a b
+        lassign [dict get $u cell gbar] a
         set first [expr {min($first, $a + [dict get $u ox])}]
-        set lo [expr {min($lo, $b + [dict get $u oy])}]
     }
     if {$first == 1e9} { return {} }
-    set hi [expr {[tcl::mathfunc::max {*}[dict get $row ty $shield]] + 0.25}]
+    lassign [dict get $row ext] a lo c hi
     return [list $first $lo $hi]
 }
 
-# Wire units to metal3 tracks
-proc lay::wire_row {row} {
+# Wire units to metal3 tracks. Each input band runs left to the block edge at
+# x edge, with its shield plane under it.
+proc lay::wire_row {row edge} {
     variable inputs
     variable shield
     set pts [dict create]
     set ty [dict get $row gty]
-    set shields {}
-    set flanks {}
-    if {[dict exists $ty $shield]} { set shields [lsort -real [dict get $ty $shield]] }
+    set stubs [dict create]
     foreach u [dict get $row units] {
         set g [dict get $u g]
         set gy [lindex [dict get $ty $g] 0]
         set gxc [wire_gate $u $gy]
         dict lappend pts $g $gxc
+        if {[llength [dict get $row gplanes]] && $shield in [list $g [dict get $u d] [dict get $u s]]} {
+            error "unit of [dict get $u dev]: a terminal on the shield net $shield in a row with input bands"
+        }
         if {$g in $inputs} {
-            foreach line [shield_stub $u $gxc $gy $shields $ty] {
-                dict lappend pts $shield [lindex $line 0]
-                lappend flanks $line
-            }
+            lassign [dict get $u cell gbar] a b c d
+            set reach [expr {[dict get $u side] eq "bottom" ? $b + [dict get $u gy] - 0.25 : $d + [dict get $u gy] + 0.25}]
+            dict lappend stubs $g [list $gxc $reach]
             foreach k {d s} {
                 if {[dict get $u $k] in $inputs} { error "unit of [dict get $u dev]: input [dict get $u $k] on a source or drain" }
             }
         }
         foreach {n x} [wire_strips $u $ty] { dict lappend pts $n $x }
     }
-    if {[llength $shields]} {
-        foreach x [separate_gates $row [lindex $shields 0] $flanks] { dict lappend pts $shield $x }
+
+    # Shield each band and run it to the edge
+    foreach plane [dict get $row gplanes] {
+        lassign $plane n side a b
+        set ys [band_shields $ty $n]
+        set gy [lindex [dict get $ty $n] 0]
+        foreach x [band_plane [dict get $stubs $n] $a $b $gy $edge $ys] { dict lappend pts $shield $x }
+        dict lappend pts $n [expr {$edge + 0.3}]
+        dict lappend pts $shield [expr {$edge + 0.3}]
     }
 
     # List each track's landing points
@@ -77,7 +82,7 @@ proc lay::wire_gate {u gy} {
     lassign [dict get $c gbar] a b cc d
     # The stub must clear the source/drain pads, so half the pitch must be 0.51 at least.
     if {($l + 0.38) / 2.0 < 0.51} { error "gate length $l too short for the gate stubs" }
-    rect metal2 [expr {$gxc - $tw/2}] [expr {$b + $oy}] [expr {$gxc + $tw/2}] [expr {$gy + 0.25}]
+    rect metal2 [expr {$gxc - $tw/2}] [expr {min($b + $oy, $gy - 0.25)}] [expr {$gxc + $tw/2}] [expr {max($d + $oy, $gy + 0.25)}]
     crect via2 $gxc $gy 0.2 0.2
     return $gxc
 }
@@ -105,57 +110,23 @@ proc lay::wire_strips {u ty} {
         # Tie sources to the ring
         if {[dict get $u guard] && $k % 2 == 1} {
             if {[dict get $u b] ne [dict get $u s]} { error "unit of [dict get $u dev]: bulk is not the source" }
-            lassign [dict get $c ringtop] ra rb rc rd
-            # Start the tie at the source's own pad when that lies near the strip top, for M1.b.
-            rect metal1 [expr {$xc - 0.15}] [expr {min($sy1 - 0.2, $vy)}] [expr {$xc + 0.15}] [expr {($rb + $rd)/2.0 + $oy}]
+            # Tie on the side away from the gate contacts, and start at the
+            # source's own pad when that lies near the strip end, for M1.b.
+            if {[dict get $u side] eq "bottom"} {
+                lassign [dict get $c ringtop] ra rb rc rd
+                rect metal1 [expr {$xc - 0.15}] [expr {min($sy1 - 0.2, $vy)}] [expr {$xc + 0.15}] [expr {($rb + $rd)/2.0 + $oy}]
+            } else {
+                lassign [dict get $c ringbot] ra rb rc rd
+                rect metal1 [expr {$xc - 0.15}] [expr {($rb + $rd)/2.0 + $oy}] [expr {$xc + 0.15}] [expr {max($sy0 + 0.2, $vy)}]
+            }
         }
     }
     return $pts
 }
 
-# Shield between input gate bars
-proc lay::separate_gates {row y flanks} {
-    variable tw
-    variable inputs
-    set units [dict get $row units]
-    set xs {}
-    for {set i 1} {$i < [llength $units]} {incr i} {
-        set left [lindex $units $i-1]
-        set right [lindex $units $i]
-        set gl [dict get $left g]; set gr [dict get $right g]
-        if {$gl eq $gr || ($gl ni $inputs && $gr ni $inputs)} continue
-        lassign [dict get $left cell gbar] a0 b0 a1 b1
-        lassign [dict get $right cell gbar] c0 d0 c1 d1
-        set x0 [expr {$a1 + [dict get $left gx]}]
-        set x1 [expr {$c0 + [dict get $right gx]}]
-        if {$x1 - $x0 < $tw + 0.5} {
-            note "gate bars of [dict get $left dev] and [dict get $right dev] too close for a shield line"
-            continue
-        }
-        set x [snap [expr {($x0 + $x1) / 2.0}]]
-        set bottom [expr {min($b0 + [dict get $left gy], $d0 + [dict get $right gy])}]
-        set top [expr {$y + 0.25}]
-        rect metal2 [expr {$x - $tw/2}] $bottom [expr {$x + $tw/2}] $top
-        crect via2 $x $y 0.2 0.2
-        lappend xs $x
-
-        # Join a stub's shield line that comes within the metal2 spacing, as it
-        # does for short gates.
-        foreach line $flanks {
-            lassign $line fx fy0 fy1
-            if {abs($fx - $x) - $tw >= 0.21 || $fy0 > $top + 0.21 || $fy1 < $bottom - 0.21} continue
-            set b0 [expr {max($bottom, $fy0)}]
-            set b1 [expr {min($top, $fy1)}]
-            if {$b1 - $b0 < 0.2} { error "shield line at x $fx cannot be joined to the one at x $x" }
-            rect metal2 [expr {min($x, $fx) - $tw/2}] $b0 [expr {max($x, $fx) + $tw/2}] $b1
-        }
-    }
-    return $xs
-}
-
-proc lay::wire_rows {rows} {
+proc lay::wire_rows {rows edge} {
     dict for {r row} $rows {
-        dict set rows $r [wire_row $row]
+        dict set rows $r [wire_row $row $edge]
     }
     return $rows
 }
@@ -170,18 +141,20 @@ proc lay::net_rows {rows} {
     return $rowsof
 }
 
-# Columns carry the supplies and the nets on tracks in more than one row. The
-# shield comes first, then each input followed by the shield, then the rest.
+# Columns carry the supplies and the nets on tracks in more than one row, shield
+# first. An input leaves its one row on its own band, so it has no column.
 proc lay::column_order {rowsof supplies} {
     variable inputs
     variable shield
-    set colnets {}
-    foreach n [dict keys $rowsof] {
-        if {[llength [dict get $rowsof $n]] > 1 || $n in $supplies} { lappend colnets $n }
-    }
     set order [list $shield]
-    foreach n $colnets { if {$n in $inputs} { lappend order $n $shield } }
-    foreach n $colnets { if {$n ni $inputs && $n ne $shield} { lappend order $n } }
+    foreach n [dict keys $rowsof] {
+        set rs [dict get $rowsof $n]
+        if {$n in $inputs} {
+            if {[llength $rs] > 1} { error "input $n is in rows [join $rs {, }], and one row is drawn for each input" }
+            continue
+        }
+        if {$n ne $shield && ([llength $rs] > 1 || $n in $supplies)} { lappend order $n }
+    }
     return $order
 }
 
@@ -245,7 +218,7 @@ proc lay::track_spans {rows colx} {
 }
 
 # Stretch shields over input tracks
-proc lay::cover_inputs {spans rows} {
+proc lay::cover_inputs {spans rows edge} {
     variable inputs
     variable shield
     foreach r [dict keys $rows] {
@@ -258,7 +231,8 @@ proc lay::cover_inputs {spans rows} {
         foreach key [dict keys $spans "$r *"] {
             lassign [dict get $spans $key] n a b rr yy
             if {$n eq $shield} {
-                dict set spans $key [list $n [expr {min($lo - 0.6,$a)}] [expr {max($hi + 0.6,$b)}] $rr $yy]
+                set start [expr {max($lo - 0.6, $edge + 0.3)}]
+                dict set spans $key [list $n [expr {min($start,$a)}] [expr {max($hi + 0.6,$b)}] $rr $yy]
             }
         }
     }
@@ -275,6 +249,8 @@ proc lay::draw_tracks {spans colx} {
         if {[dict exists $colx $n]} {
             foreach x [dict get $colx $n] {
                 crect via3 $x $y 0.2 0.2
+                crect metal4 $x $y 0.3 0.5
+                crect via4 $x $y 0.2 0.2
                 dict lappend colspan $n $y
             }
         }
@@ -287,7 +263,7 @@ proc lay::draw_columns {colx colspan} {
     dict for {n ys} $colspan {
         set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
         foreach x [dict get $colx $n] {
-            rect metal4 [expr {$x - $cw/2}] [expr {$lo - 0.25}] [expr {$x + $cw/2}] [expr {$hi + 0.25}]
+            rect metal5 [expr {$x - $cw/2}] [expr {$lo - 0.25}] [expr {$x + $cw/2}] [expr {$hi + 0.25}]
         }
     }
 }
@@ -298,23 +274,47 @@ proc lay::check_joined {rowsof colspan} {
     }
 }
 
-# Label ports on their tracks
-proc lay::label_ports {ports spans} {
-    variable tw
+# Each port but the inputs leaves by its column to the nearer of the bottom
+# and top edges. Returns the height of that edge for each, and the direction
+# into the block.
+proc lay::port_ends {ports colspan bottom top} {
+    variable inputs
+    set ends [dict create]
     foreach p $ports {
-        set done 0
-        foreach key [lsort [dict keys $spans]] {
-            lassign [dict get $spans $key] n a b r y
-            if {$n eq $p} {
-                box values [um [expr {$a - 0.3}]] [um [expr {$y - $tw/2}]] [um [expr {$a + 0.2}]] [um [expr {$y + $tw/2}]]
-                label $p c metal3
-                select area label
-                port make
-                select clear
-                set done 1
-                break
+        if {$p in $inputs} continue
+        if {![dict exists $colspan $p]} { error "port $p has no column to an edge" }
+        set ys [dict get $colspan $p]
+        set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
+        dict set ends $p [expr {$lo - $bottom < $top - $hi ? [list $bottom 1] : [list $top -1]}]
+    }
+    return $ends
+}
+
+# Label every port at the block edge: an input on its band at the left edge,
+# every other port at the end of its column.
+proc lay::label_ports {ports spans colx ends} {
+    variable inputs
+    variable tw
+    variable cw
+    foreach p $ports {
+        if {$p in $inputs} {
+            set found {}
+            foreach key [lsort [dict keys $spans]] {
+                lassign [dict get $spans $key] n a b r y
+                if {$n eq $p} { lappend found [list $a $y] }
             }
+            if {[llength $found] != 1} { error "input $p has [llength $found] tracks, 1 expected" }
+            lassign [lindex $found 0] a y
+            box values [um [expr {$a - 0.3}]] [um [expr {$y - $tw/2}]] [um [expr {$a + 0.2}]] [um [expr {$y + $tw/2}]]
+            label $p c metal3
+        } else {
+            set x [lindex [dict get $colx $p] 0]
+            lassign [dict get $ends $p] y dir
+            box values [um [expr {$x - $cw/2}]] [um [expr {min($y, $y + $dir * 0.5)}]] [um [expr {$x + $cw/2}]] [um [expr {max($y, $y + $dir * 0.5)}]]
+            label $p c metal5
         }
-        if {!$done} { error "port $p has no track to label" }
+        select area label
+        port make
+        select clear
     }
 }

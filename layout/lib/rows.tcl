@@ -55,8 +55,10 @@ proc lay::add_dummies {units dev net} {
 proc lay::make_row {name units guard} {
     set placed {}
     set x 0.0
+    set sides [gate_sides $name $units]
     foreach u $units {
-        set c [unit_cell [dict get $u model] [dict get $u wf] [dict get $u l] [dict get $u nf] $guard]
+        dict set u side [dict get $sides [dict get $u g]]
+        set c [unit_cell [dict get $u model] [dict get $u wf] [dict get $u l] [dict get $u nf] $guard [dict get $u side]]
         dict set u cell $c
         dict set u guard $guard
         lassign [dict get $c diff] dx0 dy0 dx1 dy1
@@ -76,6 +78,23 @@ proc lay::make_row {name units guard} {
     return [dict create name $name units $placed nets [row_nets $placed] guard $guard]
 }
 
+# The first input of a row is contacted below its units and the second above,
+# so neither input's gate stubs cross the other's track. Every other gate is
+# contacted below.
+proc lay::gate_sides {name units} {
+    variable inputs
+    set sides [dict create]
+    set found {}
+    foreach u $units {
+        set g [dict get $u g]
+        if {$g in $inputs && $g ni $found} { lappend found $g }
+        dict set sides $g bottom
+    }
+    if {[llength $found] > 2} { error "row $name carries [llength $found] inputs, at most 2 fit" }
+    if {[llength $found] == 2} { dict set sides [lindex $found 1] top }
+    return $sides
+}
+
 proc lay::row_nets {units} {
     set nets {}
     foreach u $units {
@@ -89,51 +108,69 @@ proc lay::row_nets {units} {
     return $nets
 }
 
-# The inputs, each between shield tracks, come nearest the gate bars and the
-# other nets above them.
-proc lay::track_order {nets} {
-    variable inputs
-    variable shield
-    set ins {}
-    foreach n $nets { if {$n in $inputs} { lappend ins $n } }
-    set order {}
-    if {[llength $ins]} {
-        lappend order $shield
-        foreach n $ins { lappend order $n $shield }
-    }
-    foreach n $nets {
-        if {$n ni $inputs && !($n eq $shield && [llength $ins])} { lappend order $n }
-    }
-    return $order
-}
-
-# Measure a row before placement
+# The middle tracks, for every net but the inputs, run over the diffusion from
+# the lower gate bars up. Each input has a band of its own beyond its gate bars,
+# its track between two shield tracks: below the row for the input contacted
+# below and above it for the one contacted above.
 proc lay::row_geometry {row} {
     variable tp
-    set gtop -1e9
+    variable inputs
+    variable shield
+    set bars [dict create bottom {1e9 -1e9} top {1e9 -1e9}]
+    set bands [dict create]
     set x0 1e9; set x1 -1e9; set y0 1e9; set y1 -1e9
+    set m0 1e9; set m1 -1e9
     foreach u [dict get $row units] {
         set c [dict get $u cell]
         set ox [dict get $u ox]; set oy [dict get $u oy]
+        set side [dict get $u side]
         lassign [dict get $c gbar] a b cc d
-        if {$d + $oy > $gtop} { set gtop [expr {$d + $oy}] }
+        lassign [dict get $bars $side] lo hi
+        dict set bars $side [list [expr {min($lo, $b + $oy)}] [expr {max($hi, $d + $oy)}]]
+        if {[dict get $u g] in $inputs} { dict set bands $side [dict get $u g] }
+        lassign [dict get $c metal] a b cc d
+        set m0 [expr {min($m0, $b + $oy)}]; set m1 [expr {max($m1, $d + $oy)}]
         lassign [dict get $c bbox] a b cc d
         set x0 [expr {min($x0, $a + $ox)}]; set x1 [expr {max($x1, $cc + $ox)}]
         set y0 [expr {min($y0, $b + $oy)}]; set y1 [expr {max($y1, $d + $oy)}]
     }
-    set order [track_order [dict get $row nets]]
 
-    # Stack tracks over gate bars
+    # Stack the middle tracks over the lower gate bars
+    set order {}
+    foreach n [dict get $row nets] {
+        if {$n ni $inputs && !($n eq $shield && [dict size $bands])} { lappend order $n }
+    }
     set ty [dict create]
+    set base [expr {[lindex [dict get $bars bottom] 1] + 0.45}]
     set i 0
     foreach n $order {
-        dict lappend ty $n [snap [expr {$gtop + 0.45 + $i * $tp}]]
+        dict lappend ty $n [snap [expr {$base + $i * $tp}]]
         incr i
     }
-    set ttop [expr {$gtop + 0.45 + ($i - 1) * $tp + 0.45}]
-    set y1 [expr {max($y1, $ttop)}]
-    dict set row order $order
+    set top [expr {$base + ($i - 1) * $tp + 0.45}]
+    if {[dict exists $bands top] && $top > [lindex [dict get $bars top] 0] + 0.001} {
+        error [format "row %s: %d middle tracks reach %.2f um, above the upper gate bars at %.2f um" \
+            [dict get $row name] $i $top [lindex [dict get $bars top] 0]]
+    }
+    set y1 [expr {max($y1, $top)}]
+
+    # Add the input bands clear of the units' metal, so that their planes
+    # cover no source or drain and add little to the nodes' capacitance
+    set planes {}
+    dict for {side n} $bands {
+        set dir [expr {$side eq "bottom" ? -1 : 1}]
+        set edge [expr {$side eq "bottom" ? $m0 : $m1}]
+        set ys {}
+        foreach k {1 2 3} { lappend ys [snap [expr {$edge + $dir * (0.45 + ($k - 1) * $tp)}]] }
+        dict lappend ty $shield [lindex $ys 0] [lindex $ys 2]
+        dict lappend ty $n [lindex $ys 1]
+        set far [expr {[lindex $ys 2] + $dir * 0.45}]
+        set y0 [expr {min($y0, $far)}]; set y1 [expr {max($y1, $far)}]
+        lappend planes [list $n $side [expr {$edge + $dir * 0.25}] [expr {[lindex $ys 2] + $dir * 0.15}]]
+    }
+    dict set row order [concat [dict values $bands] $order]
     dict set row ty $ty
+    dict set row planes $planes
     dict set row ext [list $x0 $y0 $x1 $y1]
     return $row
 }
@@ -175,6 +212,12 @@ proc lay::place_row {row X Y} {
         foreach y $ys { dict lappend ty $n [snap [expr {$y + $Y}]] }
     }
     dict set row gty $ty
+    set planes {}
+    foreach p [dict get $row planes] {
+        lassign $p n side a b
+        lappend planes [list $n $side [snap [expr {$a + $Y}]] [snap [expr {$b + $Y}]]]
+    }
+    dict set row gplanes $planes
     return $row
 }
 
@@ -183,7 +226,11 @@ proc lay::describe_rows {rows} {
         set us {}
         foreach u [dict get $row units] { lappend us "[dict get $u dev]/[dict get $u nf]" }
         note "row $r: units $us"
-        note "row $r: tracks from the gate bars up: [dict get $row order]"
+        foreach plane [dict get $row planes] {
+            lassign $plane n side
+            note "row $r: input $n on a band [expr {$side eq "bottom" ? "below" : "above"}] the row"
+        }
+        note "row $r: tracks from the gate bars up: [lrange [dict get $row order] [llength [dict get $row planes]] end]"
     }
 }
 

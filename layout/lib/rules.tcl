@@ -8,8 +8,10 @@ namespace eval lay {
     variable tp 0.6
     variable tw 0.3
 
-    # Metal4 column pitch and width
-    variable cp 0.8
+    # Metal5 column pitch and width. At 1.2 um the columns of the X nodes
+    # couple less to their neighbours than at 0.8 um, and the sizer's bandwidth
+    # bound keeps the core length at 2.35 um, where 0.8 um lowered it a step.
+    variable cp 1.2
     variable cw 0.3
 
     # Ring and strip tap width

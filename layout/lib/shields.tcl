@@ -1,51 +1,78 @@
-# Input shield stubs
+# Input band shields
 
-# Each line runs from just above the gate bar to the first shield track above
-# the input track. Lines and pads are given as x, y0 and y1.
-proc lay::shield_stub {u gxc gy shields ty} {
-    variable tw
-    set c [dict get $u cell]
-    set oy [dict get $u gy]
-    set top ""
-    foreach y $shields { if {$y > $gy} { set top $y; break } }
-    if {$top eq ""} { error "no shield track above the input track of [dict get $u dev]" }
-    set y0 [expr {[lindex [dict get $c gbar] 3] + $oy + 0.25}]
-    set y1 [expr {$top + 0.12}]
-    set pads [stub_pads $u $ty]
-    set lines {}
-    foreach side {-1 1} {
-        set x [expr {$gxc + $side * ($tw + 0.25)}]
-        set clash 0
-        foreach pad $pads {
-            lassign $pad px py0 py1
-            if {abs($px - $x) - $tw < 0.21 && $py0 - $y1 < 0.21 && $y0 - $py1 < 0.21} { set clash 1 }
-        }
-        if {$clash} {
-            note "gate stub of [dict get $u dev]: no room for a shield line on one side"
-            continue
-        }
-        rect metal2 [expr {$x - $tw/2}] $y0 [expr {$x + $tw/2}] $y1
-        foreach y $shields {
-            if {$y - 0.15 >= $y0 && $y <= $top} { crect via2 $x $y 0.2 0.2 }
-        }
-        lappend lines [list $x $y0 $y1]
+# Returns the two shield tracks beside the track of input n
+proc lay::band_shields {ty n} {
+    variable shield
+    variable tp
+    set y [lindex [dict get $ty $n] 0]
+    set ys {}
+    foreach s [dict get $ty $shield] {
+        if {abs(abs($s - $y) - $tp) < 0.01} { lappend ys $s }
     }
-    return $lines
+    if {[llength $ys] != 2} { error "input $n at y $y has [llength $ys] shield tracks beside it, 2 expected" }
+    return $ys
 }
 
-# List the pads wire_strips draws
-proc lay::stub_pads {u ty} {
-    set c [dict get $u cell]
-    set ox [dict get $u gx]; set oy [dict get $u gy]
-    set pads {}
-    set k 0
-    foreach strip [dict get $c sd] {
-        lassign $strip xc sy0 sy1
-        set n [expr {$k % 2 == 0 ? [dict get $u d] : [dict get $u s]}]
-        set y [lindex [dict get $ty $n] 0]
-        set vy [expr {min(max($y, $sy0 + $oy + 0.16), $sy1 + $oy - 0.16)}]
-        lappend pads [list [expr {$xc + $ox}] [expr {min($vy, $y) - 0.25}] [expr {max($vy, $y) + 0.25}]]
-        incr k
+# Draw the metal2 plane under a band, from y0 at the units to y1 beyond the far
+# shield track and from the block edge to past the last stub. Each input gate
+# stub, given as x and the height short of its gate bar, runs in a slot that
+# stops past the input track at y, with a shield line on each side up to the
+# gate bar. Each piece is tied to the shield tracks; returns the x of the vias.
+proc lay::band_plane {stubs y0 y1 y edge shields} {
+    variable tw
+    set slot [expr {$tw / 2 + 0.25}]
+    set dir [expr {$y1 > $y0 ? 1 : -1}]
+    set stubs [lsort -real -index 0 $stubs]
+    set last [expr {[lindex $stubs end 0] + 0.9}]
+    set cuts [list $edge]
+    foreach stub $stubs {
+        lassign $stub x reach
+        lappend cuts [expr {$x - $slot}] [expr {$x + $slot}]
+        foreach side {-1 1} {
+            set lx [expr {$x + $side * ($slot + $tw / 2)}]
+            rect metal2 [expr {$lx - $tw/2}] $reach [expr {$lx + $tw/2}] $y0
+        }
     }
-    return $pads
+    lappend cuts $last
+
+    # Close the slots past the input track
+    set solid [expr {$y + $dir * ($tw / 2 + 0.1 + 0.25)}]
+    rect metal2 $edge $solid $last $y1
+    set vias {}
+    foreach {a b} $cuts {
+        if {$b - $a < 0.5} continue
+        rect metal2 $a $y0 $b $solid
+        set x [snap [expr {($a + $b) / 2.0}]]
+        foreach s $shields { crect via2 $x $s 0.2 0.2 }
+        lappend vias $x
+    }
+    return $vias
+}
+
+# Draw a metal4 plane at the shield under the metal5 columns wherever a band
+# passes beneath them, tied to the band's shield tracks by the shield column.
+proc lay::trunk_planes {rows colx} {
+    variable cw
+    set xs {}
+    dict for {n cx} $colx { lappend xs {*}$cx }
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $cw/2 - 0.35}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $cw/2 + 0.35}]
+    dict for {r row} $rows {
+        foreach plane [dict get $row gplanes] {
+            lassign $plane n side a b
+            rect metal4 $x0 $a $x1 $b
+        }
+    }
+}
+
+# Close the far end of each input track with a shield bar across the band
+proc lay::band_ends {spans} {
+    variable inputs
+    variable tp
+    variable tw
+    foreach key [dict keys $spans] {
+        lassign [dict get $spans $key] n a b r y
+        if {$n ni $inputs} continue
+        rect metal3 [expr {$b + 0.6}] [expr {$y - $tp - $tw/2}] [expr {$b + 0.9}] [expr {$y + $tp + $tw/2}]
+    }
 }

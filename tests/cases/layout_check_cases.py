@@ -159,13 +159,16 @@ def shield_case(drawing, case, space):
     drawing.box(METALS[2], 0.0, 0.0, 20.0, 0.2)
     drawing.label(2, "v1", 10.0, 0.1)
 
-    # Ring the input with vss at the given space, cutting 1 um of the top side twice when bare
+    # Ring the input with vss at the given space, cutting 1 um of the top side twice when bare.
+    # A port case leaves the left side open, where the input ends on the layout's edge.
     inner, outer = space, space + 0.4
-    drawing.box(METALS[2], -outer, -outer, 20.0 + outer, -inner)
-    drawing.box(METALS[2], -outer, -outer, -inner, 1.2 + outer)
+    start = 0.0 if case.startswith("shield_port") else -outer
+    drawing.box(METALS[2], start, -outer, 20.0 + outer, -inner)
+    if start < 0:
+        drawing.box(METALS[2], -outer, -outer, -inner, 1.2 + outer)
     drawing.box(METALS[2], 20.0 + inner, -outer, 20.0 + outer, 1.2 + outer)
-    drawing.box(METALS[2], -outer, 0.8 + outer, 20.0 + outer, 1.2 + outer)
-    pieces = ((-outer, 1.0), (2.0, 10.0), (11.0, 20.0 + outer)) if case == "shield_bare" else ((-outer, 20.0 + outer),)
+    drawing.box(METALS[2], start, 0.8 + outer, 20.0 + outer, 1.2 + outer)
+    pieces = ((start, 1.0), (2.0, 10.0), (11.0, 20.0 + outer)) if case == "shield_bare" else ((start, 20.0 + outer),)
     for left, right in pieces:
         middle = (left + right) / 2
         drawing.box(METALS[2], left, 0.2 + inner, right, 0.2 + outer)
@@ -190,6 +193,34 @@ def shield_case(drawing, case, space):
         drawing.box(METALS[1], 14.9, -2.0, 15.1, 2.5)
         drawing.label(1, "n1", 15.0, -1.8)
 
+    # Put a shape left of the port end, which then no longer lies on the edge
+    if case == "shield_port_inside":
+        drawing.box(METALS[0], -2.0, 5.0, -1.6, 5.4)
+        drawing.label(0, "n4", -1.8, 5.2)
+
+
+# A pMOS of input v1 in an n-tap ring of net xa, its gate stub leaving over the
+# ring between vss lines. In tie_other the ring also holds a gate of another net.
+def tie_case(drawing, case):
+    drawing.box(NWELL, -5.0, -5.0, 5.0, 6.0)
+    drawing.mos(0.0, 0.0, True)
+    drawing.frame(ACTIV, -4.0, -4.0, 4.0, 4.0, 0.4)
+    drawing.frame(METALS[0], -4.0, -4.0, 4.0, 4.0, 0.4)
+    for x, y in ((-3.8, -3.8), (3.8, 3.8)):
+        drawing.square(CONT, x, y, 0.08)
+    drawing.label(0, "xa", -3.8, 0.0)
+    if case == "tie_other":
+        drawing.mos(2.0, -2.5, True)
+
+    # Lead the gate out on metal2
+    drawing.stack(0.0, 1.2, 1)
+    drawing.box(METALS[1], -0.15, 1.2, 0.15, 5.0)
+    drawing.label(1, "v1", 0.0, 4.8)
+    drawing.box(METALS[1], -0.7, 1.0, -0.45, 5.5)
+    drawing.box(METALS[1], 0.45, 1.0, 0.7, 5.5)
+    drawing.box(METALS[1], -0.7, 5.3, 0.7, 5.5)
+    drawing.label(1, "vss", 0.0, 5.4)
+
 
 def main():
     given = dict(GIVEN)
@@ -213,6 +244,8 @@ def main():
         quad_case(drawing, case, given.get("shift"))
     elif case.startswith("shield"):
         shield_case(drawing, case, float(given.get("space", "0.3")))
+    elif case.startswith("tie"):
+        tie_case(drawing, case)
     else:
         print("layout_check_cases: unknown case %s" % case)
         sys.exit(2)

@@ -174,18 +174,22 @@ The layout generator (layout/multiplier.tcl) runs in Magic and takes every devic
 
 | Row | Devices | Placement |
 |---|---|---|
-| b1, b2 | bias nMOS ND, N1 and N2 | two-finger units, ND ND N1 N1 N2 N2 N2 N2 in b1 and N2 N2 N2 N1 N1 ND ND in b2 (one letter a finger) |
+| b1, b2 | bias nMOS ND, N1 and N2 | units ND/2 N1/2 N2/2 ND/2 N1/2 N2/2 in b1 and N2/2 N2/2 N1/1 ND/1 in b2 (unit and finger count) |
 | n1, n2 | mirror diode D and output device O | two-finger units D O D O in n1 and O D O D in n2, so the two rows are point-symmetric |
 | x2 | M2 halves and the lower vcm2 replica | A B C D R D C B A, each unit in its own n-well tied to its source |
 | p1, p2 | M3 quad with the vcm1 replica, M1 quad with the upper vcm2 replica | A B C D R D C B A in one n-well at vdd |
 
 ND and N1 share a centroid. N2 has more fingers than ND and N1, and both rows start at the same left edge, so the centroid of N2 lies to the right of that of ND and N1.
 
-Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds rows p1 and p2 in their n-well and continues round row x2, whose wells it encloses in an n-well frame 1.8 um (NW.b1) clear of them, so one ring at vdd encloses every pMOS. A ptap ring at vss surrounds the block, with ptap strips between the rows below. Metal1 and metal2 connect the devices to horizontal metal3 tracks, and metal4 columns join the tracks of one net across rows. The four inputs run on metal3 between vss tracks, and their metal2 gate stubs have a vss line on each side. Rows that carry an input are placed so that no metal4 column passes over an input stub. All ports are labelled on metal3 in the top cell.
+Every row ends in one-finger dummies with every terminal on their supply. The dummies of row x2 sit in n-wells of their own at vdd. An ntap guard ring at vdd surrounds rows p1 and p2 in their n-well and continues round row x2, whose wells it encloses in an n-well frame 1.8 um (NW.b1) clear of them, so one ring at vdd encloses every pMOS. A ptap ring at vss surrounds the block, with ptap strips between the rows below.
+
+Metal1 and metal2 connect the devices to horizontal metal3 tracks over the diffusion, and metal5 columns at the left of the rows join the tracks of one net across rows. Each input has a band of its own beyond the units of its row: the first input of a row (v1 in p1, v2 in x2) is contacted at the bottom of its units and runs below the row, the second (v1b, v2b) is contacted at the top and runs above it, so no gate stub of one input crosses the track of the other. In a band the input's metal3 track lies between two vss tracks, a vss metal2 plane lies under it with a slot round each gate stub and a vss line beside each stub up to its gate bar, and a vss metal3 bar closes its far end. Each band runs left to the block edge, and where the metal5 columns pass over it a vss metal4 plane lies between. A gate stub leaves its unit over the unit's own n-tap ring, which in row x2 is the well tie at the convertor's node X. Rows that carry an input are placed so that no metal5 column passes over an input unit.
+
+Every port lies on the block edge, 0.3 um past the outer ring so that it also reaches past the ring's thick-oxide layer. The inputs are labelled on metal3 at the left end of their bands, and every other port on metal5 at the end of its column, which runs to the nearer of the bottom and top edges: iref, vcm1 and vcm2 at the bottom, out, vdd and vss at the top.
 
 The two bias resistors are drawn as one block of straight rppd segments from the kit's generator, placed right of the rows above b1, with the poly of every segment starting on one line. The segments of the vcm1 resistor (A) and of the vcm2 resistor (B) are interleaved in pairs, A B B A A B B A and so on, so both resistors share a centroid, and a plain poly strip closes each end of the block. Each resistor enters at the bottom of its first segment, and its segments are chained at alternate ends, on metal1 between neighbours and on metal2 where a link passes over segments of the other resistor. With eight segments both ends of a resistor lie at the bottom of the block, and a metal4 column from each end reaches the nearest metal3 track of its net in the rows. The ptap strips that would run into the block stop short of it. Magic writes no EXTBlock over rppd, so the generator adds it as a mask hint of the top cell, 0.18 um beyond the poly of each segment (Rppd.d).
 
-The generator stops before it draws anything, naming the device, on any size outside the bounds of the specification reader: a finger width of 0.3 to 10 um, a gate length of 0.64 to 10 um and 1 to 64 fingers. The gate length starts at 0.64 um, above the kit's least length, because the generator's gate stubs need it. A resistor segment must be 0.5 to 10 um wide, the bound of the specification reader, and at least 0.5 um long, the kit's least rppd length. The segments must form two series chains, from the drain of the vcm1 replica to that of N1 and from the lower vcm2 replica to N2, whose inner nodes join nothing else. The GDS is written under a temporary name and renamed only once it is complete, so a Magic run that is stopped part way leaves no build/layout/multiplier.gds behind.
+The generator stops before it draws anything, naming the device, on any size outside the bounds of the specification reader: a finger width of 0.3 to 10 um, a gate length of 0.64 to 10 um and 1 to 64 fingers. The gate length starts at 0.64 um, above the kit's least length, because the generator's gate stubs need it. A resistor segment must be 0.5 to 10 um wide, the bound of the specification reader, and at least 0.5 um long, the kit's least rppd length. The segments must form two series chains, from the drain of the vcm1 replica to that of N1 and from the lower vcm2 replica to N2, whose inner nodes join nothing else. It also stops when a unit in a row with input bands has a terminal on vss, whose track would lie in a band, and when the middle tracks of a row reach the gate bars of its units contacted at the top, which happens for fingers too short to carry them. The GDS is written under a temporary name and renamed only once it is complete, so a Magic run that is stopped part way leaves no build/layout/multiplier.gds behind.
 
 The extraction gives no well capacitance, so the generator also writes build/layout/wells.spice with one instance of the kit's n-well diode (ddnwpsub) per drawn M2 well, sized from the drawn rectangle. The ac testbench includes it at node X of each convertor.
 
@@ -203,6 +207,8 @@ The generator is the multiplier's floorplan, layout/multiplier.tcl, on top of a 
 | rings.tcl | tap bars, rings, strips and their via stacks |
 | checks.tcl | check of the written GDS |
 
+`make render` draws build/layout/multiplier.png at 20 pixels a micron with the kit's layer colours (layout/render.py, in KLayout). The block is 134.9 x 83.6 um. Read from the bottom, it shows the ptap ring at vss round the block, the two bias rows, the two rows of the large mirror devices, each row between ptap strips, and the n-well of the pMOS rows with its vdd ring: row x2 with its eleven separate wells in the lower frame, rows p1 and p2 above it. The input bands run left from rows x2 and p1 to the left edge, and the column trunk runs up the left side under the labels of out, vdd and vss at the top edge. The rppd block stands at the bottom right beside the mirror rows, with its metal4 columns up to the tracks it joins. The n-well reaches as far right as row x2, which is the widest row, so the region right of rows p1 and p2 (about 35 x 30 um) is n-well with nothing in it. The render is not committed.
+
 To look at the layout in KLayout with the kit's technology and layer colours, run from the project's root:
 
     klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/layout/multiplier.gds
@@ -215,24 +221,28 @@ The path names the kit in full rather than through `$PDK`, because your shell's 
 
 ### Layout check
 
-The layout check (tool/layout_check.py) reads the GDS in KLayout and extracts its connectivity flat, with the gate, n-tap and p-tap layers derived as in the kit's KLayout LVS deck. It runs four parts:
+`make layout-check` runs the layout check (tool/layout_check.py) on build/layout/multiplier.gds, and `make test` runs it after the unit tests. It reads the GDS in KLayout and extracts its connectivity flat, with the gate, n-tap and p-tap layers derived as in the kit's KLayout LVS deck. It has four parts, and it fails when any of them fails:
 
 | Part | Passes when |
 |---|---|
-| well | every pMOS gate lies in a hole of a merged n-tap ring on the well-ring net |
-| substrate | every MOS gate and poly resistor body lies in a hole of a merged p-tap ring on the substrate-ring net |
-| centroid | in each of the M3, M2 and M1 quads, no two convertors' gate-area centroids lie further apart than the bound |
-| shield | always, because it only measures for now |
+| well | every pMOS gate lies in a hole of a merged n-tap ring on vdd |
+| substrate | every MOS gate and poly resistor body lies in a hole of a merged p-tap ring on vss |
+| centroid | in each of the M3, M2 and M1 quads, no two convertors' gate-area centroids lie more than 0.05 um apart |
+| shield | every input's metal has vss metal beside it and no other net crosses it without vss between |
 
-A ring counts only where its diffusion is closed, so a gap of any width in the tap opens it even when metal1 bridges the gap. Node X of a convertor is the one net on a source or drain of both a pMOS gated by its first input and a pMOS gated by its second. M3 and M2 are the pMOS gated by those inputs with X on a source or drain, and M1 is the pMOS gated by X. The part fails when X or one of the three devices is missing, or when the matching gates have more than one set of source and drain nets.
+A ring counts only where its diffusion is closed, so a gap of any width in the tap opens it even when metal1 bridges the gap. Node X of a convertor is the one net on a source or drain of both a pMOS gated by its first input and a pMOS gated by its second. M3 and M2 are the pMOS gated by those inputs with X on a source or drain, and M1 is the pMOS gated by X. The centroid part fails when X or one of the three devices is missing, or when the matching gates have more than one set of source and drain nets. It also prints each convertor's RMS spread of gate area about its centroid, which it does not judge.
 
-The shield part prints, for each input and metal layer, the length of input metal edge that has no vss metal of the same layer facing it within 0.6 um, leaving out the part within 1 um of the input's own gates. It also lists every crossing with another net's metal on an adjacent layer, and every overlap with another net two or more layers away that no vss metal in between covers. It is not a gate yet, because the block does not shield its inputs fully.
+The bound of 0.05 um is ten grid steps. The generator places the units of a quad symmetrically, so their centroids coincide to the grid, and a threshold gradient of 1 mV/mm would give 0.05 uV across 0.05 um, far under any mismatch.
+
+The shield part measures, for each input and metal layer, the length of input metal edge that has no vss metal of the same layer facing it within 0.6 um. It leaves out the part within 1 um of the input's own gates and the part on the block boundary, which is the port's opening. It lists every crossing with another net's metal on an adjacent layer and every overlap with another net two or more layers away that no vss metal in between covers. A crossing of the n-tap ring round the input's own unit, whose hole holds gates of that input only, is the unit's well tie: it is counted and printed apart and does not fail. Any unshielded length, crossing or overlap fails the part.
 
 Give the options as name=value words:
 
     $PYTHON_EXE tool/layout_check.py gds=build/layout/multiplier.gds inputs=v1,v1b,v2,v2b shield=vss well=vdd substrate=vss convertors=v1:v2,v1b:v2,v1:v2b,v1b:v2b bound=0.05
 
-Under `klayout -b -r tool/layout_check.py` give each option as `-rd name=value`. Add `checks=well,centroid` to run some of the parts only. The script prints what it measured and ends with `layout check PASS` or `layout check FAIL`. It fails with a message on a missing or unreadable layout, an unknown option, a missing option of a part, a net label that the layout lacks and a part that finds nothing to check.
+Under `klayout -b -r tool/layout_check.py` give each option as `-rd name=value`. The Makefile uses `$PYTHON_EXE` when it is set and klayout otherwise. Add `checks=well,centroid` to run some of the parts only. The script prints what it measured and ends with `layout check PASS` or `layout check FAIL`. It fails with a message on a missing or unreadable layout, an unknown option, a missing option of a part, a net label that the layout lacks and a part that finds nothing to check.
+
+Five deliberate test bugs in tests/faults plant layout faults that the check must catch, each in the generator: ring_removed (no vdd ring round the pMOS rows), ring_gap (a 0.21 um gap, the least Activ space, in the ring left of row x2), shield_removed (no vss track above the v2b track), shield_short (that vss track starts 1 um further from the block edge) and centroid_moved (one unit of M3 of convertor A 0.11 um to the right, which moves that device's centroid 0.055 um). tests/faults.test draws each in a scratch copy and runs `make layout-check` there, which must fail with the expected message. The fault entries ring_removed and shield_removed of signoff/multiplier.toml plant the first and third in `signoff run`, rebuild the layout and run `make layout-check`.
 
 ## Tests
 
@@ -250,7 +260,7 @@ The two feedthrough stubs with a square term set reltol to 1e-6. At the default 
 
 tests/offset.test holds the two decks against second simulations at tt_27 on the schematic: the secant offset and product-term offset of one mismatch sample against a DC sweep of the same sample in 0.1 mV steps, within 0.01 mV, and the feedthrough against separate operating points at a reltol of 1e-6, within 2 %. tests/mc.test checks the script of `make mc-full`, which also reads the product-term offset from every sample log and fails, naming the sample and the search's reason, when one lacks it. Its case for a run that judges no offset row runs `signoff sim` on tests/cases/mc_no_offset_row.toml, a configuration with the offset bench and no offset row.
 
-tests/layout_check.test draws small layouts at test time with tests/cases/layout_check_cases.py and runs the layout check on them: closed, cut, mislabelled and missing tap rings, quads with one or two devices moved 0.04 and 0.06 um either way along x and y against the bound of 0.05 um, a missing and a duplicated device, a missing and a garbled layout file, a missing label and shield cases with vss 0.59 and 0.61 um from the input. It also runs the check on build/layout/multiplier.gds and expects it to pass.
+tests/layout_check.test draws small layouts at test time with tests/cases/layout_check_cases.py and runs the layout check on them: closed, cut, mislabelled and missing tap rings, quads with one or two devices moved 0.04 and 0.06 um either way along x and y against the bound of 0.05 um, a missing and a duplicated device, a missing and a garbled layout file, a missing label, shield cases with vss 0.59 and 0.61 um from the input, an input end on the layout's edge and the same end with another shape beyond it, and a gate stub over the n-tap ring of its own unit and over a ring that also holds another net's gate. It also runs the check on build/layout/multiplier.gds, which must pass, and the render on the block and on a missing layout.
 
 tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
 
