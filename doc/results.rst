@@ -1705,10 +1705,80 @@ The polynomial a0 to a5 is fitted from 0.05 to 1.2 V above VT. It follows the pM
 
 `/usr/bin/time -f %e make fit` on a clean clone of commit 56864f8, whose fitter is the one of 16d1f77, with build/fit removed before each run, took 3.5 to 5.1 s of wall time in three runs on this 8-core machine, and 6.3 s with `FIT_WORKERS=2`.
 
+Layout
+------
+
+The layout of commit 04eef89 encloses every pMOS in one vdd n-tap ring, row x2 included, shields every input from its port to its gates and puts every port on the block edge. The before column comes from `signoff run signoff/multiplier.toml --only lock,drc,lvs,pex,spec` on the build of commit 26addba, and the after column from the same command on the build of commit 04eef89. Both passed lock, DRC, LVS, extraction and 14 of 14 spec items. The sizes are the same in both (core 32.76/2.35 um), because the sizer's bandwidth bound still holds the core length at 2.35 um with the new wiring table (5.57 MHz predicted at ss_125, less 10 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (26addba)
+     - After (04eef89)
+   * - Area (signoff's area_um2)
+     - 9324.2 um\ :sup:`2`
+     - 11278.0 um\ :sup:`2`
+   * - Wiring capacitance (signoff's wiring_fF)
+     - 935.1 fF
+     - 999.2 fF
+   * - Bandwidth, least of 15 corners (at least 5 MHz)
+     - 5.697 MHz at sf_125
+     - 5.681 MHz at sf_125
+   * - Offset, 30 samples, farthest from zero (within 10 mV either way)
+     - -6.104 mV at ss_125
+     - -9.827 mV at ss_125
+   * - Feedthrough, greatest (at most 1 %)
+     - 0.1308 % at ss_m40
+     - 0.1388 % at ss_m40
+   * - Supply current at tt_27 (schematic 297.97 uA)
+     - 294.08 uA
+     - 297.31 uA
+   * - Supply current, greatest (at most 400 uA)
+     - 355.04 uA at ff_m40
+     - 359.87 uA at ff_m40
+
+The offset's mismatch draw follows the order of the devices in the extracted netlist, which the new layout changes, so the two 30-sample figures are two draws of the same design and differ by more than the layout does (the 30-sample 3 sigma has a sampling error near 13 %). `signoff sim signoff/multiplier.toml offset --corner ss_125 --samples 500` on the build of commit 04eef89 gave -9.558 to 9.233 mV (mean less and plus 3 sigma), against 9.70 mV with 500 samples on the layout of the offset study's attempt 3. The old routing lost 1.3 % of the supply current at tt_27 to the resistance of its supply wiring, against 0.2 % now (the schematic figure is `signoff sim signoff/multiplier.toml supply --schematic --corner tt_27`), and the feedthrough and the gain error moved with that operating point.
+
+The wiring capacitance of each input to out and r was summed from the capacitors that join them in build/extracted/multiplier.spice of each build:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - To out, before
+     - To out, after
+     - To r, before
+     - To r, after
+   * - v1, v1b
+     - none
+     - none
+     - none
+     - none
+   * - v2
+     - 1.679 fF
+     - 1.611 fF
+     - 1.846 fF
+     - 1.736 fF
+   * - v2b
+     - 1.634 fF
+     - 1.603 fF
+     - 1.819 fF
+     - 1.601 fF
+
+M3 has no terminal on out or r, so v1 and v1b never reached them. What remains of v2 and v2b lies inside the M2 units, between the gate poly and the metal1 of the drain strips beside it, which the kit's device cell draws and the routing does not reach. The layout check on the block (`make layout-check`) found every one of the 57 pMOS gates inside the vdd ring and all 115 devices inside the vss ring, the centroids of each quad's four convertors 0.0000 um apart, and no unshielded input edge, crossing or overlap. It counted four crossings for each of v2 and v2b where a gate stub leaves its M2 unit over the unit's own well tie at node X. It left out 77.4 um of v1 and v1b edge and 90.5 um of v2 and v2b edge within 1 um of their own gates, most of it the gate bars and the stubs over the gate fingers.
+
+The area grew by 21 %, from 127.8 x 72.2 um to 134.7 x 83.6 um as Magic reports the drawn cell: the n-well frame round row x2 adds 4.2 um of height and the four input bands 7.2 um, and row x2 inside its frame and the metal5 column pitch of 1.2 um add 6.8 um of width. At a pitch of 0.8 um the wiring of the X nodes rose by 1.0 to 2.2 fF against the old layout, and the sizer's bandwidth bound moved the core length down a step to 2.30 um, with 10.44 mV of offset predicted at ss_125. The wider pitch keeps 2.35 um.
+
+Two parts of the layout issue were not done:
+
+- The spreads of the four convertors in a quad differ (24.1, 17.8, 11.4 and 5.2 um RMS for M3 and M1, 38.7 to 8.8 um for M2, as the layout check prints them), although their centroids coincide. With two-finger units a quad can't have one spread in rows: four devices with two units each need four point-symmetric pairs at one distance from the centre, which a grid of two rows gives for at most two devices. One-finger units can, and they cost the X nodes a drain or source diffusion per finger. Drawn in one dimension with the same sizes, one-finger units gave a layout of 171.1 x 83.6 um (14305 um\ :sup:`2`) and a least bandwidth of 5.328 MHz at ss_125 after extraction (`signoff sim signoff/multiplier.toml ac` on a scratch copy of commit 04eef89 with the core units cut to one finger), 6.2 % under the layout above. That halves the bandwidth row's margin, and the sizer's prediction, which does not see the extra diffusion, would lie 4.5 % over the extracted figure at ss_125 instead of 2 % under it. The spread matters only for a gradient that is not linear, which a common centroid already cancels to first order, so the two-finger units stay.
+- The region right of rows p1 and p2, about 35 x 30 um, is still empty. Row x2, with eleven separate wells 1.8 um apart, is the widest row of the pMOS stack at about 105 um, and the n-well of the stack is drawn as wide. The rppd block can't move into that region, because its columns to vcm1 and vcm2 in the bias rows would cross the input bands of row x2, and splitting the quads into two rows each leaves the pMOS stack narrower than the 105 um mirror rows and the block taller, about 13600 um\ :sup:`2` by a rough estimate.
+
 Checks against hand calculations and second simulations
 -------------------------------------------------------
 
-Each kind of figure that signoff does not simulate again is compared once with a hand calculation or a second simulation. The tests named below ran in the same CI run, and the figures of the last three rows are those that the tests printed there.
+Each kind of figure that signoff does not simulate again is compared once with a hand calculation or a second simulation. The tests named below ran in the same CI run, and the figures of the rows from Offset of the secant search to Mean offset are those that the tests printed there. The figures of the centroid row were worked out once, on the build named in it.
 
 .. list-table::
    :header-rows: 1
@@ -1752,6 +1822,9 @@ Each kind of figure that signoff does not simulate again is compared once with a
    * - Mean offset
      - the sizer's mean offset at tt_27 against the offset testbench without mismatch on the schematic (offset-mean-prediction)
      - -0.252 against -0.1886 mV
+   * - Centroid of the layout check
+     - the check's centroid of M3 of convertor v1:v2 on the block of commit 26addba against the mean of its two units' gate centres, from their placements in build/layout/magic.log and the cell's own gate centre, and its gate area against W L from the netlist; layout-check-quad-centroid holds two drawn gates 21 um apart to a centroid midway and a spread of 10.5 um
+     - (38.9550, 51.3450) um and 76.986 um\ :sup:`2` from both
 
 The square-law and gm/ID figures of the last two rows come from the decks of those tests, run once more on a clean clone of commit 56864f8 (the same fits) to print them.
 

@@ -199,10 +199,10 @@ The generator is the multiplier's floorplan, layout/multiplier.tcl, on top of a 
 |---|---|
 | rules.tcl | grid, track and column pitches and widths, snapping and rectangles |
 | netlist.tcl | SPICE reader, flattening and the device and resistor bounds |
-| cells.tcl | unit cells from the kit's generator, their cache and placement |
-| rows.tcl | units, rows, track order, row geometry and placement |
-| routes.tcl | row wiring, input zones, gate separation, metal3 tracks, metal4 columns and port labels |
-| shields.tcl | shield lines beside the input gate stubs |
+| cells.tcl | unit cells from the kit's generator with the gate contacts below or above, their cache and placement |
+| rows.tcl | units, rows, gate contact sides, track and band geometry and placement |
+| routes.tcl | row wiring, input zones, metal3 tracks, metal5 columns, port ends and port labels |
+| shields.tcl | the shield tracks, plane, stub lines and end bars of each input band, and the metal4 planes under the columns |
 | resistors.tcl | rppd chains, the block's plan, placement, links and EXTBlock |
 | rings.tcl | tap bars, rings, strips and their via stacks |
 | checks.tcl | check of the written GDS |
