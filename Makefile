@@ -21,7 +21,7 @@ NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit size netlists layout layout-check render extract wiring test unit signoff mc-full mc-groups case-probe clean
+.PHONY: all fit size netlists layout layout-check lvs-klayout render extract wiring test unit signoff mc-full mc-groups case-probe clean
 
 .DELETE_ON_ERROR:
 
@@ -67,6 +67,11 @@ else
 	klayout -b -r tool/layout_check.py $(addprefix -rd ,$(LAYOUT_CHECK))
 endif
 
+# Match the layout with the kit's KLayout LVS deck, which reads the netlist
+# writer's second form of the schematic
+lvs-klayout: $(LAYOUT) $(NETLIST)
+	$(TCLSH) tool/klayout_lvs.tcl $(LAYOUT) build/cells/multiplier_klayout.spice multiplier build/lvs_klayout
+
 # Draw a picture of the layout, not committed
 render: $(LAYOUT)
 ifdef PYTHON_EXE
@@ -82,7 +87,7 @@ extract: $(LAYOUT)
 wiring: extract
 	$(TCLSH) tool/wiring.tcl build/extracted/multiplier.spice build/sizing/sizes.tcl spec/wiring.tcl
 
-test: unit layout-check signoff
+test: unit layout-check lvs-klayout signoff
 
 unit: $(NETLIST) $(FIT) $(SIZES)
 	$(TCLSH) tests/all.tcl

@@ -155,6 +155,42 @@ test faults-core-pmos-wide {the widened pMOS patch makes M1 of XA 1.3 times w_co
     set wrong
 } -result {}
 
+# Patch a copy and draw its layout; returns the layout folder
+proc drawPatched {name message {copy {}}} {
+    if {$copy eq {}} {
+        set copy $name
+    }
+    set patch [file join $::helpers::root tests faults $name.patch]
+    if {![file readable $patch]} {
+        error "missing tests/faults/$name.patch"
+    }
+    if {![string match "Deliberate test bug:*" [::helpers::readText $patch]]} {
+        error "$name.patch does not begin by saying that it is a deliberate test bug"
+    }
+    set netlist [::helpers::require [file join $::helpers::root build cells multiplier.spice]]
+    set folder [::helpers::scratchCopy $copy]
+    puts "  patch -p1 $name.patch"
+    applyPatch $folder $patch
+    set out [file join $folder build layout]
+    file mkdir $out
+    set magicrc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic ihp-sg13g2.magicrc]
+    set ::env(NETLIST) $netlist
+    puts "  magic layout/multiplier.tcl in [file tail $folder]"
+    try {
+        set run [::helpers::run $out magic.log magic -dnull -noconsole -rcfile $magicrc \
+            [file join $folder layout multiplier.tcl] < /dev/null]
+    } finally {
+        unset -nocomplain ::env(NETLIST)
+    }
+    if {[dict get $run status] != 0 || ![file exists [file join $out multiplier.gds]]} {
+        error "the patched generator drew no layout: [dict get $run log]"
+    }
+    if {[string first $message [dict get $run log]] < 0} {
+        error "the patched generator did not draw the bug: [dict get $run log]"
+    }
+    return $out
+}
+
 # Plant each layout fault in a copy and draw it
 # Signoff's faults check shows that LVS or DRC catches it; this test shows that
 # the patch still applies to the generator and that the bug is drawn.
@@ -163,32 +199,20 @@ foreach {name message} {
     contact_space    {deliberate test bug: a second via1 0.16 um beside the first supply stack}
 } {
     test faults-layout-$name "the $name patch applies to a copy and its generator draws the bug" -body {
-        set patch [file join $::helpers::root tests faults $name.patch]
-        if {![file readable $patch]} {
-            error "missing tests/faults/$name.patch"
-        }
-        if {![string match "Deliberate test bug:*" [::helpers::readText $patch]]} {
-            error "$name.patch does not begin by saying that it is a deliberate test bug"
-        }
-        set netlist [::helpers::require [file join $::helpers::root build cells multiplier.spice]]
-        set folder [::helpers::scratchCopy $name]
-        puts "  patch -p1 $name.patch"
-        applyPatch $folder $patch
-        set out [file join $folder build layout]
-        file mkdir $out
-        set magicrc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic ihp-sg13g2.magicrc]
-        set ::env(NETLIST) $netlist
-        puts "  magic layout/multiplier.tcl in [file tail $folder]"
-        try {
-            set run [::helpers::run $out magic.log magic -dnull -noconsole -rcfile $magicrc \
-                [file join $folder layout multiplier.tcl] < /dev/null]
-        } finally {
-            unset -nocomplain ::env(NETLIST)
-        }
-        list [dict get $run status] [file exists [file join $out multiplier.gds]] \
-            [expr {[string first $message [dict get $run log]] >= 0}]
-    } -result {0 1 1}
+        file exists [file join [drawPatched $name $message] multiplier.gds]
+    } -result 1
 }
+
+# The kit's KLayout LVS deck must catch the opened mirror gate too
+test faults-klayout-lvs-mirror_gate_open {the kit's KLayout deck fails on the layout with the opened mirror gate} -body {
+    set out [drawPatched mirror_gate_open {deliberate test bug: no via2 from the gate stub of a mirror output unit} mirror_gate_open_klayout]
+    set form [::helpers::require [file join $::helpers::root build cells multiplier_klayout.spice]]
+    puts "  tool/klayout_lvs.tcl on the patched layout"
+    set run [::helpers::run $out lvs.log [info nameofexecutable] [file join $::helpers::root tool klayout_lvs.tcl] \
+        [file join $out multiplier.gds] $form multiplier [file join $out lvs]]
+    list [dict get $run status] [regexp -line {^klayout lvs FAIL$} [dict get $run log]] \
+        [regexp {Netlists don't match} [dict get $run log]]
+} -result {1 1 1}
 
 # Plant each planted case of the layout check in a copy, draw it and check it
 # The first two are also fault entries of signoff/multiplier.toml.
@@ -205,31 +229,7 @@ foreach {name message failure} {
                    {FAIL centroid: quad M3 centroids of v1:v2 and * are 0.0550 um apart, over 0.05 um}
 } {
     test faults-layout-check-$name "the $name patch draws its bug and the layout check fails on it" -body {
-        set patch [file join $::helpers::root tests faults $name.patch]
-        if {![file readable $patch]} {
-            error "missing tests/faults/$name.patch"
-        }
-        if {![string match "Deliberate test bug:*" [::helpers::readText $patch]]} {
-            error "$name.patch does not begin by saying that it is a deliberate test bug"
-        }
-        set netlist [::helpers::require [file join $::helpers::root build cells multiplier.spice]]
-        set folder [::helpers::scratchCopy $name]
-        puts "  patch -p1 $name.patch"
-        applyPatch $folder $patch
-        set out [file join $folder build layout]
-        file mkdir $out
-        set magicrc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic ihp-sg13g2.magicrc]
-        set ::env(NETLIST) $netlist
-        puts "  magic layout/multiplier.tcl in [file tail $folder]"
-        try {
-            set run [::helpers::run $out magic.log magic -dnull -noconsole -rcfile $magicrc \
-                [file join $folder layout multiplier.tcl] < /dev/null]
-        } finally {
-            unset -nocomplain ::env(NETLIST)
-        }
-        if {[dict get $run status] != 0 || [string first $message [dict get $run log]] < 0} {
-            error "the patched generator did not draw the bug: [dict get $run log]"
-        }
+        set folder [file dirname [file dirname [drawPatched $name $message]]]
         puts "  make layout-check in [file tail $folder]"
         set check [::helpers::run $folder check.log make -s -o build/layout/multiplier.gds layout-check]
         set lines [lsearch -all -inline -glob [split [dict get $check log] \n] $failure]

@@ -369,6 +369,49 @@ foreach {name expected} {
     } -result $expected
 }
 
+test netlist-res-segments-grid {each bias resistor segment lies on the 10 nm grid of the kit's rppd generator} -body {
+    set lengths [regexp -all -inline -line {^XRES\d+_\d+ .* rppd w=\S+ l=(\S+)u$} [builtText bias]]
+    lsort -unique [lmap {- length} $lengths {expr {abs($length * 100 - round($length * 100)) < 1e-6}}]
+} -result 1
+
+test netlist-micron-grid {a length of 20.26375 um is written as 20.26u on the 10 nm grid and 20.265u on the 5 nm grid} -body {
+    list [::oursq::netlist::micron 20.26375 0.01] [::oursq::netlist::micron 20.26375]
+} -result {20.26u 20.265u}
+
+# Check the form for the kit's KLayout LVS deck
+test netlist-klayout-form {kit devices become M and R cards and a call of a subcircuit stays an X card} -body {
+    ::oursq::netlist::klayoutForm [join {
+        {.subckt inner a b}
+        {XM1 a b a a sg13_hv_pmos w=1u l=1u ng=1}
+        {XN1 a b a a sg13_hv_nmos w=1u l=1u ng=1}
+        {XR1 a b a rppd w=0.5u l=2u}
+        {.ends inner}
+        {XI a b inner}
+    } \n]
+} -result [join {
+    {.subckt inner a b}
+    {MM1 a b a a sg13_hv_pmos w=1u l=1u ng=1}
+    {MN1 a b a a sg13_hv_nmos w=1u l=1u ng=1}
+    {RR1 a b a rppd w=0.5u l=2u}
+    {.ends inner}
+    {XI a b inner}
+} \n]
+
+test netlist-klayout-unknown {a call of a model that is neither a subcircuit nor a kit device fails} -body {
+    ::oursq::netlist::klayoutForm "XQ1 a b c nokit_device w=1u"
+} -returnCodes error -result {netlist: XQ1 calls 'nokit_device', which is neither a subcircuit of the netlist nor a kit device}
+
+test netlist-klayout-built {the built form for KLayout has the 33 device and subcircuit lines of the built netlist, 11 as M cards and 16 as R cards} -body {
+    set plain [::helpers::readText [::helpers::require [file join $::helpers::root build cells multiplier.spice]]]
+    set form [::helpers::readText [::helpers::require [file join $::helpers::root build cells multiplier_klayout.spice]]]
+    set count {}
+    foreach text [list $plain $form] {
+        lappend count [llength [regexp -all -inline -line {^[XMR]\S+ } $text]] \
+            [llength [regexp -all -inline -line {^M\S+ } $text]] [llength [regexp -all -inline -line {^R\S+ } $text]]
+    }
+    set count
+} -result {33 0 0 33 11 16}
+
 test netlist-res-segments-built {each bias resistor is written as eight equal segments that add up to its length} -body {
     set sizes [::helpers::sizes]
     set text [builtText bias]
@@ -378,7 +421,7 @@ test netlist-res-segments-built {each bias resistor is written as eight equal se
         set lengths [lmap {- length} $lengths {set length}]
         set total [expr [join $lengths +]]
         lappend result [llength $lengths] [llength [lsort -unique $lengths]] \
-            [expr {abs($total - [dict get $sizes $key]) <= 8 * 0.0025 + 1e-9}]
+            [expr {abs($total - [dict get $sizes $key]) <= 8 * 0.005 + 1e-9}]
     }
     set result
 } -result {8 1 1 8 1 1}
@@ -433,7 +476,7 @@ test netlist-bias-resistors {each bias resistor is a chain of equal segments of 
             incr count
         }
         set error [expr {abs($total - [dict get $sizes $length])}]
-        lappend found $net $count [expr {$error <= $count * 0.0025 + 1e-9}]
+        lappend found $net $count [expr {$error <= $count * 0.005 + 1e-9}]
     }
     set found
 } -result {vcm1 8 1 vcm2 8 1}

@@ -244,6 +244,12 @@ Under `klayout -b -r tool/layout_check.py` give each option as `-rd name=value`.
 
 Five deliberate test bugs in tests/faults plant layout faults that the check must catch, each in the generator: ring_removed (no vdd ring round the pMOS rows), ring_gap (a 0.21 um gap, the least Activ space, in the ring left of row x2), shield_removed (no vss track above the v2b track), shield_short (that vss track starts 1 um further from the block edge) and centroid_moved (one unit of M3 of convertor A 0.11 um to the right, which moves that device's centroid 0.055 um). tests/faults.test draws each in a scratch copy and runs `make layout-check` there, which must fail with the expected message. The fault entries ring_removed and shield_removed of signoff/multiplier.toml plant the first and third in `signoff run`, rebuild the layout and run `make layout-check`.
 
+### LVS with the kit's KLayout deck
+
+`make lvs-klayout` matches build/layout/multiplier.gds with the kit's KLayout LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py, run by tool/klayout_lvs.tcl into build/lvs_klayout), and `make test` runs it after the layout check. The deck reads a kit device as a device only from an M card (MOS) or an R card (rppd), and takes an X card for a call of a subcircuit that the netlist does not define. The netlist writer therefore writes a second form of the schematic, build/cells/multiplier_klayout.spice, with every kit device as an M or R card and the project's own cells still called by X cards. Magic, netgen and `signoff` read build/cells/multiplier.spice, whose X cards call the kit's device subcircuits as ngspice needs them. The deck exits 0 on a mismatch too, so the script reads its summary and fails unless the status is PASS. The deck compares device widths and lengths, but it matched a schematic that left vcm2 out of the top cell's ports, so the script also compares the pins of the top cell in the deck's extracted netlist with the ports of the schematic.
+
+The kit's rppd generator centres each segment's body on its origin and so draws its length on the 10 nm grid. The netlist writer snaps each bias resistor segment to that grid (20.26 um where the 5 nm grid gave 20.265 um and Magic drew 20.27 um), so the schematic and the layout carry the same resistor. netgen had matched the two within its tolerance, while the KLayout deck found the 0.04 um difference of the vcm1 resistor.
+
 ## Tests
 
 `make unit` runs the unit tests (`tclsh tests/all.tcl`), which read their inputs from tests/cases/. Each file of tests/ reports its tests as they run, and the last line gives the count of passed and failed tests.
@@ -261,6 +267,8 @@ The two feedthrough stubs with a square term set reltol to 1e-6. At the default 
 tests/offset.test holds the two decks against second simulations at tt_27 on the schematic: the secant offset and product-term offset of one mismatch sample against a DC sweep of the same sample in 0.1 mV steps, within 0.01 mV, and the feedthrough against separate operating points at a reltol of 1e-6, within 2 %. tests/mc.test checks the script of `make mc-full`, which also reads the product-term offset from every sample log and fails, naming the sample and the search's reason, when one lacks it. Its case for a run that judges no offset row runs `signoff sim` on tests/cases/mc_no_offset_row.toml, a configuration with the offset bench and no offset row.
 
 tests/layout_check.test draws small layouts at test time with tests/cases/layout_check_cases.py and runs the layout check on them: closed, cut, mislabelled and missing tap rings, quads with one or two devices moved 0.04 and 0.06 um either way along x and y against the bound of 0.05 um, a missing and a duplicated device, a missing and a garbled layout file, a missing label, shield cases with vss 0.59 and 0.61 um from the input, an input end on the layout's edge and the same end with another shape beyond it, and a gate stub over the n-tap ring of its own unit and over a ring that also holds another net's gate. It also runs the check on build/layout/multiplier.gds, which must pass, and the render on the block and on a missing layout.
+
+tests/klayout_lvs.test runs `make lvs-klayout`'s script on the built block, which must match, and on schematics with M1 33 um wide, with ND 0.05 um longer and without vcm2 among the top cell's ports, on a missing schematic and on a text file in place of the layout, each of which must fail. tests/netlist.test checks the second form (kit devices as M and R cards, subcircuit calls kept, an unknown model refused) and that every resistor segment lies on the 10 nm grid. tests/faults.test also draws tests/faults/mirror_gate_open.patch in a scratch copy and runs the KLayout deck on it, which must fail.
 
 tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
 
@@ -283,7 +291,7 @@ tests/misses lists the tests that fail and stay in, each with its reason. tests/
 | Path | Contents |
 |---|---|
 | spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
-| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl), and the layout check (KLayout Python) |
+| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer, the Monte Carlo scripts of `make mc-full` and `make mc-groups` and the runner of the kit's KLayout LVS deck (Tcl), and the layout check (KLayout Python) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/ | Magic layout generator, the multiplier's floorplan (multiplier.tcl) on the layout library (lib/), which reads the built netlist |
 | benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
