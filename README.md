@@ -244,6 +244,42 @@ Under `klayout -b -r tool/layout_check.py` give each option as `-rd name=value`.
 
 Five deliberate test bugs in tests/faults plant layout faults that the check must catch, each in the generator: ring_removed (no vdd ring round the pMOS rows), ring_gap (a 0.21 um gap, the least Activ space, in the ring left of row x2), shield_removed (no vss track above the v2b track), shield_short (that vss track starts 1 um further from the block edge) and centroid_moved (one unit of M3 of convertor A 0.11 um to the right, which moves that device's centroid 0.055 um). tests/faults.test draws each in a scratch copy and runs `make layout-check` there, which must fail with the expected message. The fault entries ring_removed and shield_removed of signoff/multiplier.toml plant the first and third in `signoff run`, rebuild the layout and run `make layout-check`.
 
+### Wide-line spacing measure
+
+The wide-line spacing measure (tool/wide_metal.py) reads the GDS in KLayout, flattens it and measures the kit's wide-line spacing rules on every metal layer. A line is wide where it is wider than the rule's width, and a space counts where a neighbour faces a wide part over a parallel run longer than the rule's run:
+
+| Rule | Layers | Wider than | Run over | Least space |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 um | 1 um | 0.22 um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.39 um | 1 um | 0.24 um |
+| M1.f to M5.f | Metal1 to Metal5 | 10 um | 10 um | 0.6 um |
+| TM2.bR | TopMetal2 | 5 um | 50 um | 5 um |
+
+The rule names are those of the kit's KLayout DRC deck, and TopMetal1 has no such rule. The wide parts are found by shrinking the metal by half the width and growing it back, as the kit's deck does, so a line exactly as wide as the bound is not wide, and only the part of a line that is wide counts towards the run. The space and run are measured between facing parallel edges, and the neighbour may be wide or narrow.
+
+Give the layout as a name=value word, as for the layout check:
+
+    $PYTHON_EXE tool/wide_metal.py gds=build/layout/multiplier.gds
+
+Under `klayout -b -r tool/wide_metal.py` give it as `-rd gds=PATH`. For each rule the script prints the number of wide parts and the least space beside them with its place, or that the layer has no wide line, and then every violation with its space, run and place, which is the middle of the facing edges. The least space is searched up to 1 um beyond the rule's space, so a rule whose wide parts have no neighbour that close prints `no space under` that reach. The script ends with `wide metal check PASS` or `wide metal check FAIL` and exits non-zero on a failure. It also fails with a message on a missing or unreadable layout, an unknown option and a layout without metal.
+
+On the current block every rule passes. The least space beside a wide line is 0.250 um on metal2 (M2.e) and 0.720 um on metal1 (M1.e), the four wide metal4 parts have no neighbour within 1.24 um over a run above 1 um, and metal3 and metal5 carry no wide line, because their tracks and columns are 0.3 um wide. The block has no TopMetal2.
+
+The measure follows the rule text of the specification where the kit's deck differs from it:
+
+- The deck runs TM2.bR only as a recommended rule (on by default in run_drc.py, off with `--no_recommended`) and leaves inductor areas (IND, 27/0) out of it. The measure holds every TopMetal2 line to it.
+- The deck checks the separation of all metal of the layer from its wide parts with shielding, and the metal edge that lies on each wide edge shields it. Two wide lines facing each other are therefore not flagged. The measure takes the space check of the whole layer and keeps the edge pairs that run along a wide part, so it flags them.
+- The deck's messages give half the width (for example "wider than 0.15 µm" for M1.e), while its check uses the full width.
+
+To compare the two, the case generator of the tests draws a planted case, its passing twin and three wide lines:
+
+    $PYTHON_EXE tests/cases/wide_metal_cases.py case=kit spaces=0.23,4.9 gds=kit_fail.gds
+    $PYTHON_EXE tests/cases/wide_metal_cases.py case=kit spaces=0.24,5.0 gds=kit_pass.gds
+    $PYTHON_EXE tests/cases/wide_metal_cases.py case=stack spaces=0.22,0.23 gds=stack.gds
+    python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=kit_fail.gds --run_dir=run_kit_fail --no_feol --no_density --mp=1
+
+The last command was run on each layout, with its --path and --run_dir changed, in KLayout 0.30.8. kit_fail holds a metal3 line 0.40 um wide with a 0.2 um line 0.23 um from it over 1.1 um, and a TopMetal2 line 5.1 um wide with a 2 um line 4.9 um from it over 51 um. The deck flags M3.e and TM2.bR once each there and nothing else, and the measure flags the same two. On kit_pass, the same layout at 0.24 and 5.0 um, neither reports a violation. On stack, three metal3 lines 0.40 um wide and 3 um long, 0.22 and 0.23 um apart, the deck reports no violation while the measure flags M3.e twice, for the shielding described above. On a metal3 line 0.2 um wide that is 0.40 um wide over the first 1.1 or 0.9 um of a 4 um run beside a narrow line at 0.23 um (`case=partly wide=1.1 space=0.23` and `wide=0.9`), the deck and the measure both flag M3.e on the first and pass the second.
+
 ## Tests
 
 `make unit` runs the unit tests (`tclsh tests/all.tcl`), which read their inputs from tests/cases/. Each file of tests/ reports its tests as they run, and the last line gives the count of passed and failed tests.
@@ -261,6 +297,8 @@ The two feedthrough stubs with a square term set reltol to 1e-6. At the default 
 tests/offset.test holds the two decks against second simulations at tt_27 on the schematic: the secant offset and product-term offset of one mismatch sample against a DC sweep of the same sample in 0.1 mV steps, within 0.01 mV, and the feedthrough against separate operating points at a reltol of 1e-6, within 2 %. tests/mc.test checks the script of `make mc-full`, which also reads the product-term offset from every sample log and fails, naming the sample and the search's reason, when one lacks it. Its case for a run that judges no offset row runs `signoff sim` on tests/cases/mc_no_offset_row.toml, a configuration with the offset bench and no offset row.
 
 tests/layout_check.test draws small layouts at test time with tests/cases/layout_check_cases.py and runs the layout check on them: closed, cut, mislabelled and missing tap rings, quads with one or two devices moved 0.04 and 0.06 um either way along x and y against the bound of 0.05 um, a missing and a duplicated device, a missing and a garbled layout file, a missing label, shield cases with vss 0.59 and 0.61 um from the input, an input end on the layout's edge and the same end with another shape beyond it, and a gate stub over the n-tap ring of its own unit and over a ring that also holds another net's gate. It also runs the check on build/layout/multiplier.gds, which must pass, and the render on the block and on a missing layout.
+
+tests/wide_metal.test draws small layouts at test time with tests/cases/wide_metal_cases.py and runs the wide-line spacing measure on them. Each case is a wide line beside a narrow one just inside and just past a rule: metal1 at 0.21 and 0.22 um, metal3 at 0.23 and 0.24 um, metal2 plates 10.1 um wide at 0.59 and 0.60 um and TopMetal2 at 4.9 and 5.0 um. A line exactly as wide as the bound and a run just under it pass at the space that fails otherwise. A metal3 line that is wide over only 1.1 or 0.9 um of a 4 um run at 0.23 um must fail and pass. Three wide metal3 lines with spaces of 0.22 and 0.23 um, drawn in both orders, must give the least space of 0.22 um. A missing and a garbled layout file, an unknown option and a layout without metal must fail. It also runs the measure on build/layout/multiplier.gds, which must pass, and prints each rule's least space.
 
 tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
 
@@ -283,7 +321,7 @@ tests/misses lists the tests that fail and stay in, each with its reason. tests/
 | Path | Contents |
 |---|---|
 | spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
-| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl), and the layout check (KLayout Python) |
+| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl), and the layout check and wide-line spacing measure (KLayout Python) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/ | Magic layout generator, the multiplier's floorplan (multiplier.tcl) on the layout library (lib/), which reads the built netlist |
 | benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
