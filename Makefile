@@ -21,7 +21,7 @@ NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit size netlists layout layout-check lvs-klayout render extract wiring test unit signoff mc-full mc-groups case-probe clean
+.PHONY: all fit size netlists layout layout-check lvs-klayout wide-metal render extract wiring test unit signoff mc-full mc-groups case-probe clean
 
 .DELETE_ON_ERROR:
 
@@ -72,6 +72,14 @@ endif
 lvs-klayout: $(LAYOUT) $(NETLIST)
 	$(TCLSH) tool/klayout_lvs.tcl $(LAYOUT) build/cells/multiplier_klayout.spice multiplier build/lvs_klayout
 
+# Measure the wide-line spacing rules
+wide-metal: $(LAYOUT)
+ifdef PYTHON_EXE
+	$(PYTHON_EXE) tool/wide_metal.py gds=$(LAYOUT)
+else
+	klayout -b -r tool/wide_metal.py -rd gds=$(LAYOUT)
+endif
+
 # Draw a picture of the layout, not committed
 render: $(LAYOUT)
 ifdef PYTHON_EXE
@@ -87,7 +95,7 @@ extract: $(LAYOUT)
 wiring: extract
 	$(TCLSH) tool/wiring.tcl build/extracted/multiplier.spice build/sizing/sizes.tcl spec/wiring.tcl
 
-test: unit layout-check lvs-klayout signoff
+test: unit layout-check lvs-klayout wide-metal signoff
 
 unit: $(NETLIST) $(FIT) $(SIZES)
 	$(TCLSH) tests/all.tcl
