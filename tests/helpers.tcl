@@ -307,3 +307,20 @@ proc ::helpers::benchRun {bench stub} {
     ::helpers::writeText [file join $folder run.sp] [join [concat $header [lrange $lines 1 end]] \n]
     return [dict merge [::helpers::ngspice $folder run.sp] [dict create folder $folder]]
 }
+
+# Run a KLayout Python script with name=value options, under PYTHON_EXE when it
+# is set and under klayout -b otherwise
+proc ::helpers::klayoutRun {folder logName script args} {
+    if {[info exists ::env(PYTHON_EXE)] && [auto_execok $::env(PYTHON_EXE)] ne {}} {
+        set command [list $::env(PYTHON_EXE) $script {*}$args]
+    } elseif {[auto_execok klayout] ne {}} {
+        set command [list klayout -b -r $script]
+        foreach option $args {
+            lappend command -rd $option
+        }
+    } else {
+        error "neither PYTHON_EXE nor klayout is installed"
+    }
+    puts "  [file tail [lindex $command 0]] [file tail $script] [join $args]"
+    return [::helpers::run $folder $logName {*}$command]
+}

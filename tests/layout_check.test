@@ -8,26 +8,10 @@ set blockLayout [file join $::helpers::root build layout multiplier.gds]
 set convertors convertors=v1:v2,v1b:v2,v1:v2b,v1b:v2b
 set blockOptions [list inputs=v1,v1b,v2,v2b shield=vss well=vdd substrate=vss $convertors bound=0.05]
 
-# Run a KLayout script with name=value options
-proc klayoutRun {folder logName script args} {
-    if {[info exists ::env(PYTHON_EXE)] && [auto_execok $::env(PYTHON_EXE)] ne {}} {
-        set command [list $::env(PYTHON_EXE) $script {*}$args]
-    } elseif {[auto_execok klayout] ne {}} {
-        set command [list klayout -b -r $script]
-        foreach option $args {
-            lappend command -rd $option
-        }
-    } else {
-        error "neither PYTHON_EXE nor klayout is installed"
-    }
-    puts "  [file tail [lindex $command 0]] [file tail $script] [join $args]"
-    return [::helpers::run $folder $logName {*}$command]
-}
-
 # Draw a case into its own folder
 proc drawCase {name case args} {
     set folder [::helpers::runFolder layout_check/$name]
-    set run [klayoutRun $folder draw.log $::drawer case=$case gds=$name.gds {*}$args]
+    set run [::helpers::klayoutRun $folder draw.log $::drawer case=$case gds=$name.gds {*}$args]
     if {[dict get $run status] != 0} {
         error "drawing $case exited with status [dict get $run status]: [dict get $run log]"
     }
@@ -36,7 +20,7 @@ proc drawCase {name case args} {
 
 # Check a layout and give its verdict
 proc check {folder gds args} {
-    set run [klayoutRun $folder check.log $::checker gds=$gds {*}$args]
+    set run [::helpers::klayoutRun $folder check.log $::checker gds=$gds {*}$args]
     set log [dict get $run log]
     set status [dict get $run status]
     if {![regexp -line {^layout check (PASS|FAIL)$} $log -> verdict]} {
@@ -179,7 +163,7 @@ test layout-check-block {the built multiplier passes the layout check} -body {
 set renderer [file join $::helpers::root layout render.py]
 test layout-render-block {the render of the built multiplier is a PNG image} -body {
     set folder [::helpers::runFolder layout_check/render]
-    set run [klayoutRun $folder render.log $renderer gds=[::helpers::require $blockLayout] png=block.png]
+    set run [::helpers::klayoutRun $folder render.log $renderer gds=[::helpers::require $blockLayout] png=block.png]
     set channel [open [file join $folder block.png] rb]
     set head [read $channel 8]
     close $channel
@@ -188,7 +172,7 @@ test layout-render-block {the render of the built multiplier is a PNG image} -bo
 
 test layout-render-missing {the render of a missing layout fails} -body {
     set folder [::helpers::runFolder layout_check/render_missing]
-    set run [klayoutRun $folder render.log $renderer gds=absent.gds png=absent.png]
+    set run [::helpers::klayoutRun $folder render.log $renderer gds=absent.gds png=absent.png]
     list [dict get $run status] [string trim [dict get $run log]] [file exists [file join $folder absent.png]]
 } -result {1 {render: no layout file absent.gds} 0}
 

@@ -6,26 +6,10 @@ set measure [file join $::helpers::root tool wide_metal.py]
 set drawer [file join $::helpers::cases wide_metal_cases.py]
 set blockLayout [file join $::helpers::root build layout multiplier.gds]
 
-# Run a KLayout script with name=value options
-proc klayoutRun {folder logName script args} {
-    if {[info exists ::env(PYTHON_EXE)] && [auto_execok $::env(PYTHON_EXE)] ne {}} {
-        set command [list $::env(PYTHON_EXE) $script {*}$args]
-    } elseif {[auto_execok klayout] ne {}} {
-        set command [list klayout -b -r $script]
-        foreach option $args {
-            lappend command -rd $option
-        }
-    } else {
-        error "neither PYTHON_EXE nor klayout is installed"
-    }
-    puts "  [file tail [lindex $command 0]] [file tail $script] [join $args]"
-    return [::helpers::run $folder $logName {*}$command]
-}
-
 # Draw a case into its own folder
 proc drawCase {name case args} {
     set folder [::helpers::runFolder wide_metal/$name]
-    set run [klayoutRun $folder draw.log $::drawer case=$case gds=$name.gds {*}$args]
+    set run [::helpers::klayoutRun $folder draw.log $::drawer case=$case gds=$name.gds {*}$args]
     if {[dict get $run status] != 0} {
         error "drawing $case exited with status [dict get $run status]: [dict get $run log]"
     }
@@ -34,7 +18,7 @@ proc drawCase {name case args} {
 
 # Measure a layout and give its verdict
 proc measure {folder gds args} {
-    set run [klayoutRun $folder measure.log $::measure gds=$gds {*}$args]
+    set run [::helpers::klayoutRun $folder measure.log $::measure gds=$gds {*}$args]
     set log [dict get $run log]
     set status [dict get $run status]
     if {![regexp -line {^wide metal check (PASS|FAIL)$} $log -> verdict]} {
