@@ -244,6 +244,42 @@ Under `klayout -b -r tool/layout_check.py` give each option as `-rd name=value`.
 
 Five deliberate test bugs in tests/faults plant layout faults that the check must catch, each in the generator: ring_removed (no vdd ring round the pMOS rows), ring_gap (a 0.21 um gap, the least Activ space, in the ring left of row x2), shield_removed (no vss track above the v2b track), shield_short (that vss track starts 1 um further from the block edge) and centroid_moved (one unit of M3 of convertor A 0.11 um to the right, which moves that device's centroid 0.055 um). tests/faults.test draws each in a scratch copy and runs `make layout-check` there, which must fail with the expected message. The fault entries ring_removed and shield_removed of signoff/multiplier.toml plant the first and third in `signoff run`, rebuild the layout and run `make layout-check`.
 
+### Latch-up measure
+
+The kit's rule LU.b asks that every part of an N+ area outside an n-well lie within 20 um of a substrate tie. The latch-up measure (tool/latchup.py) reads the GDS in KLayout, flattens it and derives the layers as the kit's KLayout DRC deck does:
+
+| Layer | Derivation |
+|---|---|
+| p-well | the layout's extent less NWell, PWell:block and the 1 nm seam along the edge of DigiSub |
+| N+ area | Activ less pSD and nSD:block, inside the p-well |
+| substrate tie | Activ with pSD, inside the p-well |
+
+The deck leaves out no thick-oxide or resistor layer and keeps the gate area in the N+ area, and the measure does the same, so the thick-oxide nMOS of the multiplier are measured in full.
+
+For each merged N+ area the measure searches, to one database unit, the least radius by which the ties must grow to cover the area. The ties grow by the rectangles along their edges and a 256-corner disk at each corner. The corners and the centre of the last uncovered remainder are then measured exactly against the tie edges, so the largest distance is Euclidean and right to 0.005 um up to 40 um. The measure prints each area's largest distance with its point and the nearest tie point, and then the largest over the layout:
+
+    $PYTHON_EXE tool/latchup.py gds=build/layout/multiplier.gds
+
+Under `klayout -b -r tool/latchup.py` give each option as `-rd name=value`. The limit is the option `limit`, 20 um by default. An area whose largest distance is over the limit fails, and the run ends with `latchup check PASS` or `latchup check FAIL`. It fails with a message on a missing or unreadable layout, an unknown option, a limit that is not a positive number, and a layout with no N+ area outside an n-well or no tie. On the built multiplier it finds 26 N+ areas, all in the bias and mirror rows, and a largest distance of 4.975 um at (7.332, 13.865) um, midway between the ptap strips below and above mirror row n1.
+
+The kit's deck flags an N+ polygon under LU.b only when no part of it comes within 20 um of a tie, so it judges the nearest part of each polygon, while the specification asks for every part. Its table latchup, which holds LU.b alone, was run on cases of the test generator (the 1 um wide N+ strip of case `gap` beside a 2 um tie, and the L of case `parts`), each drawn and checked as follows for the 20.1 um strip:
+
+    $PYTHON_EXE tests/cases/latchup_cases.py case=gap reach=20.1 gds=gap_20.1.gds
+    $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=gap_20.1.gds --topcell=cases --table=latchup --run_dir=drc_gap_20.1 --density_thr=1 --mp=1
+
+The block was checked the same way with `--topcell=multiplier`.
+
+| Case | Nearest and farthest N+ point from the tie (um) | Kit deck | Measure |
+|---|---|---|---|
+| gap reach=19.9 | 18.9, 19.9 | clean | PASS, 19.900 um |
+| gap reach=20.1 | 19.1, 20.1 | clean | FAIL, 20.100 um |
+| gap reach=20.9 | 19.9, 20.9 | clean | FAIL, 20.900 um |
+| gap reach=21.1 | 20.1, 21.1 | LU.b, one marker | FAIL, 21.100 um |
+| parts reach=20.1 | 1.0, 20.1 | clean | FAIL, 20.100 um |
+| build/layout/multiplier.gds | | clean | PASS, 4.975 um |
+
+The deck and the measure therefore disagree on the 20.1 um case, where the strip's near edge lies within 20 um of the tie and its far edge beyond, and on the L, whose near arm is tied. Both agree on the 19.9 um case and wherever the nearest part of an area is past the limit. The measure keeps to the specification's wording and is stricter than the deck.
+
 ## Tests
 
 `make unit` runs the unit tests (`tclsh tests/all.tcl`), which read their inputs from tests/cases/. Each file of tests/ reports its tests as they run, and the last line gives the count of passed and failed tests.
@@ -261,6 +297,8 @@ The two feedthrough stubs with a square term set reltol to 1e-6. At the default 
 tests/offset.test holds the two decks against second simulations at tt_27 on the schematic: the secant offset and product-term offset of one mismatch sample against a DC sweep of the same sample in 0.1 mV steps, within 0.01 mV, and the feedthrough against separate operating points at a reltol of 1e-6, within 2 %. tests/mc.test checks the script of `make mc-full`, which also reads the product-term offset from every sample log and fails, naming the sample and the search's reason, when one lacks it. Its case for a run that judges no offset row runs `signoff sim` on tests/cases/mc_no_offset_row.toml, a configuration with the offset bench and no offset row.
 
 tests/layout_check.test draws small layouts at test time with tests/cases/layout_check_cases.py and runs the layout check on them: closed, cut, mislabelled and missing tap rings, quads with one or two devices moved 0.04 and 0.06 um either way along x and y against the bound of 0.05 um, a missing and a duplicated device, a missing and a garbled layout file, a missing label, shield cases with vss 0.59 and 0.61 um from the input, an input end on the layout's edge and the same end with another shape beyond it, and a gate stub over the n-tap ring of its own unit and over a ring that also holds another net's gate. It also runs the check on build/layout/multiplier.gds, which must pass, and the render on the block and on a missing layout.
+
+tests/latchup.test draws its cases at test time with tests/cases/latchup_cases.py and runs the latch-up measure on them: an N+ strip whose far edge lies 19.9, 20.1 and 20.9 um from the tie, the middle of a strip between two ties 39.8 and 40.2 um apart, a box off the corner of the tie at 18.439 um, an L of a near arm and a far arm at 20.1 um drawn in both orders, turned by 180 degrees and split in two areas, an area near the second of two ties, areas in an n-well, under PWell:block and under nSD:block far from the tie beside one near it, a strip out to 30 um whose part beyond 19.9 or 20.1 um lies in an n-well, a layout with no tie and one with no N+ area, a missing and a garbled layout file, an unknown option and a garbled limit. It also runs the measure on build/layout/multiplier.gds, which must pass.
 
 tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
 
@@ -283,7 +321,7 @@ tests/misses lists the tests that fail and stay in, each with its reason. tests/
 | Path | Contents |
 |---|---|
 | spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
-| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl), and the layout check (KLayout Python) |
+| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl), and the layout check and latch-up measure (KLayout Python) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/ | Magic layout generator, the multiplier's floorplan (multiplier.tcl) on the layout library (lib/), which reads the built netlist |
 | benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
