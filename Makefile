@@ -21,7 +21,7 @@ NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit size netlists layout layout-check lvs-klayout wide-metal render extract wiring test unit signoff mc-full mc-groups case-probe clean
+.PHONY: all fit size netlists layout layout-check lvs-klayout latchup wide-metal render extract wiring test unit signoff mc-full mc-groups case-probe clean
 
 .DELETE_ON_ERROR:
 
@@ -72,6 +72,14 @@ endif
 lvs-klayout: $(LAYOUT) $(NETLIST)
 	$(TCLSH) tool/klayout_lvs.tcl $(LAYOUT) build/cells/multiplier_klayout.spice multiplier build/lvs_klayout
 
+# Measure the latch-up rule LU.b
+latchup: $(LAYOUT)
+ifdef PYTHON_EXE
+	$(PYTHON_EXE) tool/latchup.py gds=$(LAYOUT)
+else
+	klayout -b -r tool/latchup.py -rd gds=$(LAYOUT)
+endif
+
 # Measure the wide-line spacing rules
 wide-metal: $(LAYOUT)
 ifdef PYTHON_EXE
@@ -95,7 +103,7 @@ extract: $(LAYOUT)
 wiring: extract
 	$(TCLSH) tool/wiring.tcl build/extracted/multiplier.spice build/sizing/sizes.tcl spec/wiring.tcl
 
-test: unit layout-check lvs-klayout wide-metal signoff
+test: unit layout-check lvs-klayout latchup wide-metal signoff
 
 unit: $(NETLIST) $(FIT) $(SIZES)
 	$(TCLSH) tests/all.tcl

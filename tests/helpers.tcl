@@ -324,3 +324,13 @@ proc ::helpers::klayoutRun {folder logName script args} {
     puts "  [file tail [lindex $command 0]] [file tail $script] [join $args]"
     return [::helpers::run $folder $logName {*}$command]
 }
+
+# Draw a test layout with a case generator into its own folder under group
+proc ::helpers::drawCase {group drawer name case args} {
+    set folder [runFolder $group/$name]
+    set run [klayoutRun $folder draw.log $drawer case=$case gds=$name.gds {*}$args]
+    if {[dict get $run status] != 0} {
+        error "drawing $case exited with status [dict get $run status]: [dict get $run log]"
+    }
+    return $folder
+}

@@ -10,12 +10,7 @@ set blockOptions [list inputs=v1,v1b,v2,v2b shield=vss well=vdd substrate=vss $c
 
 # Draw a case into its own folder
 proc drawCase {name case args} {
-    set folder [::helpers::runFolder layout_check/$name]
-    set run [::helpers::klayoutRun $folder draw.log $::drawer case=$case gds=$name.gds {*}$args]
-    if {[dict get $run status] != 0} {
-        error "drawing $case exited with status [dict get $run status]: [dict get $run log]"
-    }
-    return $folder
+    return [::helpers::drawCase layout_check $::drawer $name $case {*}$args]
 }
 
 # Check a layout and give its verdict

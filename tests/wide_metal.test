@@ -8,12 +8,7 @@ set blockLayout [file join $::helpers::root build layout multiplier.gds]
 
 # Draw a case into its own folder
 proc drawCase {name case args} {
-    set folder [::helpers::runFolder wide_metal/$name]
-    set run [::helpers::klayoutRun $folder draw.log $::drawer case=$case gds=$name.gds {*}$args]
-    if {[dict get $run status] != 0} {
-        error "drawing $case exited with status [dict get $run status]: [dict get $run log]"
-    }
-    return $folder
+    return [::helpers::drawCase wide_metal $::drawer $name $case {*}$args]
 }
 
 # Measure a layout and give its verdict

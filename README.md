@@ -286,6 +286,42 @@ To compare the two, the case generator of the tests draws a planted case, its pa
 
 The last command was run on each layout, with its --path and --run_dir changed, in KLayout 0.30.8. kit_fail holds a metal3 line 0.40 um wide with a 0.2 um line 0.23 um from it over 1.1 um, and a TopMetal2 line 5.1 um wide with a 2 um line 4.9 um from it over 51 um. The deck flags M3.e and TM2.bR once each there and nothing else, and the measure flags the same two. On kit_pass, the same layout at 0.24 and 5.0 um, neither reports a violation. On stack, three metal3 lines 0.40 um wide and 3 um long, 0.22 and 0.23 um apart, the deck reports no violation while the measure flags M3.e twice, for the shielding described above. On a metal3 line 0.2 um wide that is 0.40 um wide over the first 1.1 or 0.9 um of a 4 um run beside a narrow line at 0.23 um (`case=partly wide=1.1 space=0.23` and `wide=0.9`), the deck and the measure both flag M3.e on the first and pass the second.
 
+### Latch-up measure
+
+The kit's rule LU.b asks that every part of an N+ area outside an n-well lie within 20 um of a substrate tie. `make latchup` runs the latch-up measure (tool/latchup.py) on build/layout/multiplier.gds, and `make test` runs it after the KLayout LVS. It reads the GDS in KLayout, flattens it and derives the layers as the kit's KLayout DRC deck does:
+
+| Layer | Derivation |
+|---|---|
+| p-well | the layout's extent less NWell, PWell:block and the 1 nm seam along the edge of DigiSub |
+| N+ area | Activ less pSD and nSD:block, inside the p-well |
+| substrate tie | Activ with pSD, inside the p-well |
+
+The deck leaves out no thick-oxide or resistor layer and keeps the gate area in the N+ area, and the measure does the same, so the thick-oxide nMOS of the multiplier are measured in full.
+
+For each merged N+ area the measure searches, to one database unit, the least radius by which the ties must grow to cover the area. The ties grow by the rectangles along their edges and a 256-corner disk at each corner. The corners and the centre of the last uncovered remainder are then measured exactly against the tie edges, so the largest distance is Euclidean and right to 0.005 um up to 40 um. The measure prints each area's largest distance with its point and the nearest tie point, and then the largest over the layout:
+
+    $PYTHON_EXE tool/latchup.py gds=build/layout/multiplier.gds
+
+Under `klayout -b -r tool/latchup.py` give each option as `-rd name=value`. The limit is the option `limit`, 20 um by default. An area whose largest distance is over the limit fails, and the run ends with `latchup check PASS` or `latchup check FAIL`. It fails with a message on a missing or unreadable layout, an unknown option, a limit that is not a positive number, and a layout with no N+ area outside an n-well or no tie. On the built multiplier it finds 26 N+ areas, all in the bias and mirror rows, and a largest distance of 4.975 um at (7.332, 13.865) um, midway between the ptap strips below and above mirror row n1.
+
+The kit's deck flags an N+ polygon under LU.b only when no part of it comes within 20 um of a tie, so it judges the nearest part of each polygon, while the specification asks for every part. Its table latchup, which holds LU.b alone, was run on cases of the test generator (the 1 um wide N+ strip of case `gap` beside a 2 um tie, and the L of case `parts`), each drawn and checked as follows for the 20.1 um strip:
+
+    $PYTHON_EXE tests/cases/latchup_cases.py case=gap reach=20.1 gds=gap_20.1.gds
+    $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=gap_20.1.gds --topcell=cases --table=latchup --run_dir=drc_gap_20.1 --density_thr=1 --mp=1
+
+The block was checked the same way with `--topcell=multiplier`.
+
+| Case | Nearest and farthest N+ point from the tie (um) | Kit deck | Measure |
+|---|---|---|---|
+| gap reach=19.9 | 18.9, 19.9 | clean | PASS, 19.900 um |
+| gap reach=20.1 | 19.1, 20.1 | clean | FAIL, 20.100 um |
+| gap reach=20.9 | 19.9, 20.9 | clean | FAIL, 20.900 um |
+| gap reach=21.1 | 20.1, 21.1 | LU.b, one marker | FAIL, 21.100 um |
+| parts reach=20.1 | 1.0, 20.1 | clean | FAIL, 20.100 um |
+| build/layout/multiplier.gds | | clean | PASS, 4.975 um |
+
+The deck and the measure therefore disagree on the 20.1 um case, where the strip's near edge lies within 20 um of the tie and its far edge beyond, and on the L, whose near arm is tied. Both agree on the 19.9 um case and wherever the nearest part of an area is past the limit. The measure keeps to the specification's wording and is stricter than the deck.
+
 ## Tests
 
 `make unit` runs the unit tests (`tclsh tests/all.tcl`), which read their inputs from tests/cases/. Each file of tests/ reports its tests as they run, and the last line gives the count of passed and failed tests.
@@ -308,6 +344,8 @@ tests/klayout_lvs.test runs `make lvs-klayout`'s script on the built block, whic
 
 tests/wide_metal.test draws small layouts at test time with tests/cases/wide_metal_cases.py and runs the wide-line spacing measure on them. Each case is a wide line beside a narrow one just inside and just past a rule: metal1 at 0.21 and 0.22 um, metal3 at 0.23 and 0.24 um, metal2 plates 10.1 um wide at 0.59 and 0.60 um and TopMetal2 at 4.9 and 5.0 um. A line exactly as wide as the bound and a run just under it pass at the space that fails otherwise. A metal3 line that is wide over only 1.1 or 0.9 um of a 4 um run at 0.23 um must fail and pass. Three wide metal3 lines with spaces of 0.22 and 0.23 um, drawn in both orders, must give the least space of 0.22 um. A missing and a garbled layout file, an unknown option and a layout without metal must fail. It also runs the measure on build/layout/multiplier.gds, which must pass, and prints each rule's least space.
 
+tests/latchup.test draws its cases at test time with tests/cases/latchup_cases.py and runs the latch-up measure on them: an N+ strip whose far edge lies 19.9, 20.1 and 20.9 um from the tie, the middle of a strip between two ties 39.8 and 40.2 um apart, a box off the corner of the tie at 18.439 um, an L of a near arm and a far arm at 20.1 um drawn in both orders, turned by 180 degrees and split in two areas, an area near the second of two ties, areas in an n-well, under PWell:block and under nSD:block far from the tie beside one near it, a strip out to 30 um whose part beyond 19.9 or 20.1 um lies in an n-well, a layout with no tie and one with no N+ area, a missing and a garbled layout file, an unknown option and a garbled limit. It also runs the measure on build/layout/multiplier.gds, which must pass.
+
 tests/faults.test applies tests/faults/core_pmos_wide.patch to a scratch copy, first with `--dry-run`, writes the netlists there from the built sizes and checks that M1 of XA is 1.3 times w_core within 1 % on an even finger count while every other device keeps its size. A missing patch fails the test.
 
 `signoff run` also plants the deliberate test bug tests/faults/vt_sign.patch, which flips the sign of VT in the sizer's M3 saturation condition, in a copy of the project and runs `make` there. The entry vt_sign asks the bandwidth row to catch it, and vt_sign_modulator the modulator_error row. The patched sizer finds no overdrives that keep every condition and writes its least-violating point, a 68.08/10.0 um core at x = 0.144 V, whose bandwidth falls to 3.2 to 4.9 MHz at seven of the fifteen corners. The Results document, section Planted faults, works the fault out from the sizer's equations and records three attempts at a design that the bandwidth or supply row catches.
@@ -329,7 +367,7 @@ tests/misses lists the tests that fail and stay in, each with its reason. tests/
 | Path | Contents |
 |---|---|
 | spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
-| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer, the Monte Carlo scripts of `make mc-full` and `make mc-groups` and the runner of the kit's KLayout LVS deck (Tcl), and the layout check and wide-line spacing measure (KLayout Python) |
+| tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer, the Monte Carlo scripts of `make mc-full` and `make mc-groups` and the runner of the kit's KLayout LVS deck (Tcl), and the layout check, the latch-up measure and the wide-line spacing measure (KLayout Python) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/ | Magic layout generator, the multiplier's floorplan (multiplier.tcl) on the layout library (lib/), which reads the built netlist |
 | benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
