@@ -252,7 +252,7 @@ The kit's rppd generator centres each segment's body on its origin and so draws 
 
 ### Wide-line spacing measure
 
-`make wide-metal` runs the wide-line spacing measure (tool/wide_metal.py) on build/layout/multiplier.gds, and `make test` runs it after the KLayout LVS. It reads the GDS in KLayout, flattens it and measures the kit's wide-line spacing rules on every metal layer. A line is wide where it is wider than the rule's width, and a space counts where a neighbour faces a wide part over a parallel run longer than the rule's run:
+`make wide-metal` runs the wide-line spacing measure (tool/wide_metal.py) on build/layout/multiplier.gds, and `make test` runs it after the latch-up measure. It reads the GDS in KLayout, flattens it and measures the kit's wide-line spacing rules on every metal layer. A line is wide where it is wider than the rule's width, and a space counts where a neighbour faces a wide part over a parallel run longer than the rule's run:
 
 | Rule | Layers | Wider than | Run over | Least space |
 |---|---|---|---|---|
