@@ -526,7 +526,7 @@ test netlist-command {the command line writes every cell and the bench levels} -
     set params [::helpers::readText [file join $folder out bench_params.spice]]
     list [dict get $run status] [string trim [dict get $run log]] $files \
         [string first [::oursq::netlist::benchParams [::helpers::sizes]] $params]
-} -match glob -result {0 {netlist: wrote 4 cells to *} {bench_params.spice bias.spice mirror.spice multiplier.spice vi_convertor.spice} [0-9]*}
+} -match glob -result {0 {netlist: wrote 4 cells to *} {bench_params.spice bias.spice mirror.spice multiplier.spice multiplier_klayout.spice vi_convertor.spice} [0-9]*}
 
 test netlist-command-missing-spec {the command line fails on a missing specification} -body {
     set folder [::helpers::runFolder netlist/nospec]
