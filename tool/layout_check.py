@@ -4,10 +4,9 @@ import math
 import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:
-    import pya as db
+# Load the shared module from beside this file
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds_script import Script, db
 
 # Under klayout -b the options arrive as -rd name=value, which are global strings.
 GIVEN = {name: value for name, value in globals().items()
@@ -35,24 +34,12 @@ GATE_CLEARANCE = 1.0
 PLACES = 5
 
 
-def stop(message):
-    print("layout_check: " + message)
-    print("layout check FAIL")
-    sys.exit(1)
+SCRIPT = Script("layout_check", "layout check", OPTIONS, GIVEN)
+stop = SCRIPT.stop
 
 
 def options():
-    given = dict(GIVEN)
-    for word in sys.argv[1:]:
-        name, equals, value = word.partition("=")
-        if not equals:
-            stop("option %s is not of the form name=value" % word)
-        given[name] = value
-    for name in given:
-        if name not in OPTIONS:
-            stop("unknown option %s" % name)
-    if not given.get("gds"):
-        stop("no layout given (gds=PATH)")
+    given = SCRIPT.options()
     checks = given.get("checks", ",".join(CHECKS)).split(",")
     for check in checks:
         if check not in CHECKS:
@@ -67,20 +54,7 @@ def options():
     return given
 
 
-def read_layout(path):
-    if not os.path.isfile(path):
-        stop("no layout file %s" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        stop("cannot read %s: %s" % (path, str(error).splitlines()[0]))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        stop("%d top cells in %s, 1 expected" % (len(tops), path))
-    tops[0].flatten(True)
-    print("layout %s top %s dbu %g" % (path, tops[0].name, layout.dbu))
-    return layout
+read_layout = SCRIPT.read_layout
 
 
 # Flat connectivity, layers derived as in the kit's LVS deck
