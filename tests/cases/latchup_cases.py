@@ -1,11 +1,16 @@
 # Layouts for the latch-up measure tests
 
+import os
 import sys
 
 try:
     import klayout.db as db
 except ImportError:
     import pya as db
+
+# Load the shared options from beside this file
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from case_options import case_options
 
 # Under klayout -b the options arrive as -rd name=value, which are global strings.
 GIVEN = {name: value for name, value in globals().items()
@@ -108,19 +113,7 @@ def straddle_case(drawing, edge):
 
 
 def main():
-    given = dict(GIVEN)
-    for word in sys.argv[1:]:
-        name, equals, value = word.partition("=")
-        given[name] = value
-    case, path = given.get("case"), given.get("gds")
-    if not case or not path:
-        print("latchup_cases: give case=NAME and gds=PATH")
-        sys.exit(2)
-    if case == "garbled":
-        with open(path, "w") as channel:
-            channel.write("This is a text file, not a GDS stream.\n")
-        print("latchup_cases: wrote the text file %s" % path)
-        return
+    given, case, path = case_options("latchup_cases", GIVEN)
 
     drawing = Drawing(given.get("turn") == "1")
     reach = float(given.get("reach", "19.9"))
