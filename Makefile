@@ -21,11 +21,13 @@ NETLIST := build/cells/multiplier.spice
 LAYOUT := build/layout/multiplier.gds
 VIEWS := $(LAYOUT) build/layout/multiplier.mag build/layout/wells.spice
 
-.PHONY: all fit size netlists layout layout-check lvs-klayout latchup wide-metal render extract wiring test unit signoff mc-full mc-groups case-probe clean
+.PHONY: all fit size netlists layout lef layout-check lvs-klayout latchup wide-metal render extract wiring test unit signoff mc-full mc-groups case-probe clean
 
 .DELETE_ON_ERROR:
 
-all: fit size netlists layout extract
+LEF := build/lef/multiplier.lef
+
+all: fit size netlists layout extract lef
 
 # Fit devices at every corner
 FIT_WORKERS ?= $(shell nproc)
@@ -95,6 +97,16 @@ ifdef PYTHON_EXE
 else
 	klayout -b -r layout/render.py -rd gds=$(LAYOUT) -rd png=build/layout/multiplier.png
 endif
+
+# Write the LEF abstract from the drawn cell in Magic
+lef: $(LEF)
+
+$(LEF): $(VIEWS) layout/lef.tcl
+	mkdir -p build/lef
+	rm -f $(LEF)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl < /dev/null > ../lef/magic.log 2>&1 \
+		|| { tail -20 ../lef/magic.log; exit 1; }
+	test -s $(LEF) || { tail -20 build/lef/magic.log; echo "make: $(LEF) is empty"; exit 1; }
 
 extract: $(LAYOUT)
 	signoff extract $(CONFIG) multiplier

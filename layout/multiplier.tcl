@@ -27,6 +27,13 @@ namespace eval lay {
     variable inputs {v1 v1b v2 v2b}
     variable shield vss
 
+    # Port directions and uses for the LEF
+    variable ports {
+        v1 {input signal} v1b {input signal} v2 {input signal} v2b {input signal}
+        out {output signal} iref {input signal} vcm1 {output signal} vcm2 {output signal}
+        vdd {inout power} vss {inout ground}
+    }
+
     # Row-to-tap gap and left edge
     variable gap 0.7
     variable xin 0.0

@@ -4,6 +4,7 @@ namespace eval lay {
     # Set by the floorplan
     variable inputs {}
     variable shield {}
+    variable ports {}
 }
 
 # Returns, in row coordinates, the left edge of the first input gate bar and the
@@ -315,6 +316,17 @@ proc lay::label_ports {ports spans colx ends} {
         }
         select area label
         port make
+        lassign [port_kind $p] class use
+        port class $class
+        port use $use
         select clear
     }
+}
+
+# Direction and use of a port, from the floorplan's list; a port it leaves out
+# is a signal in both directions
+proc lay::port_kind {p} {
+    variable ports
+    if {[dict exists $ports $p]} { return [dict get $ports $p] }
+    return {bidirectional signal}
 }

@@ -244,6 +244,10 @@ Under `klayout -b -r tool/layout_check.py` give each option as `-rd name=value`.
 
 Five deliberate test bugs in tests/faults plant layout faults that the check must catch, each in the generator: ring_removed (no vdd ring round the pMOS rows), ring_gap (a 0.21 um gap, the least Activ space, in the ring left of row x2), shield_removed (no vss track above the v2b track), shield_short (that vss track starts 1 um further from the block edge) and centroid_moved (one unit of M3 of convertor A 0.11 um to the right, which moves that device's centroid 0.055 um). tests/faults.test draws each in a scratch copy and runs `make layout-check` there, which must fail with the expected message. The fault entries ring_removed and shield_removed of signoff/multiplier.toml plant the first and third in `signoff run`, rebuild the layout and run `make layout-check`.
 
+### LEF
+
+`make` writes the LEF abstract build/lef/multiplier.lef from the drawn cell with Magic's `lef write -hide` (layout/lef.tcl). It is a CLASS BLOCK macro of the block's size, with each port as a PIN on the metal where the layout labels it at the block edge (the inputs on Metal3 at the left edge, the other ports on Metal5 at the bottom or top edge), with its direction and use (vdd as power, vss as ground), and the rest of the metal of each layer as obstructions. A router or a floorplanner of the open flow reads it, for example OpenROAD with `read_lef build/lef/multiplier.lef`. `signoff run` judges it in its lef check.
+
 ### LVS with the kit's KLayout deck
 
 `make lvs-klayout` matches build/layout/multiplier.gds with the kit's KLayout LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py, run by tool/klayout_lvs.tcl into build/lvs_klayout), and `make test` runs it after the layout check. The deck reads a kit device as a device only from an M card (MOS) or an R card (rppd), and takes an X card for a call of a subcircuit that the netlist does not define. The netlist writer therefore writes a second form of the schematic, build/cells/multiplier_klayout.spice, with every kit device as an M or R card and the project's own cells still called by X cards. Magic, netgen and `signoff` read build/cells/multiplier.spice, whose X cards call the kit's device subcircuits as ngspice needs them. The deck exits 0 on a mismatch too, so the script reads its summary and fails unless the status is PASS. The deck compares device widths and lengths, but it matched a schematic that left vcm2 out of the top cell's ports, so the script also compares the pins of the top cell in the deck's extracted netlist with the ports of the schematic.
