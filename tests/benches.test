@@ -169,4 +169,42 @@ test benches-feedthrough-garbled {the feedthrough bench gives no figure for a ga
     refusal [::helpers::benchRun feedthrough stub_garbled.spice] v1_pct "not enough parameters in line\n   gout vss out v2b"
 } -result refused
 
+# Noise bench
+
+# Thermal noise current of one resistor that passes into another in pA/rtHz
+proc thermalShare {from to} {
+    set share [expr {sqrt(4.0 * 1.380649e-23 * 300.15 * $from) / ($from + $to)}]
+    return [expr {1e12 * $share}]
+}
+
+# A resistor as the output sends its thermal noise current into the load and
+# the load's own noise back into itself, each divided by the two resistances.
+test benches-noise-resistor {the noise bench gives the thermal noise of a 1 MOhm output resistor} -body {
+    set log [dict get [::helpers::benchRun noise stub_noise_resistor.spice] log]
+    set rload [dict get [::helpers::lockedParams tt_27] rload]
+    list [::helpers::near [::helpers::figure $log out_pa_rthz] [thermalShare 1e6 $rload] 1] \
+        [::helpers::near [::helpers::figure $log load_pa_rthz] [thermalShare $rload 1e6] 1]
+} -result {{within 1 %} {within 1 %}}
+
+test benches-noise-load-above {the noise bench keeps the output's own noise under a load share 32 times larger} -body {
+    set log [dict get [::helpers::benchRun noise stub_noise_low_resistor.spice] log]
+    set rload [dict get [::helpers::lockedParams tt_27] rload]
+    list [::helpers::near [::helpers::figure $log out_pa_rthz] [thermalShare 1.0 $rload] 1] \
+        [::helpers::near [::helpers::figure $log load_pa_rthz] [thermalShare $rload 1.0] 1]
+} -result {{within 1 %} {within 1 %}}
+
+test benches-noise-faint {the noise bench gives the faint noise of a 1e15 Ohm output resistor} -body {
+    set log [dict get [::helpers::benchRun noise stub_noise_faint.spice] log]
+    set rload [dict get [::helpers::lockedParams tt_27] rload]
+    ::helpers::near [::helpers::figure $log out_pa_rthz] [thermalShare 1e15 $rload] 1
+} -result {within 1 %}
+
+test benches-noise-open {the noise bench gives no figure when nothing drives the output} -body {
+    refusal [::helpers::benchRun noise stub_noise_open.spice] out_pa_rthz "noise: the output carries no noise beyond the load's own"
+} -result refused
+
+test benches-noise-garbled {the noise bench gives no figure for a garbled stub} -body {
+    refusal [::helpers::benchRun noise stub_garbled.spice] out_pa_rthz "not enough parameters in line\n   gout vss out v2b"
+} -result refused
+
 cleanupTests
