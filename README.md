@@ -90,6 +90,7 @@ Each testbench is a plain ngspice deck in benches/. The decks drive the inputs d
 | benches/thd.sp | DC grid of the supply bench, DC sweep of V2d to find the amplitude whose output swing peak to peak is thd_swing times that supply current, operating points at both drive peaks, then a transient at thd_freq with V1d at v1fs: one period of settling and four kept periods at a thousandth of a period | `supply_ua`, `amplitude_v`, `swing_ua`, `thd_pct` from the ngspice `fourier` command, and from its post script `dft_thd_pct`, `dft_disagreement_pct`, `h3_ratio`, `predicted_ratio`, `distortion_ratio` and `sat_margin_mv` | thd, thd_stretch, thd_agreement, distortion_prediction |
 | benches/offset.sp | operating points at V2d = v2fs: V1d = 0 and 10 mV, then secant steps until the load current is within 10 pA of zero (at most four); then the same search, from that V1d and 10 mV above it, on the output less its value at V2d = 0, with both V2d levels of each point from one sweep of V2d from v2fs down to 0 in quarter steps | `vos_mv`, the V1d in mV at which the load current is zero, and `vos_product_mv`, the V1d at which the output equals its V2d = 0 value (the product-term offset). The product-term search is informative, so when it stops it prints a line beginning `offset: product-term search stopped`, prints no `vos_product_mv` and leaves `vos_mv` and the run standing. It stops when the product term moves by less than 10 pA over the first 10 mV step (an output that V2d does not move), and when four secant steps leave it 10 pA or more from zero | offset |
 | benches/levels.sp | operating point at zero input, each input at its replica level | `vcm1_v` and `vcm2_v`, the replica levels in V, and `idd_zero_ua`, the VDD current at zero input, iref included | none (characterisation) |
+| benches/noise.sp | operating point and noise analysis at 1 kHz at zero input (V1d = V2d = 0), with the load current read through a 1 ohm current-controlled voltage source on the sense source | `out_pa_rthz`, the output current noise density in pA/rtHz without the load's own noise, and `load_pa_rthz`, the share of the load's thermal noise that passes the sense source | noise (stretch) |
 | benches/feedthrough.sp | operating points at zero input and at V1d = v1fs, V2d = v2fs, then a DC sweep of V1d from minus to plus v1fs in twentieths of full scale at V2d = 0 | `v1_pct`, the greatest change of the output from its value at zero input over the sweep, in percent of the full-scale output (the output at v1fs, v2fs less the output at zero input) | feedthrough |
 | benches/transfer.sp | DC sweep of V1d from minus to plus full scale in steps of a tenth of full scale, at nine V2d from minus to plus full scale (189 points), written to transfer.dat in the run folder | `gain_ua_v2`, G in uA/V2 of the least-squares fit Iout = G V1d V2d + c0 + c1 V1d + c2 V2d, and `gain_error_pct`, the magnitude of G - P in percent of P, the sizer's conversion gain for the corner | gain_prediction |
 | benches/doubler.sp | transient with equal in-phase 1 kHz sines of amplitude v1fs on V1d and v2fs on V2d, one period of settling and four kept periods at a thousandth of a period, written to doubler_record.txt | from its post script `h2_error_pct`, the magnitude of H2 - K A1 A2 in percent of K A1 A2 with the sizer's K for the corner and A1, A2 the two amplitudes, and `fund_pct`, H1 in percent of H2 | doubler_h2_error, doubler_fundamental |
@@ -98,6 +99,12 @@ Each testbench is a plain ngspice deck in benches/. The decks drive the inputs d
 Both THD figures count harmonics 2 to 9 of thd_freq. The `fourier` command reads only the last period and resamples it, so the deck sets its grid to 1000 points (`fourgridsize`) and ten frequencies (`nfreqs`). The post script benches/thd_post.tcl takes a DFT of all four kept periods of the record that the deck writes (thd_record.txt, 4000 samples), prints `dft_thd_pct` and the relative difference of the two THD figures in percent (`dft_disagreement_pct`). `h3_ratio` is the third harmonic over the fundamental of that DFT and `predicted_ratio` the same ratio from equation (18) with full differences, evaluated at the amplitude that the deck reached with the sizer's fitted polynomial and X = y for the corner. `distortion_ratio` is the first over the second. `sat_margin_mv` is the least saturation margin of the twelve core devices at the two drive peaks, VSD - (VSG - VT) with the sizer's VT for the corner, from the node levels that the deck writes (thd_peak_high.txt, thd_peak_low.txt). The project's row sat_margin holds it at 50 mV or more, the saturation margin of the specification. Because the amplitude follows the swing and not the full scale, it passes v2fs at the 125 C corners.
 
 The offset row is judged over 30 mismatch samples at each of the fifteen corners, as the mean less and plus 3 sigma, so `signoff run` runs the offset deck 450 times. A sample costs about nine operating points in one ngspice run, because the transfer is linear near V1d = 0 and each search lands in one or two secant steps. V1d is kept in its source rather than in a control variable, which holds only six digits, so that an offset of 100 mV or more is still found to 10 pA. The search stops with an error, and prints no figure, when the output does not move with V1d or the current is still over 10 pA after four steps. The feedthrough deck stops with an error when the full-scale output is under 1 nA.
+
+The noise deck measures the multiplier at its bias point. Both input differences are zero, so the output current is zero and the load sits at vref. The bias cell's noise on vcm1 and vcm2 then reaches the four convertors alike and cancels at the output. The noise analysis of ngspice takes a voltage output, so the deck senses the load current with Hsense, a current-controlled voltage source of 1 ohm on the sense source, whose density in V/rtHz reads as A/rtHz. The figure holds the multiplier's own noise and not that of the load. The thermal noise current of rload circulates in the load itself, and only the share rload/(rload + Rout) passes the sense source, where Rout is the output resistance of the multiplier. The deck takes that share out in quadrature and prints it as `load_pa_rthz`, which is 2.0 fA/rtHz at tt_27 against 4.07 pA/rtHz for the load's own sqrt(4kT/rload). The M2 wells are left out, because their capacitance at node X has no effect at 1 kHz. With build/layout/wells.spice included, the tt_27 figure was the same to six digits. The deck stops with an error when the output carries no noise beyond the load's share.
+
+On the extracted netlist the figure is 53.24 pA/rtHz at tt_27 and lies between 48.78 pA/rtHz (ss_125) and 56.39 pA/rtHz (ff_m40) over the fifteen corners (`signoff sim signoff/multiplier.toml noise` on noise 89db005). Flicker noise makes up most of it, because the knee of every core device lies above 1 kHz (85 kHz for M2 and M3, 195 kHz for M1 and 24 kHz for the mirror, from the model's `fknee` at tt_27 on the schematic). With V1d at full scale the tt_27 figure on the schematic rises from 53.35 to 59.52 pA/rtHz.
+
+tests/noise.test holds the figure against a hand sum at tt_27 on the schematic. In each convertor the drain noise of M1 reaches the output at a gain of 1. The noise of M2 does not reach its own drain, because M3 feeds its source with a fixed current, but it moves node X by its current over gm2 and so reaches the output through M1 at gm1/gm2. The noise of M3 flows through M2 and moves node X as well, so it reaches the output at 1 + gm1/gm2. The mirror passes the noise of its output device at 1 and that of its diode at gmO/gmD. Each device adds its own density from its operating point in the PSP model, the thermal noise `sid` plus the flicker noise `sfl`/f^efo, where efo is 1.152 for the pMOS and 1 for the nMOS. gm comes from the same operating point. The sum is 53.44 pA/rtHz against the bench's 53.35 pA/rtHz, and the test asks for 2 %. Its thermal part is 9.03 pA/rtHz from `sid` and 7.58 pA/rtHz from the long-channel 4kT (2/3) gm, which leaves out the slope factor n = 1 + gmb/gm (`sid` is close to 4kT (2/3) n gm).
 
 The figures of the transfer deck come from its post script, benches/transfer_post.tcl, which `signoff` runs after each run of the deck. It reads P from build/sizing/predictions.tcl, a Tcl dict by corner name whose entries hold `gain_ua_v2`, or from the file that the environment variable `OURSQ_PREDICTIONS` names. On a missing or garbled input the script prints no figure and exits with a message.
 
@@ -254,9 +261,11 @@ tests/thd.test checks the DFT of the post scripts on synthetic records against h
 
 tests/size.test checks equation (18) against the four-convertor sum of the fitted polynomial, each convertor condition 0.1 mV either side of its margin, the sizer's picks in both orders and its refusals, and one offset sensitivity against a simulation with a 1 mV shift on one M3 gate. It works out the overdrive scale, the bias ratio, iref and the series resistors from their formulas in the test, holds the bandwidth bound on the core length with the row raised just past its figure, and runs the overdrive rule both ways. The resistance of the design's vcm1 resistor must match an ngspice run of its eight rppd segments within 3 %, and the heads of those segments within 2 %.
 
-tests/benches.test runs each testbench on stub multipliers whose output is a known function of the inputs. The offset deck must find the zero of a bilinear stub and of its product term, and the feedthrough deck the greatest change at either end of the sweep, and both must refuse a stub whose output does not move. The ac deck must take its edge from the DC gain on a stub whose gain falls to 0.9 through a pole-zero pair near 20 kHz ahead of a pole at 5 MHz (3.937 MHz; the sweep from 10 kHz that the deck used before read 4.172 MHz), and the levels deck must give the stub's replica levels and supply current within 0.01 %. The offset deck must also print `vos_mv` and no `vos_product_mv`, and end without an error, for a stub whose output does not depend on V2, for one whose product term moves 9 pA over the first 10 mV step, and for one whose product term has a triple zero that four secant steps do not reach, while a product term moving 11 pA is searched to its zero at 100 mV.
+tests/benches.test runs each testbench on stub multipliers whose output is a known function of the inputs. The offset deck must find the zero of a bilinear stub and of its product term, and the feedthrough deck the greatest change at either end of the sweep, and both must refuse a stub whose output does not move. The ac deck must take its edge from the DC gain on a stub whose gain falls to 0.9 through a pole-zero pair near 20 kHz ahead of a pole at 5 MHz (3.937 MHz; the sweep from 10 kHz that the deck used before read 4.172 MHz), and the levels deck must give the stub's replica levels and supply current within 0.01 %. The offset deck must also print `vos_mv` and no `vos_product_mv`, and end without an error, for a stub whose output does not depend on V2, for one whose product term moves 9 pA over the first 10 mV step, and for one whose product term has a triple zero that four secant steps do not reach, while a product term moving 11 pA is searched to its zero at 100 mV. The noise deck must give the thermal noise current of a 1 Mohm output resistor that passes into the load, and the share of the load's own noise that passes the other way, both within 1 %. It must keep a 1 ohm output's noise under a load share 32 times larger, give the faint noise of a 1e15 ohm output, and refuse a stub with nothing on its output.
 
 The two feedthrough stubs with a square term set reltol to 1e-6. At the default of 1e-3, ngspice accepts the first Newton step from the previous sweep point wherever its error (10 uA/V2 times the 20 mV step squared, 4 nA) is under reltol times the output, so the rising stub came out 0.11 % low at the top three points. On the extracted multiplier the feedthrough bench gave the same `v1_pct` to five digits at all 15 corners with reltol at 1e-3 and at 1e-6 (`signoff sim` of the feedthrough bench on main eea24c7, the second run with `reltol=1e-6` added to the [spice] options of a scratch copy of the configuration).
+
+tests/noise.test runs the noise bench at tt_27 on the schematic and holds `out_pa_rthz` within 2 % of the hand sum of the Testbenches section, and checks the gains of that sum on made-up values.
 
 tests/offset.test holds the two decks against second simulations at tt_27 on the schematic: the secant offset and product-term offset of one mismatch sample against a DC sweep of the same sample in 0.1 mV steps, within 0.01 mV, and the feedthrough against separate operating points at a reltol of 1e-6, within 2 %. tests/mc.test checks the script of `make mc-full`, which also reads the product-term offset from every sample log and fails, naming the sample and the search's reason, when one lacks it. Its case for a run that judges no offset row runs `signoff sim` on tests/cases/mc_no_offset_row.toml, a configuration with the offset bench and no offset row.
 
@@ -286,7 +295,7 @@ tests/misses lists the tests that fail and stay in, each with its reason. tests/
 | tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer and the Monte Carlo scripts of `make mc-full` and `make mc-groups` (Tcl), and the layout check (KLayout Python) |
 | cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
 | layout/ | Magic layout generator, the multiplier's floorplan (multiplier.tcl) on the layout library (lib/), which reads the built netlist |
-| benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
+| benches/ | ngspice testbenches (supply, ac, offset, feedthrough, levels, noise, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests (`tclsh tests/all.tcl`) and their cases |
 | doc/ | design review and results |
