@@ -126,6 +126,24 @@ proc ::helpers::schematicSim {folder bench args} {
     return [dict get $run log]
 }
 
+# Rerun a signoff deck with another control section
+proc ::helpers::rerun {source name control} {
+    set text [readText [file join $source run.sp]]
+    set start [string first "\n.control" $text]
+    if {$start < 0} {
+        error "no control section in $source/run.sp"
+    }
+    set folder [runFolder $name]
+    file copy [file join $source cells.spice] $folder
+    writeText [file join $folder run.sp] "[string range $text 0 $start].control\n$control\n.endc\n.end\n"
+    set run [ngspice $folder run.sp]
+    set log [dict get $run log]
+    if {[dict get $run status] != 0 || [llength [errors $log]] > 0} {
+        error "ngspice failed in $folder: [lindex [errors $log] 0]"
+    }
+    return [dict create folder $folder log $log]
+}
+
 # Printed figure, empty if none
 proc ::helpers::figure {log name} {
     variable number

@@ -3,24 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::helpers::root benches post.tcl]
 
-# Rerun a signoff deck
-proc rerun {source name control} {
-    set text [::helpers::readText [file join $source run.sp]]
-    set start [string first "\n.control" $text]
-    if {$start < 0} {
-        error "no control section in $source/run.sp"
-    }
-    set folder [::helpers::runFolder offset/$name]
-    file copy [file join $source cells.spice] $folder
-    ::helpers::writeText [file join $folder run.sp] "[string range $text 0 $start].control\n$control\n.endc\n.end\n"
-    set run [::helpers::ngspice $folder run.sp]
-    set log [dict get $run log]
-    if {[dict get $run status] != 0 || [llength [::helpers::errors $log]] > 0} {
-        error "ngspice failed in $folder: [lindex [::helpers::errors $log] 0]"
-    }
-    return [dict create folder $folder log $log]
-}
-
 # Interpolate the zero crossing
 proc crossing {xs ys} {
     set found {}
@@ -75,7 +57,7 @@ test offset-secant-sweep {the secant offset and product-term offset of one sampl
     set sampleLog [::helpers::readText [::helpers::require [file join $sample run.log]]]
     set secant [::helpers::figure $sampleLog vos_mv]
     set product [::helpers::figure $sampleLog vos_product_mv]
-    set run [rerun $sample secant_sweep [join {
+    set run [::helpers::rerun $sample offset/secant_sweep [join {
         "dc Vd1 -0.02 0.02 0.0001"
         "let iout = i(Vsense)"
         "set wr_singlescale"
@@ -114,7 +96,7 @@ test offset-feedthrough-points {the feedthrough at tt_27 matches operating point
     for {set step -10} {$step <= 10} {incr step} {
         lappend lines "alter Vd1 dc = [expr {$step * $v1fs / 10.0}]" "op" {let current = i(Vsense)} "echo \"point$step = \$&current\""
     }
-    set run [rerun $source feedthrough_points [join $lines \n]]
+    set run [::helpers::rerun $source offset/feedthrough_points [join $lines \n]]
     set points {}
     for {set step -10} {$step <= 10} {incr step} {
         set value [::helpers::figure [dict get $run log] point$step]
