@@ -115,6 +115,22 @@ It prints what the deck prints, the row that the figure feeds with its status, a
 
 Add `--schematic` to run the bench on build/cells/multiplier.spice instead, which is quicker, and leave out `--corner` to run all fifteen corners. `signoff sim` is never a sign-off. It writes its own table.md and values.csv to build/signoff/multiplier.sim.BENCH/spec/, next to a folder for each corner with the deck as run (run.sp) and the ngspice log (run.log). Every run of a bench replaces the previous one.
 
+## xschem views
+
+cells/multiplier.sym is the multiplier's symbol for xschem, and cells/multiplier_tb.sch is a testbench built around it. The symbol carries the ten ports of the Ports table, with the inputs on the left, out on the right, vdd at the top, and vss and the bias pins iref, vcm1 and vcm2 at the bottom, the edge where the layout has them. It is of type subcircuit and instantiates `multiplier`. Its `spice_sym_def` attribute includes build/cells/multiplier.spice instead of holding a copy of the subcircuit, so a simulation from xschem always gets the sizes of the last `make`. With an `.include` in that attribute, xschem takes the order of the instance's pins from the `.subckt multiplier` line of the included file and matches them by name, so the instance follows the netlist writer if its port order changes. The symbol lists its pins in that same order, which xschem falls back on when it cannot read the file.
+
+The testbench holds the transfer bench at one operating point. It contains the supply, the iref source, the load (the sense source Vsense and rload and cload to vref) and the sources Vd1 and Vd2, whose V1d and V2d reach the inputs through behavioral sources around vcm1 and vcm2, as in benches/transfer.sp. Vd1 and Vd2 sit at v1fs/2 and v2fs/2, and the control block prints the output current `iout` and the replica levels. The testbench loads the kit's typical models (`mos_tt` of cornerMOShv and `res_typ` of cornerRES) at 27 C and includes build/cells/bench_params.spice for iref. No bench of the project defines the corner parameters, so the testbench repeats the locked tt_27 values as `.param` lines for a stand-alone run. These lines must be updated by hand when the specification changes, and tests/xschem.test fails until they match.
+
+xschem reads both files through the project's xschemrc, which reads the kit's xschem setup with `PDK=ihp-sg13g2`, adds cells/ to the symbol path and writes netlists to build/xschem/. Run `make` first, because both includes point into build/cells/. From the project root, this command opens the testbench (xschem also reads ./xschemrc on its own there):
+
+    xschem --rcfile xschemrc cells/multiplier_tb.sch
+
+This command writes build/xschem/multiplier_tb.spice in batch mode:
+
+    xschem -n -s -q -x --no_x --rcfile xschemrc cells/multiplier_tb.sch
+
+A batch run of xschem 3.4.7 ends with status 10 when it finds an error in the schematic, such as an overlapped instance or a missing symbol. To simulate the netlist, copy $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit into build/xschem/ and run `PDK=ihp-sg13g2 ngspice -b multiplier_tb.spice` there.
+
 ## Rows
 
 The rows of the locked specification (signoff/multiplier.limits.toml) are supply_current, thd, bandwidth, offset, feedthrough, area, gain_prediction, distortion_prediction and thd_agreement, with the stretch rows thd_stretch and noise. signoff/multiplier.toml adds the project's own rows, which `signoff run` judges in the same way at every corner on the extracted netlist:
@@ -358,6 +374,8 @@ The deliberate test bugs tests/faults/mirror_gate_open.patch and tests/faults/co
 
 `make mc-groups` runs the offset row on the schematic at tt_27 and ss_125 once for each device group (M1, M2, M3, the replicas and bias with the bias resistors, the mirror) with the kit's mismatch switched off (`mm_ok=0`) on every device outside the group, and once with every device mismatched. It uses 200 samples per run (set `GROUP_SAMPLES=N`), writes build/mc_groups/report.md with each group's 3 sigma beside the sizer's `offset_m1_mv`, `offset_m2_mv`, `offset_m3_mv`, `offset_bias_mv` and `offset_mirror_mv`, and is not part of `make test`.
 
+tests/xschem.test netlists the testbench in batch mode with `--rcfile xschemrc` and an empty home folder. The nets of the multiplier instance must follow the `.subckt multiplier` line of build/cells/multiplier.spice, and the symbol must list its pins in that order. Two copies of the symbol are written at test time and placed ahead of cells/ on the symbol path: one with the pin lines of v1 and v1b exchanged, which must still netlist in order, and one whose pins v1 and v1b trade places, which the pin-order check must catch. A netlist with nine nets on the instance, one without the instance and a missing netlist must fail. The testbench's `.param` lines must equal the locked tt_27 values. Finally the netlist runs in ngspice, and its output current at V1d = v1fs/2 and V2d = v2fs/2 must be within 0.1 % of an operating point of the transfer deck that `signoff sim` wrote on the schematic at tt_27.
+
 tests/misses lists the tests that fail and stay in, each with its reason. tests/all.tcl counts them apart from the failures, prints each with its reason, and fails when a listed test passes or does not run.
 
 `make case-probe WORKERS=6` checks the tests themselves. It removes each file of tests/cases/ in turn from a copy of the project and runs the unit tests again, which must then fail, and it lists every case whose removal leaves the suite green. It is not part of `make test`.
@@ -368,7 +386,8 @@ tests/misses lists the tests that fail and stay in, each with its reason. tests/
 |---|---|
 | spec/multiplier.tcl | specification in Tcl dict form: corners, load, full-scale inputs, margins, the fit settings, the THD drive and the sizer settings |
 | tool/ | specification reader, device fitter, sizer, netlist writer, wiring table writer, the Monte Carlo scripts of `make mc-full` and `make mc-groups` and the runner of the kit's KLayout LVS deck (Tcl), and the layout check, the latch-up measure and the wide-line spacing measure (KLayout Python) |
-| cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters |
+| cells/ | netlists of the convertor, mirror, bias cell and top, with sizes as parameters, and the xschem symbol and testbench of the multiplier |
+| xschemrc | the project's xschem setup, on top of the kit's |
 | layout/ | Magic layout generator, the multiplier's floorplan (multiplier.tcl) on the layout library (lib/), which reads the built netlist |
 | benches/ | ngspice testbenches (supply, ac, offset, feedthrough, transfer, thd, doubler, modulator), their post scripts and the procedures they share (post.tcl) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
