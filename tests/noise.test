@@ -27,7 +27,7 @@ proc exponents {log} {
     return [list [lindex $found 1] [lindex $found 3]]
 }
 
-# Sum the output noise by hand
+# Sum the output noise from the gains and the noise of each device
 # Each convertor passes the noise of M1 at a gain of 1, that of M2 at gm1/gm2
 # through node X and M1, and that of M3 at 1 + gm1/gm2, into M2 and through
 # M1. The mirror passes its output device at 1 and its diode at gmO/gmD.

@@ -8,6 +8,22 @@ try:
 except ImportError:
     import pya as db
 
+# GDS layers of the kit
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+PWELL_BLOCK = (46, 21)
+DIGISUB = (60, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+METALS = ((8, 0), (10, 0), (30, 0), (50, 0), (67, 0))
+VIAS = ((19, 0), (29, 0), (49, 0), (66, 0))
+TEXT = 25
+
 
 class Script:
     def __init__(self, tag, title, allowed, given):

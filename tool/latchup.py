@@ -7,6 +7,7 @@ import sys
 # Load the shared module from beside this file
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gds_script import Script, db
+from gds_script import ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK, DIGISUB
 
 # Under klayout -b the options arrive as -rd name=value, which are global strings.
 GIVEN = {name: value for name, value in globals().items()
@@ -16,14 +17,6 @@ OPTIONS = ("gds", "limit")
 
 # LU.b of the kit (um)
 LIMIT = 20.0
-
-# GDS layers of the kit
-ACTIV = (1, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-DIGISUB = (60, 0)
 
 # Corners of the disk that grows the ties. The sag of the inscribed polygon is
 # 7.5e-5 of the radius, 1.5 nm at 20 um.

@@ -7,6 +7,7 @@ import sys
 # Load the shared module from beside this file
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gds_script import Script, db
+from gds_script import ACTIV, GATPOLY, CONT, PSD, NWELL, THICK_OXIDE, EXTBLOCK, POLYRES, METALS, VIAS, TEXT
 
 # Under klayout -b the options arrive as -rd name=value, which are global strings.
 GIVEN = {name: value for name, value in globals().items()
@@ -14,19 +15,6 @@ GIVEN = {name: value for name, value in globals().items()
 
 OPTIONS = ("gds", "checks", "inputs", "shield", "well", "substrate", "convertors", "bound")
 CHECKS = ("well", "substrate", "centroid", "shield")
-
-# GDS layers of the kit
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-THICK_OXIDE = (44, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-METALS = ((8, 0), (10, 0), (30, 0), (50, 0), (67, 0))
-VIAS = ((19, 0), (29, 0), (49, 0), (66, 0))
-TEXT = 25
 
 # Shield reach and gate clearance (um)
 SHIELD_REACH = 0.6

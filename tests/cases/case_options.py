@@ -2,6 +2,11 @@
 
 import sys
 
+try:
+    import klayout.db as db
+except ImportError:
+    import pya as db
+
 
 # Read case=NAME and gds=PATH; a garbled case writes a text file and ends the run
 def case_options(tag, given):

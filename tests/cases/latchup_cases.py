@@ -3,14 +3,9 @@
 import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:
-    import pya as db
-
-# Load the shared options from beside this file
+# Load the shared options and the database module from beside this file
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from case_options import case_options
+from case_options import case_options, db
 
 # Under klayout -b the options arrive as -rd name=value, which are global strings.
 GIVEN = {name: value for name, value in globals().items()
