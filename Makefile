@@ -58,16 +58,16 @@ $(VIEWS) &: $(NETLIST) layout/multiplier.tcl $(LAYOUT_LIB) tool/spec.tcl
 		|| { tail -40 magic.log; exit 1; }
 	for view in $(VIEWS); do test -s $$view || { echo "make: $$view is empty"; exit 1; }; done
 
+# Run a KLayout Python script with name=value options, under PYTHON_EXE when it
+# is set and under klayout -b otherwise
+klayout_py = $(if $(PYTHON_EXE),$(PYTHON_EXE) $(1) $(2),klayout -b -r $(1) $(addprefix -rd ,$(2)))
+
 # Check the guard rings, input shields and quad centroids of the drawn layout
 LAYOUT_CHECK := gds=$(LAYOUT) inputs=v1,v1b,v2,v2b shield=vss well=vdd substrate=vss \
 	convertors=v1:v2,v1b:v2,v1:v2b,v1b:v2b bound=0.05
 
 layout-check: $(LAYOUT)
-ifdef PYTHON_EXE
-	$(PYTHON_EXE) tool/layout_check.py $(LAYOUT_CHECK)
-else
-	klayout -b -r tool/layout_check.py $(addprefix -rd ,$(LAYOUT_CHECK))
-endif
+	$(call klayout_py,tool/layout_check.py,$(LAYOUT_CHECK))
 
 # Match the layout with the kit's KLayout LVS deck, which reads the netlist
 # writer's second form of the schematic
@@ -76,27 +76,15 @@ lvs-klayout: $(LAYOUT) $(NETLIST)
 
 # Measure the latch-up rule LU.b
 latchup: $(LAYOUT)
-ifdef PYTHON_EXE
-	$(PYTHON_EXE) tool/latchup.py gds=$(LAYOUT)
-else
-	klayout -b -r tool/latchup.py -rd gds=$(LAYOUT)
-endif
+	$(call klayout_py,tool/latchup.py,gds=$(LAYOUT))
 
 # Measure the wide-line spacing rules
 wide-metal: $(LAYOUT)
-ifdef PYTHON_EXE
-	$(PYTHON_EXE) tool/wide_metal.py gds=$(LAYOUT)
-else
-	klayout -b -r tool/wide_metal.py -rd gds=$(LAYOUT)
-endif
+	$(call klayout_py,tool/wide_metal.py,gds=$(LAYOUT))
 
 # Draw a picture of the layout, not committed
 render: $(LAYOUT)
-ifdef PYTHON_EXE
-	$(PYTHON_EXE) layout/render.py gds=$(LAYOUT) png=build/layout/multiplier.png
-else
-	klayout -b -r layout/render.py -rd gds=$(LAYOUT) -rd png=build/layout/multiplier.png
-endif
+	$(call klayout_py,layout/render.py,gds=$(LAYOUT) png=build/layout/multiplier.png)
 
 # Write the LEF abstract from the drawn cell in Magic
 lef: $(LEF)
