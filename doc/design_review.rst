@@ -148,7 +148,7 @@ The offset study changed the cell's topology. An rppd resistor below each replic
      - At ff_m40 with the rppd at its worst sheet, the supply current reached 402.5 uA against the row's 400 uA (375.7 uA at the typical sheet). The sizer held its conditions at three sheets but set W for the supply budget at the typical sheet only. The locked corners run the typical sheet, so `signoff run` never sees the case.
      - high
      - The sizer holds the supply budget at every sheet (supplyK), so the typical sheet now predicts 359 uA at ff_m40. The best share fell from 0.5 to 0.4 with this bound (10.41 against 10.25 mV predicted at ss_125).
-     - size-supply-spread holds the worst corner's supply at the worst sheet to the budget and the typical one under it. Open: no corner of the sign-off configuration sets res, so no sign-off run measures the sheet spread, and the pending list, which the lock fixes, has no row for it.
+     - size-supply-spread holds the worst corner's supply at the worst sheet to the budget and the typical one under it. Open: no corner of the sign-off configuration sets res, so no sign-off run measures the sheet spread. The crossings row of the pending list holds it.
    * - 19
      - The offset row is missed at the hot corners. 230 mismatch samples at ss_125 read 10.70 mV (the magnitude of the mean plus 3 sigma) against 9.58 mV predicted, and 100 samples at the other 125 C corners 10.77 to 10.90 mV. With mismatch on one group at a time, M1 read 4.90 mV against 4.09 mV predicted and the mirror 3.90 against 3.52 mV.
      - high
@@ -178,6 +178,11 @@ The offset study changed the cell's topology. An rppd resistor below each replic
      - The bias cell's comment said that the replicas had the core's finger count.
      - low
      - The comment now says that they share the core's finger geometry.
+     - None needed.
+   * - 25
+     - No document gave iref's value and tolerance, or the offset miss at ss_125 with the rppd's worst sheet.
+     - medium
+     - The Ports table and the crossings row of the pending list state both.
      - None needed.
 
 The review also found sound that the bias does what the plan asks (x + y grows only from 0.708 V at tt_27 to 0.797 V at ss_125), that N1 and N2 keep at least 0.93 V of headroom, that there is one operating point with iref present, and that resistor noise, mismatch and leakage do not reach the output. vcm1 and vcm2 are now high-impedance outputs of about 230 and 350 kohm at tt_27, so a load on them needs a buffer.

@@ -11,10 +11,12 @@ The multiplier contains four three-transistor V-I convertors of `sg13_hv_pmos` d
 | v1, v1b | input | gates of the M3 devices (V1 and V1') |
 | v2, v2b | input | gates of the M2 devices (V2 and V2') |
 | out | output | single-ended output current |
-| iref | input | reference current of the bias cell |
+| iref | input | reference current of the bias cell, 1.38 uA into the pin. The rows are met at this value. With iref 10 % low the bandwidth row is missed at the 125 C corners. |
 | vcm1, vcm2 | output | common-mode levels of the V1 and V2 inputs |
 | vdd | supply | 3.3 V |
 | vss | supply | ground and substrate |
+
+The figures for iref come from `signoff sim signoff/multiplier.toml ac supply` on the extracted netlist of the build of 7671e07, with the value in build/cells/bench_params.spice scaled. At 90 % of 1.38 uA the bandwidth is 4.96 to 4.99 MHz at the five 125 C corners, against the specification's 5 MHz, and at 91 % its least is 5.03 MHz (sf_125). At 110 % the supply current reaches 395.1 uA at ff_m40, against 400 uA. No other row was run at another value of iref, so no tolerance on it is signed off.
 
 ## Getting started
 
