@@ -29,8 +29,9 @@ LEF := build/lef/multiplier.lef
 
 all: fit size netlists layout extract lef
 
-# Fit devices at every corner
-FIT_WORKERS ?= $(shell nproc)
+# Fit devices at every corner. nproc counts OMP_NUM_THREADS as the number of
+# cores, and the tests set it to 1 for ngspice, so it is left out here.
+FIT_WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 fit: $(FIT)
 
 $(FIT): spec/multiplier.tcl tool/spec.tcl tool/fit.tcl

@@ -171,4 +171,14 @@ test build-quit-killed {a Magic killed after its last write leaves no GDS} -body
     list [outcome $run] [views $folder]
 } -result {{make failed} {no GDS}}
 
+# helpers.tcl sets OMP_NUM_THREADS to 1, which nproc would report as the cores.
+# On a machine of one core this case can't tell the two apart.
+test build-fit-workers {the fit's default worker count is the machine's cores whatever OMP_NUM_THREADS says} -body {
+    set made [exec make -s --no-print-directory -C $::helpers::root \
+        --eval {fit-workers: ; @echo $(FIT_WORKERS)} fit-workers]
+    set cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    puts "  FIT_WORKERS $made, cores $cores"
+    list $::env(OMP_NUM_THREADS) [expr {$made == $cores ? "all cores" : "$made of $cores cores"}]
+} -result {1 {all cores}}
+
 cleanupTests

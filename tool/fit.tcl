@@ -1021,7 +1021,8 @@ proc ::oursq::fit::main {argv} {
     }
     lassign $argv specPath outDir workers
     if {$workers eq {}} {
-        set workers [exec nproc]
+        # nproc would take OMP_NUM_THREADS, which holds ngspice's threads, for the cores
+        set workers [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
     }
     if {![regexp {^[1-9][0-9]*$} $workers]} {
         puts stderr "fit: workers must be a whole number above 0, got '$workers'"
