@@ -23,9 +23,21 @@ proc runMake {folder logName target} {
     return [::helpers::run $folder $logName make $target]
 }
 
-# Copy and build the netlists
+# Copy and build the netlists. The fits and sizes of the project's own build go
+# with the copy, because these cases test the netlist and layout rules, and the
+# sizer alone takes about two minutes, too long for several copies in one file.
 proc scratch {name} {
     set folder [::helpers::scratchCopy $name]
+    foreach {step pattern} {fit *.tcl fit report.md sizing *} {
+        set built [glob -nocomplain -types f -directory [file join $::helpers::root build $step] $pattern]
+        if {![llength $built]} {
+            error "no build/$step/$pattern in the project: run make first"
+        }
+        file mkdir [file join $folder build $step]
+        foreach path $built {
+            file copy -force $path [file join $folder build $step]
+        }
+    }
     set run [runMake $folder netlists.log netlists]
     if {[dict get $run status] != 0} {
         error "make netlists failed in a clean copy: [dict get $run log]"
