@@ -28,13 +28,12 @@ proc runMake {folder logName target} {
 # sizer alone takes about two minutes, too long for several copies in one file.
 proc scratch {name} {
     set folder [::helpers::scratchCopy $name]
+    set built [file join $::helpers::root build]
+    ::helpers::require [file join $built fit report.md]
+    ::helpers::require [file join $built sizing sizes.tcl]
     foreach {step pattern} {fit *.tcl fit report.md sizing *} {
-        set built [glob -nocomplain -types f -directory [file join $::helpers::root build $step] $pattern]
-        if {![llength $built]} {
-            error "no build/$step/$pattern in the project: run make first"
-        }
         file mkdir [file join $folder build $step]
-        foreach path $built {
+        foreach path [glob -types f -directory [file join $built $step] $pattern] {
             file copy -force $path [file join $folder build $step]
         }
     }
